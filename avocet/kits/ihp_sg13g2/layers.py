@@ -3,7 +3,9 @@ from __future__ import annotations
 
 LAYERS = {
     "Activ": (1, 0),
+    "Activ_pin": (1, 2),
     "GatPoly": (5, 0),
+    "GatPoly_pin": (5, 2),
     "Cont": (6, 0),
     "nSD": (7, 0),
     "nSD_block": (7, 21),
@@ -26,6 +28,9 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "PWell_block": (46, 21),
     "PolyRes": (128, 0),
+    # rppd/rsil need it: the LVS deck only sees a poly resistor where PolyRes
+    # and EXTBlock overlap (res_derivations.lvs: polyres_mk).
+    "EXTBlock": (111, 0),
     "prBoundary": (189, 0),
     "Text": (63, 0),
 }

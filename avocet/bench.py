@@ -1,0 +1,34 @@
+"""Render a block's jinja2 bench template into an ngspice deck for one corner set."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+from avocet.errors import AvocetError
+
+
+def render(template: Path, out: Path, **ctx) -> Path:
+    template = Path(template)
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(template.parent)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    try:
+        text = env.get_template(template.name).render(**ctx)
+    except jinja2.TemplateSyntaxError as e:
+        raise AvocetError(f"bench template: {e.message}", template, e.lineno) from e
+    except jinja2.UndefinedError as e:
+        raise AvocetError(f"bench template: {e.message}", template) from e
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def model_lines(kit, corner) -> str:
+    """One .lib load of each corner library: the kit's way of selecting a corner."""
+    m = kit.models
+    return "\n".join([
+        f".lib {m}/cornerMOSlv.lib {corner.mos}",
+        f".lib {m}/cornerRES.lib {corner.res}",
+        f".lib {m}/cornerCAP.lib {corner.cap}",
+    ])

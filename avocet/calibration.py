@@ -1,0 +1,50 @@
+"""Temperature read-out calibration: second-order master curve, two-point and one-point trims.
+
+The master curve maps the typical sensor voltage to temperature with a
+second-order polynomial. Each part is trimmed onto the master curve:
+two points (gain and offset, at -10 and 65 C by the brief) or one point
+(gain only, at 30 C).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+
+def master_curve(temps, v_typ, order: int = 2):
+    """Polynomial T = p(V) fitted to the typical part."""
+    return np.polynomial.Polynomial.fit(np.asarray(v_typ), np.asarray(temps), order)
+
+
+def _at(temps, v, t):
+    return float(np.interp(t, temps, v))
+
+
+def two_point(temps, v_part, v_typ, master, t_cal=(-10.0, 65.0)):
+    """Reading of one part after a two-point trim, over `temps`."""
+    a1, a2 = _at(temps, v_part, t_cal[0]), _at(temps, v_part, t_cal[1])
+    b1, b2 = _at(temps, v_typ, t_cal[0]), _at(temps, v_typ, t_cal[1])
+    gain = (b2 - b1) / (a2 - a1)
+    offset = b1 - gain * a1
+    return master(gain * np.asarray(v_part) + offset)
+
+
+def one_point(temps, v_part, v_typ, master, t_cal=30.0):
+    gain = _at(temps, v_typ, t_cal) / _at(temps, v_part, t_cal)
+    return master(gain * np.asarray(v_part))
+
+
+def three_sigma_error(temps, readings):
+    """Worst of |mean +- 3 sigma| of (reading - T) over temperature, from a (samples x temps) array."""
+    err = np.asarray(readings) - np.asarray(temps)[None, :]
+    mu, sd = err.mean(axis=0), err.std(axis=0, ddof=1)
+    return float(np.max(np.maximum(np.abs(mu + 3 * sd), np.abs(mu - 3 * sd)))), mu, sd
+
+
+def supply_shift(temps, v_by_supply: dict, v_ref, master):
+    """Largest spread of the reading across supplies at any one temperature.
+
+    Every supply's voltage is read through the same master curve fitted to the
+    nominal-supply part (`v_ref`), so the spread is what a user would see.
+    """
+    readings = np.array([master(np.asarray(v)) for v in v_by_supply.values()])
+    return float(np.max(readings.max(axis=0) - readings.min(axis=0)))

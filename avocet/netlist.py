@@ -1,0 +1,80 @@
+"""xschem schematic -> SPICE netlist (simulation or LVS form), with the checks xschem itself skips.
+
+xschem exits 0 when a symbol is missing, so the netlist and stderr are read:
+a missing symbol, an unlabelled net (net<N>) or a duplicated instance name is an
+error that names the schematic file and the line of the offending element.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from avocet.errors import AvocetError
+
+
+def _line_of(sch: Path, needle: str) -> int | None:
+    for i, line in enumerate(sch.read_text(errors="replace").splitlines(), 1):
+        if needle in line:
+            return i
+    return None
+
+
+def check_schematic_text(sch: Path) -> None:
+    """Checks that need only the .sch text: duplicate instance names."""
+    seen: dict[str, int] = {}
+    for i, line in enumerate(sch.read_text(errors="replace").splitlines(), 1):
+        if not line.startswith("C {"):
+            continue
+        m = re.search(r"\bname=([^\s}]+)", line)
+        if not m or "lab_pin" in line or re.search(r"/?(ipin|opin|iopin)\.sym", line):
+            continue
+        name = m.group(1)
+        if name in seen:
+            raise AvocetError(f"duplicate instance name '{name}' (first at line {seen[name]})", sch, i)
+        seen[name] = i
+
+
+def check_netlist(netlist_text: str, stderr: str, sch: Path) -> None:
+    m = re.search(r"Symbol not found:?\s*(\S+)", stderr)
+    if m:
+        sym = m.group(1)
+        raise AvocetError(f"symbol not found: {sym}", sch, _line_of(sch, Path(sym).name))
+    for line in netlist_text.splitlines():
+        if "IS MISSING" in line:
+            raise AvocetError(f"xschem reports: {line.strip()}", sch)
+    for line in netlist_text.splitlines():
+        if line.startswith(("*", ".")) or not line.strip():
+            continue
+        for tok in line.split()[1:]:
+            if re.fullmatch(r"net\d+", tok):
+                inst = line.split()[0]
+                # the netlist adds a device prefix (X, M, R) to the schematic's name=
+                at = _line_of(sch, f"name={inst} ") or _line_of(sch, f"name={inst[1:]} ")
+                raise AvocetError(f"unlabelled net '{tok}' on {inst}: label every net", sch, at)
+
+
+def netlist(kit, sch: Path, out_dir: Path, lvs: bool = False) -> Path:
+    """Netlist `sch` with the kit's xschemrc; returns the .spice path in out_dir."""
+    sch = Path(sch).resolve()
+    if not sch.is_file():
+        raise AvocetError("schematic not found", sch)
+    check_schematic_text(sch)
+    out_dir = Path(out_dir).resolve()
+    home = out_dir / "home"
+    home.mkdir(parents=True, exist_ok=True)
+    name = sch.stem + ("_lvs" if lvs else "") + ".spice"
+    tcl = "set top_is_subckt 1"
+    if lvs:
+        tcl += "; set spiceprefix 0; set lvs_netlist 1"
+    env = dict(os.environ, HOME=str(home), **kit.env)
+    cmd = ["xschem", "-r", "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc),
+           "--tcl", tcl, "-o", str(out_dir), "-N", name, str(sch)]
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=out_dir)
+    (out_dir / (name + ".stderr.txt")).write_text(proc.stderr)
+    out = out_dir / name
+    if proc.returncode != 0 or not out.is_file():
+        raise AvocetError(f"xschem failed (exit {proc.returncode}): {proc.stderr.strip()[-400:]}", sch)
+    check_netlist(out.read_text(), proc.stderr, sch)
+    return out

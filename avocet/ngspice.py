@@ -1,0 +1,100 @@
+"""Run ngspice decks: one run folder per job, one thread per run, many runs in parallel."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from avocet.errors import AvocetError
+
+# ngspice prints these and still exits 0, or exits 1 with them: either way the run is void.
+FATAL = [
+    (re.compile(r"Could not find (?:library|include) file\s+(\S+)", re.I), "missing model file {0}"),
+    (re.compile(r"(?:Error opening|can't find) .*?(\S+\.(?:lib|osdi|spice|cir))", re.I), "missing file {0}"),
+    (re.compile(r"timestep too small", re.I), "did not converge: timestep too small"),
+    (re.compile(r"(?:iteration limit reached|gmin stepping failed|source stepping failed)", re.I),
+     "did not converge"),
+    (re.compile(r"unknown subckt:?\s*(.*)", re.I), "unknown subcircuit {0}"),
+    (re.compile(r"Error on line (\d+)", re.I), "deck error on line {0}"),
+    (re.compile(r"fatal error", re.I), "fatal error"),
+]
+
+
+@dataclass
+class Job:
+    name: str
+    deck: Path          # rendered deck, already inside its own run folder
+    outputs: list = field(default_factory=list)
+
+
+@dataclass
+class Result:
+    job: Job
+    log: Path
+    measures: dict
+
+
+def _scan(log_text: str, deck: Path, log: Path):
+    for rx, msg in FATAL:
+        m = rx.search(log_text)
+        if m:
+            line = None
+            if "line" in msg and m.groups():
+                line = int(m.group(1))
+            raise AvocetError(f"ngspice: {msg.format(*m.groups())} (log: {log})", deck, line)
+
+
+def parse_measures(text: str) -> dict:
+    """`meas` results and `print` of scalars: 'name = value' lines."""
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.\[\]()@#,]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return out
+
+
+def run(kit, job: Job) -> Result:
+    deck = Path(job.deck)
+    run_dir = deck.parent
+    shutil.copy(kit.spiceinit, run_dir / ".spiceinit")
+    log = run_dir / (deck.stem + ".log")
+    env = dict(os.environ, **kit.env, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
+                          capture_output=True, text=True)
+    text = proc.stdout + "\n" + proc.stderr
+    log.write_text(text)
+    _scan(text, deck, log)
+    if proc.returncode != 0:
+        raise AvocetError(f"ngspice exited {proc.returncode} (log: {log})", deck)
+    for o in job.outputs:
+        if not (run_dir / o).is_file():
+            raise AvocetError(f"ngspice wrote no {o} (log: {log})", deck)
+    return Result(job, log, parse_measures(proc.stdout))
+
+
+def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "runs") -> dict:
+    """Runs jobs in parallel; every finished result is kept even if another job fails."""
+    workers = workers or max(1, min(len(jobs), int(os.environ.get("AVOCET_JOBS", os.cpu_count() or 1))))
+    results, errors = {}, []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = {pool.submit(run, kit, j): j for j in jobs}
+        for i, f in enumerate(as_completed(futs), 1):
+            j = futs[f]
+            try:
+                results[j.name] = f.result()
+                state = "ok"
+            except AvocetError as e:
+                errors.append(e)
+                state = "FAILED"
+            print(f"  [{i}/{len(jobs)}] {label}: {j.name} {state}", file=sys.stderr, flush=True)
+    if errors:
+        raise AvocetError("; ".join(str(e) for e in errors[:3]) +
+                          (f" (+{len(errors) - 3} more)" if len(errors) > 3 else ""))
+    return results

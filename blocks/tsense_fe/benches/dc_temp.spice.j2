@@ -1,0 +1,22 @@
+* tsense_fe: DC sweep over temperature at one supply ({{ corner.name }}, {{ vdd }} V)
+{{ models }}
+.include {{ dut }}
+Vdd vdd 0 {{ vdd }}
+Vss vss 0 0
+X1 vdd vss vi vs1 tsense_fe
+.control
+set num_threads=1
+{%- if seed is defined %}
+setseed {{ seed }}
+{%- endif %}
+dc temp {{ tmin }} {{ tmax }} {{ tstep }}
+let vr1 = v(vdd) - v(vs1)
+let idd = -i(vdd)
+{%- if probe_internal %}
+let vsg = v(vdd) - v(x1.vg)
+write dc_temp.raw v(vi) vr1 idd vsg
+{%- else %}
+write dc_temp.raw v(vi) vr1 idd
+{%- endif %}
+.endc
+.end
