@@ -26,10 +26,6 @@ def rect(x0: int, y0: int, x1: int, y1: int) -> kdb.Box:
     return kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
-def grow(b: kdb.Box, dx: int, dy: int | None = None) -> kdb.Box:
-    return b.enlarged(dx, dx if dy is None else dy)
-
-
 def fit_cuts(lo: int, hi: int, size: int, space: int, grid: int) -> list[int]:
     """Start coordinates of as many cuts of `size` as fit in [lo, hi] at `space`, centred.
 

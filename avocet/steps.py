@@ -1,0 +1,158 @@
+"""The sign-off steps of a block, each a function of (kit, block) that saves its own results.
+
+schematic -> netlist -> benches -> measures; layout script -> GDS -> DRC -> LVS ->
+guard ring -> extraction -> the same benches. Every step reads what the one
+before it wrote under build/<block>/ and adds its own results.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from avocet import netlist as netlistmod
+from avocet.errors import AvocetError
+
+PINS_FROM_SYM = "B 5"
+
+
+def say(msg: str) -> None:
+    print(f"[avocet] {msg}", file=sys.stderr, flush=True)
+
+
+def symbol_pins(block) -> list[str]:
+    """Pin order of the block's symbol (= the .subckt line)."""
+    sym = block.dir / f"{block.name}.sym"
+    pins = []
+    for line in sym.read_text().splitlines():
+        if line.startswith(PINS_FROM_SYM) and "name=" in line:
+            pins.append(line.split("name=")[1].split()[0].rstrip("}"))
+    return pins
+
+
+def netlists(kit, block, schematic: Path | None = None):
+    sch = schematic or block.schematic
+    out = block.build / "netlist"
+    say(f"{block.name}: netlisting {sch.name}")
+    return netlistmod.netlist(kit, sch, out), netlistmod.netlist(kit, sch, out, lvs=True)
+
+
+def simulate(kit, block, mode: str = "ci", dut: Path | None = None, view: str = "schematic",
+             run_dir: Path | None = None):
+    spec = block.spec
+    c = spec.conditions
+    flow = block.module("flow")
+    if dut is None:
+        dut, _ = netlists(kit, block)
+    corners = c["corners"] if mode == "ci" else c["corners_full"]
+    mc = 0 if view != "schematic" else (c["mc_samples_ci"] if mode == "ci" else c["mc_samples_full"])
+    run_root = (run_dir or block.build / f"sim_{view}").resolve()
+    say(f"{block.name}: {view} benches at corners {', '.join(corners)}, {mc} Monte Carlo samples")
+    res = flow.simulate(kit, spec, Path(dut).resolve(), run_root, mc, corners, probe_internal=(view == "schematic"))
+    block.save(view, res)
+    return res
+
+
+def build_layout(kit, block, out: Path | None = None, fault: str | None = None) -> Path:
+    lay = block.module("layout")
+    gds = out or block.build / f"{block.name}.gds"
+    say(f"{block.name}: drawing layout{' with fault ' + fault if fault else ''}")
+    lay.build(kit, gds, fault=fault)
+    return gds
+
+
+def area_mm2(gds: Path, cell: str) -> float:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise AvocetError(f"no cell {cell}", gds)
+    b = c.dbbox()
+    return b.width() * b.height() * 1e-6
+
+
+def drc(kit, block, gds: Path, run_dir: Path | None = None, save: bool = True):
+    from avocet.signoff.drc import run_drc
+    say(f"{block.name}: DRC (kit full deck, no density: not a finished tile)")
+    r = run_drc(kit, gds, block.name, run_dir or block.build / "drc")
+    if save:
+        block.save("drc", {"count": r.count, "rules": r.rules, "passed": r.passed})
+    return r
+
+
+def lvs(kit, block, gds: Path, lvs_netlist: Path, run_dir: Path | None = None, save: bool = True):
+    from avocet.signoff.lvs import run_lvs
+    say(f"{block.name}: LVS (kit deck, deep mode)")
+    r = run_lvs(kit, gds, block.name, lvs_netlist, run_dir or block.build / "lvs")
+    if save:
+        block.save("lvs", {"match": r.match, "mismatches": r.mismatches})
+    return r
+
+
+def guard_ring(kit, block, gds: Path, save: bool = True):
+    from avocet.signoff.guardring import check_guard_ring
+    say(f"{block.name}: guard-ring check")
+    r = check_guard_ring(str(gds), block.name)
+    if save:
+        block.save("guard_ring", {"ok": r.ok, "reason": r.reason})
+    return r
+
+
+def pex(kit, block, gds: Path, lvs_netlist: Path, mode: str = "ci"):
+    from avocet.signoff.pex import extract, extracted_subckt
+    say(f"{block.name}: parasitic extraction")
+    r = extract(kit, gds, block.name, lvs_netlist, block.build / "pex", mode="CC")
+    text = extracted_subckt(r.netlist, block.name, symbol_pins(block), ties={"sub!": "VSS"})
+    wrapped = block.build / "pex" / f"{block.name}_extracted.spice"
+    wrapped.write_text(text)
+    block.save("pex", {"extractor": r.extractor, "mode": r.mode, "fallback": r.fallback_reason})
+    simulate(kit, block, mode, dut=wrapped, view="extracted")
+    return r
+
+
+def signoff(kit, block, mode: str = "ci"):
+    """Every step for one block; the figures that need a layout are added to `figures`."""
+    sim_nl, lvs_nl = netlists(kit, block)
+    simulate(kit, block, mode, dut=sim_nl)
+    if not (block.dir / "layout.py").is_file():
+        return
+    gds = build_layout(kit, block)
+    block.save("figures", {"area": area_mm2(gds, block.name)})
+    drc(kit, block, gds)
+    lvs(kit, block, gds, lvs_nl)
+    guard_ring(kit, block, gds)
+    pex(kit, block, gds, lvs_nl, mode)
+
+
+def figures(block) -> dict:
+    """The figure each spec row is judged by: worse of schematic and extracted, layout figures,
+    and None where a sign-off step failed (a block counts only when it is clean)."""
+    from avocet.datasheet import combine
+    res = block.results()
+    spec = block.spec
+    sch = (res.get("schematic") or {}).get("figures", {})
+    ext = (res.get("extracted") or {}).get("figures", {})
+    extra = res.get("figures", {})
+    out = {}
+    for row in spec.rows:
+        out[row.id] = combine(row, sch.get(row.id, extra.get(row.id)), ext.get(row.id))
+    return out
+
+
+def signoff_problems(block) -> list[str]:
+    res = block.results()
+    probs = []
+    if (block.dir / "layout.py").is_file():
+        if not res.get("drc", {}).get("passed"):
+            probs.append(f"{block.name}: DRC not clean: {res.get('drc', {}).get('rules')}")
+        if not res.get("lvs", {}).get("match"):
+            probs.append(f"{block.name}: LVS does not match: {res.get('lvs', {}).get('mismatches')}")
+        if not res.get("guard_ring", {}).get("ok"):
+            probs.append(f"{block.name}: guard ring: {res.get('guard_ring', {}).get('reason')}")
+        if "extracted" not in res:
+            probs.append(f"{block.name}: no extracted re-simulation")
+    ns = (res.get("schematic") or {}).get("nslope")
+    if ns is not None and not all(v["pass"] for v in ns.values()):
+        probs.append(f"{block.name}: n-slope check fails: " +
+                     ", ".join(f"{k} ratio {v['ratio']:.3f}" for k, v in ns.items()))
+    return probs

@@ -1,0 +1,99 @@
+"""The one list of binding figures not yet met, and the gate that keeps it honest.
+
+CI prints the list every run. A binding row that does not pass must be on the
+list; a listed row that now passes must come off it; once a release has been
+cut the list must be empty and any miss fails.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from avocet.errors import AvocetError
+
+UNMET_FILE = "UNMET.yaml"
+
+
+@dataclass
+class Status:
+    block: str
+    id: str
+    kind: str
+    status: str        # pass | fail | unmeasured
+    value: object
+    limit: object
+    unit: str
+
+
+def load_list(root: Path) -> dict:
+    path = Path(root, UNMET_FILE)
+    if not path.is_file():
+        raise AvocetError("unmet list missing", path)
+    data = yaml.safe_load(path.read_text()) or {}
+    data.setdefault("rows", [])
+    data.setdefault("released", None)
+    return data
+
+
+def statuses(specs, figures: dict) -> list[Status]:
+    """figures: {block: {row_id: value}}; a value missing means unmeasured."""
+    out = []
+    for spec in specs:
+        got = figures.get(spec.block, {})
+        for row in spec.rows:
+            v = got.get(row.id)
+            out.append(Status(spec.block, row.id, row.kind, row.check(v), v, row.limit, row.unit))
+    return out
+
+
+def gate(stats: list[Status], listed: dict) -> list[str]:
+    """Problems that fail CI; empty when the list and the measurements agree."""
+    on_list = {(r["block"], r["id"]) for r in listed["rows"]}
+    problems = []
+    released = bool(listed.get("released"))
+    for s in stats:
+        if s.kind != "binding":
+            continue
+        key = (s.block, s.id)
+        if s.status != "pass":
+            if released:
+                problems.append(f"{s.block}.{s.id}: {s.status} after release {listed['released']}")
+            elif key not in on_list:
+                problems.append(f"{s.block}.{s.id}: {s.status} but not on the unmet list")
+        elif key in on_list:
+            problems.append(f"{s.block}.{s.id}: passes now; take it off the unmet list")
+    known = {(s.block, s.id) for s in stats}
+    for key in on_list - known:
+        problems.append(f"{key[0]}.{key[1]}: on the unmet list but in no spec table")
+    return problems
+
+
+def render(listed: dict, stats: list[Status]) -> str:
+    by = {(s.block, s.id): s for s in stats}
+    lines = [f"UNMET LIST ({len(listed['rows'])} binding rows not yet met)"]
+    for r in listed["rows"]:
+        s = by.get((r["block"], r["id"]))
+        now = f"{s.status}, measured {_fmt(s.value)} vs limit {_fmt(s.limit)} {s.unit}" if s else "unknown row"
+        lines.append(f"  - {r['block']}.{r['id']}: {now} -- {r.get('why', '')}")
+    stretch = [s for s in stats if s.kind == "stretch"]
+    for s in stretch:
+        lines.append(f"  (stretch, gates nothing) {s.block}.{s.id}: {s.status}, "
+                     f"measured {_fmt(s.value)} vs {_fmt(s.limit)} {s.unit}")
+    return "\n".join(lines)
+
+
+def _fmt(v):
+    if isinstance(v, float):
+        return f"{v:.4g}"
+    return str(v)
+
+
+def release(root: Path, version: str) -> None:
+    listed = load_list(root)
+    if listed["rows"]:
+        raise AvocetError(f"no release while the unmet list holds {len(listed['rows'])} rows",
+                          Path(root, UNMET_FILE))
+    listed["released"] = version
+    Path(root, UNMET_FILE).write_text(yaml.safe_dump(listed, sort_keys=False))
