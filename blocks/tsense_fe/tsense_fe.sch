@@ -53,7 +53,7 @@ C {lab_pin.sym} 1500 -470 0 1 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1500 -530 0 1 {name=l34 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1460 -500 0 0 {name=l35 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1500 -500 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -500 0 0 {name=MS3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -500 0 0 {name=MS3 w=0.3u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -470 0 1 {name=l37 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1660 -530 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -500 0 0 {name=l39 sig_type=std_logic lab=vbn}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1500 -280 0 1 {name=l73 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1500 -220 0 1 {name=l74 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1460 -250 0 0 {name=l75 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1500 -250 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -250 0 0 {name=MS2 w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -250 0 0 {name=MS2 w=2u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -280 0 1 {name=l77 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1660 -220 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -250 0 0 {name=l79 sig_type=std_logic lab=vn}
