@@ -48,7 +48,7 @@ def check_netlist(netlist_text: str, stderr: str, sch: Path) -> None:
         if line.startswith(("*", ".")) or not line.strip():
             continue
         for tok in line.split()[1:]:
-            if re.fullmatch(r"net\d+", tok):
+            if re.fullmatch(r"#?net\d+", tok):
                 inst = line.split()[0]
                 # the netlist adds a device prefix (X, M, R) to the schematic's name=
                 at = _line_of(sch, f"name={inst} ") or _line_of(sch, f"name={inst[1:]} ")
@@ -74,7 +74,8 @@ def netlist(kit, sch: Path, out_dir: Path, lvs: bool = False) -> Path:
     proc = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=out_dir)
     (out_dir / (name + ".stderr.txt")).write_text(proc.stderr)
     out = out_dir / name
+    check_netlist(out.read_text() if out.is_file() else "", proc.stderr, sch)
     if proc.returncode != 0 or not out.is_file():
-        raise AvocetError(f"xschem failed (exit {proc.returncode}): {proc.stderr.strip()[-400:]}", sch)
-    check_netlist(out.read_text(), proc.stderr, sch)
+        errs = [l for l in proc.stderr.splitlines() if l.startswith("Error")]
+        raise AvocetError(f"xschem failed (exit {proc.returncode}): {'; '.join(errs)[-400:]}", sch)
     return out

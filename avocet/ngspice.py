@@ -16,6 +16,7 @@ from avocet.errors import AvocetError
 FATAL = [
     (re.compile(r"Could not find (?:library|include) file\s+(\S+)", re.I), "missing model file {0}"),
     (re.compile(r"(?:Error opening|can't find) .*?(\S+\.(?:lib|osdi|spice|cir))", re.I), "missing file {0}"),
+    (re.compile(r"singular matrix:?\s*check node (\S+)", re.I), "did not converge: singular matrix at node {0}"),
     (re.compile(r"timestep too small", re.I), "did not converge: timestep too small"),
     (re.compile(r"(?:iteration limit reached|gmin stepping failed|source stepping failed)", re.I),
      "did not converge"),

@@ -151,6 +151,10 @@ def signoff_problems(block) -> list[str]:
             probs.append(f"{block.name}: guard ring: {res.get('guard_ring', {}).get('reason')}")
         if "extracted" not in res:
             probs.append(f"{block.name}: no extracted re-simulation")
+    for view in ("schematic", "extracted"):
+        vc = (res.get(view) or {}).get("vr1_check")
+        if vc is not None and not vc["pass"]:
+            probs.append(f"{block.name}: {view} V_R1 {vc['vr1']:.4g} V outside {vc['range']}")
     ns = (res.get("schematic") or {}).get("nslope")
     if ns is not None and not all(v["pass"] for v in ns.values()):
         probs.append(f"{block.name}: n-slope check fails: " +

@@ -54,7 +54,7 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_i
     if probe_internal:
         chk = spec.checks["nslope"]
         geom = device_geometry(dut, chk["device"])
-        for cn in chk["corners"]:
+        for cn in [x for x in chk["corners"] if x in corners]:
             name = f"nslope_{cn}"
             d = _deck(kit, "nslope.spice.j2", run_root / name, kit.corner(cn), vdd=c["vdd"],
                       temp=chk["temp"], geometry=geom)
@@ -117,8 +117,13 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
         fig["idd"] = out["corners"]["tt"]["idd"]
     fig["supply_shift"] = max(shifts)
     fig["startup"] = max(starts)
+    chk = spec.checks["vr1"]
+    if chk["corner"] in out["corners"]:
+        v = out["corners"][chk["corner"]]["vr1"]
+        lo, hi = chk["range"]
+        out["vr1_check"] = {"vr1": v, "range": [lo, hi], "pass": bool(lo <= v <= hi)}
     if probe_internal:
-        out["nslope"] = nslope_check(spec, run_root, out)
+        out["nslope"] = nslope_check(spec, run_root, [x for x in spec.checks["nslope"]["corners"] if x in corners])
     if mc_samples:
         temps, typ = _dc(run_root, f"dc_tt_{c['vdd']:.2f}V")
         master = calibration.master_curve(temps, typ["v(vi)"], c["master_order"])
@@ -133,11 +138,11 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
     return out
 
 
-def nslope_check(spec, run_root, res) -> dict:
+def nslope_check(spec, run_root, corners) -> dict:
     chk = spec.checks["nslope"]
     t = chk["temp"]
     rows = {}
-    for cn in chk["corners"]:
+    for cn in corners:
         temps, dc = _dc(run_root, f"dc_{cn}_{spec.conditions['vdd']:.2f}V")
         vsg_op = float(np.interp(t, temps, dc["vsg"]))
         vr1_sim = float(np.interp(t, temps, dc["vr1"]))

@@ -1,0 +1,8 @@
+* missing model file
+.lib /nonexistent/cornerMOSlv.lib mos_tt
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+.endc
+.end
