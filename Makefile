@@ -8,7 +8,7 @@ MODE ?= full
 VENV := .venv
 PEXVENV := .venv-pex
 AVOCET := $(VENV)/bin/avocet
-PY312 := $(firstword $(wildcard /usr/bin/python3.13 /root/.pyenv/versions/3.12.1/bin/python))
+PY312 := $(firstword $(wildcard /root/.pyenv/versions/3.12.1/bin/python /usr/bin/python3.13))
 
 .PHONY: all setup signoff sim mc layout drc lvs pex datasheet check test release clean
 

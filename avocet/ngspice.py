@@ -12,7 +12,7 @@ from pathlib import Path
 
 from avocet.errors import AvocetError
 
-# ngspice prints these and still exits 0, or exits 1 with them: either way the run is void.
+# Causes of a failed run, read from its log to name what went wrong.
 FATAL = [
     (re.compile(r"Could not find (?:library|include) file\s+(\S+)", re.I), "missing model file {0}"),
     (re.compile(r"(?:Error opening|can't find) .*?(\S+\.(?:lib|osdi|spice|cir))", re.I), "missing file {0}"),
@@ -66,17 +66,21 @@ def run(kit, job: Job) -> Result:
     run_dir = deck.parent
     shutil.copy(kit.spiceinit, run_dir / ".spiceinit")
     log = run_dir / (deck.stem + ".log")
+    for o in job.outputs:  # a stale output must not pass for this run's
+        (run_dir / o).unlink(missing_ok=True)
     env = dict(os.environ, **kit.env, OMP_NUM_THREADS="1")
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
                           capture_output=True, text=True)
     text = proc.stdout + "\n" + proc.stderr
     log.write_text(text)
-    _scan(text, deck, log)
-    if proc.returncode != 0:
-        raise AvocetError(f"ngspice exited {proc.returncode} (log: {log})", deck)
-    for o in job.outputs:
-        if not (run_dir / o).is_file():
-            raise AvocetError(f"ngspice wrote no {o} (log: {log})", deck)
+    missing = [o for o in job.outputs if not (run_dir / o).is_file()]
+    # ngspice prints convergence warnings on runs it then recovers; only a run that
+    # failed (exit code or missing output) is void, and its log says why.
+    if proc.returncode != 0 or missing:
+        _scan(text, deck, log)
+        if proc.returncode != 0:
+            raise AvocetError(f"ngspice exited {proc.returncode} (log: {log})", deck)
+        raise AvocetError(f"ngspice wrote no {missing[0]} (log: {log})", deck)
     return Result(job, log, parse_measures(proc.stdout))
 
 

@@ -7,7 +7,8 @@ F {}
 E {}
 T {tsense_fe: constant-gm PTAT front-end. MP1:MP2 = 4:1 in weak inversion, MP1 in its own well (bulk = source)
 so that V(R1) = n*kT/q*ln4; NMOS mirror and PMOS cascodes (stacked-diode bias) hold the pair's drains
-against VDD; MP3/MP33 copy the PTAT current into R2 = 2*R1, V_I = 2*V(R1). MS1-MS4 start-up: MS1/MS4 return to vn so they are reverse-biased (no leakage) once the core runs.} -40 -720 0 0 0.3 0.3 {}
+against VDD; MP3/MP33 copy the PTAT current into R2 = 2*R1, V_I = 2*V(R1). MN22 is a regulated cascode: MA (a copy of MN1 fed by MP5/MP55) holds d2 at V_GS(MN1), so MN2 sees the
+drain voltage MN1 sees at every supply. MS1-MS4 start-up: MS1/MS4 return to vn so they are reverse-biased (no leakage) once the core runs.} -40 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MP2 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l1 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 220 -530 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -71,7 +72,7 @@ C {lab_pin.sym} 380 -250 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -250 0 0 {name=MN22 w=4u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -280 0 1 {name=l49 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 540 -220 0 1 {name=l50 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 500 -250 0 0 {name=l51 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 -250 0 0 {name=l51 sig_type=std_logic lab=rg}
 C {lab_pin.sym} 540 -250 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -250 0 0 {name=MNB1 w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 1 {name=l53 sig_type=std_logic lab=b1}
@@ -130,3 +131,18 @@ C {iopin.sym} -100 -500 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -100 -440 0 0 {name=p1 lab=VSS}
 C {opin.sym} -100 -380 0 0 {name=p2 lab=VI}
 C {opin.sym} -100 -320 0 0 {name=p3 lab=VS1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MA w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -280 0 1 {name=l201 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 1820 -220 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 -250 0 0 {name=l203 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 1820 -250 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -500 0 0 {name=MP5 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -470 0 1 {name=l205 sig_type=std_logic lab=d6}
+C {lab_pin.sym} 1820 -530 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 -500 0 0 {name=l207 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1820 -500 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -500 0 0 {name=MP55 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -470 0 1 {name=l209 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 1980 -530 0 1 {name=l210 sig_type=std_logic lab=d6}
+C {lab_pin.sym} 1940 -500 0 0 {name=l211 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1980 -500 0 1 {name=l212 sig_type=std_logic lab=VDD}

@@ -1,0 +1,71 @@
+"""One sign-off campaign per test session: the block's CI sign-off plus every planted fault.
+
+They run side by side (each in its own run folder) because DRC and LVS take
+minutes; the tests then read their results.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from avocet import project, steps
+from avocet.kits import get_kit
+
+BLOCK = "tsense_fe"
+LAYOUT_FAULTS = {"r1_short": "lvs", "net_open": "lvs", "missized": "lvs",
+                 "cut_spacing": "drc", "ring_gap": "guard_ring"}
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return get_kit("ihp-sg13g2")
+
+
+def ratio_fault_schematic(block, out_dir: Path) -> Path:
+    """The committed schematic with the pair ratio set to 1:1 (MP1 drawn as MP2)."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    text = block.schematic.read_text()
+    new, n = re.subn(r"(name=MP1 )w=128u l=4u ng=16", r"\1w=32u l=4u ng=4", text)
+    assert n == 1, "MP1 line not found: the planted fault would not be planted"
+    sch = out_dir / block.schematic.name
+    sch.write_text(new)
+    shutil.copy(block.dir / f"{block.name}.sym", out_dir)
+    return sch
+
+
+def _run_ratio_fault(kit, block, root):
+    sim_nl, _ = steps.netlists(kit, block, ratio_fault_schematic(block, root / "ratio"))
+    flow = block.module("flow")
+    return flow.simulate(kit, block.spec, sim_nl, (root / "ratio" / "sim").resolve(), 0, ["tt"])
+
+
+def _run_layout_fault(kit, block, root, fault, lvs_nl):
+    d = root / fault
+    gds = steps.build_layout(kit, block, d / f"{block.name}.gds", fault=fault)
+    check = LAYOUT_FAULTS[fault]
+    if check == "lvs":
+        return steps.lvs(kit, block, gds, lvs_nl, d / "lvs", save=False)
+    if check == "drc":
+        return steps.drc(kit, block, gds, d / "drc", save=False)
+    return steps.guard_ring(kit, block, gds, save=False)
+
+
+@pytest.fixture(scope="session")
+def campaign(kit):
+    block = project.block(BLOCK)
+    root = block.build / "faults"
+    if root.exists():
+        shutil.rmtree(root)
+    _, lvs_nl = steps.netlists(kit, block)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        main = pool.submit(steps.signoff, kit, block, "ci")
+        ratio = pool.submit(_run_ratio_fault, kit, block, root)
+        faults = {f: pool.submit(_run_layout_fault, kit, block, root, f, lvs_nl) for f in LAYOUT_FAULTS}
+        main.result()
+        out = {"block": block, "results": block.results(), "ratio": ratio.result(),
+               "faults": {f: fu.result() for f, fu in faults.items()}}
+    return out

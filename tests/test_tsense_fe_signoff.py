@@ -1,0 +1,122 @@
+"""tsense_fe from xschem to extracted re-simulation: every step ran on the real tools and passed."""
+from __future__ import annotations
+
+import numpy as np
+
+from avocet import calibration, project, steps, unmet
+from avocet.datasheet import write
+from avocet.spec import all_specs
+
+
+def test_netlist_has_the_symbol_pins(campaign):
+    b = campaign["block"]
+    text = (b.build / "netlist" / "tsense_fe.spice").read_text()
+    assert ".subckt tsense_fe VDD VSS VI VS1" in text
+    assert steps.symbol_pins(b) == ["VDD", "VSS", "VI", "VS1"]
+
+
+def test_figures_at_typical_and_two_extremes(campaign):
+    res = campaign["results"]["schematic"]
+    spec = campaign["block"].spec
+    assert list(res["corners"]) == spec.conditions["corners"]
+    assert {"tt", "ff", "ss"} <= set(res["corners"])
+    for c in res["corners"].values():
+        assert 0.5e-6 < c["idd"] < 4e-6
+        assert 0.039 < c["vr1"] < 0.054
+        assert c["vi_tmin"] < c["vi"] < c["vi_tmax"]     # PTAT: rises with temperature
+
+
+def test_vi_is_r2_over_r1_times_vr1(campaign):
+    """V_I = (R2/R1) V_R1 with R2 = 2 R1 (same rppd strips): an independent ratio check."""
+    for c in campaign["results"]["schematic"]["corners"].values():
+        assert abs(c["vi"] / c["vr1"] - 2.0) < 0.02
+
+
+def test_supply_current_by_hand(campaign):
+    """Five branches of I = V_R1/R1 plus start-up: I_DD / (5 V_R1 / R1) within 10 %."""
+    c = campaign["results"]["schematic"]["corners"]["tt"]
+    r1 = 2 * (260.0 * 150e-6 / 0.506e-6 + 140.0)       # two rppd strips, sheet + heads
+    assert abs(c["idd"] / (5 * c["vr1"] / r1) - 1) < 0.10
+
+
+def test_independent_n_check(campaign):
+    ns = campaign["results"]["schematic"]["nslope"]
+    tol = campaign["block"].spec.checks["nslope"]["tolerance"]
+    assert set(ns) == {"tt", "ff", "ss"}
+    for cn, r in ns.items():
+        assert 1.1 < r["n"] < 1.5, cn
+        assert abs(r["vr1_pred"] / r["vr1_sim"] - 1) <= tol, cn
+
+
+def test_monte_carlo_is_the_fixed_seed_count(campaign):
+    mc = campaign["results"]["schematic"]["mc"]
+    c = campaign["block"].spec.conditions
+    assert mc["samples"] == c["mc_samples_ci"] == 40 and mc["seed0"] == c["mc_seed"]
+
+
+def test_drc_clean(campaign):
+    assert campaign["results"]["drc"] == {"count": 0, "rules": {}, "passed": True}
+
+
+def test_lvs_match(campaign):
+    assert campaign["results"]["lvs"]["match"] is True
+
+
+def test_guard_ring(campaign):
+    assert campaign["results"]["guard_ring"]["ok"] is True
+
+
+def test_extracted_resimulation(campaign):
+    res = campaign["results"]
+    assert res["pex"]["extractor"]
+    ext, sch = res["extracted"], res["schematic"]
+    assert set(ext["corners"]) == set(sch["corners"])
+    for cn in sch["corners"]:
+        # parasitic C cannot move DC figures much; a wrong pin mapping would
+        assert abs(ext["corners"][cn]["idd"] / sch["corners"][cn]["idd"] - 1) < 0.05
+        assert abs(ext["corners"][cn]["vi"] / sch["corners"][cn]["vi"] - 1) < 0.05
+
+
+def test_area_within_brief(campaign):
+    assert 0 < campaign["results"]["figures"]["area"] <= campaign["block"].spec.row("area").limit
+
+
+def test_spec_check_and_unmet_list_agree(campaign):
+    """What CI prints: every binding miss is on the list, nothing listed passes."""
+    figs = {}
+    probs = []
+    for b in project.blocks_with("spec.yaml"):
+        if b.results():
+            figs[b.name] = steps.figures(b)
+            probs += steps.signoff_problems(b)
+    stats = unmet.statuses(all_specs(project.ROOT), figs)
+    probs += unmet.gate(stats, unmet.load_list(project.ROOT))
+    print(unmet.render(unmet.load_list(project.ROOT), stats))
+    assert probs == []
+
+
+def test_datasheet_regenerates(campaign, kit, tmp_path):
+    b = campaign["block"]
+    out = write(b.spec, kit, b.results(), tmp_path / "datasheet.md", "ci")
+    text = out.read_text()
+    for r in b.spec.rows:
+        assert f"| {r.id} |" in text
+    assert "Independent check" in text and (tmp_path / "tsense_fe_vt.png").is_file()
+
+
+def test_calibration_points_come_from_the_spec(campaign, kit, monkeypatch):
+    """Re-measure the CI run with spies: the trims use the spec's temperatures and order."""
+    b = campaign["block"]
+    spec = b.spec
+    seen = {}
+    two, one, master = calibration.two_point, calibration.one_point, calibration.master_curve
+    monkeypatch.setattr(calibration, "two_point", lambda *a, **k: seen.setdefault("two", a[4]) and two(*a, **k))
+    monkeypatch.setattr(calibration, "one_point", lambda *a, **k: seen.setdefault("one", a[4]) and one(*a, **k))
+    monkeypatch.setattr(calibration, "master_curve",
+                        lambda t, v, order=2: seen.setdefault("order", order) and master(t, v, order))
+    flow = b.module("flow")
+    flow.measure(kit, spec, (b.build / "sim_schematic").resolve(), spec.conditions["mc_samples_ci"],
+                 spec.conditions["corners"])
+    assert list(seen["two"]) == spec.conditions["cal_two_point"] == [-10, 65]
+    assert seen["one"] == spec.conditions["cal_one_point"] == 30
+    assert seen["order"] == spec.conditions["master_order"] == 2
