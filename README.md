@@ -1,0 +1,80 @@
+# Avocet
+
+Avocet is a Python verification kit for analog blocks. It takes xschem designs on IHP SG13G2 and runs
+them through ngspice benches at corners and fixed-seed Monte Carlo, calibration and yield figures,
+the kit's KLayout DRC and LVS, parasitic extraction and re-simulation, and it writes a datasheet per
+block. The blocks it is proven on are built and laid out in this repository (`blocks/`).
+
+## Set-up and the two commands
+
+On a fresh `chip` machine (ngspice, xschem, KLayout, Magic and the IHP kit under `$PDK_ROOT` come with it):
+
+    make          # set-up, then sign off every block and regenerate its datasheet (full corners, 200 MC)
+    make test     # set-up, then the test suite: CI sign-off of tsense_fe, planted faults, edge cases
+
+Both create `.venv` (Python 3.11, pinned `requirements.txt`) and `.venv-pex` (klayout-pex, which
+needs Python 3.12 or newer, pinned in `requirements-pex.txt`) on first use. CI runs `.ci/run`,
+which calls `make test` and then prints the spec check and the unmet list (`make check`).
+
+Step targets, each for `BLOCKS=...` (default: every block with benches):
+
+| target | what it runs |
+|---|---|
+| `make sim` | schematic benches at the spec's CI corners (tt, ff, ss) and 40 Monte Carlo samples |
+| `make mc` | all five corner sets and the full Monte Carlo count |
+| `make layout` / `drc` / `lvs` / `pex` | layout script, kit DRC deck, kit LVS deck + guard-ring check, extraction + extracted re-simulation |
+| `make datasheet` | `blocks/<block>/datasheet.md` from the last results |
+| `make check` | every measured figure against its spec table; prints the unmet list |
+| `make release VERSION=x` | cuts a release; refused while the unmet list holds a row |
+
+The same steps are `avocet <step> [block]` (`avocet -h`). Results of each step are merged into
+`build/<block>/results.json`; a failed step keeps what earlier steps wrote.
+
+## How a block is organised
+
+    blocks/<block>/
+      <block>.sch, <block>.sym   xschem schematic and symbol (the design)
+      spec.yaml                  the spec table: every row of the brief, with limit, brief's figure, side,
+                                 conditions, binding/stretch; and the conditions every bench uses
+      benches/*.spice.j2         ngspice control scripts (jinja2), one per bench
+      flow.py                    which runs a bench set needs and how figures are measured from them
+      layout.py                  klayout.db layout script on Avocet's own device primitives
+      datasheet.md               generated
+
+`avocet/kits/ihp_sg13g2/` owns the kit: model libraries, corner sets, layers, rules and the device
+primitives (nmos, pmos, rppd, contacts, vias, tap rings). Another kit (SKY130) is one more folder there.
+
+Data flows one way: xschem -> netlist -> bench (jinja2 deck + corner) -> parallel ngspice runs ->
+measures -> spec check -> datasheet; and layout script -> GDS -> DRC -> LVS -> guard ring ->
+extraction -> the same benches.
+
+## Corners, Monte Carlo, extraction
+
+- Models load through the kit's `.spiceinit` (copied beside each deck) and one `.lib` load each of
+  `cornerMOSlv`, `cornerRES` and `cornerCAP`. Corner sets: `tt` = mos_tt/res_typ/cap_typ;
+  `ff` = mos_ff/res_bcs/cap_bcs and `ss` = mos_ss/res_wcs/cap_wcs (the front-end's current is
+  n*kT/q*ln4/R1, so low rppd sheet resistance with fast MOS is the high-current end and the reverse is
+  the low-current, slow-start end); `sf`, `fs` with typical passives.
+- Monte Carlo uses the kit's mismatch sections (mos_tt_mismatch/res_typ_mismatch/cap_typ_mismatch):
+  sample k runs with `setseed` = mc_seed + k from the spec. CI runs 40 samples, `make mc` 200.
+- Every ngspice run is single-threaded (`set num_threads=1`) in its own run folder; runs go in
+  parallel (`AVOCET_JOBS` caps the workers). Limits are counts (samples, sweep points), never seconds.
+- The kit ships one interconnect stack, so every corner set is re-simulated on the same typical RC
+  extraction. Extraction is klayout-pex (2.5D, CC mode) and falls back to Magic's extractor
+  (`ext2spice cthresh 0`; never `extresist`) where kpex cannot run; the datasheet says which ran.
+
+## The unmet list
+
+`UNMET.yaml` holds every binding row not yet met. CI prints it every run and fails when it disagrees
+with the measurements (a binding miss not on the list, or a listed row that passes). Stretch rows
+are measured and printed and gate nothing. `avocet release` refuses while the list holds a row;
+after a release, any miss fails CI.
+
+## Packages and licence
+
+The kit uses numpy, scipy, spicelib, jinja2, matplotlib, PyYAML, klayout (Python module) and pytest,
+and klayout-pex in its own venv. pandas, named in the brief, is served but not needed so far: the
+figures are small dictionaries and numpy arrays.
+
+spicelib is GPL-3.0 and klayout-pex GPL-3.0-or-later; Avocet is therefore licensed
+**GPL-3.0-or-later** (see `LICENSE` and `COPYING`).
