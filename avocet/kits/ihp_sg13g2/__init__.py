@@ -28,9 +28,11 @@ CORNERS = {
     "sf": CornerSet("sf", "mos_sf", "res_typ", "cap_typ", "skewed: slow nMOS, fast pMOS"),
     "fs": CornerSet("fs", "mos_fs", "res_typ", "cap_typ", "skewed: fast nMOS, slow pMOS"),
 }
-# Monte Carlo: process and mismatch together, from the kit's statistical sections.
-MC_CORNER = CornerSet("mc", "mos_tt_stat", "res_typ_stat", "cap_typ_stat",
-                      "typical mean with statistical process and mismatch")
+# Monte Carlo samples device mismatch, which is what calibration cannot remove; global process
+# spread is covered by the corner sets. The kit's _stat (global) and _mismatch sections cannot be
+# loaded together (one .lib load each), so the mismatch sections are the Monte Carlo corner.
+MC_CORNER = CornerSet("mc", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch",
+                      "typical mean with device mismatch")
 
 
 @dataclass(frozen=True)
