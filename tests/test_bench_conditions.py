@@ -1,0 +1,99 @@
+"""The decks the benches render use exactly the spec table's corners, supplies, temperatures,
+ramp, limits, seeds and the kit's corner-RC pairing."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from avocet import project
+from avocet.kits import get_kit
+
+
+@pytest.fixture(scope="module")
+def decks(tmp_path_factory):
+    kit = get_kit("ihp-sg13g2")
+    b = project.block("tsense_fe")
+    spec = b.spec
+    tmp = tmp_path_factory.mktemp("plan")
+    dut = tmp / "dut.spice"
+    dut.write_text(".subckt tsense_fe VDD VSS VI VS1\nXMP2 vg vg VDD VDD sg13_lv_pmos w=32u l=4u ng=4 m=1\n.ends\n")
+    flow = b.module("flow")
+    jobs = flow.plan(kit, spec, dut, tmp, spec.conditions["mc_samples_ci"], spec.conditions["corners"])
+    return kit, spec, {j.name: Path(j.deck).read_text() for j in jobs}
+
+
+def _libs(text):
+    return re.findall(r"^\.lib \S+/(corner\w+)\.lib (\S+)$", text, re.M)
+
+
+def test_every_deck_loads_each_corner_library_once(decks):
+    kit, spec, d = decks
+    for name, text in d.items():
+        libs = _libs(text)
+        assert [l[0] for l in libs] == ["cornerMOSlv", "cornerRES", "cornerCAP"], name
+        assert ".spiceinit" not in text  # copied beside the deck, not included
+
+
+def test_corner_sets_are_the_spec_corners(decks):
+    kit, spec, d = decks
+    used = {n.split("_")[1] for n in d if n.startswith("dc_")}
+    assert used == set(spec.conditions["corners"]) == {"tt", "ff", "ss"}
+    for cn in used:
+        c = kit.corner(cn)
+        assert _libs(d[f"dc_{cn}_1.20V"]) == [("cornerMOSlv", c.mos), ("cornerRES", c.res), ("cornerCAP", c.cap)]
+    # the extremes pair MOS and resistor corners in the direction that moves the PTAT current together
+    assert (kit.corner("ff").mos, kit.corner("ff").res) == ("mos_ff", "res_bcs")
+    assert (kit.corner("ss").mos, kit.corner("ss").res) == ("mos_ss", "res_wcs")
+
+
+def test_supplies_and_temperatures(decks):
+    kit, spec, d = decks
+    c = spec.conditions
+    vdds = sorted({float(re.search(r"^Vdd vdd 0 (\S+)$", t, re.M).group(1))
+                   for n, t in d.items() if n.startswith("dc_")})
+    assert vdds == [c["vdd_range"][0], c["vdd"], c["vdd_range"][1]] == [1.08, 1.2, 1.32]
+    for n, t in d.items():
+        if n.startswith(("dc_", "mc_")):
+            assert re.search(rf"^dc temp {c['temp_range'][0]} {c['temp_range'][1]} 1$", t, re.M), n
+    starts = {int(re.search(r"^\.temp (\S+)$", t, re.M).group(1)) for n, t in d.items() if n.startswith("startup")}
+    assert sorted(starts) == c["startup_temps"] == [-20, 27, 80]
+
+
+def test_startup_ramp_and_window_follow_the_spec(decks):
+    kit, spec, d = decks
+    t = d["startup_tt_27C"]
+    assert f"PWL(0 0 {spec.conditions['startup_ramp']} {spec.conditions['vdd']})" in t
+    tstop = float(re.search(r"^tran \S+ (\S+)", t, re.M).group(1))
+    assert tstop == pytest.approx(3 * spec.row("startup").limit)  # window 3x the limit: a miss is seen
+
+
+def test_monte_carlo_seeds_and_count(decks):
+    kit, spec, d = decks
+    mc = sorted(n for n in d if n.startswith("mc_"))
+    assert len(mc) == spec.conditions["mc_samples_ci"] == 40
+    seeds = [int(re.search(r"^setseed (\d+)$", d[n], re.M).group(1)) for n in mc]
+    assert seeds == list(range(spec.conditions["mc_seed"], spec.conditions["mc_seed"] + 40))
+    assert _libs(d[mc[0]]) == [("cornerMOSlv", "mos_tt_mismatch"), ("cornerRES", "res_typ_mismatch"),
+                               ("cornerCAP", "cap_typ_mismatch")]
+
+
+def test_one_thread_per_run(decks):
+    for n, t in decks[2].items():
+        assert "set num_threads=1" in t, n
+
+
+def test_nslope_bench_uses_the_pair_device_and_check_temperature(decks):
+    kit, spec, d = decks
+    chk = spec.checks["nslope"]
+    for cn in chk["corners"]:
+        t = d[f"nslope_{cn}"]
+        assert "XM1 g g s s sg13_lv_pmos w=32u l=4u ng=4 m=1" in t
+        assert re.search(rf"^\.temp {chk['temp']}$", t, re.M)
+
+
+def test_rc_corners_match_the_kit(decks):
+    kit, spec, d = decks
+    # the kit has one typical interconnect stack: every corner set pairs with it
+    assert list(kit.rc_corners) == spec.conditions["rc_corners"] == ["typical"]
