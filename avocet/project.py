@@ -4,6 +4,7 @@ from __future__ import annotations
 import importlib.util
 import json
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,6 +43,7 @@ class Block:
             raise AvocetError(f"block {self.name} has no {name}.py", path)
         spec = importlib.util.spec_from_file_location(f"avocet_block_{self.name}_{name}", path)
         mod = importlib.util.module_from_spec(spec)
+        sys.modules[spec.name] = mod  # dataclasses look their module up while the class is built
         spec.loader.exec_module(mod)
         return mod
 

@@ -7,12 +7,12 @@ sign-off run (ci). Kit: ihp-sg13g2. Do not edit by hand.
 
 | Row | Parameter | Kind | Side | Limit | Brief | Schematic | Extracted | Status |
 |---|---|---|---|---|---|---|---|---|
-| idd | Supply current | binding | max | 4e-06 A | 4e-06 | 1.601e-06 | - | pass |
-| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.2643 | - | pass |
-| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.6757 | - | fail |
-| startup | Start-up time after a supply ramp | binding | max | 2e-05 s | 2e-05 | 1.466e-05 | - | pass |
-| area | Layout area | binding | max | 0.02 mm2 | 0.02 | - | - | unmeasured |
-| err_1pt | Temperature error after one-point calibration (3 sigma) | stretch | max | 2 degC | 2 | 0.3957 | - | pass |
+| idd | Supply current | binding | max | 4e-06 A | 4e-06 | 1.961e-06 | 1.961e-06 | pass |
+| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.2393 | - | pass |
+| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.216 | 0.2154 | pass |
+| startup | Start-up time after a supply ramp | binding | max | 2e-05 s | 2e-05 | 1.634e-05 | 1.558e-05 | pass |
+| area | Layout area | binding | max | 0.02 mm2 | 0.02 | 0.00869 | - | pass |
+| err_1pt | Temperature error after one-point calibration (3 sigma) | stretch | max | 2 degC | 2 | 7.994 | - | fail |
 
 Conditions of each row:
 
@@ -31,9 +31,12 @@ Extraction uses the kit's single typical interconnect stack for every corner.
 
 | Corner | View | I_DD (uA) | V_R1 (mV) | V_I (mV) | V_I at -20 / 80 C (mV) | Supply shift (C) | Start-up (us) |
 |---|---|---|---|---|---|---|---|
-| tt | schematic | 1.601 | 47.09 | 94.28 | 78.78 / 112.53 | 0.628 | 13.06 |
-| ff | schematic | 1.859 | 47.43 | 94.94 | 79.37 / 113.29 | 0.661 | 11.78 |
-| ss | schematic | 1.411 | 46.80 | 93.67 | 78.22 / 111.85 | 0.676 | 14.66 |
+| tt | schematic | 1.961 | 46.99 | 93.84 | 78.42 / 112.00 | 0.134 | 14.22 |
+| ff | schematic | 2.303 | 47.31 | 94.43 | 78.95 / 112.69 | 0.216 | 12.44 |
+| ss | schematic | 1.708 | 46.72 | 93.30 | 77.92 / 111.39 | 0.128 | 16.34 |
+| tt | extracted | 1.961 | 46.99 | 93.84 | 78.42 / 112.00 | 0.134 | 13.24 |
+| ff | extracted | 2.303 | 47.31 | 94.43 | 78.95 / 112.69 | 0.215 | 11.96 |
+| ss | extracted | 1.708 | 46.72 | 93.30 | 77.92 / 111.39 | 0.129 | 15.58 |
 
 
 ## Independent check: n from the subthreshold slope
@@ -44,16 +47,25 @@ simulated V_R1 within 3.0 %.
 
 | Corner | n | I_op (nA) | n*kT/q*ln4 (mV) | V_R1 simulated (mV) | ratio | verdict |
 |---|---|---|---|---|---|---|
-| tt | 1.3048 | 308.9 | 46.785 | 47.094 | 0.9935 | pass |
-| ff | 1.3134 | 345.6 | 47.095 | 47.426 | 0.9930 | pass |
-| ss | 1.2974 | 279.1 | 46.519 | 46.802 | 0.9940 | pass |
+| tt | 1.3043 | 307.5 | 46.769 | 46.994 | 0.9952 | pass |
+| ff | 1.3129 | 343.7 | 47.075 | 47.311 | 0.9950 | pass |
+| ss | 1.2970 | 278.0 | 46.506 | 46.717 | 0.9955 | pass |
 
 
 ## Monte Carlo
 
 40 samples, seeds 1000..1039, kit mismatch sections; V_I at
-27 C: mean 94.261 mV, sigma 0.417 mV.
+27 C: mean 94.628 mV, sigma 4.158 mV.
 
+
+## Layout sign-off
+
+| Step | Result |
+|---|---|
+| DRC (kit deck, no density) | 0 violations |
+| LVS (kit deck, deep) | match |
+| Guard ring | closed, encloses devices |
+| Extraction | kpex 0.6.12 2.5D CC |
 
 
 ![V_R1 and V_I over temperature](tsense_fe_vt.png)
