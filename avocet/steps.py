@@ -29,9 +29,9 @@ def symbol_pins(block) -> list[str]:
     return pins
 
 
-def netlists(kit, block, schematic: Path | None = None):
+def netlists(kit, block, schematic: Path | None = None, out: Path | None = None):
     sch = schematic or block.schematic
-    out = block.build / "netlist"
+    out = out or block.build / "netlist"
     say(f"{block.name}: netlisting {sch.name}")
     return netlistmod.netlist(kit, sch, out), netlistmod.netlist(kit, sch, out, lvs=True)
 

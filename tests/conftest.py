@@ -38,7 +38,8 @@ def ratio_fault_schematic(block, out_dir: Path) -> Path:
 
 
 def _run_ratio_fault(kit, block, root):
-    sim_nl, _ = steps.netlists(kit, block, ratio_fault_schematic(block, root / "ratio"))
+    sim_nl, _ = steps.netlists(kit, block, ratio_fault_schematic(block, root / "ratio" / "sch"),
+                               root / "ratio" / "netlist")
     flow = block.module("flow")
     return flow.simulate(kit, block.spec, sim_nl, (root / "ratio" / "sim").resolve(), 0, ["tt"])
 

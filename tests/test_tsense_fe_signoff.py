@@ -33,10 +33,11 @@ def test_vi_is_r2_over_r1_times_vr1(campaign):
 
 
 def test_supply_current_by_hand(campaign):
-    """Five branches of I = V_R1/R1 plus start-up: I_DD / (5 V_R1 / R1) within 10 %."""
+    """Six branches of I = V_R1/R1 (core pair, output, two cascode biases, regulation) plus the
+    start-up pull-up: I_DD / (6 V_R1 / R1) within 10 %."""
     c = campaign["results"]["schematic"]["corners"]["tt"]
     r1 = 2 * (260.0 * 150e-6 / 0.506e-6 + 140.0)       # two rppd strips, sheet + heads
-    assert abs(c["idd"] / (5 * c["vr1"] / r1) - 1) < 0.10
+    assert abs(c["idd"] / (6 * c["vr1"] / r1) - 1) < 0.10
 
 
 def test_independent_n_check(campaign):
