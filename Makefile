@@ -46,7 +46,7 @@ check: setup
 	$(AVOCET) check
 
 test: setup
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -v
 
 release: setup
 	$(AVOCET) release $(VERSION)

@@ -96,6 +96,7 @@ def cmd_check(a, kit):
     problems = []
     for b in project.blocks_with("spec.yaml"):
         if b.results():
+            print(steps.report(b))
             figs[b.name] = steps.figures(b)
             problems += steps.signoff_problems(b)
     stats = unmet.statuses(specs, figs)

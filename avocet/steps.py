@@ -155,8 +155,49 @@ def signoff_problems(block) -> list[str]:
         vc = (res.get(view) or {}).get("vr1_check")
         if vc is not None and not vc["pass"]:
             probs.append(f"{block.name}: {view} V_R1 {vc['vr1']:.4g} V outside {vc['range']}")
+    for f, r in (res.get("faults") or {}).items():
+        if not r["caught"]:
+            probs.append(f"{block.name}: planted fault {f} not caught by {r['check']}")
     ns = (res.get("schematic") or {}).get("nslope")
     if ns is not None and not all(v["pass"] for v in ns.values()):
         probs.append(f"{block.name}: n-slope check fails: " +
                      ", ".join(f"{k} ratio {v['ratio']:.3f}" for k, v in ns.items()))
     return probs
+
+
+def report(block) -> str:
+    """The sign-off summary CI prints for a block."""
+    res = block.results()
+    if not res:
+        return f"{block.name}: no results"
+    out = [f"== {block.name} sign-off =="]
+    nl = block.build / "netlist" / f"{block.name}.spice"
+    if nl.is_file():
+        out.append(f"netlist: {nl} ({sum(1 for l in nl.read_text().splitlines() if l[:1] in 'XMR')} devices)")
+    for view in ("schematic", "extracted"):
+        for cn, c in (res.get(view) or {}).get("corners", {}).items():
+            out.append(f"{view:10s} {cn}: I_DD {c['idd'] * 1e6:.3f} uA, V_R1 {c['vr1'] * 1e3:.2f} mV, "
+                       f"V_I {c['vi'] * 1e3:.2f} mV, supply shift {c['supply_shift']:.3f} C, "
+                       f"start-up {c['startup'] * 1e6:.2f} us")
+    for cn, c in ((res.get("schematic") or {}).get("nslope") or {}).items():
+        out.append(f"n check {cn}: n {c['n']:.4f} -> n*kT/q*ln4 {c['vr1_pred'] * 1e3:.3f} mV vs V_R1 "
+                   f"{c['vr1_sim'] * 1e3:.3f} mV ({'pass' if c['pass'] else 'FAIL'})")
+    mc = (res.get("schematic") or {}).get("mc")
+    if mc:
+        f = res["schematic"]["figures"]
+        out.append(f"Monte Carlo {mc['samples']} samples: two-point 3-sigma {f['err_2pt']:.3f} C, "
+                   f"one-point 3-sigma {f['err_1pt']:.3f} C")
+    if "drc" in res:
+        out.append(f"DRC: {res['drc']['count']} violations {res['drc']['rules'] or ''}")
+    if "lvs" in res:
+        out.append(f"LVS: {'match' if res['lvs']['match'] else 'MISMATCH ' + str(res['lvs']['mismatches'][:3])}")
+    if "guard_ring" in res:
+        out.append(f"guard ring: {'ok' if res['guard_ring']['ok'] else 'FAIL'} ({res['guard_ring']['reason']})")
+    if "pex" in res:
+        out.append(f"extraction: {res['pex']['extractor']}"
+                   + (f" (fallback: {res['pex']['fallback']})" if res['pex'].get('fallback') else ""))
+    if "area" in res.get("figures", {}):
+        out.append(f"area: {res['figures']['area']:.5f} mm2")
+    for f, r in (res.get("faults") or {}).items():
+        out.append(f"planted fault {f}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['check']} ({r['detail']})")
+    return "\n".join(out)

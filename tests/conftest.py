@@ -69,4 +69,21 @@ def campaign(kit):
         main.result()
         out = {"block": block, "results": block.results(), "ratio": ratio.result(),
                "faults": {f: fu.result() for f, fu in faults.items()}}
+    block.save("faults", fault_outcomes(out))
     return out
+
+
+def fault_outcomes(out) -> dict:
+    """What CI prints about each planted fault: the check that must catch it and whether it did."""
+    r = out["ratio"]
+    rows = {"pair_ratio_1to1": {"check": "V_R1 range + n check",
+                                "caught": not r["vr1_check"]["pass"] and not any(v["pass"] for v in r["nslope"].values()),
+                                "detail": f"V_R1 {r['vr1_check']['vr1'] * 1e3:.2f} mV"}}
+    for f, res in out["faults"].items():
+        kind = LAYOUT_FAULTS[f]
+        caught = {"lvs": lambda x: not x.match, "drc": lambda x: not x.passed,
+                  "guard_ring": lambda x: not x.ok}[kind](res)
+        detail = {"lvs": lambda x: "; ".join(x.mismatches[:2]), "drc": lambda x: str(x.rules),
+                  "guard_ring": lambda x: x.reason}[kind](res)
+        rows[f] = {"check": kind, "caught": caught, "detail": detail[:160]}
+    return rows
