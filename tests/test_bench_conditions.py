@@ -73,7 +73,7 @@ def test_monte_carlo_seeds_and_count(decks):
     kit, spec, d = decks
     mc = sorted(n for n in d if n.startswith("mc_"))
     assert len(mc) == spec.conditions["mc_samples_ci"] == 40
-    seeds = [int(re.search(r"^setseed (\d+)$", d[n], re.M).group(1)) for n in mc]
+    seeds = [int(re.search(r"^\.option seed=(\d+)$", d[n], re.M).group(1)) for n in mc]
     assert seeds == list(range(spec.conditions["mc_seed"], spec.conditions["mc_seed"] + 40))
     assert _libs(d[mc[0]]) == [("cornerMOSlv", "mos_tt_mismatch"), ("cornerRES", "res_typ_mismatch"),
                                ("cornerCAP", "cap_typ_mismatch")]

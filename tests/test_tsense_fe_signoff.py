@@ -121,3 +121,22 @@ def test_calibration_points_come_from_the_spec(campaign, kit, monkeypatch):
     assert list(seen["two"]) == spec.conditions["cal_two_point"] == [-10, 65]
     assert seen["one"] == spec.conditions["cal_one_point"] == 30
     assert seen["order"] == spec.conditions["master_order"] == 2
+
+
+def test_monte_carlo_is_reproducible_by_seed(campaign, kit, tmp_path):
+    """Same seed, same sample; another seed, another sample (the seed is set before parsing)."""
+    from avocet import bench, ngspice
+    from avocet.rawdata import read_raw
+    b = campaign["block"]
+    c = b.spec.conditions
+    dut = (b.build / "netlist" / "tsense_fe.spice").resolve()
+    jobs = []
+    for name, seed in (("a", 1000), ("b", 1000), ("c", 1001)):
+        d = bench.render(b.dir / "benches" / "dc_temp.spice.j2", tmp_path / name / "dc_temp.spice",
+                         models=bench.model_lines(kit, kit.mc_corner), corner=kit.mc_corner, dut=dut,
+                         vdd=c["vdd"], tmin=27, tmax=28, tstep=1, probe_internal=False, seed=seed)
+        jobs.append(ngspice.Job(name, d, ["dc_temp.raw"]))
+    ngspice.run_many(kit, jobs, workers=3)
+    vi = {n: read_raw(tmp_path / n / "dc_temp.raw")["v(vi)"] for n in "abc"}
+    assert np.array_equal(vi["a"], vi["b"])
+    assert not np.allclose(vi["a"], vi["c"], rtol=1e-6, atol=0)

@@ -1,4 +1,8 @@
 * tsense_fe: DC sweep over temperature at one supply ({{ corner.name }}, {{ vdd }} V)
+{%- if seed is defined %}
+* Monte Carlo sample: the seed must be set before the models' agauss() are drawn at parse time
+.option seed={{ seed }}
+{%- endif %}
 {{ models }}
 .include {{ dut }}
 Vdd vdd 0 {{ vdd }}
@@ -6,9 +10,6 @@ Vss vss 0 0
 X1 vdd vss vi vs1 tsense_fe
 .control
 set num_threads=1
-{%- if seed is defined %}
-setseed {{ seed }}
-{%- endif %}
 dc temp {{ tmin }} {{ tmax }} {{ tstep }}
 let vr1 = v(vdd) - v(vs1)
 let idd = -i(vdd)
