@@ -49,3 +49,16 @@ def test_signoff_problems_flag_failed_steps(tmp_path, monkeypatch):
         b.save(key, bad)
         assert any(word in p for p in steps.signoff_problems(b))
         b.save(key, good[key])
+
+
+def test_finger_count_is_compared(campaign, tmp_path):
+    """The kit deck ignores ng; the LVS step compares drawn gate fingers with it, both ways."""
+    from avocet.signoff.lvs import finger_mismatches
+    b = campaign["block"]
+    lvsdb = b.build / "lvs" / "tsense_fe.lvsdb"
+    good = b.build / "netlist" / "tsense_fe_lvs.spice"
+    assert finger_mismatches(lvsdb, good) == []
+    for wrong in ("ng=15", "ng=17"):
+        bad = tmp_path / f"{wrong}.spice"
+        bad.write_text(good.read_text().replace("w=128u l=4u ng=16", f"w=128u l=4u {wrong}"))
+        assert finger_mismatches(lvsdb, bad) == [f"device MMP1: {wrong} in the schematic, 16 gate fingers drawn"]

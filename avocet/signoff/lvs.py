@@ -160,6 +160,12 @@ def run_lvs(kit, gds, topcell: str, netlist, run_dir, run_mode: str = "deep",
                           + first_error(klog, log), klog)
     details = lvsdb_mismatches(lvsdb, topcell)
     match = verdict and not any(not d.startswith("  ") for d in details)
+    # The deck compares W and L but not ng: a device drawn with the right total width and
+    # the wrong finger count would pass, so the fingers are compared here.
+    fingers = finger_mismatches(lvsdb, netlist) if verdict else []
+    if fingers:
+        match = False
+        details = fingers + details
     if not match and not details:
         # The cross-reference pairs everything, so the deck failed its strict
         # port check (flag_missing_ports): a pin label is missing or misnamed.
@@ -168,3 +174,37 @@ def run_lvs(kit, gds, topcell: str, netlist, run_dir, run_mode: str = "deep",
     return LvsResult(match=bool(match), mismatches=details, lvsdb=lvsdb, log=klog,
                      extracted_netlist=extracted if extracted.is_file() else None,
                      exit_code=code, seconds=seconds)
+
+
+def finger_counts(lvsdb, spice) -> list[tuple[str, int, int]]:
+    """(schematic device, ng in the netlist, gate fingers extracted) for each matched MOS.
+
+    The kit's deck has no ng parameter: it merges parallel fingers into one device
+    and keeps the merged ones as combined abstracts, so fingers = 1 + their count.
+    """
+    import klayout.db as kdb
+    ng = {}
+    for line in Path(spice).read_text().splitlines():
+        f = line.split()
+        if f and f[0][0] in "Mm":
+            kv = dict(t.split("=", 1) for t in f if "=" in t)
+            ng[f[0].upper()] = int(kv.get("ng", 1))
+    db = kdb.LayoutVsSchematic()
+    db.read(str(lvsdb))
+    xr = db.xref()
+    out = []
+    for cp in xr.each_circuit_pair():
+        for dp in xr.each_device_pair(cp):
+            lay, sch = dp.first(), dp.second()
+            if lay is None or sch is None or not lay.device_class().name.startswith("sg13_"):
+                continue
+            name = sch.expanded_name().upper()
+            # the reader drops the CDL device letter: MMP1 in the netlist is MP1 here
+            key = next((k for k in ("M" + name, name) if k in ng), "M" + name)
+            out.append((key, ng.get(key, 1), 1 + len(list(lay.each_combined_abstract()))))
+    return sorted(out)
+
+
+def finger_mismatches(lvsdb, spice) -> list[str]:
+    return [f"device {n}: ng={want} in the schematic, {got} gate fingers drawn"
+            for n, want, got in finger_counts(lvsdb, spice) if want != got]

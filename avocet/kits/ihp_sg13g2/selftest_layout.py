@@ -188,30 +188,9 @@ def build_extra(outdir: Path) -> tuple[Path, Path]:
 
 
 def finger_check(lvsdb: Path, spice: Path) -> list[tuple[str, int, int]]:
-    """(schematic device, ng in the netlist, gate fingers extracted) for each matched MOS.
-
-    The deck has no ng parameter: it merges parallel fingers into one device
-    and keeps the merged ones as combined abstracts, so fingers = 1 + their count.
-    """
-    ng = {}
-    for line in spice.read_text().splitlines():
-        f = line.split()
-        if f and f[0][0] in "Mm":
-            kv = dict(t.split("=", 1) for t in f if "=" in t)
-            ng[f[0].upper()] = int(kv.get("ng", 1))
-    db = kdb.LayoutVsSchematic()
-    db.read(str(lvsdb))
-    xr = db.xref()
-    out = []
-    for cp in xr.each_circuit_pair():
-        for dp in xr.each_device_pair(cp):
-            lay, sch = dp.first(), dp.second()
-            if lay is None or sch is None or not lay.device_class().name.startswith("sg13_"):
-                continue
-            name = sch.expanded_name().upper()
-            name = name if name.startswith("M") else "M" + name
-            out.append((name, ng.get(name, 1), 1 + len(list(lay.each_combined_abstract()))))
-    return sorted(out)
+    """(schematic device, ng in the netlist, gate fingers extracted) for each matched MOS."""
+    from avocet.signoff.lvs import finger_counts
+    return finger_counts(lvsdb, spice)
 
 
 def main(argv=None) -> int:
