@@ -55,6 +55,11 @@ class Block:
         p = self.results_path
         return json.loads(p.read_text()) if p.is_file() else {}
 
+    def start_run(self) -> None:
+        """A new sign-off starts from no results; the last run's are kept as results.prev.json."""
+        if self.results_path.is_file():
+            self.results_path.replace(self.results_path.with_name("results.prev.json"))
+
     def save(self, key: str, value) -> None:
         """Merge one step's results; earlier steps' results stay."""
         data = self.results()

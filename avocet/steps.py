@@ -112,6 +112,7 @@ def pex(kit, block, gds: Path, lvs_netlist: Path, mode: str = "ci"):
 
 def signoff(kit, block, mode: str = "ci"):
     """Every step for one block; the figures that need a layout are added to `figures`."""
+    block.start_run()
     sim_nl, lvs_nl = netlists(kit, block)
     simulate(kit, block, mode, dut=sim_nl)
     if not (block.dir / "layout.py").is_file():
