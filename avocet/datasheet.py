@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from avocet.unmet import _fmt
+from avocet.unmet import fmt
 
 
 def combine(row, sch, ext):
@@ -42,7 +42,6 @@ def plot(results: dict, out: Path) -> Path:
 
 
 def write(spec, kit, results: dict, out: Path, mode: str) -> Path:
-    from avocet.spec import Row  # noqa: F401  (rows come from spec)
     sch = (results.get("schematic") or {}).get("figures", {})
     ext = (results.get("extracted") or {}).get("figures", {})
     extra = results.get("figures", {})
@@ -51,9 +50,9 @@ def write(spec, kit, results: dict, out: Path, mode: str) -> Path:
         s, e = sch.get(r.id, extra.get(r.id)), ext.get(r.id)
         v = combine(r, s, e)
         rows.append(dict(id=r.id, parameter=r.parameter, kind=r.kind, side=r.side,
-                         limit=_fmt(r.limit), brief=_fmt(r.brief), unit=r.unit, conditions=r.conditions,
-                         revised=r.revised, sch=_fmt(s) if s is not None else "-",
-                         ext=_fmt(e) if e is not None else "-", status=r.check(v)))
+                         limit=fmt(r.limit), brief=fmt(r.brief), unit=r.unit, conditions=r.conditions,
+                         revised=r.revised, analysis=r.analysis, sch=fmt(s) if s is not None else "-",
+                         ext=fmt(e) if e is not None else "-", status=r.check(v)))
     corners = []
     for view in ("schematic", "extracted"):
         for cn, c in (results.get(view) or {}).get("corners", {}).items():

@@ -37,7 +37,6 @@ class Job:
 class Result:
     job: Job
     log: Path
-    measures: dict
 
 
 def _scan(log_text: str, deck: Path, log: Path):
@@ -48,17 +47,6 @@ def _scan(log_text: str, deck: Path, log: Path):
             if "line" in msg and m.groups():
                 line = int(m.group(1))
             raise AvocetError(f"ngspice: {msg.format(*m.groups())} (log: {log})", deck, line)
-
-
-def parse_measures(text: str) -> dict:
-    """`meas` results and `print` of scalars: 'name = value' lines."""
-    out = {}
-    for m in re.finditer(r"^\s*([A-Za-z_][\w.\[\]()@#,]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
-        try:
-            out[m.group(1).lower()] = float(m.group(2))
-        except ValueError:
-            pass
-    return out
 
 
 def run(kit, job: Job) -> Result:
@@ -81,7 +69,7 @@ def run(kit, job: Job) -> Result:
         if proc.returncode != 0:
             raise AvocetError(f"ngspice exited {proc.returncode} (log: {log})", deck)
         raise AvocetError(f"ngspice wrote no {missing[0]} (log: {log})", deck)
-    return Result(job, log, parse_measures(proc.stdout))
+    return Result(job, log)
 
 
 def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "runs") -> dict:

@@ -30,7 +30,7 @@ class Row:
     kind: str
     brief: object = None
     revised: str | None = None
-    measured_by: str = ""
+    analysis: str | None = None     # the milestone-1 hand analysis behind the limit
 
     def check(self, value) -> str:
         """'pass', 'fail' or 'unmeasured' for a measured value (None = not measured)."""

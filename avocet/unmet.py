@@ -75,16 +75,16 @@ def render(listed: dict, stats: list[Status]) -> str:
     lines = [f"UNMET LIST ({len(listed['rows'])} binding rows not yet met)"]
     for r in listed["rows"]:
         s = by.get((r["block"], r["id"]))
-        now = f"{s.status}, measured {_fmt(s.value)} vs limit {_fmt(s.limit)} {s.unit}" if s else "unknown row"
+        now = f"{s.status}, measured {fmt(s.value)} vs limit {fmt(s.limit)} {s.unit}" if s else "unknown row"
         lines.append(f"  - {r['block']}.{r['id']}: {now} -- {r.get('why', '')}")
     stretch = [s for s in stats if s.kind == "stretch"]
     for s in stretch:
         lines.append(f"  (stretch, gates nothing) {s.block}.{s.id}: {s.status}, "
-                     f"measured {_fmt(s.value)} vs {_fmt(s.limit)} {s.unit}")
+                     f"measured {fmt(s.value)} vs {fmt(s.limit)} {s.unit}")
     return "\n".join(lines)
 
 
-def _fmt(v):
+def fmt(v):
     if isinstance(v, float):
         return f"{v:.4g}"
     return str(v)

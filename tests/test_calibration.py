@@ -48,5 +48,5 @@ def test_three_sigma_is_mean_plus_three_sd():
 def test_supply_shift_is_spread_of_readings():
     m = calibration.master_curve(T, V_TYP)
     slope = (V_TYP[-1] - V_TYP[0]) / 100
-    shift = calibration.supply_shift(T, {1.08: V_TYP - slope * 0.2, 1.32: V_TYP + slope * 0.3}, V_TYP, m)
+    shift = calibration.supply_shift({1.08: V_TYP - slope * 0.2, 1.32: V_TYP + slope * 0.3}, m)
     assert abs(shift - 0.5) < 0.05

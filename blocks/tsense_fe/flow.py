@@ -69,8 +69,7 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_i
 
 def _dc(run_root, name):
     r = read_raw(Path(run_root) / name / "dc_temp.raw")
-    temps = r.get("temp-sweep", r.get("temp"))
-    return temps, r
+    return r["temp-sweep"], r
 
 
 def startup_time(t, vi, v_dc, settle):
@@ -90,18 +89,15 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
     shifts, starts = [], []
     for cn in corners:
         per = {}
-        curves = {}
-        for v in vdds:
-            temps, r = _dc(run_root, f"dc_{cn}_{v:.2f}V")
-            curves[v] = r
-        temps, nom = _dc(run_root, f"dc_{cn}_{c['vdd']:.2f}V")
+        curves = {v: _dc(run_root, f"dc_{cn}_{v:.2f}V")[1] for v in vdds}
+        nom = curves[c["vdd"]]
+        temps = nom["temp-sweep"]
         per["idd"] = float(np.interp(tn, temps, nom["idd"]))
         per["vr1"] = float(np.interp(tn, temps, nom["vr1"]))
         per["vi"] = float(np.interp(tn, temps, nom["v(vi)"]))
         per["vi_tmin"], per["vi_tmax"] = float(nom["v(vi)"][0]), float(nom["v(vi)"][-1])
         master = calibration.master_curve(temps, nom["v(vi)"], c["master_order"])
-        per["supply_shift"] = calibration.supply_shift(
-            temps, {v: curves[v]["v(vi)"] for v in vdds}, nom["v(vi)"], master)
+        per["supply_shift"] = calibration.supply_shift({v: curves[v]["v(vi)"] for v in vdds}, master)
         shifts.append(per["supply_shift"])
         st = []
         for t in c["startup_temps"]:
