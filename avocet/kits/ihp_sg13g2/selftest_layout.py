@@ -41,6 +41,11 @@ def _rppd_value(w: float, l: float, b: int = 0, m: int = 1) -> float:
     return (70.0e-6 / w + 260.0 * ((b + 1) * l + (1.081 * (w + 6.0e-9) + 0.18e-6) * b) / (w + 6.0e-9)) / m
 
 
+def _rppd_line(name: str, p: str, m: str, w: float, l: float) -> str:
+    """An rppd in the kit's LVS (CDL) form, as xschem writes it with spiceprefix 0."""
+    return f"{name} {p} {m} {_rppd_value(w, l):.6g} $SUB={SUB} $[rppd] w={w:g}u l={l:g}u b=0 m=1"
+
+
 def build(outdir: Path) -> tuple[Path, Path]:
     ly = kdb.Layout()
     ly.dbu = 0.001
@@ -81,10 +86,8 @@ def build(outdir: Path) -> tuple[Path, Path]:
         f".subckt top {' '.join(sorted(set(pins), key=pins.index))}",
         f"M1 nD nG nS {SUB} sg13_lv_nmos w={n.params['w']:g}u l={n.params['l']:g}u ng={n.params['ng']} m=1",
         f"M2 pD pG pS VDD sg13_lv_pmos w={p.params['w']:g}u l={p.params['l']:g}u ng={p.params['ng']} m=1",
-        f"R1 RP RM {_rppd_value(r.params['w'], r.params['l']):.6g} $SUB={SUB} $[rppd] "
-        f"w={r.params['w']:g}u l={r.params['l']:g}u b=0 m=1",
-        f"R2 SP SM {_rppd_value(s.params['w'], s.params['l']):.6g} $SUB={SUB} $[rppd] "
-        f"w={s.params['w']:g}u l={s.params['l']:g}u b=0 m=1",
+        _rppd_line("R1", "RP", "RM", r.params["w"], r.params["l"]),
+        _rppd_line("R2", "SP", "SM", s.params["w"], s.params["l"]),
         ".ends",
         "",
     ]
@@ -165,7 +168,6 @@ def build_extra(outdir: Path) -> tuple[Path, Path]:
     gds = outdir / "extra.gds"
     ly.write(str(gds))
     nets = list(dict.fromkeys(net for net, _, _ in pins))
-    rv = _rppd_value(1, 10)
     lines = [
         "* avocet selftest_layout: edge cases",
         f".subckt extra {' '.join(nets)}",
@@ -173,12 +175,10 @@ def build_extra(outdir: Path) -> tuple[Path, Path]:
         f"M2 bD bG bS {SUB} sg13_lv_nmos w=3u l=0.13u ng=3 m=1",
         "M3 cD cG cS VDD2 sg13_lv_pmos w=1.5u l=0.5u ng=3 m=1",
         "M4 dD dG dS VDD2 sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
-        f"R1 eP eM {_rppd_value(0.5, 0.5):.6g} $SUB={SUB} $[rppd] w=0.5u l=0.5u b=0 m=1",
+        _rppd_line("R1", "eP", "eM", 0.5, 0.5),
         # r4 segment by segment: the form a schematic drawn with four rppd takes.
-        f"R2 fP f1 {rv:.6g} $SUB={SUB} $[rppd] w=1u l=10u b=0 m=1",
-        f"R3 f1 f2 {rv:.6g} $SUB={SUB} $[rppd] w=1u l=10u b=0 m=1",
-        f"R4 f2 f3 {rv:.6g} $SUB={SUB} $[rppd] w=1u l=10u b=0 m=1",
-        f"R5 f3 fM {rv:.6g} $SUB={SUB} $[rppd] w=1u l=10u b=0 m=1",
+        *(_rppd_line(f"R{k + 2}", a, b, 1, 10) for k, (a, b) in
+          enumerate([("fP", "f1"), ("f1", "f2"), ("f2", "f3"), ("f3", "fM")])),
         ".ends",
         "",
     ]
