@@ -10,3 +10,12 @@ class AvocetError(Exception):
         if self.path:
             where = self.path + (f":{line}" if line else "") + ": "
         super().__init__(where + message)
+
+
+class Interrupted(KeyboardInterrupt):
+    """Ctrl-C or SIGTERM ended the runs; str() is one line saying what was stopped.
+
+    A KeyboardInterrupt, so code that lets a Ctrl-C through lets this through too."""
+
+    def __init__(self, message: str = "interrupted"):
+        super().__init__(" ".join(str(message).split()))

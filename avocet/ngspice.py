@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from avocet.errors import AvocetError
+from avocet import procs
+from avocet.errors import AvocetError, Interrupted
 
 # Causes of a failed run, read from its log to name what went wrong.
 FATAL = [
@@ -57,8 +58,8 @@ def run(kit, job: Job) -> Result:
     for o in job.outputs:  # a stale output must not pass for this run's
         (run_dir / o).unlink(missing_ok=True)
     env = dict(os.environ, **kit.env, OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-                          capture_output=True, text=True)
+    proc = procs.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env, stdin=subprocess.DEVNULL,
+                     stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     text = proc.stdout + "\n" + proc.stderr
     log.write_text(text)
     missing = [o for o in job.outputs if not (run_dir / o).is_file()]
@@ -73,12 +74,19 @@ def run(kit, job: Job) -> Result:
 
 
 def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "runs") -> dict:
-    """Runs jobs in parallel; every finished result is kept even if another job fails."""
-    workers = workers or max(1, min(len(jobs), int(os.environ.get("AVOCET_JOBS", os.cpu_count() or 1))))
+    """Runs jobs in parallel; every finished result is kept even if another job fails.
+
+    A KeyboardInterrupt (Ctrl-C, or SIGTERM turned into one) while waiting cancels the
+    queued jobs, ends the running ngspice processes and raises Interrupted saying so."""
+    workers = workers or max(1, min(len(jobs), procs.default_workers()))
     results, errors = {}, []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    pool = ThreadPoolExecutor(max_workers=workers)
+    futs = {}
+    done = 0
+    interrupted = False
+    try:
         futs = {pool.submit(run, kit, j): j for j in jobs}
-        for i, f in enumerate(as_completed(futs), 1):
+        for f in as_completed(futs):
             j = futs[f]
             try:
                 results[j.name] = f.result()
@@ -86,7 +94,21 @@ def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "run
             except AvocetError as e:
                 errors.append(e)
                 state = "FAILED"
-            print(f"  [{i}/{len(jobs)}] {label}: {j.name} {state}", file=sys.stderr, flush=True)
+            done += 1
+            print(f"  [{done}/{len(jobs)}] {label}: {j.name} {state}", file=sys.stderr, flush=True)
+    except KeyboardInterrupt:
+        interrupted = True
+        pool.shutdown(wait=False, cancel_futures=True)
+        ended = procs.end_all()
+        cancelled = sum(f.cancelled() for f in futs)
+        raise Interrupted(f"{label}: interrupted; {done} of {len(jobs)} runs finished, "
+                          f"{cancelled} queued cancelled, {ended} running ended") from None
+    finally:
+        # After an interrupt, no waiting: the workers return as soon as their ngspice
+        # is ended, and the interpreter joins them on exit; a second Ctrl-C during a
+        # join here would end in a traceback.
+        if not interrupted:
+            pool.shutdown(wait=True)
     if errors:
         raise AvocetError("; ".join(str(e) for e in errors[:3]) +
                           (f" (+{len(errors) - 3} more)" if len(errors) > 3 else ""))

@@ -7,6 +7,7 @@ import sys
 import time
 from pathlib import Path
 
+from avocet import procs
 from avocet.errors import AvocetError
 
 
@@ -34,9 +35,10 @@ def run_logged(cmd: list, log: Path, env: dict, cwd: Path | None = None) -> tupl
         fh.write("$ " + " ".join(str(c) for c in cmd) + "\n")
         fh.flush()
         try:
-            proc = subprocess.run([str(c) for c in cmd], stdout=fh, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=env,
-                                  cwd=str(cwd) if cwd else None)
+            # Through the registry, so an interrupt ends a DRC or LVS that takes minutes.
+            proc = procs.run(cmd, stdout=fh, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL, env=env,
+                             cwd=str(cwd) if cwd else None)
         except FileNotFoundError as exc:
             raise AvocetError(f"cannot start {cmd[0]}: {exc.strerror}", log) from None
     return proc.returncode, time.monotonic() - start

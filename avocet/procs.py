@@ -1,0 +1,141 @@
+"""Every external tool run starts here, so one interrupt can end all of them.
+
+Each run gets its own session (start_new_session): a terminal Ctrl-C then reaches
+only our Python process, which ends the runs itself and can say what it stopped,
+instead of ngspice or KLayout dying mid-write on their own and the worker threads
+reporting those deaths as tool failures.
+"""
+from __future__ import annotations
+
+import os
+import re
+import signal
+import subprocess
+import threading
+import time
+
+from avocet.errors import AvocetError, Interrupted
+
+GRACE = 0.5  # seconds a tool gets after SIGTERM before SIGKILL
+
+# An RLock, because the CLI may call end_all from a signal handler that lands
+# while the main thread itself is inside start().
+_lock = threading.RLock()
+_running: set = set()
+_ended: set = set()
+_stopping = False
+
+
+def default_workers() -> int:
+    """Parallel runs: $AVOCET_JOBS, else the CPUs this process may run on.
+
+    Affinity, not os.cpu_count(): under taskset, a cgroup-pinned CI runner or
+    `make -j` slots, cpu_count() names CPUs we are not given and oversubscribes them.
+    An empty AVOCET_JOBS counts as unset, so `AVOCET_JOBS= make` restores the default.
+    """
+    raw = os.environ.get("AVOCET_JOBS", "")
+    if not raw.strip():
+        return len(os.sched_getaffinity(0))
+    m = re.fullmatch(r"\s*(\d+)\s*", raw, re.ASCII)
+    if not m or int(m.group(1)) < 1:
+        raise AvocetError(f"AVOCET_JOBS must be a whole number of parallel runs >= 1, not {raw!r}")
+    return int(m.group(1))
+
+
+def stopping() -> bool:
+    """True once end_all has run: no new tool run will start."""
+    return _stopping
+
+
+def running() -> int:
+    """How many registered tool runs are still running."""
+    with _lock:
+        return sum(p.poll() is None for p in _running)
+
+
+def reset() -> None:
+    """Allow runs again after end_all (for tests; a CLI process simply exits)."""
+    global _stopping
+    with _lock:
+        _stopping = False
+        _ended.clear()
+        _running.difference_update([p for p in _running if p.poll() is not None])
+
+
+def start(cmd: list, **popen_kwargs) -> subprocess.Popen:
+    """Popen cmd in its own session and register it; raises Interrupted after end_all."""
+    with _lock:
+        if _stopping:
+            raise Interrupted(f"interrupted: {cmd[0]} not started")
+        proc = subprocess.Popen([str(c) for c in cmd], start_new_session=True, **popen_kwargs)
+        _running.add(proc)
+        if _stopping:  # end_all ran from a signal handler while Popen was forking
+            _end([proc])
+            _ended.add(proc)
+    return proc
+
+
+def finish(proc: subprocess.Popen) -> None:
+    """Unregister proc; raises Interrupted if end_all ended it, so a caller does not
+    report a killed tool as a failed check."""
+    with _lock:
+        _running.discard(proc)
+        ended = proc in _ended
+        _ended.discard(proc)
+    if ended:
+        raise Interrupted(f"interrupted: {os.path.basename(str(proc.args[0]))} ended")
+
+
+def run(cmd: list, **popen_kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run through the registry (pass stdout=PIPE etc. as for Popen)."""
+    proc = start(cmd, **popen_kwargs)
+    try:
+        out, err = proc.communicate()
+    except BaseException:
+        # A KeyboardInterrupt in this very thread: the tool is in its own
+        # session, so nobody else would stop it.
+        _end([proc])
+        with _lock:
+            _running.discard(proc)
+            _ended.discard(proc)
+        raise
+    finish(proc)
+    return subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
+
+
+def end_all() -> int:
+    """End every registered tool run (its whole process group), refuse new ones;
+    return how many were still running."""
+    global _stopping
+    with _lock:
+        _stopping = True
+        live = [p for p in _running if p.poll() is None]
+        _ended.update(live)
+    _end(live)
+    return len(live)
+
+
+def _signal_group(proc, sig) -> None:
+    try:
+        os.killpg(proc.pid, sig)  # pgid == pid: each run leads its own session
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+def _end(procs: list) -> None:
+    for p in procs:
+        _signal_group(p, signal.SIGTERM)
+    _wait_exit(procs, GRACE)
+    # The whole group, even when its leader obeyed: a kit runner's children
+    # (klayout under a python wrapper) may outlive it.
+    for p in procs:
+        _signal_group(p, signal.SIGKILL)
+    _wait_exit(procs, GRACE)
+
+
+def _wait_exit(procs: list, seconds: float) -> None:
+    deadline = time.monotonic() + seconds
+    # poll() reaps a process nobody waits on; with a thread in wait() it reads None
+    # until that thread has reaped, which it does at once.
+    while any(p.poll() is None for p in procs) and time.monotonic() < deadline:
+        time.sleep(0.02)

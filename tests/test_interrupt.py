@@ -1,0 +1,193 @@
+"""Ctrl-C or SIGTERM stops a run within a second or two, says what it stopped, and
+leaves no tool running behind it."""
+from __future__ import annotations
+
+import os
+import re
+import signal
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+from avocet import procs
+from avocet.errors import Interrupted
+from avocet.signoff._proc import run_logged
+
+from sandbox import alive, procs_in
+
+DRIVER = Path(__file__).parent / "cases" / "interrupt_driver.py"
+
+
+@pytest.fixture(autouse=True)
+def _fresh_registry():
+    procs.reset()
+    yield
+    procs.end_all()
+    procs.reset()
+
+
+def _kill_leftovers(root: Path):
+    for pid, _ in procs_in(root):
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
+def _start_driver(mode: str, root: Path, tmp_path: Path) -> subprocess.Popen:
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
+               AVOCET_JOBS="2", PYTHONUNBUFFERED="1")
+    # Its own process group, as a shell gives a foreground command, so a signal to
+    # the group is what a terminal's Ctrl-C sends, and does not reach pytest.
+    return subprocess.Popen([sys.executable, str(DRIVER), mode, str(root)], cwd=tmp_path, env=env,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True, start_new_session=True)
+
+
+def _wait_for_tool(driver: subprocess.Popen, root: Path, name: str, timeout: float = 60):
+    deadline = time.monotonic() + timeout
+    while time.monotonic() < deadline:
+        if any(n == name for _, n in procs_in(root)):
+            return
+        if driver.poll() is not None:
+            out, err = driver.communicate()
+            pytest.fail(f"driver exited {driver.returncode} before any {name} started:\n{out}\n{err}")
+        time.sleep(0.05)
+    driver.kill()
+    pytest.fail(f"no {name} started under {root} within {timeout} s")
+
+
+def _interrupt(driver: subprocess.Popen, sig, root: Path, group: bool = False):
+    """Send sig to the driver (or its whole group, as a terminal does); return
+    (seconds until the driver exited, stdout, stderr)."""
+    t0 = time.monotonic()
+    if group:
+        os.killpg(driver.pid, sig)
+    else:
+        os.kill(driver.pid, sig)
+    try:
+        out, err = driver.communicate(timeout=15)
+    except subprocess.TimeoutExpired:
+        driver.kill()
+        out, err = driver.communicate()
+        _kill_leftovers(root)
+        pytest.fail(f"driver still running 15 s after {sig.name}:\n{err[-2000:]}")
+    return time.monotonic() - t0, out, err
+
+
+@pytest.mark.parametrize("sig,group", [(signal.SIGINT, False), (signal.SIGINT, True), (signal.SIGTERM, False)],
+                         ids=["sigint", "ctrl-c-to-group", "sigterm"])
+def test_batch_stops_within_two_seconds(tmp_path, sig, group):
+    root = tmp_path / "runs"
+    driver = _start_driver("batch", root, tmp_path)
+    try:
+        _wait_for_tool(driver, root, "ngspice")
+        seconds, out, err = _interrupt(driver, sig, root, group)
+        survivors = procs_in(root)
+    finally:
+        _kill_leftovers(root)
+    assert not survivors, f"still running after {sig.name}: {survivors}"
+    assert seconds < 2, f"took {seconds:.1f} s to stop after {sig.name}"
+    assert driver.returncode == 130, err
+    assert "Traceback" not in out + err, err
+    # A run ended by us is not a failed run: a worker must not report it as one.
+    assert "FAILED" not in err, err
+    last = err.strip().splitlines()[-1]
+    m = re.search(r"interrupted.* (\d+) queued cancelled, (\d+) running ended", last)
+    assert m, f"last line does not say what was stopped: {last!r}"
+    # 16 runs on 2 workers, stopped while the first ones run.
+    assert int(m.group(1)) >= 12 and 1 <= int(m.group(2)) <= 2, last
+
+
+def test_ctrl_c_during_a_logged_tool_ends_it(tmp_path):
+    """A sign-off tool waited on in the main thread (no CLI around it) does not
+    outlive the Ctrl-C: it sits in its own session, so nothing else would end it."""
+    root = tmp_path / "tool"
+    driver = _start_driver("logged", root, tmp_path)
+    try:
+        _wait_for_tool(driver, root, "sleep")
+        seconds, _, err = _interrupt(driver, signal.SIGINT, root)
+        survivors = procs_in(root)
+    finally:
+        _kill_leftovers(root)
+    assert not survivors, f"tool still running after SIGINT: {survivors}"
+    assert seconds < 2, f"took {seconds:.1f} s to stop"
+    assert "KeyboardInterrupt" in err  # nothing caught it: the driver has no handler
+
+
+def test_each_run_has_its_own_session(tmp_path):
+    """So a terminal's Ctrl-C reaches only us, and we end the runs ourselves."""
+    proc = procs.start(["sleep", "30"], cwd=tmp_path)
+    assert os.getsid(proc.pid) == proc.pid != os.getsid(0)
+    assert os.getpgid(proc.pid) == proc.pid
+
+
+def test_end_all_ends_a_registered_process(tmp_path):
+    proc = procs.start(["sleep", "30"], cwd=tmp_path)
+    assert alive(proc.pid)
+    assert procs.end_all() == 1
+    assert proc.wait(timeout=2) == -signal.SIGTERM
+    with pytest.raises(Interrupted):
+        procs.start(["sleep", "30"])
+    procs.reset()
+    assert procs.running() == 0
+    assert procs.run(["true"]).returncode == 0
+
+
+def test_end_all_kills_a_group_that_ignores_sigterm(tmp_path):
+    # The shell and its child both ignore SIGTERM, as a stuck tool might.
+    proc = procs.start(["sh", "-c", "trap '' TERM; sleep 30 & echo $!; wait"],
+                       stdout=subprocess.PIPE, text=True, cwd=tmp_path)
+    child = int(proc.stdout.readline())
+    try:
+        t0 = time.monotonic()
+        assert procs.end_all() == 1
+        assert time.monotonic() - t0 < 2
+        assert proc.wait(timeout=2) == -signal.SIGKILL
+        deadline = time.monotonic() + 2
+        while alive(child) and time.monotonic() < deadline:
+            time.sleep(0.02)
+        assert not alive(child), "the group's other member survived"
+    finally:
+        # Should end_all fail, nothing else would stop a group deaf to SIGTERM.
+        try:
+            os.killpg(proc.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        proc.wait()
+        proc.stdout.close()
+
+
+def test_end_all_ends_a_logged_tool_in_a_worker_thread(tmp_path):
+    """A DRC running in a worker thread is ended, and the thread reports an
+    interrupt, not a tool that failed."""
+    outcome = {}
+
+    def worker():
+        try:
+            outcome["result"] = run_logged(["sleep", "30"], tmp_path / "drc.log", dict(os.environ))
+        except BaseException as e:  # noqa: BLE001 - the test inspects what came out
+            outcome["error"] = e
+
+    t = threading.Thread(target=worker)
+    t.start()
+    deadline = time.monotonic() + 10
+    while not procs.running() and time.monotonic() < deadline:
+        time.sleep(0.01)
+    t0 = time.monotonic()
+    assert procs.end_all() == 1
+    t.join(timeout=2)
+    assert not t.is_alive() and time.monotonic() - t0 < 2
+    assert isinstance(outcome.get("error"), Interrupted), outcome
+    assert (tmp_path / "drc.log").read_text().startswith("$ sleep 30")
+
+
+def test_interrupted_is_one_line():
+    e = Interrupted("slow_rc: interrupted;\n 3 runs finished")
+    assert isinstance(e, KeyboardInterrupt)
+    assert str(e) == "slow_rc: interrupted; 3 runs finished"
+    assert "\n" not in str(Interrupted())
