@@ -106,7 +106,7 @@ def check_guard_ring(layout, cell, device_layers=DEVICE_LAYERS,
         reasons.append(f"{outside.count()} device shape(s) of {'/'.join(device_layers)} "
                        f"lie outside the ring's hole, first at {boxes[0]} um")
     elif not closed and not guarded.is_empty():
-        reasons.append("devices cannot be enclosed by an open ring")
+        reasons.append("devices cannot be enclosed by a ring that is not one closed loop")
     if not reasons:
         reasons.append(f"closed p+ ring with Metal1 over it encloses {guarded.count()} "
                        f"device shape(s)" + ("" if guarded.count() else " (none found)"))

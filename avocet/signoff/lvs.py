@@ -92,6 +92,10 @@ def lvsdb_mismatches(lvsdb, topcell: str | None = None, limit: int = MAX_DETAILS
     if xref is None:
         out.append("no cross-reference in the LVS database (comparison did not run)")
         return out[:limit]
+    if topcell and not any(cp.first() and cp.first().name.upper() == topcell.upper()
+                           for cp in xref.each_circuit_pair()):
+        # an empty or foreign cross-reference has nothing bad in it, yet compared nothing
+        out.append(f"layout circuit '{topcell}' is not in the cross-reference (not compared)")
     for cp in xref.each_circuit_pair():
         if _good(cp.status()):
             continue
@@ -133,6 +137,34 @@ def log_verdict(log) -> bool | None:
     return None
 
 
+def judge(klog, lvsdb, topcell: str, netlist) -> tuple[bool, list[str]]:
+    """The verdict of one LVS run from the files it left: (match, mismatch lines).
+
+    A match needs all three witnesses: the deck's closing line in the KLayout log
+    (which alone covers the strict top-level port check), a cross-reference in
+    the .lvsdb that pairs everything, and drawn gate fingers equal to each ng.
+    """
+    verdict = log_verdict(klog)
+    if verdict is None:
+        raise AvocetError("LVS did not finish the comparison: the KLayout log says neither "
+                          f"'{MATCH_LINE}' nor '{MISMATCH_LINE}'" + first_error(klog), klog)
+    details = lvsdb_mismatches(lvsdb, topcell)
+    # Indented lines only detail a circuit line above them; a circuit line alone decides.
+    match = verdict and not any(not d.startswith("  ") for d in details)
+    # The deck compares W and L but not ng: a device drawn with the right total width and
+    # the wrong finger count would pass, so the fingers are compared here.
+    fingers = finger_mismatches(lvsdb, netlist) if verdict else []
+    if fingers:
+        match = False
+        details = fingers + details
+    if not match and not details:
+        # The cross-reference pairs everything, so the deck failed its strict
+        # port check (flag_missing_ports): a pin label is missing or misnamed.
+        details = ["top-level ports differ (a pin label missing or misnamed in the layout); "
+                   "see the log"]
+    return bool(match), details
+
+
 def run_lvs(kit, gds, topcell: str, netlist, run_dir, run_mode: str = "deep",
             extra_args: tuple = ()) -> LvsResult:
     """Compare topcell of gds against the schematic netlist (CDL or SPICE with M-lines)."""
@@ -154,24 +186,12 @@ def run_lvs(kit, gds, topcell: str, netlist, run_dir, run_mode: str = "deep",
     if not klog.is_file():
         raise AvocetError(f"LVS wrote no KLayout log {klog.name} (exit {code})"
                           + first_error(log), log)
-    verdict = log_verdict(klog)
-    if verdict is None or not lvsdb.is_file():
+    # judge() refuses these too; here the error can carry the runner's exit code and log.
+    if not lvsdb.is_file() or log_verdict(klog) is None:
         raise AvocetError(f"LVS did not finish the comparison (exit {code})"
                           + first_error(klog, log), klog)
-    details = lvsdb_mismatches(lvsdb, topcell)
-    match = verdict and not any(not d.startswith("  ") for d in details)
-    # The deck compares W and L but not ng: a device drawn with the right total width and
-    # the wrong finger count would pass, so the fingers are compared here.
-    fingers = finger_mismatches(lvsdb, netlist) if verdict else []
-    if fingers:
-        match = False
-        details = fingers + details
-    if not match and not details:
-        # The cross-reference pairs everything, so the deck failed its strict
-        # port check (flag_missing_ports): a pin label is missing or misnamed.
-        details = ["top-level ports differ (a pin label missing or misnamed in the layout); "
-                   "see the log"]
-    return LvsResult(match=bool(match), mismatches=details, lvsdb=lvsdb, log=klog,
+    match, details = judge(klog, lvsdb, topcell, netlist)
+    return LvsResult(match=match, mismatches=details, lvsdb=lvsdb, log=klog,
                      extracted_netlist=extracted if extracted.is_file() else None,
                      exit_code=code, seconds=seconds)
 

@@ -1,0 +1,4 @@
+* avocet LVS fixture 'wrong_w', made by make_lvs_fixtures.py
+.subckt tiny D G S sub!
+M1 D G S sub! sg13_lv_nmos w=1.5u l=0.13u ng=2 m=1
+.ends
