@@ -1,5 +1,6 @@
 # Avocet flow. `make` signs off every block and writes the datasheets; `make test` passes the tests.
-# Step targets take BLOCKS=... (default: every block with benches) and MODE=ci|full.
+# Step targets take BLOCKS=... (default: every block with benches) and MODE=full|ci.
+# PDK names the kit; it must be the kit the blocks' spec.yaml names (avocet refuses otherwise).
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -7,7 +8,7 @@ BLOCKS ?=
 MODE ?= full
 VENV := .venv
 PEXVENV := .venv-pex
-AVOCET := $(VENV)/bin/avocet
+AVOCET := $(VENV)/bin/avocet --kit $(PDK)
 PY312 := $(firstword $(wildcard /root/.pyenv/versions/3.12.1/bin/python /usr/bin/python3.13))
 
 .PHONY: all setup signoff sim mc layout drc lvs pex datasheet check test release clean
@@ -30,17 +31,11 @@ $(PEXVENV)/.done: requirements-pex.txt
 signoff: setup
 	$(AVOCET) signoff $(BLOCKS) --mode $(MODE)
 
-sim: setup
-	$(AVOCET) sim $(BLOCKS) --mode ci
-
-mc: setup
-	$(AVOCET) mc $(BLOCKS)
-
-layout drc lvs pex: setup
+sim pex: setup
 	$(AVOCET) $@ $(BLOCKS) --mode $(MODE)
 
-datasheet: setup
-	$(AVOCET) datasheet $(BLOCKS) --mode $(MODE)
+mc layout drc lvs datasheet: setup
+	$(AVOCET) $@ $(BLOCKS)
 
 check: setup
 	$(AVOCET) check
@@ -52,4 +47,4 @@ release: setup
 	$(AVOCET) release $(VERSION)
 
 clean:
-	rm -rf build runs
+	rm -rf build build-test runs

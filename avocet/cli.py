@@ -2,54 +2,97 @@
 from __future__ import annotations
 
 import argparse
+import os
+import signal
 import sys
+import traceback
+from pathlib import Path
 
 from avocet import project, steps, unmet
 from avocet.errors import AvocetError
-from avocet.kits import get_kit
+from avocet.kits import KNOWN, get_kit
+
+DEFAULT_MODE = "full"   # the Makefile's MODE ?= says the same (a test holds them together)
+
+HELP = f"""\
+Avocet: xschem designs -> ngspice benches at corners and Monte Carlo -> DRC, LVS,
+extraction -> spec check and datasheet, block by block.
+
+kits (--kit):   {', '.join(sorted(KNOWN))}; default: the kit named in each block's
+                spec.yaml (`kit:`). --kit, make's PDK and the spec must agree.
+modes (--mode): full (default, as in make) = every corner set of the spec
+                (corners_full) and mc_samples_full Monte Carlo samples;
+                ci = the spec's CI corners (typical and the extremes) and
+                mc_samples_ci samples.
+blocks:         the folders under blocks/ (each with spec.yaml); none named =
+                every block with benches (flow.py).
+AVOCET_JOBS:    parallel ngspice runs (a whole number >= 1); default: the CPUs
+                this process may use (taskset limits it).
+AVOCET_BUILD:   results folder (default build/); results in <block>/results.json.
+"""
 
 
-def _blocks(names):
+def _blocks(names, need="flow.py"):
     if names:
         return [project.block(n) for n in names]
-    return project.blocks_with("flow.py")
+    return project.blocks_with(need)
 
 
-def cmd_netlist(a, kit):
-    for b in _blocks(a.blocks):
+def _kit_for(a, block):
+    """The block's kit: its spec names it; --kit (make's PDK) may only say the same."""
+    spec = block.spec
+    at = (spec.path, spec.line("kit"))
+    if a.kit and a.kit != spec.kit:
+        if a.kit not in KNOWN:
+            raise AvocetError(f"nokit: unknown kit '{a.kit}' given by --kit / PDK (known: "
+                              f"{', '.join(sorted(KNOWN))}; this spec names {spec.kit})", *at)
+        raise AvocetError(f"--kit / PDK {a.kit} disagrees with the spec's kit '{spec.kit}'", *at)
+    return get_kit(spec.kit, *at)
+
+
+def _each(a, need="flow.py", layout=False):
+    """(kit, block) for every selected block, every input checked before any long run."""
+    from avocet.procs import default_workers
+    default_workers()  # a bad AVOCET_JOBS is said now, not after the netlists
+    pairs = []
+    for b in _blocks(a.blocks, need):
+        kit = _kit_for(a, b)
+        steps.preflight(kit, b, layout=layout)
+        pairs.append((kit, b))
+    return pairs
+
+
+def cmd_netlist(a):
+    for kit, b in _each(a):
         for p in steps.netlists(kit, b):
             print(p)
 
 
-def cmd_sim(a, kit):
-    for b in _blocks(a.blocks):
+def cmd_sim(a):
+    for kit, b in _each(a):
         steps.simulate(kit, b, a.mode)
 
 
-def cmd_mc(a, kit):
-    for b in _blocks(a.blocks):
+def cmd_mc(a):
+    for kit, b in _each(a):
         steps.simulate(kit, b, "full")
 
 
-def _layout_blocks(names):
-    return [b for b in _blocks(names) if (b.dir / "layout.py").is_file()]
-
-
-def cmd_layout(a, kit):
-    for b in _layout_blocks(a.blocks):
+def cmd_layout(a):
+    for kit, b in _each(a, "layout.py", layout=True):
         gds = steps.build_layout(kit, b)
         b.save("figures", {"area": steps.area_mm2(gds, b.name)})
         print(gds)
 
 
-def cmd_drc(a, kit):
-    for b in _layout_blocks(a.blocks):
+def cmd_drc(a):
+    for kit, b in _each(a, "layout.py", layout=True):
         r = steps.drc(kit, b, steps.build_layout(kit, b))
         print(r.summary())
 
 
-def cmd_lvs(a, kit):
-    for b in _layout_blocks(a.blocks):
+def cmd_lvs(a):
+    for kit, b in _each(a, "layout.py", layout=True):
         _, lvs_nl = steps.netlists(kit, b)
         r = steps.lvs(kit, b, steps.build_layout(kit, b), lvs_nl)
         g = steps.guard_ring(kit, b, b.build / f"{b.name}.gds")
@@ -57,92 +100,125 @@ def cmd_lvs(a, kit):
         print(f"guard ring: {'ok' if g.ok else 'FAIL'} {g.reason}")
 
 
-def cmd_pex(a, kit):
-    for b in _layout_blocks(a.blocks):
+def cmd_pex(a):
+    for kit, b in _each(a, "layout.py", layout=True):
         _, lvs_nl = steps.netlists(kit, b)
         steps.pex(kit, b, steps.build_layout(kit, b), lvs_nl, a.mode)
 
 
-def cmd_signoff(a, kit):
-    for b in _blocks(a.blocks):
+def cmd_signoff(a):
+    pairs = _each(a, layout=True)
+    for kit, b in pairs:
         steps.signoff(kit, b, a.mode)
-    cmd_datasheet(a, kit)
-    return cmd_check(a, kit)
+    cmd_datasheet(a)
+    return cmd_check(a)
 
 
-def cmd_datasheet(a, kit):
-    from avocet.datasheet import write
+def cmd_datasheet(a):
+    from avocet.datasheet import publish
     for b in _blocks(a.blocks):
-        res = b.results()
-        res.setdefault("figures", {})
-        so = {}
-        if "drc" in res:
-            so["DRC (kit deck, no density)"] = f"{res['drc']['count']} violations"
-        if "lvs" in res:
-            so["LVS (kit deck, deep)"] = "match" if res["lvs"]["match"] else "MISMATCH"
-        if "guard_ring" in res:
-            so["Guard ring"] = "closed, encloses devices" if res["guard_ring"]["ok"] else res["guard_ring"]["reason"]
-        if "pex" in res:
-            so["Extraction"] = res["pex"]["extractor"]
-        res["signoff"] = so
-        out = write(b.spec, kit, res, b.dir / "datasheet.md", a.mode)
-        print(out)
+        print(publish(b, _kit_for(a, b)))
 
 
-def cmd_check(a, kit):
-    from avocet.spec import all_specs
-    specs = all_specs(project.ROOT)
-    figs = {}
-    problems = []
-    for b in project.blocks_with("spec.yaml"):
-        if b.results():
-            print(steps.report(b))
-            figs[b.name] = steps.figures(b)
-            problems += steps.signoff_problems(b)
-    stats = unmet.statuses(specs, figs)
-    listed = unmet.load_list(project.ROOT)
-    print(unmet.render(listed, stats))
-    problems += unmet.gate(stats, listed)
+def cmd_check(a):
+    report, problems = steps.check_all()
+    print(report)
     for p in problems:
         print(f"GATE: {p}", file=sys.stderr)
     return 1 if problems else 0
 
 
-def cmd_release(a, kit):
-    unmet.release(project.ROOT, a.version)
+def cmd_release(a):
+    stats, problems = steps.evaluate()
+    unmet.release(project.root(), a.version, stats, problems)
     print(f"released {a.version}")
 
 
-def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="avocet", description=__doc__)
-    p.add_argument("--kit", default="ihp-sg13g2")
-    sub = p.add_subparsers(dest="cmd", required=True)
-    for name, fn, hlp in [
+def _parser() -> argparse.ArgumentParser:
+    # --kit goes before or after the step; SUPPRESS keeps a sub-parser from resetting
+    # a value given before the step to its own default
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--kit", default=argparse.SUPPRESS, metavar="KIT",
+                        help=f"process kit ({', '.join(sorted(KNOWN))}); default: the spec's `kit:`")
+    p = argparse.ArgumentParser(prog="avocet", description=HELP, parents=[common],
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = p.add_subparsers(dest="cmd", required=True, metavar="STEP")
+    steps_table = [
         ("netlist", cmd_netlist, "xschem -> simulation and LVS netlists"),
-        ("sim", cmd_sim, "schematic benches at the spec's corners + short Monte Carlo"),
-        ("mc", cmd_mc, "all corners and the full Monte Carlo count"),
+        ("sim", cmd_sim, "schematic benches at the mode's corners and Monte Carlo count"),
+        ("mc", cmd_mc, "every corner set and the full Monte Carlo count (= sim --mode full)"),
         ("layout", cmd_layout, "run the block's layout script"),
         ("drc", cmd_drc, "kit DRC deck"),
         ("lvs", cmd_lvs, "kit LVS deck and the guard-ring check"),
         ("pex", cmd_pex, "extraction and extracted re-simulation"),
         ("signoff", cmd_signoff, "every step, the datasheet and the spec check"),
-        ("datasheet", cmd_datasheet, "regenerate datasheet.md from the last results"),
-        ("check", cmd_check, "hold figures against the spec; print the unmet list"),
-    ]:
-        s = sub.add_parser(name, help=hlp)
-        s.add_argument("blocks", nargs="*")
-        s.add_argument("--mode", choices=["ci", "full"], default="ci")
+        ("datasheet", cmd_datasheet, "datasheet.md from the last results (refused if rows are unmeasured)"),
+    ]
+    for name, fn, hlp in steps_table:
+        s = sub.add_parser(name, help=hlp, description=f"{hlp}\n\n{HELP}", parents=[common],
+                           formatter_class=argparse.RawDescriptionHelpFormatter)
+        s.add_argument("blocks", nargs="*", metavar="BLOCK",
+                       help="block folder names under blocks/ (default: every block with benches)")
+        if name not in ("mc", "netlist", "layout", "drc", "lvs", "datasheet"):
+            s.add_argument("--mode", choices=["ci", "full"], default=DEFAULT_MODE,
+                           help=f"full: corners_full and mc_samples_full; ci: corners and mc_samples_ci "
+                                f"(default {DEFAULT_MODE})")
         s.set_defaults(fn=fn)
-    r = sub.add_parser("release", help="cut a release (refused while the unmet list holds a row)")
+    c = sub.add_parser("check", help="hold every figure against its spec; print the unmet list",
+                       description=HELP, parents=[common], formatter_class=argparse.RawDescriptionHelpFormatter)
+    c.set_defaults(fn=cmd_check, blocks=[])
+    r = sub.add_parser("release", help="cut a release (refused while a binding row is unmet)",
+                       description=HELP, parents=[common], formatter_class=argparse.RawDescriptionHelpFormatter)
     r.add_argument("version")
-    r.set_defaults(fn=cmd_release)
-    a = p.parse_args(argv)
+    r.set_defaults(fn=cmd_release, blocks=[])
+    return p
+
+
+def _on_sigterm(signum, frame):
+    raise KeyboardInterrupt("terminated")
+
+
+def _internal(e: Exception) -> str:
+    """One line for an error no check foresaw: what and where, without a traceback."""
+    tb = traceback.extract_tb(e.__traceback__)
+    where = f" at {tb[-1].filename}:{tb[-1].lineno}" if tb else ""
+    return f"avocet: internal error: {type(e).__name__}: {e}{where} (AVOCET_DEBUG=1 shows the traceback)"
+
+
+def main(argv=None) -> int:
+    a = _parser().parse_args(argv)
+    a.kit = getattr(a, "kit", None)
+    if threading_main():
+        signal.signal(signal.SIGTERM, _on_sigterm)
+        # a shell starts background jobs with SIGINT ignored; Ctrl-C / kill -INT must still stop us
+        signal.signal(signal.SIGINT, signal.default_int_handler)
     try:
-        kit = get_kit(a.kit)
-        return a.fn(a, kit) or 0
+        return a.fn(a) or 0
     except AvocetError as e:
         print(f"avocet: error: {e}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt as e:
+        from avocet import procs
+        ended = procs.end_all()
+        why = str(e) or "stopped"
+        print(f"avocet: interrupted: {why}"
+              + (f"; {ended} running tool(s) ended" if ended else "")
+              + "; finished results files were left as they were", file=sys.stderr)
+        return 130
+    except OSError as e:
+        where = f"{e.filename}: " if e.filename else ""
+        print(f"avocet: error: {where}{e.strerror or e}", file=sys.stderr)
+        return 2
+    except Exception as e:  # noqa: BLE001 - the last line of defence against a traceback
+        if os.environ.get("AVOCET_DEBUG"):
+            raise
+        print(_internal(e), file=sys.stderr)
+        return 3
+
+
+def threading_main() -> bool:
+    import threading
+    return threading.current_thread() is threading.main_thread()
 
 
 if __name__ == "__main__":

@@ -1,25 +1,15 @@
 """The generated Markdown datasheet of a block: spec rows, corners, checks, sign-off and one plot."""
 from __future__ import annotations
 
+import io
 from pathlib import Path
 
 import jinja2
 
+from avocet.errors import AvocetError
+from avocet.measures import row_figures
+from avocet.project import VIEWS, write_text
 from avocet.unmet import fmt
-
-
-def combine(row, sch, ext):
-    """A row counts by the worse of the schematic and extracted figures."""
-    vals = [v for v in (sch, ext) if v is not None]
-    if not vals:
-        return None
-    if row.side == "max":
-        return max(vals)
-    if row.side == "min":
-        return min(vals)
-    if row.side == "true":
-        return all(vals)
-    return max(vals, key=lambda v: abs(v - sum(row.limit) / 2))
 
 
 def plot(results: dict, out: Path) -> Path:
@@ -36,25 +26,66 @@ def plot(results: dict, out: Path) -> Path:
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=5, ncol=2)
     fig.tight_layout()
-    fig.savefig(out, metadata={"Software": None})
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", metadata={"Software": None})
     plt.close(fig)
-    return out
+    return write_text(out, buf.getvalue())
 
 
-def write(spec, kit, results: dict, out: Path, mode: str) -> Path:
-    sch = (results.get("schematic") or {}).get("figures", {})
-    ext = (results.get("extracted") or {}).get("figures", {})
-    extra = results.get("figures", {})
+def results_mode(results: dict) -> str:
+    """'full' only when every recorded run was full; CI-mode results are never labelled full."""
+    modes = {results.get("mode")} | {(results.get(v) or {}).get("mode") for v in VIEWS if v in results}
+    modes.discard(None)
+    if not modes:
+        return "unknown"
+    return "full" if modes == {"full"} else "ci"
+
+
+def signoff_summary(results: dict) -> dict:
+    so = {}
+    if "drc" in results:
+        so["DRC (kit deck, no density)"] = f"{results['drc']['count']} violations"
+    if "lvs" in results:
+        so["LVS (kit deck, deep)"] = "match" if results["lvs"]["match"] else "MISMATCH"
+    if "guard_ring" in results:
+        so["Guard ring"] = ("closed, encloses devices" if results["guard_ring"]["ok"]
+                            else results["guard_ring"]["reason"])
+    if "pex" in results:
+        so["Extraction"] = results["pex"]["extractor"]
+    return so
+
+
+def publish(block, kit) -> Path:
+    """Write the block's datasheet from its last results; refuse rather than print a gap.
+
+    Full sign-off results go to blocks/<block>/datasheet.md (committed); anything
+    else to build/<block>/datasheet.md, so a CI run never replaces the signed one.
+    """
+    results = block.results()
+    src = block.results_path
+    if not results:
+        raise AvocetError("no results to write a datasheet from: run the sign-off first "
+                          "(datasheet left as it was)", src)
+    unmeasured = [r.id for r in block.spec.rows if row_figures(r, results)[2] is None]
+    if unmeasured:
+        raise AvocetError(f"rows unmeasured in these results: {', '.join(unmeasured)}; run the whole "
+                          f"sign-off (datasheet left as it was)", src)
+    mode = results_mode(results)
+    out = block.dir / "datasheet.md" if mode == "full" else block.build / "datasheet.md"
+    return write(block.spec, kit, results, out)
+
+
+def write(spec, kit, results: dict, out: Path) -> Path:
+    mode = results_mode(results)
     rows = []
     for r in spec.rows:
-        s, e = sch.get(r.id, extra.get(r.id)), ext.get(r.id)
-        v = combine(r, s, e)
+        s, e, v = row_figures(r, results)
         rows.append(dict(id=r.id, parameter=r.parameter, kind=r.kind, side=r.side,
                          limit=fmt(r.limit), brief=fmt(r.brief), unit=r.unit, conditions=r.conditions,
                          revised=r.revised, analysis=r.analysis, sch=fmt(s) if s is not None else "-",
                          ext=fmt(e) if e is not None else "-", status=r.check(v)))
     corners = []
-    for view in ("schematic", "extracted"):
+    for view in VIEWS:
         for cn, c in (results.get(view) or {}).get("corners", {}).items():
             corners.append(dict(name=cn, view=view, **c))
     png = None
@@ -66,6 +97,5 @@ def write(spec, kit, results: dict, out: Path, mode: str) -> Path:
         spec=spec, rows=rows, corners=corners, mode=mode,
         corner_sets=[kit.corner(c) for c in spec.conditions.get("corners_full", spec.conditions.get("corners", []))],
         nslope=(results.get("schematic") or {}).get("nslope"),
-        mc=(results.get("schematic") or {}).get("mc"), signoff=results.get("signoff"), plot=png)
-    out.write_text(text)
-    return out
+        mc=(results.get("schematic") or {}).get("mc"), signoff=signoff_summary(results), plot=png)
+    return write_text(out, text)

@@ -11,7 +11,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from avocet import procs
 from avocet.errors import AvocetError
+from avocet.project import make_dir
 
 
 def _line_of(sch: Path, needle: str) -> int | None:
@@ -62,8 +64,7 @@ def netlist(kit, sch: Path, out_dir: Path, lvs: bool = False) -> Path:
         raise AvocetError("schematic not found", sch)
     check_schematic_text(sch)
     out_dir = Path(out_dir).resolve()
-    home = out_dir / "home"
-    home.mkdir(parents=True, exist_ok=True)
+    home = make_dir(out_dir / "home")
     name = sch.stem + ("_lvs" if lvs else "") + ".spice"
     tcl = "set top_is_subckt 1"
     if lvs:
@@ -71,11 +72,26 @@ def netlist(kit, sch: Path, out_dir: Path, lvs: bool = False) -> Path:
     env = dict(os.environ, HOME=str(home), **kit.env)
     cmd = ["xschem", "-r", "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc),
            "--tcl", tcl, "-o", str(out_dir), "-N", name, str(sch)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=out_dir)
-    (out_dir / (name + ".stderr.txt")).write_text(proc.stderr)
     out = out_dir / name
+    try:
+        if out.is_file():
+            out.unlink()  # a netlist left by an earlier run must not pass for this one
+        proc = procs.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=env, cwd=out_dir)
+        (out_dir / (name + ".stderr.txt")).write_text(proc.stdout + proc.stderr)
+    except OSError as e:
+        raise AvocetError(f"cannot netlist into this folder: {e.strerror}", e.filename or out_dir) from None
     check_netlist(out.read_text() if out.is_file() else "", proc.stderr, sch)
     if proc.returncode != 0 or not out.is_file():
-        errs = [l for l in proc.stderr.splitlines() if l.startswith("Error")]
-        raise AvocetError(f"xschem failed (exit {proc.returncode}): {'; '.join(errs)[-400:]}", sch)
+        raise AvocetError(f"xschem wrote no {'LVS ' if lvs else ''}netlist {out} (exit {proc.returncode}): "
+                          f"{xschem_cause(proc.stdout + proc.stderr)}", sch)
     return out
+
+
+# Lines xschem prints on every run; anything else it says is what went wrong.
+_XSCHEM_CHATTER = re.compile(r"^(Created .* dir|Using run time directory|Sourcing |MODELS_\w+:|"
+                             r"Netlisting|Info|\s*$)")
+
+
+def xschem_cause(text: str) -> str:
+    lines = [l.strip() for l in text.splitlines() if not _XSCHEM_CHATTER.match(l)]
+    return "; ".join(lines[-3:])[-400:] or "xschem gave no reason"

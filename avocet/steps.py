@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from avocet import netlist as netlistmod
+from avocet import project
 from avocet.errors import AvocetError
 
 PINS_FROM_SYM = "B 5"
@@ -21,12 +22,38 @@ def say(msg: str) -> None:
 
 def symbol_pins(block) -> list[str]:
     """Pin order of the block's symbol (= the .subckt line)."""
-    sym = block.dir / f"{block.name}.sym"
+    sym = block.symbol
+    if not sym.is_file():
+        raise AvocetError("block symbol not found: the extracted netlist is wrapped by its pins", sym)
     pins = []
-    for line in sym.read_text().splitlines():
+    for line in sym.read_text(errors="replace").splitlines():
         if line.startswith(PINS_FROM_SYM) and "name=" in line:
             pins.append(line.split("name=")[1].split()[0].rstrip("}"))
+    if not pins:
+        raise AvocetError("block symbol has no pins", sym)
     return pins
+
+
+def preflight(kit, block, layout: bool = True) -> None:
+    """Check every input a sign-off will need before the first long run starts."""
+    spec = block.spec
+    if spec.kit != kit.name:
+        raise AvocetError(f"spec is for kit '{spec.kit}' but the run is on '{kit.name}' "
+                          f"(--kit / make PDK=... must agree with the spec)", spec.path, spec.line("kit"))
+    for cn in spec.conditions.get("corners_full", []) + spec.conditions.get("corners", []):
+        kit.corner(cn)
+    for rc in spec.conditions.get("rc_corners", []):
+        if rc not in kit.rc_corners:
+            raise AvocetError(f"interconnect corner '{rc}' is not one of the kit's "
+                              f"({', '.join(kit.rc_corners)})", spec.path, spec.line("conditions", "rc_corners"))
+    if not block.schematic.is_file():
+        raise AvocetError("schematic not found", block.schematic)
+    project.check_writable(block.build)
+    symbol_pins(block)
+    if (block.dir / "flow.py").is_file():
+        block.module("flow")
+    if layout and (block.dir / "layout.py").is_file():
+        block.module("layout")
 
 
 def netlists(kit, block, schematic: Path | None = None, out: Path | None = None):
@@ -48,6 +75,7 @@ def simulate(kit, block, mode: str = "ci", dut: Path | None = None, view: str = 
     run_root = (run_dir or block.build / f"sim_{view}").resolve()
     say(f"{block.name}: {view} benches at corners {', '.join(corners)}, {mc} Monte Carlo samples")
     res = flow.simulate(kit, spec, Path(dut).resolve(), run_root, mc, corners, probe_internal=(view == "schematic"))
+    res["mode"] = mode
     block.save(view, res)
     return res
 
@@ -56,8 +84,40 @@ def build_layout(kit, block, out: Path | None = None, fault: str | None = None) 
     lay = block.module("layout")
     gds = out or block.build / f"{block.name}.gds"
     say(f"{block.name}: drawing layout{' with fault ' + fault if fault else ''}")
-    lay.build(kit, gds, fault=fault)
+    script = block.dir / "layout.py"
+    project.check_writable(Path(gds).parent)
+    try:
+        lay.build(kit, gds, fault=fault)
+    except AvocetError:
+        raise
+    except OSError as e:
+        raise AvocetError(f"cannot write the layout: {e.strerror}", e.filename or gds) from None
+    except RuntimeError as e:
+        if str(gds) in str(e) or "errno=" in str(e):  # klayout's own write failure, not the script's
+            raise AvocetError(f"cannot write the layout: {e}", gds) from None
+        raise AvocetError(f"layout script failed: {type(e).__name__}: {e}", script,
+                          project.exception_site(e, script)) from None
+    except Exception as e:
+        raise AvocetError(f"layout script failed: {type(e).__name__}: {e}", script,
+                          project.exception_site(e, script)) from None
+    check_layout_not_empty(gds, block.name, script)
     return gds
+
+
+def check_layout_not_empty(gds: Path, cell: str, script: Path) -> None:
+    """An empty cell would reach LVS as 'every device missing', which blames the schematic."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise AvocetError(f"layout script wrote an unreadable GDS: {e}", gds) from None
+    c = ly.cell(cell)
+    if c is None:
+        raise AvocetError(f"layout script wrote no cell '{cell}' into {gds.name}", script)
+    if c.bbox().empty():
+        raise AvocetError(f"layout is empty: cell '{cell}' has no shapes (the layout script drew nothing)",
+                          script)
 
 
 def area_mm2(gds: Path, cell: str) -> float:
@@ -100,44 +160,43 @@ def guard_ring(kit, block, gds: Path, save: bool = True):
 
 def pex(kit, block, gds: Path, lvs_netlist: Path, mode: str = "ci"):
     from avocet.signoff.pex import extract, extracted_subckt
-    say(f"{block.name}: parasitic extraction")
+    pins = symbol_pins(block)
+    rc = block.spec.conditions["rc_corners"]
+    say(f"{block.name}: parasitic extraction (interconnect corner {', '.join(rc)})")
     r = extract(kit, gds, block.name, lvs_netlist, block.build / "pex", mode="CC")
-    text = extracted_subckt(r.netlist, block.name, symbol_pins(block), ties={"sub!": "VSS"})
-    wrapped = block.build / "pex" / f"{block.name}_extracted.spice"
-    wrapped.write_text(text)
-    block.save("pex", {"extractor": r.extractor, "mode": r.mode, "fallback": r.fallback_reason})
+    text = extracted_subckt(r.netlist, block.name, pins, ties={"sub!": "VSS"})
+    wrapped = project.write_text(block.build / "pex" / f"{block.name}_extracted.spice", text)
+    block.save("pex", {"extractor": r.extractor, "mode": r.mode, "fallback": r.fallback_reason,
+                       "rc_corners": rc})
     simulate(kit, block, mode, dut=wrapped, view="extracted")
     return r
 
 
 def signoff(kit, block, mode: str = "ci"):
-    """Every step for one block; the figures that need a layout are added to `figures`."""
-    block.start_run()
+    """Every step for one block; the figures that need a layout are added to `figures`.
+
+    The results are gathered apart and replace results.json only when every step has
+    run: a failed or interrupted sign-off leaves the previous results where they were.
+    """
+    preflight(kit, block)
+    block.start_run(mode)
     sim_nl, lvs_nl = netlists(kit, block)
     simulate(kit, block, mode, dut=sim_nl)
-    if not (block.dir / "layout.py").is_file():
-        return
-    gds = build_layout(kit, block)
-    block.save("figures", {"area": area_mm2(gds, block.name)})
-    drc(kit, block, gds)
-    lvs(kit, block, gds, lvs_nl)
-    guard_ring(kit, block, gds)
-    pex(kit, block, gds, lvs_nl, mode)
+    if (block.dir / "layout.py").is_file():
+        gds = build_layout(kit, block)
+        block.save("figures", {"area": area_mm2(gds, block.name)})
+        drc(kit, block, gds)
+        lvs(kit, block, gds, lvs_nl)
+        guard_ring(kit, block, gds)
+        pex(kit, block, gds, lvs_nl, mode)
+    block.finish_run()
 
 
 def figures(block) -> dict:
-    """The figure each spec row is judged by: worse of schematic and extracted, layout figures,
-    and None where a sign-off step failed (a block counts only when it is clean)."""
-    from avocet.datasheet import combine
+    """The figure each spec row is judged by: the worse of schematic and extracted."""
+    from avocet.measures import row_figures
     res = block.results()
-    spec = block.spec
-    sch = (res.get("schematic") or {}).get("figures", {})
-    ext = (res.get("extracted") or {}).get("figures", {})
-    extra = res.get("figures", {})
-    out = {}
-    for row in spec.rows:
-        out[row.id] = combine(row, sch.get(row.id, extra.get(row.id)), ext.get(row.id))
-    return out
+    return {row.id: row_figures(row, res)[2] for row in block.spec.rows}
 
 
 def signoff_problems(block) -> list[str]:
@@ -168,6 +227,7 @@ def signoff_problems(block) -> list[str]:
 
 def report(block) -> str:
     """The sign-off summary CI prints for a block."""
+    from avocet.unmet import fmt
     res = block.results()
     if not res:
         return f"{block.name}: no results"
@@ -185,9 +245,9 @@ def report(block) -> str:
                    f"{c['vr1_sim'] * 1e3:.3f} mV ({'pass' if c['pass'] else 'FAIL'})")
     mc = (res.get("schematic") or {}).get("mc")
     if mc:
-        f = res["schematic"]["figures"]
-        out.append(f"Monte Carlo {mc['samples']} samples: two-point 3-sigma {f['err_2pt']:.3f} C, "
-                   f"one-point 3-sigma {f['err_1pt']:.3f} C")
+        f = res["schematic"].get("figures", {})
+        out.append(f"Monte Carlo {mc['samples']} samples: two-point 3-sigma {fmt(f.get('err_2pt'))} C, "
+                   f"one-point 3-sigma {fmt(f.get('err_1pt'))} C")
     if "drc" in res:
         out.append(f"DRC: {res['drc']['count']} violations {res['drc']['rules'] or ''}")
     if "lvs" in res:
@@ -202,3 +262,26 @@ def report(block) -> str:
     for f, r in (res.get("faults") or {}).items():
         out.append(f"planted fault {f}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['check']} ({r['detail']})")
     return "\n".join(out)
+
+
+def evaluate():
+    """(statuses of every spec row, gate problems) from the saved results of every block."""
+    from avocet import unmet
+    figs, problems, specs = {}, [], []
+    for b in project.blocks_with("spec.yaml"):
+        specs.append(b.spec)
+        if b.results():
+            figs[b.name] = figures(b)
+            problems += signoff_problems(b)
+    stats = unmet.statuses(specs, figs)
+    problems += unmet.gate(stats, unmet.load_list(project.root()))
+    return stats, problems
+
+
+def check_all():
+    """What `avocet check` prints (each block's sign-off report and the unmet list) and its problems."""
+    from avocet import unmet
+    stats, problems = evaluate()
+    out = [report(b) for b in project.blocks_with("spec.yaml") if b.results()]
+    out.append(unmet.render(unmet.load_list(project.root()), stats))
+    return "\n".join(out), problems

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import yaml
 
+from avocet import yamlfile
 from avocet.errors import AvocetError
 
 UNMET_FILE = "UNMET.yaml"
@@ -29,11 +30,25 @@ class Status:
 
 def load_list(root: Path) -> dict:
     path = Path(root, UNMET_FILE)
-    if not path.is_file():
-        raise AvocetError("unmet list missing", path)
-    data = yaml.safe_load(path.read_text()) or {}
+    data, lines = yamlfile.load(path, "unmet list")
+    data = {} if data is None else data
+    if not isinstance(data, dict):
+        raise AvocetError("unmet list must be a mapping with 'released' and 'rows'", path, lines.at())
+    for key in data:
+        if key not in ("released", "rows"):
+            raise AvocetError(f"unknown field '{key}' (known: released, rows)", path, lines.at(key))
     data.setdefault("rows", [])
     data.setdefault("released", None)
+    if data["rows"] is None:
+        data["rows"] = []
+    if not isinstance(data["rows"], list):
+        raise AvocetError("'rows' must be a list of {block, id, why}", path, lines.at("rows"))
+    if data["released"] is not None and not isinstance(data["released"], str):
+        raise AvocetError(f"'released' must be a version string or null, not {data['released']!r}",
+                          path, lines.at("released"))
+    for i, r in enumerate(data["rows"]):
+        if not isinstance(r, dict) or not isinstance(r.get("block"), str) or not isinstance(r.get("id"), str):
+            raise AvocetError("each row names its block and id (and why)", path, lines.at("rows", i))
     return data
 
 
@@ -65,7 +80,7 @@ def gate(stats: list[Status], listed: dict) -> list[str]:
         elif key in on_list:
             problems.append(f"{s.block}.{s.id}: passes now; take it off the unmet list")
     known = {(s.block, s.id) for s in stats}
-    for key in on_list - known:
+    for key in sorted(on_list - known):
         problems.append(f"{key[0]}.{key[1]}: on the unmet list but in no spec table")
     return problems
 
@@ -90,10 +105,22 @@ def fmt(v):
     return str(v)
 
 
-def release(root: Path, version: str) -> None:
+def release(root: Path, version: str, stats: list[Status], problems: list[str]) -> None:
+    """Cut a release: the list must be empty AND the measurements must bear it out, so a list
+    emptied by hand while rows are unmeasured or failing is refused."""
+    path = Path(root, UNMET_FILE)
     listed = load_list(root)
     if listed["rows"]:
-        raise AvocetError(f"no release while the unmet list holds {len(listed['rows'])} rows",
-                          Path(root, UNMET_FILE))
+        raise AvocetError(f"no release while the unmet list holds {len(listed['rows'])} rows", path)
+    open_rows = [f"{s.block}.{s.id} {s.status}" for s in stats if s.kind == "binding" and s.status != "pass"]
+    if open_rows:
+        raise AvocetError(f"no release: {len(open_rows)} binding rows are not met by the measurements "
+                          f"({', '.join(open_rows[:5])}{', ...' if len(open_rows) > 5 else ''})", path)
+    if problems:
+        raise AvocetError(f"no release while the sign-off gate fails: {problems[0]}"
+                          + (f" (+{len(problems) - 1} more)" if len(problems) > 1 else ""), path)
+    if not isinstance(version, str) or not version.strip():
+        raise AvocetError("a release needs a version (make release VERSION=x)", path)
     listed["released"] = version
-    Path(root, UNMET_FILE).write_text(yaml.safe_dump(listed, sort_keys=False))
+    from avocet.project import write_text
+    write_text(path, yaml.safe_dump(listed, sort_keys=False))

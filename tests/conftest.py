@@ -5,12 +5,18 @@ minutes; the tests then read their results.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+# The tests sign off into their own folder, set before any avocet module reads it:
+# a user's build/<block>/results.json is never touched by `make test`.
+TEST_BUILD = Path(__file__).resolve().parent.parent / "build-test"
+os.environ["AVOCET_BUILD"] = str(TEST_BUILD)
 
 from avocet import project, steps
 from avocet.kits import get_kit

@@ -56,7 +56,7 @@ def test_supplies_and_temperatures(decks):
     assert vdds == [c["vdd_range"][0], c["vdd"], c["vdd_range"][1]] == [1.08, 1.2, 1.32]
     for n, t in d.items():
         if n.startswith(("dc_", "mc_")):
-            assert re.search(rf"^dc temp {c['temp_range'][0]} {c['temp_range'][1]} 1$", t, re.M), n
+            assert re.search(rf"^dc temp {c['temp_range'][0]} {c['temp_range'][1]} {c['temp_step']}$", t, re.M), n
     starts = {int(re.search(r"^\.temp (\S+)$", t, re.M).group(1)) for n, t in d.items() if n.startswith("startup")}
     assert sorted(starts) == c["startup_temps"] == [-20, 27, 80]
 

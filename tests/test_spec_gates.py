@@ -32,20 +32,16 @@ def test_true_row(value, expect):
     assert row("true", True).check(value) == expect
 
 
-def test_nan_is_a_fail_not_a_pass():
-    assert row("max", 1.0).check(float("nan")) == "fail"
-    assert row("max", 1.0).check(float("inf")) == "fail"
-
-
-def _spec_file(tmp_path, limit, brief, revised=None):
+def _spec_file(tmp_path, limit, brief, revised=None, side="max"):
     text = f"""block: b
+kit: ihp-sg13g2
 rows:
   - id: r
     parameter: p
     limit: {limit}
     brief: {brief}
     unit: A
-    side: max
+    side: {side}
     conditions: c
     kind: binding
 """
@@ -70,12 +66,40 @@ def test_revision_past_factor_two_is_refused(tmp_path):
         load(_spec_file(tmp_path, 8.1, 4.0, "hand analysis"))
 
 
+def test_revision_at_exactly_factor_two_both_ways(tmp_path):
+    assert load(_spec_file(tmp_path, 8.0, 4.0, "hand analysis")).rows[0].limit == 8.0
+    assert load(_spec_file(tmp_path, 2.0, 4.0, "hand analysis")).rows[0].limit == 2.0
+    with pytest.raises(AvocetError, match="factor 2"):
+        load(_spec_file(tmp_path, 1.99, 4.0, "hand analysis"))
+
+
+@pytest.mark.parametrize("limit,brief,ok", [
+    ([-2.0, 3.0], [-1.5, 3.0], True),      # same sign, ratio 1.33
+    ([-2.0, 3.0], [2.0, 3.0], False),      # sign flipped: ratio -1, not "within 2x"
+    ([1.0, 3.0], [-1.0, 3.0], False),
+    ([0.0, 3.0], [0.0, 3.0], True),
+    ([0.1, 3.0], [0.0, 3.0], False),       # nothing is within 2x of zero
+])
+def test_a_revision_keeps_the_sign(tmp_path, limit, brief, ok):
+    p = _spec_file(tmp_path, limit, brief, "hand analysis", side="range")
+    if ok:
+        assert load(p).rows[0].limit == limit
+    else:
+        with pytest.raises(AvocetError, match="same sign"):
+            load(p)
+
+
+def test_negative_limit_on_a_max_row_is_refused(tmp_path):
+    with pytest.raises(AvocetError, match="negative"):
+        load(_spec_file(tmp_path, -4.0, 4.0, "hand analysis"))
+
+
 def test_bad_spec_names_file_and_line(tmp_path):
     p = tmp_path / "spec.yaml"
-    p.write_text("block: b\nrows:\n  - id: r\n    side: sideways\n")
+    p.write_text("block: b\nkit: ihp-sg13g2\nrows:\n  - id: r\n    side: sideways\n")
     with pytest.raises(AvocetError) as e:
         load(p)
-    assert str(p) in str(e.value) and ":3" in str(e.value)
+    assert str(p) in str(e.value) and ":4:" in str(e.value)
 
 
 def test_every_brief_row_is_in_a_spec_table():

@@ -3,9 +3,8 @@ from __future__ import annotations
 
 import numpy as np
 
-from avocet import calibration, project, steps, unmet
+from avocet import calibration, steps
 from avocet.datasheet import write
-from avocet.spec import all_specs
 
 
 def test_netlist_has_the_symbol_pins(campaign):
@@ -84,22 +83,16 @@ def test_area_within_brief(campaign):
 
 def test_spec_check_and_unmet_list_agree(campaign):
     """What CI prints: every binding miss is on the list, nothing listed passes."""
-    figs = {}
-    probs = []
-    for b in project.blocks_with("spec.yaml"):
-        if b.results():
-            figs[b.name] = steps.figures(b)
-            probs += steps.signoff_problems(b)
-    stats = unmet.statuses(all_specs(project.ROOT), figs)
-    probs += unmet.gate(stats, unmet.load_list(project.ROOT))
-    print(unmet.render(unmet.load_list(project.ROOT), stats))
+    report, probs = steps.check_all()
+    print(report)
     assert probs == []
 
 
 def test_datasheet_regenerates(campaign, kit, tmp_path):
     b = campaign["block"]
-    out = write(b.spec, kit, b.results(), tmp_path / "datasheet.md", "ci")
+    out = write(b.spec, kit, b.results(), tmp_path / "datasheet.md")
     text = out.read_text()
+    assert "sign-off run (ci)" in text and "(full)" not in text   # CI results are never labelled full
     for r in b.spec.rows:
         assert f"| {r.id} |" in text
     assert "Independent check" in text and (tmp_path / "tsense_fe_vt.png").is_file()
@@ -140,3 +133,48 @@ def test_monte_carlo_is_reproducible_by_seed(campaign, kit, tmp_path):
     vi = {n: read_raw(tmp_path / n / "dc_temp.raw")["v(vi)"] for n in "abc"}
     assert np.array_equal(vi["a"], vi["b"])
     assert not np.allclose(vi["a"], vi["c"], rtol=1e-6, atol=0)
+
+
+class Reads(dict):
+    """A conditions table that remembers which fields were read."""
+    def __init__(self, d):
+        super().__init__(d)
+        self.read = set()
+
+    def __getitem__(self, k):
+        self.read.add(k)
+        return super().__getitem__(k)
+
+    def get(self, k, default=None):
+        self.read.add(k)
+        return super().get(k, default)
+
+
+def test_every_spec_condition_is_read(campaign, kit, tmp_path, monkeypatch):
+    """No field of the spec's conditions is a silent no-op: the steps and the block's benches and
+    measures read every one (the spec loader refuses any field the flow does not declare)."""
+    from avocet import project
+    b = project.block("tsense_fe")
+    spec = b.spec
+    spec.conditions = Reads(spec.conditions)
+    steps.preflight(kit, b)
+    flow = b.module("flow")
+    run = (campaign["block"].build / "sim_schematic").resolve()
+    dut = (campaign["block"].build / "netlist" / "tsense_fe.spice").resolve()
+    flow.plan(kit, spec, dut, tmp_path, spec.conditions["mc_samples_ci"], spec.conditions["corners"])
+    flow.measure(kit, spec, run, spec.conditions["mc_samples_ci"], spec.conditions["corners"])
+    stub = type("Flow", (), {"simulate": staticmethod(lambda *a, **k: {})})
+    monkeypatch.setattr(type(b), "module", lambda self, name: stub)
+    monkeypatch.setattr(type(b), "save", lambda self, key, value: None)
+    for mode in ("ci", "full"):
+        steps.simulate(kit, b, mode, dut=dut)
+    assert set(spec.conditions) - spec.conditions.read == set()
+
+
+def test_figures_are_the_worst_corner(campaign):
+    """The flow's per-corner rows are the worst corner of the per-corner table it printed."""
+    res = campaign["results"]["schematic"]
+    per = res["corners"]
+    assert res["figures"]["supply_shift"] == max(c["supply_shift"] for c in per.values())
+    assert res["figures"]["startup"] == max(c["startup"] for c in per.values())
+    assert res["figures"]["idd"] == per["tt"]["idd"]

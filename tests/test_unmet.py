@@ -53,13 +53,30 @@ def test_after_release_any_miss_fails():
 
 def test_release_refused_while_list_holds_rows(tmp_path):
     (tmp_path / unmet.UNMET_FILE).write_text(yaml.safe_dump(listed(["a"])))
-    with pytest.raises(AvocetError, match="no release"):
-        unmet.release(tmp_path, "0.1")
+    st = unmet.statuses(spec(), {"blk": {"a": 1.01}})
+    with pytest.raises(AvocetError, match="no release while the unmet list holds 1 rows"):
+        unmet.release(tmp_path, "0.1", st, [])
 
 
-def test_release_with_empty_list(tmp_path):
+def test_release_refused_when_the_list_was_emptied_by_hand(tmp_path):
+    """The measurements are re-checked: an empty list does not make a miss a pass."""
     (tmp_path / unmet.UNMET_FILE).write_text(yaml.safe_dump(listed()))
-    unmet.release(tmp_path, "0.1")
+    for figs in ({"blk": {"a": 1.01}}, {}):
+        with pytest.raises(AvocetError, match="no release: 1 binding rows are not met"):
+            unmet.release(tmp_path, "0.1", unmet.statuses(spec(), figs), [])
+    assert unmet.load_list(tmp_path)["released"] is None
+
+
+def test_release_refused_while_a_signoff_gate_fails(tmp_path):
+    (tmp_path / unmet.UNMET_FILE).write_text(yaml.safe_dump(listed()))
+    st = unmet.statuses(spec(), {"blk": {"a": 0.5}})
+    with pytest.raises(AvocetError, match="sign-off gate fails: blk: LVS"):
+        unmet.release(tmp_path, "0.1", st, ["blk: LVS does not match"])
+
+
+def test_release_with_empty_list_and_every_row_met(tmp_path):
+    (tmp_path / unmet.UNMET_FILE).write_text(yaml.safe_dump(listed()))
+    unmet.release(tmp_path, "0.1", unmet.statuses(spec(), {"blk": {"a": 1.0}}), [])
     assert unmet.load_list(tmp_path)["released"] == "0.1"
 
 

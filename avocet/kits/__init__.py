@@ -18,10 +18,20 @@ def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def get_kit(name: str):
+def _module(name: str, path=None, line=None):
     if name not in KNOWN:
-        raise AvocetError(f"nokit: unknown kit '{name}' (known: {', '.join(sorted(KNOWN))})")
-    kit = importlib.import_module(KNOWN[name]).make_kit(pdk_root() / name)
+        raise AvocetError(f"nokit: unknown kit '{name}' (known: {', '.join(sorted(KNOWN))})", path, line)
+    return importlib.import_module(KNOWN[name])
+
+
+def corner_names(name: str, path=None, line=None) -> list[str]:
+    """Corner sets a kit defines (no installation needed): what a spec may name."""
+    mod = _module(name, path, line)
+    return list(mod.CORNERS) + [mod.MC_CORNER.name]
+
+
+def get_kit(name: str, path=None, line=None):
+    kit = _module(name, path, line).make_kit(pdk_root() / name)
     if not kit.root.is_dir():
         raise AvocetError(f"nokit: kit '{name}' is not installed", kit.root)
     return kit

@@ -10,12 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from avocet import bench, calibration, ngspice, nslope
+from avocet import bench, calibration, measures, ngspice, nslope
 from avocet.errors import AvocetError
 from avocet.rawdata import read_raw
 
 HERE = Path(__file__).parent
 BENCHES = HERE / "benches"
+# The spec conditions these benches and measures read; the spec may hold no other.
+CONDITIONS = ("vdd", "vdd_range", "temp_nom", "temp_range", "temp_step", "startup_temps", "startup_ramp",
+              "startup_settle", "cal_two_point", "cal_one_point", "master_order", "mc_seed")
 
 
 def _deck(kit, template, run_dir, corner, **ctx):
@@ -43,7 +46,7 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_i
         for v in vdds:
             name = f"dc_{cn}_{v:.2f}V"
             d = _deck(kit, "dc_temp.spice.j2", run_root / name, corner, dut=dut, vdd=v,
-                      tmin=t0, tmax=t1, tstep=1, probe_internal=probe_internal)
+                      tmin=t0, tmax=t1, tstep=c["temp_step"], probe_internal=probe_internal)
             jobs.append(ngspice.Job(name, d, ["dc_temp.raw"]))
         for t in c["startup_temps"]:
             name = f"startup_{cn}_{t}C"
@@ -62,7 +65,7 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_i
     for k in range(mc_samples):
         name = f"mc_{k:04d}"
         d = _deck(kit, "dc_temp.spice.j2", run_root / name, kit.mc_corner, dut=dut, vdd=c["vdd"],
-                  tmin=t0, tmax=t1, tstep=1, probe_internal=False, seed=c["mc_seed"] + k)
+                  tmin=t0, tmax=t1, tstep=c["temp_step"], probe_internal=False, seed=c["mc_seed"] + k)
         jobs.append(ngspice.Job(name, d, ["dc_temp.raw"]))
     return jobs
 
@@ -86,7 +89,6 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
     vdds = [c["vdd_range"][0], c["vdd"], c["vdd_range"][1]]
     tn = c["temp_nom"]
     out = {"corners": {}, "figures": {}, "curves": {}}
-    shifts, starts = [], []
     for cn in corners:
         per = {}
         curves = {v: _dc(run_root, f"dc_{cn}_{v:.2f}V")[1] for v in vdds}
@@ -98,21 +100,16 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
         per["vi_tmin"], per["vi_tmax"] = float(nom["v(vi)"][0]), float(nom["v(vi)"][-1])
         master = calibration.master_curve(temps, nom["v(vi)"], c["master_order"])
         per["supply_shift"] = calibration.supply_shift({v: curves[v]["v(vi)"] for v in vdds}, master)
-        shifts.append(per["supply_shift"])
         st = []
         for t in c["startup_temps"]:
             r = read_raw(Path(run_root) / f"startup_{cn}_{t}C" / "startup.raw")
             v_dc = float(np.interp(t, temps, nom["v(vi)"]))
             st.append(startup_time(r["time"], r["v(vi)"], v_dc, c["startup_settle"]))
         per["startup"] = max(st)
-        starts.append(per["startup"])
         out["corners"][cn] = per
         out["curves"][cn] = {"temp": temps.tolist(), "vr1": nom["vr1"].tolist(), "vi": nom["v(vi)"].tolist()}
     fig = out["figures"]
-    if "tt" in out["corners"]:
-        fig["idd"] = out["corners"]["tt"]["idd"]
-    fig["supply_shift"] = max(shifts)
-    fig["startup"] = max(starts)
+    fig.update(measures.over_corners(spec, out["corners"]))
     chk = spec.checks["vr1"]
     if chk["corner"] in out["corners"]:
         v = out["corners"][chk["corner"]]["vr1"]

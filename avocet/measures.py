@@ -1,0 +1,64 @@
+"""How a row's figure is chosen from many measurements: always the worst one.
+
+The same rule serves every place a row is measured more than once: over corner
+sets (supply shift, start-up, current, ...) and over views (schematic and
+extracted). "Worst" follows the row's side; a NaN or a value of the wrong kind
+is worse than any number, so it can never hide behind a good one.
+"""
+from __future__ import annotations
+
+import math
+from numbers import Real
+
+
+def _bad(v) -> bool:
+    if isinstance(v, bool):
+        return False
+    return not isinstance(v, Real) or math.isnan(v)
+
+
+def worst(row, values):
+    """The value of `values` (None = not measured) that is worst for `row`; None if none measured."""
+    vals = [v for v in values if v is not None]
+    if not vals:
+        return None
+    if row.side == "true":
+        return all(v is True for v in vals)
+    for v in vals:
+        if _bad(v):
+            return v
+    if row.side == "max":
+        return max(vals)
+    if row.side == "min":
+        return min(vals)
+    lo, hi = row.limit
+    mid = (lo + hi) / 2
+    # outside the range is always farther from its middle than anything inside
+    return max(vals, key=lambda v: abs(v - mid))
+
+
+def over_corners(spec, per_corner: dict) -> dict:
+    """{row id: worst figure over the row's corner sets} from {corner: {row id: value}}.
+
+    A row that names its corners (`corners: [tt]`) is judged at those only; if none
+    of them was simulated the row is unmeasured here, never judged at another corner.
+    """
+    out = {}
+    for row in spec.rows:
+        cs = row.corners if row.corners else list(per_corner)
+        vals = [per_corner[c][row.id] for c in cs if c in per_corner and row.id in per_corner[c]]
+        if vals:
+            out[row.id] = worst(row, vals)
+    return out
+
+
+def row_figures(row, results: dict):
+    """(schematic, extracted, judged) figures of one row from a block's results.
+
+    Layout-only figures (area) sit under results['figures'] and count as schematic.
+    The judged figure is the worse of the two views.
+    """
+    sch = (results.get("schematic") or {}).get("figures", {}).get(row.id,
+                                                                  (results.get("figures") or {}).get(row.id))
+    ext = (results.get("extracted") or {}).get("figures", {}).get(row.id)
+    return sch, ext, worst(row, (sch, ext))

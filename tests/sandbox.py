@@ -1,0 +1,71 @@
+"""A copy of the project (blocks/, UNMET.yaml) with a previous sign-off in its build folder,
+for tests that run the command line against inputs they break or results they plant."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+GOOD_RESULTS = Path(__file__).parent / "cases" / "results" / "tsense_fe_full.json"
+
+
+def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = None) -> Path:
+    shutil.copytree(REPO / "blocks", root / "blocks", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(REPO / "UNMET.yaml", root / "UNMET.yaml")
+    b = root / "build" / "tsense_fe"
+    b.mkdir(parents=True)
+    data = json.loads(results.read_text())
+    if mode:
+        data["mode"] = mode
+        for v in ("schematic", "extracted"):
+            data[v]["mode"] = mode
+    (b / "results.json").write_text(json.dumps(data, indent=1))
+    (b / "datasheet.md").write_text("# previous CI datasheet\n")
+    return root
+
+
+def use_sandbox(monkeypatch, root: Path) -> None:
+    monkeypatch.setenv("AVOCET_ROOT", str(root))
+    monkeypatch.setenv("AVOCET_BUILD", str(root / "build"))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.delenv("AVOCET_JOBS", raising=False)
+
+
+def snapshot(root: Path) -> dict:
+    return {p.relative_to(root): p.read_bytes() for p in sorted(root.rglob("*")) if p.is_file()}
+
+
+def assert_unchanged(root: Path, before: dict) -> None:
+    for rel, data in before.items():
+        p = root / rel
+        assert p.is_file(), f"{rel} was removed"
+        assert p.read_bytes() == data, f"{rel} was changed"
+
+
+def alive(pid: int) -> bool:
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except OSError:
+        return False
+    return state != "Z"  # a zombie has stopped; only its parent's wait is missing
+
+
+def procs_in(root: Path) -> list[tuple[int, str]]:
+    """(pid, name) of every live process whose cwd is under root.
+
+    ngspice's command line names only the deck, so the run folder (its cwd) is
+    what ties a process to this test."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            cwd = os.readlink(entry / "cwd")
+            name = (entry / "comm").read_text().strip()
+        except OSError:
+            continue
+        if (cwd == str(root) or cwd.startswith(str(root) + os.sep)) and alive(int(entry.name)):
+            found.append((int(entry.name), name))
+    return found

@@ -14,28 +14,50 @@ On a fresh `chip` machine (ngspice, xschem, KLayout, Magic and the IHP kit under
 
 Both create `.venv` (Python 3.11, pinned `requirements.txt`) and `.venv-pex` (klayout-pex, which
 needs Python 3.12 or newer, pinned in `requirements-pex.txt`) on first use. CI runs `.ci/run`,
-which calls `make test` and then prints the spec check and the unmet list (`make check`).
+which calls `make test` and then prints the spec check and the unmet list of the tests' sign-off.
+`make test` signs off into its own folder, `build-test/`: a user's `build/<block>/results.json` is
+never touched by the tests.
 
-Step targets, each for `BLOCKS=...` (default: every block with benches):
+Step targets, each for `BLOCKS=...` (default: every block with benches) and `MODE=full|ci`
+(default `full`, the same default as `avocet --mode`):
 
 | target | what it runs |
 |---|---|
-| `make sim` | schematic benches at the spec's CI corners (tt, ff, ss) and 40 Monte Carlo samples |
-| `make mc` | all five corner sets and the full Monte Carlo count |
+| `make sim` | schematic benches: `MODE=full` every corner set (`corners_full`) and `mc_samples_full` Monte Carlo samples; `MODE=ci` the CI corners (tt, ff, ss) and `mc_samples_ci` |
+| `make mc` | the same as `make sim MODE=full` |
 | `make layout` / `drc` / `lvs` / `pex` | layout script, kit DRC deck, kit LVS deck + guard-ring check, extraction + extracted re-simulation |
-| `make datasheet` | `blocks/<block>/datasheet.md` from the last results |
+| `make datasheet` | the datasheet from the last results (see below) |
 | `make check` | every measured figure against its spec table; prints the unmet list |
-| `make release VERSION=x` | cuts a release; refused while the unmet list holds a row |
+| `make release VERSION=x` | cuts a release; refused while a binding row is unmet |
 
-The same steps are `avocet <step> [block]` (`avocet -h`). Results of each step are merged into
-`build/<block>/results.json`; a failed step keeps what earlier steps wrote.
+The same steps are `avocet <step> [block]` (`avocet -h` and `avocet <step> -h` explain `--kit`,
+`--mode`, the blocks and `AVOCET_JOBS`). `PDK` (make) and `--kit` (avocet) must name the kit the
+block's `spec.yaml` names; any other name is refused (`nokit: unknown kit ...`), never run under the
+spec's name.
+
+Results of each step are merged into `build/<block>/results.json`. A sign-off gathers its results
+in `results.partial.json` and puts them in place only when every step has run, so a failed or
+interrupted sign-off leaves the previous results (and the datasheet) as they were; the one before
+is kept as `results.prev.json`. Ctrl-C (or SIGTERM) stops a run within a second or two: queued
+ngspice runs are cancelled, running ones ended, and one line says what stopped.
+
+`avocet datasheet` writes `blocks/<block>/datasheet.md` only from a full sign-off whose every row
+is measured; results of a CI run (or a mix) are labelled `ci` and go to `build/<block>/datasheet.md`,
+so the committed datasheet is always the full sign-off's. It refuses, naming the results file, when
+results are missing or a row is unmeasured.
+
+Bad input (a broken schematic, spec, unmet list or results file, a missing model or symbol, a
+failed run, an unknown kit or corner, a folder that cannot be written) gives one line,
+`avocet: error: FILE:LINE: cause`, and exit code 2; inputs are checked before the first long run.
 
 ## How a block is organised
 
     blocks/<block>/
       <block>.sch, <block>.sym   xschem schematic and symbol (the design)
       spec.yaml                  the spec table: every row of the brief, with limit, brief's figure, side,
-                                 conditions, binding/stretch; and the conditions every bench uses
+                                 conditions, binding/stretch, the corners it is judged at; and the
+                                 conditions every bench uses (flow.py's CONDITIONS: no other field
+                                 is accepted, so none is a silent no-op)
       benches/*.spice.j2         ngspice control scripts (jinja2), one per bench
       flow.py                    which runs a bench set needs and how figures are measured from them
       layout.py                  klayout.db layout script on Avocet's own device primitives
@@ -58,17 +80,26 @@ extraction -> the same benches.
 - Monte Carlo uses the kit's mismatch sections (mos_tt_mismatch/res_typ_mismatch/cap_typ_mismatch):
   sample k runs with `setseed` = mc_seed + k from the spec. CI runs 40 samples, `make mc` 200.
 - Every ngspice run is single-threaded (`set num_threads=1`) in its own run folder; runs go in
-  parallel (`AVOCET_JOBS` caps the workers). Limits are counts (samples, sweep points), never seconds.
+  parallel, as many as the CPUs the process may use (`taskset` limits them) or `AVOCET_JOBS`.
+  Limits are counts (samples, sweep points), never seconds.
 - The kit ships one interconnect stack, so every corner set is re-simulated on the same typical RC
   extraction. Extraction is klayout-pex (2.5D, CC mode) and falls back to Magic's extractor
   (`ext2spice cthresh 0`; never `extresist`) where kpex cannot run; the datasheet says which ran.
+
+## How a figure is judged
+
+A row measured at several corners takes its worst corner (a row that names `corners:`, such as the
+supply current at TT, is judged there only); a row measured on the schematic and after extraction
+takes the worse of the two. "Worst" follows the row's side; a NaN or a value of the wrong kind fails
+every side and is never saved as a figure.
 
 ## The unmet list
 
 `UNMET.yaml` holds every binding row not yet met. CI prints it every run and fails when it disagrees
 with the measurements (a binding miss not on the list, or a listed row that passes). Stretch rows
-are measured and printed and gate nothing. `avocet release` refuses while the list holds a row;
-after a release, any miss fails CI.
+are measured and printed and gate nothing. `avocet release` refuses while the list holds a row, and
+re-checks the measurements itself (a list emptied by hand while rows are unmeasured or failing is
+refused); after a release, any miss fails CI.
 
 ## Packages and licence
 
