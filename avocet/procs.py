@@ -16,7 +16,8 @@ import time
 
 from avocet.errors import AvocetError, Interrupted
 
-GRACE = 0.5  # seconds a tool gets after SIGTERM before SIGKILL
+POLL = 0.02       # seconds between two looks at a process
+GRACE_LOOKS = 25  # looks a tool gets after SIGTERM before SIGKILL (about half a second)
 
 # An RLock, because the CLI may call end_all from a signal handler that lands
 # while the main thread itself is inside start().
@@ -125,17 +126,18 @@ def _signal_group(proc, sig) -> None:
 def _end(procs: list) -> None:
     for p in procs:
         _signal_group(p, signal.SIGTERM)
-    _wait_exit(procs, GRACE)
+    _wait_exit(procs, GRACE_LOOKS)
     # The whole group, even when its leader obeyed: a kit runner's children
     # (klayout under a python wrapper) may outlive it.
     for p in procs:
         _signal_group(p, signal.SIGKILL)
-    _wait_exit(procs, GRACE)
+    _wait_exit(procs, GRACE_LOOKS)
 
 
-def _wait_exit(procs: list, seconds: float) -> None:
-    deadline = time.monotonic() + seconds
+def _wait_exit(procs: list, looks: int) -> None:
     # poll() reaps a process nobody waits on; with a thread in wait() it reads None
     # until that thread has reaped, which it does at once.
-    while any(p.poll() is None for p in procs) and time.monotonic() < deadline:
-        time.sleep(0.02)
+    for _ in range(looks):
+        if all(p.poll() is not None for p in procs):
+            return
+        time.sleep(POLL)

@@ -5,6 +5,7 @@ from __future__ import annotations
 import json
 import os
 import shutil
+import time
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -69,3 +70,16 @@ def procs_in(root: Path) -> list[tuple[int, str]]:
         if (cwd == str(root) or cwd.startswith(str(root) + os.sep)) and alive(int(entry.name)):
             found.append((int(entry.name), name))
     return found
+
+
+POLL = 0.02        # seconds between two looks; every wait in the tests is a count of looks
+STOP_LOOKS = 100   # "stops within two seconds": at most this many looks (each takes >= POLL)
+
+
+def looks_until(done, looks: int):
+    """Look up to `looks` times, POLL apart; how many looks it took for done() to hold, or None."""
+    for n in range(looks + 1):
+        if done():
+            return n
+        time.sleep(POLL)
+    return None

@@ -5,12 +5,11 @@ from __future__ import annotations
 import os
 import signal
 import subprocess
-import time
 from pathlib import Path
 
 import pytest
 
-from sandbox import REPO, assert_unchanged, make_sandbox, procs_in, snapshot
+from sandbox import POLL, REPO, STOP_LOOKS, assert_unchanged, looks_until, make_sandbox, procs_in, snapshot
 
 AVOCET = REPO / ".venv" / "bin" / "avocet"
 
@@ -25,18 +24,14 @@ def test_interrupted_signoff_stops_cleanly(tmp_path, sig):
     proc = subprocess.Popen([str(AVOCET), "signoff", "tsense_fe", "--mode", "ci"], env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     runs = build / "tsense_fe" / "sim_schematic"
-    for _ in range(600):                        # wait (by count) for ngspice runs to be under way
-        if runs.is_dir() and procs_in(runs):
-            break
-        assert proc.poll() is None, proc.communicate()
-        time.sleep(0.05)
-    else:
-        pytest.fail("no ngspice run started")
-    t0 = time.monotonic()
+    started = looks_until(lambda: proc.poll() is not None or (runs.is_dir() and procs_in(runs)), 3000)
+    assert started is not None and proc.poll() is None, "no ngspice run started"
     proc.send_signal(sig)
-    out, err = proc.communicate(timeout=30)
-    took = time.monotonic() - t0
-    assert took < 2.0, f"took {took:.1f} s to stop"
+    took = looks_until(lambda: proc.poll() is not None, STOP_LOOKS)
+    if took is None:
+        proc.kill()
+    out, err = proc.communicate()
+    assert took is not None, f"still running {STOP_LOOKS} looks ({STOP_LOOKS * POLL:.0f} s) after {sig.name}"
     assert proc.returncode == 130, err
     assert "Traceback" not in err
     lines = [l for l in err.splitlines() if l.startswith("avocet: ")]

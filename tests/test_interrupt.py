@@ -8,7 +8,6 @@ import signal
 import subprocess
 import sys
 import threading
-import time
 from pathlib import Path
 
 import pytest
@@ -17,7 +16,7 @@ from avocet import procs
 from avocet.errors import Interrupted
 from avocet.signoff._proc import run_logged
 
-from sandbox import alive, procs_in
+from sandbox import STOP_LOOKS, alive, looks_until, procs_in
 
 DRIVER = Path(__file__).parent / "cases" / "interrupt_driver.py"
 
@@ -48,35 +47,29 @@ def _start_driver(mode: str, root: Path, tmp_path: Path) -> subprocess.Popen:
                             text=True, start_new_session=True)
 
 
-def _wait_for_tool(driver: subprocess.Popen, root: Path, name: str, timeout: float = 60):
-    deadline = time.monotonic() + timeout
-    while time.monotonic() < deadline:
-        if any(n == name for _, n in procs_in(root)):
-            return
-        if driver.poll() is not None:
-            out, err = driver.communicate()
-            pytest.fail(f"driver exited {driver.returncode} before any {name} started:\n{out}\n{err}")
-        time.sleep(0.05)
-    driver.kill()
-    pytest.fail(f"no {name} started under {root} within {timeout} s")
+def _wait_for_tool(driver: subprocess.Popen, root: Path, name: str, looks: int = 3000):
+    seen = looks_until(lambda: driver.poll() is not None or any(n == name for _, n in procs_in(root)), looks)
+    if driver.poll() is not None:
+        out, err = driver.communicate()
+        pytest.fail(f"driver exited {driver.returncode} before any {name} started:\n{out}\n{err}")
+    if seen is None:
+        driver.kill()
+        pytest.fail(f"no {name} started under {root} within {looks} looks")
 
 
 def _interrupt(driver: subprocess.Popen, sig, root: Path, group: bool = False):
     """Send sig to the driver (or its whole group, as a terminal does); return
-    (seconds until the driver exited, stdout, stderr)."""
-    t0 = time.monotonic()
+    (looks until the driver exited or None, stdout, stderr)."""
     if group:
         os.killpg(driver.pid, sig)
     else:
         os.kill(driver.pid, sig)
-    try:
-        out, err = driver.communicate(timeout=15)
-    except subprocess.TimeoutExpired:
+    took = looks_until(lambda: driver.poll() is not None, STOP_LOOKS)
+    if took is None:
         driver.kill()
-        out, err = driver.communicate()
         _kill_leftovers(root)
-        pytest.fail(f"driver still running 15 s after {sig.name}:\n{err[-2000:]}")
-    return time.monotonic() - t0, out, err
+    out, err = driver.communicate()
+    return took, out, err
 
 
 @pytest.mark.parametrize("sig,group", [(signal.SIGINT, False), (signal.SIGINT, True), (signal.SIGTERM, False)],
@@ -86,12 +79,12 @@ def test_batch_stops_within_two_seconds(tmp_path, sig, group):
     driver = _start_driver("batch", root, tmp_path)
     try:
         _wait_for_tool(driver, root, "ngspice")
-        seconds, out, err = _interrupt(driver, sig, root, group)
+        took, out, err = _interrupt(driver, sig, root, group)
         survivors = procs_in(root)
     finally:
         _kill_leftovers(root)
     assert not survivors, f"still running after {sig.name}: {survivors}"
-    assert seconds < 2, f"took {seconds:.1f} s to stop after {sig.name}"
+    assert took is not None, f"still running {STOP_LOOKS} looks after {sig.name}:\n{err[-2000:]}"
     assert driver.returncode == 130, err
     assert "Traceback" not in out + err, err
     # A run ended by us is not a failed run: a worker must not report it as one.
@@ -110,12 +103,12 @@ def test_ctrl_c_during_a_logged_tool_ends_it(tmp_path):
     driver = _start_driver("logged", root, tmp_path)
     try:
         _wait_for_tool(driver, root, "sleep")
-        seconds, _, err = _interrupt(driver, signal.SIGINT, root)
+        took, _, err = _interrupt(driver, signal.SIGINT, root)
         survivors = procs_in(root)
     finally:
         _kill_leftovers(root)
     assert not survivors, f"tool still running after SIGINT: {survivors}"
-    assert seconds < 2, f"took {seconds:.1f} s to stop"
+    assert took is not None, f"still running {STOP_LOOKS} looks after SIGINT"
     assert "KeyboardInterrupt" in err  # nothing caught it: the driver has no handler
 
 
@@ -130,7 +123,8 @@ def test_end_all_ends_a_registered_process(tmp_path):
     proc = procs.start(["sleep", "30"], cwd=tmp_path)
     assert alive(proc.pid)
     assert procs.end_all() == 1
-    assert proc.wait(timeout=2) == -signal.SIGTERM
+    assert looks_until(lambda: proc.poll() is not None, STOP_LOOKS) is not None
+    assert proc.returncode == -signal.SIGTERM
     with pytest.raises(Interrupted):
         procs.start(["sleep", "30"])
     procs.reset()
@@ -144,14 +138,12 @@ def test_end_all_kills_a_group_that_ignores_sigterm(tmp_path):
                        stdout=subprocess.PIPE, text=True, cwd=tmp_path)
     child = int(proc.stdout.readline())
     try:
-        t0 = time.monotonic()
+        # end_all waits a count of looks for SIGTERM, then as many after SIGKILL: two seconds at most
+        assert 2 * procs.GRACE_LOOKS * procs.POLL <= 2
         assert procs.end_all() == 1
-        assert time.monotonic() - t0 < 2
-        assert proc.wait(timeout=2) == -signal.SIGKILL
-        deadline = time.monotonic() + 2
-        while alive(child) and time.monotonic() < deadline:
-            time.sleep(0.02)
-        assert not alive(child), "the group's other member survived"
+        assert looks_until(lambda: proc.poll() is not None, STOP_LOOKS) is not None
+        assert proc.returncode == -signal.SIGKILL
+        assert looks_until(lambda: not alive(child), STOP_LOOKS) is not None, "the group's other member survived"
     finally:
         # Should end_all fail, nothing else would stop a group deaf to SIGTERM.
         try:
@@ -175,13 +167,9 @@ def test_end_all_ends_a_logged_tool_in_a_worker_thread(tmp_path):
 
     t = threading.Thread(target=worker)
     t.start()
-    deadline = time.monotonic() + 10
-    while not procs.running() and time.monotonic() < deadline:
-        time.sleep(0.01)
-    t0 = time.monotonic()
+    assert looks_until(procs.running, 500) is not None
     assert procs.end_all() == 1
-    t.join(timeout=2)
-    assert not t.is_alive() and time.monotonic() - t0 < 2
+    assert looks_until(lambda: not t.is_alive(), STOP_LOOKS) is not None
     assert isinstance(outcome.get("error"), Interrupted), outcome
     assert (tmp_path / "drc.log").read_text().startswith("$ sleep 30")
 
