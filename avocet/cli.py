@@ -5,8 +5,8 @@ import argparse
 import os
 import signal
 import sys
+import threading
 import traceback
-from pathlib import Path
 
 from avocet import project, steps, unmet
 from avocet.errors import AvocetError
@@ -129,7 +129,7 @@ def cmd_check(a):
 
 
 def cmd_release(a):
-    stats, problems = steps.evaluate()
+    stats, _, problems = steps.evaluate()
     unmet.release(project.root(), a.version, stats, problems)
     print(f"released {a.version}")
 
@@ -188,7 +188,7 @@ def _internal(e: Exception) -> str:
 def main(argv=None) -> int:
     a = _parser().parse_args(argv)
     a.kit = getattr(a, "kit", None)
-    if threading_main():
+    if threading.current_thread() is threading.main_thread():
         signal.signal(signal.SIGTERM, _on_sigterm)
         # a shell starts background jobs with SIGINT ignored; Ctrl-C / kill -INT must still stop us
         signal.signal(signal.SIGINT, signal.default_int_handler)
@@ -214,11 +214,6 @@ def main(argv=None) -> int:
             raise
         print(_internal(e), file=sys.stderr)
         return 3
-
-
-def threading_main() -> bool:
-    import threading
-    return threading.current_thread() is threading.main_thread()
 
 
 if __name__ == "__main__":

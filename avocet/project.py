@@ -6,6 +6,7 @@ so an error or an interrupt leaves the previous results readable where they were
 """
 from __future__ import annotations
 
+import importlib.util
 import json
 import math
 import os
@@ -112,7 +113,6 @@ class Block:
 
     def module(self, name: str):
         """Import blocks/<block>/<name>.py; an error in it names that file and line."""
-        import importlib.util
         path = self.dir / f"{name}.py"
         if not path.is_file():
             raise AvocetError(f"block {self.name} has no {name}.py", path)

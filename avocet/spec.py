@@ -71,7 +71,7 @@ class Spec:
     conditions: dict
     rows: list = field(default_factory=list)
     checks: dict = field(default_factory=dict)
-    lines: dict = field(default_factory=dict, repr=False)
+    lines: yamlfile.Lines = field(default_factory=yamlfile.Lines, repr=False)
 
     def row(self, rid: str) -> Row:
         for r in self.rows:
@@ -80,7 +80,7 @@ class Spec:
         raise AvocetError(f"no row '{rid}' in spec", self.path)
 
     def line(self, *path):
-        return self.lines.at(*path) if hasattr(self.lines, "at") else None
+        return self.lines.at(*path)
 
 
 def _is_number(v) -> bool:
@@ -90,6 +90,10 @@ def _is_number(v) -> bool:
 
 def _count(v, least: int) -> bool:
     return isinstance(v, int) and not isinstance(v, bool) and v >= least
+
+
+def _names(v) -> bool:
+    return isinstance(v, list) and bool(v) and all(isinstance(x, str) for x in v)
 
 
 def _pair(v) -> bool:
@@ -103,10 +107,8 @@ CONDITION_TYPES = {
     "temp_nom": (_is_number, "a temperature in C"),
     "temp_range": (_pair, "two temperatures [low, high] in C, low < high"),
     "temp_step": (lambda v: _is_number(v) and v > 0, "a temperature step > 0 C"),
-    "corners": (lambda v: isinstance(v, list) and v and all(isinstance(x, str) for x in v),
-                "a list of corner-set names"),
-    "corners_full": (lambda v: isinstance(v, list) and v and all(isinstance(x, str) for x in v),
-                     "a list of corner-set names"),
+    "corners": (_names, "a list of corner-set names"),
+    "corners_full": (_names, "a list of corner-set names"),
     "startup_temps": (lambda v: isinstance(v, list) and v and all(_is_number(x) for x in v),
                       "a list of temperatures in C"),
     "startup_ramp": (lambda v: _is_number(v) and v > 0, "a ramp time > 0 s"),
@@ -117,8 +119,7 @@ CONDITION_TYPES = {
     "mc_samples_ci": (lambda v: _count(v, 2), "a whole number of samples >= 2 (a sigma needs two)"),
     "mc_samples_full": (lambda v: _count(v, 2), "a whole number of samples >= 2 (a sigma needs two)"),
     "mc_seed": (lambda v: _count(v, 0), "a whole number >= 0"),
-    "rc_corners": (lambda v: isinstance(v, list) and v and all(isinstance(x, str) for x in v),
-                   "a list of interconnect corner names"),
+    "rc_corners": (_names, "a list of interconnect corner names"),
 }
 
 

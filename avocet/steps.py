@@ -40,8 +40,6 @@ def preflight(kit, block, layout: bool = True) -> None:
     if spec.kit != kit.name:
         raise AvocetError(f"spec is for kit '{spec.kit}' but the run is on '{kit.name}' "
                           f"(--kit / make PDK=... must agree with the spec)", spec.path, spec.line("kit"))
-    for cn in spec.conditions.get("corners_full", []) + spec.conditions.get("corners", []):
-        kit.corner(cn)
     for rc in spec.conditions.get("rc_corners", []):
         if rc not in kit.rc_corners:
             raise AvocetError(f"interconnect corner '{rc}' is not one of the kit's "
@@ -92,41 +90,31 @@ def build_layout(kit, block, out: Path | None = None, fault: str | None = None) 
         raise
     except OSError as e:
         raise AvocetError(f"cannot write the layout: {e.strerror}", e.filename or gds) from None
-    except RuntimeError as e:
-        if str(gds) in str(e) or "errno=" in str(e):  # klayout's own write failure, not the script's
+    except Exception as e:
+        if isinstance(e, RuntimeError) and (str(gds) in str(e) or "errno=" in str(e)):
+            # klayout's own write failure (full disk), not the script's
             raise AvocetError(f"cannot write the layout: {e}", gds) from None
         raise AvocetError(f"layout script failed: {type(e).__name__}: {e}", script,
                           project.exception_site(e, script)) from None
-    except Exception as e:
-        raise AvocetError(f"layout script failed: {type(e).__name__}: {e}", script,
-                          project.exception_site(e, script)) from None
-    check_layout_not_empty(gds, block.name, script)
+    area_mm2(gds, block.name, script)
     return gds
 
 
-def check_layout_not_empty(gds: Path, cell: str, script: Path) -> None:
-    """An empty cell would reach LVS as 'every device missing', which blames the schematic."""
+def area_mm2(gds: Path, cell: str, script: Path | None = None) -> float:
+    """Bounding-box area of `cell`. An empty cell is an error naming the layout script: it
+    would reach LVS as 'every device missing', which blames the schematic."""
     import klayout.db as kdb
     ly = kdb.Layout()
     try:
         ly.read(str(gds))
     except RuntimeError as e:
-        raise AvocetError(f"layout script wrote an unreadable GDS: {e}", gds) from None
+        raise AvocetError(f"unreadable GDS: {e}", gds) from None
     c = ly.cell(cell)
     if c is None:
-        raise AvocetError(f"layout script wrote no cell '{cell}' into {gds.name}", script)
+        raise AvocetError(f"no cell '{cell}' in {Path(gds).name}", script or gds)
     if c.bbox().empty():
         raise AvocetError(f"layout is empty: cell '{cell}' has no shapes (the layout script drew nothing)",
-                          script)
-
-
-def area_mm2(gds: Path, cell: str) -> float:
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise AvocetError(f"no cell {cell}", gds)
+                          script or gds)
     b = c.dbbox()
     return b.width() * b.height() * 1e-6
 
@@ -177,8 +165,8 @@ def signoff(kit, block, mode: str = "ci"):
 
     The results are gathered apart and replace results.json only when every step has
     run: a failed or interrupted sign-off leaves the previous results where they were.
+    The caller checks the inputs first (preflight), for every block before the first runs.
     """
-    preflight(kit, block)
     block.start_run(mode)
     sim_nl, lvs_nl = netlists(kit, block)
     simulate(kit, block, mode, dut=sim_nl)
@@ -265,7 +253,7 @@ def report(block) -> str:
 
 
 def evaluate():
-    """(statuses of every spec row, gate problems) from the saved results of every block."""
+    """(statuses of every spec row, the unmet list, gate problems) from every block's saved results."""
     from avocet import unmet
     figs, problems, specs = {}, [], []
     for b in project.blocks_with("spec.yaml"):
@@ -274,14 +262,15 @@ def evaluate():
             figs[b.name] = figures(b)
             problems += signoff_problems(b)
     stats = unmet.statuses(specs, figs)
-    problems += unmet.gate(stats, unmet.load_list(project.root()))
-    return stats, problems
+    listed = unmet.load_list(project.root())
+    problems += unmet.gate(stats, listed)
+    return stats, listed, problems
 
 
 def check_all():
     """What `avocet check` prints (each block's sign-off report and the unmet list) and its problems."""
     from avocet import unmet
-    stats, problems = evaluate()
+    stats, listed, problems = evaluate()
     out = [report(b) for b in project.blocks_with("spec.yaml") if b.results()]
-    out.append(unmet.render(unmet.load_list(project.root()), stats))
+    out.append(unmet.render(listed, stats))
     return "\n".join(out), problems

@@ -13,6 +13,7 @@ import yaml
 
 from avocet import yamlfile
 from avocet.errors import AvocetError
+from avocet.project import write_text
 
 UNMET_FILE = "UNMET.yaml"
 
@@ -122,5 +123,4 @@ def release(root: Path, version: str, stats: list[Status], problems: list[str]) 
     if not isinstance(version, str) or not version.strip():
         raise AvocetError("a release needs a version (make release VERSION=x)", path)
     listed["released"] = version
-    from avocet.project import write_text
     write_text(path, yaml.safe_dump(listed, sort_keys=False))
