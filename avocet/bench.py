@@ -24,8 +24,17 @@ def render(template: Path, out: Path, **ctx) -> Path:
     return out
 
 
-def model_lines(kit, corner) -> str:
-    """One .lib load of each corner library: the kit's way of selecting a corner."""
+def model_lines(kit, corner, run_dir: Path | None = None) -> str:
+    """One .lib load of each corner library: the kit's way of selecting a corner.
+
+    A corner set that loads from a project library (the joint Monte Carlo witness)
+    gets that library written into its run folder first.
+    """
+    if corner.library is not None:
+        if run_dir is None:
+            raise AvocetError(f"corner set '{corner.name}' loads a project library: it needs a run folder")
+        lib = kit.write_library(corner, run_dir)
+        return "\n".join(f".lib {lib} {sec}" for sec in (corner.mos, corner.res, corner.cap))
     m = kit.models
     return "\n".join([
         f".lib {m}/cornerMOSlv.lib {corner.mos}",

@@ -40,11 +40,16 @@ def three_sigma_error(temps, readings):
     return float(np.max(np.maximum(np.abs(mu + 3 * sd), np.abs(mu - 3 * sd)))), mu, sd
 
 
-def supply_shift(v_by_supply: dict, master):
-    """Largest spread of the reading across supplies at any one temperature.
+def supply_shift_curve(v_by_supply: dict, master):
+    """Spread of the reading across supplies at each temperature.
 
-    Every supply's voltage is read through the same master curve, fitted to the
+    Every supply's reading goes through the same master curve, fitted to the
     part at nominal supply, so the spread is what a user would see.
     """
     readings = np.array([master(np.asarray(v)) for v in v_by_supply.values()])
-    return float(np.max(readings.max(axis=0) - readings.min(axis=0)))
+    return readings.max(axis=0) - readings.min(axis=0)
+
+
+def supply_shift(v_by_supply: dict, master):
+    """Largest spread of the reading across supplies at any one temperature."""
+    return float(np.max(supply_shift_curve(v_by_supply, master)))

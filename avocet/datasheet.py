@@ -1,7 +1,7 @@
-"""The generated Markdown datasheet of a block: spec rows, corners, checks, sign-off and one plot."""
+"""The generated Markdown datasheet of a block: spec rows with where each is worst, the block's
+own section (its flow's tables and plots), and the layout sign-off."""
 from __future__ import annotations
 
-import io
 from pathlib import Path
 
 import jinja2
@@ -10,26 +10,6 @@ from avocet.errors import AvocetError
 from avocet.measures import row_figures
 from avocet.project import VIEWS, write_text
 from avocet.unmet import fmt
-
-
-def plot(results: dict, out: Path) -> Path:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for view, style in (("schematic", "-"), ("extracted", "--")):
-        for cn, cur in (results.get(view) or {}).get("curves", {}).items():
-            ax.plot(cur["temp"], [v * 1e3 for v in cur["vi"]], style, label=f"V_I {cn} {view}")
-            ax.plot(cur["temp"], [v * 1e3 for v in cur["vr1"]], style, label=f"V_R1 {cn} {view}")
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("mV")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=5, ncol=2)
-    fig.tight_layout()
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png", metadata={"Software": None})
-    plt.close(fig)
-    return write_text(out, buf.getvalue())
 
 
 def results_mode(results: dict) -> str:
@@ -72,10 +52,15 @@ def publish(block, kit) -> Path:
                           f"sign-off (datasheet left as it was)", src)
     mode = results_mode(results)
     out = block.dir / "datasheet.md" if mode == "full" else block.build / "datasheet.md"
-    return write(block.spec, kit, results, out)
+    return write(block.spec, kit, results, out, block=block)
 
 
-def write(spec, kit, results: dict, out: Path) -> Path:
+def write(spec, kit, results: dict, out: Path, block=None) -> Path:
+    """The datasheet of `spec`'s block from `results`; the block's flow adds its own section,
+    reading the tidy tables its sign-off wrote beside results.json."""
+    from avocet import project
+    from avocet.steps import worst_at_text
+    block = block or project.block(spec.block)
     mode = results_mode(results)
     rows = []
     for r in spec.rows:
@@ -83,19 +68,15 @@ def write(spec, kit, results: dict, out: Path) -> Path:
         rows.append(dict(id=r.id, parameter=r.parameter, kind=r.kind, side=r.side,
                          limit=fmt(r.limit), brief=fmt(r.brief), unit=r.unit, conditions=r.conditions,
                          revised=r.revised, analysis=r.analysis, sch=fmt(s) if s is not None else "-",
-                         ext=fmt(e) if e is not None else "-", status=r.check(v)))
-    corners = []
-    for view in VIEWS:
-        for cn, c in (results.get(view) or {}).get("corners", {}).items():
-            corners.append(dict(name=cn, view=view, **c))
-    png = None
-    if corners:
-        png = plot(results, out.parent / f"{spec.block}_vt.png").name
+                         ext=fmt(e) if e is not None else "-", status=r.check(v),
+                         at=worst_at_text(r, results) or "-"))
+    section = ""
+    if (block.dir / "flow.py").is_file():
+        flow = block.module("flow")
+        if hasattr(flow, "datasheet_section"):
+            section = flow.datasheet_section(spec, kit, results, block.build, Path(out).parent)
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
                              undefined=jinja2.StrictUndefined, trim_blocks=False)
     text = env.get_template("datasheet.md.j2").render(
-        spec=spec, rows=rows, corners=corners, mode=mode,
-        corner_sets=[kit.corner(c) for c in spec.conditions.get("corners_full", spec.conditions.get("corners", []))],
-        nslope=(results.get("schematic") or {}).get("nslope"),
-        mc=(results.get("schematic") or {}).get("mc"), signoff=signoff_summary(results), plot=png)
+        spec=spec, rows=rows, mode=mode, section=section, signoff=signoff_summary(results))
     return write_text(out, text)

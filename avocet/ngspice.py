@@ -78,8 +78,12 @@ def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "run
 
     A KeyboardInterrupt (Ctrl-C, or SIGTERM turned into one) while waiting cancels the
     queued jobs, ends the running ngspice processes and raises Interrupted saying so."""
+    from tqdm import tqdm
     workers = workers or max(1, min(len(jobs), procs.default_workers()))
     results, errors = {}, []
+    # redrawn every 5 % of the runs (by count): a CI log gets twenty lines, not one a run
+    bar = tqdm(total=len(jobs), desc=label, unit="run", file=sys.stderr, mininterval=0,
+               miniters=max(1, len(jobs) // 20), disable=not jobs)
     pool = ThreadPoolExecutor(max_workers=workers)
     futs = {}
     done = 0
@@ -95,7 +99,9 @@ def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "run
                 errors.append(e)
                 state = "FAILED"
             done += 1
-            print(f"  [{done}/{len(jobs)}] {label}: {j.name} {state}", file=sys.stderr, flush=True)
+            bar.update(1)
+            if state != "ok":
+                bar.write(f"  {label}: {j.name} {state}: {errors[-1]}", file=sys.stderr)
     except KeyboardInterrupt:
         interrupted = True
         pool.shutdown(wait=False, cancel_futures=True)
@@ -104,6 +110,7 @@ def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "run
         raise Interrupted(f"{label}: interrupted; {done} of {len(jobs)} runs finished, "
                           f"{cancelled} queued cancelled, {ended} running ended") from None
     finally:
+        bar.close()
         # After an interrupt, no waiting: the workers return as soon as their ngspice
         # is ended, and the interpreter joins them on exit; a second Ctrl-C during a
         # join here would end in a traceback.

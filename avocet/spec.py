@@ -21,6 +21,8 @@ from avocet.errors import AvocetError
 
 SIDES = ("max", "min", "range", "true")
 KINDS = ("binding", "stretch")
+# What a temperature sensor's front-end may be read as (the modulator's count gives x exactly).
+READINGS = ("x", "mu", "bs", "vi")
 REQUIRED = ("id", "parameter", "limit", "unit", "side", "conditions", "kind")
 
 
@@ -119,6 +121,10 @@ CONDITION_TYPES = {
     "mc_samples_ci": (lambda v: _count(v, 2), "a whole number of samples >= 2 (a sigma needs two)"),
     "mc_samples_full": (lambda v: _count(v, 2), "a whole number of samples >= 2 (a sigma needs two)"),
     "mc_seed": (lambda v: _count(v, 0), "a whole number >= 0"),
+    "mc_seed_global": (lambda v: _count(v, 0), "a whole number >= 0"),
+    "mc_seed_joint": (lambda v: _count(v, 0), "a whole number >= 0"),
+    "reading": (lambda v: v in READINGS, f"one of the readings {', '.join(READINGS)}"),
+    "reading_a": (lambda v: _is_number(v) and -1 < v < 10, "a number (the mu reading's a, about 0..3)"),
     "rc_corners": (_names, "a list of interconnect corner names"),
 }
 

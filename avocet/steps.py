@@ -69,10 +69,12 @@ def simulate(kit, block, mode: str = "ci", dut: Path | None = None, view: str = 
     if dut is None:
         dut, _ = netlists(kit, block)
     corners = c["corners"] if mode == "ci" else c["corners_full"]
-    mc = 0 if view != "schematic" else (c["mc_samples_ci"] if mode == "ci" else c["mc_samples_full"])
+    # the extracted view re-runs the Monte Carlo rows too: a layout can unbalance a matched pair
+    mc = c["mc_samples_ci"] if mode == "ci" else c["mc_samples_full"]
     run_root = (run_dir or block.build / f"sim_{view}").resolve()
     say(f"{block.name}: {view} benches at corners {', '.join(corners)}, {mc} Monte Carlo samples")
-    res = flow.simulate(kit, spec, Path(dut).resolve(), run_root, mc, corners, probe_internal=(view == "schematic"))
+    res = flow.simulate(kit, spec, Path(dut).resolve(), run_root, mc, corners, probe_internal=(view == "schematic"),
+                        view=view, tables=block.build)
     res["mode"] = mode
     block.save(view, res)
     return res
@@ -206,15 +208,21 @@ def signoff_problems(block) -> list[str]:
     for f, r in (res.get("faults") or {}).items():
         if not r["caught"]:
             probs.append(f"{block.name}: planted fault {f} not caught by {r['check']}")
-    ns = (res.get("schematic") or {}).get("nslope")
+    sch = res.get("schematic") or {}
+    ns = sch.get("nslope")
     if ns is not None and not all(v["pass"] for v in ns.values()):
         probs.append(f"{block.name}: n-slope check fails: " +
                      ", ".join(f"{k} ratio {v['ratio']:.3f}" for k, v in ns.items()))
+    # independent witnesses the flow ran: each entry carries its own verdict
+    for key, what in (("vh_witness", "VDACS_H witness"), ("combine_check", "global+local vs joint Monte Carlo")):
+        bad = [k for k, v in (sch.get(key) or {}).items() if not v["pass"]]
+        if bad:
+            probs.append(f"{block.name}: {what} fails at {', '.join(bad)}")
     return probs
 
 
 def report(block) -> str:
-    """The sign-off summary CI prints for a block."""
+    """The sign-off summary CI prints for a block: the block's own lines, then the layout's."""
     from avocet.unmet import fmt
     res = block.results()
     if not res:
@@ -223,19 +231,13 @@ def report(block) -> str:
     nl = block.build / "netlist" / f"{block.name}.spice"
     if nl.is_file():
         out.append(f"netlist: {nl} ({sum(1 for l in nl.read_text().splitlines() if l[:1] in 'XMR')} devices)")
-    for view in ("schematic", "extracted"):
-        for cn, c in (res.get(view) or {}).get("corners", {}).items():
-            out.append(f"{view:10s} {cn}: I_DD {c['idd'] * 1e6:.3f} uA, V_R1 {c['vr1'] * 1e3:.2f} mV, "
-                       f"V_I {c['vi'] * 1e3:.2f} mV, supply shift {c['supply_shift']:.3f} C, "
-                       f"start-up {c['startup'] * 1e6:.2f} us")
-    for cn, c in ((res.get("schematic") or {}).get("nslope") or {}).items():
-        out.append(f"n check {cn}: n {c['n']:.4f} -> n*kT/q*ln4 {c['vr1_pred'] * 1e3:.3f} mV vs V_R1 "
-                   f"{c['vr1_sim'] * 1e3:.3f} mV ({'pass' if c['pass'] else 'FAIL'})")
-    mc = (res.get("schematic") or {}).get("mc")
-    if mc:
-        f = res["schematic"].get("figures", {})
-        out.append(f"Monte Carlo {mc['samples']} samples: two-point 3-sigma {fmt(f.get('err_2pt'))} C, "
-                   f"one-point 3-sigma {fmt(f.get('err_1pt'))} C")
+    figs = figures(block)
+    for row in block.spec.rows:
+        at = worst_at_text(row, res)
+        out.append(f"row {row.id}: {fmt(figs[row.id])} {row.unit} (limit {row.side} {fmt(row.limit)})"
+                   + (f" worst at {at}" if at else ""))
+    if (block.dir / "flow.py").is_file() and hasattr(block.module("flow"), "report_lines"):
+        out += block.module("flow").report_lines(block.spec, res)
     if "drc" in res:
         out.append(f"DRC: {res['drc']['count']} violations {res['drc']['rules'] or ''}")
     if "lvs" in res:
@@ -250,6 +252,30 @@ def report(block) -> str:
     for f, r in (res.get("faults") or {}).items():
         out.append(f"planted fault {f}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['check']} ({r['detail']})")
     return "\n".join(out)
+
+
+def worst_at_text(row, results: dict) -> str:
+    """Where the row's judged figure occurs: view, corner or population, temperature, supply."""
+    from avocet.measures import row_figures
+    sch, ext, judged = row_figures(row, results)
+    view = "extracted" if ext is not None and ext == judged and ext != sch else "schematic"
+    at = ((results.get(view) or {}).get("worst_at") or {}).get(row.id)
+    if not at:
+        return ""
+    parts = [view]
+    for k in ("corner", "population"):
+        if k in at:
+            parts.append(str(at[k]))
+    if "sample" in at:
+        parts.append(f"sample {at['sample']}")
+    if "temp" in at:
+        parts.append(f"{at['temp']:g} C")
+    v = at.get("vdd")
+    if isinstance(v, list):
+        parts.append(f"{min(v):g}..{max(v):g} V")
+    elif v is not None:
+        parts.append(f"{v:g} V")
+    return ", ".join(parts)
 
 
 def evaluate():

@@ -10,6 +10,7 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 GOOD_RESULTS = Path(__file__).parent / "cases" / "results" / "tsense_fe_full.json"
+GOOD_TABLES = Path(__file__).parent / "cases" / "results" / "tsense_fe_full"   # its tidy tables
 
 
 def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = None) -> Path:
@@ -23,6 +24,8 @@ def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = No
         for v in ("schematic", "extracted"):
             data[v]["mode"] = mode
     (b / "results.json").write_text(json.dumps(data, indent=1))
+    for t in GOOD_TABLES.glob("*.csv"):
+        shutil.copy(t, b / t.name)
     (b / "datasheet.md").write_text("# previous CI datasheet\n")
     return root
 

@@ -142,7 +142,7 @@ def test_check_passes_a_good_signoff(proj):
     (lambda d: d["schematic"]["figures"].__setitem__("idd", 4.01e-6), "tsense_fe.idd: fail but not on the unmet list"),
     (lambda d: d["extracted"]["figures"].__setitem__("startup", 20.1e-6), "tsense_fe.startup: fail"),
     (lambda d: d["figures"].__setitem__("area", 0.0201), "tsense_fe.area: fail"),
-    (lambda d: d["schematic"]["figures"].pop("err_2pt"), "tsense_fe.err_2pt: unmeasured"),
+    (lambda d: [d[v]["figures"].pop("err_2pt") for v in ("schematic", "extracted")], "tsense_fe.err_2pt: unmeasured"),
     (lambda d: d["schematic"]["vr1_check"].update({"vr1": 0.0121, "pass": False}), "schematic V_R1 0.0121 V outside"),
     (lambda d: d["faults"]["r1_short"].update({"caught": False}), "planted fault r1_short not caught by lvs"),
     (lambda d: d["faults"]["pair_ratio_1to1"].update({"caught": False}), "planted fault pair_ratio_1to1 not caught"),

@@ -10,15 +10,15 @@ from avocet.datasheet import write
 def test_netlist_has_the_symbol_pins(campaign):
     b = campaign["block"]
     text = (b.build / "netlist" / "tsense_fe.spice").read_text()
-    assert ".subckt tsense_fe VDD VSS VI VS1" in text
-    assert steps.symbol_pins(b) == ["VDD", "VSS", "VI", "VS1"]
+    assert ".subckt tsense_fe VDD VSS VI VS1 VDACS_H" in text
+    assert steps.symbol_pins(b) == ["VDD", "VSS", "VI", "VS1", "VDACS_H"]
 
 
 def test_figures_at_typical_and_two_extremes(campaign):
     res = campaign["results"]["schematic"]
     spec = campaign["block"].spec
     assert list(res["corners"]) == spec.conditions["corners"]
-    assert {"tt", "ff", "ss"} <= set(res["corners"])
+    assert "tt" in res["corners"] and len(res["corners"]) >= 3
     for c in res["corners"].values():
         assert 0.5e-6 < c["idd"] < 4e-6
         assert 0.039 < c["vr1"] < 0.054
@@ -26,23 +26,23 @@ def test_figures_at_typical_and_two_extremes(campaign):
 
 
 def test_vi_is_r2_over_r1_times_vr1(campaign):
-    """V_I = (R2/R1) V_R1 with R2 = 2 R1 (same rppd strips): an independent ratio check."""
+    """V_I = (R2/R1) V_R1 with R2 = 2.5 R1 (five strips against two): an independent ratio check."""
     for c in campaign["results"]["schematic"]["corners"].values():
-        assert abs(c["vi"] / c["vr1"] - 2.0) < 0.02
+        assert abs(c["vi"] / c["vr1"] - 2.5) < 0.025
 
 
 def test_supply_current_by_hand(campaign):
-    """Six branches of I = V_R1/R1 (core pair, output, two cascode biases, regulation) plus the
-    start-up pull-up: I_DD / (6 V_R1 / R1) within 10 %."""
+    """Seven branches of I = V_R1/R1 (core pair, V_I, VDACS_H, two cascode biases, regulation)
+    plus the start-up pull-up: I_DD / (7 V_R1 / R1) within 10 %."""
     c = campaign["results"]["schematic"]["corners"]["tt"]
     r1 = 2 * (260.0 * 150e-6 / 0.506e-6 + 140.0)       # two rppd strips, sheet + heads
-    assert abs(c["idd"] / (6 * c["vr1"] / r1) - 1) < 0.10
+    assert abs(c["idd"] / (7 * c["vr1"] / r1) - 1) < 0.10
 
 
 def test_independent_n_check(campaign):
     ns = campaign["results"]["schematic"]["nslope"]
     tol = campaign["block"].spec.checks["nslope"]["tolerance"]
-    assert set(ns) == {"tt", "ff", "ss"}
+    assert set(ns) == set(campaign["block"].spec.checks["nslope"]["corners"])
     for cn, r in ns.items():
         assert 1.1 < r["n"] < 1.5, cn
         assert abs(r["vr1_pred"] / r["vr1_sim"] - 1) <= tol, cn
@@ -51,7 +51,7 @@ def test_independent_n_check(campaign):
 def test_monte_carlo_is_the_fixed_seed_count(campaign):
     mc = campaign["results"]["schematic"]["mc"]
     c = campaign["block"].spec.conditions
-    assert mc["samples"] == c["mc_samples_ci"] == 40 and mc["seed0"] == c["mc_seed"]
+    assert mc["samples"] == c["mc_samples_ci"] == 40 and mc["populations"]["local"]["seed0"] == c["mc_seed"]
 
 
 def test_drc_clean(campaign):
@@ -95,7 +95,9 @@ def test_datasheet_regenerates(campaign, kit, tmp_path):
     assert "sign-off run (ci)" in text and "(full)" not in text   # CI results are never labelled full
     for r in b.spec.rows:
         assert f"| {r.id} |" in text
-    assert "Independent check" in text and (tmp_path / "tsense_fe_vt.png").is_file()
+    assert "Independent check: n" in text and "Independent check: VDACS_H" in text
+    for png in ("vt", "error", "hist", "startup"):
+        assert (tmp_path / f"tsense_fe_{png}.png").is_file() and f"tsense_fe_{png}.png" in text
 
 
 def test_calibration_points_come_from_the_spec(campaign, kit, monkeypatch):
@@ -178,3 +180,6 @@ def test_figures_are_the_worst_corner(campaign):
     assert res["figures"]["supply_shift"] == max(c["supply_shift"] for c in per.values())
     assert res["figures"]["startup"] == max(c["startup"] for c in per.values())
     assert res["figures"]["idd"] == per["tt"]["idd"]
+    assert res["figures"]["margin"] <= min(c["margin"] for c in per.values())
+    for rid in ("supply_shift", "startup"):
+        assert per[res["worst_at"][rid]["corner"]][rid] == res["figures"][rid]

@@ -27,7 +27,7 @@ def _module(name: str, path=None, line=None):
 def corner_names(name: str, path=None, line=None) -> list[str]:
     """Corner sets a kit defines (no installation needed): what a spec may name."""
     mod = _module(name, path, line)
-    return list(mod.CORNERS) + [mod.MC_CORNER.name]
+    return list(mod.CORNERS) + list(mod.MC_CORNERS)
 
 
 def get_kit(name: str, path=None, line=None):

@@ -6,15 +6,22 @@ writes top cell `tsense_fe` (dbu 0.001) that matches the xschem LVS netlist
 of blocks/tsense_fe/tsense_fe.sch. Floorplan, bottom to top, all inside one
 closed p+ guard ring (ptap, VSS):
 
-* NMOS row: ten nmos side by side; VSS sources strapped down into the ring
-  (Metal1), which is also the substrate tie for LU.b.
+* NMOS row: eleven nmos side by side, then MN3 on its own under MP66 (a short
+  VDACS_H route); VSS sources strapped down into the ring (Metal1), which is
+  also the substrate tie for LU.b.
 * channel C1: horizontal Metal2 tracks for the nets between the rows.
 * PMOS row, mirrored (drain bus and gate facing C1, source bus and ntap
   facing up): MP1 in its own NWell (bulk = source = VS1), then the bulk-VDD
-  pmos in one shared NWell with a continuous Metal1 VDD rail over their ntaps.
-* channel C2: Metal2 tracks VI, VS1, VDD (the pins, Metal2).
-* six horizontal 150 um rppd strips, bottom to top R2a R1a R2b R2c R1b R2d
-  (R1 interdigitated in R2), joined in Metal1 / Metal2 at their ends.
+  pmos in one shared NWell with a continuous Metal1 VDD rail over their ntaps;
+  MP6/MP66 (the VDACS_H branch) sit after MP5/MP55, MS3 stays last.
+* channel C2: Metal2 tracks VDACS_H, VI, VS1, VDD (the signal pins, Metal2).
+  MP66's source pad has a column into C1 as well: the only net that both
+  channels carry, since MN3 below reaches it only through C1.
+* seven horizontal 150 um rppd strips, bottom to top R2b R2c R1a R2a R1b R2d
+  R2e: R1 on rows 2 and 4, R2 on 0 1 3 5 6, both centred on row 3 so a
+  linear gradient across the stack cancels in R2/R1. Adjacent strips of one
+  net are joined in Metal1 at their left ends, the rest in Metal2 columns at
+  the right ends; VSS (R2e, top right) goes straight up into the ring.
 
 Every connection from a device to a track is a via stack to Metal3 (a "pad")
 and a vertical Metal3 column down/up to the track; gate pads and source pads
@@ -60,6 +67,8 @@ PMOS_ROW = [
     ("MPB2", 16, 4, 2, "b2", "vbp", "vbp"),
     ("MP5", 32, 4, 4, "d6", "vg", "VDD"),
     ("MP55", 16, 4, 2, "d6", "vbp", "rg"),
+    ("MP6", 32, 4, 4, "d7", "vg", "VDD"),
+    ("MP66", 16, 4, 2, "d7", "vbp", "VDACS_H"),
     ("MS3", 0.3, 10, 1, "sx", "vbn", "VDD"),
 ]
 OWN_WELL = {"MP1": "VS1"}
@@ -75,19 +84,31 @@ NMOS_ROW = [
     ("MS2", 2, 10, 1, "sx", "vn", "VSS"),
     ("MS1", 2, 1, 1, "vg", "sx", "vn"),
     ("MS4", 2, 1, 1, "vbp", "sx", "vn"),
+    ("MN3", 1, 10, 1, "VDACS_H", "VDACS_H", "VSS"),
 ]
-# rppd strips bottom to top: name, left-end net, right-end net
+# nmos placed under a pmos instead of next in line: MN3 under MP66 keeps the
+# VDACS_H route in C1 a few um long instead of half the block.
+NMOS_UNDER = {"MN3": "MP66"}
+# rppd strips bottom to top: name, left-end net, right-end net. Five R2 strips
+# in series run VI (left) to VSS (right); two nets on one left end must be on
+# adjacent strips (joined in Metal1 there), right ends join in Metal2 at any distance.
 RES_ROWS = [
-    ("R2a", "VI", "r2a"),
-    ("R1a", "VDD", "r1m"),
     ("R2b", "r2b", "r2a"),
     ("R2c", "r2b", "r2c"),
+    ("R1a", "VDD", "r1m"),
+    ("R2a", "VI", "r2a"),
     ("R1b", "VS1", "r1m"),
-    ("R2d", "VSS", "r2c"),
+    ("R2d", "r2d", "r2c"),
+    ("R2e", "r2d", "VSS"),
 ]
 RES_W, RES_L = 0.5, 150
-C2_NETS = ("VI", "VS1", "VDD")      # track order in C2, bottom to top
-PINS = ("VDD", "VSS", "VI", "VS1")
+# Track order in C2, bottom to top. VDACS_H comes only from the P row below, so
+# it takes the lowest track; VS1 and VDD stay adjacent (the r1_short fault bridges them).
+C2_NETS = ("VDACS_H", "VI", "VS1", "VDD")
+PINS = ("VDD", "VSS", "VI", "VS1", "VDACS_H")
+PIN_L = 1000          # Metal2 pin length along its track
+# nets the N row uses: a pmos source on a C2 net also needs a column into C1 for them
+N_NETS = {n for spec in NMOS_ROW for n in spec[4:]}
 
 # ------------------------------------------------------------------ geometry (nm)
 PAD = 380             # via-stack pad: Metal2/3 area 0.1444 um2 >= 0.144
@@ -242,8 +263,11 @@ class Builder:
             return all(abs(x - t) >= COL_PITCH for t in taken)
 
         x = ROW_X0
+        p_x0 = {d.name: d.x0 for d in self.pmos}
         for spec in NMOS_ROW:
             d = self._mos("n", spec)
+            if d.name in NMOS_UNDER:
+                x = max(x, p_x0[NMOS_UNDER[d.name]])
             # slide right until the gate column (and source column) clear the P row's
             while True:
                 want = [x + d.act_r + COL_OFF] + ([x - COL_OFF] if d.s_net != "VSS" else [])
@@ -311,8 +335,11 @@ class Builder:
             if d.s_net == bulk:
                 self.bulk_fill(d)
             else:
-                ch = "C2" if d.s_net in C2_NETS else "C1"
-                self.col(d.s_net, self.source_pad(d), ch, d.name + ".S")
+                pad = self.source_pad(d)
+                if d.s_net in C2_NETS:
+                    self.col(d.s_net, pad, "C2", d.name + ".S")
+                if d.s_net not in C2_NETS or d.s_net in N_NETS:
+                    self.col(d.s_net, pad, "C1", d.name + ".S")
         for net, where in (("VDD", shared[1].x0 + 2000), ("VS1", self.pmos[0].x0 + 3000)):
             r = self.rail if net == "VDD" else self.pmos[0].port("B")
             self.col(net, self.pad_on(r, where), "C2", "prow." + net)
@@ -338,11 +365,22 @@ class Builder:
             heads = sorted((p.box.transformed(t) for p in dev.ports.values()), key=lambda b: b.left)
             rows.append((name, ln, rn, heads[0], heads[1]))
         self.res_rows = rows
+        # VSS is strapped straight up into the ring (see ring()): only the top
+        # strip has nothing between its heads and the ring.
+        self.res_vss_heads = []
+        for i, (name, ln, rn, hl, hr) in enumerate(rows):
+            for net, h in ((ln, hl), (rn, hr)):
+                if net != "VSS":
+                    continue
+                if i != len(rows) - 1:
+                    raise AvocetError(f"tsense_fe layout: {name} ends on VSS but is not the top strip")
+                self.res_vss_heads.append(h)
         right_x = rows[0][4].right
         # right ends: Metal1 stubs to Metal2 columns
         joins = {}
         for name, ln, rn, hl, hr in rows:
-            joins.setdefault(rn, []).append(hr)
+            if rn != "VSS":
+                joins.setdefault(rn, []).append(hr)
         for k, (net, hs) in enumerate(joins.items()):
             x = right_x + RES_JOIN_DX + k * RES_JOIN_PITCH
             for h in hs:
@@ -352,20 +390,24 @@ class Builder:
             self.d("Metal2", _box(x - HP, min(ys) - HP, x + HP, max(ys) + HP))
         # left ends
         left = {}
-        for name, ln, rn, hl, hr in rows:
-            left.setdefault(ln, []).append(hl)
+        for i, (name, ln, rn, hl, hr) in enumerate(rows):
+            if ln != "VSS":
+                left.setdefault(ln, []).append((i, hl))
         for net, hs in left.items():
             if len(hs) == 2:      # adjacent strips joined in Metal1
-                a, b = hs
+                (i, a), (j, b) = hs
+                if j != i + 1:
+                    # one Metal1 plate over a strip in between would short its head
+                    raise AvocetError(f"tsense_fe layout: left ends of net {net} are on strips "
+                                      f"{i} and {j}, not adjacent")
                 self.d("Metal1", _box(a.left - 600, a.bottom, a.right, b.top))
             elif net in RES_COL_X:
-                h = hs[0]
+                h = hs[0][1]
                 x = RES_COL_X[net]
                 self.d("Metal1", _box(x - HP, h.bottom, h.right, h.top))
                 pad = _pad(x, h.center().y)
                 self.stack(pad, "Metal1", "Metal3")
                 self.col(net, pad, "C2", "res." + net)
-        self.res_vss_head = left["VSS"][0]
 
     # -------------------------------------------------------------- routing
     def assign_tracks(self, channel, y_first, nets_order=None):
@@ -446,14 +488,22 @@ class Builder:
         r_y0 = c2_first + (len(C2_NETS) - 1) * TRACK_PITCH + TRACK_MARGIN + 100
         self.resistors(r_y0)
         spans2, _ = self.assign_tracks("C2", c2_first, C2_NETS)
+        # a pin must lie on its metal: a track with one column (VDACS_H) is
+        # lengthened to the right to hold it
+        for net in PINS:
+            if ("C2", net) in self.tracks:
+                lo, hi = spans2[net]
+                spans2[net] = (lo, max(hi, lo - HP + PIN_L - HP))
         self.draw_channel("C2", spans2)
         self.check_columns()
 
-        # pins on the C2 tracks (Metal2), at their left ends
-        for net in ("VDD", "VI", "VS1"):
+        # pins on the C2 tracks (Metal2), at their left ends; VSS is the ring
+        for net in PINS:
+            if net == "VSS":
+                continue
             lo, _ = spans2[net]
             y = self.tracks[("C2", net)]
-            P.pin(self.top, "Metal2", _box(lo - HP, y - WIRE // 2, lo - HP + 1000, y + WIRE // 2), net)
+            P.pin(self.top, "Metal2", _box(lo - HP, y - WIRE // 2, lo - HP + PIN_L, y + WIRE // 2), net)
 
         self.faults_before_ring(spans2)
         self.ring()
@@ -474,13 +524,13 @@ class Builder:
         inner = self.top.bbox().enlarged(RING_CLEAR, RING_CLEAR)
         ring = P.ptap_ring(self.ly, inner, RING_W, name="ptap_ring")
         self.top.insert(kdb.CellInstArray(ring.cell.cell_index(), kdb.Trans()))
-        # VSS: nmos sources strapped down into the ring, R2d's left head to its left side
+        # VSS: nmos sources strapped down into the ring, R2e's right head up into its top side
         for d in self.nmos:
             if d.s_net == "VSS":
                 s = d.port("S")
                 self.d("Metal1", _box(s.left, inner.bottom - 150, s.right, s.bottom + 10))
-        h = self.res_vss_head
-        self.d("Metal1", _box(inner.left - 150, h.bottom, h.right, h.top))
+        for h in self.res_vss_heads:
+            self.d("Metal1", _box(h.left, h.bottom, h.right, inner.top + 150))
         P.pin(self.top, "Metal1", ring.ports["bottom"].box, "VSS")
         if self.fault == "ring_gap":
             y = inner.center().y

@@ -7,7 +7,8 @@ F {}
 E {}
 T {tsense_fe: constant-gm PTAT front-end. MP1:MP2 = 4:1 in weak inversion, MP1 in its own well (bulk = source)
 so that V(R1) = n*kT/q*ln4; NMOS mirror and PMOS cascodes (stacked-diode bias) hold the pair's drains
-against VDD; MP3/MP33 copy the PTAT current into R2 = 2*R1, V_I = 2*V(R1). MN22 is a regulated cascode: MA (a copy of MN1 fed by MP5/MP55) holds d2 at V_GS(MN1), so MN2 sees the
+against VDD; MP3/MP33 copy the PTAT current into R2. R2 = 2.5*R1 (five strips against R1's two), so V_I = 2.5*V(R1).
+MN22 is a regulated cascode: MA (a copy of MN1 fed by MP5/MP55) holds d2 at V_GS(MN1), so MN2 sees the
 drain voltage MN1 sees at every supply. MS1-MS4 start-up: MS1/MS4 return to vn so they are reverse-biased (no leakage) once the core runs.} -40 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MP2 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l1 sig_type=std_logic lab=vg}
@@ -126,7 +127,7 @@ C {lab_pin.sym} 680 -70 0 0 {name=l89 sig_type=std_logic lab=r2b}
 C {lab_pin.sym} 680 -10 0 0 {name=l90 sig_type=std_logic lab=r2c}
 C {sg13g2_pr/rppd.sym} 800 -40 0 0 {name=R2d w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=77.2k}
 C {lab_pin.sym} 800 -70 0 0 {name=l91 sig_type=std_logic lab=r2c}
-C {lab_pin.sym} 800 -10 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -10 0 0 {name=l92 sig_type=std_logic lab=r2d}
 C {iopin.sym} -100 -500 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -100 -440 0 0 {name=p1 lab=VSS}
 C {opin.sym} -100 -380 0 0 {name=p2 lab=VI}
@@ -146,3 +147,24 @@ C {lab_pin.sym} 1980 -470 0 1 {name=l209 sig_type=std_logic lab=rg}
 C {lab_pin.sym} 1980 -530 0 1 {name=l210 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 1940 -500 0 0 {name=l211 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1980 -500 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 920 -40 0 0 {name=R2e w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=77.2k}
+C {lab_pin.sym} 920 -70 0 0 {name=l93 sig_type=std_logic lab=r2d}
+C {lab_pin.sym} 920 -10 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -500 0 0 {name=MP6 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 -470 0 1 {name=l213 sig_type=std_logic lab=d7}
+C {lab_pin.sym} 2140 -530 0 1 {name=l214 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2100 -500 0 0 {name=l215 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2140 -500 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -500 0 0 {name=MP66 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 -470 0 1 {name=l217 sig_type=std_logic lab=VDACS_H}
+C {lab_pin.sym} 2300 -530 0 1 {name=l218 sig_type=std_logic lab=d7}
+C {lab_pin.sym} 2260 -500 0 0 {name=l219 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2300 -500 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -250 0 0 {name=MN3 w=1u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 -280 0 1 {name=l221 sig_type=std_logic lab=VDACS_H}
+C {lab_pin.sym} 2300 -220 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2260 -250 0 0 {name=l223 sig_type=std_logic lab=VDACS_H}
+C {lab_pin.sym} 2300 -250 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {opin.sym} -100 -260 0 0 {name=p4 lab=VDACS_H}
+T {VDACS_H: MP6/MP66 copy the PTAT current (1:1 with MP3) into the diode MN3 (the unit of MN1/MN2, 1u/10u).
+At 0.3 uA it sits in moderate inversion near its zero-TC point: about 0.33 V, flat to -0.1 mV/K, spread by global Vth.} 1800 -700 0 0 0 0.3 0.3 {}

@@ -56,9 +56,9 @@
   cause: "row id 'idd' appears twice"
 - id: duplicate_key_in_row
   file: blocks/tsense_fe/spec.yaml
-  replace: ["    limit: 0.02\n", "    limit: 0.02\n    limit: 0.03\n"]
+  replace: ["    limit: 0.02\n", "    limit: 0.02\n    limit: 0.025\n"]
   argv: [check]
-  at: "limit: 0.03"
+  at: "limit: 0.025"
   cause: "key 'limit' appears twice"
 - id: side_unknown
   file: blocks/tsense_fe/spec.yaml
@@ -180,9 +180,9 @@
   cause: "condition 'vdd_range' must be two supply voltages [low, high], low < high"
 - id: corner_unknown
   file: blocks/tsense_fe/spec.yaml
-  replace: ["  corners: [tt, ff, ss]  ", "  corners: [tt, ff, xx]  "]
+  replace: ["  corners: [tt, ff_wcs, ss_bcs]\n  # full", "  corners: [tt, ff_wcs, xx]\n  # full"]
   argv: [sim, tsense_fe, --mode, ci]
-  at: "corners: [tt, ff, xx]"
+  at: "corners: [tt, ff_wcs, xx]"
   cause: "unknown corner 'xx' in 'corners'"
 
 # ---- kit: spec, --kit and make's PDK must agree; an unknown kit is nokit ----
@@ -239,7 +239,7 @@
   cause: "no results to write a datasheet from"
 - id: datasheet_from_unmeasured_rows
   file: build/tsense_fe/results.json
-  replace: ["\"area\": 0.00868", "\"areaX\": 0.00868"]
+  replace: ["\"area\": 0.0103", "\"areaX\": 0.0103"]
   argv: [datasheet, tsense_fe]
   line: null
   cause: "rows unmeasured in these results: area"

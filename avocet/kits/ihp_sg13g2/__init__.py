@@ -7,32 +7,108 @@ from pathlib import Path
 
 @dataclass(frozen=True)
 class CornerSet:
-    """One .lib section from each of cornerMOSlv, cornerRES and cornerCAP."""
+    """One .lib section from each of cornerMOSlv, cornerRES and cornerCAP.
+
+    `library` names a project library that holds all three sections instead (the
+    joint Monte Carlo witness); None means the kit's own corner libraries.
+    """
     name: str
     mos: str
     res: str
     cap: str
     why: str = ""
+    library: str | None = None
 
 
-# The extremes pair MOS and resistor sections in the direction that moves the
-# PTAT current the same way: the core sets I = n*kT/q*ln(N)/R1, so low rppd
-# sheet resistance (res_bcs) raises current and fast MOS lowers the headroom
-# needed; slow MOS with high sheet resistance is the low-current, slow-start end.
-CORNERS = {
-    "tt": CornerSet("tt", "mos_tt", "res_typ", "cap_typ", "typical"),
-    "ff": CornerSet("ff", "mos_ff", "res_bcs", "cap_bcs",
-                    "fast MOS with low-R rppd: highest core current"),
-    "ss": CornerSet("ss", "mos_ss", "res_wcs", "cap_wcs",
-                    "slow MOS with high-R rppd: lowest current, least headroom, slowest start"),
-    "sf": CornerSet("sf", "mos_sf", "res_typ", "cap_typ", "skewed: slow nMOS, fast pMOS"),
-    "fs": CornerSet("fs", "mos_fs", "res_typ", "cap_typ", "skewed: fast nMOS, slow pMOS"),
+MOS = {"tt": "typical", "ff": "fast nMOS, fast pMOS", "ss": "slow nMOS, slow pMOS",
+       "sf": "slow nMOS, fast pMOS", "fs": "fast nMOS, slow pMOS"}
+RES = {"typ": "typical rppd", "bcs": "low-R rppd (highest PTAT current)",
+       "wcs": "high-R rppd (lowest PTAT current)"}
+
+
+def _crossed() -> dict:
+    """Every MOS section crossed with every RES section (5 x 3).
+
+    The CAP section follows the RES letter: both are film spreads of the back end
+    and front end that the kit ships as best/worst pairs; a block without
+    capacitors sees no difference, and the modulator reads cap ratios, not values.
+    The typical set keeps the plain name `tt`; the others are `<mos>_<res>`.
+    """
+    out = {}
+    for m, mwhy in MOS.items():
+        for r, rwhy in RES.items():
+            name = "tt" if (m, r) == ("tt", "typ") else f"{m}_{r}"
+            out[name] = CornerSet(name, f"mos_{m}", f"res_{r}", f"cap_{r}", f"{mwhy}; {rwhy}")
+    return out
+
+
+CORNERS = _crossed()
+# Monte Carlo: the kit keeps global process (`_stat`, one draw per run) and local
+# mismatch (`_mismatch`, one draw per device) in separate sections that cannot be
+# loaded together; each population is one load of each corner library. The joint
+# set draws both at once from a project library derived from the kit's own
+# sections (joint_library below): the witness of how the two are combined.
+MC_CORNERS = {
+    "mc": CornerSet("mc", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch",
+                    "local mismatch, typical mean"),
+    "mc_global": CornerSet("mc_global", "mos_tt_stat", "res_typ_stat", "cap_typ_stat",
+                           "global process spread, no mismatch"),
+    "mc_joint": CornerSet("mc_joint", "mos_tt_joint", "res_typ_joint", "cap_typ_joint",
+                          "global process and local mismatch drawn together (witness)",
+                          library="joint_mc.lib"),
 }
-# Monte Carlo samples device mismatch, which is what calibration cannot remove; global process
-# spread is covered by the corner sets. The kit's _stat (global) and _mismatch sections cannot be
-# loaded together (one .lib load each), so the mismatch sections are the Monte Carlo corner.
-MC_CORNER = CornerSet("mc", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch",
-                      "typical mean with device mismatch")
+MC_CORNER = MC_CORNERS["mc"]
+JOINT_SOURCES = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
+
+
+def _sections(path: Path) -> dict:
+    """{section name: its lines} of a kit corner library."""
+    out, cur = {}, None
+    for line in path.read_text().splitlines():
+        t = line.strip()
+        low = t.lower()
+        if low.startswith(".lib ") and len(t.split()) == 2:
+            cur = t.split()[1]
+            out[cur] = []
+        elif low.startswith(".endl"):
+            cur = None
+        elif cur is not None and t and not t.startswith("*"):
+            out[cur].append(t)
+    return out
+
+
+def joint_library_text(models: Path) -> str:
+    """A library with `<base>_joint` sections: the kit's `_stat` section (global draw)
+    with its plain model include swapped for the `_mismatch` section's includes.
+
+    Derived from the kit's files at run time, so no kit number is copied; a kit whose
+    sections no longer have this shape is an error naming the file.
+    """
+    from avocet.errors import AvocetError
+    out = ["* Avocet: global + local Monte Carlo in one draw, derived from the kit's corner libraries"]
+    for fname, base in JOINT_SOURCES:
+        path = models / fname
+        if not path.is_file():
+            raise AvocetError("nokit: kit corner library missing", path)
+        sec = _sections(path)
+        need = [base, f"{base}_stat", f"{base}_mismatch"]
+        missing = [n for n in need if n not in sec]
+        if missing:
+            raise AvocetError(f"kit corner library lacks section(s) {', '.join(missing)}: "
+                              f"the joint Monte Carlo library cannot be derived", path)
+        plain = {l for l in sec[base] if l.lower().startswith(".include")}
+        mm = [l for l in sec[f"{base}_mismatch"] if l.lower().startswith(".include")]
+        stat = [l for l in sec[f"{base}_stat"] if l not in plain]
+        if len(stat) == len(sec[f"{base}_stat"]) or not mm:
+            raise AvocetError(f"section {base}_stat does not include {base}'s model file: "
+                              f"the joint Monte Carlo library cannot be derived", path)
+        out.append(f".LIB {base}_joint")
+        for l in stat + mm:
+            if l.lower().startswith(".include"):
+                l = f".include {models / l.split()[1]}"
+            out.append("  " + l)
+        out.append(f".ENDL {base}_joint")
+    return "\n".join(out) + "\n"
 
 
 @dataclass(frozen=True)
@@ -41,6 +117,7 @@ class Kit:
     root: Path
     corners: dict = field(default_factory=lambda: dict(CORNERS))
     mc_corner: CornerSet = MC_CORNER
+    mc_corners: dict = field(default_factory=lambda: dict(MC_CORNERS))
     # The kit has a single (typical) interconnect stack for extraction: every
     # corner set is re-simulated with the same typical RC.
     rc_corners: tuple = ("typical",)
@@ -72,12 +149,19 @@ class Kit:
 
     def corner(self, name: str) -> CornerSet:
         from avocet.errors import AvocetError
-        if name == self.mc_corner.name:
-            return self.mc_corner
+        if name in self.mc_corners:
+            return self.mc_corners[name]
         if name not in self.corners:
             raise AvocetError(f"unknown corner '{name}' for kit {self.name} "
-                              f"(known: {', '.join(self.corners)}, {self.mc_corner.name})")
+                              f"(known: {', '.join(self.corners)}, {', '.join(self.mc_corners)})")
         return self.corners[name]
+
+    def write_library(self, corner: CornerSet, run_dir: Path) -> Path | None:
+        """Write the project library a corner set loads from into its run folder (None: the kit's)."""
+        if corner.library is None:
+            return None
+        from avocet.project import make_dir, write_text
+        return write_text(make_dir(Path(run_dir)) / corner.library, joint_library_text(self.models))
 
 
 def make_kit(root: Path) -> Kit:

@@ -7,7 +7,7 @@
 .include {{ dut }}
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
-X1 vdd vss vi vs1 tsense_fe
+X1 vdd vss vi vs1 vdacs_h tsense_fe
 .control
 set num_threads=1
 dc temp {{ tmin }} {{ tmax }} {{ tstep }}
@@ -15,9 +15,9 @@ let vr1 = v(vdd) - v(vs1)
 let idd = -i(vdd)
 {%- if probe_internal %}
 let vsg = v(vdd) - v(x1.vg)
-write dc_temp.raw v(vi) vr1 idd vsg
+write dc_temp.raw v(vi) v(vdacs_h) vr1 idd vsg
 {%- else %}
-write dc_temp.raw v(vi) vr1 idd
+write dc_temp.raw v(vi) v(vdacs_h) vr1 idd
 {%- endif %}
 .endc
 .end

@@ -1,0 +1,70 @@
+"""Remake tsense_fe_full.json and tsense_fe_full/*.csv from a passing full sign-off (build/tsense_fe).
+
+The sandbox tests seed a project copy with these as "the previous sign-off": they must be a
+passing full sign-off of the committed design, trimmed to stay small (three corners, every
+tenth temperature, five Monte Carlo samples a population in the tables).
+
+    .venv/bin/python tests/cases/results/make_fixture.py [build/tsense_fe [build-test/tsense_fe]]
+
+The planted faults' outcomes are not part of `make`; they come from the tests' own sign-off
+(build-test/, written by `make test`).
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+import pandas as pd
+
+HERE = Path(__file__).parent
+KEEP = ("tt", "ff_wcs", "ss_bcs")
+STEP = 10       # every tenth temperature point
+SAMPLES = 5     # Monte Carlo samples a population kept in the tables
+
+
+def trim_curve(c: dict) -> dict:
+    return {k: v[::STEP] if isinstance(v, list) else v for k, v in c.items()}
+
+
+def trim_view(v: dict) -> dict:
+    v = dict(v)
+    v["corners"] = {k: c for k, c in v["corners"].items() if k in KEEP}
+    v["curves"] = {k: trim_curve(c) for k, c in v["curves"].items() if k in KEEP}
+    if "vh_witness" in v:
+        v["vh_witness"] = {k: w for k, w in v["vh_witness"].items() if w["corner"] in KEEP}
+    if "mc" in v:
+        v["mc"] = dict(v["mc"])
+        v["mc"]["bands"] = {k: trim_curve(b) for k, b in v["mc"]["bands"].items()}
+    return v
+
+
+def main(build: Path, tests_build: Path) -> None:
+    data = json.loads((build / "results.json").read_text())
+    assert data.get("mode") == "full", "the fixture is a full sign-off"
+    faults = json.loads((tests_build / "results.json").read_text())["faults"]
+    assert all(f["caught"] for f in faults.values()), "every planted fault caught"
+    data["faults"] = faults
+    out = {"_about": "A passing full sign-off of tsense_fe, trimmed (3 corners, every 10th curve point; "
+                     "the tables beside it keep 5 Monte Carlo samples a population): the previous results "
+                     "the sandbox tests seed and must find unchanged. Remade by make_fixture.py."}
+    for k, v in data.items():
+        out[k] = trim_view(v) if k in ("schematic", "extracted") else v
+    (HERE / "tsense_fe_full.json").write_text(json.dumps(out, indent=1) + "\n")
+    tables = HERE / "tsense_fe_full"
+    tables.mkdir(exist_ok=True)
+    for f in sorted(build.glob("*.csv")):
+        df = pd.read_csv(f)
+        df = df[df["corner"].isin(KEEP)] if "corner" in df else df[df["sample"] < SAMPLES]
+        if "time" not in df:
+            temps = sorted(df["temp"].unique())[::STEP]
+            df = df[df["temp"].isin(temps)]
+        else:
+            df = df.iloc[::STEP]
+        (tables / f.name).write_text(df.to_csv(index=False, float_format="%.6g"))
+
+
+if __name__ == "__main__":
+    root = HERE.parents[2]
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build" / "tsense_fe",
+         Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build-test" / "tsense_fe")

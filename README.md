@@ -23,7 +23,7 @@ Step targets, each for `BLOCKS=...` (default: every block with benches) and `MOD
 
 | target | what it runs |
 |---|---|
-| `make sim` | schematic benches: `MODE=full` every corner set (`corners_full`) and `mc_samples_full` Monte Carlo samples; `MODE=ci` the CI corners (tt, ff, ss) and `mc_samples_ci` |
+| `make sim` | schematic benches: `MODE=full` every corner set (`corners_full`) and `mc_samples_full` Monte Carlo samples; `MODE=ci` the CI corners (`corners`: tt and the combinations the full run found worst) and `mc_samples_ci` per population |
 | `make mc` | the same as `make sim MODE=full` |
 | `make layout` / `drc` / `lvs` / `pex` | layout script, kit DRC deck, kit LVS deck + guard-ring check, extraction + extracted re-simulation |
 | `make datasheet` | the datasheet from the last results (see below) |
@@ -60,8 +60,9 @@ failed run, an unknown kit or corner, a folder that cannot be written) gives one
                                  is accepted, so none is a silent no-op)
       benches/*.spice.j2         ngspice control scripts (jinja2), one per bench
       flow.py                    which runs a bench set needs and how figures are measured from them
+      datasheet_section.md.j2    the block's own part of the datasheet (tables, witnesses, plots)
       layout.py                  klayout.db layout script on Avocet's own device primitives
-      datasheet.md               generated
+      datasheet.md, *.png        generated
 
 `avocet/kits/ihp_sg13g2/` owns the kit: model libraries, corner sets, layers, rules and the device
 primitives (nmos, pmos, rppd, contacts, vias, tap rings). Another kit (SKY130) is one more folder there.
@@ -73,12 +74,22 @@ extraction -> the same benches.
 ## Corners, Monte Carlo, extraction
 
 - Models load through the kit's `.spiceinit` (copied beside each deck) and one `.lib` load each of
-  `cornerMOSlv`, `cornerRES` and `cornerCAP`. Corner sets: `tt` = mos_tt/res_typ/cap_typ;
-  `ff` = mos_ff/res_bcs/cap_bcs and `ss` = mos_ss/res_wcs/cap_wcs (the front-end's current is
-  n*kT/q*ln4/R1, so low rppd sheet resistance with fast MOS is the high-current end and the reverse is
-  the low-current, slow-start end); `sf`, `fs` with typical passives.
-- Monte Carlo uses the kit's mismatch sections (mos_tt_mismatch/res_typ_mismatch/cap_typ_mismatch):
-  sample k runs with `setseed` = mc_seed + k from the spec. CI runs 40 samples, `make mc` 200.
+  `cornerMOSlv`, `cornerRES` and `cornerCAP`. Corner sets cross every MOS section with every RES
+  section (5 x 3): `tt` = mos_tt/res_typ, the others `<mos>_<res>` (`ff_wcs` = mos_ff/res_wcs); the
+  CAP section follows RES. Full mode runs all fifteen; CI runs the ones the spec names (`tt` and the
+  combinations the full run found worst).
+- Monte Carlo runs two populations, each one load of each corner library with fixed seeds: global
+  process (the kit's `_stat` sections, seeds from `mc_seed_global`) and local mismatch (`_mismatch`,
+  seeds from `mc_seed`). Rows are gated on their combination (means add once, variances add: a die's
+  process and its devices' mismatch are independent); a third population draws both at once from a
+  project library derived at run time from the kit's own sections (`joint_mc.lib`, seeds from
+  `mc_seed_joint`) and must agree with the combination within the sampling error of a 3-sigma
+  estimate. CI runs 40 samples a population, `make mc` 200; the extracted view re-runs the Monte
+  Carlo rows too. Yield is reported with its 95 % Clopper-Pearson lower bound, the 3-sigma figure
+  with its 95 % upper bound, and Cpk.
+- Each sign-off writes tidy tables (pandas) beside `results.json`: `corners_<view>.csv`,
+  `mc_<view>.csv`, `startup_<view>.csv`, one row per run and temperature; the datasheet and its
+  plots read them. They are build output, not committed.
 - Every ngspice run is single-threaded (`set num_threads=1`) in its own run folder; runs go in
   parallel, as many as the CPUs the process may use (`taskset` limits them) or `AVOCET_JOBS`.
   Limits are counts (samples, sweep points), never seconds.
@@ -92,6 +103,10 @@ A row measured at several corners takes its worst corner (a row that names `corn
 supply current at TT, is judged there only); a row measured on the schematic and after extraction
 takes the worse of the two. "Worst" follows the row's side; a NaN or a value of the wrong kind fails
 every side and is never saved as a figure.
+The datasheet and `make check` say for every row where its figure occurs (view, corner or Monte
+Carlo population, temperature, supply). Each figure has an independent witness in the tests: the
+n-slope check for V_R1, the lone diode at the mirrored current for VDACS_H, the joint Monte Carlo
+population for the combined error, and a numpy-only recomputation of the error rows from the tables.
 
 ## The unmet list
 
@@ -103,9 +118,9 @@ refused); after a release, any miss fails CI.
 
 ## Packages and licence
 
-The kit uses numpy, scipy, spicelib, jinja2, matplotlib, PyYAML, klayout (Python module) and pytest,
-and klayout-pex in its own venv. pandas, named in the brief, is served but not needed so far: the
-figures are small dictionaries and numpy arrays.
+The kit uses numpy, scipy, pandas (the sign-off's tables), spicelib, jinja2, matplotlib, tqdm (the
+progress bar of long runs), PyYAML, klayout (Python module) and pytest, and klayout-pex in its own
+venv.
 
 spicelib is GPL-3.0 and klayout-pex GPL-3.0-or-later; Avocet is therefore licensed
 **GPL-3.0-or-later** (see `LICENSE` and `COPYING`).

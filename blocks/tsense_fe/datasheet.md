@@ -5,42 +5,201 @@ sign-off run (full). Kit: ihp-sg13g2. Do not edit by hand.
 
 ## Specification
 
-| Row | Parameter | Kind | Side | Limit | Brief | Schematic | Extracted | Status |
-|---|---|---|---|---|---|---|---|---|
-| idd | Supply current | binding | max | 4e-06 A | 4e-06 | 1.961e-06 | 1.961e-06 | pass |
-| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.2402 | - | pass |
-| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.216 | 0.2154 | pass |
-| startup | Start-up time after a supply ramp | binding | max | 2e-05 s | 2e-05 | 1.634e-05 | 1.558e-05 | pass |
-| area | Layout area | binding | max | 0.02 mm2 | 0.02 | 0.00869 | - | pass |
-| err_1pt | Temperature error after one-point calibration (3 sigma) | stretch | max | 2 degC | 2 | 7.89 | - | fail |
+Each figure is the worse of the schematic and extracted views, over every corner, temperature,
+supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
+
+| Row | Parameter | Kind | Side | Limit | Brief | Schematic | Extracted | Status | Worst at |
+|---|---|---|---|---|---|---|---|---|---|
+| idd | Supply current | binding | max | 4e-06 A | 4e-06 | 2.268e-06 | 2.268e-06 | pass | schematic, tt, 27 C, 1.2 V |
+| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.3768 | 0.3892 | pass | extracted, global + local, 80 C, 1.2 V |
+| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.2175 | 0.2178 | pass | extracted, ff_wcs, 80 C, 1.08..1.32 V |
+| startup | Start-up time after a supply ramp | binding | max | 2e-05 s | 2e-05 | 1.764e-05 | 1.626e-05 | pass | schematic, ss_bcs, -20 C, 1.2 V |
+| margin | No-overflow margin min(VDACS_H - V_I) | binding | min | 0.03 V | - | 0.07722 | 0.07722 | pass | schematic, global, sample 99, 1.2 V |
+| area | Layout area | binding | max | 0.02 mm2 | 0.02 | 0.01036 | - | pass | - |
+| err_1pt | Temperature error after one-point calibration (3 sigma) | stretch | max | 2 degC | 2 | 7.798 | 8.29 | fail | extracted, global + local, 80 C, 1.2 V |
 
 Conditions of each row:
 
-- **idd**: 1.2 V, TT, 27 C. Hand analysis: six branches of I = n*kT/q*ln4/R1 = 47 mV/154 kOhm = 0.30 uA plus the start-up pull-up: about 2 uA; confirmed
-- **err_2pt**: -20..80 C, trim at -10 and 65 C, 2nd-order master curve, fixed-seed Monte Carlo (mismatch). Hand analysis: mismatch moves V_I by gain and offset, which two points remove; what is left is the spread of the curvature of n(T) and of the rppd TC, a few tenths of a degree; confirmed
-- **supply_shift**: 1.08..1.32 V, -20..80 C, every corner. Hand analysis: 0.5 C is 0.17 % of V_I over 240 mV: the NMOS mirror drain (3.8 mV per 240 mV with a plain cascode gave 0.1 %) must move by well under a few mV, which cascodes on every branch and a regulated cascode on MN2 give; confirmed
-- **startup**: 0 -> 1.2 V in 10 us, V_I within 2 %, every corner, -20/27/80 C. Hand analysis: the ramp itself takes 10 us; the start-up pulls the gates hard and the core then settles with C/gm of a few us at 0.3 uA; confirmed
+- **idd**: 1.2 V, TT, 27 C. Hand analysis: seven branches of I = n*kT/q*ln4/R1 = 47 mV/154 kOhm = 0.30 uA (core pair, V_I, VDACS_H, two cascode biases, regulation) plus the start-up pull-up: about 2.3 uA; confirmed
+- **err_2pt**: reading X = V_I/VDACS_H, -20..80 C, trim at -10 and 65 C, 2nd-order master curve fitted to each population's mean; fixed-seed Monte Carlo of global process and of local mismatch, combined (means add, variances add). Hand analysis: mismatch and process move V_I and VDACS_H mostly by gain and offset, which two points remove; what is left is the spread of the curvature of n(T), of the rppd TC and of VDACS_H(T) (MN3 near its zero-TC point: a global Vth shift tilts it little), a few tenths of a degree each, about 0.4 C combined; confirmed
+- **supply_shift**: reading X, 1.08..1.32 V, -20..80 C, every MOS x RES corner in full mode. Hand analysis: 0.5 C is 0.15 % of X over 240 mV: the NMOS mirror drain (3.8 mV per 240 mV with a plain cascode gave 0.1 %) must move by well under a few mV, which cascodes on every branch and a regulated cascode on MN2 give; VDACS_H's copy is cascoded like V_I's, so both move together and X moves less than either; confirmed
+- **startup**: 0 -> 1.2 V in 10 us, V_I and VDACS_H within 2 %, every corner, -20/27/80 C. Hand analysis: the ramp itself takes 10 us; the start-up pulls the gates hard and the core then settles with C/gm of a few us at 0.3 uA; confirmed
+- **margin**: every MOS x RES corner, supply 1.08..1.32 V, -20..80 C, and every Monte Carlo sample (global, local, joint) at 1.2 V; the front-end's share of the brief's 'no overflow' row. Hand analysis: with the 4/5 trick the integrator takes V_I - VDACS_H on a 1 and V_I/5 on a 0: it stays bounded while the 1-step is negative, so VDACS_H - V_I must exceed what the modulator adds to V_I or takes from VDACS_H at 3 sigma: comparator offset through the integrator (20 mV for a latch without preamplifier), bottom-plate charge injection (5 mV), 4C/1C mismatch 0.1 % of 5 VDACS_H (1.7 mV), sampling sag of the unbuffered front-end (below 1 mV at the chosen clock), OTA gain error VDACS_H/A (0.3 mV at 60 dB): 28 mV, limit 30 mV. VDACS_H is 0.32 V at 80 C spread 36 mV (1 sigma) by global Vth, V_I 0.14 V: margin about 0.18 V typical, 0.07 V at 3 sigma; confirmed
 - **area**: bounding box of the signed-off layout. Hand analysis: about 0.003 mm2 of gates and rppd strips; routing and rings at most triple it; confirmed
-- **err_1pt**: -20..80 C, gain trim at 30 C, fixed-seed Monte Carlo (mismatch)
+- **err_1pt**: reading X, -20..80 C, gain trim at 30 C, fixed-seed Monte Carlo of global process and local mismatch, combined
+
+## The reading
+
+The front-end delivers V_I (PTAT) and VDACS_H (the diode MN3 fed by a 1:1 copy of the PTAT
+current). The modulator's count settles to bs = V_I/(5 VDACS_H - 4 V_I) and the digital side
+recovers X = 5 bs/(1 + 4 bs) = V_I/VDACS_H exactly; the error rows are gated on
+**x**. Why: X is what the chain delivers with no further constant; at this sizing
+VDACS_H is nearly flat (MN3 at 0.3 uA sits near its zero-TC point), so mu = V_I/(VDACS_H + a V_I)
+with a = 0.19 lands within a few percent of X (table below), not worth a constant the digital
+side would have to carry; bs read directly is several times worse (the 4/5 feedback bends it). Monte Carlo: two populations drawn apart through the kit's
+corner libraries, global process (`_stat`) and local mismatch (`_mismatch`); their errors add
+(means add once, variances add) because a die's process and its devices' mismatch are
+independent. A third population drawing both at once (a project library derived from the kit's
+own sections) witnesses that combination.
+
+| View | Row | Reading | Global | Local | Combined | Joint (witness) | Combined, TT master |
+|---|---|---|---|---|---|---|---|
+| schematic | err_2pt | x (gates) | 0.358 | 0.202 | 0.377 | 0.356 | 0.371 |
+| schematic | err_1pt | x (gates) | 2.550 | 7.557 | 7.798 | 7.994 | 7.799 |
+| schematic | err_2pt | mu | 0.353 | 0.202 | 0.370 | 0.361 | 0.362 |
+| schematic | err_1pt | mu | 2.139 | 7.941 | 8.068 | 8.294 | 8.013 |
+| schematic | err_2pt | bs | 1.226 | 0.276 | 1.229 | 1.375 | 1.160 |
+| schematic | err_1pt | bs | 9.288 | 5.614 | 10.598 | 11.573 | 10.266 |
+| schematic | err_2pt | vi | 0.398 | 0.237 | 0.403 | 0.343 | 0.405 |
+| schematic | err_1pt | vi | 0.663 | 8.055 | 7.926 | 8.033 | 7.914 |
+| extracted | err_2pt | x (gates) | 0.358 | 0.208 | 0.389 | - | 0.385 |
+| extracted | err_1pt | x (gates) | 2.550 | 7.556 | 8.290 | - | 8.307 |
+| extracted | err_2pt | mu | 0.353 | 0.207 | 0.381 | - | 0.374 |
+| extracted | err_1pt | mu | 2.139 | 7.944 | 8.594 | - | 8.594 |
+| extracted | err_2pt | bs | 1.226 | 0.279 | 1.223 | - | 1.154 |
+| extracted | err_1pt | bs | 9.288 | 5.563 | 10.283 | - | 10.317 |
+| extracted | err_2pt | vi | 0.399 | 0.235 | 0.408 | - | 0.412 |
+| extracted | err_1pt | vi | 0.662 | 7.966 | 8.325 | - | 8.390 |
+
+Figures in C, 3 sigma over -20..80 C; master curve fitted to each population's mean (the curve
+fitted to the TT part beside it).
+
+Combination witness: err_2pt combined 0.377 C vs joint 0.356 C (ratio 0.945, within 1 +- 0.213: pass); err_1pt combined 7.798 C vs joint 7.994 C (ratio 1.025, within 1 +- 0.213: pass).
+The tolerance is 3 standard errors of the ratio of two sample sigmas, sqrt(2)/sqrt(2(n-1)) with n = 200.
 
 
-## Per corner (1.2 V; current at 27 C)
+## Yield
 
-Corner sets (MOS / RES / CAP sections, one `.lib` load each): tt = mos_tt/res_typ/cap_typ (typical); ff = mos_ff/res_bcs/cap_bcs (fast MOS with low-R rppd: highest core current); ss = mos_ss/res_wcs/cap_wcs (slow MOS with high-R rppd: lowest current, least headroom, slowest start); sf = mos_sf/res_typ/cap_typ (skewed: slow nMOS, fast pMOS); fs = mos_fs/res_typ/cap_typ (skewed: fast nMOS, slow pMOS).
+| View | Row | Population | n | 3-sigma | 95 % bound | Cpk | Yield | Yield, 95 % lower bound |
+|---|---|---|---|---|---|---|---|---|
+| schematic | err_2pt | combined | 200 + 200 | 0.377 | 0.412 | 3.26 | - | - |
+| schematic | err_2pt | global | 200 | 0.358 | 0.391 | 3.49 | 200/200 | 0.985 |
+| schematic | err_2pt | local | 200 | 0.202 | 0.215 | 7.49 | 200/200 | 0.985 |
+| schematic | err_2pt | joint | 200 | 0.356 | 0.389 | 3.51 | 200/200 | 0.985 |
+| schematic | err_1pt | combined | 200 + 200 | 7.798 | 8.805 | 0.26 | - | - |
+| schematic | err_1pt | global | 200 | 2.550 | 2.873 | 0.78 | 195/200 | 0.948 |
+| schematic | err_1pt | local | 200 | 7.557 | 8.512 | 0.25 | 118/200 | 0.530 |
+| schematic | err_1pt | joint | 200 | 7.994 | 9.012 | 0.24 | 108/200 | 0.479 |
+| schematic | margin (mV) | global | 200 | 94.7 | 82.8 | 1.70 | 200/200 | 0.985 |
+| schematic | margin (mV) | local | 200 | 176.1 | 175.3 | 23.69 | 200/200 | 0.985 |
+| schematic | margin (mV) | joint | 200 | 76.2 | 62.7 | 1.44 | 200/200 | 0.985 |
+| extracted | err_2pt | combined | 200 + 200 | 0.389 | 0.425 | 3.19 | - | - |
+| extracted | err_2pt | global | 200 | 0.358 | 0.392 | 3.49 | 200/200 | 0.985 |
+| extracted | err_2pt | local | 200 | 0.208 | 0.222 | 7.09 | 200/200 | 0.985 |
+| extracted | err_1pt | combined | 200 + 200 | 8.290 | 9.297 | 0.19 | - | - |
+| extracted | err_1pt | global | 200 | 2.550 | 2.873 | 0.78 | 195/200 | 0.948 |
+| extracted | err_1pt | local | 200 | 7.556 | 8.510 | 0.25 | 118/200 | 0.530 |
+| extracted | margin (mV) | global | 200 | 94.7 | 82.8 | 1.70 | 200/200 | 0.985 |
+| extracted | margin (mV) | local | 200 | 176.4 | 175.6 | 23.02 | 200/200 | 0.985 |
+
+Error rows: 3-sigma is max over temperature of |mean| + 3 sd; its bound takes the mean at its
+95 % t-limit and each sigma at its 95 % chi-square limit (upper). Margin: mean - 3 sd of each
+sample's smallest VDACS_H - V_I (lower bound). Yield counts samples within the limit; its bound is
+Clopper-Pearson, one-sided 95 %. Cpk: two-sided on the signed error, one-sided on the margin.
+
+![Temperature error after calibration, every sample](tsense_fe_error.png)
+
+![V_I, VDACS_H and the reading at 27 C](tsense_fe_hist.png)
+
+## Per corner
+
+Every MOS section crossed with every RES section, one `.lib` load of each corner library (the
+CAP section follows RES). Current at 27 C and 1.2 V; margin is the smallest
+VDACS_H - V_I over supply and temperature; X at 80 C.
+
+| Corner | View | MOS / RES / CAP | I_DD (uA) | V_R1 (mV) | V_I (mV) | VDACS_H (mV) | X at 80 C | Margin (mV) | Supply shift (C) | Start-up (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | mos_tt / res_typ / cap_typ | 2.268 | 46.99 | 117.29 | 326.35 | 0.434 | 182.9 | 0.089 | 15.16 |
+| tt_bcs | schematic | mos_tt / res_bcs / cap_bcs | 2.517 | 47.44 | 118.42 | 335.48 | 0.423 | 193.0 | 0.084 | 15.20 |
+| tt_wcs | schematic | mos_tt / res_wcs / cap_wcs | 2.069 | 46.62 | 116.37 | 318.46 | 0.444 | 174.2 | 0.094 | 15.06 |
+| ff_typ | schematic | mos_ff / res_typ / cap_typ | 2.405 | 46.87 | 116.93 | 289.30 | 0.489 | 145.8 | 0.167 | 13.02 |
+| ff_bcs | schematic | mos_ff / res_bcs / cap_bcs | 2.646 | 47.31 | 118.02 | 298.26 | 0.475 | 155.7 | 0.140 | 13.06 |
+| ff_wcs | schematic | mos_ff / res_wcs / cap_wcs | 2.212 | 46.52 | 116.04 | 281.56 | 0.502 | 137.2 | 0.218 | 13.02 |
+| ss_typ | schematic | mos_ss / res_typ / cap_typ | 2.191 | 47.09 | 117.57 | 364.24 | 0.388 | 220.9 | 0.085 | 17.60 |
+| ss_bcs | schematic | mos_ss / res_bcs / cap_bcs | 2.447 | 47.56 | 118.73 | 373.54 | 0.380 | 231.1 | 0.085 | 17.64 |
+| ss_wcs | schematic | mos_ss / res_wcs / cap_wcs | 1.986 | 46.72 | 116.62 | 356.21 | 0.396 | 212.0 | 0.087 | 17.56 |
+| sf_typ | schematic | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.13 | 345.05 | 0.409 | 202.0 | 0.100 | 14.88 |
+| sf_bcs | schematic | mos_sf / res_bcs / cap_bcs | 2.511 | 47.38 | 118.24 | 354.24 | 0.399 | 212.1 | 0.094 | 14.92 |
+| sf_wcs | schematic | mos_sf / res_wcs / cap_wcs | 2.064 | 46.57 | 116.22 | 337.12 | 0.418 | 193.2 | 0.107 | 14.80 |
+| fs_typ | schematic | mos_fs / res_typ / cap_typ | 2.275 | 47.04 | 117.43 | 308.03 | 0.460 | 164.3 | 0.086 | 15.34 |
+| fs_bcs | schematic | mos_fs / res_bcs / cap_bcs | 2.525 | 47.50 | 118.57 | 317.11 | 0.448 | 174.2 | 0.082 | 15.40 |
+| fs_wcs | schematic | mos_fs / res_wcs / cap_wcs | 2.076 | 46.67 | 116.50 | 300.20 | 0.472 | 155.6 | 0.093 | 15.22 |
+| tt | extracted | mos_tt / res_typ / cap_typ | 2.268 | 46.99 | 117.29 | 326.35 | 0.434 | 182.9 | 0.088 | 13.96 |
+| tt_bcs | extracted | mos_tt / res_bcs / cap_bcs | 2.517 | 47.44 | 118.42 | 335.48 | 0.423 | 193.0 | 0.083 | 13.92 |
+| tt_wcs | extracted | mos_tt / res_wcs / cap_wcs | 2.069 | 46.62 | 116.37 | 318.46 | 0.444 | 174.2 | 0.094 | 13.96 |
+| ff_typ | extracted | mos_ff / res_typ / cap_typ | 2.405 | 46.87 | 116.93 | 289.30 | 0.489 | 145.8 | 0.168 | 12.72 |
+| ff_bcs | extracted | mos_ff / res_bcs / cap_bcs | 2.646 | 47.31 | 118.02 | 298.26 | 0.475 | 155.7 | 0.140 | 12.70 |
+| ff_wcs | extracted | mos_ff / res_wcs / cap_wcs | 2.212 | 46.52 | 116.04 | 281.56 | 0.502 | 137.2 | 0.218 | 12.72 |
+| ss_typ | extracted | mos_ss / res_typ / cap_typ | 2.191 | 47.09 | 117.57 | 364.24 | 0.388 | 220.9 | 0.085 | 15.86 |
+| ss_bcs | extracted | mos_ss / res_bcs / cap_bcs | 2.447 | 47.56 | 118.73 | 373.54 | 0.380 | 231.1 | 0.085 | 15.24 |
+| ss_wcs | extracted | mos_ss / res_wcs / cap_wcs | 1.986 | 46.72 | 116.62 | 356.21 | 0.396 | 212.0 | 0.087 | 16.26 |
+| sf_typ | extracted | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.13 | 345.05 | 0.409 | 202.0 | 0.101 | 13.90 |
+| sf_bcs | extracted | mos_sf / res_bcs / cap_bcs | 2.511 | 47.38 | 118.24 | 354.24 | 0.399 | 212.1 | 0.094 | 13.82 |
+| sf_wcs | extracted | mos_sf / res_wcs / cap_wcs | 2.064 | 46.57 | 116.22 | 337.12 | 0.418 | 193.2 | 0.107 | 13.94 |
+| fs_typ | extracted | mos_fs / res_typ / cap_typ | 2.275 | 47.04 | 117.43 | 308.03 | 0.460 | 164.3 | 0.086 | 14.06 |
+| fs_bcs | extracted | mos_fs / res_bcs / cap_bcs | 2.525 | 47.50 | 118.57 | 317.11 | 0.448 | 174.2 | 0.081 | 14.06 |
+| fs_wcs | extracted | mos_fs / res_wcs / cap_wcs | 2.076 | 46.67 | 116.50 | 300.20 | 0.472 | 155.6 | 0.092 | 14.32 |
+
 Extraction uses the kit's single typical interconnect stack for every corner.
 
-| Corner | View | I_DD (uA) | V_R1 (mV) | V_I (mV) | V_I at -20 / 80 C (mV) | Supply shift (C) | Start-up (us) |
-|---|---|---|---|---|---|---|---|
-| tt | schematic | 1.961 | 46.99 | 93.84 | 78.42 / 112.00 | 0.134 | 14.22 |
-| ff | schematic | 2.303 | 47.31 | 94.43 | 78.95 / 112.69 | 0.216 | 12.44 |
-| ss | schematic | 1.708 | 46.72 | 93.30 | 77.92 / 111.39 | 0.128 | 16.34 |
-| sf | schematic | 1.956 | 46.94 | 93.71 | 78.32 / 111.85 | 0.147 | 13.96 |
-| fs | schematic | 1.968 | 47.04 | 93.95 | 78.49 / 112.13 | 0.135 | 14.40 |
-| tt | extracted | 1.961 | 46.99 | 93.84 | 78.42 / 112.00 | 0.134 | 13.24 |
-| ff | extracted | 2.303 | 47.31 | 94.43 | 78.95 / 112.69 | 0.215 | 11.96 |
-| ss | extracted | 1.708 | 46.72 | 93.30 | 77.92 / 111.39 | 0.129 | 15.58 |
-| sf | extracted | 1.956 | 46.94 | 93.71 | 78.32 / 111.85 | 0.148 | 13.14 |
-| fs | extracted | 1.968 | 47.04 | 93.95 | 78.49 / 112.13 | 0.134 | 13.54 |
+![V_I and VDACS_H over temperature per MOS corner](tsense_fe_vt.png)
+
+![Start-up at the slowest corner](tsense_fe_startup.png)
+
+## Independent check: VDACS_H from the lone diode
+
+The designed diode (MN3, w=1u l=10u ng=1 m=1) is swept alone in .dc; the mirrored
+current is that of R2's own strips held at the simulated V_I (the PTAT copies into R2 and MN3 are
+equal). Its VGS at that current must equal the simulated VDACS_H within 5.0 mV
+(a factor-2 current or a 2x wider device moves it by about 20 mV).
+
+| Corner | T (C) | I (nA) | Predicted (mV) | Simulated (mV) | Difference (mV) | Verdict |
+|---|---|---|---|---|---|---|
+| tt | -20 | 258.7 | 330.71 | 330.70 | -0.001 | pass |
+| tt | 27 | 307.4 | 326.35 | 326.35 | -0.001 | pass |
+| tt | 80 | 363.2 | 322.91 | 322.91 | -0.004 | pass |
+| tt_bcs | -20 | 290.2 | 338.11 | 338.11 | -0.001 | pass |
+| tt_bcs | 27 | 344.8 | 335.49 | 335.48 | -0.001 | pass |
+| tt_bcs | 80 | 407.3 | 334.28 | 334.28 | -0.004 | pass |
+| tt_wcs | -20 | 233.3 | 324.31 | 324.31 | -0.001 | pass |
+| tt_wcs | 27 | 277.3 | 318.47 | 318.46 | -0.001 | pass |
+| tt_wcs | 80 | 327.8 | 313.12 | 313.12 | -0.004 | pass |
+| ff_typ | -20 | 258.0 | 293.99 | 293.99 | -0.001 | pass |
+| ff_typ | 27 | 306.5 | 289.30 | 289.30 | -0.002 | pass |
+| ff_typ | 80 | 362.2 | 285.44 | 285.43 | -0.004 | pass |
+| ff_bcs | -20 | 289.3 | 301.26 | 301.26 | -0.001 | pass |
+| ff_bcs | 27 | 343.6 | 298.26 | 298.26 | -0.002 | pass |
+| ff_bcs | 80 | 406.0 | 296.58 | 296.57 | -0.004 | pass |
+| ff_wcs | -20 | 232.7 | 287.71 | 287.70 | -0.001 | pass |
+| ff_wcs | 27 | 276.5 | 281.56 | 281.56 | -0.002 | pass |
+| ff_wcs | 80 | 327.0 | 275.84 | 275.84 | -0.004 | pass |
+| ss_typ | -20 | 259.2 | 368.26 | 368.25 | -0.001 | pass |
+| ss_typ | 27 | 308.1 | 364.24 | 364.24 | -0.001 | pass |
+| ss_typ | 80 | 364.1 | 361.26 | 361.25 | -0.004 | pass |
+| ss_bcs | -20 | 290.7 | 375.79 | 375.79 | -0.001 | pass |
+| ss_bcs | 27 | 345.7 | 373.54 | 373.54 | -0.001 | pass |
+| ss_bcs | 80 | 408.4 | 372.84 | 372.84 | -0.004 | pass |
+| ss_wcs | -20 | 233.7 | 361.75 | 361.75 | -0.001 | pass |
+| ss_wcs | 27 | 277.9 | 356.21 | 356.21 | -0.001 | pass |
+| ss_wcs | 80 | 328.5 | 351.28 | 351.28 | -0.004 | pass |
+| sf_typ | -20 | 258.4 | 349.30 | 349.30 | -0.001 | pass |
+| sf_typ | 27 | 307.0 | 345.05 | 345.05 | -0.001 | pass |
+| sf_typ | 80 | 362.8 | 341.79 | 341.79 | -0.005 | pass |
+| sf_bcs | -20 | 289.8 | 356.76 | 356.76 | -0.001 | pass |
+| sf_bcs | 27 | 344.2 | 354.24 | 354.24 | -0.001 | pass |
+| sf_bcs | 80 | 406.7 | 353.22 | 353.22 | -0.005 | pass |
+| sf_wcs | -20 | 233.1 | 342.86 | 342.86 | -0.001 | pass |
+| sf_wcs | 27 | 276.9 | 337.12 | 337.12 | -0.001 | pass |
+| sf_wcs | 80 | 327.4 | 331.94 | 331.94 | -0.005 | pass |
+| fs_typ | -20 | 258.9 | 312.49 | 312.49 | -0.001 | pass |
+| fs_typ | 27 | 307.8 | 308.03 | 308.03 | -0.001 | pass |
+| fs_typ | 80 | 363.7 | 304.42 | 304.42 | -0.003 | pass |
+| fs_bcs | -20 | 290.5 | 319.85 | 319.84 | -0.001 | pass |
+| fs_bcs | 27 | 345.2 | 317.11 | 317.11 | -0.001 | pass |
+| fs_bcs | 80 | 407.8 | 315.73 | 315.72 | -0.003 | pass |
+| fs_wcs | -20 | 233.6 | 306.14 | 306.14 | -0.001 | pass |
+| fs_wcs | 27 | 277.6 | 300.20 | 300.20 | -0.001 | pass |
+| fs_wcs | 80 | 328.1 | 294.69 | 294.69 | -0.003 | pass |
 
 
 ## Independent check: n from the subthreshold slope
@@ -51,16 +210,9 @@ simulated V_R1 within 3.0 %.
 
 | Corner | n | I_op (nA) | n*kT/q*ln4 (mV) | V_R1 simulated (mV) | ratio | verdict |
 |---|---|---|---|---|---|---|
-| tt | 1.3043 | 307.5 | 46.769 | 46.994 | 0.9952 | pass |
-| ff | 1.3129 | 343.7 | 47.075 | 47.311 | 0.9950 | pass |
-| ss | 1.2970 | 278.0 | 46.506 | 46.717 | 0.9955 | pass |
-
-
-## Monte Carlo
-
-200 samples, seeds 1000..1199, kit mismatch sections; V_I at
-27 C: mean 94.107 mV, sigma 4.130 mV.
-
+| tt | 1.3043 | 307.4 | 46.768 | 46.992 | 0.9952 | pass |
+| ff_wcs | 1.2921 | 276.6 | 46.330 | 46.517 | 0.9960 | pass |
+| ss_bcs | 1.3192 | 345.7 | 47.302 | 47.558 | 0.9946 | pass |
 
 ## Layout sign-off
 
@@ -70,6 +222,3 @@ simulated V_R1 within 3.0 %.
 | LVS (kit deck, deep) | match |
 | Guard ring | closed, encloses devices |
 | Extraction | kpex 0.6.12 2.5D CC |
-
-
-![V_R1 and V_I over temperature](tsense_fe_vt.png)
