@@ -33,13 +33,6 @@ def one_point(temps, v_part, v_typ, master, t_cal=30.0):
     return master(gain * np.asarray(v_part))
 
 
-def three_sigma_error(temps, readings):
-    """Worst of |mean +- 3 sigma| of (reading - T) over temperature, from a (samples x temps) array."""
-    err = np.asarray(readings) - np.asarray(temps)[None, :]
-    mu, sd = err.mean(axis=0), err.std(axis=0, ddof=1)
-    return float(np.max(np.maximum(np.abs(mu + 3 * sd), np.abs(mu - 3 * sd)))), mu, sd
-
-
 def supply_shift_curve(v_by_supply: dict, master):
     """Spread of the reading across supplies at each temperature.
 
@@ -48,8 +41,3 @@ def supply_shift_curve(v_by_supply: dict, master):
     """
     readings = np.array([master(np.asarray(v)) for v in v_by_supply.values()])
     return readings.max(axis=0) - readings.min(axis=0)
-
-
-def supply_shift(v_by_supply: dict, master):
-    """Largest spread of the reading across supplies at any one temperature."""
-    return float(np.max(supply_shift_curve(v_by_supply, master)))

@@ -59,7 +59,7 @@ def write(spec, kit, results: dict, out: Path, block=None) -> Path:
     """The datasheet of `spec`'s block from `results`; the block's flow adds its own section,
     reading the tidy tables its sign-off wrote beside results.json."""
     from avocet import project
-    from avocet.steps import worst_at_text
+    from avocet.measures import worst_at_text
     block = block or project.block(spec.block)
     mode = results_mode(results)
     rows = []

@@ -37,18 +37,31 @@ def worst(row, values):
     return max(vals, key=lambda v: abs(v - mid))
 
 
-def over_corners(spec, per_corner: dict) -> dict:
-    """{row id: worst figure over the row's corner sets} from {corner: {row id: value}}.
+def worst_corner(row, per_corner: dict):
+    """(corner, figure) of the row's worst corner set, from {corner: {row id: value}}.
 
     A row that names its corners (`corners: [tt]`) is judged at those only; if none
-    of them was simulated the row is unmeasured here, never judged at another corner.
+    of them was simulated the row is unmeasured here, never judged at another corner:
+    (None, None).
     """
+    cs = row.corners if row.corners else list(per_corner)
+    vals = {c: per_corner[c][row.id] for c in cs if c in per_corner and row.id in per_corner[c]}
+    if not vals:
+        return None, None
+    fig = worst(row, list(vals.values()))
+    # the first corner holding the worst value (`is` first, so a NaN finds itself); a true
+    # row's verdict is all(...), which no corner holds: its worst is the first not True
+    at = [c for c, v in vals.items() if v is fig or v == fig] or [c for c, v in vals.items() if v is not True]
+    return at[0], fig
+
+
+def over_corners(spec, per_corner: dict) -> dict:
+    """{row id: worst figure over the row's corner sets} from {corner: {row id: value}}."""
     out = {}
     for row in spec.rows:
-        cs = row.corners if row.corners else list(per_corner)
-        vals = [per_corner[c][row.id] for c in cs if c in per_corner and row.id in per_corner[c]]
-        if vals:
-            out[row.id] = worst(row, vals)
+        _, fig = worst_corner(row, per_corner)
+        if fig is not None:
+            out[row.id] = fig
     return out
 
 
@@ -62,3 +75,26 @@ def row_figures(row, results: dict):
                                                                   (results.get("figures") or {}).get(row.id))
     ext = (results.get("extracted") or {}).get("figures", {}).get(row.id)
     return sch, ext, worst(row, (sch, ext))
+
+
+def worst_at_text(row, results: dict) -> str:
+    """Where the row's judged figure occurs: view, corner or population, temperature, supply."""
+    sch, ext, judged = row_figures(row, results)
+    view = "extracted" if ext is not None and ext == judged and ext != sch else "schematic"
+    at = ((results.get(view) or {}).get("worst_at") or {}).get(row.id)
+    if not at:
+        return ""
+    parts = [view]
+    for k in ("corner", "population"):
+        if k in at:
+            parts.append(str(at[k]))
+    if "sample" in at:
+        parts.append(f"sample {at['sample']}")
+    if "temp" in at:
+        parts.append(f"{at['temp']:g} C")
+    v = at.get("vdd")
+    if isinstance(v, list):
+        parts.append(f"{min(v):g}..{max(v):g} V")
+    elif v is not None:
+        parts.append(f"{v:g} V")
+    return ", ".join(parts)

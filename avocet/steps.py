@@ -231,13 +231,15 @@ def report(block) -> str:
     nl = block.build / "netlist" / f"{block.name}.spice"
     if nl.is_file():
         out.append(f"netlist: {nl} ({sum(1 for l in nl.read_text().splitlines() if l[:1] in 'XMR')} devices)")
+    from avocet.measures import worst_at_text
     figs = figures(block)
     for row in block.spec.rows:
         at = worst_at_text(row, res)
         out.append(f"row {row.id}: {fmt(figs[row.id])} {row.unit} (limit {row.side} {fmt(row.limit)})"
                    + (f" worst at {at}" if at else ""))
-    if (block.dir / "flow.py").is_file() and hasattr(block.module("flow"), "report_lines"):
-        out += block.module("flow").report_lines(block.spec, res)
+    flow = block.module("flow") if (block.dir / "flow.py").is_file() else None
+    if hasattr(flow, "report_lines"):
+        out += flow.report_lines(block.spec, res)
     if "drc" in res:
         out.append(f"DRC: {res['drc']['count']} violations {res['drc']['rules'] or ''}")
     if "lvs" in res:
@@ -252,30 +254,6 @@ def report(block) -> str:
     for f, r in (res.get("faults") or {}).items():
         out.append(f"planted fault {f}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['check']} ({r['detail']})")
     return "\n".join(out)
-
-
-def worst_at_text(row, results: dict) -> str:
-    """Where the row's judged figure occurs: view, corner or population, temperature, supply."""
-    from avocet.measures import row_figures
-    sch, ext, judged = row_figures(row, results)
-    view = "extracted" if ext is not None and ext == judged and ext != sch else "schematic"
-    at = ((results.get(view) or {}).get("worst_at") or {}).get(row.id)
-    if not at:
-        return ""
-    parts = [view]
-    for k in ("corner", "population"):
-        if k in at:
-            parts.append(str(at[k]))
-    if "sample" in at:
-        parts.append(f"sample {at['sample']}")
-    if "temp" in at:
-        parts.append(f"{at['temp']:g} C")
-    v = at.get("vdd")
-    if isinstance(v, list):
-        parts.append(f"{min(v):g}..{max(v):g} V")
-    elif v is not None:
-        parts.append(f"{v:g} V")
-    return ", ".join(parts)
 
 
 def evaluate():

@@ -100,7 +100,7 @@ def three_sigma(errors, limit: float, side: str, conf: float = 0.95) -> dict:
     # Both bounds at conf one-sided; each column's pair is pushed toward the limit,
     # so the bound holds whenever the worst column's own bounds both hold.
     mean_margin = stats.t.ppf(conf, n - 1) * sd / np.sqrt(n)
-    sd_hi = sd * np.sqrt((n - 1) / stats.chi2.ppf(1.0 - conf, n - 1))
+    sd_hi = sigma_upper(1.0, n, conf) * sd
 
     with np.errstate(divide="ignore", invalid="ignore"):
         if side == "max":
@@ -108,8 +108,7 @@ def three_sigma(errors, limit: float, side: str, conf: float = 0.95) -> dict:
             per_col_ucb = np.abs(mean) + mean_margin + 3.0 * sd_hi
             worst = int(np.argmax(per_col))
             figure_ucb = float(np.max(per_col_ucb))
-            # Two-sided spec +/- limit: the nearer edge sets the capability.
-            cpk = float(np.min(np.minimum(limit - mean, mean + limit) / (3.0 * sd)))
+            cpk = cpk_two_sided(mean, sd, limit)
             passes = int(np.count_nonzero(np.abs(x).max(axis=1) <= limit))
         else:
             per_col = mean - 3.0 * sd
@@ -123,6 +122,14 @@ def three_sigma(errors, limit: float, side: str, conf: float = 0.95) -> dict:
             "worst_at": worst, "yield": passes / n, "passes": passes, "n": n,
             "yield_lcb": clopper_pearson_lower(passes, n, conf),
             "cpk": cpk, "cpk_sides": cpk_sides}
+
+
+def cpk_two_sided(mean, sd, limit: float) -> float:
+    """min over columns of min(limit - mean, mean + limit) / (3 sd): the nearer edge of a
+    signed +/- limit sets the capability. A column with sd 0 (a trim point, where every
+    sample reads true) has infinite Cpk and is never the minimum."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return float(np.min(np.minimum(limit - mean, mean + limit) / (3.0 * sd)))
 
 
 def combine(mu_g, sd_g, mu_l, sd_l, mu_nom):
@@ -148,6 +155,28 @@ def combined_three_sigma(mu, sd):
         return float("nan"), i
     i = int(np.argmax(per_col))
     return float(per_col[i]), i
+
+
+def combined_bounds(e_g, e_l, e_nom, limit: float, conf: float = 0.95) -> dict:
+    """The 3-sigma figure of an error row from a global and a local population run apart.
+
+    e_g, e_l: (samples x columns) signed errors of each population; e_nom: the nominal
+    part's error through the same calibration (see combine). Returns mean and sd over
+    the columns, the figure (worst |mean| + 3 sd) and where it is (worst_at), Cpk
+    (two-sided) and figure_ucb: the mean at its one-sided t bound and each population's
+    sd at its chi-square bound before they are added. Both at conf at once is more
+    than conf confidence: the bound is conservative.
+    """
+    e_g, e_l = np.asarray(e_g, dtype=float), np.asarray(e_l, dtype=float)
+    ng, nl = len(e_g), len(e_l)
+    sd_g, sd_l = e_g.std(axis=0, ddof=1), e_l.std(axis=0, ddof=1)
+    mean, sd = combine(e_g.mean(axis=0), sd_g, e_l.mean(axis=0), sd_l, e_nom)
+    figure, worst = combined_three_sigma(mean, sd)
+    se_mean = np.sqrt(sd_g ** 2 / ng + sd_l ** 2 / nl)
+    sd_hi = np.hypot(sigma_upper(1.0, ng, conf) * sd_g, sigma_upper(1.0, nl, conf) * sd_l)
+    ucb = np.abs(mean) + stats.t.ppf(conf, min(ng, nl) - 1) * se_mean + 3.0 * sd_hi
+    return {"mean": mean, "sd": sd, "figure": figure, "worst_at": worst, "figure_ucb": float(np.max(ucb)),
+            "cpk": cpk_two_sided(mean, sd, limit), "cpk_sides": 2}
 
 
 def rel_sampling_error_sd(n: int) -> float:

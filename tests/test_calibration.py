@@ -38,15 +38,8 @@ def test_one_point_trims_gain_only():
     assert abs(np.max(np.abs(off)) - 0.524) < 0.02
 
 
-def test_three_sigma_is_mean_plus_three_sd():
-    rng = np.random.default_rng(1)
-    e = rng.normal(0.1, 0.2, size=(4000, T.size))
-    worst, mu, sd = calibration.three_sigma_error(T, T[None, :] + e)
-    assert abs(worst - (0.1 + 3 * 0.2)) < 0.05
-
-
 def test_supply_shift_is_spread_of_readings():
     m = calibration.master_curve(T, V_TYP)
     slope = (V_TYP[-1] - V_TYP[0]) / 100
-    shift = calibration.supply_shift({1.08: V_TYP - slope * 0.2, 1.32: V_TYP + slope * 0.3}, m)
+    shift = float(calibration.supply_shift_curve({1.08: V_TYP - slope * 0.2, 1.32: V_TYP + slope * 0.3}, m).max())
     assert abs(shift - 0.5) < 0.05

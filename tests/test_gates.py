@@ -66,6 +66,8 @@ def test_worst_corner_decides(side, limit, values, worst_corner):
     got = measures.over_corners(spec, {c: {"x": v} for c, v in values.items()})["x"]
     assert got == values[worst_corner]
     assert spec.rows[0].check(got) == "fail"
+    # the datasheet's "worst at" names the same corner
+    assert measures.worst_corner(spec.rows[0], {c: {"x": v} for c, v in values.items()}) == (worst_corner, got)
 
 
 def test_a_row_judged_at_named_corners_only():
@@ -73,6 +75,8 @@ def test_a_row_judged_at_named_corners_only():
     spec = type("S", (), {"rows": [row("max", 4e-6, corners=["tt"])]})()
     assert measures.over_corners(spec, {"tt": {"x": 2e-6}, "ff": {"x": 5e-6}})["x"] == 2e-6
     assert "x" not in measures.over_corners(spec, {"ff": {"x": 5e-6}})
+    assert measures.worst_corner(spec.rows[0], {"tt": {"x": 2e-6}, "ff": {"x": 5e-6}}) == ("tt", 2e-6)
+    assert measures.worst_corner(spec.rows[0], {"ff": {"x": 5e-6}}) == (None, None)
 
 
 def test_worst_corner_true_rows():

@@ -242,3 +242,24 @@ def test_rel_sampling_error_sd():
     n, trials = 50, 20000
     s = np.random.default_rng(6).normal(0.0, 1.0, size=(trials, n)).std(axis=1, ddof=1)
     assert abs(s.std(ddof=1) / ys.rel_sampling_error_sd(n) - 1) < 0.05
+
+
+def test_combined_bounds_by_hand():
+    """Two populations with known columns: figure, its bound and Cpk written out again here."""
+    from scipy import stats as st
+    e_g = np.array([[0.0, 0.1], [0.2, -0.1], [0.4, 0.3]])      # means 0.2, 0.1; sds 0.2, 0.2
+    e_l = np.array([[0.1, 0.0], [-0.1, 0.0], [0.0, 0.3], [0.0, -0.3]])
+    e_nom = np.array([0.05, 0.0])
+    r = ys.combined_bounds(e_g, e_l, e_nom, limit=1.0)
+    sd_l = e_l.std(axis=0, ddof=1)
+    mean = np.array([0.2, 0.1]) + e_l.mean(axis=0) - e_nom
+    sd = np.sqrt(0.2 ** 2 + sd_l ** 2)
+    assert np.allclose(r["mean"], mean) and np.allclose(r["sd"], sd)
+    per = np.abs(mean) + 3 * sd
+    assert r["figure"] == pytest.approx(per.max()) and r["worst_at"] == int(per.argmax())
+    k = lambda n: np.sqrt((n - 1) / st.chi2.ppf(0.05, n - 1))
+    ucb = (np.abs(mean) + st.t.ppf(0.95, 2) * np.sqrt(0.04 / 3 + sd_l ** 2 / 4)
+           + 3 * np.sqrt((k(3) * 0.2) ** 2 + (k(4) * sd_l) ** 2))
+    assert r["figure_ucb"] == pytest.approx(ucb.max())
+    assert r["cpk"] == pytest.approx(np.min(np.minimum(1 - mean, mean + 1) / (3 * sd)))
+    assert r["cpk_sides"] == 2 and r["figure_ucb"] > r["figure"]

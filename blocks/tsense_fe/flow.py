@@ -210,9 +210,9 @@ def mc_errors(spec, temps, pops: dict, tt_curve: dict, reading: str):
     """Per population and calibration: error arrays against the master fitted to that
     population's mean, and to the TT part (printed beside). pops: {pop: (vi, vh)}."""
     c = spec.conditions
+    tt = readings(tt_curve["vi"], tt_curve["vh"], c["reading_a"])[reading]
     out = {}
     for master_of in ("mean", "tt"):
-        tt = readings(tt_curve["vi"], tt_curve["vh"], c["reading_a"])[reading]
         for pop, (vi, vh) in pops.items():
             parts = readings(vi, vh, c["reading_a"])[reading]
             nominal = parts.mean(axis=0) if master_of == "mean" else tt
@@ -225,34 +225,11 @@ def mc_errors(spec, temps, pops: dict, tt_curve: dict, reading: str):
     return out
 
 
-def combined(errs: dict, master_of: str, key: str):
-    """Mean and sd over temperature of global + local, measured apart (see yieldstats.combine)."""
+def combined(errs: dict, master_of: str, key: str, limit: float) -> dict:
+    """Global + local, measured apart, as one figure with its bounds (yieldstats.combined_bounds)."""
     eg, _ = errs[(master_of, "global")][key]
     el, tt_l = errs[(master_of, "local")][key]
-    mu, sd = yieldstats.combine(eg.mean(0), eg.std(0, ddof=1), el.mean(0), el.std(0, ddof=1), tt_l)
-    return np.asarray(mu), np.asarray(sd), len(eg), len(el)
-
-
-def three_sigma_bounds(errs: dict, master_of: str, key: str, limit: float, conf=0.95):
-    """The combined 3-sigma figure, its 95 % upper bound and Cpk (two-sided: the error is signed).
-
-    Upper bound: the mean at its t-limit and each population's sigma at its chi-square upper
-    limit before they are added; both at 95 % at once is more than 95 % confidence."""
-    from scipy import stats
-    eg, _ = errs[(master_of, "global")][key]
-    el, _ = errs[(master_of, "local")][key]
-    mu, sd, ng, nl = combined(errs, master_of, key)
-    fig, i = yieldstats.combined_three_sigma(mu, sd)
-    se_mu = np.sqrt(eg.var(0, ddof=1) / ng + el.var(0, ddof=1) / nl)
-    t = stats.t.ppf(conf, min(ng, nl) - 1)
-    # sigma_upper scales a sample sd by a factor that depends on n only
-    kg, kl = yieldstats.sigma_upper(1.0, ng, conf), yieldstats.sigma_upper(1.0, nl, conf)
-    sd_u = np.sqrt((kg * eg.std(0, ddof=1)) ** 2 + (kl * el.std(0, ddof=1)) ** 2)
-    ucb = float(np.max(np.abs(mu) + t * se_mu + 3 * sd_u))
-    with np.errstate(divide="ignore", invalid="ignore"):
-        # at the trim points every sample reads true: sd 0 there, Cpk infinite, never the minimum
-        cpk = float(np.min(np.minimum(limit - mu, mu + limit) / (3 * sd)))
-    return {"figure": float(fig), "figure_ucb": ucb, "cpk": cpk, "cpk_sides": 2, "worst_temp_index": int(i)}
+    return yieldstats.combined_bounds(eg, el, tt_l, limit)
 
 
 def measure_mc(spec, run_root, mc_samples, tt_curve, view, joint):
@@ -276,7 +253,6 @@ def measure_mc(spec, run_root, mc_samples, tt_curve, view, joint):
                                       "mu": rd["mu"][k], "bs": rd["bs"][k]}))
     table = pd.concat(rows, ignore_index=True)
     # every reading, every population: the gating one is c["reading"]
-    gating = None
     for reading in ("x", "mu", "bs", "vi"):
         errs = mc_errors(spec, temps, pops, tt_curve, reading)
         rr = {}
@@ -285,18 +261,15 @@ def measure_mc(spec, run_root, mc_samples, tt_curve, view, joint):
             per = {pop: yieldstats.three_sigma(errs[("mean", pop)][key][0], row.limit, "max") for pop in pops}
             entry = {pop: {k: per[pop][k] for k in ("figure", "figure_ucb", "cpk", "yield", "passes", "n",
                                                   "yield_lcb")} for pop in per}
-            entry["combined"] = three_sigma_bounds(errs, "mean", key, row.limit)
-            entry["combined_tt_master"] = {"figure": yieldstats.combined_three_sigma(
-                *combined(errs, "tt", key)[:2])[0]}
+            cmb = combined(errs, "mean", key, row.limit)
+            entry["combined"] = {k: v for k, v in cmb.items() if k not in ("mean", "sd")}
+            entry["combined_tt_master"] = {"figure": combined(errs, "tt", key, row.limit)["figure"]}
             rr[key] = entry
+            if reading == c["reading"]:
+                out.setdefault("bands", {})[key] = {"temp": temps.tolist(), "mean": cmb["mean"].tolist(),
+                                                    "sd": cmb["sd"].tolist()}
+                table[key] = np.concatenate([errs[("mean", pop)][key][0].ravel() for pop in pops])
         out["readings"][reading] = rr
-        if reading == c["reading"]:
-            gating = errs
-    for key in ERROR_ROWS:
-        table[key] = np.concatenate([errs_of(gating, pop, key).ravel() for pop in pops])
-    mu, sd, _, _ = combined(gating, "mean", "err_2pt")
-    out["bands"] = {key: {"temp": temps.tolist(), "mean": combined(gating, "mean", key)[0].tolist(),
-                          "sd": combined(gating, "mean", key)[1].tolist()} for key in ERROR_ROWS}
     # the no-overflow margin over every sample at every temperature
     marg = {pop: (vh - vi).min(axis=1) for pop, (vi, vh) in pops.items()}
     out["margin"] = {pop: {**{k: v for k, v in yieldstats.three_sigma(m, spec.row("margin").limit, "min").items()
@@ -304,16 +277,7 @@ def measure_mc(spec, run_root, mc_samples, tt_curve, view, joint):
                                        "cpk_sides")},
                            "min": float(m.min()), "min_sample": int(m.argmin())}
                      for pop, m in marg.items()}
-    tn = c["temp_nom"]
-    i27 = int(np.argmin(np.abs(temps - tn)))
-    out["at_temp_nom"] = {pop: {"vi_mean": float(vi[:, i27].mean()), "vi_sd": float(vi[:, i27].std(ddof=1)),
-                                "vh_mean": float(vh[:, i27].mean()), "vh_sd": float(vh[:, i27].std(ddof=1))}
-                          for pop, (vi, vh) in pops.items()}
     return out, table, temps
-
-
-def errs_of(errs, pop, key):
-    return errs[("mean", pop)][key][0]
 
 
 def combine_check(spec, mc: dict) -> dict:
@@ -342,12 +306,11 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
         ctab.append(table)
         stab.append(waves)
     fig = out["figures"]
-    fig.update(measures.over_corners(spec, out["corners"]))
-    for rid in fig:
-        row = spec.row(rid)
-        cs = [cn for cn in (row.corners or corners) if cn in out["corners"]]
-        worst_cn = next(cn for cn in cs if out["corners"][cn][rid] == fig[rid])
-        out["worst_at"][rid] = {"corner": worst_cn, **out["corners"][worst_cn]["at"][rid]}
+    for row in spec.rows:
+        cn, value = measures.worst_corner(row, out["corners"])
+        if cn is not None:
+            fig[row.id] = value
+            out["worst_at"][row.id] = {"corner": cn, **out["corners"][cn]["at"][row.id]}
     chk = spec.checks["vr1"]
     if chk["corner"] in out["corners"]:
         v = out["corners"][chk["corner"]]["vr1"]
@@ -355,7 +318,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
         out["vr1_check"] = {"vr1": v, "range": [lo, hi], "pass": bool(lo <= v <= hi)}
     if probe_internal:
         out["nslope"] = nslope_check(spec, run_root, [x for x in spec.checks["nslope"]["corners"] if x in corners])
-        out["vh_witness"] = vh_witness(spec, run_root, corners)
+        out["vh_witness"] = vh_witness(spec, run_root, out["curves"])
     mtab = None
     if mc_samples:
         tt_cn = "tt" if "tt" in out["corners"] else corners[0]
@@ -366,10 +329,12 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
         for key in ERROR_ROWS:
             fig[key] = g[key]["combined"]["figure"]
             out["worst_at"][key] = {"population": "global + local",
-                                    "temp": float(temps[g[key]["combined"]["worst_temp_index"]]), "vdd": c["vdd"]}
+                                    "temp": float(temps[g[key]["combined"]["worst_at"]]), "vdd": c["vdd"]}
+        # the margin row holds at every sample too: the worst of the corners' and the samples'
         worst_pop = min(mc["margin"], key=lambda p: mc["margin"][p]["min"])
-        if mc["margin"][worst_pop]["min"] < fig.get("margin", np.inf):
-            fig["margin"] = mc["margin"][worst_pop]["min"]
+        mc_min = mc["margin"][worst_pop]["min"]
+        fig["margin"] = measures.worst(spec.row("margin"), [fig["margin"], mc_min])
+        if fig["margin"] is mc_min:
             out["worst_at"]["margin"] = {"population": worst_pop,
                                          "sample": mc["margin"][worst_pop]["min_sample"], "vdd": c["vdd"]}
         if probe_internal:
@@ -404,18 +369,18 @@ def nslope_check(spec, run_root, corners) -> dict:
     return rows
 
 
-def vh_witness(spec, run_root, corners) -> dict:
-    """VDACS_H predicted by the designed diode alone at the mirrored current, per corner and temperature."""
+def vh_witness(spec, run_root, curves: dict) -> dict:
+    """VDACS_H predicted by the designed diode alone at the mirrored current, per corner and
+    temperature, against the simulated VDACS_H at nominal supply (curves: measure's)."""
     chk = spec.checks["vh_witness"]
     rows = {}
-    for cn in corners:
-        temps, dc = _dc(run_root, f"dc_{cn}_{spec.conditions['vdd']:.2f}V")
+    for cn, cur in curves.items():
         for t in chk["temps"]:
             d = Path(run_root) / f"vhwit_{cn}_{t}C"
             i_mirror = float(read_raw(d / "witness_op.raw")["ir2"][0])
             sw = read_raw(d / "witness_dc.raw")
             pred = float(np.interp(i_mirror, sw["i(i-sweep)"], sw["v(g)"]))
-            sim = float(np.interp(t, temps, dc["v(vdacs_h)"]))
+            sim = float(np.interp(t, cur["temp"], cur["vh"]))
             rows[f"{cn}@{t}C"] = {"corner": cn, "temp": t, "i_mirror": i_mirror, "vh_pred": pred, "vh_sim": sim,
                                   "diff": sim - pred, "pass": within(sim - pred, chk["tolerance"])}
     return rows

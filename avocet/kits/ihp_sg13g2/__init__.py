@@ -57,7 +57,6 @@ MC_CORNERS = {
                           "global process and local mismatch drawn together (witness)",
                           library="joint_mc.lib"),
 }
-MC_CORNER = MC_CORNERS["mc"]
 JOINT_SOURCES = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
 
 
@@ -116,11 +115,15 @@ class Kit:
     name: str
     root: Path
     corners: dict = field(default_factory=lambda: dict(CORNERS))
-    mc_corner: CornerSet = MC_CORNER
     mc_corners: dict = field(default_factory=lambda: dict(MC_CORNERS))
     # The kit has a single (typical) interconnect stack for extraction: every
     # corner set is re-simulated with the same typical RC.
     rc_corners: tuple = ("typical",)
+
+    @property
+    def mc_corner(self) -> CornerSet:
+        """The local-mismatch Monte Carlo set (the population most benches need)."""
+        return self.mc_corners["mc"]
 
     @property
     def models(self) -> Path:
