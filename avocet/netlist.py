@@ -70,6 +70,10 @@ def netlist(kit, sch: Path, out_dir: Path, lvs: bool = False) -> Path:
     if lvs:
         tcl += "; set spiceprefix 0; set lvs_netlist 1"
     env = dict(os.environ, HOME=str(home), **kit.env)
+    # a hierarchical block's own symbols sit beside its schematic; the kit's xschemrc
+    # adds this variable to its library path, and nothing else would find them
+    user_path = env.get("XSCHEM_USER_LIBRARY_PATH")
+    env["XSCHEM_USER_LIBRARY_PATH"] = str(sch.parent) + (":" + user_path if user_path else "")
     cmd = ["xschem", "-r", "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc),
            "--tcl", tcl, "-o", str(out_dir), "-N", name, str(sch)]
     out = out_dir / name

@@ -32,12 +32,17 @@ class Job:
     name: str
     deck: Path          # rendered deck, already inside its own run folder
     outputs: list = field(default_factory=list)
+    # decks of the same bench with other time-step settings, tried in order when a run stalls
+    # ("timestep too small", a singular matrix): the kit's PSP models stall at scattered clock
+    # edges under any one setting, and another step pattern passes the same edge
+    fallbacks: list = field(default_factory=list)
 
 
 @dataclass
 class Result:
     job: Job
     log: Path
+    attempt: int = 0    # 0: the deck itself; k: its k-th fallback
 
 
 def _scan(log_text: str, deck: Path, log: Path):
@@ -51,18 +56,28 @@ def _scan(log_text: str, deck: Path, log: Path):
 
 
 def run(kit, job: Job) -> Result:
-    deck = Path(job.deck)
+    """Run the job's deck; on a convergence stall, each of its fallbacks in turn (a fixed count)."""
+    decks = [Path(job.deck)] + [Path(d) for d in job.fallbacks]
+    for k, deck in enumerate(decks):
+        try:
+            return Result(job, _run_deck(kit, deck, job.outputs), k)
+        except AvocetError as e:
+            if k == len(decks) - 1 or "did not converge" not in str(e):
+                raise
+
+
+def _run_deck(kit, deck: Path, outputs) -> Path:
     run_dir = deck.parent
     shutil.copy(kit.spiceinit, run_dir / ".spiceinit")
     log = run_dir / (deck.stem + ".log")
-    for o in job.outputs:  # a stale output must not pass for this run's
+    for o in outputs:  # a stale output must not pass for this run's
         (run_dir / o).unlink(missing_ok=True)
     env = dict(os.environ, **kit.env, OMP_NUM_THREADS="1")
     proc = procs.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env, stdin=subprocess.DEVNULL,
                      stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     text = proc.stdout + "\n" + proc.stderr
     log.write_text(text)
-    missing = [o for o in job.outputs if not (run_dir / o).is_file()]
+    missing = [o for o in outputs if not (run_dir / o).is_file()]
     # ngspice prints convergence warnings on runs it then recovers; only a run that
     # failed (exit code or missing output) is void, and its log says why.
     if proc.returncode != 0 or missing:
@@ -70,7 +85,7 @@ def run(kit, job: Job) -> Result:
         if proc.returncode != 0:
             raise AvocetError(f"ngspice exited {proc.returncode} (log: {log})", deck)
         raise AvocetError(f"ngspice wrote no {missing[0]} (log: {log})", deck)
-    return Result(job, log)
+    return log
 
 
 def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "runs") -> dict:

@@ -89,11 +89,13 @@ class Block:
 
     @cached_property
     def spec(self):
-        known = None
+        known = required = None
         if (self.dir / "flow.py").is_file():
             flow = self.module("flow")
             known = set(getattr(flow, "CONDITIONS", ())) | STEP_CONDITIONS
-        s = specmod.load(self.dir / "spec.yaml", known)
+            # the interconnect corners are read by extraction, which only a block with a layout has
+            required = known - (set() if (self.dir / "layout.py").is_file() else {"rc_corners"})
+        s = specmod.load(self.dir / "spec.yaml", known, required)
         if s.block != self.name:
             raise AvocetError(f"spec names block '{s.block}' but lives in blocks/{self.name}",
                               s.path, s.line("block"))

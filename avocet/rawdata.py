@@ -42,7 +42,9 @@ def read_raw(path: Path) -> dict:
         m = re.fullmatch(r"i\((\w+)\)", key)
         if m and not key.startswith("i(v"):
             key = m.group(1)
-        wave = np.real(np.asarray(waves[name], dtype=complex))
+        wave = np.asarray(waves[name], dtype=complex)
+        # an AC analysis keeps its phase; everything else is a plain real trace
+        wave = wave if np.any(wave.imag) else wave.real
         if want is not None and wave.size != want:
             raise AvocetError(f"waveform file is cut short: trace {name} has {wave.size} of {want} points",
                               path)

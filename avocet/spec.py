@@ -98,6 +98,12 @@ def _names(v) -> bool:
     return isinstance(v, list) and bool(v) and all(isinstance(x, str) for x in v)
 
 
+def _pairs(v, inside: bool) -> bool:
+    """A list of [V_I, VH] input points; inside: the modulator's range 0 < V_I < VH."""
+    return (isinstance(v, list) and bool(v) and all(isinstance(p, list) and len(p) == 2 and all(_is_number(x) for x in p)
+                                                   and (not inside or 0 < p[0] < p[1]) for p in v))
+
+
 def _pair(v) -> bool:
     return isinstance(v, list) and len(v) == 2 and all(_is_number(x) for x in v) and v[0] < v[1]
 
@@ -126,12 +132,22 @@ CONDITION_TYPES = {
     "reading": (lambda v: v in READINGS, f"one of the readings {', '.join(READINGS)}"),
     "reading_a": (lambda v: _is_number(v) and -1 < v < 10, "a number (the mu reading's a, about 0..3)"),
     "rc_corners": (_names, "a list of interconnect corner names"),
+    "temps": (lambda v: isinstance(v, list) and v and all(_is_number(x) for x in v), "a list of temperatures in C"),
+    "f_clk": (lambda v: _is_number(v) and v > 0, "a clock frequency > 0 Hz"),
+    "clk_edge": (lambda v: _is_number(v) and v > 0, "a clock edge time > 0 s"),
+    "n_short": (lambda v: _count(v, 16), "a whole number of cycles >= 16"),
+    "n_design": (lambda v: _count(v, 16), "a whole number of cycles >= 16"),
+    "points": (lambda v: _pairs(v, inside=True), "a list of [V_I, VH] pairs with 0 < V_I < VH"),
+    "extremes": (lambda v: _pairs(v, inside=True), "a list of [V_I, VH] pairs with 0 < V_I < VH"),
+    "chain_corner": (lambda v: isinstance(v, str) and bool(v), "a corner-set name"),
+    "chain_settle": (lambda v: _is_number(v) and v >= 0, "a settling time >= 0 s before the reset is released"),
 }
 
 
-def load(path: Path, known_conditions=None) -> Spec:
+def load(path: Path, known_conditions=None, required=None) -> Spec:
     """Load and check a spec table. known_conditions: the condition names the block's
-    benches read; any other name is an error (a field nothing reads is a silent no-op)."""
+    benches read; any other name is an error (a field nothing reads is a silent no-op).
+    required: the names that must be there (default: every known one)."""
     path = Path(path)
     data, lines = yamlfile.load(path, "spec")
     if data is None:
@@ -152,7 +168,8 @@ def load(path: Path, known_conditions=None) -> Spec:
     conditions = data.get("conditions") or {}
     if not isinstance(conditions, dict):
         raise AvocetError("'conditions' must be a mapping", path, lines.at("conditions"))
-    _check_conditions(conditions, known_conditions, corners, path, lines)
+    _check_conditions(conditions, known_conditions, corners, path, lines,
+                      known_conditions if required is None else required)
     raw_rows = data.get("rows")
     if not isinstance(raw_rows, list) or not raw_rows:
         raise AvocetError("'rows' must be a list of spec rows", path, lines.at("rows") if "rows" in data else None)
@@ -171,7 +188,7 @@ def load(path: Path, known_conditions=None) -> Spec:
     return Spec(data["block"], path, data["kit"], conditions, rows, checks, lines)
 
 
-def _check_conditions(cond: dict, known, corners, path, lines):
+def _check_conditions(cond: dict, known, corners, path, lines, required=None):
     for key, value in cond.items():
         at = lines.at("conditions", key)
         if known is not None and key not in known:
@@ -181,12 +198,12 @@ def _check_conditions(cond: dict, known, corners, path, lines):
             test, want = CONDITION_TYPES[key]
             if not test(value):
                 raise AvocetError(f"condition '{key}' must be {want}, not {value!r}", path, at)
-        if key in ("corners", "corners_full"):
-            for cn in value:
+        if key in ("corners", "corners_full", "chain_corner"):
+            for cn in ([value] if isinstance(value, str) else value):
                 if cn not in corners:
                     raise AvocetError(f"unknown corner '{cn}' in '{key}' (known: {', '.join(corners)})",
                                       path, at)
-    for key in (known or ()):
+    for key in (required or ()):
         if key not in cond:
             raise AvocetError(f"condition '{key}' missing: the block's benches read it", path,
                               lines.at("conditions"))

@@ -22,6 +22,7 @@ from avocet import project, steps
 from avocet.kits import get_kit
 
 BLOCK = "tsense_fe"
+DSM = "dsm1"
 LAYOUT_FAULTS = {"r1_short": "lvs", "net_open": "lvs", "missized": "lvs",
                  "cut_spacing": "drc", "ring_gap": "guard_ring"}
 
@@ -68,15 +69,31 @@ def campaign(kit):
     if root.exists():
         shutil.rmtree(root)
     _, lvs_nl = steps.netlists(kit, block)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    dsm = project.block(DSM)
+    dsm_root = dsm.build / "faults"
+    if dsm_root.exists():
+        shutil.rmtree(dsm_root)
+    with ThreadPoolExecutor(max_workers=5) as pool:
         main = pool.submit(steps.signoff, kit, block, "ci")
+        dsm_main = pool.submit(steps.signoff, kit, dsm, "ci")
+        dsm_faults = pool.submit(_run_dsm_faults, kit, dsm, dsm_root)
         ratio = pool.submit(_run_ratio_fault, kit, block, root)
         faults = {f: pool.submit(_run_layout_fault, kit, block, root, f, lvs_nl) for f in LAYOUT_FAULTS}
         main.result()
+        dsm_main.result()
         out = {"block": block, "results": block.results(), "ratio": ratio.result(),
-               "faults": {f: fu.result() for f, fu in faults.items()}}
+               "faults": {f: fu.result() for f, fu in faults.items()},
+               "dsm1": {"block": dsm, "faults": dsm_faults.result()}}
     block.save("faults", fault_outcomes(out))
+    dsm.save("faults", out["dsm1"]["faults"])
+    out["dsm1"]["results"] = dsm.results()
     return out
+
+
+def _run_dsm_faults(kit, block, root):
+    """dsm1's planted faults (comparator inputs swapped, 4C/1C groups swapped, feedback inverted)."""
+    sim_nl, _ = steps.netlists(kit, block, out=root / "netlist")
+    return block.module("flow").run_faults(kit, block.spec, sim_nl, root / "sim")
 
 
 def fault_outcomes(out) -> dict:

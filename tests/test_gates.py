@@ -139,7 +139,7 @@ def proj(tmp_path):
 def test_check_passes_a_good_signoff(proj):
     p = _check(proj)
     assert p.returncode == 0, p.stderr
-    assert "UNMET LIST (3 binding rows not yet met)" in p.stdout
+    assert "UNMET LIST (2 binding rows not yet met)" in p.stdout
 
 
 @pytest.mark.parametrize("edit,words", [

@@ -104,3 +104,34 @@ def test_run_many_checks_avocet_jobs_before_running(kit, tmp_path, monkeypatch):
     with pytest.raises(AvocetError, match="AVOCET_JOBS .* not 'two'"):
         ngspice.run_many(kit, jobs)
     assert not any((j.deck.parent / "op.txt").exists() for j in jobs)
+
+
+def test_a_stalled_run_falls_back_and_says_which_deck_ran(tmp_path, monkeypatch):
+    """A convergence stall moves on to the job's next deck (a fixed count of them); any other
+    failure, and a stall of the last deck, is the error itself."""
+    decks = [tmp_path / f"d{k}.spice" for k in range(3)]
+    tried = []
+
+    def fake(kit, deck, outputs, stall=(0, 1)):
+        tried.append(deck.name)
+        if decks.index(deck) in stall:
+            raise AvocetError("ngspice: did not converge: timestep too small", deck)
+        return tmp_path / "log"
+    monkeypatch.setattr(ngspice, "_run_deck", fake)
+    job = ngspice.Job("j", decks[0], [], fallbacks=decks[1:])
+    r = ngspice.run(None, job)
+    assert r.attempt == 2 and tried == ["d0.spice", "d1.spice", "d2.spice"]
+    tried.clear()
+    monkeypatch.setattr(ngspice, "_run_deck", lambda kit, deck, outputs: fake(kit, deck, outputs, stall=(0, 1, 2)))
+    with pytest.raises(AvocetError, match="did not converge") as e:
+        ngspice.run(None, job)
+    assert "d2.spice" in str(e.value)
+    tried.clear()
+
+    def missing(kit, deck, outputs):
+        tried.append(deck.name)
+        raise AvocetError("ngspice: missing model file x.lib", deck)
+    monkeypatch.setattr(ngspice, "_run_deck", missing)
+    with pytest.raises(AvocetError, match="missing model"):
+        ngspice.run(None, job)
+    assert tried == ["d0.spice"]

@@ -116,7 +116,7 @@
   cause: "a range row's limit is two numbers [low, high] with low < high"
 - id: true_row_with_number
   file: blocks/dsm1/spec.yaml
-  replace: ["    limit: true\n", "    limit: 1\n"]
+  replace: ["    limit: true\n    brief: true\n", "    limit: 1\n    brief: true\n"]
   argv: [check]
   at: "limit: 1"
   cause: "a true row's limit is true"
@@ -208,20 +208,20 @@
   file: UNMET.yaml
   replace: ["rows:\n", "rows: [\n"]
   argv: [check]
-  at: "- block: dsm1"
+  at: "- block: otp16"
   cause: "unmet list is not valid YAML"
 - id: unmet_row_without_block
   file: UNMET.yaml
-  replace: ["  - block: dsm1\n", "  - blok: dsm1\n"]
+  replace: ["  - block: otp16\n    id: idle_leak\n", "  - blok: otp16\n    id: idle_leak\n"]
   argv: [check]
-  at: "blok: dsm1"
+  at: "blok: otp16"
   cause: "each row names its block and id"
 - id: release_with_list_emptied_by_hand
   file: UNMET.yaml
   write: "released: null\nrows: []\n"
   argv: [release, "1.0"]
   line: null
-  cause: "no release: 3 binding rows are not met by the measurements (dsm1.no_overflow unmeasured"
+  cause: "no release: 2 binding rows are not met by the measurements (otp16.bits_correct unmeasured"
 
 # ---- results and datasheet ----
 - id: results_cut_short
@@ -312,3 +312,22 @@
   argv: [sim, nosuch]
   line: null
   cause: "unknown block 'nosuch'"
+# ---- dsm1's own conditions ----
+- id: dsm1_point_above_vh
+  file: blocks/dsm1/spec.yaml
+  replace: ["points: [[0.0970, 0.3758], [0.1417, 0.2758]]", "points: [[0.0970, 0.3758], [0.2958, 0.2758]]"]
+  argv: [sim, dsm1]
+  at: "points: [[0.0970, 0.3758], [0.2958, 0.2758]]"
+  cause: "condition 'points' must be a list of [V_I, VH] pairs with 0 < V_I < VH"
+- id: dsm1_unknown_chain_corner
+  file: blocks/dsm1/spec.yaml
+  replace: ["chain_corner: tt\n", "chain_corner: typical\n"]
+  argv: [sim, dsm1]
+  at: "chain_corner: typical"
+  cause: "unknown corner 'typical' in 'chain_corner'"
+- id: dsm1_cycles_not_a_count
+  file: blocks/dsm1/spec.yaml
+  replace: ["n_short: 64\n", "n_short: 6.4\n"]
+  argv: [sim, dsm1]
+  at: "n_short: 6.4"
+  cause: "condition 'n_short' must be a whole number of cycles >= 16"

@@ -1,4 +1,5 @@
-"""Remake tsense_fe_full.json and tsense_fe_full/*.csv from a passing full sign-off (build/tsense_fe).
+"""Remake tsense_fe_full.json and tsense_fe_full/*.csv from a passing full sign-off (build/tsense_fe),
+and dsm1.json from a passing dsm1 sign-off (`make_fixture.py dsm1 [build/dsm1]`).
 
 The sandbox tests seed a project copy with these as "the previous sign-off": they must be a
 passing full sign-off of the committed design, trimmed to stay small (three corners, every
@@ -64,7 +65,19 @@ def main(build: Path, tests_build: Path) -> None:
         (tables / f.name).write_text(df.to_csv(index=False, float_format="%.6g"))
 
 
+def dsm1(build: Path) -> None:
+    """dsm1's previous sign-off for the sandbox: every row measured and passing (its runs kept)."""
+    data = json.loads((build / "results.json").read_text())
+    assert data["schematic"]["figures"]["model_agree"] is True, "a passing dsm1 sign-off"
+    out = {"_about": "A passing sign-off of dsm1 (CI corners): the previous results the sandbox seeds. "
+                     "Remade by make_fixture.py dsm1.", **data}
+    (HERE / "dsm1.json").write_text(json.dumps(out, indent=1) + "\n")
+
+
 if __name__ == "__main__":
     root = HERE.parents[2]
+    if sys.argv[1:2] == ["dsm1"]:
+        dsm1(Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build" / "dsm1")
+        sys.exit(0)
     main(Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build" / "tsense_fe",
          Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build-test" / "tsense_fe")

@@ -1,0 +1,25 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+F {}
+E {}
+T {dsm1_dinv: slow inverter, the non-overlap delay (15-40 ns a stage over the corners).
+Narrow long channels (PMOS 0.15u/8u, NMOS 0.15u/16u) weaken both pulls. The clock generator counts
+on that delay to keep the phases apart, to open the top plates before the bottom plates, and to hold
+the comparator's capture window (clock fall to p2e) open long enough to resolve.} -200 -760 0 0 0.3 0.3 {}
+C {ipin.sym} -200 -500 0 0 {name=p0 lab=a}
+C {opin.sym} -200 -440 0 0 {name=p1 lab=y}
+C {iopin.sym} -200 -380 0 0 {name=p2 lab=vdd}
+C {iopin.sym} -200 -320 0 0 {name=p3 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=P w=0.15u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -530 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -470 0 1 {name=l2 sig_type=std_logic lab=y}
+C {lab_pin.sym} 180 -500 0 0 {name=l3 sig_type=std_logic lab=a}
+C {lab_pin.sym} 220 -500 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=N w=0.15u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 1 {name=l5 sig_type=std_logic lab=y}
+C {lab_pin.sym} 220 -220 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 -250 0 0 {name=l7 sig_type=std_logic lab=a}
+C {lab_pin.sym} 220 -250 0 1 {name=l8 sig_type=std_logic lab=vss}

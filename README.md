@@ -97,6 +97,33 @@ extraction -> the same benches.
   extraction. Extraction is klayout-pex (2.5D, CC mode) and falls back to Magic's extractor
   (`ext2spice cthresh 0`; never `extresist`) where kpex cannot run; the datasheet says which ran.
 
+## dsm1: the modulator and its bit-true witness
+
+`blocks/dsm1` is the first-order incremental modulator with the 4/5 capacitor trick, at transistor
+level in xschem: a hierarchy of the block's own cells (`dsm1_ota`, `dsm1_comp`, `dsm1_clkgen`,
+`dsm1_bias` and gates), found by xschem through the block's folder (`XSCHEM_USER_LIBRARY_PATH`).
+`avocet/dsm_model.py` is the bit-true model of the same modulator (integrator state per cycle,
+comparator decision, count; finite OTA gain, offsets and parasitic capacitance as parameters).
+Every transistor-level run is held against it cycle by cycle (each decision against the simulated
+state, each step against the model's charge equation, the count against the free-running model)
+and against bs = V_I/(5 VH - 4 V_I). The benches: the OTA (gain, bandwidth, phase margin and linear
+swing at every corner; offset over Monte Carlo), the comparator (offset over Monte Carlo, settling
+at the slowest corner and both temperature ends), the modulator from sources at every corner and
+-20/27/80 C over the front-end's range and its Monte Carlo extremes, the overflow gate's own cases
+(V_I just above VDACS_H must trip it, just below must not), the chain (tsense_fe driving dsm1) at
+three temperatures, and three planted faults (comparator inputs swapped, groups swapped, feedback
+inverted) that the model comparison must catch.
+
+Transistor-level runs are 64 cycles in CI and in `make` (about half a second of simulation a cycle:
+the design N of 16384 at every corner would take about two hours a case); the design N sets the
+datasheet's resolution and conversion time. Two things keep ngspice on the kit's PSP models honest in
+these switching runs: no bistable element in the decision path (a latch's unstable middle is a
+solution ngspice can land on after a long step: the comparator's decision is held on a node, not a
+latch), and time points pinned just before and after each clock edge (the bench's PWL clock). If a run
+still stalls ("timestep too small"), it is re-run with the next of a fixed list of time-step settings
+(`STEP_LADDER` in `blocks/dsm1/flow.py`); a setting that ran but computed wrongly is caught by the
+cycle-by-cycle check.
+
 ## How a figure is judged
 
 A row measured at several corners takes its worst corner (a row that names `corners:`, such as the
