@@ -10,7 +10,7 @@ block. The blocks it is proven on are built and laid out in this repository (`bl
 On a fresh `chip` machine (ngspice, xschem, KLayout, Magic and the IHP kit under `$PDK_ROOT` come with it):
 
     make          # set-up, then sign off every block and regenerate its datasheet (full corners, 200 MC)
-    make test     # set-up, then the test suite: CI sign-off of tsense_fe, planted faults, edge cases
+    make test     # set-up, then the test suite: CI sign-off of tsense_fe and dsm1, planted faults, edge cases
 
 Both create `.venv` (Python 3.11, pinned `requirements.txt`) and `.venv-pex` (klayout-pex, which
 needs Python 3.12 or newer, pinned in `requirements-pex.txt`) on first use. CI runs `.ci/run`,
