@@ -116,7 +116,9 @@ inverted) that the model comparison must catch.
 
 Transistor-level runs are 64 cycles in CI and in `make` (about half a second of simulation a cycle:
 the design N of 16384 at every corner would take about two hours a case); the design N sets the
-datasheet's resolution and conversion time. Two things keep ngspice on the kit's PSP models honest in
+datasheet's resolution and conversion time. dsm1's full sign-off (15 corners, 200 Monte Carlo
+samples, 122 modulator runs) took 43 minutes with 4 parallel runs; its CI sign-off about 6 minutes
+on 8 cores. Two things keep ngspice on the kit's PSP models honest in
 these switching runs: no bistable element in the decision path (a latch's unstable middle is a
 solution ngspice can land on after a long step: the comparator's decision is held on a node, not a
 latch), and time points pinned just before and after each clock edge (the bench's PWL clock). If a run
