@@ -214,15 +214,17 @@ def signoff_problems(block) -> list[str]:
         probs.append(f"{block.name}: n-slope check fails: " +
                      ", ".join(f"{k} ratio {v['ratio']:.3f}" for k, v in ns.items()))
     # independent witnesses and gate self-checks the flow ran: each entry carries its own verdict
-    for key, what in (("vh_witness", "VDACS_H witness"), ("combine_check", "global+local vs joint Monte Carlo"),
-                      ("overflow_probe", "overflow gate's own case (V_I above VH must trip, below must not)")):
-        bad = [k for k, v in (sch.get(key) or {}).items() if not v["pass"]]
+    for path, verdict, what in ((("vh_witness",), "pass", "VDACS_H witness"),
+                                (("combine_check",), "pass", "global+local vs joint Monte Carlo"),
+                                (("overflow_probe",), "pass",
+                                 "overflow gate's own case (V_I above VH must trip, below must not)"),
+                                (("chain", "temps"), "model_pass", "chain count against the bit-true model")):
+        entries = sch
+        for key in path:
+            entries = entries.get(key) or {}
+        bad = [str(k) for k, v in entries.items() if not v[verdict]]
         if bad:
             probs.append(f"{block.name}: {what} fails at {', '.join(bad)}")
-    chain = (sch.get("chain") or {}).get("temps") or {}
-    bad = [f"{t} C" for t, v in chain.items() if not v["model_pass"]]
-    if bad:
-        probs.append(f"{block.name}: chain count disagrees with the bit-true model at {', '.join(bad)}")
     return probs
 
 

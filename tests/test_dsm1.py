@@ -1,6 +1,8 @@
 """dsm1: the modulator at transistor level against the bit-true model, its gates and planted faults."""
 from __future__ import annotations
 
+from types import SimpleNamespace
+
 import numpy as np
 import pandas as pd
 import pytest
@@ -64,24 +66,16 @@ def test_a_wrong_decision_away_from_the_threshold_fails(block, flow):
 
 
 def test_count_just_past_its_tolerance_fails(block, flow, monkeypatch):
+    """The free-running model's count moved alone: the count tolerance is then the only gate."""
     p = _params(block)
     tol = block.spec.checks["model"]["count_tol"]
     tr = _trace(p, 0.117, 0.33)
     free = dsm_model.run(0.117, 0.33, 256, p)
     for shift, ok in ((tol, True), (tol + 1, False), (-tol - 1, False)):
-        fake = dsm_model.Trace(free.bits, free.vout)
-        monkeypatch.setattr(dsm_model, "run", lambda *a, _c=free.count - shift, **k: _Count(_c, free))
+        moved = SimpleNamespace(count=free.count - shift, bits=free.bits, vout=free.vout)
+        monkeypatch.setattr(dsm_model, "run", lambda *a, t=moved, **k: t)
         r = flow.model_check(block.spec, tr, 0.117, 0.33, p)
-        assert (abs(r["diff"]) <= tol) is ok and (r["pass"] is ok), (shift, r)
-    monkeypatch.undo()
-    assert fake.count == free.count
-
-
-class _Count:
-    """A model trace whose count alone is moved: the count tolerance is then the only gate."""
-
-    def __init__(self, count, like):
-        self.count, self.bits, self.vout = count, like.bits, like.vout
+        assert (abs(r["diff"]) <= tol) is ok and r["pass"] is ok, (shift, r)
 
 
 @pytest.mark.parametrize("fault", ["sense", "groups", "feedback"])
@@ -133,14 +127,18 @@ def test_a_gate_case_that_came_out_wrong_fails_the_check(campaign, monkeypatch):
 
 
 def test_broken_overflow_code_is_caught_by_its_own_case(campaign, flow, monkeypatch):
-    """The gate's code broken by hand (it never trips): the V_I-above-VH case then fails."""
-    monkeypatch.setattr(flow, "overflow", lambda tr, swing: {"vmin": 0, "vmax": 0, "swing": list(swing),
+    """The gate's code broken by hand (it never trips), the sign-off's runs measured again: the
+    V_I-above-VH case then comes out wrong, and the check says so."""
+    from avocet.kits import get_kit
+    b = campaign["dsm1"]["block"]
+    c = b.spec.conditions
+    monkeypatch.setattr(flow, "overflow", lambda tr, swing: {"vmin": 0.0, "vmax": 0.0, "swing": list(swing),
                                                              "margin": 1.0, "ok": True})
-    res = campaign["dsm1"]["results"]["schematic"]
-    above = res["runs"]["probe_above"]
-    got = flow.overflow({"vout": np.array([above["overflow"]["vmax"]])}, above["overflow"]["swing"])
-    assert got["ok"] is True                     # the broken gate lets it through ...
-    assert above["overflow"]["ok"] is False      # ... where the real one tripped
+    res = flow.measure(get_kit("ihp-sg13g2"), b.spec, b.build / "sim_schematic", c["mc_samples_ci"],
+                       c["corners"], chain=False)
+    assert res["overflow_probe"]["above"]["pass"] is False
+    monkeypatch.setattr(type(b), "results", lambda self: {"schematic": res})
+    assert [p for p in steps.signoff_problems(b) if "overflow gate's own case" in p and "above" in p]
 
 
 # ---------------------------------------------------------------- the sign-off results
@@ -289,3 +287,14 @@ def test_settling_residual_of_an_exponential(flow):
         assert r == pytest.approx(a * np.exp(-1e-6 / tau), rel=1e-6)
     ramp = flow.settling_residual([0.100], [0.101], [0.102])[0]
     assert ramp == pytest.approx(0.001)
+
+
+def test_a_chain_that_disagrees_with_the_model_fails_the_check(campaign, monkeypatch):
+    b = campaign["dsm1"]["block"]
+    res = b.results()
+    says = "chain count against the bit-true model"
+    assert not [p for p in steps.signoff_problems(b) if says in p]
+    t = next(iter(res["schematic"]["chain"]["temps"]))
+    res["schematic"]["chain"]["temps"][t]["model_pass"] = False
+    monkeypatch.setattr(type(b), "results", lambda self: res)
+    assert [p for p in steps.signoff_problems(b) if says in p and str(t) in p]

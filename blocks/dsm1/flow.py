@@ -58,14 +58,15 @@ def clock_points(per: float, edge: float, vdd: float, pre=CLOCK_PRE, post=CLOCK_
     return " ".join(f"{t:.12g} {v:.12g}" for t, v in pts)
 
 
-def _laddered(kit, template, run_dir, corner, outputs, name, tmax=None, **ctx):
-    """A transient job: the deck at the first step setting, the rest of the ladder as fallbacks."""
+def _laddered(kit, template, run_dir, corner, outputs, name, per, tmax=None, **ctx):
+    """A transient job: the deck at the first step setting, the rest of the ladder as fallbacks.
+    Each setting's largest step is its fraction of `per` (never above tmax)."""
     decks = []
     for k, (opts, frac) in enumerate(STEP_LADDER):
         stem = template.replace(".spice.j2", "") + (f"_retry{k}" if k else "")
         decks.append(bench.render(BENCHES / template, Path(run_dir) / f"{stem}.spice",
                                   models=bench.model_lines(kit, corner, Path(run_dir)), corner=corner,
-                                  step_options=opts, tmax=min(tmax or ctx["per"], frac * ctx["per"]), **ctx))
+                                  step_options=opts, tmax=min(tmax or per, frac * per), **ctx))
     return ngspice.Job(name, decks[0], outputs, fallbacks=decks[1:])
 
 
@@ -130,10 +131,10 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, fe: Pat
             for sign in (+1, -1):
                 name = f"cmpdly_{cn}_{t}C_{'p' if sign > 0 else 'n'}"
                 jobs.append(_laddered(kit, "comp.spice.j2", run_root / name, kit.corner(cn), ["comp.raw"], name,
-                                      tmax=chk["delay_tstep"], dut=dut, vdd=c["vdd"], temp=t, mode="delay",
+                                      chk["delay_window"], tmax=chk["delay_tstep"], dut=dut, vdd=c["vdd"], temp=t, mode="delay",
                                       what=f"settling to {sign * DELAY_OVERDRIVE * 1e3:+.0f} mV from the opposite side",
                                       v0=-sign * chk["delay_from"], v1=sign * DELAY_OVERDRIVE, tstart=chk["delay_start"],
-                                      edge=c["clk_edge"], tstep=chk["delay_tstep"], per=chk["delay_window"],
+                                      edge=c["clk_edge"], tstep=chk["delay_tstep"],
                                       tstop=chk["delay_start"] + chk["delay_window"]))
     for name, cn, t, vi, vh, _ in mod_cases(spec, corners) + probe_cases(spec):
         jobs.append(_mod_job(kit, spec, dut, run_root, name, cn, t, vi, vh, c["n_short"]))
@@ -149,9 +150,9 @@ def _mod_job(kit, spec, dut, run_root, name, cn, temp, vi, vh, n, fe=None):
     tm = timing(spec, n)
     t_rel = tm["t_rel"] + (c["chain_settle"] if fe is not None else 0.0)
     tstop = tm["tstop"] + (c["chain_settle"] if fe is not None else 0.0)
-    return _laddered(kit, "mod.spice.j2", run_root / name, kit.corner(cn), ["op.raw", "mod.raw"], name,
+    return _laddered(kit, "mod.spice.j2", run_root / name, kit.corner(cn), ["op.raw", "mod.raw"], name, tm["per"],
                      clock=clock_points(tm["per"], tm["edge"], c["vdd"]),
-                     dut=dut, vdd=c["vdd"], temp=temp, vi=vi, vh=vh, n=n, per=tm["per"], edge=tm["edge"],
+                     dut=dut, vdd=c["vdd"], temp=temp, vi=vi, vh=vh, n=n, edge=tm["edge"],
                      t_rel=t_rel, tstop=tstop, tstep=tm["tstep"], chain=fe is not None, fe=fe)
 
 
@@ -170,6 +171,13 @@ def _comp_offset_job(kit, spec, dut, run_root, corner, temp, name, seed=None):
 
 def _interp(t, y, at):
     return np.interp(at, t, y)
+
+
+def follower_offset(run_dir: Path, shift: float = 0.0) -> float:
+    """The OTA's input offset from an ota bench's operating point: the unity-gain follower's
+    output against VCM, less the bench's own level shift."""
+    op = read_raw(Path(run_dir) / "ota_op.raw")
+    return float(np.real(op["v(out)"][0] - op["v(vcm)"][0])) - shift
 
 
 def ota_figures(run_root: Path, cn: str, levels, drop_db: float) -> dict:
@@ -196,10 +204,7 @@ def ota_figures(run_root: Path, cn: str, levels, drop_db: float) -> dict:
     good = [r["vout"] for r in rows if r["gain_db"] >= mid["gain_db"] - drop_db]
     return {"gain_db": mid["gain_db"], "ugbw": ugbw, "pm": pm,
             "swing": [min(good), max(good)] if good else [float("nan"), float("nan")],
-            "vcm": float(np.real(read_raw(Path(run_root) / f"ota_{cn}_{mid['shift']:+.3f}" / "ota_op.raw")["v(vcm)"][0])),
-            "offset": float(np.real(read_raw(Path(run_root) / f"ota_{cn}_{mid['shift']:+.3f}" / "ota_op.raw")["v(out)"][0]
-                                    - read_raw(Path(run_root) / f"ota_{cn}_{mid['shift']:+.3f}" / "ota_op.raw")["v(vcm)"][0]
-                                    - mid["shift"])),
+            "offset": follower_offset(Path(run_root) / f"ota_{cn}_{mid['shift']:+.3f}", mid["shift"]),
             "levels": [{"vout": r["vout"], "gain_db": r["gain_db"]} for r in rows]}
 
 
@@ -251,12 +256,6 @@ def read_trace(run_dir: Path, spec, n: int, chain: bool = False) -> dict:
     return out
 
 
-def ota_offset_at(run_root: Path, cn: str, temp) -> float:
-    """The OTA's systematic offset (unity-gain follower at VCM) at one corner and temperature."""
-    op = read_raw(Path(run_root) / f"otat_{cn}_{temp}C" / "ota_op.raw")
-    return float(op["v(out)"][0] - op["v(vcm)"][0])
-
-
 def model_params(spec, tr: dict, ota: dict | None, vos: float | None = None) -> dsm_model.Params:
     """The model fed the run's own levels (VCM, VTH, reset) and the OTA's gain and offset."""
     m = spec.checks["model"]
@@ -299,10 +298,9 @@ def model_check(spec, tr: dict, vi: float, vh: float, p: dsm_model.Params) -> di
 def overflow(tr: dict, swing) -> dict:
     """The integrator's settled states (each cycle's end) against the OTA's linear swing; the
     slewing inside a phase is not the state and leaves no charge error once the loop closes."""
-    lo, hi = swing
-    vmin, vmax = float(tr["vout"].min()), float(tr["vout"].max())
-    margin = min(vmin - lo, hi - vmax)
-    return {"vmin": vmin, "vmax": vmax, "swing": list(swing), "margin": float(margin),
+    states = dsm_model.Trace(np.zeros(0), np.asarray(tr["vout"], float))
+    margin = dsm_model.swing_margin(states, *swing)
+    return {"vmin": states.vmin, "vmax": states.vmax, "swing": list(swing), "margin": float(margin),
             "ok": bool(margin >= 0)}
 
 
@@ -342,11 +340,13 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
            "n_design": c["n_design"], "f_clk": c["f_clk"]}
     for cn in corners:
         out["ota"][cn] = ota_figures(run_root, cn, chk["ota"]["levels"], chk["ota"]["swing_drop_db"])
+        # the offset each bench temperature saw: the model of a run is fed its own
+        out["ota"][cn]["offset_at"] = {t: follower_offset(run_root / f"otat_{cn}_{t}C") for t in c["temps"]}
     table = []
     for name, cn, t, vi, vh, kind in mod_cases(spec, corners) + probe_cases(spec):
         tr = read_trace(run_root / name, spec, n)
         ota = out["ota"][cn]
-        p = model_params(spec, tr, ota, ota_offset_at(run_root, cn, t))
+        p = model_params(spec, tr, ota, ota["offset_at"][t])
         mc = model_check(spec, tr, vi, vh, p)
         ov = overflow(tr, ota["swing"])
         out["runs"][name] = {"corner": cn, "temp": t, "vi": vi, "vh": vh, "kind": kind, "model": mc, "overflow": ov,
@@ -383,9 +383,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
     if mc_samples:
         offs = np.array([comp_offset(read_raw(run_root / f"cmpmc_{k:04d}" / "comp_dc.raw"), c["vdd"])
                          for k in range(mc_samples)])
-        ota_off = np.array([float(np.real(read_raw(run_root / f"otamc_{k:04d}" / "ota_op.raw")["v(out)"][0]
-                                          - read_raw(run_root / f"otamc_{k:04d}" / "ota_op.raw")["v(vcm)"][0]))
-                            for k in range(mc_samples)])
+        ota_off = np.array([follower_offset(run_root / f"otamc_{k:04d}") for k in range(mc_samples)])
         out["mc"] = {"samples": mc_samples, "seed0": c["mc_seed"],
                      "comp_offset": yieldstats.three_sigma(offs, spec.row("comp_offset").limit, "max"),
                      "ota_offset": yieldstats.three_sigma(ota_off, spec.row("ota_offset").limit, "max"),
@@ -435,7 +433,7 @@ def measure_chain(spec, run_root: Path, ota: dict | None) -> dict:
     temps = {}
     for t in c["temps"]:
         tr = read_trace(run_root / f"chain_{t}C", spec, n, chain=True)
-        p = model_params(spec, tr, ota, ota_offset_at(run_root, c["chain_corner"], t) if ota else None)
+        p = model_params(spec, tr, ota, ota["offset_at"][t] if ota else None)
         mc = model_check(spec, tr, tr["vi_dc"], tr["vh_dc"], p)
         x = reading_x(mc["count"], n)
         x_true = tr["vi_dc"] / tr["vh_dc"]
