@@ -350,8 +350,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
         mc = model_check(spec, tr, vi, vh, p)
         ov = overflow(tr, ota["swing"])
         out["runs"][name] = {"corner": cn, "temp": t, "vi": vi, "vh": vh, "kind": kind, "model": mc, "overflow": ov,
-                             "idd": tr["idd"], "vcm": tr["vcm"], "vth": tr["vth"],
-                             "bits_head": "".join(map(str, tr["bits"][:chk["model"]["first_cycles"]]))}
+                             "idd": tr["idd"], "vcm": tr["vcm"], "vth": tr["vth"]}
         table.append({"run": name, "corner": cn, "temp": t, "vi": vi, "vh": vh, "kind": kind, **{
             k: mc[k] for k in ("count", "model", "ideal", "diff", "first_diff", "bad_decisions", "step_err_max")},
             "vmin": ov["vmin"], "vmax": ov["vmax"], "margin": ov["margin"], "idd": tr["idd"]})
@@ -365,7 +364,6 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
                "idd": max(r["idd"] for r in runs.values() if r["temp"] == c["temp_nom"])}
         worst_m = min(runs, key=lambda k: runs[k]["overflow"]["margin"])
         worst_c = max(runs, key=lambda k: abs(runs[k]["model"]["diff"]))
-        per["overflow_margin"] = runs[worst_m]["overflow"]["margin"]
         per["at"] = {"no_overflow": {"temp": runs[worst_m]["temp"], "vdd": c["vdd"]},
                      "count_vs_model": {"temp": runs[worst_c]["temp"], "vdd": c["vdd"]},
                      "model_agree": {"temp": c["temp_nom"], "vdd": c["vdd"]},
@@ -373,12 +371,15 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
                      **{k: {"temp": c["temp_nom"], "vdd": c["vdd"]} for k in ("ota_gain", "ota_ugbw", "ota_pm")}}
         out["corners"][cn] = per
     # comparator: decision time at the slowest corner, both temperature ends, both signs
-    dl = {}
+    dl, slowest = {}, None
     for cn in [x for x in chk["comparator"]["delay_corners"] if x in corners]:
         for t in chk["comparator"]["delay_temps"]:
             for s in ("p", "n"):
-                dl[f"{cn}@{t}C{s}"] = comp_delay(read_raw(run_root / f"cmpdly_{cn}_{t}C_{s}" / "comp.raw"),
-                                                 chk["comparator"]["delay_start"], c["vdd"])
+                d = comp_delay(read_raw(run_root / f"cmpdly_{cn}_{t}C_{s}" / "comp.raw"),
+                               chk["comparator"]["delay_start"], c["vdd"])
+                dl[f"{cn}@{t}C{s}"] = d
+                if slowest is None or d > slowest[0]:
+                    slowest = (d, cn, t)
     out["comp_delay"] = dl
     if mc_samples:
         offs = np.array([comp_offset(read_raw(run_root / f"cmpmc_{k:04d}" / "comp_dc.raw"), c["vdd"])
@@ -394,11 +395,9 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
         if cn is not None:
             fig[row.id] = value
             out["worst_at"][row.id] = {"corner": cn, **out["corners"][cn]["at"].get(row.id, {})}
-    if dl:
-        k = max(dl, key=dl.get)
-        fig["comp_delay"] = dl[k]
-        out["worst_at"]["comp_delay"] = {"corner": k.split("@")[0], "temp": float(k.split("@")[1].split("C")[0]),
-                                         "vdd": c["vdd"]}
+    if slowest is not None:
+        fig["comp_delay"] = slowest[0]
+        out["worst_at"]["comp_delay"] = {"corner": slowest[1], "temp": float(slowest[2]), "vdd": c["vdd"]}
     if "mc" in out:
         for key in ("comp_offset", "ota_offset"):
             fig[key] = out["mc"][key]["figure"]
