@@ -24,8 +24,10 @@ def render(template: Path, out: Path, **ctx) -> Path:
     return out
 
 
-def model_lines(kit, corner, run_dir: Path | None = None) -> str:
+def model_lines(kit, corner, run_dir: Path | None = None, hv: bool = False) -> str:
     """One .lib load of each corner library: the kit's way of selecting a corner.
+
+    hv: the block uses thick-oxide devices, so cornerMOShv is loaded too, at the same MOS corner.
 
     A corner set that loads from a project library (the joint Monte Carlo witness)
     gets that library written into its run folder first.
@@ -33,11 +35,12 @@ def model_lines(kit, corner, run_dir: Path | None = None) -> str:
     if corner.library is not None:
         if run_dir is None:
             raise AvocetError(f"corner set '{corner.name}' loads a project library: it needs a run folder")
-        lib = kit.write_library(corner, run_dir)
-        return "\n".join(f".lib {lib} {sec}" for sec in (corner.mos, corner.res, corner.cap))
+        lib = kit.write_library(corner, run_dir, hv)
+        secs = (corner.mos, corner.res, corner.cap) + ((corner.mos_hv,) if hv else ())
+        return "\n".join(f".lib {lib} {sec}" for sec in secs)
     m = kit.models
     return "\n".join([
         f".lib {m}/cornerMOSlv.lib {corner.mos}",
         f".lib {m}/cornerRES.lib {corner.res}",
         f".lib {m}/cornerCAP.lib {corner.cap}",
-    ])
+    ] + ([f".lib {m}/cornerMOShv.lib {corner.mos_hv}"] if hv else []))

@@ -90,8 +90,11 @@ def worst_at_text(row, results: dict) -> str:
             parts.append(str(at[k]))
     if "sample" in at:
         parts.append(f"sample {at['sample']}")
-    if "temp" in at:
-        parts.append(f"{at['temp']:g} C")
+    t = at.get("temp")
+    if isinstance(t, list):
+        parts.append(f"{min(t):g}..{max(t):g} C")
+    elif t is not None:
+        parts.append(f"{t:g} C")
     v = at.get("vdd")
     if isinstance(v, list):
         parts.append(f"{min(v):g}..{max(v):g} V")

@@ -218,7 +218,9 @@ def signoff_problems(block) -> list[str]:
                                 (("combine_check",), "pass", "global+local vs joint Monte Carlo"),
                                 (("overflow_probe",), "pass",
                                  "overflow gate's own case (V_I above VH must trip, below must not)"),
-                                (("chain", "temps"), "model_pass", "chain count against the bit-true model")):
+                                (("chain", "temps"), "model_pass", "chain count against the bit-true model"),
+                                (("trips",), "witness_pass", "trip point against its reference"),
+                                (("idle_witness",), "pass", "idle leakage against the thick-oxide off current")):
         entries = sch
         for key in path:
             entries = entries.get(key) or {}

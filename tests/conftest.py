@@ -23,6 +23,7 @@ from avocet.kits import get_kit
 
 BLOCK = "tsense_fe"
 DSM = "dsm1"
+OTP = "otp16"
 LAYOUT_FAULTS = {"r1_short": "lvs", "net_open": "lvs", "missized": "lvs",
                  "cut_spacing": "drc", "ring_gap": "guard_ring"}
 
@@ -73,27 +74,40 @@ def campaign(kit):
     dsm_root = dsm.build / "faults"
     if dsm_root.exists():
         shutil.rmtree(dsm_root)
-    with ThreadPoolExecutor(max_workers=5) as pool:
+    otp = project.block(OTP)
+    otp_root = otp.build / "faults"
+    if otp_root.exists():
+        shutil.rmtree(otp_root)
+    with ThreadPoolExecutor(max_workers=7) as pool:
         main = pool.submit(steps.signoff, kit, block, "ci")
         dsm_main = pool.submit(steps.signoff, kit, dsm, "ci")
-        dsm_faults = pool.submit(_run_dsm_faults, kit, dsm, dsm_root)
+        otp_main = pool.submit(steps.signoff, kit, otp, "ci")
+        dsm_faults = pool.submit(_run_block_faults, kit, dsm, dsm_root)
+        otp_faults = pool.submit(_run_block_faults, kit, otp, otp_root)
         ratio = pool.submit(_run_ratio_fault, kit, block, root)
         faults = {f: pool.submit(_run_layout_fault, kit, block, root, f, lvs_nl) for f in LAYOUT_FAULTS}
         main.result()
         dsm_main.result()
+        otp_main.result()
         out = {"block": block, "results": block.results(), "ratio": ratio.result(),
                "faults": {f: fu.result() for f, fu in faults.items()},
-               "dsm1": {"block": dsm, "faults": dsm_faults.result()}}
+               "dsm1": {"block": dsm, "faults": dsm_faults.result()},
+               "otp16": {"block": otp, "faults": otp_faults.result()}}
     block.save("faults", fault_outcomes(out))
-    dsm.save("faults", out["dsm1"]["faults"])
-    out["dsm1"]["results"] = dsm.results()
+    for name in (DSM, OTP):
+        out[name]["block"].save("faults", out[name]["faults"])
+        out[name]["results"] = out[name]["block"].results()
     return out
 
 
-def _run_dsm_faults(kit, block, root):
-    """dsm1's planted faults (comparator inputs swapped, 4C/1C groups swapped, feedback inverted)."""
+def _run_block_faults(kit, block, root):
+    """A block's planted faults, each an edit of its netlist run through its own benches
+    (dsm1: comparator inputs swapped, groups swapped, feedback inverted; otp16: fuse and reference
+    swapped, a reference of the wrong type, a latch node loaded, a flop clocked on the wrong edge)."""
     sim_nl, _ = steps.netlists(kit, block, out=root / "netlist")
     return block.module("flow").run_faults(kit, block.spec, sim_nl, root / "sim")
+
+
 
 
 def fault_outcomes(out) -> dict:

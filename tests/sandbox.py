@@ -12,6 +12,7 @@ REPO = Path(__file__).resolve().parent.parent
 GOOD_RESULTS = Path(__file__).parent / "cases" / "results" / "tsense_fe_full.json"
 GOOD_TABLES = Path(__file__).parent / "cases" / "results" / "tsense_fe_full"   # its tidy tables
 DSM_RESULTS = Path(__file__).parent / "cases" / "results" / "dsm1.json"        # dsm1's, passing
+OTP_RESULTS = Path(__file__).parent / "cases" / "results" / "otp16.json"       # otp16's, passing
 
 
 def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = None) -> Path:
@@ -28,9 +29,10 @@ def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = No
     for t in GOOD_TABLES.glob("*.csv"):
         shutil.copy(t, b / t.name)
     (b / "datasheet.md").write_text("# previous CI datasheet\n")
-    d = root / "build" / "dsm1"
-    d.mkdir(parents=True)
-    shutil.copy(DSM_RESULTS, d / "results.json")
+    for name, fixture in (("dsm1", DSM_RESULTS), ("otp16", OTP_RESULTS)):
+        d = root / "build" / name
+        d.mkdir(parents=True)
+        shutil.copy(fixture, d / "results.json")
     return root
 
 

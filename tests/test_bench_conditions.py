@@ -5,6 +5,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from avocet import project
@@ -136,3 +137,205 @@ def test_rc_corners_match_the_kit(decks):
     kit, spec, d = decks
     # the kit has one typical interconnect stack: every corner set pairs with it
     assert list(kit.rc_corners) == spec.conditions["rc_corners"] == ["typical"]
+
+
+# ---------------------------------------------------------------- otp16: thick-oxide devices, kit flops, fuses
+
+OTP_RES = {"r_link": 45.0, "r_ref": 1000.0}
+
+
+def _pwl_of(text, src):
+    m = re.search(rf"^{src} \S+ 0 pwl\(([^)]*)\)$", text, re.M)
+    a = [float(x) for x in m.group(1).split()]
+    return a[0::2], a[1::2]
+
+
+def _ups(text, src, vdd):
+    t, v = _pwl_of(text, src)
+    return [t[i] for i in range(len(t) - 1) if v[i] == 0 and v[i + 1] == vdd]
+
+
+def _kit_sections(path):
+    return set(re.findall(r"^\.LIB (\S+)\s*$", Path(path).read_text(), re.M | re.I))
+
+
+@pytest.fixture(scope="module")
+def otp(tmp_path_factory):
+    kit = get_kit("ihp-sg13g2")
+    b = project.block("otp16")
+    return kit, b.spec, b.module("flow"), tmp_path_factory.mktemp("otp16")
+
+
+def test_otp16_read_deck_loads_each_library_once_at_its_corner(otp):
+    """A read deck of flow.read_job: the four corner libraries once each (cornerMOShv at the MOS corner,
+    a section the kit has), the kit's flops, the fuse's simulation view, one thread, the spec's supply."""
+    kit, spec, flow, tmp = otp
+    c = spec.conditions
+    dut = tmp / "no_such_dut.spice"
+    hv = _kit_sections(kit.models / "cornerMOShv.lib")
+    for cn in c["corners"]:
+        cs = kit.corner(cn)
+        assert cs.mos_hv == cs.mos and cs.mos_hv in hv, cn
+        job = flow.read_job(kit, spec, dut, tmp, f"rd_{cn}", cs, c["temp_nom"], c["vdd"], flow.corner_reads(spec),
+                            OTP_RES)
+        decks = [job.deck] + list(job.fallbacks)
+        assert len(decks) == len(flow.STEP_LADDER)
+        for deck in decks:
+            text = Path(deck).read_text()
+            assert _libs(text) == [("cornerMOSlv", cs.mos), ("cornerRES", cs.res), ("cornerCAP", cs.cap),
+                                   ("cornerMOShv", cs.mos)], (cn, deck)
+            assert re.findall(r"^\.include (\S+)$", text, re.M) == [str(kit.stdcells_spice), str(flow.FUSE_MODEL),
+                                                                     str(dut)]
+            assert Path(kit.stdcells_spice).is_file() and flow.FUSE_MODEL.is_file()
+            assert "set num_threads=1" in text
+            assert float(re.search(r"^Vdd vdd 0 (\S+)$", text, re.M).group(1)) == c["vdd"] == 1.2
+            assert float(re.search(r"^Vpp vpp 0 (\S+)$", text, re.M).group(1)) == c["vdd"]
+            assert float(re.search(r"^\.temp (\S+)$", text, re.M).group(1)) == c["temp_nom"]
+            assert ".spiceinit" not in text
+
+
+@pytest.fixture(scope="module")
+def otp_plan(otp):
+    """Every otp16 deck of a CI sign-off, with the link and the reference read as OTP_RES everywhere."""
+    kit, spec, flow, tmp = otp
+    dut = tmp / "no_such_dut.spice"
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(flow, "read_res", lambda run_dir, temp: dict(OTP_RES))
+        jobs = flow.plan(kit, spec, dut, tmp / "plan", spec.conditions["mc_samples_ci"], spec.conditions["corners"])
+    return {j.name: Path(j.deck).read_text() for j in jobs}
+
+
+def test_otp16_decks_use_the_spec_corners_temperatures_and_supplies(otp, otp_plan):
+    kit, spec, flow, _ = otp
+    c, d = spec.conditions, otp_plan
+    rd = {n: t for n, t in d.items() if n.startswith("rd_")}
+    seen = set()
+    for n, text in rd.items():
+        cn, temp, vdd = re.fullmatch(r"rd_(\w+?)_(-?\d+)C_(\d\.\d\d)V", n).groups()
+        cs = kit.corner(cn)
+        assert _libs(text) == [("cornerMOSlv", cs.mos), ("cornerRES", cs.res), ("cornerCAP", cs.cap),
+                               ("cornerMOShv", cs.mos)], n
+        t_deck = float(re.search(r"^\.temp (\S+)$", text, re.M).group(1))
+        v_deck = float(re.search(r"^Vdd vdd 0 (\S+)$", text, re.M).group(1))
+        assert t_deck == float(temp) and f"{v_deck:.2f}" == vdd, n
+        seen.add((cn, t_deck, v_deck))
+    assert seen == {(cn, t, v) for cn in c["corners"] for t in c["temps"]
+                    for v in (c["vdd_range"][0], c["vdd"], c["vdd_range"][1])}
+    assert c["corners"] == ["tt", "ff_bcs", "ss_wcs", "sf_typ", "fs_typ"] and c["temps"] == [-20, 27, 80]
+    assert c["vdd_range"] == [1.08, 1.32]
+    # trip ramps at every corner and temperature at the nominal supply
+    trips = {n for n in d if n.startswith("trip_")}
+    assert trips == {f"trip_{cn}_{t}C" for cn in c["corners"] for t in c["temps"]}
+    for n in trips:
+        assert float(re.search(r"^Vdd vdd 0 (\S+)$", d[n], re.M).group(1)) == c["vdd"]
+    # idle and header alone: every corner over the spec's temperature sweep
+    for cn in c["corners"]:
+        for kind in ("idle", "header"):
+            text = d[f"{kind}_{cn}"]
+            assert re.search(rf"^dc temp {c['temp_range'][0]} {c['temp_range'][1]} {c['temp_step']}$", text, re.M)
+            assert float(re.search(r"^Vdd vdd 0 (\S+)$", text, re.M).group(1)) == c["vdd"]
+            assert _libs(text)[-1] == ("cornerMOShv", kit.corner(cn).mos)
+    h = spec.checks["header"]
+    m = re.search(r"^XMH vddi vdd vdd vdd sg13_hv_pmos w=(\S+) l=(\S+) ng=(\d+) ", d["header_tt"], re.M)
+    assert (float(m.group(1)), float(m.group(2)), int(m.group(3))) == (h["w"], h["l"], h["ng"])
+    # the pattern cases and the spacing sweep at the spec's corner, temperature and supply
+    pats = {(re.search(r"^\* otp16 read bench: (\w+),", t, re.M).group(1),
+             float(re.search(r"^\.temp (\S+)$", t, re.M).group(1)),
+             float(re.search(r"^Vdd vdd 0 (\S+)$", t, re.M).group(1))) for n, t in d.items() if n.startswith("pat_")}
+    assert pats == {(cn, float(t), float(v)) for cn, t, v in spec.checks["pattern"]["cases"]}
+    sp = spec.checks["spacing"]
+    for n, t in d.items():
+        if n.startswith("sp_"):
+            assert _libs(t)[0] == ("cornerMOSlv", kit.corner(sp["corner"]).mos)
+            assert float(re.search(r"^\.temp (\S+)$", t, re.M).group(1)) == sp["temp"]
+            assert float(re.search(r"^Vdd vdd 0 (\S+)$", t, re.M).group(1)) == sp["vdd"]
+
+
+def test_otp16_decks_place_the_window_and_the_ramp_from_the_spec(otp, otp_plan):
+    """Each fuse's state (log10 of its gap) during each read: link + gap on the window's edges in the
+    corner reads, an intact and an open link in the nominal ones, ratio x R_ref along the trip ramp."""
+    kit, spec, flow, _ = otp
+    d = otp_plan
+    tm, w = spec.checks["timing"], spec.checks["window"]
+    rl, rr = OTP_RES["r_link"], OTP_RES["r_ref"]
+
+    def totals(text, n_reads):
+        starts = [tm["t_rst"] + (i + 1) * tm["t_cycle"] for i in range(n_reads)]
+        out = []
+        for k in range(16):
+            t, v = _pwl_of(text, f"Vfs{k}")
+            out.append([float(np.interp(s + tm["t_sc"], t, v)) for s in starts])
+        return out                                # out[k][i]: fuse k's state in read i
+
+    text = d["rd_tt_27C_1.20V"]
+    st = totals(text, 6)
+    word = spec.checks["word"]
+    for k in range(16):
+        for i in range(3):                        # ~W, W, ~W at the window's edges
+            blown = ((word ^ 0xFFFF if i % 2 == 0 else word) >> k) & 1
+            assert rl + 10 ** st[k][i] == pytest.approx(w["blown_min"] if blown else w["intact_max"], rel=1e-6)
+        for i in range(3, 6):                     # W, ~W, W with an intact and an open link
+            blown = ((word if i % 2 == 1 else word ^ 0xFFFF) >> k) & 1
+            assert st[k][i] == (flow.GAP_OPEN if blown else flow.GAP_NONE)
+    assert (w["intact_max"], w["blown_min"]) == (200.0, 5000.0)
+    t = spec.checks["trip"]
+    n = int(round((t["ratio_hi"] - t["ratio_lo"]) / t["ratio_step"])) + 1
+    st = totals(d["trip_tt_27C"], n)
+    want = [rr * (t["ratio_lo"] + i * t["ratio_step"]) for i in range(n)]
+    for k in range(16):
+        assert [rl + 10 ** x for x in st[k]] == pytest.approx(want, rel=1e-6)
+    assert want[0] == pytest.approx(800.0) and want[-1] == pytest.approx(1200.0)
+
+
+def test_otp16_decks_follow_the_spec_timing(otp, otp_plan):
+    kit, spec, flow, _ = otp
+    d = otp_plan
+    tm = spec.checks["timing"]
+    vdd = spec.conditions["vdd"]
+    text = d["rd_tt_27C_1.20V"]
+    starts = [tm["t_rst"] + (i + 1) * tm["t_cycle"] for i in range(6)]
+    assert _ups(text, "Vstb", vdd) == pytest.approx(starts, rel=1e-9, abs=0)
+    assert _ups(text, "Vclk", vdd) == pytest.approx([s + tm["t_sc"] for s in starts], rel=1e-9, abs=0)
+    assert _ups(text, "Vrst", vdd) == pytest.approx([tm["t_rst"]], rel=1e-9, abs=0)
+    ts, vs = _pwl_of(text, "Vsleep")
+    assert vs[0] == vdd and ts[vs.index(0)] == pytest.approx(tm["t_wake"] + tm["edge"], rel=1e-9, abs=0)
+    tstop = float(re.search(r"^tran \S+ (\S+) 0 \S+$", text, re.M).group(1))
+    assert tstop == pytest.approx(starts[-1] + tm["t_cycle"], rel=1e-9, abs=0)
+    sp = spec.checks["spacing"]
+    assert {n for n in d if n.startswith("sp_")} == {f"sp_{s * 1e9:.2f}ns" for s in sp["values"]}
+    for s in sp["values"]:
+        t = d[f"sp_{s * 1e9:.2f}ns"]
+        up_s, up_c = _ups(t, "Vstb", sp["vdd"]), _ups(t, "Vclk", sp["vdd"])
+        assert len(up_s) == len(up_c) == 3
+        assert [c - a for a, c in zip(up_s, up_c)] == pytest.approx([s] * 3, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("pop, seed_key, libs", [
+    ("local", "mc_seed", [("cornerMOSlv", "mos_tt_mismatch"), ("cornerRES", "res_typ_mismatch"),
+                          ("cornerCAP", "cap_typ_mismatch"), ("cornerMOShv", "mos_tt_mismatch")]),
+    ("global", "mc_seed_global", [("cornerMOSlv", "mos_tt_stat"), ("cornerRES", "res_typ_stat"),
+                                  ("cornerCAP", "cap_typ_stat"), ("cornerMOShv", "mos_tt_stat")]),
+    # local mismatch around the worst corner the spec names (ss_wcs): every library's own _mismatch section
+    ("local_ss_wcs", "mc_seed", [("cornerMOSlv", "mos_ss_mismatch"), ("cornerRES", "res_wcs_mismatch"),
+                                 ("cornerCAP", "cap_wcs_mismatch"), ("cornerMOShv", "mos_ss_mismatch")]),
+])
+def test_otp16_monte_carlo_populations_seeds_and_count(otp, otp_plan, pop, seed_key, libs):
+    kit, spec, flow, _ = otp
+    c, d = spec.conditions, otp_plan
+    assert pop == "local" or pop == "global" or pop == f"local_{spec.checks['mc']['worst_corner']}"
+    mc = sorted(n for n in d if re.fullmatch(rf"mc_{pop}_\d{{4}}", n))
+    assert len(mc) == c["mc_samples_ci"] == 40
+    seeds = [int(re.search(r"^\.option seed=(\d+)$", d[n], re.M).group(1)) for n in mc]
+    assert seeds == list(range(c[seed_key], c[seed_key] + 40))
+    hv = _kit_sections(kit.models / "cornerMOShv.lib")
+    for n in mc:
+        assert _libs(d[n]) == libs, n
+        assert libs[-1][1] in hv
+        assert d[n].index(".option seed=") < d[n].index(".lib ")
+        assert float(re.search(r"^\.temp (\S+)$", d[n], re.M).group(1)) == c["temp_nom"]
+        assert float(re.search(r"^Vdd vdd 0 (\S+)$", d[n], re.M).group(1)) == c["vdd"]
+
+
+def test_otp16_one_thread_per_run(otp_plan):
+    for n, t in otp_plan.items():
+        assert "set num_threads=1" in t, n

@@ -139,7 +139,8 @@ def proj(tmp_path):
 def test_check_passes_a_good_signoff(proj):
     p = _check(proj)
     assert p.returncode == 0, p.stderr
-    assert "UNMET LIST (2 binding rows not yet met)" in p.stdout
+    assert "UNMET LIST (0 binding rows not yet met)" in p.stdout
+    assert "== otp16 sign-off ==" in p.stdout and "row bits_correct: True" in p.stdout
 
 
 @pytest.mark.parametrize("edit,words", [

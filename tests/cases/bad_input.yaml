@@ -206,22 +206,24 @@
 # ---- the unmet list ----
 - id: unmet_not_yaml
   file: UNMET.yaml
-  replace: ["rows:\n", "rows: [\n"]
+  replace: ["rows: []\n", "rows: [\n  - block: otp16\n    id: idle_leak\n"]
   argv: [check]
   at: "- block: otp16"
   cause: "unmet list is not valid YAML"
 - id: unmet_row_without_block
   file: UNMET.yaml
-  replace: ["  - block: otp16\n    id: idle_leak\n", "  - blok: otp16\n    id: idle_leak\n"]
+  replace: ["rows: []\n", "rows:\n  - blok: otp16\n    id: idle_leak\n"]
   argv: [check]
   at: "blok: otp16"
   cause: "each row names its block and id"
 - id: release_with_list_emptied_by_hand
-  file: UNMET.yaml
-  write: "released: null\nrows: []\n"
+  # the list is empty, but a binding figure is missing from the results: the measurements refuse it
+  file: build/otp16/results.json
+  replace: ["  \"figures\": {\n   \"bits_correct\": true,", "  \"figures\": {\n   \"bits_correct_x\": true,"]
+  errfile: UNMET.yaml
   argv: [release, "1.0"]
   line: null
-  cause: "no release: 2 binding rows are not met by the measurements (otp16.bits_correct unmeasured"
+  cause: "no release: 1 binding rows are not met by the measurements (otp16.bits_correct unmeasured"
 
 # ---- results and datasheet ----
 - id: results_cut_short

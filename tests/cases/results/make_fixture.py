@@ -1,5 +1,6 @@
 """Remake tsense_fe_full.json and tsense_fe_full/*.csv from a passing full sign-off (build/tsense_fe),
-and dsm1.json from a passing dsm1 sign-off (`make_fixture.py dsm1 [build/dsm1]`).
+dsm1.json from a passing dsm1 sign-off (`make_fixture.py dsm1 [build/dsm1]`) and otp16.json from a
+passing otp16 sign-off (`make_fixture.py otp16 [build/otp16]`).
 
 The sandbox tests seed a project copy with these as "the previous sign-off": they must be a
 passing full sign-off of the committed design, trimmed to stay small (three corners, every
@@ -74,10 +75,21 @@ def dsm1(build: Path) -> None:
     (HERE / "dsm1.json").write_text(json.dumps(out, indent=1) + "\n")
 
 
+def otp16(build: Path) -> None:
+    """otp16's previous sign-off for the sandbox: every row measured and passing."""
+    data = json.loads((build / "results.json").read_text())
+    figs = data["schematic"]["figures"]
+    assert figs["bits_correct"] is True and figs["pattern_test"] is True, "a passing otp16 sign-off"
+    out = {"_about": "A passing sign-off of otp16 (CI corners): the previous results the sandbox seeds. "
+                     "Remade by make_fixture.py otp16.", **data}
+    (HERE / "otp16.json").write_text(json.dumps(out, indent=1) + "\n")
+
+
 if __name__ == "__main__":
     root = HERE.parents[2]
-    if sys.argv[1:2] == ["dsm1"]:
-        dsm1(Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build" / "dsm1")
+    if sys.argv[1:2] in (["dsm1"], ["otp16"]):
+        name = sys.argv[1]
+        {"dsm1": dsm1, "otp16": otp16}[name](Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build" / name)
         sys.exit(0)
     main(Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build" / "tsense_fe",
          Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build-test" / "tsense_fe")

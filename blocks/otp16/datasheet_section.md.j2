@@ -1,0 +1,145 @@
+
+{%- set tm = chk.timing %}
+{%- set w = chk.window %}
+## The read path
+
+Sixteen fuse links, the kit's rsil drawn {{ "%.1f"|format(chk.fuse.w * 1e6) }} x {{ "%.1f"|format(chk.fuse.l * 1e6) }} um, each read against a reference of its own, an rppd
+resistor {{ "%.1f"|format(chk.reference.w * 1e6) }} x {{ "%.1f"|format(chk.reference.l * 1e6) }} um. The sense of each bit is a precharged cross-coupled latch: while the strobe is
+low both latch nodes sit at the supply; when it rises, the latch discharges through a pair of thick-oxide
+switches, one into the fuse and one into the reference, the side with the lower resistance falls first and
+the latch regenerates. A kit flop, sg13g2_dfrbp_1 (by reference, from sg13g2_stdcell), takes each decision on
+the clock's rising edge; the benches clock {{ "%.1f"|format(tm.t_sc * 1e9) }} ns after the strobe rises. A thick-oxide header (MH,
+{{ "%.0f"|format(chk.header.w * 1e6) }} um / {{ "%.1f"|format(chk.header.l * 1e6) }} um, {{ chk.header.ng }} fingers) powers the whole read path down while sleep is high; the word is
+not held asleep but read again on wake (rst_n, then one strobe and clock). The program device of each fuse,
+a thick-oxide PMOS from vpp, is drawn and held off (its gate on vpp), with a matching dummy on the
+reference's node.
+
+The fuse's programmed state is a model of physics the kit lacks: the kit has no model of a blown link. The
+rsil link is in the schematic and the layout; its simulation view (otp16_fuse.spice) adds the programmed
+gap in series, a resistor whose value a state node carries as log10 of the gap in ohms (-1: an intact
+link, 9: an open one), while the LVS netlist holds the link alone. The window is stated on the total
+fuse resistance (link plus gap) at every corner and temperature: intact at most {{ "%.0f"|format(w.intact_max) }} ohm, blown at
+least {{ "%.0f"|format(w.blown_min / 1e3) }} kohm; the reference sits near its geometric middle ({{ "%.0f"|format((w.intact_max * w.blown_min) ** 0.5) }} ohm).
+
+## Link and reference
+
+The link as drawn (no gap) and the reference, from the kit's models at each corner and temperature.
+
+| Corner | T (C) | Link (ohm) | Reference (ohm) |
+|---|---|---|---|
+{%- for cn, ts in r.res.items() %}{% for t, x in ts.items() %}
+| {{ cn }} | {{ t }} | {{ "%.1f"|format(x.r_link) }} | {{ "%.0f"|format(x.r_ref) }} |
+{%- endfor %}{% endfor %}
+
+## Corner reads
+
+Each run reads the word {{ "0x%04X"|format(chk.word) }} and its complement by turns, three times with every fuse at an edge of
+the window (intact at {{ "%.0f"|format(w.intact_max) }} ohm, blown at {{ "%.0f"|format(w.blown_min / 1e3) }} kohm) and three times with an intact link and an open one,
+so every bit reads both states, each time from the other. A read is right when q just before its clock
+edge is still the previous word and q after it is the word the fuses hold. Times and energy are the worst
+of the run's reads: strobe to decision (the latch nodes half a supply apart), clock to q, and the energy
+one read draws from vdd and vpp; vddi is the header's output, lowest over the reads.
+
+| Run | Corner | T (C) | VDD (V) | Reads | Strobe to decision (ns) | Clock to q (ns) | Energy (pJ) | vddi min (V) |
+|---|---|---|---|---|---|---|---|---|
+{%- for name, x in r.reads.items() %}
+| {{ name }} | {{ x.corner }} | {{ x.temp }} | {{ "%.2f"|format(x.vdd) }} | {{ "right" if x.ok else "WRONG" }} | {{ "%.2f"|format(x.decision * 1e9) }} | {{ "%.2f"|format(x.clk_to_q * 1e9) }} | {{ "%.2f"|format(x.energy * 1e12) }} | {{ "%.3f"|format(x.vddi_min) }} |
+{%- endfor %}
+{%- for name, x in r.reads.items() if not x.ok %}
+{%- if loop.first %}
+
+Misread:
+{%- endif %}
+- {{ name }}: {% for b in x.bad %}read {{ b[0] }} ({{ b[1] }}) bits {{ b[2]|join(", ") }}{{ "; " if not loop.last }}{% endfor %}
+{%- endfor %}
+
+## Trip point
+
+Every fuse is stepped together through ratio x R_ref, {{ chk.trip.ratio_lo }} to {{ chk.trip.ratio_hi }} in steps of {{ chk.trip.ratio_step }}, at {{ c.vdd }} V; a bit's trip
+ratio is the geometric middle of the last ratio read intact and the first read blown (0 or inf: outside the
+ramp). Witness: every bit's trip within {{ "%.0f"|format(chk.trip.tol * 100) }} % of the reference it compares with. Margin: the smaller
+of R_trip / {{ "%.0f"|format(w.intact_max) }} ohm and {{ "%.0f"|format(w.blown_min) }} ohm / R_trip, worst bit.
+
+| Corner | T (C) | R_ref (ohm) | Trip ratio min..max | R_trip min..max (ohm) | Margin (x) | Witness |
+|---|---|---|---|---|---|---|
+{%- for name, x in r.trips.items() %}
+| {{ x.corner }} | {{ x.temp }} | {{ "%.0f"|format(x.r_ref) }} | {{ "%.3f"|format(x.ratios.values()|min) }}..{{ "%.3f"|format(x.ratios.values()|max) }} | {{ "%.0f"|format(x.r_trip.values()|min) }}..{{ "%.0f"|format(x.r_trip.values()|max) }} | {{ "%.2f"|format(x.margin) }} | {{ "pass" if x.witness.pass else "FAIL" }} (tol {{ "%.2f"|format(x.witness.tol) }}{% if x.witness.bad %}; bits {{ x.witness.bad.keys()|map("int")|sort|join(", ") }}{% endif %}) |
+{%- endfor %}
+{% if r.mc is defined %}
+## Monte Carlo
+
+At typical, {{ c.temp_nom }} C, {{ c.vdd }} V, one population of local mismatch and one of global process: each sample
+reads the word at the window's edges three times (misreads counted bit by bit), then steps its fuses
+through the trip ramp from {{ chk.trip.mc_ratio[0] }} to {{ chk.trip.mc_ratio[1] }} in steps of {{ chk.trip.mc_ratio[2] }}. Trip ratios are to the typical reference ({{ "%.0f"|format(r.mc.r_ref) }} ohm).
+
+| Population | Samples | Seeds | Misread bits | Trip ratio mean | Sigma | Min..max | Bits outside the ramp |
+|---|---|---|---|---|---|---|---|
+{%- for pop, p in r.mc.populations.items() %}
+| {{ pop }} | {{ p.samples }} | {{ p.seed0 }}..{{ p.seed0 + p.samples - 1 }} | {{ p.misreads }} | {{ "%.3f"|format(p.mean) }} | {{ "%.3f"|format(p.sigma) }} | {{ "%.3f"|format(p.min) }}..{{ "%.3f"|format(p.max) }} | {{ p.outside_ramp }} |
+{%- endfor %}
+
+{% set cb = r.mc.combined %}{% set outside = r.mc.populations.values()|map(attribute="outside_ramp")|sum -%}
+Combined, the populations' variances added (a die's process and its devices' mismatch are independent):
+{% if cb.sigma < 1e30 -%}
+mean {{ "%.3f"|format(cb.mean) }}, sigma {{ "%.3f"|format(cb.sigma) }}, 3 sigma {{ "%.3f"|format(cb.three_sigma) }} of R_ref; the trip lies between {{ "%.3f"|format(cb.lo) }} and
+{{ "%.3f"|format(cb.hi) }} x R_ref ({{ "%.0f"|format(cb.lo * r.mc.r_ref) }} to {{ "%.0f"|format(cb.hi * r.mc.r_ref) }} ohm), a window margin of {{ "%.2f"|format(cb.margin) }}.
+{%- else -%}
+unbounded, since {{ outside }} bit trips fell outside the ramp ({% for pop, p in r.mc.populations.items() if p.outside_ramp %}{{ pop }}: {{ p.outside_ramp }} of {{ p.samples * 16 }}{{ ", " if not loop.last }}{% endfor %})
+and such a trip has no finite ratio.
+{%- endif %}
+Misread bits at the window's edges, all samples: {{ r.mc.misreads }}.
+{% endif %}
+## Pattern test
+
+All-1, all-0, both checkerboards, walking 1 and walking 0, every fuse at an edge of the window, in one
+transient per case; each read is checked before and after its clock edge as above.
+{% for name, p in r.pattern.items() %}
+### {{ p.corner }}, {{ p.temp }} C, {{ "%.2f"|format(p.vdd) }} V: {{ p.reads|selectattr("ok")|list|length }} of {{ p.reads|length }} reads right
+
+| Pattern | Word | Read | Result |
+|---|---|---|---|
+{%- for x in p.reads %}
+| {{ x.pattern }} | {{ "0x%04X"|format(x.word) }} | {{ "0x%04X"|format(x.after) }} | {{ "right" if x.ok else "WRONG" }} |
+{%- endfor %}
+{% endfor %}
+## Idle leakage
+
+Sleep high, {{ c.vdd }} V, {{ c.temp_range[0] }} to {{ c.temp_range[1] }} C in steps of {{ c.temp_step }} C, the current from vdd and vpp together; beside it the header
+alone (MH as drawn, off) at the same temperature, the independent check of the idle row.
+
+| Corner | Worst leakage (nA) | At (C) | Header alone there (nA) |
+|---|---|---|---|
+{%- for cn, x in r.idle.items() %}
+| {{ cn }} | {{ "%.3f"|format(x.worst * 1e9) }} | {{ "%.0f"|format(x.at) }} | {{ "%.3f"|format(hdr[cn] * 1e9) if hdr[cn] is not none else "-" }} |
+{%- endfor %}
+{%- set worst = r.idle.values()|map(attribute="worst")|max %}
+{%- for cn, x in r.idle.items() if x.worst == worst %}{% if loop.first %}
+
+Worst: {{ cn }}, {{ "%.3f"|format(x.worst * 1e9) }} nA at {{ "%.0f"|format(x.at) }} C.
+{%- endif %}{% endfor %}
+
+## Read timing
+
+The strobe-to-clock spacing swept at {{ chk.spacing.corner }}, {{ chk.spacing.temp }} C, {{ chk.spacing.vdd }} V, the word and its complement read at the
+window's edges; the sense needs the smallest spacing from which every larger one reads right.
+
+| Spacing (ns) | Reads | Strobe to decision (ns) |
+|---|---|---|
+{%- for s, x in r.spacing.items() %}
+| {{ "%.2f"|format(s|float * 1e9) }} | {{ "right" if x.ok else "WRONG" }} | {{ "%.2f"|format(x.decision * 1e9) }} |
+{%- endfor %}
+{% set need = r.figures.stb_clk_spacing %}
+{% if need < 1 %}Needed: {{ "%.2f"|format(need * 1e9) }} ns; the benches read with {{ "%.1f"|format(tm.t_sc * 1e9) }} ns.{% else %}No spacing tried reads right together with every larger one.{% endif %}
+{% if faults %}
+## Planted faults
+
+Each fault is an edit of the block's netlist, run at typical, {{ c.temp_nom }} C, {{ c.vdd }} V through the corner reads and
+the trip ramp; it is caught when the reads go wrong, a trip leaves the reference's tolerance or the window
+margin falls below its limit.
+
+| Fault | Checks | Caught | Detail |
+|---|---|---|---|
+{%- for f, x in faults.items() %}
+| {{ f }} | {{ x.check }} | {{ "caught" if x.caught else "NOT CAUGHT" }} | {{ x.detail }} |
+{%- endfor %}
+{% endif %}

@@ -1,0 +1,667 @@
+"""otp16 benches and measures: the fuse window at every corner, the trip point, Monte Carlo, the pattern
+test, idle leakage, read timing and energy.
+
+Every condition (supplies, temperatures, corners, seeds, the window, the read timing) comes from
+spec.yaml. A read bench is a sequence of reads in one transient: the read path wakes (sleep falls), is
+reset, then each read raises the strobe, clocks the flops and drops the strobe; between reads every
+fuse's programmed gap moves to the next word's state (the fuse's simulation view). Each read is checked
+twice: q just before its clock edge must still be the previous word (so a flop that takes the wrong
+edge, or a stuck bit, cannot pass) and q after it must be the word the fuses hold.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from avocet import bench, measures, ngspice, yieldstats
+from avocet.errors import AvocetError
+from avocet.project import write_text
+from avocet.rawdata import read_raw
+
+HERE = Path(__file__).parent
+BENCHES = HERE / "benches"
+FUSE_MODEL = HERE / "otp16_fuse.spice"
+NB = 16
+MASK = (1 << NB) - 1
+CONDITIONS = ("vdd", "vdd_range", "temps", "temp_nom", "temp_range", "temp_step", "mc_seed", "mc_seed_global")
+# Time-step settings a read bench is tried with, in order (the kit's PSP models can stall ngspice on a
+# switching edge under one setting and pass it under another); a setting that passes but computes
+# wrongly is caught by the read checks themselves.
+# rshunt (1 Tohm from every node to ground, 1.2 pA at the supply) gives the latch's nodes a DC path
+# while both sides of a near-balanced decision are off: without it the trip ramp's reads stall on a
+# singular matrix there.
+STEP_LADDER = (("method=gear rshunt=1e12", 0.5e-9), ("method=gear rshunt=1e12 trtol=3", 0.25e-9),
+               ("method=gear rshunt=1e12 maxord=1", 0.1e-9), ("method=gear rshunt=1e12 vntol=1e-5 trtol=1", 0.05e-9))
+# a programmed gap's log10 (ohm) for the link as drawn (0.1 ohm: no gap) and an open link (1 Gohm)
+GAP_NONE, GAP_OPEN = -1.0, 9.0
+
+
+# ---------------------------------------------------------------- the reads of a bench
+
+@dataclass(frozen=True)
+class Read:
+    """One read: the word the fuses hold (bit k = 1: fuse k blown) and how they hold it:
+    'edge' (intact at the window's highest resistance, blown at its lowest), 'nominal' (an intact
+    link, an open one) or a ratio to the reference (the trip ramp: every fuse at ratio x R_ref)."""
+    word: int
+    kind: str = "edge"
+    ratio: float = 1.0
+
+
+def pwl(points) -> str:
+    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
+
+
+def timing(spec, t_sc: float | None = None) -> dict:
+    t = dict(spec.checks["timing"])
+    if t_sc is not None:
+        t["t_sc"] = t_sc
+    return t
+
+
+def schedule(spec, reads, gap, vdd: float, t_sc: float | None = None) -> dict:
+    """PWL sources of a read sequence. gap(k, read) -> log10 of fuse k's programmed gap for that read.
+
+    The read path sleeps at t=0 (its operating point is the idle state), wakes at t_wake, is reset
+    until t_rst, and read i starts (strobe rising) at starts[i]; its clock rises t_sc later."""
+    tm = timing(spec, t_sc)
+    e = tm["edge"]
+    first = tm["t_rst"] + tm["t_cycle"]
+    starts = [first + i * tm["t_cycle"] for i in range(len(reads))]
+    sleep = [(0, vdd), (tm["t_wake"], vdd), (tm["t_wake"] + e, 0)]
+    rst = [(0, 0), (tm["t_rst"], 0), (tm["t_rst"] + e, vdd)]
+    stb, clk = [(0, 0)], [(0, 0)]
+    for s in starts:
+        hi = s + tm["t_sc"] + tm["t_hold"]
+        # time points pinned on the strobe's flat top, through the latch's decision and the flops'
+        # capture: a long step across a regenerating latch is where the kit's PSP models stall ngspice
+        pins = np.arange(s + e + tm["pin_step"], hi - tm["pin_step"] / 2, tm["pin_step"])
+        stb += [(s, 0), (s + e, vdd)] + [(x, vdd) for x in pins] + [(hi, vdd), (hi + e, 0)]
+        clk += [(s + tm["t_sc"], 0), (s + tm["t_sc"] + e, vdd), (s + tm["t_sc"] + tm["t_clk"], vdd),
+                (s + tm["t_sc"] + tm["t_clk"] + e, 0)]
+    states = []
+    for k in range(NB):
+        pts = [(0, gap(k, reads[0]))]
+        for i in range(1, len(reads)):
+            ts = starts[i] - tm["state_lead"]          # the strobe is low: the latch is precharging
+            pts += [(ts - e, gap(k, reads[i - 1])), (ts, gap(k, reads[i]))]
+        states.append(pwl(pts))
+    return {"sleep": pwl(sleep), "rst": pwl(rst), "stb": pwl(stb), "clk": pwl(clk), "states": states,
+            "starts": starts, "t_sc": tm["t_sc"], "tstop": starts[-1] + tm["t_cycle"], "t_cycle": tm["t_cycle"]}
+
+
+def edge_gaps(spec, res: dict):
+    """gap(k, read) for a corner and temperature whose link and reference resistances are `res`
+    ({'r_link', 'r_ref'}): a fuse's total resistance (link + gap) lands exactly where the read asks."""
+    w = spec.checks["window"]
+    rl, rr = res["r_link"], res["r_ref"]
+
+    def gap(k, rd: Read) -> float:
+        blown = (rd.word >> k) & 1
+        if rd.kind == "edge":
+            total = w["blown_min"] if blown else w["intact_max"]
+        elif rd.kind == "nominal":
+            return GAP_OPEN if blown else GAP_NONE
+        elif rd.kind == "ratio":
+            total = rd.ratio * rr
+        else:
+            raise AvocetError(f"unknown read kind '{rd.kind}'")
+        g = total - rl
+        if g <= 0:
+            raise AvocetError(f"a total fuse resistance of {total:.4g} ohm is below the link's own "
+                              f"{rl:.4g} ohm: the window cannot be placed", spec.path, spec.line("checks", "window"))
+        return math.log10(g)
+    return gap
+
+
+def alternating(word: int, kind: str, n: int = 3) -> list[Read]:
+    """~W, W, ~W, ...: from the reset (all 0) every bit reads both states, each time from the other one."""
+    return [Read(word ^ MASK if i % 2 == 0 else word, kind) for i in range(n)]
+
+
+def corner_reads(spec) -> list[Read]:
+    """At the window's edges, then with an intact and an open link: six reads, each flipping every bit."""
+    w = spec.checks["word"]
+    return alternating(w, "edge") + alternating(w ^ MASK, "nominal")
+
+
+def pattern_words() -> list[tuple[str, int]]:
+    """The pattern test: all-1, all-0, both checkerboards, walking 1, walking 0."""
+    out = [("all-1", MASK), ("all-0", 0), ("checkerboard", 0x5555), ("checkerboard-inv", 0xAAAA)]
+    out += [(f"walking-1 bit {k}", 1 << k) for k in range(NB)]
+    out += [(f"walking-0 bit {k}", MASK ^ (1 << k)) for k in range(NB)]
+    return out
+
+
+def trip_reads(spec) -> list[Read]:
+    t = spec.checks["trip"]
+    n = int(round((t["ratio_hi"] - t["ratio_lo"]) / t["ratio_step"])) + 1
+    return [Read(MASK, "ratio", round(t["ratio_lo"] + i * t["ratio_step"], 6)) for i in range(n)]
+
+
+# ---------------------------------------------------------------- decks and jobs
+
+def _render(kit, template, run_dir, corner, name=None, **ctx) -> Path:
+    return bench.render(BENCHES / template, Path(run_dir) / (name or template.replace(".j2", "")),
+                        models=bench.model_lines(kit, corner, Path(run_dir), hv=True), corner=corner,
+                        stdcells=kit.stdcells_spice, fuse_model=FUSE_MODEL, **ctx)
+
+
+def res_job(kit, spec, run_root: Path, cn: str, name: str | None = None, seed: int | None = None):
+    c, chk = spec.conditions, spec.checks
+    name = name or f"res_{cn}"
+    d = _render(kit, "res.spice.j2", run_root / name, kit.corner(cn), temp_range=c["temp_range"],
+                fuse_w=chk["fuse"]["w"], fuse_l=chk["fuse"]["l"], ref_w=chk["reference"]["w"],
+                ref_l=chk["reference"]["l"], seed=seed)
+    return ngspice.Job(name, d, ["res.raw"])
+
+
+def read_res(run_dir: Path, temp: float) -> dict:
+    r = read_raw(Path(run_dir) / "res.raw")
+    t = np.real(r[next(k for k in r if "sweep" in k or k == "temp")])
+    return {"r_link": float(np.interp(temp, t, np.real(r["r_link"]))),
+            "r_ref": float(np.interp(temp, t, np.real(r["r_ref"])))}
+
+
+def read_job(kit, spec, dut, run_root: Path, name: str, corner, temp, vdd, reads, res: dict,
+             t_sc=None, extra_load: str = "", what: str = "", seed: int | None = None):
+    """A read sequence as a job: the first time-step setting, the rest of the ladder as fallbacks."""
+    sch = schedule(spec, reads, edge_gaps(spec, res), vdd, t_sc)
+    decks = []
+    for i, (opts, tmax) in enumerate(STEP_LADDER):
+        decks.append(_render(kit, "read.spice.j2", run_root / name, corner, name=f"read{'_retry%d' % i if i else ''}.spice",
+                             dut=dut, temp=temp, vdd=vdd, what=what or name, extra_load=extra_load,
+                             step_options=opts, tstep=tmax / 4, tmax=tmax, tstop=sch["tstop"], seed=seed,
+                             **{k: sch[k] for k in ("sleep", "rst", "stb", "clk", "states")}))
+    return ngspice.Job(name, decks[0], ["read.raw"], fallbacks=decks[1:])
+
+
+# ---------------------------------------------------------------- measures
+
+def _word(raw, t: float, vdd: float) -> int:
+    tt = raw["time"]
+    return sum(int(np.interp(t, tt, raw[f"v(q{k})"]) > vdd / 2) << k for k in range(NB))
+
+
+def _cross(t, y, level, after, rising=None):
+    """First time after `after` at which y crosses level (rising, falling or either)."""
+    m = t > after
+    tt, yy = t[m], y[m]
+    above = yy > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    for i in idx:
+        if rising is None or bool(above[i + 1]) == rising:
+            return float(np.interp(level, [yy[i], yy[i + 1]] if yy[i] < yy[i + 1] else [yy[i + 1], yy[i]],
+                                   [tt[i], tt[i + 1]] if yy[i] < yy[i + 1] else [tt[i + 1], tt[i]]))
+    return math.inf
+
+
+def check_reads(spec, run_dir: Path, reads, vdd: float, t_sc: float | None = None) -> dict:
+    """Every read of a run: q before its clock edge (the previous word), q after (the word held), the
+    strobe-to-decision and clock-to-q times, and the energy the read draws from the supplies."""
+    tm = timing(spec, t_sc)
+    sch = schedule(spec, reads, lambda k, r: 0.0, vdd, t_sc)
+    raw = read_raw(Path(run_dir) / "read.raw")
+    t = np.real(raw["time"])
+    raw = {k: np.real(v) for k, v in raw.items()}
+    out, prev = [], 0                          # the reset leaves every flop at 0
+    for i, (rd, s) in enumerate(zip(reads, sch["starts"])):
+        t_clk = s + tm["t_sc"] + tm["edge"] / 2
+        before = _word(raw, t_clk - tm["edge"], vdd)
+        # q after the rising edge, read just before the falling one: a flop on the wrong edge has not moved
+        after = _word(raw, s + tm["t_sc"] + tm["t_clk"] - tm["edge"], vdd)
+        t_stb = s + tm["edge"] / 2
+        # the decision: the latch nodes a and b a full half supply apart
+        dec = [_cross(t, np.abs(raw[f"v(x1.xs{k}.a)"] - raw[f"v(x1.xs{k}.b)"]), vdd / 2, t_stb) - t_stb
+               for k in range(NB)]
+        flips = [k for k in range(NB) if ((rd.word ^ prev) >> k) & 1]
+        c2q = [_cross(t, raw[f"v(q{k})"], vdd / 2, t_clk - tm["edge"]) - t_clk for k in flips]
+        w = (t >= s) & (t <= s + tm["t_cycle"])
+        energy = float(vdd * np.trapezoid(raw["idd"][w] + raw["ipp"][w], t[w]))
+        out.append({"i": i, "kind": rd.kind, "ratio": rd.ratio, "word": rd.word, "prev": prev,
+                    "before": before, "after": after, "ok": before == prev and after == rd.word,
+                    "bad_bits": [k for k in range(NB) if ((after ^ rd.word) | (before ^ prev)) >> k & 1],
+                    "decision": float(max(dec)), "clk_to_q": float(max(c2q)) if c2q else None,
+                    "energy": energy})
+        prev = after
+    return {"reads": out, "ok": all(r["ok"] for r in out), "vddi_min": float(raw["v(x1.vddi)"][t > sch["starts"][0]].min())}
+
+
+def trip_of(reads_out: list, k: int) -> float:
+    """Fuse k's trip ratio (R_fuse / R_ref where it turns from intact to blown): the geometric middle
+    of the last ratio read intact and the first above it read blown; outside the ramp: inf / 0."""
+    seq = [(r["ratio"], (r["after"] >> k) & 1) for r in reads_out]
+    zeros = [x for x, b in seq if b == 0]
+    if not zeros:
+        return 0.0
+    last0 = max(zeros)
+    ones = [x for x, b in seq if b == 1 and x > last0]
+    if not ones:
+        return math.inf
+    return math.sqrt(last0 * min(ones))
+
+
+def trip_witness(spec, trips: dict) -> dict:
+    """The trip against the reference it compares with: |R_trip / R_ref - 1| within the latch's
+    offset (checks.trip.tol) for every bit; a bit outside the ramp (0 or inf) fails."""
+    tol = spec.checks["trip"]["tol"]
+    bad = {k: r for k, r in trips.items() if not (abs(r - 1) <= tol)}
+    return {"tol": tol, "pass": not bad, "bad": bad}
+
+
+def margin(spec, r_trip: float) -> float:
+    """How far the trip sits inside the window: the smaller of R_trip / intact_max and
+    blown_min / R_trip (1: on an edge; below 1: outside the window)."""
+    w = spec.checks["window"]
+    if not (0 < r_trip < math.inf):
+        return 0.0
+    return min(r_trip / w["intact_max"], w["blown_min"] / r_trip)
+
+
+def spacing_needed(results: dict) -> float:
+    """The smallest strobe-to-clock spacing from which every larger one read right ({spacing: ok})."""
+    need = math.inf
+    for s in sorted(results, reverse=True):
+        if not results[s]:
+            break
+        need = s
+    return need
+
+
+def read_idle(run_dir: Path) -> dict:
+    r = read_raw(Path(run_dir) / "idle.raw")
+    t = np.real(r[next(k for k in r if "sweep" in k or k == "temp")])
+    i = np.real(r["idd"]) + np.real(r["ipp"])
+    return {"temps": t.tolist(), "leak": i.tolist(), "worst": float(i.max()), "at": float(t[int(np.argmax(i))])}
+
+
+def idle_witness(spec, idle: dict, header: dict) -> dict:
+    """The block asleep against its thick-oxide pMOS off across the supply, scaled from the header
+    alone by width (the header and the program devices with their twins: checks.header.off_width);
+    within checks.header.band of it at the block's worst temperature."""
+    h = spec.checks["header"]
+    k = int(np.argmin(np.abs(np.array(header["temps"]) - idle["at"])))
+    expect = header["leak"][k] * h["off_width"] / h["w"]
+    ratio = idle["worst"] / expect if expect > 0 else math.inf
+    lo, hi = h["band"]
+    return {"block": idle["worst"], "expected": expect, "ratio": ratio, "temp": idle["at"], "pass": lo <= ratio <= hi}
+
+
+def read_header(run_dir: Path) -> dict:
+    r = read_raw(Path(run_dir) / "header.raw")
+    t = np.real(r[next(k for k in r if "sweep" in k or k == "temp")])
+    return {"temps": t.tolist(), "leak": np.real(r["ileak"]).tolist()}
+
+
+# ---------------------------------------------------------------- the sign-off plan
+
+def read_cases(spec, corners) -> list[tuple]:
+    """(name, corner, temp, vdd) of every corner read: each supply, temperature and corner."""
+    c = spec.conditions
+    vdds = [c["vdd_range"][0], c["vdd"], c["vdd_range"][1]]
+    return [(f"rd_{cn}_{t}C_{v:.2f}V", cn, t, v) for cn in corners for t in c["temps"] for v in vdds]
+
+
+def pattern_cases(spec, corners) -> list[tuple]:
+    return [(f"pat_{cn}_{t}C_{v:.2f}V", cn, t, v) for cn, t, v in spec.checks["pattern"]["cases"]]
+
+
+def _job_res(kit, spec, dut, run_root, res, name, cn, temp, vdd, reads, **kw):
+    return read_job(kit, spec, dut, run_root, name, kit.corner(cn), temp, vdd, reads,
+                    read_res(run_root / f"res_{res}", temp), **kw)
+
+
+def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners) -> list:
+    """Every read, trip, pattern, spacing, Monte Carlo and idle job (after the res jobs ran)."""
+    c, chk = spec.conditions, spec.checks
+    jobs = []
+    for name, cn, t, v in read_cases(spec, corners):
+        jobs.append(_job_res(kit, spec, dut, run_root, cn, name, cn, t, v, corner_reads(spec)))
+    for cn in corners:
+        for t in c["temps"]:
+            jobs.append(_job_res(kit, spec, dut, run_root, cn, f"trip_{cn}_{t}C", cn, t, c["vdd"], trip_reads(spec)))
+        d = _render(kit, "idle.spice.j2", run_root / f"idle_{cn}", kit.corner(cn), dut=dut, vdd=c["vdd"],
+                    temp_range=c["temp_range"], temp_step=c["temp_step"], state=GAP_NONE)
+        jobs.append(ngspice.Job(f"idle_{cn}", d, ["idle.raw"]))
+        d = _render(kit, "header.spice.j2", run_root / f"header_{cn}", kit.corner(cn), vdd=c["vdd"],
+                    temp_range=c["temp_range"], temp_step=c["temp_step"],
+                    **{k: chk["header"][k] for k in ("w", "l", "ng")})
+        jobs.append(ngspice.Job(f"header_{cn}", d, ["header.raw"]))
+    for name, cn, t, v in pattern_cases(spec, corners):
+        jobs.append(_job_res(kit, spec, dut, run_root, cn, name, cn, t, v, [Read(w) for _, w in pattern_words()]))
+    sp = chk["spacing"]
+    for s in sp["values"]:
+        jobs.append(_job_res(kit, spec, dut, run_root, sp["corner"], f"sp_{s * 1e9:.2f}ns", sp["corner"], sp["temp"],
+                             sp["vdd"], alternating(chk["word"], "edge"), t_sc=s))
+    for pop, cn, seed0, at in mc_populations(spec):
+        for k in range(mc_samples):
+            jobs.append(_job_res(kit, spec, dut, run_root, at, f"mc_{pop}_{k:04d}", cn, c["temp_nom"], c["vdd"],
+                                 mc_reads(spec), seed=seed0 + k))
+    return jobs
+
+
+def mc_populations(spec):
+    """(name, corner set, first seed, the corner its window and ramp are placed at): local mismatch
+    and global process at typical, and local mismatch around the corner the trip spreads most at."""
+    c = spec.conditions
+    worst = spec.checks["mc"]["worst_corner"]
+    return [("local", "mc", c["mc_seed"], "tt"), ("global", "mc_global", c["mc_seed_global"], "tt"),
+            (f"local_{worst}", f"mm_{worst}", c["mc_seed"], worst)]
+
+
+def mc_reads(spec) -> list[Read]:
+    """A Monte Carlo sample: the word at the window's edges (misreads counted), then the trip ramp."""
+    t = spec.checks["trip"]
+    lo, hi, step = t["mc_ratio"]
+    n = int(round((hi - lo) / step)) + 1
+    ramp = [Read(MASK, "ratio", round(lo + i * step, 6)) for i in range(n)]
+    return alternating(spec.checks["word"], "edge") + ramp
+
+
+def simulate(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_internal=True,
+             view="schematic", tables: Path | None = None) -> dict:
+    run_root = Path(run_root)
+    need = sorted(set(corners) | {spec.checks["spacing"]["corner"], "tt", spec.checks["mc"]["worst_corner"]}
+                  | {x[0] for x in spec.checks["pattern"]["cases"]})
+    ngspice.run_many(kit, [res_job(kit, spec, run_root, cn) for cn in need], label=f"{spec.block} link/reference")
+    ngspice.run_many(kit, plan(kit, spec, dut, run_root, mc_samples, corners), label=spec.block)
+    return measure(kit, spec, run_root, mc_samples, corners, tables=tables, view=view)
+
+
+# ---------------------------------------------------------------- measures of a sign-off
+
+def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, view="schematic") -> dict:
+    c, chk = spec.conditions, spec.checks
+    run_root = Path(run_root)
+    out = {"corners": {}, "figures": {}, "worst_at": {}, "reads": {}, "trips": {}, "idle": {}, "header": {},
+           "res": {}, "pattern": {}, "spacing": {}}
+    table = []
+    for cn in sorted(set(corners) | {"tt", chk["mc"]["worst_corner"]}):
+        out["res"][cn] = {t: read_res(run_root / f"res_{cn}", t) for t in c["temps"]}
+    for name, cn, t, v in read_cases(spec, corners):
+        r = check_reads(spec, run_root / name, corner_reads(spec), v)
+        out["reads"][name] = {"corner": cn, "temp": t, "vdd": v, "ok": r["ok"], "vddi_min": r["vddi_min"],
+                              "bad": [(x["i"], x["kind"], x["bad_bits"]) for x in r["reads"] if not x["ok"]],
+                              "decision": max(x["decision"] for x in r["reads"]),
+                              "clk_to_q": max(x["clk_to_q"] for x in r["reads"] if x["clk_to_q"] is not None),
+                              "energy": max(x["energy"] for x in r["reads"][1:])}
+        table += [{"run": name, "corner": cn, "temp": t, "vdd": v, **{k: x[k] for k in (
+            "i", "kind", "word", "prev", "before", "after", "ok", "decision", "clk_to_q", "energy")}} for x in r["reads"]]
+    for cn in corners:
+        for t in c["temps"]:
+            name = f"trip_{cn}_{t}C"
+            r = check_reads(spec, run_root / name, trip_reads(spec), c["vdd"])
+            ratios = {k: trip_of(r["reads"], k) for k in range(NB)}
+            rref = out["res"][cn][t]["r_ref"]
+            out["trips"][name] = {"corner": cn, "temp": t, "r_ref": rref, "ratios": ratios,
+                                  "r_trip": {k: x * rref for k, x in ratios.items()},
+                                  "margin": min(margin(spec, x * rref) for x in ratios.values()),
+                                  "witness": trip_witness(spec, ratios)}
+            out["trips"][name]["witness_pass"] = out["trips"][name]["witness"]["pass"]
+        out["idle"][cn] = read_idle(run_root / f"idle_{cn}")
+        out["header"][cn] = read_header(run_root / f"header_{cn}")
+    out["idle_witness"] = {cn: idle_witness(spec, out["idle"][cn], out["header"][cn]) for cn in corners}
+    for cn in corners:
+        rd = {k: r for k, r in out["reads"].items() if r["corner"] == cn}
+        tr = {k: r for k, r in out["trips"].items() if r["corner"] == cn}
+        worst_tr = min(tr, key=lambda k: tr[k]["margin"])
+        per = {"bits_correct": all(r["ok"] for r in rd.values()), "idle_leak": out["idle"][cn]["worst"],
+               "window_margin": tr[worst_tr]["margin"]}
+        first_bad = next((r for r in rd.values() if not r["ok"]), None)
+        nom = f"rd_{cn}_{c['temp_nom']}C_{c['vdd']:.2f}V"
+        if nom in rd:
+            per["read_energy"] = rd[nom]["energy"]
+        per["at"] = {"bits_correct": {"temp": first_bad["temp"], "vdd": first_bad["vdd"]} if first_bad else
+                     {"temp": c["temps"], "vdd": [c["vdd_range"][0], c["vdd_range"][1]]},
+                     "idle_leak": {"temp": out["idle"][cn]["at"], "vdd": c["vdd"]},
+                     "window_margin": {"temp": tr[worst_tr]["temp"], "vdd": c["vdd"]},
+                     "read_energy": {"temp": c["temp_nom"], "vdd": c["vdd"]}}
+        out["corners"][cn] = per
+    # the pattern test of the specification, on all sixteen bits
+    for name, cn, t, v in pattern_cases(spec, corners):
+        r = check_reads(spec, run_root / name, [Read(w) for _, w in pattern_words()], v)
+        out["pattern"][name] = {"corner": cn, "temp": t, "vdd": v, "ok": r["ok"],
+                                "reads": [{"pattern": p, "word": x["word"], "after": x["after"], "ok": x["ok"]}
+                                          for (p, _), x in zip(pattern_words(), r["reads"])]}
+    sp = chk["spacing"]
+    for s in sp["values"]:
+        r = check_reads(spec, run_root / f"sp_{s * 1e9:.2f}ns", alternating(chk["word"], "edge"), sp["vdd"], t_sc=s)
+        out["spacing"][s] = {"ok": r["ok"], "decision": max(x["decision"] for x in r["reads"])}
+    fig, at = out["figures"], out["worst_at"]
+    for row in spec.rows:
+        cn, value = measures.worst_corner(row, out["corners"])
+        if cn is not None:
+            fig[row.id] = value
+            at[row.id] = {"corner": cn, **out["corners"][cn]["at"].get(row.id, {})}
+    pw = [k for k, p in out["pattern"].items() if not p["ok"]]
+    fig["pattern_test"] = bool(out["pattern"]) and not pw
+    p0 = out["pattern"][pw[0] if pw else next(iter(out["pattern"]))]
+    at["pattern_test"] = {"corner": p0["corner"], "temp": p0["temp"], "vdd": p0["vdd"]}
+    fig["stb_clk_spacing"] = spacing_needed({s: v["ok"] for s, v in out["spacing"].items()})
+    at["stb_clk_spacing"] = {"corner": sp["corner"], "temp": sp["temp"], "vdd": sp["vdd"]}
+    mc_table = []
+    if mc_samples:
+        out["mc"], mc_table = measure_mc(kit, spec, run_root, mc_samples, out["res"])
+        fig["mc_misreads"] = out["mc"]["misreads"]
+        fig["trip_spread"] = out["mc"]["combined"]["three_sigma"]
+        at["mc_misreads"] = {"population": "global + local", "temp": c["temp_nom"], "vdd": c["vdd"]}
+        at["trip_spread"] = {"population": f"global + local at {out['mc']['combined_at']}", "temp": c["temp_nom"],
+                             "vdd": c["vdd"]}
+    if tables is not None:
+        write_text(Path(tables) / f"reads_{view}.csv", pd.DataFrame(table).to_csv(index=False, float_format="%.6g"))
+        if mc_table:
+            write_text(Path(tables) / f"mc_{view}.csv", pd.DataFrame(mc_table).to_csv(index=False, float_format="%.6g"))
+    return out
+
+
+def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict) -> dict:
+    """Misreads at the window's edges and the trip ratio (to the reference of the population's corner) of
+    every bit of every sample, per population; the global population combines with each local one (at
+    typical, and around the worst corner) and the wider of the two is the figure. Returns the summary
+    and the per-bit table (one row a bit a sample)."""
+    rows, pops = [], {}
+    reads = mc_reads(spec)
+    n_edge = 3
+    for pop, cn, seed0, at in mc_populations(spec):
+        ratios, misreads = [], 0
+        for k in range(mc_samples):
+            r = check_reads(spec, run_root / f"mc_{pop}_{k:04d}", reads, spec.conditions["vdd"])
+            bad = sum(len(x["bad_bits"]) for x in r["reads"][:n_edge])
+            misreads += bad
+            for b in range(NB):
+                x = trip_of(r["reads"][n_edge:], b)
+                ratios.append(x)
+                rows.append({"population": pop, "sample": k, "seed": seed0 + k, "bit": b, "trip_ratio": x,
+                             "edge_misreads": bad})
+        a = np.array(ratios)
+        finite = np.isfinite(a) & (a > 0)
+        # a trip outside the ramp has no value: the population's spread is then unbounded
+        pops[pop] = {"samples": mc_samples, "seed0": seed0, "misreads": misreads, "corner": at, "set": cn,
+                     "r_ref": res[at][spec.conditions["temp_nom"]]["r_ref"],
+                     "mean": float(a[finite].mean()) if finite.any() else math.nan,
+                     "sigma": float(a[finite].std(ddof=1)) if finite.all() else math.inf,
+                     "min": float(a.min()), "max": float(a.max()), "outside_ramp": int((~finite).sum())}
+    worst = spec.checks["mc"]["worst_corner"]
+    comb = {"tt": combine(spec, pops["global"], pops["local"]),
+            worst: combine(spec, pops["global"], pops[f"local_{worst}"])}
+    at = max(comb, key=lambda k: comb[k]["three_sigma"])
+    return {"populations": pops, "misreads": sum(p["misreads"] for p in pops.values()),
+            "combined": comb[at], "combined_at": at, "by_corner": comb,
+            "r_ref": pops["local"]["r_ref"]}, rows
+
+
+def combine(spec, glob: dict, local: dict) -> dict:
+    """Global process and local mismatch of one die: means add once, variances add. The margin is
+    the window's to the 3-sigma trip, in ohms of the population's own reference."""
+    sig = math.sqrt(glob["sigma"] ** 2 + local["sigma"] ** 2)
+    mean = glob["mean"] + local["mean"] - 1
+    lo, hi = mean - 3 * sig, mean + 3 * sig
+    r_ref = local["r_ref"]
+    return {"mean": mean, "sigma": sig, "three_sigma": 3 * sig, "lo": lo, "hi": hi,
+            "margin": min(margin(spec, lo * r_ref), margin(spec, hi * r_ref)) if math.isfinite(sig) else 0.0}
+
+
+# ---------------------------------------------------------------- planted faults
+
+# Each fault is an edit of the block's netlist: (the line as drawn, as planted), '|' between edits;
+# `add` is text appended to the netlist (a loaded copy of the sense cell for one bit).
+FAULTS = {
+    # the specification's fault: bit 3's fuse on the reference's node and the reference on the fuse's
+    "fuse_ref_swapped": ("XF3 f3 vss fs3 vss otp16_fuse|XR3 r3 vss vss rppd",
+                         "XF3 r3 vss fs3 vss otp16_fuse|XR3 f3 vss vss rppd"),
+    # bit 5's reference drawn in rhigh (about 1.3 k/sq) instead of rppd: the trip moves to about 5 k
+    "ref_wrong_type": ("XR5 r5 vss vss rppd", "XR5 r5 vss vss rhigh"),
+    # bit 0's latch node a loaded with 2 fF more than b
+    "latch_node_loaded": ("XS0 sen d0 f0 r0 vddi vss otp16_sense", "XS0 sen d0 f0 r0 vddi vss otp16_sense_loaded"),
+    # bit 7's flop clocked on the falling edge (the clock buffer's inverted node)
+    "flop_clock_inverted": ("XFF7 q7 qn7 ck d7", "XFF7 q7 qn7 clkb d7"),
+}
+LOADED_CELL = ("otp16_sense", "otp16_sense_loaded", "Cfault a vss 2f")
+
+
+def plant(netlist: Path, fault: str, out: Path) -> Path:
+    """The block's netlist with one fault planted; an edit that finds nothing is an error, so a
+    renamed net can never leave a fault unplanted."""
+    text = Path(netlist).read_text()
+    drawn, planted = FAULTS[fault]
+    for a, b in zip(drawn.split("|"), planted.split("|")):
+        hits = [l for l in text.splitlines() if " ".join(l.split()).startswith(a)]
+        if len(hits) != 1:
+            raise AvocetError(f"planted fault {fault}: '{a}' found {len(hits)} times (want 1)", netlist)
+        line = " ".join(hits[0].split())
+        text = text.replace(hits[0], line.replace(a, b, 1))
+        if b not in text:
+            raise AvocetError(f"planted fault {fault}: '{a}' was not replaced", netlist)
+    if fault == "latch_node_loaded":
+        cell, copy, extra = LOADED_CELL
+        i = text.find(f".subckt {cell} ")
+        if i < 0:
+            raise AvocetError(f"planted fault {fault}: no subcircuit {cell}", netlist)
+        j = text.index(".ends", i)
+        text += "\n" + text[i:j].replace(f".subckt {cell} ", f".subckt {copy} ", 1) + extra + "\n.ends\n"
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    return write_text(out, text)
+
+
+def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
+    """Every planted fault at typical, 27 C, 1.2 V: the corner reads and the trip ramp, judged by the
+    read check (bits_correct), the trip witness and the window margin."""
+    run_root = Path(run_root).resolve()
+    c = spec.conditions
+    ngspice.run_many(kit, [res_job(kit, spec, run_root, "tt")], label=f"{spec.block} faults link/reference")
+    res = read_res(run_root / "res_tt", c["temp_nom"])
+    jobs = []
+    for f in FAULTS:
+        dut = plant(netlist, f, run_root / "netlists" / f"{f}.spice")
+        jobs.append(read_job(kit, spec, dut, run_root, f"fault_{f}_rd", kit.corner("tt"), c["temp_nom"], c["vdd"],
+                             corner_reads(spec), res))
+        jobs.append(read_job(kit, spec, dut, run_root, f"fault_{f}_trip", kit.corner("tt"), c["temp_nom"], c["vdd"],
+                             trip_reads(spec), res))
+    ngspice.run_many(kit, jobs, label=f"{spec.block} faults")
+    out = {}
+    for f in FAULTS:
+        out[f] = judge_fault(spec, check_reads(spec, run_root / f"fault_{f}_rd", corner_reads(spec), c["vdd"]),
+                             check_reads(spec, run_root / f"fault_{f}_trip", trip_reads(spec), c["vdd"]), res)
+    return out
+
+
+def judge_fault(spec, rd: dict, tr: dict, res: dict) -> dict:
+    """A fault is caught when the reads go wrong, a trip leaves the reference's tolerance or the
+    window margin falls below its limit."""
+    ratios = {k: trip_of(tr["reads"], k) for k in range(NB)}
+    wit = trip_witness(spec, ratios)
+    m = min(margin(spec, x * res["r_ref"]) for x in ratios.values())
+    lim = spec.row("window_margin").limit
+    bad = sorted({b for x in rd["reads"] if not x["ok"] for b in x["bad_bits"]})
+    checks = [n for n, hit in (("read check", not rd["ok"]), ("trip witness", not wit["pass"]),
+                               ("window margin", m < lim)) if hit]
+    return {"check": ", ".join(checks) or "read check, trip witness, window margin", "caught": bool(checks),
+            "detail": f"bits misread {bad or 'none'}; trips off the reference at "
+                      f"{ {k: round(v, 3) for k, v in wit['bad'].items()} or 'none'}; margin {m:.2f}"}
+
+
+# ---------------------------------------------------------------- report and datasheet
+
+
+
+def _header_at(sch: dict, cn: str, temp: float) -> float | None:
+    """The header's own off current at corner cn and temperature temp (None if it was not run)."""
+    h = (sch.get("header") or {}).get(cn)
+    if not h:
+        return None
+    return float(np.interp(temp, h["temps"], h["leak"]))
+
+
+def report_lines(spec, res: dict) -> list[str]:
+    """What CI prints for this block beyond the spec rows: the corner reads, the trip point and its
+    witness, Monte Carlo, the pattern test, idle leakage and the strobe-to-clock sweep."""
+    out = []
+    sch = res.get("schematic") or {}
+    reads = sch.get("reads") or {}
+    if reads:
+        out.append("corner reads:  run | corner | T | VDD | reads | strobe to decision | clock to q | energy | vddi min")
+    for name, x in reads.items():
+        out.append(f"  {name:18s} {x['corner']:7s} {x['temp']:>4} C {x['vdd']:.2f} V  "
+                   f"{'right' if x['ok'] else 'WRONG'}  {x['decision'] * 1e9:.2f} ns  {x['clk_to_q'] * 1e9:.2f} ns  "
+                   f"{x['energy'] * 1e12:.2f} pJ  {x['vddi_min']:.3f} V")
+        for i, kind, bits in x.get("bad") or []:
+            out.append(f"    read {i} ({kind}) misread bits {bits}")
+    for name, x in (sch.get("trips") or {}).items():
+        ratios, rt, wit = list(x["ratios"].values()), list(x["r_trip"].values()), x["witness"]
+        bad = ", ".join(f"bit {k} {v:.3f}" for k, v in sorted(wit["bad"].items(), key=lambda kv: int(kv[0])))
+        out.append(f"trip {x['corner']:7s} {x['temp']:>4} C: R_ref {x['r_ref']:.0f} ohm, ratio "
+                   f"{min(ratios):.3f}..{max(ratios):.3f}, R_trip {min(rt):.0f}..{max(rt):.0f} ohm, margin "
+                   f"{x['margin']:.2f}x, witness {'pass' if wit['pass'] else 'FAIL'} (|R_trip/R_ref - 1| <= "
+                   f"{wit['tol']:.2f}{'; ' + bad if bad else ''})")
+    mc = sch.get("mc")
+    if mc:
+        for pop, p in mc["populations"].items():
+            out.append(f"Monte Carlo {pop} ({p['samples']} samples, seeds {p['seed0']}..{p['seed0'] + p['samples'] - 1}): "
+                       f"{p['misreads']} misread bits at the window's edges, trip ratio mean {p['mean']:.3f} sigma "
+                       f"{p['sigma']:.3f}, {p['min']:.3f}..{p['max']:.3f}"
+                       + (f", {p['outside_ramp']} bits outside the ramp" if p["outside_ramp"] else ""))
+        cb = mc["combined"]
+        if math.isfinite(cb["sigma"]):
+            out.append(f"Monte Carlo combined: {mc['misreads']} misread bits; trip 3-sigma {cb['three_sigma']:.3f} R_ref "
+                       f"(mean {cb['mean']:.3f}, {cb['lo']:.3f}..{cb['hi']:.3f} x {mc['r_ref']:.0f} ohm), "
+                       f"window margin {cb['margin']:.2f}x")
+        else:
+            n = sum(p["outside_ramp"] for p in mc["populations"].values())
+            out.append(f"Monte Carlo combined: {mc['misreads']} misread bits; trip spread unbounded "
+                       f"({n} bit trips outside the ramp)")
+    for name, p in (sch.get("pattern") or {}).items():
+        wrong = [x["pattern"] for x in p["reads"] if not x["ok"]]
+        out.append(f"pattern {p['corner']} {p['temp']} C {p['vdd']:.2f} V: "
+                   f"{len(p['reads']) - len(wrong)}/{len(p['reads'])} reads right"
+                   + (f"; WRONG: {', '.join(wrong)}" if wrong else ""))
+    idle = sch.get("idle") or {}
+    for cn, x in idle.items():
+        h = _header_at(sch, cn, x["at"])
+        out.append(f"idle {cn:7s}: worst {x['worst'] * 1e9:.3f} nA at {x['at']:.0f} C"
+                   + (f" (header alone {h * 1e9:.3f} nA there)" if h is not None else ""))
+    if idle:
+        cn = max(idle, key=lambda k: idle[k]["worst"])
+        out.append(f"idle worst: {cn}, {idle[cn]['worst'] * 1e9:.3f} nA at {idle[cn]['at']:.0f} C")
+    sp = sch.get("spacing") or {}
+    if sp:
+        s = spec.checks["spacing"]
+        need = (sch.get("figures") or {}).get("stb_clk_spacing", math.inf)
+        out.append(f"strobe-to-clock spacing ({s['corner']}, {s['temp']} C, {s['vdd']} V): "
+                   + (f"needs {need * 1e9:.2f} ns" if math.isfinite(need) else
+                      "no spacing tried reads right together with every larger one"))
+        for k, v in sp.items():
+            out.append(f"  {float(k) * 1e9:5.2f} ns  {'right' if v['ok'] else 'WRONG'}  decision {v['decision'] * 1e9:.2f} ns")
+    return out
+
+
+def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> str:
+    import jinja2
+    sch = results.get("schematic") or {}
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)), undefined=jinja2.StrictUndefined)
+    return env.get_template("datasheet_section.md.j2").render(
+        r=sch, c=spec.conditions, chk=spec.checks, faults=results.get("faults") or {},
+        hdr={cn: _header_at(sch, cn, x["at"]) for cn, x in (sch.get("idle") or {}).items()})

@@ -10,7 +10,7 @@ block. The blocks it is proven on are built and laid out in this repository (`bl
 On a fresh `chip` machine (ngspice, xschem, KLayout, Magic and the IHP kit under `$PDK_ROOT` come with it):
 
     make          # set-up, then sign off every block and regenerate its datasheet (full corners, 200 MC)
-    make test     # set-up, then the test suite: CI sign-off of tsense_fe and dsm1, planted faults, edge cases
+    make test     # set-up, then the test suite: CI sign-off of tsense_fe, dsm1 and otp16, planted faults, edge cases
 
 Both create `.venv` (Python 3.11, pinned `requirements.txt`) and `.venv-pex` (klayout-pex, which
 needs Python 3.12 or newer, pinned in `requirements-pex.txt`) on first use. CI runs `.ci/run`,
@@ -54,7 +54,8 @@ failed run, an unknown kit or corner, a folder that cannot be written) gives one
 
     blocks/<block>/
       <block>.sch, <block>.sym   xschem schematic and symbol (the design)
-      spec.yaml                  the spec table: every row of the brief, with limit, brief's figure, side,
+      spec.yaml                  the spec table: every row of the specification, with limit, its figure there
+                                 (field `brief`), side,
                                  conditions, binding/stretch, the corners it is judged at; and the
                                  conditions every bench uses (flow.py's CONDITIONS: no other field
                                  is accepted, so none is a silent no-op)
@@ -125,6 +126,38 @@ latch), and time points pinned just before and after each clock edge (the bench'
 still stalls ("timestep too small"), it is re-run with the next of a fixed list of time-step settings
 (`STEP_LADDER` in `blocks/dsm1/flow.py`); a setting that ran but computed wrongly is caught by the
 cycle-by-cycle check.
+
+## otp16: the trim store's read path
+
+`blocks/otp16` reads sixteen fuses into kit flops at transistor level in xschem: each fuse is the kit's
+rsil link (0.5 x 2 um) read against a reference of its own (rppd 1 x 3.6 um, about 1 k, the geometric
+middle of the window) by a precharged cross-coupled latch (`otp16_sense`) that discharges through
+thick-oxide switches into the fuse and the reference. `sg13g2_dfrbp_1` flops (the kit's cells, by
+reference) take the decisions on the clock's rising edge. A thick-oxide header powers the whole read
+path down while `sleep` is high, so the idle leakage is the off current of thick-oxide devices; the
+word is read again on wake. Each fuse's program device is drawn and held off. Blocks that use
+thick-oxide devices load `cornerMOShv` too, at the same MOS section (`bench.model_lines(..., hv=True)`).
+
+The kit has no model of a programmed fuse: the fuse symbol (`otp16_fuse.sym`) netlists for LVS as the
+rsil link alone, and for simulation as `otp16_fuse.spice`, the link with the programmed gap in series
+(a resistor whose log10 a state node carries; the benches drive the sixteen state nodes). The window
+is stated on the total fuse resistance: intact at most 200 ohm, blown at least 5 kohm.
+
+A read bench is one transient: the read path wakes, is reset, and reads a sequence of words; between
+reads the fuses' gaps move to the next word. Each read is right only if q just before its clock edge
+is still the previous word and q after it is the new one, and every read flips every bit, so a stuck
+bit or a flop on the wrong edge cannot pass. The benches: every bit at every corner, -20/27/80 C and
+1.08/1.2/1.32 V at the window's edges and with an intact and an open link; the trip point (every fuse
+stepped through 0.8..1.2 of its reference) against the reference simulated alone; Monte Carlo (global
+process and local mismatch, 40 samples each in CI, 100 in `make mc`) counting misreads at the window's
+edges and the trip's spread; the pattern test (all-1, all-0, both checkerboards, walking 1 and 0) at the
+three corners that bound speed, leakage and trip; the idle leakage at every corner over -20..80 C, held
+against the header's own off current scaled by the thick-oxide width; the strobe-to-clock spacing
+swept at the slowest corner; the read energy. Four planted faults (the fuse and its reference swapped,
+a reference of the wrong resistor type, one latch node loaded with 2 fF, a flop on the falling clock
+edge) must fail the read check, the trip witness or the window margin. The read benches add `rshunt`
+(1 Tohm a node): without it a near-balanced decision of the trip ramp stalls ngspice on a singular
+matrix.
 
 ## How a figure is judged
 
