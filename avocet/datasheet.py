@@ -55,6 +55,12 @@ def publish(block, kit) -> Path:
     return write(block.spec, kit, results, out, block=block)
 
 
+def render_section(folder: Path, **ctx) -> str:
+    """A block's own part of its datasheet: the folder's datasheet_section.md.j2 rendered with ctx."""
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)), undefined=jinja2.StrictUndefined)
+    return env.get_template("datasheet_section.md.j2").render(**ctx)
+
+
 def write(spec, kit, results: dict, out: Path, block=None) -> Path:
     """The datasheet of `spec`'s block from `results`; the block's flow adds its own section,
     reading the tidy tables its sign-off wrote beside results.json."""

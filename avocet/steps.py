@@ -49,7 +49,9 @@ def preflight(kit, block, layout: bool = True) -> None:
     project.check_writable(block.build)
     symbol_pins(block)
     if (block.dir / "flow.py").is_file():
-        block.module("flow")
+        flow = block.module("flow")
+        if hasattr(flow, "check_spec"):
+            flow.check_spec(kit, spec)          # the checks its benches read, before the first run
     if layout and (block.dir / "layout.py").is_file():
         block.module("layout")
 

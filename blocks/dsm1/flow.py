@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from avocet import bench, dsm_model, measures, ngspice, yieldstats
+from avocet import bench, dsm_model, faults, measures, ngspice, yieldstats
 from avocet.errors import AvocetError
 from avocet.project import write_text
 from avocet.rawdata import read_raw
@@ -473,17 +473,8 @@ FAULTS = {
 
 
 def plant(netlist: Path, fault: str, out: Path) -> Path:
-    """The block's netlist with one fault planted; an edit that finds nothing is an error, so a
-    renamed net can never leave a fault unplanted."""
-    text = Path(netlist).read_text()
-    drawn, planted = FAULTS[fault]
-    for a, b in zip(drawn.split("|"), planted.split("|")):
-        hits = [l for l in text.splitlines() if " ".join(l.split()).startswith(a)]
-        if len(hits) != 1:
-            raise AvocetError(f"planted fault {fault}: '{a}' found {len(hits)} times (want 1)", netlist)
-        text = text.replace(hits[0], hits[0].replace(a, b, 1))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    return write_text(out, text)
+    """The block's netlist with one fault planted (avocet.faults: an edit that finds nothing is an error)."""
+    return faults.plant(netlist, fault, FAULTS[fault], out)
 
 
 def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
@@ -550,9 +541,7 @@ def report_lines(spec, res: dict) -> list[str]:
 
 
 def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> str:
-    import jinja2
+    from avocet.datasheet import render_section
     sch = results.get("schematic") or {}
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)), undefined=jinja2.StrictUndefined)
-    return env.get_template("datasheet_section.md.j2").render(
-        r=sch, c=spec.conditions, chk=spec.checks, faults=results.get("faults") or {},
-        sets={cn: kit.corner(cn) for cn in (sch.get("ota") or {})})
+    return render_section(HERE, r=sch, c=spec.conditions, chk=spec.checks, faults=results.get("faults") or {},
+                          sets={cn: kit.corner(cn) for cn in (sch.get("ota") or {})})

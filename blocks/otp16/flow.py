@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from avocet import bench, measures, ngspice, yieldstats
+from avocet import bench, faults, measures, ngspice, yieldstats
 from avocet.errors import AvocetError
 from avocet.project import write_text
 from avocet.rawdata import read_raw
@@ -38,6 +38,71 @@ STEP_LADDER = (("method=gear rshunt=1e12", 0.5e-9), ("method=gear rshunt=1e12 tr
                ("method=gear rshunt=1e12 maxord=1", 0.1e-9), ("method=gear rshunt=1e12 vntol=1e-5 trtol=1", 0.05e-9))
 # a programmed gap's log10 (ohm) for the link as drawn (0.1 ohm: no gap) and an open link (1 Gohm)
 GAP_NONE, GAP_OPEN = -1.0, 9.0
+
+
+# ---------------------------------------------------------------- the spec's checks, before any run
+
+def check_spec(kit, spec) -> None:
+    """What the benches read from spec.yaml's checks, checked before the first run: a slip names the
+    file and line instead of surfacing as a failed read an hour later."""
+    chk = spec.checks
+
+    def need(ok, cause, *path):
+        if not ok:
+            raise AvocetError(cause, spec.path, spec.line("checks", *path))
+
+    def number(*path, positive=True):
+        v = chk
+        for k in path:
+            need(isinstance(v, dict) and k in v, f"'{'.'.join(map(str, path))}' missing from checks", *path[:-1])
+            v = v[k]
+        need(isinstance(v, (int, float)) and not isinstance(v, bool) and (v > 0 or not positive) and math.isfinite(v),
+             f"'{'.'.join(map(str, path))}' must be a number{' > 0' if positive else ''}, not {v!r}", *path)
+        return v
+
+    def corner(name, *path):
+        need(isinstance(name, str) and (name in kit.corners), f"unknown corner {name!r} (known: "
+             f"{', '.join(kit.corners)})", *path)
+
+    for k in ("w", "l"):
+        number("fuse", k)
+        number("reference", k)
+    need(number("window", "intact_max") < number("window", "blown_min"),
+         "the window's intact_max must lie below its blown_min", "window")
+    w = chk.get("word")
+    need(isinstance(w, int) and not isinstance(w, bool) and 0 < w < MASK, f"'word' must be a 16-bit word with "
+         f"both states in it, not {w!r}", "word")
+    tm = {k: number("timing", k) for k in ("edge", "t_wake", "t_rst", "t_cycle", "t_sc", "t_hold", "t_clk",
+                                           "state_lead", "pin_step")}
+    need(tm["t_wake"] < tm["t_rst"], "timing: the read path must wake (t_wake) before the reset ends (t_rst)",
+         "timing", "t_rst")
+    need(tm["t_sc"] + max(tm["t_hold"], tm["t_clk"]) + 2 * tm["edge"] < tm["t_cycle"] - tm["state_lead"],
+         "timing: strobe and clock must be low again before the fuse states move for the next read",
+         "timing", "t_cycle")
+    lo, hi, step = (number("trip", k) for k in ("ratio_lo", "ratio_hi", "ratio_step"))
+    need(lo < 1 < hi, "trip: the ramp must run through the reference (ratio_lo < 1 < ratio_hi)", "trip")
+    mc = chk["trip"].get("mc_ratio")
+    need(isinstance(mc, list) and len(mc) == 3 and all(isinstance(x, (int, float)) for x in mc)
+         and mc[0] < 1 < mc[1] and mc[2] > 0, f"trip.mc_ratio must be [low < 1, high > 1, step > 0], not {mc!r}",
+         "trip", "mc_ratio")
+    number("trip", "tol")
+    corner(chk.get("mc", {}).get("worst_corner"), "mc", "worst_corner")
+    cases = chk.get("pattern", {}).get("cases")
+    need(isinstance(cases, list) and cases, "pattern.cases must list [corner, temperature, supply]", "pattern")
+    for i, case in enumerate(cases):
+        need(isinstance(case, list) and len(case) == 3, f"a pattern case is [corner, temperature, supply], "
+             f"not {case!r}", "pattern", "cases", i)
+        corner(case[0], "pattern", "cases", i)
+    sp = chk.get("spacing", {})
+    corner(sp.get("corner"), "spacing", "corner")
+    need(isinstance(sp.get("values"), list) and sp["values"] and all(
+        isinstance(x, (int, float)) and 0 < x < tm["t_cycle"] for x in sp["values"]),
+        "spacing.values must list strobe-to-clock spacings inside a read cycle", "spacing", "values")
+    for k in ("w", "l", "ng", "off_width"):
+        number("header", k)
+    band = chk.get("header", {}).get("band")
+    need(isinstance(band, list) and len(band) == 2 and 0 < band[0] < 1 < band[1],
+         f"header.band must be [low < 1, high > 1], not {band!r}", "header", "band")
 
 
 # ---------------------------------------------------------------- the reads of a bench
@@ -524,27 +589,12 @@ LOADED_CELL = ("otp16_sense", "otp16_sense_loaded", "Cfault a vss 2f")
 
 
 def plant(netlist: Path, fault: str, out: Path) -> Path:
-    """The block's netlist with one fault planted; an edit that finds nothing is an error, so a
-    renamed net can never leave a fault unplanted."""
-    text = Path(netlist).read_text()
-    drawn, planted = FAULTS[fault]
-    for a, b in zip(drawn.split("|"), planted.split("|")):
-        hits = [l for l in text.splitlines() if " ".join(l.split()).startswith(a)]
-        if len(hits) != 1:
-            raise AvocetError(f"planted fault {fault}: '{a}' found {len(hits)} times (want 1)", netlist)
-        line = " ".join(hits[0].split())
-        text = text.replace(hits[0], line.replace(a, b, 1))
-        if b not in text:
-            raise AvocetError(f"planted fault {fault}: '{a}' was not replaced", netlist)
+    """The block's netlist with one fault planted (avocet.faults: an edit that finds nothing is an error);
+    the loaded latch node is a copy of the sense cell with the extra capacitance, used by bit 0 alone."""
+    out = faults.plant(netlist, fault, FAULTS[fault], out)
     if fault == "latch_node_loaded":
-        cell, copy, extra = LOADED_CELL
-        i = text.find(f".subckt {cell} ")
-        if i < 0:
-            raise AvocetError(f"planted fault {fault}: no subcircuit {cell}", netlist)
-        j = text.index(".ends", i)
-        text += "\n" + text[i:j].replace(f".subckt {cell} ", f".subckt {copy} ", 1) + extra + "\n.ends\n"
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    return write_text(out, text)
+        write_text(out, Path(out).read_text() + faults.cell_copy(netlist, *LOADED_CELL))
+    return out
 
 
 def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
@@ -659,9 +709,7 @@ def report_lines(spec, res: dict) -> list[str]:
 
 
 def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> str:
-    import jinja2
+    from avocet.datasheet import render_section
     sch = results.get("schematic") or {}
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)), undefined=jinja2.StrictUndefined)
-    return env.get_template("datasheet_section.md.j2").render(
-        r=sch, c=spec.conditions, chk=spec.checks, faults=results.get("faults") or {},
-        hdr={cn: _header_at(sch, cn, x["at"]) for cn, x in (sch.get("idle") or {}).items()})
+    return render_section(HERE, r=sch, c=spec.conditions, chk=spec.checks, faults=results.get("faults") or {},
+                          hdr={cn: _header_at(sch, cn, x["at"]) for cn, x in (sch.get("idle") or {}).items()})

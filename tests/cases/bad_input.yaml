@@ -127,6 +127,32 @@
   at: "rowz:"
   cause: "unknown top-level field 'rowz'"
 
+# ---- otp16's checks, read by its benches: said before the first run ----
+- id: otp16_pattern_corner_unknown
+  file: blocks/otp16/spec.yaml
+  replace: ["cases: [[ss_wcs, -20, 1.08]", "cases: [[ss_xyz, -20, 1.08]"]
+  argv: [sim, otp16, --mode, ci]
+  at: "cases: [[ss_xyz"
+  cause: "unknown corner 'ss_xyz'"
+- id: otp16_window_inverted
+  file: blocks/otp16/spec.yaml
+  replace: ["    blown_min: 5000.0\n", "    blown_min: 150.0\n"]
+  argv: [sim, otp16, --mode, ci]
+  at: "  window:"
+  cause: "the window's intact_max must lie below its blown_min"
+- id: otp16_strobe_past_the_cycle
+  file: blocks/otp16/spec.yaml
+  replace: ["    t_sc: 4.0e-9 ", "    t_sc: 14.0e-9 "]
+  argv: [sim, otp16, --mode, ci]
+  at: "t_cycle: 20.0e-9"
+  cause: "timing: strobe and clock must be low again before the fuse states move"
+- id: otp16_worst_corner_missing
+  file: blocks/otp16/spec.yaml
+  replace: ["    worst_corner: ss_wcs\n", "    worst_cornr: ss_wcs\n"]
+  argv: [sim, otp16, --mode, ci]
+  at: "  mc:"
+  cause: "unknown corner None"
+
 # ---- Monte Carlo count: a sigma needs two samples ----
 - id: mc_count_zero
   file: blocks/tsense_fe/spec.yaml
