@@ -35,12 +35,13 @@ def model_lines(kit, corner, run_dir: Path | None = None, hv: bool = False) -> s
     if corner.library is not None:
         if run_dir is None:
             raise AvocetError(f"corner set '{corner.name}' loads a project library: it needs a run folder")
-        lib = kit.write_library(corner, run_dir, hv)
-        secs = (corner.mos, corner.res, corner.cap) + ((corner.mos_hv,) if hv else ())
-        return "\n".join(f".lib {lib} {sec}" for sec in secs)
+        if hv:
+            raise AvocetError(f"corner set '{corner.name}' loads a project library without thick-oxide devices")
+        lib = kit.write_library(corner, run_dir)
+        return "\n".join(f".lib {lib} {sec}" for sec in (corner.mos, corner.res, corner.cap))
     m = kit.models
     return "\n".join([
         f".lib {m}/cornerMOSlv.lib {corner.mos}",
         f".lib {m}/cornerRES.lib {corner.res}",
         f".lib {m}/cornerCAP.lib {corner.cap}",
-    ] + ([f".lib {m}/cornerMOShv.lib {corner.mos_hv}"] if hv else []))
+    ] + ([f".lib {m}/cornerMOShv.lib {corner.mos}"] if hv else []))

@@ -175,7 +175,7 @@ def test_otp16_read_deck_loads_each_library_once_at_its_corner(otp):
     hv = _kit_sections(kit.models / "cornerMOShv.lib")
     for cn in c["corners"]:
         cs = kit.corner(cn)
-        assert cs.mos_hv == cs.mos and cs.mos_hv in hv, cn
+        assert cs.mos in hv, cn
         job = flow.read_job(kit, spec, dut, tmp, f"rd_{cn}", cs, c["temp_nom"], c["vdd"], flow.corner_reads(spec),
                             OTP_RES)
         decks = [job.deck] + list(job.fallbacks)
@@ -339,3 +339,22 @@ def test_otp16_monte_carlo_populations_seeds_and_count(otp, otp_plan, pop, seed_
 def test_otp16_one_thread_per_run(otp_plan):
     for n, t in otp_plan.items():
         assert "set num_threads=1" in t, n
+
+
+def test_mismatch_around_every_corner_loads_sections_the_kit_has():
+    """Kit.mismatch_at: each library's own _mismatch section of the corner's MOS, RES and CAP sections
+    (thick-oxide devices too); a name outside the kit is one error naming the known corners."""
+    from avocet import bench
+    from avocet.errors import AvocetError
+    kit = get_kit("ihp-sg13g2")
+    have = {f: _kit_sections(kit.models / f"{f}.lib") for f in ("cornerMOSlv", "cornerRES", "cornerCAP", "cornerMOShv")}
+    for cn, c in kit.corners.items():
+        mm = kit.corner(f"mm_{cn}")
+        assert (mm.mos, mm.res, mm.cap) == (f"{c.mos}_mismatch", f"{c.res}_mismatch", f"{c.cap}_mismatch")
+        libs = _libs(bench.model_lines(kit, mm, hv=True))
+        assert [l for l, _ in libs] == ["cornerMOSlv", "cornerRES", "cornerCAP", "cornerMOShv"]
+        assert all(sec in have[lib] for lib, sec in libs), (cn, libs)
+    with pytest.raises(AvocetError, match="unknown corner 'mm_xx_typ'"):
+        kit.corner("mm_xx_typ")
+    with pytest.raises(AvocetError, match="without thick-oxide devices"):
+        bench.model_lines(kit, kit.corner("mc_joint"), Path("."), hv=True)

@@ -68,25 +68,30 @@ of R_trip / {{ "%.0f"|format(w.intact_max) }} ohm and {{ "%.0f"|format(w.blown_m
 {% if r.mc is defined %}
 ## Monte Carlo
 
-At typical, {{ c.temp_nom }} C, {{ c.vdd }} V, one population of local mismatch and one of global process: each sample
-reads the word at the window's edges three times (misreads counted bit by bit), then steps its fuses
-through the trip ramp from {{ chk.trip.mc_ratio[0] }} to {{ chk.trip.mc_ratio[1] }} in steps of {{ chk.trip.mc_ratio[2] }}. Trip ratios are to the typical reference ({{ "%.0f"|format(r.mc.r_ref) }} ohm).
+At {{ c.temp_nom }} C, {{ c.vdd }} V, three populations: global process at typical, local mismatch at typical and
+local mismatch around {{ chk.mc.worst_corner }} (the kit's mismatch sections of that corner). Each sample reads the
+word at the window's edges three times (misreads counted bit by bit), then steps its fuses through the trip
+ramp from {{ chk.trip.mc_ratio[0] }} to {{ chk.trip.mc_ratio[1] }} in steps of {{ chk.trip.mc_ratio[2] }}. Trip ratios are to the reference of the population's corner.
 
-| Population | Samples | Seeds | Misread bits | Trip ratio mean | Sigma | Min..max | Bits outside the ramp |
-|---|---|---|---|---|---|---|---|
+| Population | Corner | Samples | Seeds | Misread bits | Trip ratio mean | Sigma | Min..max | Bits outside the ramp |
+|---|---|---|---|---|---|---|---|---|
 {%- for pop, p in r.mc.populations.items() %}
-| {{ pop }} | {{ p.samples }} | {{ p.seed0 }}..{{ p.seed0 + p.samples - 1 }} | {{ p.misreads }} | {{ "%.3f"|format(p.mean) }} | {{ "%.3f"|format(p.sigma) }} | {{ "%.3f"|format(p.min) }}..{{ "%.3f"|format(p.max) }} | {{ p.outside_ramp }} |
+| {{ pop }} | {{ p.corner }} | {{ p.samples }} | {{ p.seed0 }}..{{ p.seed0 + p.samples - 1 }} | {{ p.misreads }} | {{ "%.3f"|format(p.mean) }} | {{ "%.3f"|format(p.sigma) }} | {{ "%.3f"|format(p.min) }}..{{ "%.3f"|format(p.max) }} | {{ p.outside_ramp }} |
 {%- endfor %}
 
-{% set cb = r.mc.combined %}{% set outside = r.mc.populations.values()|map(attribute="outside_ramp")|sum -%}
-Combined, the populations' variances added (a die's process and its devices' mismatch are independent):
-{% if cb.sigma < 1e30 -%}
-mean {{ "%.3f"|format(cb.mean) }}, sigma {{ "%.3f"|format(cb.sigma) }}, 3 sigma {{ "%.3f"|format(cb.three_sigma) }} of R_ref; the trip lies between {{ "%.3f"|format(cb.lo) }} and
-{{ "%.3f"|format(cb.hi) }} x R_ref ({{ "%.0f"|format(cb.lo * r.mc.r_ref) }} to {{ "%.0f"|format(cb.hi * r.mc.r_ref) }} ohm), a window margin of {{ "%.2f"|format(cb.margin) }}.
-{%- else -%}
-unbounded, since {{ outside }} bit trips fell outside the ramp ({% for pop, p in r.mc.populations.items() if p.outside_ramp %}{{ pop }}: {{ p.outside_ramp }} of {{ p.samples * 16 }}{{ ", " if not loop.last }}{% endfor %})
-and such a trip has no finite ratio.
+The global population combined with each local one, means added once and variances added (a die's
+process and its devices' mismatch are independent); the wider is the trip_spread figure:
+
+| Local mismatch at | Mean | Sigma | 3 sigma | Trip range (x R_ref) | Window margin |
+|---|---|---|---|---|---|
+{%- for at, cb in r.mc.by_corner.items() %}
+{%- if cb.sigma < 1e30 %}
+| {{ at }}{{ " (the figure)" if at == r.mc.combined_at }} | {{ "%.3f"|format(cb.mean) }} | {{ "%.3f"|format(cb.sigma) }} | {{ "%.3f"|format(cb.three_sigma) }} | {{ "%.3f"|format(cb.lo) }}..{{ "%.3f"|format(cb.hi) }} | {{ "%.2f"|format(cb.margin) }} |
+{%- else %}
+| {{ at }}{{ " (the figure)" if at == r.mc.combined_at }} | - | unbounded: a trip fell outside the ramp | - | - | 0 |
 {%- endif %}
+{%- endfor %}
+
 Misread bits at the window's edges, all samples: {{ r.mc.misreads }}.
 {% endif %}
 ## Pattern test

@@ -674,15 +674,14 @@ def report_lines(spec, res: dict) -> list[str]:
                        f"{p['misreads']} misread bits at the window's edges, trip ratio mean {p['mean']:.3f} sigma "
                        f"{p['sigma']:.3f}, {p['min']:.3f}..{p['max']:.3f}"
                        + (f", {p['outside_ramp']} bits outside the ramp" if p["outside_ramp"] else ""))
-        cb = mc["combined"]
-        if math.isfinite(cb["sigma"]):
-            out.append(f"Monte Carlo combined: {mc['misreads']} misread bits; trip 3-sigma {cb['three_sigma']:.3f} R_ref "
-                       f"(mean {cb['mean']:.3f}, {cb['lo']:.3f}..{cb['hi']:.3f} x {mc['r_ref']:.0f} ohm), "
-                       f"window margin {cb['margin']:.2f}x")
-        else:
-            n = sum(p["outside_ramp"] for p in mc["populations"].values())
-            out.append(f"Monte Carlo combined: {mc['misreads']} misread bits; trip spread unbounded "
-                       f"({n} bit trips outside the ramp)")
+        for at, cb in mc["by_corner"].items():
+            tag = f"global + local at {at}" + (" (the figure)" if at == mc["combined_at"] else "")
+            if math.isfinite(cb["sigma"]):
+                out.append(f"Monte Carlo {tag}: trip 3-sigma {cb['three_sigma']:.3f} R_ref (mean {cb['mean']:.3f}, "
+                           f"{cb['lo']:.3f}..{cb['hi']:.3f} of R_ref), window margin {cb['margin']:.2f}x")
+            else:
+                out.append(f"Monte Carlo {tag}: trip spread unbounded (a bit's trip outside the ramp)")
+        out.append(f"Monte Carlo misread bits at the window's edges, every population: {mc['misreads']}")
     for name, p in (sch.get("pattern") or {}).items():
         wrong = [x["pattern"] for x in p["reads"] if not x["ok"]]
         out.append(f"pattern {p['corner']} {p['temp']} C {p['vdd']:.2f} V: "

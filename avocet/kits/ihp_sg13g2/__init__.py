@@ -18,13 +18,6 @@ class CornerSet:
     cap: str
     why: str = ""
     library: str | None = None
-    # section of cornerMOShv (thick-oxide devices) loaded by blocks that use them; None: the
-    # MOS section's own name, which cornerMOShv shares with cornerMOSlv
-    hv: str | None = None
-
-    @property
-    def mos_hv(self) -> str:
-        return self.hv or self.mos
 
 
 MOS = {"tt": "typical", "ff": "fast nMOS, fast pMOS", "ss": "slow nMOS, slow pMOS",
@@ -62,12 +55,10 @@ MC_CORNERS = {
                            "global process spread, no mismatch"),
     "mc_joint": CornerSet("mc_joint", "mos_tt_joint", "res_typ_joint", "cap_typ_joint",
                           "global process and local mismatch drawn together (witness)",
-                          library="joint_mc.lib", hv="moshv_tt_joint"),
+                          library="joint_mc.lib"),
 }
 MISMATCH_AT = "mm_"      # corner-set name prefix: local mismatch around a process corner (Kit.mismatch_at)
 JOINT_SOURCES = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
-# the thick-oxide devices' library, derived the same way for blocks that use them
-JOINT_HV = ("cornerMOShv.lib", "mos_tt", "moshv_tt_joint")
 
 
 def _sections(path: Path) -> dict:
@@ -86,7 +77,7 @@ def _sections(path: Path) -> dict:
     return out
 
 
-def joint_library_text(models: Path, hv: bool = False) -> str:
+def joint_library_text(models: Path) -> str:
     """A library with `<base>_joint` sections: the kit's `_stat` section (global draw)
     with its plain model include swapped for the `_mismatch` section's includes.
 
@@ -95,8 +86,7 @@ def joint_library_text(models: Path, hv: bool = False) -> str:
     """
     from avocet.errors import AvocetError
     out = ["* Avocet: global + local Monte Carlo in one draw, derived from the kit's corner libraries"]
-    sources = [(f, b, f"{b}_joint") for f, b in JOINT_SOURCES] + ([JOINT_HV] if hv else [])
-    for fname, base, joint in sources:
+    for fname, base in JOINT_SOURCES:
         path = models / fname
         if not path.is_file():
             raise AvocetError("nokit: kit corner library missing", path)
@@ -112,12 +102,12 @@ def joint_library_text(models: Path, hv: bool = False) -> str:
         if len(stat) == len(sec[f"{base}_stat"]) or not mm:
             raise AvocetError(f"section {base}_stat does not include {base}'s model file: "
                               f"the joint Monte Carlo library cannot be derived", path)
-        out.append(f".LIB {joint}")
+        out.append(f".LIB {base}_joint")
         for l in stat + mm:
             if l.lower().startswith(".include"):
                 l = f".include {models / l.split()[1]}"
             out.append("  " + l)
-        out.append(f".ENDL {joint}")
+        out.append(f".ENDL {base}_joint")
     return "\n".join(out) + "\n"
 
 
@@ -184,12 +174,12 @@ class Kit:
         return CornerSet(MISMATCH_AT + name, f"{c.mos}_mismatch", f"{c.res}_mismatch", f"{c.cap}_mismatch",
                          f"local mismatch at {name} ({c.why})")
 
-    def write_library(self, corner: CornerSet, run_dir: Path, hv: bool = False) -> Path | None:
+    def write_library(self, corner: CornerSet, run_dir: Path) -> Path | None:
         """Write the project library a corner set loads from into its run folder (None: the kit's)."""
         if corner.library is None:
             return None
         from avocet.project import make_dir, write_text
-        return write_text(make_dir(Path(run_dir)) / corner.library, joint_library_text(self.models, hv))
+        return write_text(make_dir(Path(run_dir)) / corner.library, joint_library_text(self.models))
 
 
 def make_kit(root: Path) -> Kit:

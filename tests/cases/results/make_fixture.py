@@ -75,13 +75,24 @@ def dsm1(build: Path) -> None:
     (HERE / "dsm1.json").write_text(json.dumps(out, indent=1) + "\n")
 
 
+OTP_KEEP = ("tt", "ff_bcs", "ss_wcs")
+
+
 def otp16(build: Path) -> None:
-    """otp16's previous sign-off for the sandbox: every row measured and passing."""
+    """otp16's previous sign-off for the sandbox: every row measured and passing, its per-corner
+    tables trimmed to three corners (the figures are the whole sign-off's)."""
     data = json.loads((build / "results.json").read_text())
-    figs = data["schematic"]["figures"]
+    sch = data["schematic"]
+    figs = sch["figures"]
+    assert all(r in figs for r in ("bits_correct", "idle_leak", "trip_spread")), "a whole otp16 sign-off"
     assert figs["bits_correct"] is True and figs["pattern_test"] is True, "a passing otp16 sign-off"
-    out = {"_about": "A passing sign-off of otp16 (CI corners): the previous results the sandbox seeds. "
-                     "Remade by make_fixture.py otp16.", **data}
+    for key in ("corners", "res", "idle", "header", "idle_witness"):
+        sch[key] = {k: v for k, v in sch[key].items() if k in OTP_KEEP}
+    for key in ("reads", "trips"):
+        sch[key] = {k: v for k, v in sch[key].items() if v["corner"] in OTP_KEEP}
+    out = {"_about": f"A passing sign-off of otp16 ({data.get('mode')} mode), its per-corner tables trimmed to "
+                     f"{', '.join(OTP_KEEP)}: the previous results the sandbox seeds. Remade by make_fixture.py otp16.",
+           **data}
     (HERE / "otp16.json").write_text(json.dumps(out, indent=1) + "\n")
 
 
