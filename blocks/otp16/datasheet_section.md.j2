@@ -73,20 +73,21 @@ local mismatch around {{ chk.mc.worst_corner }} (the kit's mismatch sections of 
 word at the window's edges three times (misreads counted bit by bit), then steps its fuses through the trip
 ramp from {{ chk.trip.mc_ratio[0] }} to {{ chk.trip.mc_ratio[1] }} in steps of {{ chk.trip.mc_ratio[2] }}. Trip ratios are to the reference of the population's corner.
 
-| Population | Corner | Samples | Seeds | Misread bits | Trip ratio mean | Sigma | Min..max | Bits outside the ramp |
-|---|---|---|---|---|---|---|---|---|
+| Population | Corner | Samples | Seeds | Misread bits | Edge yield (95 % CP lower bound) | Trip ratio mean (nominal) | Sigma (95 % UCB) | Min..max | Bits outside the ramp |
+|---|---|---|---|---|---|---|---|---|---|
 {%- for pop, p in r.mc.populations.items() %}
-| {{ pop }} | {{ p.corner }} | {{ p.samples }} | {{ p.seed0 }}..{{ p.seed0 + p.samples - 1 }} | {{ p.misreads }} | {{ "%.3f"|format(p.mean) }} | {{ "%.3f"|format(p.sigma) }} | {{ "%.3f"|format(p.min) }}..{{ "%.3f"|format(p.max) }} | {{ p.outside_ramp }} |
+| {{ pop }} | {{ p.corner }} | {{ p.samples }} | {{ p.seed0 }}..{{ p.seed0 + p.samples - 1 }} | {{ p.misreads }} | {{ "%.3f"|format(p.edge_yield_lcb * 100) }} % | {{ "%.3f"|format(p.mean) }} ({{ "%.3f"|format(p.nominal) }}) | {{ "%.3f"|format(p.sigma) }} ({{ "%.3f"|format(p.sigma_ucb) }}) | {{ "%.3f"|format(p.min) }}..{{ "%.3f"|format(p.max) }} | {{ p.outside_ramp }} |
 {%- endfor %}
 
-The global population combined with each local one, means added once and variances added (a die's
-process and its devices' mismatch are independent); the wider is the trip_spread figure:
+The global population combined with each local one, its shift from typical's nominal trip added once
+and the variances added (a die's process and its devices' mismatch are independent); the wider is the
+trip_spread figure. The upper bounds count samples, not bits (a global draw moves a die's bits together).
 
-| Local mismatch at | Mean | Sigma | 3 sigma | Trip range (x R_ref) | Window margin |
+| Local mismatch at | Mean | Sigma | 3 sigma (95 % UCB) | Trip range (x R_ref) | Window margin |
 |---|---|---|---|---|---|
 {%- for at, cb in r.mc.by_corner.items() %}
 {%- if cb.sigma < 1e30 %}
-| {{ at }}{{ " (the figure)" if at == r.mc.combined_at }} | {{ "%.3f"|format(cb.mean) }} | {{ "%.3f"|format(cb.sigma) }} | {{ "%.3f"|format(cb.three_sigma) }} | {{ "%.3f"|format(cb.lo) }}..{{ "%.3f"|format(cb.hi) }} | {{ "%.2f"|format(cb.margin) }} |
+| {{ at }}{{ " (the figure)" if at == r.mc.combined_at }} | {{ "%.3f"|format(cb.mean) }} | {{ "%.3f"|format(cb.sigma) }} | {{ "%.3f"|format(cb.three_sigma) }} ({{ "%.3f"|format(cb.three_sigma_ucb) }}) | {{ "%.3f"|format(cb.lo) }}..{{ "%.3f"|format(cb.hi) }} | {{ "%.2f"|format(cb.margin) }} |
 {%- else %}
 | {{ at }}{{ " (the figure)" if at == r.mc.combined_at }} | - | unbounded: a trip fell outside the ramp | - | - | 0 |
 {%- endif %}

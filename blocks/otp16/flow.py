@@ -51,13 +51,13 @@ def check_spec(kit, spec) -> None:
         if not ok:
             raise AvocetError(cause, spec.path, spec.line("checks", *path))
 
-    def number(*path, positive=True):
+    def number(*path):
         v = chk
         for k in path:
             need(isinstance(v, dict) and k in v, f"'{'.'.join(map(str, path))}' missing from checks", *path[:-1])
             v = v[k]
-        need(isinstance(v, (int, float)) and not isinstance(v, bool) and (v > 0 or not positive) and math.isfinite(v),
-             f"'{'.'.join(map(str, path))}' must be a number{' > 0' if positive else ''}, not {v!r}", *path)
+        need(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 and math.isfinite(v),
+             f"'{'.'.join(map(str, path))}' must be a number > 0, not {v!r}", *path)
         return v
 
     def corner(name, *path):
@@ -86,7 +86,12 @@ def check_spec(kit, spec) -> None:
          and mc[0] < 1 < mc[1] and mc[2] > 0, f"trip.mc_ratio must be [low < 1, high > 1, step > 0], not {mc!r}",
          "trip", "mc_ratio")
     number("trip", "tol")
-    corner(chk.get("mc", {}).get("worst_corner"), "mc", "worst_corner")
+    worst = chk.get("mc", {}).get("worst_corner")
+    corner(worst, "mc", "worst_corner")
+    c = spec.conditions
+    # its Monte Carlo is combined around the corner's own trip, which the corner benches measure
+    need(all(x in c.get(k, []) for x in (worst, "tt") for k in ("corners", "corners_full")),
+         f"mc.worst_corner {worst} and tt must be among both corners and corners_full", "mc", "worst_corner")
     cases = chk.get("pattern", {}).get("cases")
     need(isinstance(cases, list) and cases, "pattern.cases must list [corner, temperature, supply]", "pattern")
     for i, case in enumerate(cases):
@@ -510,7 +515,9 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
     at["stb_clk_spacing"] = {"corner": sp["corner"], "temp": sp["temp"], "vdd": sp["vdd"]}
     mc_table = []
     if mc_samples:
-        out["mc"], mc_table = measure_mc(kit, spec, run_root, mc_samples, out["res"])
+        nominal = {x["corner"]: float(np.mean(list(x["ratios"].values()))) for x in out["trips"].values()
+                   if x["temp"] == c["temp_nom"]}
+        out["mc"], mc_table = measure_mc(kit, spec, run_root, mc_samples, out["res"], nominal)
         fig["mc_misreads"] = out["mc"]["misreads"]
         fig["trip_spread"] = out["mc"]["combined"]["three_sigma"]
         at["mc_misreads"] = {"population": "global + local", "temp": c["temp_nom"], "vdd": c["vdd"]}
@@ -523,11 +530,12 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
     return out
 
 
-def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict) -> dict:
+def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict, nominal: dict) -> dict:
     """Misreads at the window's edges and the trip ratio (to the reference of the population's corner) of
     every bit of every sample, per population; the global population combines with each local one (at
-    typical, and around the worst corner) and the wider of the two is the figure. Returns the summary
-    and the per-bit table (one row a bit a sample)."""
+    typical, and around the worst corner) and the wider of the two is the figure. nominal: the trip
+    ratio without variation at each corner (the corner trips at temp_nom). Returns the summary and the
+    per-bit table (one row a bit a sample)."""
     rows, pops = [], {}
     reads = mc_reads(spec)
     n_edge = 3
@@ -544,11 +552,15 @@ def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict) -> dict:
                              "edge_misreads": bad})
         a = np.array(ratios)
         finite = np.isfinite(a) & (a > 0)
+        n_read = mc_samples * NB * n_edge
         # a trip outside the ramp has no value: the population's spread is then unbounded
+        sigma = float(a[finite].std(ddof=1)) if finite.all() else math.inf
         pops[pop] = {"samples": mc_samples, "seed0": seed0, "misreads": misreads, "corner": at, "set": cn,
-                     "r_ref": res[at][spec.conditions["temp_nom"]]["r_ref"],
-                     "mean": float(a[finite].mean()) if finite.any() else math.nan,
-                     "sigma": float(a[finite].std(ddof=1)) if finite.all() else math.inf,
+                     "r_ref": res[at][spec.conditions["temp_nom"]]["r_ref"], "nominal": nominal[at],
+                     "mean": float(a[finite].mean()) if finite.any() else math.nan, "sigma": sigma,
+                     # the bound counts samples, not bits: a global draw moves a die's sixteen bits together
+                     "sigma_ucb": yieldstats.sigma_upper(sigma, mc_samples) if math.isfinite(sigma) else math.inf,
+                     "edge_yield_lcb": yieldstats.clopper_pearson_lower(n_read - misreads, n_read),
                      "min": float(a.min()), "max": float(a.max()), "outside_ramp": int((~finite).sum())}
     worst = spec.checks["mc"]["worst_corner"]
     comb = {"tt": combine(spec, pops["global"], pops["local"]),
@@ -560,13 +572,15 @@ def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict) -> dict:
 
 
 def combine(spec, glob: dict, local: dict) -> dict:
-    """Global process and local mismatch of one die: means add once, variances add. The margin is
-    the window's to the 3-sigma trip, in ohms of the population's own reference."""
-    sig = math.sqrt(glob["sigma"] ** 2 + local["sigma"] ** 2)
-    mean = glob["mean"] + local["mean"] - 1
+    """Global process (at typical) and local mismatch (around its corner) of one die: the global
+    population's shift from typical's nominal trip is added once, the variances add. The margin is the
+    window's to the 3-sigma trip, in ohms of the local population's reference."""
+    mean, sig = (float(x) for x in yieldstats.combine(glob["mean"], glob["sigma"], local["mean"], local["sigma"],
+                                                      glob["nominal"]))
+    ucb = math.sqrt(glob["sigma_ucb"] ** 2 + local["sigma_ucb"] ** 2)
     lo, hi = mean - 3 * sig, mean + 3 * sig
     r_ref = local["r_ref"]
-    return {"mean": mean, "sigma": sig, "three_sigma": 3 * sig, "lo": lo, "hi": hi,
+    return {"mean": mean, "sigma": sig, "three_sigma": 3 * sig, "three_sigma_ucb": 3 * ucb, "lo": lo, "hi": hi,
             "margin": min(margin(spec, lo * r_ref), margin(spec, hi * r_ref)) if math.isfinite(sig) else 0.0}
 
 
@@ -673,12 +687,14 @@ def report_lines(spec, res: dict) -> list[str]:
             out.append(f"Monte Carlo {pop} ({p['samples']} samples, seeds {p['seed0']}..{p['seed0'] + p['samples'] - 1}): "
                        f"{p['misreads']} misread bits at the window's edges, trip ratio mean {p['mean']:.3f} sigma "
                        f"{p['sigma']:.3f}, {p['min']:.3f}..{p['max']:.3f}"
-                       + (f", {p['outside_ramp']} bits outside the ramp" if p["outside_ramp"] else ""))
+                       + (f", {p['outside_ramp']} bits outside the ramp" if p["outside_ramp"] else "")
+                       + f"; bits read right at the edges: yield >= {p['edge_yield_lcb'] * 100:.2f} % (95 % CP)")
         for at, cb in mc["by_corner"].items():
             tag = f"global + local at {at}" + (" (the figure)" if at == mc["combined_at"] else "")
             if math.isfinite(cb["sigma"]):
-                out.append(f"Monte Carlo {tag}: trip 3-sigma {cb['three_sigma']:.3f} R_ref (mean {cb['mean']:.3f}, "
-                           f"{cb['lo']:.3f}..{cb['hi']:.3f} of R_ref), window margin {cb['margin']:.2f}x")
+                out.append(f"Monte Carlo {tag}: trip 3-sigma {cb['three_sigma']:.3f} R_ref (95 % UCB "
+                           f"{cb['three_sigma_ucb']:.3f}; mean {cb['mean']:.3f}, {cb['lo']:.3f}..{cb['hi']:.3f} of R_ref), "
+                           f"window margin {cb['margin']:.2f}x")
             else:
                 out.append(f"Monte Carlo {tag}: trip spread unbounded (a bit's trip outside the ramp)")
         out.append(f"Monte Carlo misread bits at the window's edges, every population: {mc['misreads']}")
