@@ -55,9 +55,11 @@ Misread:
 
 ## Trip point
 
-Every fuse is stepped together through ratio x R_ref, {{ chk.trip.ratio_lo }} to {{ chk.trip.ratio_hi }} in steps of {{ chk.trip.ratio_step }}, at {{ c.vdd }} V; a bit's trip
-ratio is the geometric middle of the last ratio read intact and the first read blown (0 or inf: outside the
-ramp). Witness: every bit's trip within {{ "%.0f"|format(chk.trip.tol * 100) }} % of the reference it compares with. Margin: the smaller
+Each bit's trip is found by successive approximation at {{ c.vdd }} V: its fuse's total resistance is set
+to x R_ref (the reference's own value there), x first the middle of {{ chk.trip.sar_range[0] }}..{{ chk.trip.sar_range[1] }}, then a step down after
+a blown read or up after an intact one, halved each time, {{ chk.trip.sar_reads }} reads in all; the trip ratio is the last
+interval's middle (0 or inf: every read one way, the trip outside the
+range). Witness: every bit's trip within {{ "%.0f"|format(chk.trip.tol * 100) }} % of the reference it compares with. Margin: the smaller
 of R_trip / {{ "%.0f"|format(w.intact_max) }} ohm and {{ "%.0f"|format(w.blown_min) }} ohm / R_trip, worst bit.
 
 | Corner | T (C) | R_ref (ohm) | Trip ratio min..max | R_trip min..max (ohm) | Margin (x) | Witness |
@@ -68,12 +70,12 @@ of R_trip / {{ "%.0f"|format(w.intact_max) }} ohm and {{ "%.0f"|format(w.blown_m
 {% if r.mc is defined %}
 ## Monte Carlo
 
-At {{ c.temp_nom }} C, {{ c.vdd }} V, three populations: global process at typical, local mismatch at typical and
-local mismatch around {{ chk.mc.worst_corner }} (the kit's mismatch sections of that corner). Each sample reads the
-word at the window's edges three times (misreads counted bit by bit), then steps its fuses through the trip
-ramp from {{ chk.trip.mc_ratio[0] }} to {{ chk.trip.mc_ratio[1] }} in steps of {{ chk.trip.mc_ratio[2] }}. Trip ratios are to the reference of the population's corner.
+At {{ c.temp_nom }} C, {{ c.vdd }} V: global process and local mismatch at typical and, in the full sign-off, local
+mismatch around {{ chk.mc.worst_corner }} too (the kit's mismatch sections of that corner). Each sample reads the word at the
+window's edges twice (from the reset ~W, then W: every bit in both states, misreads counted bit by bit),
+then searches each bit's trip as above. Trip ratios are to the reference of the population's corner.
 
-| Population | Corner | Samples | Seeds | Misread bits | Edge yield (95 % CP lower bound) | Trip ratio mean (nominal) | Sigma (95 % UCB) | Min..max | Bits outside the ramp |
+| Population | Corner | Samples | Seeds | Misread bits | Edge yield (95 % CP lower bound) | Trip ratio mean (nominal) | Sigma (95 % UCB) | Min..max | Bits outside the range |
 |---|---|---|---|---|---|---|---|---|---|
 {%- for pop, p in r.mc.populations.items() %}
 | {{ pop }} | {{ p.corner }} | {{ p.samples }} | {{ p.seed0 }}..{{ p.seed0 + p.samples - 1 }} | {{ p.misreads }} | {{ "%.3f"|format(p.edge_yield_lcb * 100) }} % | {{ "%.3f"|format(p.mean) }} ({{ "%.3f"|format(p.nominal) }}) | {{ "%.3f"|format(p.sigma) }} ({{ "%.3f"|format(p.sigma_ucb) }}) | {{ "%.3f"|format(p.min) }}..{{ "%.3f"|format(p.max) }} | {{ p.outside_ramp }} |
@@ -89,7 +91,7 @@ trip_spread figure. The upper bounds count samples, not bits (a global draw move
 {%- if cb.sigma < 1e30 %}
 | {{ at }}{{ " (the figure)" if at == r.mc.combined_at }} | {{ "%.3f"|format(cb.mean) }} | {{ "%.3f"|format(cb.sigma) }} | {{ "%.3f"|format(cb.three_sigma) }} ({{ "%.3f"|format(cb.three_sigma_ucb) }}) | {{ "%.3f"|format(cb.lo) }}..{{ "%.3f"|format(cb.hi) }} | {{ "%.2f"|format(cb.margin) }} |
 {%- else %}
-| {{ at }}{{ " (the figure)" if at == r.mc.combined_at }} | - | unbounded: a trip fell outside the ramp | - | - | 0 |
+| {{ at }}{{ " (the figure)" if at == r.mc.combined_at }} | - | unbounded: a trip fell outside the search's range | - | - | 0 |
 {%- endif %}
 {%- endfor %}
 
@@ -140,7 +142,7 @@ window's edges; the sense needs the smallest spacing from which every larger one
 ## Planted faults
 
 Each fault is an edit of the block's netlist, run at typical, {{ c.temp_nom }} C, {{ c.vdd }} V through the corner reads and
-the trip ramp; it is caught when the reads go wrong, a trip leaves the reference's tolerance or the window
+the trip search; it is caught when the reads go wrong, a trip leaves the reference's tolerance or the window
 margin falls below its limit.
 
 | Fault | Checks | Caught | Detail |

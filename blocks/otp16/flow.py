@@ -27,12 +27,13 @@ BENCHES = HERE / "benches"
 FUSE_MODEL = HERE / "otp16_fuse.spice"
 NB = 16
 MASK = (1 << NB) - 1
+MC_EDGE_READS = 2
 CONDITIONS = ("vdd", "vdd_range", "temps", "temp_nom", "temp_range", "temp_step", "mc_seed", "mc_seed_global")
 # Time-step settings a read bench is tried with, in order (the kit's PSP models can stall ngspice on a
 # switching edge under one setting and pass it under another); a setting that passes but computes
 # wrongly is caught by the read checks themselves.
 # rshunt (1 Tohm from every node to ground, 1.2 pA at the supply) gives the latch's nodes a DC path
-# while both sides of a near-balanced decision are off: without it the trip ramp's reads stall on a
+# while both sides of a near-balanced decision are off: without it the trip search's reads stall on a
 # singular matrix there.
 STEP_LADDER = (("method=gear rshunt=1e12", 0.5e-9), ("method=gear rshunt=1e12 trtol=3", 0.25e-9),
                ("method=gear rshunt=1e12 maxord=1", 0.1e-9), ("method=gear rshunt=1e12 vntol=1e-5 trtol=1", 0.05e-9))
@@ -79,12 +80,15 @@ def check_spec(kit, spec) -> None:
     need(tm["t_sc"] + max(tm["t_hold"], tm["t_clk"]) + 2 * tm["edge"] < tm["t_cycle"] - tm["state_lead"],
          "timing: strobe and clock must be low again before the fuse states move for the next read",
          "timing", "t_cycle")
-    lo, hi, step = (number("trip", k) for k in ("ratio_lo", "ratio_hi", "ratio_step"))
-    need(lo < 1 < hi, "trip: the ramp must run through the reference (ratio_lo < 1 < ratio_hi)", "trip")
-    mc = chk["trip"].get("mc_ratio")
-    need(isinstance(mc, list) and len(mc) == 3 and all(isinstance(x, (int, float)) for x in mc)
-         and mc[0] < 1 < mc[1] and mc[2] > 0, f"trip.mc_ratio must be [low < 1, high > 1, step > 0], not {mc!r}",
-         "trip", "mc_ratio")
+    rng = chk["trip"].get("sar_range")
+    need(isinstance(rng, list) and len(rng) == 2 and all(isinstance(x, (int, float)) for x in rng)
+         and 0 < rng[0] < 1 < rng[1], f"trip.sar_range must be [low < 1, high > 1] around the reference, not {rng!r}",
+         "trip", "sar_range")
+    n = chk["trip"].get("sar_reads")
+    need(isinstance(n, int) and not isinstance(n, bool) and 2 <= n <= 12, f"trip.sar_reads must be a whole number "
+         f"of reads, 2..12, not {n!r}", "trip", "sar_reads")
+    need(number("timing", "sar_window") + tm["t_sc"] + tm["t_clk"] + 2 * tm["edge"] < tm["t_cycle"] - tm["state_lead"],
+         "timing: the trip search's step must end before the next read's states move", "timing", "sar_window")
     number("trip", "tol")
     worst = chk.get("mc", {}).get("worst_corner")
     corner(worst, "mc", "worst_corner")
@@ -116,10 +120,10 @@ def check_spec(kit, spec) -> None:
 class Read:
     """One read: the word the fuses hold (bit k = 1: fuse k blown) and how they hold it:
     'edge' (intact at the window's highest resistance, blown at its lowest), 'nominal' (an intact
-    link, an open one) or a ratio to the reference (the trip ramp: every fuse at ratio x R_ref)."""
-    word: int
+    link, an open one) or 'sar' (a step of the trip search: each fuse at its own ratio to the
+    reference, set by the bench from the bit's earlier reads; the word is what the bits read)."""
+    word: int | None
     kind: str = "edge"
-    ratio: float = 1.0
 
 
 def pwl(points) -> str:
@@ -153,15 +157,62 @@ def schedule(spec, reads, gap, vdd: float, t_sc: float | None = None) -> dict:
         stb += [(s, 0), (s + e, vdd)] + [(x, vdd) for x in pins] + [(hi, vdd), (hi + e, 0)]
         clk += [(s + tm["t_sc"], 0), (s + tm["t_sc"] + e, vdd), (s + tm["t_sc"] + tm["t_clk"], vdd),
                 (s + tm["t_sc"] + tm["t_clk"] + e, 0)]
+    # the fixed states; a trip search's reads keep the last one here and take theirs from the bench
+    fixed = [rd if rd.kind != "sar" else next((x for x in reversed(reads[:i]) if x.kind != "sar"), None)
+             for i, rd in enumerate(reads)]
     states = []
     for k in range(NB):
-        pts = [(0, gap(k, reads[0]))]
+        g = [gap(k, rd) if rd is not None else GAP_NONE for rd in fixed]
+        pts = [(0, g[0])]
         for i in range(1, len(reads)):
             ts = starts[i] - tm["state_lead"]          # the strobe is low: the latch is precharging
-            pts += [(ts - e, gap(k, reads[i - 1])), (ts, gap(k, reads[i]))]
+            pts += [(ts - e, g[i - 1]), (ts, g[i])]
         states.append(pwl(pts))
-    return {"sleep": pwl(sleep), "rst": pwl(rst), "stb": pwl(stb), "clk": pwl(clk), "states": states,
-            "starts": starts, "t_sc": tm["t_sc"], "tstop": starts[-1] + tm["t_cycle"], "t_cycle": tm["t_cycle"]}
+    out = {"sleep": pwl(sleep), "rst": pwl(rst), "stb": pwl(stb), "clk": pwl(clk), "states": states,
+           "starts": starts, "t_sc": tm["t_sc"], "tstop": starts[-1] + tm["t_cycle"], "t_cycle": tm["t_cycle"]}
+    sar = [i for i, rd in enumerate(reads) if rd.kind == "sar"]
+    if sar:
+        out["sar"] = sar_schedule(spec, [starts[i] for i in sar], tm, vdd)
+    return out
+
+
+def sar_steps(spec) -> tuple[float, list[float]]:
+    """The trip search: its first ratio (the middle of checks.trip.sar_range) and the step after each
+    read (a quarter of the range, halved each time), so each read halves the interval the trip is in."""
+    lo, hi = spec.checks["trip"]["sar_range"]
+    n = spec.checks["trip"]["sar_reads"]
+    return (lo + hi) / 2, [(hi - lo) / 4 / 2 ** j for j in range(n)]
+
+
+def sar_schedule(spec, starts, tm, vdd) -> dict:
+    """The bench's search: node x<k> (1 pF) holds bit k's ratio; after each read's clock edge, while
+    the latch precharges, a current source moves it one step down if the bit read blown, up if
+    intact. dx carries the step's rate during its window (its area is the step exactly)."""
+    x0, steps = sar_steps(spec)
+    e, tw = tm["edge"], tm["sar_window"]
+    pts = [(0, 0)]
+    for s, d in zip(starts, steps):
+        t_u = s + tm["t_sc"] + tm["t_clk"] + 2 * e
+        rate = d / (tw - e)
+        pts += [(t_u, 0), (t_u + e, rate), (t_u + tw - e, rate), (t_u + tw, 0)]
+    return {"x0": x0, "dx": pwl(pts), "t0": starts[0] - tm["state_lead"], "q_mid": vdd / 2}
+
+
+def sar_trip(spec, reads_out: list, k: int) -> float:
+    """Bit k's trip ratio from its search: the last interval's middle; a search whose every read went
+    one way ended on an edge of the range: the trip is outside it (0: below, inf: above)."""
+    x, steps = sar_steps(spec)
+    qs = [(r["after"] >> k) & 1 for r in reads_out if r["kind"] == "sar"]
+    if len(qs) != len(steps):
+        raise AvocetError(f"a trip search of {len(steps)} reads found {len(qs)}", spec.path,
+                          spec.line("checks", "trip", "sar_reads"))
+    if all(qs):
+        return 0.0
+    if not any(qs):
+        return math.inf
+    for q, d in zip(qs, steps):
+        x += -d if q else d
+    return x
 
 
 def edge_gaps(spec, res: dict):
@@ -176,8 +227,6 @@ def edge_gaps(spec, res: dict):
             total = w["blown_min"] if blown else w["intact_max"]
         elif rd.kind == "nominal":
             return GAP_OPEN if blown else GAP_NONE
-        elif rd.kind == "ratio":
-            total = rd.ratio * rr
         else:
             raise AvocetError(f"unknown read kind '{rd.kind}'")
         g = total - rl
@@ -208,9 +257,8 @@ def pattern_words() -> list[tuple[str, int]]:
 
 
 def trip_reads(spec) -> list[Read]:
-    t = spec.checks["trip"]
-    n = int(round((t["ratio_hi"] - t["ratio_lo"]) / t["ratio_step"])) + 1
-    return [Read(MASK, "ratio", round(t["ratio_lo"] + i * t["ratio_step"], 6)) for i in range(n)]
+    """The trip search: checks.trip.sar_reads reads, each halving the interval each bit's trip is in."""
+    return [Read(None, "sar")] * spec.checks["trip"]["sar_reads"]
 
 
 # ---------------------------------------------------------------- decks and jobs
@@ -241,11 +289,12 @@ def read_job(kit, spec, dut, run_root: Path, name: str, corner, temp, vdd, reads
              t_sc=None, extra_load: str = "", what: str = "", seed: int | None = None):
     """A read sequence as a job: the first time-step setting, the rest of the ladder as fallbacks."""
     sch = schedule(spec, reads, edge_gaps(spec, res), vdd, t_sc)
+    sar = dict(sch["sar"], r_ref=res["r_ref"], r_link=res["r_link"]) if "sar" in sch else None
     decks = []
     for i, (opts, tmax) in enumerate(STEP_LADDER):
         decks.append(_render(kit, "read.spice.j2", run_root / name, corner, name=f"read{'_retry%d' % i if i else ''}.spice",
                              dut=dut, temp=temp, vdd=vdd, what=what or name, extra_load=extra_load,
-                             step_options=opts, tstep=tmax / 4, tmax=tmax, tstop=sch["tstop"], seed=seed,
+                             step_options=opts, tstep=tmax / 4, tmax=tmax, tstop=sch["tstop"], seed=seed, sar=sar,
                              **{k: sch[k] for k in ("sleep", "rst", "stb", "clk", "states")}))
     return ngspice.Job(name, decks[0], ["read.raw"], fallbacks=decks[1:])
 
@@ -288,36 +337,34 @@ def check_reads(spec, run_dir: Path, reads, vdd: float, t_sc: float | None = Non
         # the decision: the latch nodes a and b a full half supply apart
         dec = [_cross(t, np.abs(raw[f"v(x1.xs{k}.a)"] - raw[f"v(x1.xs{k}.b)"]), vdd / 2, t_stb) - t_stb
                for k in range(NB)]
-        flips = [k for k in range(NB) if ((rd.word ^ prev) >> k) & 1]
+        word = after if rd.kind == "sar" else rd.word      # a search step reads what the bit says
+        flips = [k for k in range(NB) if ((word ^ prev) >> k) & 1]
         c2q = [_cross(t, raw[f"v(q{k})"], vdd / 2, t_clk - tm["edge"]) - t_clk for k in flips]
         w = (t >= s) & (t <= s + tm["t_cycle"])
         energy = float(vdd * np.trapezoid(raw["idd"][w] + raw["ipp"][w], t[w]))
-        out.append({"i": i, "kind": rd.kind, "ratio": rd.ratio, "word": rd.word, "prev": prev,
-                    "before": before, "after": after, "ok": before == prev and after == rd.word,
-                    "bad_bits": [k for k in range(NB) if ((after ^ rd.word) | (before ^ prev)) >> k & 1],
+        out.append({"i": i, "kind": rd.kind, "word": word, "prev": prev,
+                    "before": before, "after": after, "ok": before == prev and after == word,
+                    "bad_bits": [k for k in range(NB) if ((after ^ word) | (before ^ prev)) >> k & 1],
                     "decision": float(max(dec)), "clk_to_q": float(max(c2q)) if c2q else None,
                     "energy": energy})
         prev = after
-    return {"reads": out, "ok": all(r["ok"] for r in out), "vddi_min": float(raw["v(x1.vddi)"][t > sch["starts"][0]].min())}
-
-
-def trip_of(reads_out: list, k: int) -> float:
-    """Fuse k's trip ratio (R_fuse / R_ref where it turns from intact to blown): the geometric middle
-    of the last ratio read intact and the first above it read blown; outside the ramp: inf / 0."""
-    seq = [(r["ratio"], (r["after"] >> k) & 1) for r in reads_out]
-    zeros = [x for x, b in seq if b == 0]
-    if not zeros:
-        return 0.0
-    last0 = max(zeros)
-    ones = [x for x, b in seq if b == 1 and x > last0]
-    if not ones:
-        return math.inf
-    return math.sqrt(last0 * min(ones))
+    res = {"reads": out, "ok": all(r["ok"] for r in out), "vddi_min": float(raw["v(x1.vddi)"][t > sch["starts"][0]].min())}
+    if "sar" in sch:
+        # the bench's search nodes against the search the decisions call for: a bench that stepped
+        # wrongly would report a trip the bits never read
+        x0, steps = sar_steps(spec)
+        for k in range(NB):
+            want = x0 + sum(-d if (r["after"] >> k) & 1 else d for r, d in zip([r for r in out if r["kind"] == "sar"], steps))
+            got = float(raw[f"v(x{k})"][-1])
+            if abs(got - want) > steps[-1] / 4:
+                raise AvocetError(f"the trip search of bit {k} ended at {got:.4f}, its reads call for {want:.4f}",
+                                  Path(run_dir) / "read.raw")
+    return res
 
 
 def trip_witness(spec, trips: dict) -> dict:
     """The trip against the reference it compares with: |R_trip / R_ref - 1| within the latch's
-    offset (checks.trip.tol) for every bit; a bit outside the ramp (0 or inf) fails."""
+    offset (checks.trip.tol) for every bit; a bit outside the search's range (0 or inf) fails."""
     tol = spec.checks["trip"]["tol"]
     bad = {k: r for k, r in trips.items() if not (abs(r - 1) <= tol)}
     return {"tol": tol, "pass": not bad, "bad": bad}
@@ -407,29 +454,31 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners) -> list
     for s in sp["values"]:
         jobs.append(_job_res(kit, spec, dut, run_root, sp["corner"], f"sp_{s * 1e9:.2f}ns", sp["corner"], sp["temp"],
                              sp["vdd"], alternating(chk["word"], "edge"), t_sc=s))
-    for pop, cn, seed0, at in mc_populations(spec):
+    for pop, cn, seed0, at in mc_populations(spec, full_run(spec, corners)):
         for k in range(mc_samples):
             jobs.append(_job_res(kit, spec, dut, run_root, at, f"mc_{pop}_{k:04d}", cn, c["temp_nom"], c["vdd"],
                                  mc_reads(spec), seed=seed0 + k))
     return jobs
 
 
-def mc_populations(spec):
-    """(name, corner set, first seed, the corner its window and ramp are placed at): local mismatch
-    and global process at typical, and local mismatch around the corner the trip spreads most at."""
+def full_run(spec, corners) -> bool:
+    return list(corners) == list(spec.conditions["corners_full"])
+
+
+def mc_populations(spec, full: bool):
+    """(name, corner set, first seed, the corner its window and search are placed at): local mismatch
+    and global process at typical; with the full corner set also local mismatch around the corner the
+    trip spreads most at (its cost would double the short form's Monte Carlo)."""
     c = spec.conditions
     worst = spec.checks["mc"]["worst_corner"]
-    return [("local", "mc", c["mc_seed"], "tt"), ("global", "mc_global", c["mc_seed_global"], "tt"),
-            (f"local_{worst}", f"mm_{worst}", c["mc_seed"], worst)]
+    pops = [("local", "mc", c["mc_seed"], "tt"), ("global", "mc_global", c["mc_seed_global"], "tt")]
+    return pops + ([(f"local_{worst}", f"mm_{worst}", c["mc_seed"], worst)] if full else [])
 
 
 def mc_reads(spec) -> list[Read]:
-    """A Monte Carlo sample: the word at the window's edges (misreads counted), then the trip ramp."""
-    t = spec.checks["trip"]
-    lo, hi, step = t["mc_ratio"]
-    n = int(round((hi - lo) / step)) + 1
-    ramp = [Read(MASK, "ratio", round(lo + i * step, 6)) for i in range(n)]
-    return alternating(spec.checks["word"], "edge") + ramp
+    """A Monte Carlo sample: the word at the window's edges twice (~W from the reset, then W: every bit
+    reads both states, misreads counted), then the trip search."""
+    return alternating(spec.checks["word"], "edge", MC_EDGE_READS) + trip_reads(spec)
 
 
 def simulate(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_internal=True,
@@ -465,7 +514,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
         for t in c["temps"]:
             name = f"trip_{cn}_{t}C"
             r = check_reads(spec, run_root / name, trip_reads(spec), c["vdd"])
-            ratios = {k: trip_of(r["reads"], k) for k in range(NB)}
+            ratios = {k: sar_trip(spec, r["reads"], k) for k in range(NB)}
             rref = out["res"][cn][t]["r_ref"]
             out["trips"][name] = {"corner": cn, "temp": t, "r_ref": rref, "ratios": ratios,
                                   "r_trip": {k: x * rref for k, x in ratios.items()},
@@ -517,7 +566,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
     if mc_samples:
         nominal = {x["corner"]: float(np.mean(list(x["ratios"].values()))) for x in out["trips"].values()
                    if x["temp"] == c["temp_nom"]}
-        out["mc"], mc_table = measure_mc(kit, spec, run_root, mc_samples, out["res"], nominal)
+        out["mc"], mc_table = measure_mc(kit, spec, run_root, mc_samples, out["res"], nominal, full_run(spec, corners))
         fig["mc_misreads"] = out["mc"]["misreads"]
         fig["trip_spread"] = out["mc"]["combined"]["three_sigma"]
         at["mc_misreads"] = {"population": "global + local", "temp": c["temp_nom"], "vdd": c["vdd"]}
@@ -530,7 +579,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
     return out
 
 
-def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict, nominal: dict) -> dict:
+def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict, nominal: dict, full: bool) -> dict:
     """Misreads at the window's edges and the trip ratio (to the reference of the population's corner) of
     every bit of every sample, per population; the global population combines with each local one (at
     typical, and around the worst corner) and the wider of the two is the figure. nominal: the trip
@@ -538,22 +587,21 @@ def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict, nominal: d
     per-bit table (one row a bit a sample)."""
     rows, pops = [], {}
     reads = mc_reads(spec)
-    n_edge = 3
-    for pop, cn, seed0, at in mc_populations(spec):
+    for pop, cn, seed0, at in mc_populations(spec, full):
         ratios, misreads = [], 0
         for k in range(mc_samples):
             r = check_reads(spec, run_root / f"mc_{pop}_{k:04d}", reads, spec.conditions["vdd"])
-            bad = sum(len(x["bad_bits"]) for x in r["reads"][:n_edge])
+            bad = sum(len(x["bad_bits"]) for x in r["reads"][:MC_EDGE_READS])
             misreads += bad
             for b in range(NB):
-                x = trip_of(r["reads"][n_edge:], b)
+                x = sar_trip(spec, r["reads"], b)
                 ratios.append(x)
                 rows.append({"population": pop, "sample": k, "seed": seed0 + k, "bit": b, "trip_ratio": x,
                              "edge_misreads": bad})
         a = np.array(ratios)
         finite = np.isfinite(a) & (a > 0)
-        n_read = mc_samples * NB * n_edge
-        # a trip outside the ramp has no value: the population's spread is then unbounded
+        n_read = mc_samples * NB * MC_EDGE_READS
+        # a trip outside the search's range has no value: the population's spread is then unbounded
         sigma = float(a[finite].std(ddof=1)) if finite.all() else math.inf
         pops[pop] = {"samples": mc_samples, "seed0": seed0, "misreads": misreads, "corner": at, "set": cn,
                      "r_ref": res[at][spec.conditions["temp_nom"]]["r_ref"], "nominal": nominal[at],
@@ -562,9 +610,8 @@ def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict, nominal: d
                      "sigma_ucb": yieldstats.sigma_upper(sigma, mc_samples) if math.isfinite(sigma) else math.inf,
                      "edge_yield_lcb": yieldstats.clopper_pearson_lower(n_read - misreads, n_read),
                      "min": float(a.min()), "max": float(a.max()), "outside_ramp": int((~finite).sum())}
-    worst = spec.checks["mc"]["worst_corner"]
-    comb = {"tt": combine(spec, pops["global"], pops["local"]),
-            worst: combine(spec, pops["global"], pops[f"local_{worst}"])}
+    comb = {at: combine(spec, pops["global"], pops[pop]) for pop, _, _, at in mc_populations(spec, full)
+            if pop.startswith("local")}
     at = max(comb, key=lambda k: comb[k]["three_sigma"])
     return {"populations": pops, "misreads": sum(p["misreads"] for p in pops.values()),
             "combined": comb[at], "combined_at": at, "by_corner": comb,
@@ -612,7 +659,7 @@ def plant(netlist: Path, fault: str, out: Path) -> Path:
 
 
 def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
-    """Every planted fault at typical, 27 C, 1.2 V: the corner reads and the trip ramp, judged by the
+    """Every planted fault at typical, 27 C, 1.2 V: the corner reads and the trip search, judged by the
     read check (bits_correct), the trip witness and the window margin."""
     run_root = Path(run_root).resolve()
     c = spec.conditions
@@ -636,7 +683,7 @@ def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
 def judge_fault(spec, rd: dict, tr: dict, res: dict) -> dict:
     """A fault is caught when the reads go wrong, a trip leaves the reference's tolerance or the
     window margin falls below its limit."""
-    ratios = {k: trip_of(tr["reads"], k) for k in range(NB)}
+    ratios = {k: sar_trip(spec, tr["reads"], k) for k in range(NB)}
     wit = trip_witness(spec, ratios)
     m = min(margin(spec, x * res["r_ref"]) for x in ratios.values())
     lim = spec.row("window_margin").limit
@@ -684,10 +731,10 @@ def report_lines(spec, res: dict) -> list[str]:
     mc = sch.get("mc")
     if mc:
         for pop, p in mc["populations"].items():
-            out.append(f"Monte Carlo {pop} ({p['samples']} samples, seeds {p['seed0']}..{p['seed0'] + p['samples'] - 1}): "
+            out.append(f"Monte Carlo {pop} at {p['corner']} ({p['samples']} samples, seeds {p['seed0']}..{p['seed0'] + p['samples'] - 1}): "
                        f"{p['misreads']} misread bits at the window's edges, trip ratio mean {p['mean']:.3f} sigma "
                        f"{p['sigma']:.3f}, {p['min']:.3f}..{p['max']:.3f}"
-                       + (f", {p['outside_ramp']} bits outside the ramp" if p["outside_ramp"] else "")
+                       + (f", {p['outside_ramp']} bits outside the search's range" if p["outside_ramp"] else "")
                        + f"; bits read right at the edges: yield >= {p['edge_yield_lcb'] * 100:.2f} % (95 % CP)")
         for at, cb in mc["by_corner"].items():
             tag = f"global + local at {at}" + (" (the figure)" if at == mc["combined_at"] else "")
@@ -696,7 +743,7 @@ def report_lines(spec, res: dict) -> list[str]:
                            f"{cb['three_sigma_ucb']:.3f}; mean {cb['mean']:.3f}, {cb['lo']:.3f}..{cb['hi']:.3f} of R_ref), "
                            f"window margin {cb['margin']:.2f}x")
             else:
-                out.append(f"Monte Carlo {tag}: trip spread unbounded (a bit's trip outside the ramp)")
+                out.append(f"Monte Carlo {tag}: trip spread unbounded (a bit's trip outside the search's range)")
         out.append(f"Monte Carlo misread bits at the window's edges, every population: {mc['misreads']}")
     for name, p in (sch.get("pattern") or {}).items():
         wrong = [x["pattern"] for x in p["reads"] if not x["ok"]]

@@ -147,17 +147,20 @@ A read bench is one transient: the read path wakes, is reset, and reads a sequen
 reads the fuses' gaps move to the next word. Each read is right only if q just before its clock edge
 is still the previous word and q after it is the new one, and every read flips every bit, so a stuck
 bit or a flop on the wrong edge cannot pass. The benches: every bit at every corner, -20/27/80 C and
-1.08/1.2/1.32 V at the window's edges and with an intact and an open link; the trip point (every fuse
-stepped through 0.8..1.2 of its reference) against the reference simulated alone; Monte Carlo (global
-process and local mismatch, 40 samples each in CI, 100 in `make mc`) counting misreads at the window's
-edges and the trip's spread; the pattern test (all-1, all-0, both checkerboards, walking 1 and 0) at the
+1.08/1.2/1.32 V at the window's edges and with an intact and an open link; each bit's trip point,
+found by successive approximation (seven reads, each halving the interval; the bench keeps the search
+on a node of its own and the decisions are held against it) and compared with the reference simulated
+alone; Monte Carlo (global process and local mismatch at typical, 40 samples each in CI, 100 in `make
+mc`, which adds local mismatch around the corner the trip spreads most at) counting misreads at the
+window's edges and the trip's spread; the pattern test (all-1, all-0, both checkerboards, walking 1 and 0) at the
 three corners that bound speed, leakage and trip; the idle leakage at every corner over -20..80 C, held
 against the header's own off current scaled by the thick-oxide width; the strobe-to-clock spacing
 swept at the slowest corner; the read energy. Four planted faults (the fuse and its reference swapped,
 a reference of the wrong resistor type, one latch node loaded with 2 fF, a flop on the falling clock
 edge) must fail the read check, the trip witness or the window margin. The read benches add `rshunt`
-(1 Tohm a node): without it a near-balanced decision of the trip ramp stalls ngspice on a singular
-matrix.
+(1 Tohm a node): without it a near-balanced decision of the trip search stalls ngspice on a singular
+matrix; and time points are pinned every 0.2 ns while the strobe is high, since a long step across a
+regenerating latch is where the kit's PSP models stall ngspice.
 
 ## How a figure is judged
 
