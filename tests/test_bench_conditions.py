@@ -1,5 +1,5 @@
 """The decks the benches render use exactly the spec table's corners, supplies, temperatures,
-ramp, limits, seeds, Monte Carlo populations and the kit's corner-RC pairing."""
+trip search, limits, seeds, Monte Carlo populations and the kit's corner-RC pairing."""
 from __future__ import annotations
 
 import re
@@ -223,7 +223,7 @@ def test_otp16_decks_use_the_spec_corners_temperatures_and_supplies(otp, otp_pla
                     for v in (c["vdd_range"][0], c["vdd"], c["vdd_range"][1])}
     assert c["corners"] == ["tt", "ff_bcs", "ss_wcs", "sf_typ", "fs_typ"] and c["temps"] == [-20, 27, 80]
     assert c["vdd_range"] == [1.08, 1.32]
-    # trip ramps at every corner and temperature at the nominal supply
+    # trip searches at every corner and temperature at the nominal supply
     trips = {n for n in d if n.startswith("trip_")}
     assert trips == {f"trip_{cn}_{t}C" for cn in c["corners"] for t in c["temps"]}
     for n in trips:
@@ -251,19 +251,62 @@ def test_otp16_decks_use_the_spec_corners_temperatures_and_supplies(otp, otp_pla
             assert float(re.search(r"^Vdd vdd 0 (\S+)$", t, re.M).group(1)) == sp["vdd"]
 
 
-def test_otp16_decks_place_the_window_and_the_ramp_from_the_spec(otp, otp_plan):
+def _search_lines(text, k):
+    """Bit k's search in a deck: its fixed state's source, node capacitor, stepping and state sources."""
+    fe = re.search(rf"^Vfe{k} fe{k} 0 pwl\(([^)]*)\)$", text, re.M)
+    cx = re.search(rf"^Cx{k} x{k} 0 (\S+)$", text, re.M)
+    bx = re.search(rf"^Bx{k} 0 x{k} I = (\S+) \* v\(dx\) \* \(v\(q{k}\) > (\S+) \? -1 : 1\)$", text, re.M)
+    bfs = re.search(rf"^Bfs{k} fs{k} 0 V = time < (\S+) \? v\(fe{k}\) : "
+                    rf"log10\(max\(v\(x{k}\) \* (\S+) - (\S+), 0\.1\)\)$", text, re.M)
+    assert fe and cx and bx and bfs, k
+    return fe, cx, bx, bfs
+
+
+def _check_search(spec, flow, text, reads, res):
+    """The search of a deck against the spec: every fuse's state follows its node x<k> from the first
+    search read's state_lead on (total resistance x R_ref, of the res values the deck was made with),
+    x<k> starts at the range's middle and is stepped by the dx of sar_schedule."""
+    tm, vdd = spec.checks["timing"], spec.conditions["vdd"]
+    starts = [tm["t_rst"] + (i + 1) * tm["t_cycle"] for i in range(len(reads))]
+    first = next(i for i, r in enumerate(reads) if r.kind == "sar")
+    sar = flow.sar_schedule(spec, starts[first:], flow.timing(spec), vdd)
+    x0, _ = flow.sar_steps(spec)
+    lo, hi = spec.checks["trip"]["sar_range"]
+    assert sar["x0"] == (lo + hi) / 2 == x0
+    assert not re.search(r"^Vfs\d+ ", text, re.M)                  # no fixed state drives a fuse
+    for k in range(16):
+        _, cx, bx, bfs = _search_lines(text, k)
+        # 1 pF and a current of 1e-12 x dx: the node moves at dx volts a second, down when q reads blown
+        assert float(bx.group(1)) * 1e12 == pytest.approx(1.0) and cx.group(1) == "1p"
+        assert float(bx.group(2)) == pytest.approx(vdd / 2)
+        t0, r_ref, r_link = (float(x) for x in bfs.groups())
+        assert t0 == pytest.approx(starts[first] - tm["state_lead"], rel=1e-9, abs=0)
+        # the fuse's total (link + gap) is x R_ref, of the link and reference the deck was made with
+        assert (r_ref, r_link) == (res["r_ref"], res["r_link"])
+    ic = re.findall(r"v\(x(\d+)\)=(\S+)", re.search(r"^\.ic (.*)$", text, re.M).group(1))
+    assert [int(k) for k, _ in ic] == list(range(16)) and all(float(v) == pytest.approx(x0) for _, v in ic)
+    td, vd = _pwl_of(text, "Vdx")
+    tw, vw = np.array(sar["dx"].split(), float).reshape(-1, 2).T
+    assert td == pytest.approx(list(tw), rel=1e-9, abs=0) and vd == pytest.approx(list(vw), rel=1e-9, abs=0)
+    # every node is written to the raw file, where the read check holds it against the decisions
+    write = re.search(r"^write read\.raw (.*)$", text, re.M).group(1).split()
+    assert all(f"v(x{k})" in write for k in range(16))
+
+
+def test_otp16_decks_place_the_window_and_the_search_from_the_spec(otp, otp_plan):
     """Each fuse's state (log10 of its gap) during each read: link + gap on the window's edges in the
-    corner reads, an intact and an open link in the nominal ones, ratio x R_ref along the trip ramp."""
+    corner reads, an intact and an open link in the nominal ones; in the trip and Monte Carlo decks
+    the search drives every fuse from its own node."""
     kit, spec, flow, _ = otp
     d = otp_plan
     tm, w = spec.checks["timing"], spec.checks["window"]
-    rl, rr = OTP_RES["r_link"], OTP_RES["r_ref"]
+    rl = OTP_RES["r_link"]
 
-    def totals(text, n_reads):
+    def totals(text, n_reads, src="Vfs"):
         starts = [tm["t_rst"] + (i + 1) * tm["t_cycle"] for i in range(n_reads)]
         out = []
         for k in range(16):
-            t, v = _pwl_of(text, f"Vfs{k}")
+            t, v = _pwl_of(text, f"{src}{k}")
             out.append([float(np.interp(s + tm["t_sc"], t, v)) for s in starts])
         return out                                # out[k][i]: fuse k's state in read i
 
@@ -278,13 +321,26 @@ def test_otp16_decks_place_the_window_and_the_ramp_from_the_spec(otp, otp_plan):
             blown = ((word if i % 2 == 1 else word ^ 0xFFFF) >> k) & 1
             assert st[k][i] == (flow.GAP_OPEN if blown else flow.GAP_NONE)
     assert (w["intact_max"], w["blown_min"]) == (200.0, 5000.0)
-    t = spec.checks["trip"]
-    n = int(round((t["ratio_hi"] - t["ratio_lo"]) / t["ratio_step"])) + 1
-    st = totals(d["trip_tt_27C"], n)
-    want = [rr * (t["ratio_lo"] + i * t["ratio_step"]) for i in range(n)]
+    # no search in a corner read
+    assert not re.search(r"^(Vdx|Bfs\d+|Bx\d+|Cx\d+|\.ic) ", text, re.M) and "v(x0)" not in text
+    # the trip decks: the search alone, every fuse intact until it starts
+    trips = [n for n in d if n.startswith("trip_")]
+    assert trips
+    for n in trips:
+        _check_search(spec, flow, d[n], flow.trip_reads(spec), OTP_RES)
+    fe = totals(d["trip_tt_27C"], len(flow.trip_reads(spec)), "Vfe")
+    assert all(x == flow.GAP_NONE for k in range(16) for x in fe[k])
+    # the Monte Carlo decks: two reads at the window's edges (~W, W), then the search
+    mc = [n for n in d if n.startswith("mc_")]
+    assert mc
+    reads = flow.mc_reads(spec)
+    for n in mc:
+        _check_search(spec, flow, d[n], reads, OTP_RES)
+    fe = totals(d[mc[0]], flow.MC_EDGE_READS, "Vfe")
     for k in range(16):
-        assert [rl + 10 ** x for x in st[k]] == pytest.approx(want, rel=1e-6)
-    assert want[0] == pytest.approx(800.0) and want[-1] == pytest.approx(1200.0)
+        for i in range(flow.MC_EDGE_READS):
+            blown = ((word ^ 0xFFFF if i % 2 == 0 else word) >> k) & 1
+            assert rl + 10 ** fe[k][i] == pytest.approx(w["blown_min"] if blown else w["intact_max"], rel=1e-6)
 
 
 def test_otp16_decks_follow_the_spec_timing(otp, otp_plan):
@@ -310,30 +366,98 @@ def test_otp16_decks_follow_the_spec_timing(otp, otp_plan):
         assert [c - a for a, c in zip(up_s, up_c)] == pytest.approx([s] * 3, rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("pop, seed_key, libs", [
-    ("local", "mc_seed", [("cornerMOSlv", "mos_tt_mismatch"), ("cornerRES", "res_typ_mismatch"),
+def _check_mc_decks(spec, d, pop, seed_key, libs, n, kit):
+    c = spec.conditions
+    mc = sorted(x for x in d if re.fullmatch(rf"mc_{pop}_\d{{4}}", x))
+    assert len(mc) == n
+    seeds = [int(re.search(r"^\.option seed=(\d+)$", d[x], re.M).group(1)) for x in mc]
+    assert seeds == list(range(c[seed_key], c[seed_key] + n))
+    hv = _kit_sections(kit.models / "cornerMOShv.lib")
+    for x in mc:
+        assert _libs(d[x]) == libs, x
+        assert libs[-1][1] in hv
+        assert d[x].index(".option seed=") < d[x].index(".lib ")
+        assert float(re.search(r"^\.temp (\S+)$", d[x], re.M).group(1)) == c["temp_nom"]
+        assert float(re.search(r"^Vdd vdd 0 (\S+)$", d[x], re.M).group(1)) == c["vdd"]
+
+
+MC_LIBS = {
+    "local": ("mc_seed", [("cornerMOSlv", "mos_tt_mismatch"), ("cornerRES", "res_typ_mismatch"),
                           ("cornerCAP", "cap_typ_mismatch"), ("cornerMOShv", "mos_tt_mismatch")]),
-    ("global", "mc_seed_global", [("cornerMOSlv", "mos_tt_stat"), ("cornerRES", "res_typ_stat"),
+    "global": ("mc_seed_global", [("cornerMOSlv", "mos_tt_stat"), ("cornerRES", "res_typ_stat"),
                                   ("cornerCAP", "cap_typ_stat"), ("cornerMOShv", "mos_tt_stat")]),
     # local mismatch around the worst corner the spec names (ss_wcs): every library's own _mismatch section
-    ("local_ss_wcs", "mc_seed", [("cornerMOSlv", "mos_ss_mismatch"), ("cornerRES", "res_wcs_mismatch"),
+    "local_ss_wcs": ("mc_seed", [("cornerMOSlv", "mos_ss_mismatch"), ("cornerRES", "res_wcs_mismatch"),
                                  ("cornerCAP", "cap_wcs_mismatch"), ("cornerMOShv", "mos_ss_mismatch")]),
-])
-def test_otp16_monte_carlo_populations_seeds_and_count(otp, otp_plan, pop, seed_key, libs):
+}
+
+
+@pytest.mark.parametrize("pop", ["local", "global"])
+def test_otp16_monte_carlo_populations_seeds_and_count(otp, otp_plan, pop):
+    """The CI plan: global process and local mismatch at typical, mc_samples_ci each."""
     kit, spec, flow, _ = otp
-    c, d = spec.conditions, otp_plan
-    assert pop == "local" or pop == "global" or pop == f"local_{spec.checks['mc']['worst_corner']}"
-    mc = sorted(n for n in d if re.fullmatch(rf"mc_{pop}_\d{{4}}", n))
-    assert len(mc) == c["mc_samples_ci"] == 40
-    seeds = [int(re.search(r"^\.option seed=(\d+)$", d[n], re.M).group(1)) for n in mc]
-    assert seeds == list(range(c[seed_key], c[seed_key] + 40))
-    hv = _kit_sections(kit.models / "cornerMOShv.lib")
-    for n in mc:
-        assert _libs(d[n]) == libs, n
-        assert libs[-1][1] in hv
-        assert d[n].index(".option seed=") < d[n].index(".lib ")
-        assert float(re.search(r"^\.temp (\S+)$", d[n], re.M).group(1)) == c["temp_nom"]
-        assert float(re.search(r"^Vdd vdd 0 (\S+)$", d[n], re.M).group(1)) == c["vdd"]
+    assert spec.conditions["mc_samples_ci"] == 40
+    _check_mc_decks(spec, otp_plan, pop, *MC_LIBS[pop], 40, kit)
+
+
+def test_otp16_ci_plan_has_no_worst_corner_mismatch(otp, otp_plan):
+    """Local mismatch around the worst corner is the full sign-off's: not one run of it in CI."""
+    kit, spec, flow, _ = otp
+    c = spec.conditions
+    assert not flow.full_run(spec, c["corners"])
+    assert [p for p, *_ in flow.mc_populations(spec, False)] == ["local", "global"]
+    worst = spec.checks["mc"]["worst_corner"]
+    assert not [n for n in otp_plan if n.startswith(f"mc_local_{worst}")]
+    assert {re.fullmatch(r"mc_(\w+)_\d{4}", n).group(1) for n in otp_plan if n.startswith("mc_")} == {"local", "global"}
+
+
+# the worst corner's link and reference, apart from typical's: its population must take these
+OTP_RES_AT = {"res_ss_wcs": {"r_link": 52.0, "r_ref": 1090.0}}
+
+
+@pytest.fixture(scope="module")
+def otp_full_plan(otp):
+    """The full sign-off's plan (corners_full) with two Monte Carlo samples a population: every job is
+    planned, only the Monte Carlo decks are rendered."""
+    kit, spec, flow, tmp = otp
+    dut = tmp / "no_such_dut.spice"
+    real = flow.read_job
+    names = []
+
+    def read_job(kit, spec, dut, run_root, name, *a, **kw):
+        names.append(name)
+        return real(kit, spec, dut, run_root, name, *a, **kw) if name.startswith("mc_") else None
+
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(flow, "read_res", lambda run_dir, temp: dict(OTP_RES_AT.get(Path(run_dir).name, OTP_RES)))
+        mp.setattr(flow, "read_job", read_job)
+        jobs = flow.plan(kit, spec, dut, tmp / "plan_full", 2, spec.conditions["corners_full"])
+    return names, {j.name: Path(j.deck).read_text() for j in jobs if j is not None and j.name.startswith("mc_")}
+
+
+@pytest.mark.parametrize("pop", ["local", "global", "local_ss_wcs"])
+def test_otp16_full_plan_adds_the_worst_corner_mismatch(otp, otp_full_plan, pop):
+    kit, spec, flow, _ = otp
+    c = spec.conditions
+    names, d = otp_full_plan
+    assert flow.full_run(spec, c["corners_full"])
+    worst = spec.checks["mc"]["worst_corner"]
+    assert worst == "ss_wcs"
+    assert [p for p, *_ in flow.mc_populations(spec, True)] == ["local", "global", f"local_{worst}"]
+    assert sorted(d) == sorted(f"mc_{p}_{k:04d}" for p in MC_LIBS for k in range(2))
+    # the rest of the full plan was planned too: a search at every corner and temperature
+    assert set(d) <= set(names)
+    assert {f"trip_{cn}_{t}C" for cn in c["corners_full"] for t in c["temps"]} <= set(names)
+    _check_mc_decks(spec, d, pop, *MC_LIBS[pop], 2, kit)
+    # the worst corner's population places the window and runs the search at that corner's link and
+    # reference; the typical ones at typical's
+    text = d[f"mc_{pop}_0000"]
+    assert re.search(r"^\* otp16 read bench: (\S+),", text, re.M).group(1) == \
+        {"local": "mc", "global": "mc_global", "local_ss_wcs": f"mm_{worst}"}[pop]
+    res = OTP_RES_AT[f"res_{worst}"] if pop == f"local_{worst}" else OTP_RES
+    for k in range(16):
+        bfs = re.search(rf"^Bfs{k} fs{k} 0 V = .* log10\(max\(v\(x{k}\) \* (\S+) - (\S+), 0\.1\)\)$", text, re.M)
+        assert (float(bfs.group(1)), float(bfs.group(2))) == (res["r_ref"], res["r_link"]), k
 
 
 def test_otp16_one_thread_per_run(otp_plan):

@@ -2,6 +2,8 @@
 sign-off's figures against independent calculations (the campaign's tests carry 'campaign' in their names)."""
 from __future__ import annotations
 
+import copy
+import dataclasses
 import math
 import re
 from collections import Counter
@@ -44,45 +46,210 @@ def _edges(text: str, vdd: float, rising: bool) -> list[float]:
     return [float(t[i]) for i in range(len(t) - 1) if v[i] == lo and v[i + 1] == hi]
 
 
-def _ramp_out(spec, thresholds: dict, default: float = 1.0) -> list[dict]:
-    """A trip ramp's reads as check_reads gives them: bit k reads blown from ratio thresholds[k] up."""
-    t = spec.checks["trip"]
-    n = int(round((t["ratio_hi"] - t["ratio_lo"]) / t["ratio_step"])) + 1
-    out = []
-    for i in range(n):
-        x = round(t["ratio_lo"] + i * t["ratio_step"], 6)
-        word = sum(1 << k for k in range(NB) if x >= thresholds.get(k, default) - 1e-9)
-        out.append({"ratio": x, "after": word})
-    return out
+def _search(spec, trips: dict, default: float = 0.99) -> list[int]:
+    """The words a trip search reads, bit k's trip at ratio trips[k] (default for the others): each bit
+    starts at the middle of checks.trip.sar_range and reads blown iff its ratio lies above its trip,
+    then steps down after a blown read and up after an intact one, the step halved each time. Written
+    from the spec alone, not from flow's own search."""
+    lo, hi = spec.checks["trip"]["sar_range"]
+    n = spec.checks["trip"]["sar_reads"]
+    x = [(lo + hi) / 2] * NB
+    words = []
+    for j in range(n):
+        d = (hi - lo) / 4 / 2 ** j
+        blown = [x[k] > trips.get(k, default) for k in range(NB)]
+        words.append(sum(1 << k for k in range(NB) if blown[k]))
+        x = [x[k] - d if blown[k] else x[k] + d for k in range(NB)]
+    return words
 
 
-# ---------------------------------------------------------------- trip_of
-
-def test_trip_of_a_monotonic_ramp_is_the_geometric_middle(flow):
-    ratios = [round(0.80 + 0.02 * i, 6) for i in range(21)]
-    reads = [{"ratio": x, "after": (1 << 4) if x >= 1.04 - 1e-9 else 0} for x in ratios]
-    assert flow.trip_of(reads, 4) == pytest.approx(math.sqrt(1.02 * 1.04), rel=1e-12)
-    # a bit that never turns is intact over the whole ramp, whatever its neighbour does
-    assert flow.trip_of(reads, 5) == math.inf
+def _search_out(spec, trips: dict, default: float = 0.99, ahead: list[int] = ()) -> list[dict]:
+    """The search's reads as check_reads gives them (words read `ahead` of it are edge reads)."""
+    return ([{"kind": "edge", "after": w} for w in ahead]
+            + [{"kind": "sar", "after": w} for w in _search(spec, trips, default)])
 
 
-def test_trip_of_takes_the_last_intact_and_the_first_blown_above_it(flow):
-    """A stray 1 low on the ramp (noise) does not move the trip: the last 0 and the first 1 above it."""
-    ratios = [round(0.80 + 0.02 * i, 6) for i in range(21)]
-    bit = {0.86: 1, 0.98: 1, 1.00: 1, 1.02: 1}
-    reads = [{"ratio": x, "after": bit.get(x, 0) if x < 0.98 else 1} for x in ratios]
-    assert flow.trip_of(reads, 0) == pytest.approx(math.sqrt(0.96 * 0.98), rel=1e-12)
-    # the order of the reads does not matter (max of the zeros, min of the ones above it)
-    assert flow.trip_of(reads[::-1], 0) == pytest.approx(math.sqrt(0.96 * 0.98), rel=1e-12)
+def _bisect(spec, trip: float) -> float:
+    """Where a search of the spec's range and reads ends for a trip inside it: the middle of the last
+    interval of plain bisection."""
+    lo, hi = spec.checks["trip"]["sar_range"]
+    for _ in range(spec.checks["trip"]["sar_reads"]):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if mid > trip else (mid, hi)
+    return (lo + hi) / 2
 
 
-def test_trip_of_outside_the_ramp(flow):
-    ratios = [0.8, 0.9, 1.0, 1.1, 1.2]
-    assert flow.trip_of([{"ratio": x, "after": MASK} for x in ratios], 7) == 0.0
-    assert flow.trip_of([{"ratio": x, "after": 0} for x in ratios], 7) == math.inf
-    # blown only below the last intact read: no 1 above the last 0
-    reads = [{"ratio": x, "after": 1 if x < 1.0 else 0} for x in ratios]
-    assert flow.trip_of(reads, 0) == math.inf
+def _landings(spec) -> np.ndarray:
+    """Every ratio a search can end at: the middles of the range cut in 2 ** sar_reads intervals."""
+    lo, hi = spec.checks["trip"]["sar_range"]
+    m = 2 ** spec.checks["trip"]["sar_reads"]
+    return lo + (np.arange(m) + 0.5) * (hi - lo) / m
+
+
+# ---------------------------------------------------------------- sar_trip
+
+def test_the_search_s_steps_follow_the_spec(spec, flow):
+    """The first ratio is the range's middle, the first step a quarter of the range, each next one half
+    the last: n reads leave the trip within half the last interval, the range over 2 ** (n + 1)."""
+    lo, hi = spec.checks["trip"]["sar_range"]
+    n = spec.checks["trip"]["sar_reads"]
+    assert 0 < lo < 1 < hi and 2 <= n <= 12
+    x0, st = flow.sar_steps(spec)
+    assert x0 == pytest.approx((lo + hi) / 2, abs=1e-15)
+    assert len(st) == n and st == pytest.approx([(hi - lo) / 4 / 2 ** j for j in range(n)], rel=1e-15)
+    assert st[-1] == pytest.approx((hi - lo) / 2 ** (n + 1), rel=1e-15)
+    # the resolution is well inside the witness' tolerance
+    assert 2 * st[-1] < spec.checks["trip"]["tol"] / 4
+    # the search never leaves the range: every step one way ends half a last interval inside its edge
+    assert x0 - sum(st) == pytest.approx(lo + st[-1]) and x0 + sum(st) == pytest.approx(hi - st[-1])
+
+
+@pytest.mark.parametrize("trip", [0.45, 0.7391, 0.9, 0.99, 1.0, 1.004, 1.0625, 1.2, 1.5, 1.6])
+def test_sar_trip_lands_on_a_bit_s_trip(spec, flow, trip):
+    _, st = flow.sar_steps(spec)
+    lo, hi = spec.checks["trip"]["sar_range"]
+    assert lo + 2 * st[-1] < trip < hi - 2 * st[-1]                  # inside what the search reaches
+    for k in (0, 6, 15):
+        reads = _search_out(spec, {k: trip})
+        got = flow.sar_trip(spec, reads, k)
+        assert abs(got - trip) <= st[-1] * (1 + 1e-9), (k, got)       # half the last interval
+        assert got == pytest.approx(_bisect(spec, trip), abs=1e-12)
+        assert np.min(np.abs(_landings(spec) - got)) < 1e-12
+        # the others stay where theirs is
+        assert flow.sar_trip(spec, reads, (k + 1) % NB) == pytest.approx(_bisect(spec, 0.99), abs=1e-12)
+
+
+def test_sar_trip_takes_the_search_s_reads_only(spec, flow):
+    """Reads of another kind ahead of the search (the Monte Carlo's edge reads) do not count."""
+    trips = {k: 0.5 + 0.06 * k for k in range(NB)}
+    alone = _search_out(spec, trips)
+    ahead = _search_out(spec, trips, ahead=[0xAAAA, 0x5555])
+    assert len(ahead) == len(alone) + 2
+    for k in range(NB):
+        assert flow.sar_trip(spec, ahead, k) == flow.sar_trip(spec, alone, k) == pytest.approx(
+            _bisect(spec, trips[k]), abs=1e-12)
+
+
+def test_sar_trip_outside_the_range(spec, flow):
+    """Every read blown: the trip lies below the range (0); every read intact: above it (inf). The
+    search's lowest read is at x0 - (every step but the last): a trip just below it reads blown every
+    time, just above it reads intact once and lands inside; likewise at the top."""
+    x0, st = flow.sar_steps(spec)
+    lo, hi = spec.checks["trip"]["sar_range"]
+    low, high = x0 - sum(st[:-1]), x0 + sum(st[:-1])
+    assert (low, high) == (pytest.approx(lo + 2 * st[-1]), pytest.approx(hi - 2 * st[-1]))
+    n = len(st)
+    assert flow.sar_trip(spec, [{"kind": "sar", "after": MASK}] * n, 4) == 0.0
+    assert flow.sar_trip(spec, [{"kind": "sar", "after": 0}] * n, 4) == math.inf
+    for trip, want in ((0.1, 0.0), (low - 1e-6, 0.0), (low + 1e-6, low + st[-1]),
+                       (2.5, math.inf), (high + 1e-6, math.inf), (high - 1e-6, high - st[-1])):
+        reads = _search_out(spec, {4: trip})
+        assert flow.sar_trip(spec, reads, 4) == pytest.approx(want, abs=1e-12), trip
+        assert flow.sar_trip(spec, reads, 5) == pytest.approx(_bisect(spec, 0.99), abs=1e-12)
+
+
+@pytest.mark.parametrize("extra", [-1, 1])
+def test_sar_trip_a_wrong_number_of_search_reads_names_the_spec(spec, flow, extra):
+    n = spec.checks["trip"]["sar_reads"]
+    reads = _search_out(spec, {})
+    reads = reads[:n - 1] if extra < 0 else reads + [{"kind": "sar", "after": 0}]
+    with pytest.raises(AvocetError, match=rf"spec\.yaml:\d+: a trip search of {n} reads found {n + extra}"):
+        flow.sar_trip(spec, reads, 0)
+    # n reads of the search with extra reads of another kind are fine
+    ok = _search_out(spec, {}, ahead=[0x1234] * 3)
+    assert flow.sar_trip(spec, ok, 0) == pytest.approx(_bisect(spec, 0.99), abs=1e-12)
+
+
+def test_sar_trip_one_bit_s_decision_flipped_moves_that_bit_alone(spec, flow):
+    """Bit 9's decision at read j flipped, each j in turn: its trip moves by twice that read's step
+    (down when the flipped read says blown), every other bit stays."""
+    _, st = flow.sar_steps(spec)
+    trips = {k: 0.62 + 0.043 * k for k in range(NB)}
+    trips[9] = 0.8123
+    reads = _search_out(spec, trips)
+    # at least two reads each way: one flipped read leaves the search inside the range
+    assert 2 <= sum((r["after"] >> 9) & 1 for r in reads) <= len(st) - 2
+    before = {k: flow.sar_trip(spec, reads, k) for k in range(NB)}
+    for j in range(len(st)):
+        flipped = [dict(r) for r in reads]
+        flipped[j]["after"] ^= 1 << 9
+        after = {k: flow.sar_trip(spec, flipped, k) for k in range(NB)}
+        now_blown = (flipped[j]["after"] >> 9) & 1
+        assert after[9] == pytest.approx(before[9] + (-2 if now_blown else 2) * st[j], abs=1e-12), j
+        assert {k: v for k, v in after.items() if k != 9} == {k: v for k, v in before.items() if k != 9}, j
+
+
+# ---------------------------------------------------------------- check_spec: the search's checks
+
+def _edited(spec, *path_value):
+    """The spec with checks edited: (path tuple, value) pairs; a value of ... removes the key."""
+    chk = copy.deepcopy(spec.checks)
+    for path, v in path_value:
+        d = chk
+        for p in path[:-1]:
+            d = d[p]
+        if v is ...:
+            del d[path[-1]]
+        else:
+            d[path[-1]] = v
+    return dataclasses.replace(spec, checks=chk)
+
+
+def test_check_spec_passes_the_spec_as_written(kit, spec, flow):
+    flow.check_spec(kit, spec)
+
+
+@pytest.mark.parametrize("rng, ok", [
+    ([0.999, 1.7], True), ([1.0, 1.7], False),               # the low end below the reference
+    ([0.3, 1.001], True), ([0.3, 1.0], False),               # the high end above it
+    ([1e-6, 1.7], True), ([0.0, 1.7], False),                # a ratio above 0
+    ([0.3], False), ([0.3, 1.7, 2.0], False), ("0.3..1.7", False), ([0.3, "1.7"], False), (None, False),
+])
+def test_check_spec_sar_range(kit, spec, flow, rng, ok):
+    bad = _edited(spec, (("trip", "sar_range"), rng))
+    if ok:
+        flow.check_spec(kit, bad)
+    else:
+        with pytest.raises(AvocetError, match=r"spec\.yaml:\d+: trip\.sar_range must be \[low < 1, high > 1\]"):
+            flow.check_spec(kit, bad)
+
+
+@pytest.mark.parametrize("n, ok", [(2, True), (1, False), (12, True), (13, False), (True, False), (7.0, False),
+                                   (None, False)])
+def test_check_spec_sar_reads(kit, spec, flow, n, ok):
+    bad = _edited(spec, (("trip", "sar_reads"), n))
+    if ok:
+        flow.check_spec(kit, bad)
+        assert len(flow.trip_reads(bad)) == n == len(flow.sar_steps(bad)[1])
+    else:
+        with pytest.raises(AvocetError, match=r"spec\.yaml:\d+: trip\.sar_reads must be a whole number"):
+            flow.check_spec(kit, bad)
+
+
+@pytest.mark.parametrize("f, ok", [(0.999, True), (1.001, False)])
+def test_check_spec_sar_window_ends_before_the_next_states_move(kit, spec, flow, f, ok):
+    """The search's window starts t_sc + t_clk + 2 edges after a strobe and must end before the next
+    read's states move (t_cycle - state_lead): 7.6 ns at the spec's timing."""
+    tm = spec.checks["timing"]
+    room = tm["t_cycle"] - tm["state_lead"] - tm["t_sc"] - tm["t_clk"] - 2 * tm["edge"]
+    assert room == pytest.approx(7.6e-9)
+    bad = _edited(spec, (("timing", "sar_window"), room * f))
+    if ok:
+        flow.check_spec(kit, bad)
+        sch = flow.schedule(bad, flow.trip_reads(bad), lambda k, r: 0.0, spec.conditions["vdd"])
+        win = _windows(sch["sar"]["dx"])
+        nxt = sch["starts"][1:] + [sch["tstop"]]
+        assert all(b < n - tm["state_lead"] for (_, b), n in zip(win, nxt))
+    else:
+        with pytest.raises(AvocetError, match=r"spec\.yaml:\d+: timing: the trip search's step must end"):
+            flow.check_spec(kit, bad)
+
+
+@pytest.mark.parametrize("v, says", [(..., "missing"), (0.0, "must be a number > 0"), (-1e-9, "must be a number > 0"),
+                                     ("1n", "must be a number > 0")])
+def test_check_spec_sar_window_missing_or_not_a_number(kit, spec, flow, v, says):
+    with pytest.raises(AvocetError, match=rf"spec\.yaml:\d+: 'timing\.sar_window' {says}"):
+        flow.check_spec(kit, _edited(spec, (("timing", "sar_window"), v)))
 
 
 # ---------------------------------------------------------------- trip_witness
@@ -102,7 +269,7 @@ def test_trip_witness_one_bit_just_past_either_side_fails(spec, flow):
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0, -math.inf])
-def test_trip_witness_a_bit_outside_the_ramp_or_nan_fails(spec, flow, bad):
+def test_trip_witness_a_bit_outside_the_range_or_nan_fails(spec, flow, bad):
     trips = {b: 1.0 for b in range(NB)}
     trips[3] = bad
     w = flow.trip_witness(spec, trips)
@@ -129,7 +296,7 @@ def test_margin_on_and_around_each_edge(spec, flow):
 
 
 @pytest.mark.parametrize("r", [0.0, math.inf, -5.0, math.nan])
-def test_margin_of_a_trip_outside_the_ramp_is_zero(spec, flow, r):
+def test_margin_of_a_trip_outside_the_range_is_zero(spec, flow, r):
     assert flow.margin(spec, r) == 0.0
 
 
@@ -190,25 +357,57 @@ def _rd(ok=True, bad=()):
 
 
 def test_judge_fault_nothing_wrong_is_not_caught(spec, flow):
-    r = flow.judge_fault(spec, _rd(), {"reads": _ramp_out(spec, {})}, {"r_ref": 1000.0, "r_link": 45.0})
+    r = flow.judge_fault(spec, _rd(), {"reads": _search_out(spec, {})}, {"r_ref": 1000.0, "r_link": 45.0})
     assert r["caught"] is False
     assert "bits misread none" in r["detail"] and "none;" in r["detail"]
 
 
 def test_judge_fault_a_misread_alone_is_caught(spec, flow):
-    r = flow.judge_fault(spec, _rd(False, [3]), {"reads": _ramp_out(spec, {})}, {"r_ref": 1000.0, "r_link": 45.0})
+    r = flow.judge_fault(spec, _rd(False, [3]), {"reads": _search_out(spec, {})}, {"r_ref": 1000.0, "r_link": 45.0})
     assert r["caught"] is True and r["check"] == "read check"
     assert "bits misread [3]" in r["detail"]
 
 
-@pytest.mark.parametrize("thr, caught", [(1.14, True), (0.88, True), (1.10, False), (0.92, False)])
-def test_judge_fault_one_trip_outside_tol_alone_is_caught(spec, flow, thr, caught):
-    """Bit 5's trip moved (1.14: sqrt(1.12 x 1.14) = 1.13; 0.88: sqrt(0.86 x 0.88) = 0.87, both past 10 %;
-    1.10 and 0.92 give 1.09 and 0.91, inside); the margin stays far above its limit."""
-    r = flow.judge_fault(spec, _rd(), {"reads": _ramp_out(spec, {5: thr})}, {"r_ref": 1000.0, "r_link": 45.0})
+def test_judge_fault_takes_the_trip_from_the_search_reads(spec, flow):
+    """The trip reads of a fault as check_reads gives them: edge reads ahead of the search are not
+    decisions of it (all blown there would put every trip below the range)."""
+    reads = _search_out(spec, {}, ahead=[MASK, MASK])
+    r = flow.judge_fault(spec, _rd(), {"reads": reads}, {"r_ref": 1000.0, "r_link": 45.0})
+    assert r["caught"] is False, r
+    short = [x for x in reads if x["kind"] == "sar"][1:]
+    with pytest.raises(AvocetError, match=r"spec\.yaml:\d+: a trip search"):
+        flow.judge_fault(spec, _rd(), {"reads": short}, {"r_ref": 1000.0, "r_link": 45.0})
+
+
+def _next_to(spec, limit: float, above: bool, past: bool) -> float:
+    """The ratio a search can end at next to limit: the first past it or the last inside, on the side
+    above (past: > limit) or below (past: < limit)."""
+    g = _landings(spec)
+    if above:
+        return float(g[g > limit].min() if past else g[g <= limit].max())
+    return float(g[g < limit].max() if past else g[g >= limit].min())
+
+
+@pytest.mark.parametrize("above", [True, False])
+@pytest.mark.parametrize("caught", [True, False])
+def test_judge_fault_one_trip_outside_tol_alone_is_caught(spec, flow, above, caught):
+    """Bit 5's search ends at the ratio next to 1 +- tol that a search can end at: the first past it
+    is caught, the last inside is not (one last interval apart); the margin stays far above its limit."""
+    tol = spec.checks["trip"]["tol"]
+    _, st = flow.sar_steps(spec)
+    limit = 1 + tol if above else 1 - tol
+    want = _next_to(spec, limit, above, caught)
+    other = _next_to(spec, limit, above, not caught)
+    assert abs(want - other) == pytest.approx(2 * st[-1], rel=1e-9)
+    assert abs(want - 1) > tol if caught else abs(want - 1) <= tol
+    reads = _search_out(spec, {5: want})
+    assert flow.sar_trip(spec, reads, 5) == pytest.approx(want, abs=1e-12)
+    r = flow.judge_fault(spec, _rd(), {"reads": reads}, {"r_ref": 1000.0, "r_link": 45.0})
     assert r["caught"] is caught, r
     if caught:
-        assert r["check"] == "trip witness" and "5:" in r["detail"]
+        assert r["check"] == "trip witness" and "{5: " in r["detail"]
+    else:
+        assert "trips off the reference at none" in r["detail"]
 
 
 @pytest.mark.parametrize("thr, edge, f, caught", [
@@ -217,20 +416,122 @@ def test_judge_fault_one_trip_outside_tol_alone_is_caught(spec, flow, thr, caugh
 ])
 def test_judge_fault_one_bit_margin_below_the_row_limit_alone_is_caught(spec, flow, thr, edge, f, caught):
     """One bit's trip (within the witness' tolerance) sits just past the window margin's limit of 2 while
-    the fifteen others are inside: R_ref is set so that bit's R_trip is 2500 or 400 ohm times f."""
+    the fifteen others are inside: R_ref is set so that bit's R_trip (its search's end x R_ref) is 2500
+    or 400 ohm times f."""
     lim = spec.row("window_margin").limit
     assert lim == 2.0
-    ramp = _ramp_out(spec, {11: thr})
-    x = flow.trip_of(ramp, 11)
+    reads = _search_out(spec, {11: thr})
+    x = flow.sar_trip(spec, reads, 11)
+    assert x == pytest.approx(_bisect(spec, thr), abs=1e-12) and abs(x - 1) < spec.checks["trip"]["tol"]
     target = (edge / lim if edge > 1000 else edge * lim) * f
     r_ref = target / x
-    others = flow.trip_of(ramp, 0) * r_ref
+    others = flow.sar_trip(spec, reads, 0) * r_ref
     assert 2.0 < min(others / 200, 5000 / others)
-    r = flow.judge_fault(spec, _rd(), {"reads": ramp}, {"r_ref": r_ref, "r_link": 45.0})
+    r = flow.judge_fault(spec, _rd(), {"reads": reads}, {"r_ref": r_ref, "r_link": 45.0})
     assert r["caught"] is caught, r
     if caught:
         assert r["check"] == "window margin"
         assert f"margin {min(target / 200, 5000 / target):.2f}" in r["detail"]
+
+
+# ---------------------------------------------------------------- measure_mc
+
+MC_SIGMA = {"local": 0.05, "global": 0.03, "local_ss_wcs": 0.08}
+MC_RES = {"tt": {27: {"r_ref": 1000.0, "r_link": 45.0}}, "ss_wcs": {27: {"r_ref": 1090.0, "r_link": 52.0}}}
+MC_NOMINAL = {"tt": 1.002, "ss_wcs": 0.995}
+
+
+def _mc_runs(spec, flow, n, full, misread=None, outside=None):
+    """check_reads of every Monte Carlo run: bit b of sample k trips at a draw of its population's
+    sigma; misread (population, sample, read, bits) plants misread bits in one read; outside
+    (population, sample, bit) puts one bit's trip below the search's range."""
+    rng = np.random.default_rng(7)
+    runs, trips = {}, {}
+    for pop, *_ in flow.mc_populations(spec, full):
+        for k in range(n):
+            t = {b: float(np.clip(1 + MC_SIGMA[pop] * rng.standard_normal(), 0.5, 1.5)) for b in range(NB)}
+            if outside and outside[:2] == (pop, k):
+                t[outside[2]] = 0.1
+            reads = [{"kind": "edge", "after": w, "ok": True, "bad_bits": []} for w in (0xAAAA, 0x5555)]
+            reads += [dict(x, ok=True, bad_bits=[]) for x in _search_out(spec, t)]
+            if misread and misread[:2] == (pop, k):
+                reads[misread[2]] = dict(reads[misread[2]], ok=False, bad_bits=list(misread[3]))
+            runs[f"mc_{pop}_{k:04d}"] = {"reads": reads, "ok": True}
+            trips[(pop, k)] = t
+    return runs, trips
+
+
+def _measure_mc(spec, flow, monkeypatch, n, full, **plant):
+    runs, trips = _mc_runs(spec, flow, n, full, **plant)
+    monkeypatch.setattr(flow, "check_reads", lambda spec, run_dir, reads, vdd, t_sc=None: runs[Path(run_dir).name])
+    nokit = None                                   # measure_mc reads results, it runs nothing
+    mc, rows = flow.measure_mc(nokit, spec, Path("/nonexistent/mc"), n, MC_RES, MC_NOMINAL, full)
+    return mc, rows, trips
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_measure_mc_populations_and_combinations(spec, flow, monkeypatch, full):
+    """CI: local and global at typical, one combination; the full sign-off adds local mismatch around
+    the worst corner (its own reference and nominal trip), combined with the global one too, and the
+    wider combination is the figure."""
+    from avocet import yieldstats
+    n = 5
+    worst = spec.checks["mc"]["worst_corner"]
+    assert worst == "ss_wcs"
+    mc, rows, trips = _measure_mc(spec, flow, monkeypatch, n, full)
+    pops = mc["populations"]
+    want = {"local": ("tt", "mc"), "global": ("tt", "mc_global")}
+    if full:
+        want[f"local_{worst}"] = (worst, f"mm_{worst}")
+    assert {p: (x["corner"], x["set"]) for p, x in pops.items()} == want
+    assert set(mc["by_corner"]) == ({"tt", worst} if full else {"tt"})
+    assert len(rows) == len(want) * n * NB
+    c = spec.conditions
+    sig = {}
+    for pop, x in pops.items():
+        seed0 = c["mc_seed_global"] if pop == "global" else c["mc_seed"]
+        assert x["seed0"] == seed0 and x["samples"] == n and x["misreads"] == 0
+        assert x["r_ref"] == MC_RES[x["corner"]][27]["r_ref"] and x["nominal"] == MC_NOMINAL[x["corner"]]
+        a = np.array([_bisect(spec, trips[(pop, k)][b]) for k in range(n) for b in range(NB)])
+        assert [r["trip_ratio"] for r in rows if r["population"] == pop] == pytest.approx(list(a), abs=1e-12)
+        assert x["mean"] == pytest.approx(a.mean(), rel=1e-12) and x["outside_ramp"] == 0
+        sig[pop] = np.std(a, ddof=1)
+        assert x["sigma"] == pytest.approx(sig[pop], rel=1e-12)
+        assert x["sigma_ucb"] == pytest.approx(yieldstats.sigma_upper(sig[pop], n), rel=1e-12)
+        n_read = n * NB * flow.MC_EDGE_READS
+        assert x["edge_yield_lcb"] == pytest.approx(yieldstats.clopper_pearson_lower(n_read, n_read), rel=1e-12)
+    for at, cb in mc["by_corner"].items():
+        local = "local" if at == "tt" else f"local_{at}"
+        assert cb["three_sigma"] == pytest.approx(3 * math.sqrt(sig["global"] ** 2 + sig[local] ** 2), rel=1e-9)
+        assert cb["mean"] == pytest.approx(pops["global"]["mean"] + pops[local]["mean"] - MC_NOMINAL["tt"], rel=1e-12)
+    at = max(mc["by_corner"], key=lambda k: mc["by_corner"][k]["three_sigma"])
+    assert mc["combined_at"] == at == (worst if full else "tt")
+    assert mc["combined"] == mc["by_corner"][at] and mc["r_ref"] == 1000.0
+
+
+@pytest.mark.parametrize("read, counted", [(0, True), (1, True), (2, False), (3, False)])
+def test_measure_mc_counts_misreads_in_the_edge_reads_alone(spec, flow, monkeypatch, read, counted):
+    """Misread bits in one of the MC_EDGE_READS edge reads of one sample count (that population, that
+    sample); in a search read they do not (a search read has no word of its own)."""
+    from avocet import yieldstats
+    n = 4
+    mc, rows, _ = _measure_mc(spec, flow, monkeypatch, n, False, misread=("global", 2, read, (3, 11)))
+    bad = 2 if counted else 0
+    assert mc["populations"]["global"]["misreads"] == bad and mc["populations"]["local"]["misreads"] == 0
+    assert mc["misreads"] == bad
+    assert {r["edge_misreads"] for r in rows if (r["population"], r["sample"]) == ("global", 2)} == {bad}
+    assert {r["edge_misreads"] for r in rows if (r["population"], r["sample"]) != ("global", 2)} == {0}
+    n_read = n * NB * flow.MC_EDGE_READS
+    assert mc["populations"]["global"]["edge_yield_lcb"] == pytest.approx(
+        yieldstats.clopper_pearson_lower(n_read - bad, n_read), rel=1e-12)
+
+
+def test_measure_mc_one_trip_outside_the_range_leaves_that_population_unbounded(spec, flow, monkeypatch):
+    mc, _, _ = _measure_mc(spec, flow, monkeypatch, 4, False, outside=("local", 1, 6))
+    loc, glob = mc["populations"]["local"], mc["populations"]["global"]
+    assert loc["outside_ramp"] == 1 and loc["sigma"] == math.inf and loc["min"] == 0.0
+    assert glob["outside_ramp"] == 0 and math.isfinite(glob["sigma"])
+    assert mc["combined"]["sigma"] == math.inf and mc["combined"]["margin"] == 0.0
 
 
 # ---------------------------------------------------------------- plant
@@ -367,6 +668,77 @@ def test_schedule_orders_every_edge(spec, flow, t_sc):
                 assert np.interp(at, t, v) == pytest.approx(gaps[(k, i)]), (k, i)
 
 
+# ---------------------------------------------------------------- sar_schedule
+
+def _windows(dx: str) -> list[tuple[float, float]]:
+    """(start, end) of each stretch where the dx PWL is not 0."""
+    t, v = _pwl(dx)
+    out, start = [], None
+    for i in range(len(t) - 1):
+        if v[i] == 0 and v[i + 1] != 0:
+            start = t[i]
+        if v[i] != 0 and v[i + 1] == 0:
+            out.append((start, t[i + 1]))
+    return out
+
+
+@pytest.mark.parametrize("which", ["trip", "mc"])
+def test_sar_schedule_steps_each_search_read_in_its_window(spec, flow, which):
+    """The dx source of the bench's search: one window a search read, starting after that read's clock
+    has fallen (t_sc + t_clk + 2 edges from its strobe) and lasting sar_window, while strobe and clock
+    are low, ending before the next read's states move; the area over each window is that read's step
+    (the node's capacitance turns the rate into volts per second)."""
+    tm = spec.checks["timing"]
+    vdd = spec.conditions["vdd"]
+    e, tw = tm["edge"], tm["sar_window"]
+    reads = flow.trip_reads(spec) if which == "trip" else flow.mc_reads(spec)
+    first = 0 if which == "trip" else flow.MC_EDGE_READS
+    sch = flow.schedule(spec, reads, flow.edge_gaps(spec, {"r_link": 45.0, "r_ref": 1000.0}), vdd)
+    starts = sch["starts"]
+    s_sar = starts[first:]
+    x0, st = flow.sar_steps(spec)
+    sar = sch["sar"]
+    assert sar == flow.sar_schedule(spec, s_sar, flow.timing(spec), vdd)
+    lo, hi = spec.checks["trip"]["sar_range"]
+    assert sar["x0"] == pytest.approx((lo + hi) / 2, abs=1e-15) == x0
+    assert sar["q_mid"] == vdd / 2
+    assert sar["t0"] == pytest.approx(s_sar[0] - tm["state_lead"], rel=1e-12, abs=0)
+    t, v = _pwl(sar["dx"])
+    assert np.all(np.diff(t) > 0) and np.all(v >= 0) and v[0] == 0 and v[-1] == 0
+    assert t[-1] < sch["tstop"]
+    win = _windows(sar["dx"])
+    assert len(win) == len(st) == len(reads) - first
+    ts, vs = _pwl(sch["stb"])
+    tc, vc = _pwl(sch["clk"])
+    nxt = starts[first + 1:] + [sch["tstop"]]
+    for j, ((a, b), s) in enumerate(zip(win, s_sar)):
+        assert a == pytest.approx(s + tm["t_sc"] + tm["t_clk"] + 2 * e, rel=1e-12, abs=0), j
+        assert b == pytest.approx(a + tw, rel=1e-12, abs=0), j
+        assert a > s + tm["t_sc"] + tm["t_clk"] + e                 # the clock's fall has ended
+        assert b < nxt[j] - tm["state_lead"] - e, j                   # before the next states move
+        m = (t >= a) & (t <= b)
+        assert np.trapezoid(v[m], t[m]) == pytest.approx(st[j], rel=1e-9), j
+        # strobe and clock low all through the window (the latch precharging, q held)
+        grid = np.linspace(a, b, 101)
+        assert np.all(np.interp(grid, ts, vs) == 0) and np.all(np.interp(grid, tc, vc) == 0), j
+    # all of dx's area lies in the windows: the search moves by the steps alone
+    assert np.trapezoid(v, t) == pytest.approx(sum(st), rel=1e-9)
+    # the fixed states (the bench's fuse states before the search takes over) hold the last fixed read's
+    # through the search
+    for k in range(NB):
+        tk, vk = _pwl(sch["states"][k])
+        held = vk[np.searchsorted(tk, sar["t0"], side="right") - 1]
+        assert np.all(vk[tk >= sar["t0"]] == held), k
+        if which == "trip":
+            assert np.all(vk == flow.GAP_NONE), k
+
+
+def test_a_schedule_without_a_search_has_no_sar(spec, flow):
+    vdd = spec.conditions["vdd"]
+    for reads in (flow.corner_reads(spec), [flow.Read(w) for _, w in flow.pattern_words()]):
+        assert "sar" not in flow.schedule(spec, reads, lambda k, r: 0.0, vdd)
+
+
 # ---------------------------------------------------------------- edge_gaps
 
 def test_edge_gaps_land_on_the_window(spec, flow):
@@ -374,25 +746,33 @@ def test_edge_gaps_land_on_the_window(spec, flow):
     gap = flow.edge_gaps(spec, res)
     assert 45.0 + 10 ** gap(3, flow.Read(1 << 3)) == pytest.approx(5000.0, rel=1e-12)
     assert 45.0 + 10 ** gap(3, flow.Read(~(1 << 3) & MASK)) == pytest.approx(200.0, rel=1e-12)
+    assert 45.0 + 10 ** gap(3, flow.Read(1 << 3, "edge")) == pytest.approx(5000.0, rel=1e-12)
     # an intact link adds (next to) nothing to the rsil link; an open one sits far above the window
     assert gap(0, flow.Read(1, "nominal")) == flow.GAP_OPEN
     assert gap(0, flow.Read(0, "nominal")) == flow.GAP_NONE
     assert 10 ** flow.GAP_NONE <= 0.01 * 45.0
     assert 10 ** flow.GAP_OPEN >= 1e4 * spec.checks["window"]["blown_min"]
-    for x in (0.8, 1.0, 1.2):
-        for w in (0, MASK):                                 # the ramp ignores the word's bits
-            assert 45.0 + 10 ** gap(7, flow.Read(w, "ratio", x)) == pytest.approx(1000.0 * x, rel=1e-12)
-    with pytest.raises(AvocetError, match="unknown read kind"):
-        gap(0, flow.Read(0, "sideways"))
+    # the reference does not place the window's edges
+    other = flow.edge_gaps(spec, {"r_link": 45.0, "r_ref": 700.0})
+    assert other(3, flow.Read(1 << 3)) == gap(3, flow.Read(1 << 3))
+    # no ramp kind: the search's states are the bench's, not a gap of the schedule
+    for kind in ("ratio", "sideways"):
+        with pytest.raises(AvocetError, match=f"unknown read kind '{kind}'"):
+            gap(0, flow.Read(0, kind))
 
 
-def test_edge_gaps_a_window_edge_below_the_link_names_the_spec(spec, flow):
-    gap = flow.edge_gaps(spec, {"r_link": 250.0, "r_ref": 1000.0})
-    with pytest.raises(AvocetError, match=r"spec\.yaml:\d+: .*200 ohm is below the link"):
-        gap(0, flow.Read(0))
-    assert 250.0 + 10 ** gap(0, flow.Read(1)) == pytest.approx(5000.0)
-    with pytest.raises(AvocetError, match=r"spec\.yaml"):
-        flow.edge_gaps(spec, {"r_link": 900.0, "r_ref": 1000.0})(0, flow.Read(0, "ratio", 0.8))
+@pytest.mark.parametrize("r_link, bit, ok", [
+    (199.9, 0, True), (200.0, 0, False), (200.1, 0, False),              # the intact edge, 200 ohm
+    (4999.0, 1, True), (5000.0, 1, False), (5001.0, 1, False),           # the blown edge, 5 kohm
+])
+def test_edge_gaps_a_window_edge_at_or_below_the_link_names_the_spec(spec, flow, r_link, bit, ok):
+    gap = flow.edge_gaps(spec, {"r_link": r_link, "r_ref": 1000.0})
+    edge = 5000.0 if bit else 200.0
+    if ok:
+        assert r_link + 10 ** gap(0, flow.Read(bit)) == pytest.approx(edge, rel=1e-12)
+    else:
+        with pytest.raises(AvocetError, match=rf"spec\.yaml:\d+: .*{edge:.4g} ohm is below the link"):
+            gap(0, flow.Read(bit))
 
 
 # ---------------------------------------------------------------- the words read
@@ -419,20 +799,19 @@ def test_pattern_words(flow):
         assert dict(p)[f"walking-1 bit {k}"] == 2 ** k and dict(p)[f"walking-0 bit {k}"] == 0xFFFF - 2 ** k
 
 
-def test_trip_and_mc_ramps_follow_the_spec(spec, flow):
-    t = spec.checks["trip"]
+def test_trip_and_mc_searches_follow_the_spec(spec, flow):
+    n = spec.checks["trip"]["sar_reads"]
     tr = flow.trip_reads(spec)
-    assert [r.ratio for r in tr] == pytest.approx(list(np.arange(0.80, 1.2001, 0.02)))
-    assert tr[0].ratio == t["ratio_lo"] and tr[-1].ratio == t["ratio_hi"] and len(tr) == 21
-    assert all(r.kind == "ratio" and r.word == MASK for r in tr)
+    assert len(tr) == n and all(r.kind == "sar" and r.word is None for r in tr)
     mc = flow.mc_reads(spec)
-    assert [r.word for r in mc[:3]] == [0xAAAA, 0x5555, 0xAAAA] and all(r.kind == "edge" for r in mc[:3])
-    lo, hi, step = t["mc_ratio"]
-    want = [lo + i * step for i in range(int(round((hi - lo) / step)) + 1)]
-    assert [r.ratio for r in mc[3:]] == pytest.approx(want) and want[-1] == pytest.approx(hi)
-    assert all(r.kind == "ratio" and r.word == MASK for r in mc[3:])
-    # the Monte Carlo ramp spans the corner ramp and more
-    assert lo <= t["ratio_lo"] and hi >= t["ratio_hi"]
+    assert flow.MC_EDGE_READS == 2 and len(mc) == 2 + n
+    # ~W from the reset, then W: every bit reads both states at the window's edges
+    assert [r.word for r in mc[:2]] == [0xAAAA, 0x5555] and all(r.kind == "edge" for r in mc[:2])
+    assert mc[2:] == tr
+    # the corner search and the Monte Carlo's are one search: the same range, the same reads
+    x0, st = flow.sar_steps(spec)
+    lo, hi = spec.checks["trip"]["sar_range"]
+    assert x0 == (lo + hi) / 2 and len(st) == n
 
 
 # ---------------------------------------------------------------- the read check on a synthetic waveform
@@ -467,11 +846,13 @@ def _tri(t, pulses):
     return y
 
 
-def synth(spec, flow, reads, vdd, t_sc=None, q_at=None, stuck=None):
+def synth(spec, flow, reads, vdd, t_sc=None, q_at=None, stuck=None, words=None):
     """What read.raw holds for a read sequence done right: q of each flipped bit crosses vdd/2 C2Q after
     its clock edge's middle; one latch node of each bit falls to cross half the supply _dec(i, k) after the
     strobe edge's middle and is precharged again when the strobe falls. q_at(i, k) moves one q crossing;
-    stuck {k: level} holds a q."""
+    stuck {k: level} holds a q; words: what each read reads (default: each read's word; a search's reads
+    have none of their own)."""
+    words = words or [rd.word for rd in reads]
     tm = flow.timing(spec, t_sc)
     e = tm["edge"]
     sch = flow.schedule(spec, reads, lambda k, r: 0.0, vdd, t_sc)
@@ -482,19 +863,19 @@ def synth(spec, flow, reads, vdd, t_sc=None, q_at=None, stuck=None):
     for k in range(NB):
         prev = stuck.get(k, 0)
         pt, pv = [0.0], [prev * vdd]
-        for i, (rd, s) in enumerate(zip(reads, starts)):
-            new = stuck.get(k, (rd.word >> k) & 1)
+        for i, (w, s) in enumerate(zip(words, starts)):
+            new = stuck.get(k, (w >> k) & 1)
             tq = (q_at(i, k) if q_at else None) or s + tm["t_sc"] + e / 2 + C2Q
             pt += [tq - 0.05e-9, tq + 0.05e-9]
             pv += [prev * vdd, new * vdd]
             prev = new
         raw[f"v(q{k})"] = np.interp(t, pt, pv)
         a, b = np.full_like(t, vdd), np.full_like(t, vdd)
-        for i, (rd, s) in enumerate(zip(reads, starts)):
+        for i, (w, s) in enumerate(zip(words, starts)):
             t0 = s + e / 2 + _dec(i, k) - 0.5e-9
             hi = s + tm["t_sc"] + tm["t_hold"]
             fall = np.interp(t, [t0, t0 + 1e-9, hi, hi + 0.2e-9], [vdd, 0, 0, vdd], left=vdd, right=vdd)
-            node = a if (rd.word >> k) & 1 else b
+            node = a if (w >> k) & 1 else b
             node[:] = np.minimum(node, fall)
         raw[f"v(x1.xs{k}.a)"], raw[f"v(x1.xs{k}.b)"] = a, b
     raw["idd"] = BG + _tri(t, [(45e-9, 50e-9, 5e-3)] +             # the wake and reset, before any read
@@ -598,6 +979,89 @@ def test_check_reads_fails_a_flop_on_the_falling_edge(spec, flow, monkeypatch):
     assert all(7 in x["bad_bits"] and not x["ok"] for x in r["reads"])
 
 
+# ---------------------------------------------------------------- the read check on a search
+
+def _with_search(spec, flow, reads, words, raw, vdd, off=None):
+    """The bench's search nodes v(x<k>) added to a synthetic raw: from the range's middle, each search
+    read's step taken down (blown) or up (intact) across its window; off {k: dx} moves bit k's node
+    by dx across the last window (a bench that stepped wrongly)."""
+    tm = spec.checks["timing"]
+    t = raw["time"]
+    x0, st = flow.sar_steps(spec)
+    starts = flow.schedule(spec, reads, lambda k, r: 0.0, vdd)["starts"]
+    s_sar = [s for rd, s in zip(reads, starts) if rd.kind == "sar"]
+    w_sar = [w for rd, w in zip(reads, words) if rd.kind == "sar"]
+    assert len(s_sar) == len(st)
+    for k in range(NB):
+        x = np.full_like(t, x0)
+        for s, w, d in zip(s_sar, w_sar, st):
+            a = s + tm["t_sc"] + tm["t_clk"] + 2 * tm["edge"]
+            x += (-d if (w >> k) & 1 else d) * np.clip((t - a) / tm["sar_window"], 0, 1)
+        x += (off or {}).get(k, 0.0) * np.clip((t - a) / tm["sar_window"], 0, 1)
+        raw[f"v(x{k})"] = x
+    return raw
+
+
+def _mc_search(spec, flow, vdd, off=None, q_at=None):
+    """A Monte Carlo sample's reads done right: the two edge reads, then a search whose bits trip at
+    0.55 + 0.055 k of R_ref."""
+    reads = flow.mc_reads(spec)
+    trips = {k: 0.55 + 0.055 * k for k in range(NB)}
+    words = [r.word for r in reads[:flow.MC_EDGE_READS]] + _search(spec, trips)
+    raw = synth(spec, flow, reads, vdd, words=words, q_at=q_at)
+    return reads, words, trips, _with_search(spec, flow, reads, words, raw, vdd, off)
+
+
+def test_check_reads_a_search_read_takes_what_the_bits_read(spec, flow, monkeypatch):
+    """A search read is right when q before its clock edge is the last read's word: what it reads
+    after is its word; the node the bench searched on agrees with the decisions; the trips follow."""
+    vdd = 1.2
+    reads, words, trips, raw = _mc_search(spec, flow, vdd)
+    r = _check(spec, flow, monkeypatch, reads, raw, vdd)
+    assert r["ok"] is True
+    prev = 0
+    for x, rd, w in zip(r["reads"], reads, words):
+        assert x["kind"] == rd.kind and x["word"] == x["after"] == w and x["before"] == x["prev"] == prev
+        assert x["ok"] and x["bad_bits"] == []
+        prev = w
+    for k in range(NB):
+        assert flow.sar_trip(spec, r["reads"], k) == pytest.approx(_bisect(spec, trips[k]), abs=1e-12)
+    # no node of a search in a run without one: nothing of it is read
+    cr = flow.corner_reads(spec)
+    assert _check(spec, flow, monkeypatch, cr, synth(spec, flow, cr, vdd), vdd)["ok"] is True
+
+
+def test_check_reads_a_search_read_moving_before_its_clock_edge_fails(spec, flow, monkeypatch):
+    """The search's reads still hold q before the clock to the last read's word: bit 2 moving on the
+    strobe of a search read that flips it fails that read alone, on that bit."""
+    vdd = 1.2
+    reads, words, _, _ = _mc_search(spec, flow, vdd)
+    first = flow.MC_EDGE_READS
+    i = next(j for j in range(first + 1, len(reads)) if ((words[j] ^ words[j - 1]) >> 2) & 1)
+    starts = flow.schedule(spec, reads, lambda k, r: 0.0, vdd)["starts"]
+    *_, raw = _mc_search(spec, flow, vdd, q_at=lambda j, k: starts[j] + 1e-9 if (j, k) == (i, 2) else None)
+    r = _check(spec, flow, monkeypatch, reads, raw, vdd)
+    assert r["ok"] is False
+    assert [x["ok"] for x in r["reads"]] == [j != i for j in range(len(reads))]
+    assert r["reads"][i]["bad_bits"] == [2] and r["reads"][i]["after"] == words[i]
+
+
+@pytest.mark.parametrize("f, ok", [(1.01, False), (-1.01, False), (0.99, True), (-0.99, True)])
+def test_check_reads_a_search_node_off_its_decisions(spec, flow, monkeypatch, f, ok):
+    """Bit 5's node ends a quarter of the last step (times f) off the search its decisions call for:
+    just past either side is an error naming the run's raw file, just inside passes."""
+    vdd = 1.2
+    _, st = flow.sar_steps(spec)
+    reads, words, trips, raw = _mc_search(spec, flow, vdd, off={5: f * st[-1] / 4})
+    if ok:
+        r = _check(spec, flow, monkeypatch, reads, raw, vdd)
+        assert r["ok"] is True
+        assert flow.sar_trip(spec, r["reads"], 5) == pytest.approx(_bisect(spec, trips[5]), abs=1e-12)
+    else:
+        with pytest.raises(AvocetError, match=r"read\.raw: the trip search of bit 5 ended at"):
+            _check(spec, flow, monkeypatch, reads, raw, vdd)
+
+
 # ---------------------------------------------------------------- the sign-off (campaign)
 
 def _sch(campaign):
@@ -642,10 +1106,13 @@ def test_campaign_trip_witness_and_idle_witness_pass(campaign):
     sch = _sch(campaign)
     spec = campaign["otp16"]["block"].spec
     assert sch["trips"] and all(x["witness_pass"] is True for x in sch["trips"].values())
+    ends = _landings(spec)
     for name, x in sch["trips"].items():
         assert len(x["ratios"]) == NB
         for k, r in x["ratios"].items():
             assert abs(r - 1) <= 0.10, (name, k, r)
+            # found by the search: the middle of one of its last intervals
+            assert np.min(np.abs(ends - r)) < 1e-9, (name, k, r)
     iw = sch["idle_witness"]
     assert set(iw) == set(spec.conditions["corners"])
     h = spec.checks["header"]
@@ -724,30 +1191,41 @@ def test_campaign_read_energy_against_the_hand_estimate(campaign):
     assert 0.6 * 2.4e-12 <= e <= 1.6 * 2.4e-12, e
 
 
-def test_campaign_trip_spread_and_misreads_recomputed(campaign):
-    """From the per-bit table the sign-off writes beside results.json (mc_schematic.csv): each
-    population's sigma (ddof 1; a trip outside the ramp makes it unbounded), the variances added, x 3."""
+def test_campaign_trip_spread_and_misreads_recomputed(campaign, flow):
+    """From the per-bit table the sign-off writes beside results.json (mc_schematic.csv): CI's two
+    populations (local mismatch and global process at typical; the worst corner's mismatch is the full
+    sign-off's), each trip where a search ends, each population's sigma (ddof 1; a trip outside the
+    search's range makes it unbounded), the variances added, x 3; misreads from the MC_EDGE_READS edge
+    reads of each sample, and the edge yield's bound from them."""
     import pandas as pd
+    from avocet import yieldstats
     b = campaign["otp16"]["block"]
     sch = _sch(campaign)
     c = b.spec.conditions
     mc = sch["mc"]
     n = c["mc_samples_ci"]
     table = pd.read_csv(b.build / "mc_schematic.csv")
-    worst = f"local_{b.spec.checks['mc']['worst_corner']}"
-    assert len(table) == 3 * n * NB
+    assert set(table.population) == set(mc["populations"]) == {"local", "global"}
+    assert len(table) == 2 * n * NB
+    assert set(mc["by_corner"]) == {"tt"} and mc["combined_at"] == "tt"
+    ends = _landings(b.spec)
     var = {}
-    for pop, seed0 in (("local", c["mc_seed"]), ("global", c["mc_seed_global"]), (worst, c["mc_seed"])):
+    for pop, seed0 in (("local", c["mc_seed"]), ("global", c["mc_seed_global"])):
         rows = table[table.population == pop]
         assert sorted(set(rows.seed)) == list(range(seed0, seed0 + n))
         assert sorted(set(rows.bit)) == list(range(NB))
         a = rows.trip_ratio.to_numpy(float)
-        var[pop] = np.var(a, ddof=1) if np.all(np.isfinite(a) & (a > 0)) else math.inf
+        inside = np.isfinite(a) & (a > 0)
+        assert all(np.min(np.abs(ends - x)) < 1e-5 for x in a[inside])     # 6 significant digits
+        var[pop] = np.var(a, ddof=1) if np.all(inside) else math.inf
         per_sample = rows.groupby("sample").edge_misreads.first()
-        assert mc["populations"][pop]["misreads"] == int(per_sample.sum())
-        assert mc["populations"][pop]["outside_ramp"] == int((~(np.isfinite(a) & (a > 0))).sum())
-    # the global population with each local one; the wider combination is the figure
-    want = 3 * math.sqrt(var["global"] + max(var["local"], var[worst]))
+        p = mc["populations"][pop]
+        assert p["misreads"] == int(per_sample.sum())
+        assert p["outside_ramp"] == int((~inside).sum())
+        n_read = n * NB * flow.MC_EDGE_READS
+        assert p["edge_yield_lcb"] == pytest.approx(
+            yieldstats.clopper_pearson_lower(n_read - p["misreads"], n_read), rel=1e-12)
+    want = 3 * math.sqrt(var["global"] + var["local"])
     fig = sch["figures"]["trip_spread"]
     if math.isinf(want):
         assert fig == math.inf

@@ -87,7 +87,10 @@ def check_spec(kit, spec) -> None:
     n = chk["trip"].get("sar_reads")
     need(isinstance(n, int) and not isinstance(n, bool) and 2 <= n <= 12, f"trip.sar_reads must be a whole number "
          f"of reads, 2..12, not {n!r}", "trip", "sar_reads")
-    need(number("timing", "sar_window") + tm["t_sc"] + tm["t_clk"] + 2 * tm["edge"] < tm["t_cycle"] - tm["state_lead"],
+    sw = number("timing", "sar_window")
+    need(sw > 2 * tm["edge"], "timing: the trip search's step window must be longer than its two edges",
+         "timing", "sar_window")
+    need(sw + tm["t_sc"] + tm["t_clk"] + 2 * tm["edge"] < tm["t_cycle"] - tm["state_lead"],
          "timing: the trip search's step must end before the next read's states move", "timing", "sar_window")
     number("trip", "tol")
     worst = chk.get("mc", {}).get("worst_corner")
@@ -222,6 +225,8 @@ def edge_gaps(spec, res: dict):
     rl, rr = res["r_link"], res["r_ref"]
 
     def gap(k, rd: Read) -> float:
+        if rd.kind not in ("edge", "nominal"):
+            raise AvocetError(f"a read of kind '{rd.kind}' holds no fixed fuse state")
         blown = (rd.word >> k) & 1
         if rd.kind == "edge":
             total = w["blown_min"] if blown else w["intact_max"]
@@ -355,6 +360,8 @@ def check_reads(spec, run_dir: Path, reads, vdd: float, t_sc: float | None = Non
         x0, steps = sar_steps(spec)
         for k in range(NB):
             want = x0 + sum(-d if (r["after"] >> k) & 1 else d for r, d in zip([r for r in out if r["kind"] == "sar"], steps))
+            if f"v(x{k})" not in raw:
+                raise AvocetError(f"the trip search's node x{k} is not in the waveforms", Path(run_dir) / "read.raw")
             got = float(raw[f"v(x{k})"][-1])
             if abs(got - want) > steps[-1] / 4:
                 raise AvocetError(f"the trip search of bit {k} ended at {got:.4f}, its reads call for {want:.4f}",

@@ -130,7 +130,7 @@
 # ---- otp16's checks, read by its benches: said before the first run ----
 - id: otp16_pattern_corner_unknown
   file: blocks/otp16/spec.yaml
-  replace: ["cases: [[ss_wcs, -20, 1.08]", "cases: [[ss_xyz, -20, 1.08]"]
+  replace: ["cases: [[ss_wcs, 80, 1.08]", "cases: [[ss_xyz, 80, 1.08]"]
   argv: [sim, otp16, --mode, ci]
   at: "cases: [[ss_xyz"
   cause: "unknown corner 'ss_xyz'"

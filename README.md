@@ -148,7 +148,7 @@ reads the fuses' gaps move to the next word. Each read is right only if q just b
 is still the previous word and q after it is the new one, and every read flips every bit, so a stuck
 bit or a flop on the wrong edge cannot pass. The benches: every bit at every corner, -20/27/80 C and
 1.08/1.2/1.32 V at the window's edges and with an intact and an open link; each bit's trip point,
-found by successive approximation (seven reads, each halving the interval; the bench keeps the search
+found by successive approximation (six reads, each halving the interval; the bench keeps the search
 on a node of its own and the decisions are held against it) and compared with the reference simulated
 alone; Monte Carlo (global process and local mismatch at typical, 40 samples each in CI, 100 in `make
 mc`, which adds local mismatch around the corner the trip spreads most at) counting misreads at the
