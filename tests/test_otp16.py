@@ -1163,10 +1163,12 @@ def test_campaign_window_margin_recomputed(campaign):
 
 
 def test_campaign_stb_clk_spacing_against_the_latch_decision(campaign):
-    """The spacing needed against the strobe-to-decision time of the latch measured at that spacing: the
-    clock path (two buffers and the flop's own clock stage) delays the flop's sampling by a few hundred ps,
-    so the spacing can be shorter than the decision by that much (0.5 ns allowed); and it is never more than
-    the decision plus the flop's setup (0.2 ns) and the sweep's widest step (0.5 ns)."""
+    """The spacing needed against the strobe-to-decision time of the latch (its nodes half a supply
+    apart) measured at that spacing: the flop samples its D input (an inverter on the latch node, which
+    crosses mid-rail before the nodes are half a supply apart) after the clock buffers and its own clock
+    stage (up to about 0.7 ns at the slow corner), so the spacing may be shorter than the decision by up
+    to 1 ns; it is never more than the decision plus the flop's setup (0.2 ns) and the sweep's widest
+    step (0.5 ns). Half or twice the true spacing falls outside."""
     sch = _sch(campaign)
     sp = {float(s): v for s, v in sch["spacing"].items()}
     spec = campaign["otp16"]["block"].spec
@@ -1177,7 +1179,7 @@ def test_campaign_stb_clk_spacing_against_the_latch_decision(campaign):
     below = [s for s in sp if s < need]
     assert not below or sp[max(below)]["ok"] is False
     d = sp[need]["decision"]
-    assert d - 0.5e-9 <= need <= d + 0.7e-9, (need, d)
+    assert d - 1.0e-9 <= need <= d + 0.7e-9, (need, d)
     assert need <= max(v["decision"] for v in sp.values()) + 0.7e-9
     assert need <= 2 * max(v["decision"] for v in sp.values()) + 0.5e-9
     assert need < spec.checks["timing"]["t_sc"]                  # the benches read with room to spare
