@@ -54,8 +54,8 @@ failed run, an unknown kit or corner, a folder that cannot be written) gives one
 
     blocks/<block>/
       <block>.sch, <block>.sym   xschem schematic and symbol (the design)
-      spec.yaml                  the spec table: every row of the specification, with limit, its figure there
-                                 (field `brief`), side,
+      spec.yaml                  the spec table: every row of the specification, with limit, the
+                                 specification's own figure beside it, side,
                                  conditions, binding/stretch, the corners it is judged at; and the
                                  conditions every bench uses (flow.py's CONDITIONS: no other field
                                  is accepted, so none is a silent no-op)
