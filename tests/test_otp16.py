@@ -755,10 +755,10 @@ def test_edge_gaps_land_on_the_window(spec, flow):
     # the reference does not place the window's edges
     other = flow.edge_gaps(spec, {"r_link": 45.0, "r_ref": 700.0})
     assert other(3, flow.Read(1 << 3)) == gap(3, flow.Read(1 << 3))
-    # no ramp kind: the search's states are the bench's, not a gap of the schedule
-    for kind in ("ratio", "sideways"):
-        with pytest.raises(AvocetError, match=f"unknown read kind '{kind}'"):
-            gap(0, flow.Read(0, kind))
+    # the search's states are the bench's, not a gap of the schedule; any other kind is one error
+    for kind in ("sar", "ratio", "sideways"):
+        with pytest.raises(AvocetError, match=f"a read of kind '{kind}' holds no fixed fuse state"):
+            gap(0, flow.Read(0 if kind != "sar" else None, kind))
 
 
 @pytest.mark.parametrize("r_link, bit, ok", [

@@ -226,14 +226,12 @@ def edge_gaps(spec, res: dict):
 
     def gap(k, rd: Read) -> float:
         if rd.kind not in ("edge", "nominal"):
-            raise AvocetError(f"a read of kind '{rd.kind}' holds no fixed fuse state")
+            # the trip search's states are the bench's own, not a gap of the schedule
+            raise AvocetError(f"a read of kind '{rd.kind}' holds no fixed fuse state (edge or nominal)")
         blown = (rd.word >> k) & 1
-        if rd.kind == "edge":
-            total = w["blown_min"] if blown else w["intact_max"]
-        elif rd.kind == "nominal":
+        if rd.kind == "nominal":
             return GAP_OPEN if blown else GAP_NONE
-        else:
-            raise AvocetError(f"unknown read kind '{rd.kind}'")
+        total = w["blown_min"] if blown else w["intact_max"]
         g = total - rl
         if g <= 0:
             raise AvocetError(f"a total fuse resistance of {total:.4g} ohm is below the link's own "
