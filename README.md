@@ -162,6 +162,11 @@ edge) must fail the read check, the trip witness or the window margin. The read 
 matrix; and time points are pinned every 0.2 ns while the strobe is high, since a long step across a
 regenerating latch is where the kit's PSP models stall ngspice.
 
+A read of all sixteen bits costs about 6 s of one core (some 700 PSP devices through every switching
+edge), so otp16's CI sign-off (162 runs) is about 2.5 CPU-hours and its full sign-off (522 runs, 100
+Monte Carlo samples a population) about 7. `.ci/run` took 35 minutes on 8 cores with otp16 in it; on
+2 cores it is estimated, by CPU time, at about 100 minutes, not yet timed.
+
 ## How a figure is judged
 
 A row measured at several corners takes its worst corner (a row that names `corners:`, such as the
