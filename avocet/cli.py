@@ -82,7 +82,10 @@ def cmd_layout(a):
     for kit, b in _each(a, "layout.py", layout=True):
         gds = steps.build_layout(kit, b)
         b.save("figures", {"area": steps.area_mm2(gds, b.name)})
+        for g in steps.matching(kit, b, gds):
+            print(f"matching {g.name}: {'ok' if g.ok else 'FAIL'} ({g.reason})")
         print(gds)
+        print(steps.floorplan(b, gds))
 
 
 def cmd_drc(a):

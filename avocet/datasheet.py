@@ -28,11 +28,30 @@ def signoff_summary(results: dict) -> dict:
     if "lvs" in results:
         so["LVS (kit deck, deep)"] = "match" if results["lvs"]["match"] else "MISMATCH"
     if "guard_ring" in results:
-        so["Guard ring"] = ("closed, encloses devices" if results["guard_ring"]["ok"]
-                            else results["guard_ring"]["reason"])
+        gr = results["guard_ring"]
+        for name, r in (gr.get("rings") or {"p+": gr}).items():
+            so[f"Guard ring {name}"] = r["reason"] if "rings" in gr else (
+                "closed, encloses devices" if r["ok"] else r["reason"])
+    for g, m in (results.get("matching") or {}).items():
+        so[f"Matching, {g}"] = ("pass: " if m["ok"] else "FAIL: ") + m["reason"]
     if "pex" in results:
-        so["Extraction"] = results["pex"]["extractor"]
+        p = results["pex"]
+        so["Extraction"] = p["extractor"] + (f" (fallback: {p['fallback']})" if p.get("fallback") else "")
+        if p.get("devices"):
+            so["Extracted devices"] = p["devices"]
     return so
+
+
+def floorplan_png(block, out_dir: Path) -> str | None:
+    """The floorplan the layout step rendered, copied beside the datasheet; its file name."""
+    import shutil
+    src = block.build / f"{block.name}_floorplan.png"
+    if not src.is_file():
+        return None
+    dst = Path(out_dir) / src.name
+    if dst.resolve() != src.resolve():
+        shutil.copyfile(src, dst)
+    return dst.name
 
 
 def publish(block, kit) -> Path:
@@ -83,6 +102,8 @@ def write(spec, kit, results: dict, out: Path, block=None) -> Path:
             section = flow.datasheet_section(spec, kit, results, block.build, Path(out).parent)
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
                              undefined=jinja2.StrictUndefined, trim_blocks=False)
+    floorplan = floorplan_png(block, Path(out).parent) if "drc" in results else None
     text = env.get_template("datasheet.md.j2").render(
-        spec=spec, rows=rows, mode=mode, section=section, signoff=signoff_summary(results))
+        spec=spec, rows=rows, mode=mode, section=section, signoff=signoff_summary(results),
+        floorplan=floorplan)
     return write_text(out, text)

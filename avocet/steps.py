@@ -143,11 +143,39 @@ def lvs(kit, block, gds: Path, lvs_netlist: Path, run_dir: Path | None = None, s
 
 def guard_ring(kit, block, gds: Path, save: bool = True):
     from avocet.signoff.guardring import check_guard_ring
-    say(f"{block.name}: guard-ring check")
-    r = check_guard_ring(str(gds), block.name)
+    rings = getattr(block.module("layout"), "GUARD_RINGS", ("p",))
+    say(f"{block.name}: guard-ring check ({', '.join(r + '+' for r in rings)})")
+    r = check_guard_ring(str(gds), block.name, n_ring="n" in rings)
     if save:
-        block.save("guard_ring", {"ok": r.ok, "reason": r.reason})
+        block.save("guard_ring", {"ok": r.ok, "reason": r.reason,
+                                  "rings": {x.name: {"ok": x.ok, "holes": x.holes, "devices": x.devices,
+                                                     "reason": x.reason} for x in r.rings}})
     return r
+
+
+def matching(kit, block, gds: Path, save: bool = True) -> list:
+    """The layout script's matched groups held against the GDS (centroids, finger and
+    strip sizes, dummies, orientation); a script without groups has nothing to check."""
+    from avocet.signoff.matching import check_matching
+    lay = block.module("layout")
+    if not hasattr(lay, "matched_groups"):
+        return []
+    say(f"{block.name}: matching check")
+    res = check_matching(str(gds), block.name, lay.matched_groups())
+    if save:
+        block.save("matching", {g.name: {"ok": g.ok, "reason": g.reason,
+                                         "centroid_offsets": g.centroid_offsets,
+                                         "w_spread": g.w_spread, "l_spread": g.l_spread,
+                                         "dummy_low": g.dummy_low, "dummy_high": g.dummy_high,
+                                         "orientation": g.orientation} for g in res})
+    return res
+
+
+def floorplan(block, gds: Path) -> Path:
+    """The floorplan picture the datasheet shows, rendered from the GDS."""
+    from avocet.layout.render import render_floorplan
+    return render_floorplan(gds, block.name, block.build / f"{block.name}_floorplan.png",
+                            title=f"{block.name} floorplan")
 
 
 def pex(kit, block, gds: Path, lvs_netlist: Path, mode: str = "ci"):
@@ -180,6 +208,8 @@ def signoff(kit, block, mode: str = "ci"):
         drc(kit, block, gds)
         lvs(kit, block, gds, lvs_nl)
         guard_ring(kit, block, gds)
+        matching(kit, block, gds)
+        floorplan(block, gds)
         pex(kit, block, gds, lvs_nl, mode)
     block.finish_run()
 
@@ -201,6 +231,12 @@ def signoff_problems(block) -> list[str]:
             probs.append(f"{block.name}: LVS does not match: {res.get('lvs', {}).get('mismatches')}")
         if not res.get("guard_ring", {}).get("ok"):
             probs.append(f"{block.name}: guard ring: {res.get('guard_ring', {}).get('reason')}")
+        if hasattr(block.module("layout"), "matched_groups") and "matching" not in res:
+            probs.append(f"{block.name}: no matching check of the layout's matched groups")
+        bad = [g for g, m in (res.get("matching") or {}).items() if not m["ok"]]
+        if bad:
+            probs.append(f"{block.name}: matching check fails for " + "; ".join(
+                f"{g}: {res['matching'][g]['reason']}" for g in bad))
         if "extracted" not in res:
             probs.append(f"{block.name}: no extracted re-simulation")
     for view in ("schematic", "extracted"):
@@ -257,6 +293,8 @@ def report(block) -> str:
         out.append(f"LVS: {'match' if res['lvs']['match'] else 'MISMATCH ' + str(res['lvs']['mismatches'][:3])}")
     if "guard_ring" in res:
         out.append(f"guard ring: {'ok' if res['guard_ring']['ok'] else 'FAIL'} ({res['guard_ring']['reason']})")
+    for g, m in (res.get("matching") or {}).items():
+        out.append(f"matching {g}: {'ok' if m['ok'] else 'FAIL'} ({m['reason']})")
     if "pex" in res:
         out.append(f"extraction: {res['pex']['extractor']}"
                    + (f" (fallback: {res['pex']['fallback']})" if res['pex'].get('fallback') else ""))

@@ -24,8 +24,8 @@ from avocet.kits import get_kit
 BLOCK = "tsense_fe"
 DSM = "dsm1"
 OTP = "otp16"
-LAYOUT_FAULTS = {"r1_short": "lvs", "net_open": "lvs", "missized": "lvs",
-                 "cut_spacing": "drc", "ring_gap": "guard_ring"}
+# each planted layout fault and the check that must catch it, as the layout script names them
+LAYOUT_FAULTS = project.block(BLOCK).module("layout").FAULT_CHECKS
 
 
 @pytest.fixture(scope="session")
@@ -60,6 +60,8 @@ def _run_layout_fault(kit, block, root, fault, lvs_nl):
         return steps.lvs(kit, block, gds, lvs_nl, d / "lvs", save=False)
     if check == "drc":
         return steps.drc(kit, block, gds, d / "drc", save=False)
+    if check == "matching":
+        return steps.matching(kit, block, gds, save=False)
     return steps.guard_ring(kit, block, gds, save=False)
 
 
@@ -119,8 +121,10 @@ def fault_outcomes(out) -> dict:
     for f, res in out["faults"].items():
         kind = LAYOUT_FAULTS[f]
         caught = {"lvs": lambda x: not x.match, "drc": lambda x: not x.passed,
-                  "guard_ring": lambda x: not x.ok}[kind](res)
+                  "guard_ring": lambda x: not x.ok,
+                  "matching": lambda x: not all(g.ok for g in x)}[kind](res)
         detail = {"lvs": lambda x: "; ".join(x.mismatches[:2]), "drc": lambda x: str(x.rules),
-                  "guard_ring": lambda x: x.reason}[kind](res)
+                  "guard_ring": lambda x: x.reason,
+                  "matching": lambda x: "; ".join(f"{g.name}: {g.reason}" for g in x if not g.ok)}[kind](res)
         rows[f] = {"check": kind, "caught": caught, "detail": detail[:160]}
     return rows

@@ -1,6 +1,8 @@
 """Planted faults: each must be caught by the check named for it."""
 from __future__ import annotations
 
+import pytest
+
 from avocet import steps
 
 
@@ -33,19 +35,50 @@ def test_gap_in_guard_ring_fails_ring_check(campaign):
     assert campaign["faults"]["ring_gap"].ok is False
 
 
+# each matching fault breaks one term of one group; every other group and term still passes
+MATCHING_FAULTS = {"unit_off_centroid": ("core_pair", "centroid_ok"),
+                   "finger_w_split": ("core_pair", "size_ok"),
+                   "r1_strips_unequal": ("r1_r2", "size_ok"),
+                   "dummy_removed": ("core_pair", "dummies_ok")}
+
+
+@pytest.mark.parametrize("fault", sorted(MATCHING_FAULTS))
+def test_matching_fault_fails_only_its_group_and_term(campaign, fault):
+    group, term = MATCHING_FAULTS[fault]
+    res = {g.name: g for g in campaign["faults"][fault]}
+    assert [n for n, g in res.items() if not g.ok] == [group], {n: g.reason for n, g in res.items()}
+    bad = res[group]
+    terms = ("centroid_ok", "size_ok", "dummies_ok", "orientation_ok")
+    assert [t for t in terms if not getattr(bad, t)] == [term], bad.reason
+
+
+def test_matching_fault_figures(campaign):
+    """The figures the matching check reports for the planted faults, against hand geometry."""
+    f = {k: {g.name: g for g in v} for k, v in campaign["faults"].items() if k in MATCHING_FAULTS}
+    # one of MP1's eight units moved 0.8 um: its centroid moves 0.1 um
+    assert f["unit_off_centroid"]["core_pair"].centroid_offsets["MP2"] == pytest.approx(0.1, abs=1e-6)
+    # fingers of 7.8 and 8.2 um in one unit: W spread 0.4 um, L untouched
+    g = f["finger_w_split"]["core_pair"]
+    assert g.w_spread == pytest.approx(0.4, abs=1e-6) and g.l_spread == 0
+    # R1 strips of 165 and 135 um: l spread 30 um
+    assert f["r1_strips_unequal"]["r1_r2"].l_spread == pytest.approx(30, abs=1e-6)
+    assert f["dummy_removed"]["core_pair"].dummy_low is None
+
+
 def test_signoff_problems_flag_failed_steps(tmp_path, monkeypatch):
     """The gate that turns sign-off results into CI failures, one failed step at a time."""
     from avocet import project
     monkeypatch.setenv("AVOCET_BUILD", str(tmp_path))
     b = project.block("tsense_fe")
     good = {"drc": {"passed": True, "count": 0}, "lvs": {"match": True}, "guard_ring": {"ok": True},
-            "extracted": {}}
+            "matching": {"core_pair": {"ok": True, "reason": "ok"}}, "extracted": {}}
     for k, v in good.items():
         b.save(k, v)
     assert steps.signoff_problems(b) == []
     for key, bad, word in [("drc", {"passed": False, "count": 1, "rules": {"M1.b": 1}}, "DRC"),
                            ("lvs", {"match": False, "mismatches": ["net x"]}, "LVS"),
-                           ("guard_ring", {"ok": False, "reason": "open"}, "guard ring")]:
+                           ("guard_ring", {"ok": False, "reason": "open"}, "guard ring"),
+                           ("matching", {"core_pair": {"ok": False, "reason": "centroid"}}, "matching")]:
         b.save(key, bad)
         assert any(word in p for p in steps.signoff_problems(b))
         b.save(key, good[key])

@@ -302,3 +302,136 @@ def test_ring_with_more_than_one_hole_is_not_closed(shape):
     assert not res.ok
     assert "2 holes" in res.reason
     assert "open ring" not in res.reason
+
+
+# ---- p+ ring around an n+ ring ----
+# p+ ring 0..30 x 0..20; inside it an NMOS on the left and an n+ ring 12..26 x 3..17
+# in NWell with a PMOS in its hole.
+
+P_RING = (0.0, 0.0, 30.0, 20.0)
+N_RING = (12.0, 3.0, 26.0, 17.0)
+RING_W = 0.5
+
+
+def _n_plus(cell, box, metal: bool = True):
+    for name in ("Activ",) + (("Metal1",) if metal else ()):
+        _box(cell, name, *box)
+
+
+def _frame(cell, draw, outline, gap=0.0, metal_gap=0.0):
+    """A rectangular ring of `draw` strips; `gap` cuts the top bar, `metal_gap` only its Metal1."""
+    x0, y0, x1, y1 = outline
+    w = RING_W
+    draw(cell, (x0, y0, x1, y0 + w))
+    draw(cell, (x0, y0, x0 + w, y1))
+    draw(cell, (x1 - w, y0, x1, y1))
+    mid = (x0 + x1) / 2
+    cut = max(gap, metal_gap) / 2
+    draw(cell, (x0, y1 - w, mid - cut, y1))
+    draw(cell, (mid + cut, y1 - w, x1, y1))
+    if metal_gap and not gap:
+        draw(cell, (mid - cut, y1 - w, mid + cut, y1), metal=False)
+
+
+def _mos(top, box, p: bool, well: bool):
+    _box(top, "Activ", *box)
+    x0, y0, x1, y1 = box
+    _box(top, "GatPoly", (x0 + x1) / 2 - 0.2, y0 - 0.5, (x0 + x1) / 2 + 0.2, y1 + 0.5)
+    if p:
+        _box(top, "pSD", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    if well:
+        _box(top, "NWell", x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.0)
+
+
+def _two_rings(fault: str = "", well: str = "cover"):
+    """Both rings good, except the one `fault` names; `well` is how NWell lies under the n+ ring."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("two_rings")
+    _frame(top, _p_plus, P_RING, gap=0.2 if fault == "p_gap" else 0.0)
+    _frame(top, _n_plus, N_RING, gap=0.2 if fault == "n_gap" else 0.0,
+           metal_gap=0.4 if fault == "n_metal" else 0.0)
+    x0, y0, x1, y1 = N_RING
+    if well == "cover":
+        _box(top, "NWell", x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+    else:
+        # a band under the ring only; the PMOS brings its own well
+        for box in ((x0, y0, x1, y0 + RING_W), (x0, y0, x0 + RING_W, y1),
+                    (x1 - RING_W, y0, x1, y1), (x0, y1 - RING_W, x1, y1)):
+            x_lo, y_lo, x_hi, y_hi = box
+            _box(top, "NWell", x_lo - 0.5, y_lo - 0.5, x_hi + 0.5, y_hi + 0.5)
+    if fault == "n_two_holes":
+        _n_plus(top, (22.0, y0, 22.5, y1))
+    _mos(top, (2.0, 5.0, 5.0, 10.0), p=False, well=False)
+    if fault == "pmos_out":
+        _mos(top, (6.0, 13.0, 9.0, 16.0), p=True, well=True)
+    else:
+        _mos(top, (16.0, 8.0, 19.0, 12.0), p=True, well=well == "band")
+    return layout
+
+
+@pytest.mark.parametrize("well", ["cover", "band"])
+def test_p_ring_around_n_ring_passes(well):
+    res = check_guard_ring(_two_rings(well=well), "two_rings", n_ring=True)
+    assert res.ok, res.reason
+    for ring in (res.p, res.n):
+        assert ring.closed and ring.metal_closed and ring.encloses and ring.holes == 1
+    assert res.p.devices == 3          # NMOS, PMOS, the n+ ring
+    assert res.n.devices == 1          # the PMOS
+    assert res.reason == ("p+ ring: closed, encloses 3 device shapes; "
+                          "n+ ring: closed, encloses 1 PMOS shape")
+
+
+def test_n_ring_is_checked_only_when_asked_for():
+    res = check_guard_ring(_two_rings("n_gap"), "two_rings")
+    assert res.ok and res.n is None
+    assert "n+" not in res.reason
+
+
+def test_gap_in_the_n_ring_fails_while_the_p_ring_stays_closed():
+    res = check_guard_ring(_two_rings("n_gap"), "two_rings", n_ring=True)
+    assert not res.ok
+    assert res.p.ok and res.p.closed
+    assert not res.n.closed and res.n.holes == 0 and not res.n.encloses
+    assert "n+ ring: open" in res.reason
+    assert res.reason.startswith("p+ ring: closed, encloses")
+
+
+def test_gap_in_the_p_ring_fails_while_the_n_ring_stays_closed():
+    res = check_guard_ring(_two_rings("p_gap"), "two_rings", n_ring=True)
+    assert not res.ok
+    assert not res.p.closed and res.p.holes == 0
+    assert res.n.ok and res.n.closed
+    assert "p+ ring: open" in res.reason
+    assert "n+ ring: closed, encloses 1 PMOS shape" in res.reason
+
+
+def test_broken_metal1_over_the_n_ring_fails():
+    res = check_guard_ring(_two_rings("n_metal"), "two_rings", n_ring=True)
+    assert not res.ok
+    assert res.p.ok
+    assert res.n.closed and res.n.encloses and not res.n.metal_closed
+    assert "n+ ring: Metal1 over it is not a closed loop" in res.reason
+
+
+def test_pmos_outside_the_n_ring_fails_though_inside_the_p_ring():
+    res = check_guard_ring(_two_rings("pmos_out"), "two_rings", n_ring=True)
+    assert not res.ok
+    assert res.p.ok
+    assert res.n.closed and res.n.metal_closed and not res.n.encloses
+    assert res.n.outside == [(6.0, 13.0, 9.0, 16.0)]
+    assert "n+ ring: 1 PMOS shape lies outside its hole" in res.reason
+
+
+def test_n_ring_with_two_holes_fails():
+    res = check_guard_ring(_two_rings("n_two_holes"), "two_rings", n_ring=True)
+    assert not res.ok
+    assert res.p.ok
+    assert res.n.holes == 2 and not res.n.closed and not res.n.encloses
+    assert "n+ ring: 2 holes" in res.reason
+
+
+def test_asking_for_an_n_ring_where_there_is_none_fails():
+    res = check_guard_ring(_guarded("one"), "guarded", n_ring=True)
+    assert res.p.ok and not res.ok
+    assert "n+ ring: no n+ Activ" in res.reason

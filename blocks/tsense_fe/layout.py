@@ -1,35 +1,52 @@
 """Layout of tsense_fe (IHP SG13G2), drawn with klayout.db on avocet's own primitives.
 
     build(kit, gds_path, fault=None) -> Path
+    matched_groups() -> list[matching.Group]
 
 writes top cell `tsense_fe` (dbu 0.001) that matches the xschem LVS netlist
 of blocks/tsense_fe/tsense_fe.sch. Floorplan, bottom to top, all inside one
 closed p+ guard ring (ptap, VSS):
 
-* NMOS row: eleven nmos side by side, then MN3 on its own under MP66 (a short
-  VDACS_H route); VSS sources strapped down into the ring (Metal1), which is
-  also the substrate tie for LU.b.
+* NMOS row. First the vn array: MN1, MN2 and MN5 (the pair that closes the
+  PTAT loop and the copy that biases the cascodes), each two 0.5/10 um
+  units, in common centroid D MN5 MN1 MN2 MN2 MN1 MN5 D, the D units dummies
+  tied to VSS. Then the other nmos side by side, MN3 on its own under MP66
+  (a short VDACS_H route). VSS sources strapped down into the ring (Metal1),
+  which is also the substrate tie for LU.b.
 * channel C1: horizontal Metal2 tracks for the nets between the rows.
 * PMOS row, mirrored (drain bus and gate facing C1, source bus and ntap
-  facing up): MP1 in its own NWell (bulk = source = VS1), then the bulk-VDD
-  pmos in one shared NWell with a continuous Metal1 VDD rail over their ntaps;
-  MP6/MP66 (the VDACS_H branch) sit after MP5/MP55, MS3 stays last.
+  facing up), inside a closed n+ ring (ntap in its own NWell band, VDD). Four
+  NWells, each unit with its own ntap under a Metal1 rail:
+    VS1 | D MP1 MP1 MP1 MP1 D                                  (bulk = source = VS1)
+    VDD | D MP3 MP4 MP5 MP6 MP2 MP2 MP6 MP5 MP4 MP3 D           (the vg mirrors)
+    VS1 | D MP1 MP1 MP1 MP1 D
+    VDD | MP11 MP33 MP44 MPB1 MPB2 MP55 MP66 MS3               (cascodes, bias, start-up)
+  Every vg unit is 16/4 um in two 8 um fingers: MP1 eight units, MP2 and each
+  copy two, so MP1:MP2 is 4:1 and every vg device has its centroid at the
+  array's centre (MP3 feeds R2, MP6 VDACS_H). MP1 keeps its bulk at its
+  source, so its units sit in two VS1 wells of their own, NW.b1 apart from
+  the VDD wells; the D units (one 8/4 um finger, tied off to the well's net)
+  stand at both ends of every well, so no active unit sees a well edge or an
+  empty side that another does not. The VDD rails are strapped to the n+ ring.
 * channel C2: Metal2 tracks VDACS_H, VI, VS1, VDD (the signal pins, Metal2).
   MP66's source pad has a column into C1 as well: the only net that both
   channels carry, since MN3 below reaches it only through C1.
-* seven horizontal 150 um rppd strips, bottom to top R2b R2c R1a R2a R1b R2d
-  R2e: R1 on rows 2 and 4, R2 on 0 1 3 5 6, both centred on row 3 so a
-  linear gradient across the stack cancels in R2/R1. Adjacent strips of one
-  net are joined in Metal1 at their left ends, the rest in Metal2 columns at
-  the right ends; VSS (R2e, top right) goes straight up into the ring.
+* nine horizontal 150 um rppd strips, bottom to top Db R2b R2c R1a R2a R1b
+  R2d R2e Dt: R1 on rows 3 and 5, R2 on 1 2 4 6 7, both centred on row 4 so a
+  linear gradient across the stack cancels in R2/R1; the dummy strips Db and
+  Dt, shorted in Metal1 and tied to VSS, close the stack at both ends.
+  Adjacent strips of one net are joined in Metal1 at their left ends, the
+  rest in Metal2 columns at the right ends; VSS (R2e, right) joins Dt, which
+  goes straight up into the ring.
 
 Every connection from a device to a track is a via stack to Metal3 (a "pad")
 and a vertical Metal3 column down/up to the track; gate pads and source pads
 sit in the gaps between devices, drain pads on the drain bus. Columns are
 kept >= COL_PITCH apart (checked), tracks are assigned left-edge per channel.
+The matched groups (matched_groups) are checked on the GDS by
+avocet.signoff.matching: centroids, finger and strip sizes, dummies at both ends.
 
-Faults (each still writes a GDS): r1_short, net_open, missized, cut_spacing,
-ring_gap; see FAULTS.
+Faults (each still writes a GDS): see FAULTS.
 """
 from __future__ import annotations
 
@@ -41,58 +58,109 @@ import klayout.db as kdb
 from avocet.errors import AvocetError
 from avocet.kits.ihp_sg13g2 import primitives as P
 from avocet.layout.geom import rect
+from avocet.signoff.matching import Group
 
 TOP = "tsense_fe"
 FAULTS = {
     None: "no fault",
     "r1_short": "Metal2 strap from the VDD track to the VS1 track: R1a+R1b shorted",
-    "net_open": "MP3 gate pad left without its Metal3 column to the vg track",
-    "missized": "MP1 drawn w=64u ng=8 instead of w=128u ng=16",
-    "cut_spacing": "extra Metal1 box 0.10 um from the VDD rail (M1.b)",
-    "ring_gap": "1 um gap cut across the left side of the guard ring",
+    "net_open": "MP3's first unit's gate pad left without its Metal3 column to the vg track",
+    "missized": "one MP1 unit drawn w=8u ng=1 instead of w=16u ng=2",
+    "cut_spacing": "extra Metal1 box 0.10 um from a VDD rail (M1.b)",
+    "ring_gap": "1 um gap cut across the left side of the p+ guard ring",
+    "unit_off_centroid": "one MP1 unit moved 0.8 um along the row: MP1's centroid 0.1 um off MP2's",
+    "finger_w_split": "one MP1 unit drawn with fingers of 7.8 and 8.2 um (its total kept)",
+    "r1_strips_unequal": "R1a drawn 165 um and R1b 135 um long (R1's total kept)",
+    "dummy_removed": "the dummy at the left end of the PMOS array left out",
 }
+# which check must catch each fault
+FAULT_CHECKS = {"r1_short": "lvs", "net_open": "lvs", "missized": "lvs", "cut_spacing": "drc",
+                "ring_gap": "guard_ring", "unit_off_centroid": "matching",
+                "finger_w_split": "matching", "r1_strips_unequal": "matching",
+                "dummy_removed": "matching"}
+# both rings are checked: the p+ ring around the block and the n+ ring around the PMOS
+GUARD_RINGS = ("p", "n")
+
 
 # ------------------------------------------------------------------ netlist
-# name, w, l, nf, D-bus net, gate net, S-bus net (MOS is symmetric: which of the
-# two channel nets sits on the drain bus is a layout choice).
-PMOS_ROW = [
-    ("MP1", 128, 4, 16, "d1", "vg", "VS1"),     # own NWell, bulk VS1
-    ("MP11", 64, 4, 8, "d1", "vbp", "vn"),
-    ("MP2", 32, 4, 4, "vg", "vg", "VDD"),
-    ("MP3", 32, 4, 4, "d3", "vg", "VDD"),
-    ("MP33", 16, 4, 2, "d3", "vbp", "VI"),
-    ("MP4", 32, 4, 4, "d4", "vg", "VDD"),
-    ("MP44", 16, 4, 2, "d4", "vbp", "vbn"),
-    ("MPB1", 32, 4, 4, "b2", "b2", "VDD"),
-    ("MPB2", 16, 4, 2, "b2", "vbp", "vbp"),
-    ("MP5", 32, 4, 4, "d6", "vg", "VDD"),
-    ("MP55", 16, 4, 2, "d6", "vbp", "rg"),
-    ("MP6", 32, 4, 4, "d7", "vg", "VDD"),
-    ("MP66", 16, 4, 2, "d7", "vbp", "VDACS_H"),
-    ("MS3", 0.3, 10, 1, "sx", "vbn", "VDD"),
+@dataclass(frozen=True)
+class Slot:
+    """One drawn device cell: a whole schematic device, one unit of it, or a dummy (dev None)."""
+    cell: str
+    dev: str | None
+    w: float            # total width of this cell's fingers (um)
+    l: float
+    nf: int
+    d: str              # net on the drain bus (MOS is symmetric: which channel
+    g: str              # net sits on the drain bus is a layout choice)
+    s: str
+
+
+P_UNIT = (16, 4, 2)     # one vg unit: two 8 um fingers
+P_DUMMY = (8, 4, 1)     # one finger of the same size
+N_UNIT = (0.5, 10, 1)   # half of a 1/10 um nmos
+N_DUMMY = N_UNIT
+
+
+def _pu(dev, k, d, s):
+    return Slot(f"{dev}_u{k}", dev, *P_UNIT, d, "vg", s)
+
+
+def _pd(k, net):
+    return Slot(f"DP{k}", None, *P_DUMMY, net, net, net)
+
+
+def _nu(dev, k, d):
+    return Slot(f"{dev}_u{k}", dev, *N_UNIT, d, "vn", "VSS")
+
+
+def _one(name, w, l, nf, d, g, s):
+    return Slot(name, name, w, l, nf, d, g, s)
+
+
+_MIRRORS = [("MP3", "d3"), ("MP4", "d4"), ("MP5", "d6"), ("MP6", "d7")]
+# (bulk net, slots) left to right
+P_WELLS = [
+    ("VS1", [_pd(0, "VS1"), *(_pu("MP1", k, "d1", "VS1") for k in range(4)), _pd(1, "VS1")]),
+    ("VDD", [_pd(2, "VDD"), *(_pu(m, 0, d, "VDD") for m, d in _MIRRORS),
+             _pu("MP2", 0, "vg", "VDD"), _pu("MP2", 1, "vg", "VDD"),
+             *(_pu(m, 1, d, "VDD") for m, d in reversed(_MIRRORS)), _pd(3, "VDD")]),
+    ("VS1", [_pd(4, "VS1"), *(_pu("MP1", k, "d1", "VS1") for k in range(4, 8)), _pd(5, "VS1")]),
+    ("VDD", [_one("MP11", 64, 4, 8, "d1", "vbp", "vn"),
+             _one("MP33", 16, 4, 2, "d3", "vbp", "VI"),
+             _one("MP44", 16, 4, 2, "d4", "vbp", "vbn"),
+             _one("MPB1", 32, 4, 4, "b2", "b2", "VDD"),
+             _one("MPB2", 16, 4, 2, "b2", "vbp", "vbp"),
+             _one("MP55", 16, 4, 2, "d6", "vbp", "rg"),
+             _one("MP66", 16, 4, 2, "d7", "vbp", "VDACS_H"),
+             _one("MS3", 0.3, 10, 1, "sx", "vbn", "VDD")]),
 ]
-OWN_WELL = {"MP1": "VS1"}
-NMOS_ROW = [
-    ("MN1", 1, 10, 1, "vn", "vn", "VSS"),
-    ("MN2", 1, 10, 1, "d2", "vn", "VSS"),
-    ("MN22", 4, 10, 1, "d2", "rg", "vg"),
-    ("MA", 1, 10, 1, "rg", "d2", "VSS"),
-    ("MNB1", 1, 10, 1, "b1", "b1", "VSS"),
-    ("MNB2", 4, 10, 1, "vbn", "vbn", "b1"),
-    ("MN5", 1, 10, 1, "d5", "vn", "VSS"),
-    ("MN55", 4, 10, 1, "d5", "vbn", "vbp"),
-    ("MS2", 2, 10, 1, "sx", "vn", "VSS"),
-    ("MS1", 2, 1, 1, "vg", "sx", "vn"),
-    ("MS4", 2, 1, 1, "vbp", "sx", "vn"),
-    ("MN3", 1, 10, 1, "VDACS_H", "VDACS_H", "VSS"),
+# NMOS row: segments left to right; an array segment keeps its pitch when it
+# slides clear of the P row's columns, so its centroids stay put
+N_SEGMENTS = [
+    [Slot("DN0", None, *N_DUMMY, "VSS", "VSS", "VSS"),
+     _nu("MN5", 0, "d5"), _nu("MN1", 0, "vn"), _nu("MN2", 0, "d2"),
+     _nu("MN2", 1, "d2"), _nu("MN1", 1, "vn"), _nu("MN5", 1, "d5"),
+     Slot("DN1", None, *N_DUMMY, "VSS", "VSS", "VSS")],
+    [_one("MN22", 4, 10, 1, "d2", "rg", "vg")],
+    [_one("MA", 1, 10, 1, "rg", "d2", "VSS")],
+    [_one("MNB1", 1, 10, 1, "b1", "b1", "VSS")],
+    [_one("MNB2", 4, 10, 1, "vbn", "vbn", "b1")],
+    [_one("MN55", 4, 10, 1, "vbp", "vbn", "d5")],
+    [_one("MS2", 2, 10, 1, "sx", "vn", "VSS")],
+    [_one("MS1", 2, 1, 1, "vg", "sx", "vn")],
+    [_one("MS4", 2, 1, 1, "vbp", "sx", "vn")],
+    [_one("MN3", 1, 10, 1, "VDACS_H", "VDACS_H", "VSS")],
 ]
 # nmos placed under a pmos instead of next in line: MN3 under MP66 keeps the
 # VDACS_H route in C1 a few um long instead of half the block.
 NMOS_UNDER = {"MN3": "MP66"}
-# rppd strips bottom to top: name, left-end net, right-end net. Five R2 strips
-# in series run VI (left) to VSS (right); two nets on one left end must be on
-# adjacent strips (joined in Metal1 there), right ends join in Metal2 at any distance.
+# rppd strips bottom to top: name, left-end net, right-end net (None: dummy).
+# Five R2 strips in series run VI (left) to VSS (right); two nets on one left
+# end must be on adjacent strips (joined in Metal1 there), right ends join in
+# Metal2 at any distance, VSS only on the strip under Dt.
 RES_ROWS = [
+    ("Db", None, None),
     ("R2b", "r2b", "r2a"),
     ("R2c", "r2b", "r2c"),
     ("R1a", "VDD", "r1m"),
@@ -100,6 +168,7 @@ RES_ROWS = [
     ("R1b", "VS1", "r1m"),
     ("R2d", "r2d", "r2c"),
     ("R2e", "r2d", "VSS"),
+    ("Dt", None, None),
 ]
 RES_W, RES_L = 0.5, 150
 # Track order in C2, bottom to top. VDACS_H comes only from the P row below, so
@@ -108,7 +177,31 @@ C2_NETS = ("VDACS_H", "VI", "VS1", "VDD")
 PINS = ("VDD", "VSS", "VI", "VS1", "VDACS_H")
 PIN_L = 1000          # Metal2 pin length along its track
 # nets the N row uses: a pmos source on a C2 net also needs a column into C1 for them
-N_NETS = {n for spec in NMOS_ROW for n in spec[4:]}
+N_NETS = {n for seg in N_SEGMENTS for s in seg for n in (s.d, s.g, s.s)}
+
+
+def _cells(slots, dev):
+    return tuple(s.cell for s in slots if s.dev == dev)
+
+
+def matched_groups() -> list[Group]:
+    """The matched groups the layout is checked on (avocet.signoff.matching)."""
+    p = [s for _, slots in P_WELLS for s in slots]
+    n = [s for seg in N_SEGMENTS for s in seg]
+    p_dummies = tuple(s.cell for s in p if s.dev is None)
+    mirrors = ("MP2", "MP3", "MP4", "MP5", "MP6")
+    res = [r[0] for r in RES_ROWS]
+    return [
+        Group("core_pair", "mos", {"MP1": _cells(p, "MP1"), "MP2": _cells(p, "MP2")},
+              p_dummies, "x"),
+        Group("vg_mirrors", "mos", {m: _cells(p, m) for m in mirrors}, ("DP2", "DP3"), "x"),
+        Group("vn_mirrors", "mos", {m: _cells(n, m) for m in ("MN1", "MN2", "MN5")},
+              ("DN0", "DN1"), "x"),
+        Group("r1_r2", "res", {"R1": tuple(r for r in res if r.startswith("R1")),
+                               "R2": tuple(r for r in res if r.startswith("R2"))},
+              ("Db", "Dt"), "y"),
+    ]
+
 
 # ------------------------------------------------------------------ geometry (nm)
 PAD = 380             # via-stack pad: Metal2/3 area 0.1444 um2 >= 0.144
@@ -118,16 +211,24 @@ COL_PITCH = 620       # Metal3 columns: 0.24 space between pads
 TRACK_PITCH = 700     # Metal2 tracks: 0.32 space
 TRACK_MARGIN = 400    # channel edge (last metal of a row) to the first track centre
 GAP = 1600            # Activ to Activ between devices: gate column + source column
-WELL_GAP = 3000       # between NWells of different nets: NW.b1 1.8 + 2 x NW.c 0.31
+# between NWells of different nets: NW.b1 1.8 + 2 x NW.c 0.31 = 2.42, and the
+# tie straps of the two dummies facing each other across it
+WELL_GAP = 2450
+NW_B1 = 1800          # NW.b1: NWell space, different nets
 COL_OFF = 490         # column centre from the device's Activ edge
-RING_CLEAR = 600      # content bbox to the ring's inner edge
+RING_CLEAR = 600      # content bbox to the p+ ring's inner edge
 RING_W = 0.30
+NRING_CLEAR = NW_B1 + P.R.NW_ENC_NTAP + 10   # VS1 wells to the n+ ring's own NWell band
 ROW_X0 = 800
 RES_PITCH = 1600      # strip to strip (SalBlock 0.9 tall, Sal.b 0.42)
 RES_COL_X = {"VI": 300, "VDD": 1000, "VS1": 1700}   # left Metal3 columns
 RES_HEAD_X = 2500     # left edge of the left head Metal1
 RES_JOIN_DX = 800     # right head to first right Metal2 column
 RES_JOIN_PITCH = 700
+RES_CLEAR_NW = 1000   # n+ ring's NWell band to the lowest strip's doping
+# unit_off_centroid: one MP1 unit (of 8) moved towards the end dummy, which stays
+# within reach; MP1's centroid moves 0.1 um
+OFF_CENTROID = -800
 
 
 def _box(x0, y0, x1, y1):
@@ -150,15 +251,32 @@ class Col:
 
 @dataclass
 class Dev:
-    name: str
+    slot: Slot
     dev: P.Device
     t: kdb.Trans
-    d_net: str
-    g_net: str
-    s_net: str
     act_r: int = 0
     wf: int = 0
-    cols: list = field(default_factory=list)
+    tie: str | None = None   # dummies: side of the tie strap ("left"/"right")
+
+    @property
+    def name(self) -> str:
+        return self.slot.cell
+
+    @property
+    def d_net(self) -> str:
+        return self.slot.d
+
+    @property
+    def g_net(self) -> str:
+        return self.slot.g
+
+    @property
+    def s_net(self) -> str:
+        return self.slot.s
+
+    @property
+    def dummy(self) -> bool:
+        return self.slot.dev is None
 
     def box(self, b: kdb.Box) -> kdb.Box:
         return b.transformed(self.t)
@@ -186,6 +304,7 @@ class Builder:
         self.tracks: dict = {}     # (channel, net) -> y
         self.pmos: list[Dev] = []
         self.nmos: list[Dev] = []
+        self.rails: list[tuple[str, kdb.Box]] = []   # (net, Metal1 rail) per P well
 
     # -------------------------------------------------------------- drawing
     def d(self, layer, box):
@@ -195,24 +314,42 @@ class Builder:
         P.via_stack(self.cell, box, bottom, top)
 
     # -------------------------------------------------------------- devices
-    def _mos(self, kind, spec):
+    def _mos(self, kind, slot: Slot):
         """Make the device cell (not yet placed)."""
-        name, w, l, nf, dn, gn, sn = spec
-        if self.fault == "missized" and name == "MP1":
-            w, nf = 64, 8
+        w, nf = slot.w, slot.nf
+        if self.fault == "missized" and slot.cell == "MP1_u2":
+            w, nf = w / 2, nf // 2
         if kind == "p":
-            dev = P.pmos(self.ly, w, l, nf, name=name, well=name in OWN_WELL, ntap=True)
+            dev = P.pmos(self.ly, w, slot.l, nf, name=slot.cell, well=False, ntap=True)
         else:
-            dev = P.nmos(self.ly, w, l, nf, name=name)
-        d = Dev(name, dev, kdb.Trans(), dn, gn, sn)
+            dev = P.nmos(self.ly, w, slot.l, nf, name=slot.cell)
+        if dev.cell.name != slot.cell:
+            raise AvocetError(f"tsense_fe layout: cell name {slot.cell} used twice")
+        d = Dev(slot, dev, kdb.Trans())
         d.act_r = dev.ports["S"].box.right
         d.wf = round(dev.params["finger_w"] * 1000)
+        if self.fault == "finger_w_split" and slot.cell == "MP1_u0":
+            _split_fingers(dev, 200)
         return d
 
     def _put(self, d: Dev, t: kdb.Trans) -> Dev:
         d.t = t
         self.cell.insert(kdb.CellInstArray(d.dev.cell.cell_index(), t))
         return d
+
+    def tie_off(self, d: Dev, side: str):
+        """Dummy: gate and drain strapped to the source bus in Metal1 beside the device,
+        on the side that faces away from the units, inside the device's own cell."""
+        cell, ports = d.dev.cell, d.dev.ports
+        s, g, db = ports["S"].box, ports["G"].box, ports["D"].box
+        x0 = -COL_OFF - HP if side == "left" else d.act_r + COL_OFF - HP
+        x1 = x0 + PAD
+        P.draw(cell, "Metal1", _box(x0, s.bottom, x1, db.top))
+        P.draw(cell, "Metal1", _box(min(x0, s.left), s.bottom, max(x1, s.right), s.top))
+        P.draw(cell, "Metal1", _box(min(x0, g.left), g.bottom, max(x1, g.right), g.top))
+        P.draw(cell, "Metal2", _box(min(x0, db.left), db.bottom, max(x1, db.right), db.top))
+        P.via_stack(cell, _box(x0, db.top - PAD, x1, db.top), "Metal1", "Metal2")
+        d.tie = side
 
     # Pads, in the device's own (unmirrored) coordinates, then transformed.
     def gate_pad(self, d: Dev):
@@ -264,20 +401,39 @@ class Builder:
 
         x = ROW_X0
         p_x0 = {d.name: d.x0 for d in self.pmos}
-        for spec in NMOS_ROW:
-            d = self._mos("n", spec)
-            if d.name in NMOS_UNDER:
-                x = max(x, p_x0[NMOS_UNDER[d.name]])
-            # slide right until the gate column (and source column) clear the P row's
-            while True:
-                want = [x + d.act_r + COL_OFF] + ([x - COL_OFF] if d.s_net != "VSS" else [])
-                if all(free(c) for c in want):
-                    break
+        for seg in N_SEGMENTS:
+            devs = [self._mos("n", s) for s in seg]
+            offs, o = [], 0
+            for d in devs:
+                offs.append(o)
+                o += d.act_r + GAP
+            first = devs[0].name
+            if first in NMOS_UNDER:
+                x = max(x, p_x0[NMOS_UNDER[first]])
+
+            def want(x0):
+                out = []
+                for d, off in zip(devs, offs):
+                    if d.dummy:
+                        continue
+                    out.append(x0 + off + d.act_r + COL_OFF)
+                    if d.s_net != "VSS":
+                        out.append(x0 + off - COL_OFF)
+                return out
+            # slide the whole segment right until its gate and source columns clear the P row's
+            while not all(free(c) for c in want(x)):
                 x += 50
-            taken += want
-            self.nmos.append(self._put(d, kdb.Trans(x, y_act)))
-            x = d.x1 + GAP
+            taken += want(x)
+            for d, off in zip(devs, offs):
+                self.nmos.append(self._put(d, kdb.Trans(x + off, y_act)))
+            if devs[0].dummy:
+                self.tie_off(devs[0], "left")
+            if devs[-1].dummy:
+                self.tie_off(devs[-1], "right")
+            x = devs[-1].x1 + GAP
         for d in self.nmos:
+            if d.dummy:
+                continue
             gp = self.gate_pad(d)
             self.col(d.g_net, gp, "C1", d.name + ".G")
             if d.d_net == d.g_net:
@@ -298,26 +454,35 @@ class Builder:
         self.prow = self.ly.create_cell("prow")
         self.cell = self.prow
         x = ROW_X0
-        for spec in PMOS_ROW:
-            d = self._put(self._mos("p", spec), kdb.Trans(0, True, x, 0))
-            self.pmos.append(d)
-            x = d.x1 + (WELL_GAP if d.name in OWN_WELL else GAP)
-        shared = [d for d in self.pmos if d.name not in OWN_WELL]
-        # one NWell for the bulk-VDD pmos, one Metal1 rail over their ntaps
-        wf = max(d.wf for d in shared)
-        tap = shared[0].dev.ports["B"].box
-        self.d("NWell", kdb.Box(shared[0].x0 - P.R.NW_ENC_PACT, -wf - P.R.NW_ENC_PACT,
-                                shared[-1].x1 + P.R.NW_ENC_PACT, -tap.bottom + P.R.NW_ENC_NTAP))
-        self.rail = _box(shared[0].x0, -tap.top, shared[-1].x1, -tap.bottom)
-        self.d("Metal1", self.rail)
+        wells = []
+        for wi, (bulk, slots) in enumerate(P_WELLS):
+            if wi:
+                x += WELL_GAP - GAP
+            devs = []
+            for slot in slots:
+                if self.fault == "dummy_removed" and slot.cell == "DP0":
+                    continue
+                d = self._mos("p", slot)
+                dx = OFF_CENTROID if self.fault == "unit_off_centroid" and slot.cell == "MP1_u0" else 0
+                devs.append(self._put(d, kdb.Trans(0, True, x + dx, 0)))
+                x = d.x1 - dx + GAP
+            wells.append((bulk, devs))
+            self.pmos += devs
+        for bulk, devs in wells:
+            self.well(bulk, devs)
         n = len(self.pmos)
         for i, d in enumerate(self.pmos):
             left = self.pmos[i - 1] if i > 0 else None
             right = self.pmos[i + 1] if i + 1 < n else None
-            bulk = OWN_WELL.get(d.name, "VDD")
+            if d.dummy:
+                first = left is None or left.dummy or left.s_net != d.s_net or _well_of(wells, left) != _well_of(wells, d)
+                self.tie_off(d, "left" if first else "right")
+                self.bulk_fill(d)
+                continue
+            bulk = _well_net(wells, d)
             diode = d.d_net == d.g_net
-            link_r = right is not None and right.d_net == d.d_net
-            link_l = left is not None and left.d_net == d.d_net
+            link_r = right is not None and not right.dummy and right.d_net == d.d_net
+            link_l = left is not None and not left.dummy and left.d_net == d.d_net
             gp = self.gate_pad(d)
             if diode:
                 self.diode_link(d)
@@ -325,12 +490,13 @@ class Builder:
                 # the gate reaches its net through the drain link: pad only, kept in the column check
                 self.col(d.g_net, gp, None, d.name + ".G", draw=False)
             else:
-                draw = not (self.fault == "net_open" and d.name == "MP3")
+                draw = not (self.fault == "net_open" and d.name == "MP3_u0")
                 self.col(d.g_net, gp, "C1", d.name + ".G", draw)
             if link_r:
                 a, b = d.port("D"), right.port("D")
                 self.d("Metal2", _box(a.right - 10, a.bottom, b.left + 10, a.top))
-            elif not diode and not link_l:
+            if not diode and not link_l:
+                # the first of a chain of linked drains takes the chain to its track
                 self.col(d.d_net, self.drain_pad(d, d.x1 - 150), "C1", d.name + ".D")
             if d.s_net == bulk:
                 self.bulk_fill(d)
@@ -340,10 +506,42 @@ class Builder:
                     self.col(d.s_net, pad, "C2", d.name + ".S")
                 if d.s_net not in C2_NETS or d.s_net in N_NETS:
                     self.col(d.s_net, pad, "C1", d.name + ".S")
-        for net, where in (("VDD", shared[1].x0 + 2000), ("VS1", self.pmos[0].x0 + 3000)):
-            r = self.rail if net == "VDD" else self.pmos[0].port("B")
-            self.col(net, self.pad_on(r, where), "C2", "prow." + net)
+        # each rail reaches C2 once, in the middle of its well
+        for k, (net, r) in enumerate(self.rails):
+            self.col(net, self.pad_on(r, r.center().x), "C2", f"prow.{net}.{k}")
+        self.n_ring()
         self.cell = self.top
+
+    def well(self, bulk, devs):
+        """One NWell around devs and a Metal1 rail over their ntaps."""
+        wf = max(d.wf for d in devs)
+        tap = devs[0].dev.ports["B"].box
+        enc = P.R.NW_ENC_PACT
+        self.d("NWell", kdb.Box(devs[0].x0 - enc, -wf - enc, devs[-1].x1 + enc,
+                                -tap.bottom + P.R.NW_ENC_NTAP))
+        rail = _box(devs[0].x0, -tap.top, devs[-1].x1, -tap.bottom)
+        self.d("Metal1", rail)
+        self.rails.append((bulk, rail))
+
+    def n_ring(self):
+        """Closed n+ ring (VDD) around the PMOS row, in an NWell band of its own so that
+        the VS1 wells inside stay NW.b1 away from it; the VDD rails are strapped up to it."""
+        nw = kdb.Region(self.prow.begin_shapes_rec(self.ly.layer(*P.LAYERS["NWell"]))).bbox()
+        m1 = kdb.Region(self.prow.begin_shapes_rec(self.ly.layer(*P.LAYERS["Metal1"]))).bbox()
+        inner = nw.enlarged(NRING_CLEAR, NRING_CLEAR) + m1.enlarged(P.R.M1_S_WIDE + 80, P.R.M1_S_WIDE + 80)
+        ring = P.ntap_ring(self.ly, inner, RING_W, name="ntap_ring", well=False)
+        self.prow.insert(kdb.CellInstArray(ring.cell.cell_index(), kdb.Trans()))
+        outer = ring.params["outer"]
+        e = P.R.NW_ENC_NTAP
+        band = kdb.Region(outer.enlarged(e, e)) - kdb.Region(inner.enlarged(-e, -e))
+        P.draw(self.prow, "NWell", band)
+        top = ring.ports["top"].box
+        for net, r in self.rails:
+            if net != "VDD":
+                continue
+            for x in (r.left, r.right - 600):
+                self.d("Metal1", _box(x, r.bottom, x + 600, top.top))
+        self.nring_box = outer.enlarged(e, e)
 
     def pad_on(self, r: kdb.Box, x: int) -> kdb.Box:
         """Metal1->Metal3 pad on a horizontal Metal1 strip r (source side: +y), at x."""
@@ -353,10 +551,15 @@ class Builder:
 
     # -------------------------------------------------------------- resistors
     def resistors(self, y0):
-        dev = P.rppd(self.ly, RES_W, RES_L, name="rppd_w500_l150000")
-        ml = dev.ports["M"].box      # top head -> left after R90
         rows = []
         for i, (name, ln, rn) in enumerate(RES_ROWS):
+            length = RES_L
+            if self.fault == "r1_strips_unequal" and name in ("R1a", "R1b"):
+                length = RES_L + (15 if name == "R1a" else -15)
+            dev = P.rppd(self.ly, RES_W, length, name=name)
+            if dev.cell.name != name:
+                raise AvocetError(f"tsense_fe layout: cell name {name} used twice")
+            ml = dev.ports["M"].box      # top head -> left after R90
             dy = y0 + i * RES_PITCH
             # R90: (x, y) -> (-y + dx, x + dy); top head lands at x = dx - ml.top
             dx = RES_HEAD_X + ml.top
@@ -365,21 +568,29 @@ class Builder:
             heads = sorted((p.box.transformed(t) for p in dev.ports.values()), key=lambda b: b.left)
             rows.append((name, ln, rn, heads[0], heads[1]))
         self.res_rows = rows
-        # VSS is strapped straight up into the ring (see ring()): only the top
-        # strip has nothing between its heads and the ring.
         self.res_vss_heads = []
+        dummies = [r for r in rows if r[1] is None]
+        for name, _, _, hl, hr in dummies:
+            # shorted over its body: both heads on one net, so LVS drops it as a dummy
+            self.d("Metal1", _box(hl.left, hl.bottom, hr.right, hl.top))
+        # the top dummy goes straight up into the ring; the bottom one left into it
+        if rows[-1][1] is not None or rows[0][1] is not None:
+            raise AvocetError("tsense_fe layout: the strip stack must end in a dummy at each end")
+        self.res_vss_heads += [rows[-1][3], rows[-1][4]]
+        self.res_vss_left = rows[0][3]
         for i, (name, ln, rn, hl, hr) in enumerate(rows):
-            for net, h in ((ln, hl), (rn, hr)):
-                if net != "VSS":
-                    continue
-                if i != len(rows) - 1:
-                    raise AvocetError(f"tsense_fe layout: {name} ends on VSS but is not the top strip")
-                self.res_vss_heads.append(h)
-        right_x = rows[0][4].right
+            if ln == "VSS":
+                raise AvocetError(f"tsense_fe layout: {name} ends on VSS at its left end")
+            if rn == "VSS" and i != len(rows) - 2:
+                raise AvocetError(f"tsense_fe layout: {name} ends on VSS but is not under the top dummy")
+            if rn == "VSS":
+                t = rows[i + 1][4]
+                self.d("Metal1", _box(hr.left, hr.bottom, hr.right, t.top))
+        right_x = max(r[4].right for r in rows)
         # right ends: Metal1 stubs to Metal2 columns
         joins = {}
         for name, ln, rn, hl, hr in rows:
-            if rn != "VSS":
+            if rn not in (None, "VSS"):
                 joins.setdefault(rn, []).append(hr)
         for k, (net, hs) in enumerate(joins.items()):
             x = right_x + RES_JOIN_DX + k * RES_JOIN_PITCH
@@ -391,7 +602,7 @@ class Builder:
         # left ends
         left = {}
         for i, (name, ln, rn, hl, hr) in enumerate(rows):
-            if ln != "VSS":
+            if ln is not None:
                 left.setdefault(ln, []).append((i, hl))
         for net, hs in left.items():
             if len(hs) == 2:      # adjacent strips joined in Metal1
@@ -468,24 +679,30 @@ class Builder:
         # The P row's C1 columns are fixed by its device widths: it is drawn first
         # in its own cell, the N row (y=0, Activ bottom) avoids its columns, and the
         # P row cell is instanced above C1 once C1's track count is known.
-        max_wn = max(round(s[1] * 1000) // s[3] for s in NMOS_ROW)
+        max_wn = max(round(s.w * 1000) // s.nf for seg in N_SEGMENTS for s in seg)
         c1_bottom = max_wn + 800 + PAD       # top of the highest drain pad
         self.pmos_row()
         self.nmos_row(0)
         spans1, n1 = self.assign_tracks("C1", c1_bottom + TRACK_MARGIN)
         c1_top = c1_bottom + TRACK_MARGIN + (n1 - 1) * TRACK_PITCH + TRACK_MARGIN
         wp = max(d.wf for d in self.pmos)
-        y_s = c1_top + wp + 800 + 260              # lowest drain bus bottom at c1_top
+        # the lowest drain pad ends at c1_top; the n+ ring's band may lie over C1's
+        # Metal2 tracks, but its NWell stays clear of the N row's pads and Activ
+        y_s = max(c1_top + wp + 800 + PAD, c1_bottom + 400 - self.nring_box.bottom)
         self.top.insert(kdb.CellInstArray(self.prow.cell_index(), kdb.Trans(0, y_s)))
+        pnames = {d.name for d in self.pmos}
         for c in self.cols:
-            if c.tag.split(".")[0] in {d.name for d in self.pmos} or c.tag.startswith("prow."):
+            if c.tag.split(".")[0] in pnames or c.tag.startswith("prow."):
                 c.y += y_s
-        self.rail = self.rail.moved(0, y_s)
+        self.rails = [(n, r.moved(0, y_s)) for n, r in self.rails]
+        self.nring_box = self.nring_box.moved(0, y_s)
         self.draw_channel("C1", spans1)
 
-        # C2 above the ntap rail, then the resistors
-        c2_first = self.rail.top + 80 + TRACK_MARGIN
-        r_y0 = c2_first + (len(C2_NETS) - 1) * TRACK_PITCH + TRACK_MARGIN + 100
+        # C2 above the rails, then the resistors above the n+ ring
+        rail_top = max(r.top for _, r in self.rails)
+        c2_first = rail_top + 80 + TRACK_MARGIN
+        r_y0 = max(c2_first + (len(C2_NETS) - 1) * TRACK_PITCH + TRACK_MARGIN + 100,
+                   self.nring_box.top + RES_CLEAR_NW + 1000)
         self.resistors(r_y0)
         spans2, _ = self.assign_tracks("C2", c2_first, C2_NETS)
         # a pin must lie on its metal: a track with one column (VDACS_H) is
@@ -516,7 +733,7 @@ class Builder:
             y0, y1 = sorted((self.tracks[("C2", "VDD")], self.tracks[("C2", "VS1")]))
             self.d("Metal2", _box(x - HP, y0, x + HP, y1))
         elif self.fault == "cut_spacing":
-            r = self.rail
+            r = next(r for n, r in self.rails if n == "VDD")
             x = r.left + 3000
             self.d("Metal1", _box(x, r.top + 100, x + 500, r.top + 600))
 
@@ -524,18 +741,48 @@ class Builder:
         inner = self.top.bbox().enlarged(RING_CLEAR, RING_CLEAR)
         ring = P.ptap_ring(self.ly, inner, RING_W, name="ptap_ring")
         self.top.insert(kdb.CellInstArray(ring.cell.cell_index(), kdb.Trans()))
-        # VSS: nmos sources strapped down into the ring, R2e's right head up into its top side
+        # VSS: nmos sources strapped down into the ring, the top dummy strip up into
+        # its top side, the bottom dummy strip left into its left side
         for d in self.nmos:
             if d.s_net == "VSS":
                 s = d.port("S")
                 self.d("Metal1", _box(s.left, inner.bottom - 150, s.right, s.bottom + 10))
         for h in self.res_vss_heads:
             self.d("Metal1", _box(h.left, h.bottom, h.right, inner.top + 150))
+        h = self.res_vss_left
+        self.d("Metal1", _box(inner.left - 150, h.bottom, h.right, h.top))
         P.pin(self.top, "Metal1", ring.ports["bottom"].box, "VSS")
         if self.fault == "ring_gap":
             y = inner.center().y
             gap = _box(inner.left - 1000, y - 500, inner.left + 100, y + 500)
             _cut(ring.cell, gap)
+
+
+def _well_of(wells, d):
+    return next(i for i, (_, devs) in enumerate(wells) if d in devs)
+
+
+def _well_net(wells, d):
+    return wells[_well_of(wells, d)][0]
+
+
+def _split_fingers(dev: P.Device, delta: int) -> None:
+    """Redraw a two-finger device's Activ so finger 0 is `delta` narrower and finger 1
+    `delta` wider: the total width is kept, so LVS (which sums fingers) cannot see it."""
+    cell = dev.cell
+    ly = cell.layout()
+    li = ly.layer(*P.LAYERS["Activ"])
+    poly = kdb.Region(cell.shapes(ly.layer(*P.LAYERS["GatPoly"])))
+    # the channel's Activ, not the ntap's
+    act = kdb.Region(cell.shapes(li)).merged().interacting(poly).bbox()
+    gates = sorted((g.bbox() for g in (poly & kdb.Region(act)).each()), key=lambda b: b.left)
+    if len(gates) != 2:
+        raise AvocetError(f"finger_w_split needs a two-finger device, {cell.name} has {len(gates)}")
+    mid = (gates[0].right + gates[1].left) // 2
+    new = (kdb.Region(cell.shapes(li)) - kdb.Region(kdb.Box(act.left, act.top - delta, mid, act.top))
+           + kdb.Region(kdb.Box(mid, act.top, act.right, act.top + delta)))
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(new.merged())
 
 
 def _cut(cell: kdb.Cell, box: kdb.Box) -> None:
