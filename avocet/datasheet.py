@@ -38,7 +38,9 @@ def signoff_summary(results: dict) -> dict:
         p = results["pex"]
         so["Extraction"] = p["extractor"] + (f" (fallback: {p['fallback']})" if p.get("fallback") else "")
         if p.get("devices"):
-            so["Extracted devices"] = p["devices"]
+            so["Extracted devices"] = p["devices"]["reason"]
+        if p.get("kpex_lvs_note"):
+            so["kpex's own LVS"] = p["kpex_lvs_note"]
     return so
 
 

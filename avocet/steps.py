@@ -184,10 +184,12 @@ def pex(kit, block, gds: Path, lvs_netlist: Path, mode: str = "ci"):
     rc = block.spec.conditions["rc_corners"]
     say(f"{block.name}: parasitic extraction (interconnect corner {', '.join(rc)})")
     r = extract(kit, gds, block.name, lvs_netlist, block.build / "pex", mode="CC")
+    say(f"{block.name}: {r.extractor}: {r.devices.reason}")
     text = extracted_subckt(r.netlist, block.name, pins, ties={"sub!": "VSS"})
     wrapped = project.write_text(block.build / "pex" / f"{block.name}_extracted.spice", text)
     block.save("pex", {"extractor": r.extractor, "mode": r.mode, "fallback": r.fallback_reason,
-                       "rc_corners": rc})
+                       "rc_corners": rc, "devices": r.devices.as_dict(),
+                       "kpex_lvs_match": r.lvs_match, "kpex_lvs_note": r.lvs_note})
     simulate(kit, block, mode, dut=wrapped, view="extracted")
     return r
 
@@ -239,6 +241,9 @@ def signoff_problems(block) -> list[str]:
                 f"{g}: {res['matching'][g]['reason']}" for g in bad))
         if "extracted" not in res:
             probs.append(f"{block.name}: no extracted re-simulation")
+        dev = (res.get("pex") or {}).get("devices")
+        if dev is not None and not dev["ok"]:
+            probs.append(f"{block.name}: extraction lost devices: {dev['reason']}")
     for view in ("schematic", "extracted"):
         vc = (res.get(view) or {}).get("vr1_check")
         if vc is not None and not vc["pass"]:
@@ -298,6 +303,10 @@ def report(block) -> str:
     if "pex" in res:
         out.append(f"extraction: {res['pex']['extractor']}"
                    + (f" (fallback: {res['pex']['fallback']})" if res['pex'].get('fallback') else ""))
+        if res["pex"].get("devices"):
+            out.append(f"extracted devices: {res['pex']['devices']['reason']}")
+        if res["pex"].get("kpex_lvs_note"):
+            out.append(f"kpex's own LVS: {res['pex']['kpex_lvs_match']} ({res['pex']['kpex_lvs_note']})")
     if "area" in res.get("figures", {}):
         out.append(f"area: {res['figures']['area']:.5f} mm2")
     for f, r in (res.get("faults") or {}).items():

@@ -4,6 +4,10 @@ kpex needs Python >= 3.12, so it lives in its own venv (.venv-pex) and is run as
 a program. Both extractors write their own pin order (kpex sorts ports its own
 way), so a testbench must instantiate the result through extracted_subckt(),
 which maps pins by name.
+
+Neither extractor fails when it loses a device, so extract() checks every
+netlist it returns against the LVS netlist (devicecount.compare): a kpex netlist
+that fails the check falls back to Magic, a Magic netlist that fails it is an error.
 """
 from __future__ import annotations
 
@@ -14,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from avocet.errors import AvocetError
+from avocet.signoff import devicecount
 from avocet.signoff._proc import require_file, run_logged, tool_env
 
 KPEX_VERSION = "0.6.12"  # the version the wrappers were written and checked against
@@ -33,6 +38,9 @@ class PexResult:
     # kpex runs its own LVS only to name nets and extracts the layout even when
     # that LVS fails: its verdict is kept so a mismatch is not silently passed on
     lvs_match: bool | None = None
+    lvs_note: str | None = None    # why that verdict is not the sign-off LVS
+    # the extracted devices against the LVS netlist's; set by extract()
+    devices: devicecount.DeviceCheck | None = None
 
 
 def kpex_executable() -> Path:
@@ -85,7 +93,43 @@ def kpex(kit, gds, topcell: str, schematic_netlist, run_dir, mode: str = "CC",
         lvs_match = (False if "Netlists don't match" in text
                      else True if "Netlists match" in text else None)
     return PexResult(netlist=netlist, extractor=f"kpex {version} 2.5D {mode}", mode=mode,
-                     log=log, seconds=seconds, command=[str(c) for c in cmd], lvs_match=lvs_match)
+                     log=log, seconds=seconds, command=[str(c) for c in cmd], lvs_match=lvs_match,
+                     lvs_note=_kpex_lvs_note(text, lvs_match, run_dir / f"kpex_{mode}", topcell))
+
+
+def _kpex_lvs_note(log_text: str, lvs_match: bool | None, out_dir: Path, topcell: str) -> str | None:
+    """Why kpex's own LVS verdict is not the sign-off LVS, from what its log says."""
+    if lvs_match is None:
+        return None
+    why = "kpex runs the deck's LVS only to name the nets it extracts"
+    combine = re.search(r"Selected COMBINE DEVICES option:\s*(\w+)", log_text)
+    if combine and combine.group(1).lower() == "false":
+        # kpex needs each drawn finger as a device of its own to put parasitics on it
+        why += (", with device combining off ('Selected COMBINE DEVICES option: false' in its "
+                "log): each drawn gate finger stays a device of its own, so every schematic "
+                "device with ng > 1 is left unpaired and a correct layout 'does not match'"
+                + _kpex_pairing(out_dir, topcell))
+    return (why + ". Sign-off LVS is the kit's runner (avocet.signoff.lvs); extract() checks "
+            "the extracted devices against the LVS netlist (PexResult.devices).")
+
+
+def _kpex_pairing(out_dir: Path, topcell: str) -> str:
+    """' (here it paired N of M layout devices with N of K schematic ones)', from kpex's LVS database."""
+    try:
+        import klayout.db as kdb
+        lvsdb = next(Path(out_dir).glob(f"*/{topcell}.lvsdb.gz"))
+        db = kdb.LayoutVsSchematic()
+        db.read(str(lvsdb))
+        layout = schematic = paired = 0
+        for cp in db.xref().each_circuit_pair():
+            for dp in db.xref().each_device_pair(cp):
+                layout += dp.first() is not None
+                schematic += dp.second() is not None
+                paired += dp.first() is not None and dp.second() is not None
+    except (StopIteration, RuntimeError, OSError, ImportError):
+        return ""  # the figures only illustrate the note; it holds without them
+    return (f" (here it paired {paired} of {layout} layout devices with {paired} of "
+            f"{schematic} schematic ones)")
 
 
 def run_kpex(kit, gds, topcell: str, schematic_netlist, run_dir, mode: str = "CC") -> Path:
@@ -93,9 +137,11 @@ def run_kpex(kit, gds, topcell: str, schematic_netlist, run_dir, mode: str = "CC
     return kpex(kit, gds, topcell, schematic_netlist, run_dir, mode).netlist
 
 
-# Paths are braced so that Tcl takes them whole.
+# Paths are braced so that Tcl takes them whole. Every cell below the top is read
+# flat: Magic extracts each cell on its own, so a pmos whose NWell is drawn in a
+# parent cell (one well shared by the devices of a row) is lost, not reported.
 _MAGIC_SCRIPT = """\
-gds read {{{gds}}}
+{flatglob}gds read {{{gds}}}
 if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} {{
     puts "AVOCET-ERROR: cell not in layout"
     quit -noprompt
@@ -126,7 +172,9 @@ def magic(kit, gds, topcell: str, run_dir) -> PexResult:
     netlist = run_dir / f"{topcell}_magic.spice"
     netlist.unlink(missing_ok=True)
     script = work / "extract.tcl"
-    script.write_text(_MAGIC_SCRIPT.format(gds=gds, cell=topcell, out=work, netlist=netlist))
+    flatglob = "".join(f"gds flatglob {_tcl_glob(name)}\n" for name in _cells_below(gds, topcell))
+    script.write_text(_MAGIC_SCRIPT.format(flatglob=flatglob, gds=gds, cell=topcell, out=work,
+                                           netlist=netlist))
     rcfile = kit.root / "libs.tech/magic" / f"{kit.name}.magicrc"
     log = run_dir / "magic.log"
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script]
@@ -144,29 +192,69 @@ def magic(kit, gds, topcell: str, run_dir) -> PexResult:
                      log=log, seconds=seconds, command=[str(c) for c in cmd])
 
 
+def _cells_below(gds: Path, topcell: str) -> list[str]:
+    """Names of the cells topcell instantiates, at any depth."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as exc:
+        raise AvocetError(f"unreadable GDS: {exc}", gds) from None
+    top = layout.cell(topcell)
+    if top is None:
+        raise AvocetError(f"cell '{topcell}' not found in {gds.name}", gds)
+    return sorted(layout.cell(i).name for i in top.called_cells())
+
+
+def _tcl_glob(name: str) -> str:
+    """name as one Tcl word that Magic's glob matches literally: a flatglob pattern that
+    matched the top cell too would leave nothing to extract."""
+    literal = re.sub(r"([*?\[\]\\])", r"\\\1", name)
+    return re.sub(r"([^A-Za-z0-9_.-])", r"\\\1", literal)
+
+
 def run_magic_pex(kit, gds, topcell: str, run_dir) -> Path:
     """Path of Magic's extracted SPICE netlist; see magic() for the full result."""
     return magic(kit, gds, topcell, run_dir).netlist
 
 
-def extract(kit, gds, topcell: str, schematic_netlist, run_dir, mode: str = "CC",
+def extract(kit, gds, topcell: str, lvs_netlist, run_dir, mode: str = "CC",
             fallback: bool = True) -> PexResult:
     """kpex in the given mode; if it fails and fallback is set, Magic (C only).
 
-    The result says which extractor ran and, after a fallback, why.
+    lvs_netlist (the xschem LVS netlist) is kpex's schematic and the reference of the
+    device check every returned netlist has passed (result.devices). A kpex netlist
+    that fails the check counts as a failed kpex. The result says which extractor
+    ran and, after a fallback, why.
     """
+    if lvs_netlist is None:
+        raise AvocetError("extraction needs the LVS netlist: its devices are the reference "
+                          "the extracted ones are checked against")
+    lvs_netlist = require_file(lvs_netlist, "LVS netlist")
+    # read before any extractor runs, so that a bad LVS netlist is not blamed on one
+    reference = devicecount.count_devices(lvs_netlist, topcell)
     try:
-        return kpex(kit, gds, topcell, schematic_netlist, run_dir, mode)
+        result = kpex(kit, gds, topcell, lvs_netlist, run_dir, mode)
+        _check_devices(result, reference, topcell)
+        return result
     except AvocetError as exc:
         if not fallback:
             raise
         try:
             result = magic(kit, gds, topcell, run_dir)
+            _check_devices(result, reference, topcell)
         except AvocetError as magic_exc:
             raise AvocetError(f"kpex failed ({exc}); the Magic fallback failed too "
                               f"({magic_exc})") from None
         result.fallback_reason = str(exc)
         return result
+
+
+def _check_devices(result: PexResult, reference, topcell: str) -> None:
+    result.devices = devicecount.compare(result.netlist, reference, topcell)
+    if not result.devices.ok:
+        raise AvocetError(f"{result.extractor.split()[0]}'s netlist fails the device check: "
+                          f"{result.devices.reason}", result.netlist)
 
 
 # ---- instantiating the extracted netlist by pin name ----
