@@ -1,7 +1,7 @@
 """The sign-off steps of a block, each a function of (kit, block) that saves its own results.
 
 schematic -> netlist -> benches -> measures; layout script -> GDS -> DRC -> LVS ->
-guard ring -> extraction -> the same benches. Every step reads what the one
+guard rings -> matching -> extraction -> the same benches. Every step reads what the one
 before it wrote under build/<block>/ and adds its own results.
 """
 from __future__ import annotations

@@ -63,7 +63,48 @@ def test_lvs_match(campaign):
 
 
 def test_guard_ring(campaign):
-    assert campaign["results"]["guard_ring"]["ok"] is True
+    gr = campaign["results"]["guard_ring"]
+    assert gr["ok"] is True
+    # both rings: the p+ ring around the block, the n+ ring around the PMOS row
+    assert set(gr["rings"]) == {"p+", "n+"} and all(r["ok"] and r["holes"] == 1 for r in gr["rings"].values())
+    lay = campaign["block"].module("layout")
+    n_pmos_active = sum(1 for _, slots in lay.P_WELLS for s in slots)
+    assert gr["rings"]["n+"]["devices"] == n_pmos_active
+
+
+def test_matching_groups_of_the_layout_script(campaign):
+    """Every matched group the layout script names is measured and passes, with the figures
+    the floorplan gives by construction: centroids coincide, one finger and one strip size."""
+    m = campaign["results"]["matching"]
+    lay = campaign["block"].module("layout")
+    assert set(m) == {g.name for g in lay.matched_groups()}
+    for name, g in m.items():
+        assert g["ok"], (name, g["reason"])
+        assert max(g["centroid_offsets"].values()) <= 0.001
+        assert g["w_spread"] == 0 and g["l_spread"] == 0
+        assert 0 < g["dummy_low"] <= 3 and 0 < g["dummy_high"] <= 3
+
+
+def test_extraction_keeps_every_device(campaign):
+    """Fingers, W and squares of the extraction equal the LVS netlist's, dummies apart."""
+    d = campaign["results"]["pex"]["devices"]
+    assert d["ok"], d["reason"]
+    assert d["devices"] == d["reference_devices"] and d["dummies"] == d["reference_dummies"] > 0
+    # the LVS netlist by hand: MOS fingers are the sum of ng over its M lines
+    nl = campaign["block"].build / "netlist" / "tsense_fe_lvs.spice"
+    ng = {"sg13_lv_pmos": 0, "sg13_lv_nmos": 0}
+    for line in nl.read_text().splitlines():
+        f = line.split()
+        if f and f[0][0] in "Mm" and len(set(f[1:4])) > 1:     # dummies (D = G = S) apart
+            kv = dict(t.split("=", 1) for t in f if "=" in t)
+            ng[f[5]] += int(kv["ng"]) * int(kv.get("m", 1))
+    for model, n in ng.items():
+        assert d["models"][model]["extracted"]["fingers"] == n
+
+
+def test_floorplan_picture(campaign):
+    png = campaign["block"].build / "tsense_fe_floorplan.png"
+    assert png.is_file() and png.stat().st_size > 20_000
 
 
 def test_extracted_resimulation(campaign):

@@ -147,7 +147,7 @@ N_SEGMENTS = [
     [_one("MNB1", 1, 10, 1, "b1", "b1", "VSS")],
     [_one("MNB2", 4, 10, 1, "vbn", "vbn", "b1")],
     [_one("MN55", 4, 10, 1, "vbp", "vbn", "d5")],
-    [_one("MS2", 2, 10, 1, "sx", "vn", "VSS")],
+    [_one("MS2", 2, 10, 4, "sx", "vn", "VSS")],     # fingers of the vn unit's width
     [_one("MS1", 2, 1, 1, "vg", "sx", "vn")],
     [_one("MS4", 2, 1, 1, "vbp", "sx", "vn")],
     [_one("MN3", 1, 10, 1, "VDACS_H", "VDACS_H", "VSS")],

@@ -9,7 +9,9 @@ T {tsense_fe: constant-gm PTAT front-end. MP1:MP2 = 4:1 in weak inversion, MP1 i
 so that V(R1) = n*kT/q*ln4; NMOS mirror and PMOS cascodes (stacked-diode bias) hold the pair's drains
 against VDD; MP3/MP33 copy the PTAT current into R2. R2 = 2.5*R1 (five strips against R1's two), so V_I = 2.5*V(R1).
 MN22 is a regulated cascode: MA (a copy of MN1 fed by MP5/MP55) holds d2 at V_GS(MN1), so MN2 sees the
-drain voltage MN1 sees at every supply. MS1-MS4 start-up: MS1/MS4 return to vn so they are reverse-biased (no leakage) once the core runs.} -40 -720 0 0 0.3 0.3 {}
+drain voltage MN1 sees at every supply. MN1, MN2, MN5 and MS2 are drawn in 0.5 um fingers (the units of
+the layout's common-centroid array): MS2 senses the vn current as two such units, so a narrow-width shift of
+the threshold moves it and MN1 alike and the start-up stays off at every corner. MS1-MS4 start-up: MS1/MS4 return to vn so they are reverse-biased (no leakage) once the core runs.} -40 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MP2 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l1 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 220 -530 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -105,7 +107,7 @@ C {lab_pin.sym} 1500 -280 0 1 {name=l73 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1500 -220 0 1 {name=l74 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1460 -250 0 0 {name=l75 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1500 -250 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -250 0 0 {name=MS2 w=2u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -250 0 0 {name=MS2 w=2u l=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -280 0 1 {name=l77 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1660 -220 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -250 0 0 {name=l79 sig_type=std_logic lab=vn}
@@ -166,7 +168,7 @@ C {lab_pin.sym} 2300 -220 0 1 {name=l222 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2260 -250 0 0 {name=l223 sig_type=std_logic lab=VDACS_H}
 C {lab_pin.sym} 2300 -250 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {opin.sym} -100 -260 0 0 {name=p4 lab=VDACS_H}
-T {VDACS_H: MP6/MP66 copy the PTAT current (1:1 with MP3) into the diode MN3 (the unit of MN1/MN2, 1u/10u).
+T {VDACS_H: MP6/MP66 copy the PTAT current (1:1 with MP3) into the diode MN3 (1u/10u, the size of MN1 and MN2).
 At 0.3 uA it sits in moderate inversion near its zero-TC point: about 0.33 V, flat to -0.1 mV/K, spread by global Vth.} 1800 -700 0 0 0 0.3 0.3 {}
 T {Layout dummies, every terminal on one net: the end units of the PMOS wells (one 8/4 um finger each),
 of the vn array and the rppd strips that close the stack. Drawn so that LVS pairs them; they carry no current.} 2400 -700 0 0 0.3 0.3 {}

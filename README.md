@@ -25,7 +25,7 @@ Step targets, each for `BLOCKS=...` (default: every block with benches) and `MOD
 |---|---|
 | `make sim` | schematic benches: `MODE=full` every corner set (`corners_full`) and `mc_samples_full` Monte Carlo samples; `MODE=ci` the CI corners (`corners`: tt and the combinations the full run found worst) and `mc_samples_ci` per population |
 | `make mc` | the same as `make sim MODE=full` |
-| `make layout` / `drc` / `lvs` / `pex` | layout script, kit DRC deck, kit LVS deck + guard-ring check, extraction + extracted re-simulation |
+| `make layout` / `drc` / `lvs` / `pex` | layout script + matching check + floorplan picture, kit DRC deck, kit LVS deck + guard-ring check, extraction (device check) + extracted re-simulation |
 | `make datasheet` | the datasheet from the last results (see below) |
 | `make check` | every measured figure against its spec table; prints the unmet list |
 | `make release VERSION=x` | cuts a release; refused while a binding row is unmet |
@@ -69,8 +69,8 @@ failed run, an unknown kit or corner, a folder that cannot be written) gives one
 primitives (nmos, pmos, rppd, contacts, vias, tap rings). Another kit (SKY130) is one more folder there.
 
 Data flows one way: xschem -> netlist -> bench (jinja2 deck + corner) -> parallel ngspice runs ->
-measures -> spec check -> datasheet; and layout script -> GDS -> DRC -> LVS -> guard ring ->
-extraction -> the same benches.
+measures -> spec check -> datasheet; and layout script -> GDS -> DRC -> LVS -> guard rings ->
+matching -> extraction -> the same benches.
 
 ## Corners, Monte Carlo, extraction
 
@@ -97,6 +97,41 @@ extraction -> the same benches.
 - The kit ships one interconnect stack, so every corner set is re-simulated on the same typical RC
   extraction. Extraction is klayout-pex (2.5D, CC mode) and falls back to Magic's extractor
   (`ext2spice cthresh 0`; never `extresist`) where kpex cannot run; the datasheet says which ran.
+
+## tsense_fe layout and what checks it
+
+`blocks/tsense_fe/layout.py` draws the block on the kit folder's own primitives; its opening comment
+is the floorplan. The vg-gated PMOS are one array of 16/4 um units (two 8 um fingers): MP1 as eight
+units in two VS1 wells (its bulk is its source), MP2 as two units at the centre of a VDD well and
+each copy of the PTAT current (MP3 into R2, MP6 into VDACS_H, MP4, MP5) as two units placed
+symmetrically about it, so every vg device has its centroid at the array's centre. A one-finger
+dummy, tied off to its well's net, stands at both ends of every well. MN1, MN2 and MN5 are each
+two 0.5/10 um units in the order D MN5 MN1 MN2 MN2 MN1 MN5 D. The nine rppd strips interleave R1
+and R2 about one centre, a shorted dummy strip at each end. A p+ ring (VSS) surrounds the block, an
+n+ ring (VDD, in an NWell band of its own, NW.b1 clear of the VS1 wells) the PMOS row. The
+dummies are in the schematic as devices with every terminal on one net, so LVS pairs them.
+
+What the kit's decks do not see is checked on the GDS (`avocet/signoff/`):
+
+- `matching.py`, for each group the layout script names (`matched_groups()`): each member's
+  area-weighted gate (or strip) centroid within 0.05 um of the first member's; every finger W and L
+  (strip w and l) of the group, dummies included, equal to the 5 nm grid; a dummy within 3 um
+  beyond each end of the array; one orientation for every unit.
+- `guardring.py`: each ring one closed loop with one hole and closed Metal1 over it; every device
+  inside the p+ ring, every PMOS diffusion inside the n+ ring.
+- `devicecount.py`, on every extraction: MOS fingers, summed W and W/L and rppd squares per model
+  equal (0.1 %) to the LVS netlist's, dummies counted apart. kpex's netlist failing it falls back
+  to Magic; Magic's failing it is an error. Magic reads every cell below the top flat, because
+  it drops a device whose well is drawn in a parent cell.
+- kpex runs its own LVS only to name nets, without combining fingers, so it reports "don't match"
+  on a good layout; its verdict is recorded with that note. The sign-off LVS is the kit's runner.
+
+The layout's planted faults and the check that catches each (CI plants all of them): R1 shorted,
+a gate net opened and one MP1 unit mis-sized (LVS); a Metal1 spacing cut (DRC); a gap in the p+
+ring (ring check); one MP1 unit moved off the centroid, one unit drawn with fingers of 7.8 and
+8.2 um, R1's strips drawn 165 and 135 um, and the dummy at the array's left end left out (matching
+check; the last three keep LVS's totals, so only the matching check can see them). The sign-off
+renders the floorplan from the GDS into the datasheet.
 
 ## dsm1: the modulator and its bit-true witness
 
