@@ -172,10 +172,33 @@ def matching(kit, block, gds: Path, save: bool = True) -> list:
 
 
 def floorplan(block, gds: Path) -> Path:
-    """The floorplan picture the datasheet shows, rendered from the GDS."""
+    """The floorplan picture the datasheet shows, rendered from the GDS, each matched group
+    of the layout script outlined."""
     from avocet.layout.render import render_floorplan
+    lay = block.module("layout")
+    groups = lay.matched_groups() if hasattr(lay, "matched_groups") else []
     return render_floorplan(gds, block.name, block.build / f"{block.name}_floorplan.png",
-                            title=f"{block.name} floorplan")
+                            title=f"{block.name} floorplan", annotate=group_outlines(gds, block.name, groups))
+
+
+def group_outlines(gds: Path, cell: str, groups) -> list:
+    """(group name, bounding box in um) of each matched group's unit, strip and dummy cells."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    out = []
+    for g in groups:
+        names = {c for cells in g.members.values() for c in cells} | set(g.dummies)
+        box = kdb.Box()
+        it = top.begin_instances_rec()
+        while not it.at_end():
+            if it.inst_cell().name in names:
+                box += it.inst_cell().bbox().transformed(it.trans() * it.inst_trans())
+            it.next()
+        if not box.empty():
+            out.append((g.name, (box.left * ly.dbu, box.bottom * ly.dbu, box.right * ly.dbu, box.top * ly.dbu)))
+    return out
 
 
 def pex(kit, block, gds: Path, lvs_netlist: Path, mode: str = "ci"):

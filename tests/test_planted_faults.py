@@ -35,21 +35,22 @@ def test_gap_in_guard_ring_fails_ring_check(campaign):
     assert campaign["faults"]["ring_gap"].ok is False
 
 
-# each matching fault breaks one term of one group; every other group and term still passes
-MATCHING_FAULTS = {"unit_off_centroid": ("core_pair", "centroid_ok"),
-                   "finger_w_split": ("core_pair", "size_ok"),
-                   "r1_strips_unequal": ("r1_r2", "size_ok"),
-                   "dummy_removed": ("core_pair", "dummies_ok")}
+# each matching fault breaks the terms named of one group; every other group and term still
+# passes (R1's longer strip also pulls R1's area-weighted centroid 0.77 um off R2's)
+MATCHING_FAULTS = {"unit_off_centroid": ("core_pair", ["centroid_ok"]),
+                   "finger_w_split": ("core_pair", ["size_ok"]),
+                   "r1_strips_unequal": ("r1_r2", ["centroid_ok", "size_ok"]),
+                   "dummy_removed": ("core_pair", ["dummies_ok"])}
 
 
 @pytest.mark.parametrize("fault", sorted(MATCHING_FAULTS))
-def test_matching_fault_fails_only_its_group_and_term(campaign, fault):
-    group, term = MATCHING_FAULTS[fault]
+def test_matching_fault_fails_only_its_group_and_terms(campaign, fault):
+    group, failing = MATCHING_FAULTS[fault]
     res = {g.name: g for g in campaign["faults"][fault]}
     assert [n for n, g in res.items() if not g.ok] == [group], {n: g.reason for n, g in res.items()}
     bad = res[group]
     terms = ("centroid_ok", "size_ok", "dummies_ok", "orientation_ok")
-    assert [t for t in terms if not getattr(bad, t)] == [term], bad.reason
+    assert [t for t in terms if not getattr(bad, t)] == failing, bad.reason
 
 
 def test_matching_fault_figures(campaign):

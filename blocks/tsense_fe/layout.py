@@ -10,7 +10,8 @@ closed p+ guard ring (ptap, VSS):
 * NMOS row. First the vn array: MN1, MN2 and MN5 (the pair that closes the
   PTAT loop and the copy that biases the cascodes), each two 0.5/10 um
   units, in common centroid D MN5 MN1 MN2 MN2 MN1 MN5 D, the D units dummies
-  tied to VSS. Then the other nmos side by side, MN3 on its own under MP66
+  tied to VSS. Then the other nmos side by side (MS2, the start-up's sense of
+  the vn current, in fingers of the same 0.5 um), MN3 on its own under MP66
   (a short VDACS_H route). VSS sources strapped down into the ring (Metal1),
   which is also the substrate tie for LU.b.
 * channel C1: horizontal Metal2 tracks for the nets between the rows.
@@ -34,7 +35,8 @@ closed p+ guard ring (ptap, VSS):
 * nine horizontal 150 um rppd strips, bottom to top Db R2b R2c R1a R2a R1b
   R2d R2e Dt: R1 on rows 3 and 5, R2 on 1 2 4 6 7, both centred on row 4 so a
   linear gradient across the stack cancels in R2/R1; the dummy strips Db and
-  Dt, shorted in Metal1 and tied to VSS, close the stack at both ends.
+  Dt, shorted in Metal1 and tied to VSS (Db into the ring's left side, Dt up
+  into its top), close the stack at both ends.
   Adjacent strips of one net are joined in Metal1 at their left ends, the
   rest in Metal2 columns at the right ends; VSS (R2e, right) joins Dt, which
   goes straight up into the ring.

@@ -267,7 +267,7 @@
   cause: "no results to write a datasheet from"
 - id: datasheet_from_unmeasured_rows
   file: build/tsense_fe/results.json
-  replace: ["\"area\": 0.0103", "\"areaX\": 0.0103"]
+  replace: ["\"area\": 0.0157", "\"areaX\": 0.0157"]
   argv: [datasheet, tsense_fe]
   line: null
   cause: "rows unmeasured in these results: area"

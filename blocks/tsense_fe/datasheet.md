@@ -10,13 +10,13 @@ supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
 
 | Row | Parameter | Kind | Side | Limit | Brief | Schematic | Extracted | Status | Worst at |
 |---|---|---|---|---|---|---|---|---|---|
-| idd | Supply current | binding | max | 4e-06 A | 4e-06 | 2.27e-06 | 2.27e-06 | pass | schematic, tt, 27 C, 1.2 V |
-| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.3959 | 0.4033 | pass | extracted, global + local, 80 C, 1.2 V |
-| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 5.976 | 5.976 | fail | extracted, ff_wcs, -20 C, 1.08..1.32 V |
-| startup | Start-up time after a supply ramp | binding | max | 2e-05 s | 2e-05 | 1.832e-05 | 1.702e-05 | pass | schematic, ss_typ, -20 C, 1.2 V |
-| margin | No-overflow margin min(VDACS_H - V_I) | binding | min | 0.03 V | - | 0.07691 | 0.07691 | pass | schematic, global, sample 99, 1.2 V |
+| idd | Supply current | binding | max | 4e-06 A | 4e-06 | 2.27e-06 | 2.27e-06 | pass | extracted, tt, 27 C, 1.2 V |
+| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.3925 | 0.3937 | pass | extracted, global + local, 80 C, 1.2 V |
+| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.244 | 0.2436 | pass | schematic, ff_wcs, 80 C, 1.08..1.32 V |
+| startup | Start-up time after a supply ramp | binding | max | 2e-05 s | 2e-05 | 1.668e-05 | 1.626e-05 | pass | schematic, ss_bcs, -20 C, 1.2 V |
+| margin | No-overflow margin min(VDACS_H - V_I) | binding | min | 0.03 V | - | 0.07694 | 0.07694 | pass | schematic, global, sample 99, 1.2 V |
 | area | Layout area | binding | max | 0.02 mm2 | 0.02 | 0.01577 | - | pass | - |
-| err_1pt | Temperature error after one-point calibration (3 sigma) | stretch | max | 2 degC | 2 | 7.447 | 7.634 | fail | extracted, global + local, 80 C, 1.2 V |
+| err_1pt | Temperature error after one-point calibration (3 sigma) | stretch | max | 2 degC | 2 | 7.445 | 7.601 | fail | extracted, global + local, 80 C, 1.2 V |
 
 Conditions of each row:
 
@@ -44,27 +44,27 @@ own sections) witnesses that combination.
 
 | View | Row | Reading | Global | Local | Combined | Joint (witness) | Combined, TT master |
 |---|---|---|---|---|---|---|---|
-| schematic | err_2pt | x (gates) | 0.376 | 0.212 | 0.396 | 0.352 | 0.392 |
-| schematic | err_1pt | x (gates) | 2.583 | 7.091 | 7.447 | 7.880 | 7.453 |
-| schematic | err_2pt | mu | 0.363 | 0.209 | 0.381 | 0.351 | 0.375 |
-| schematic | err_1pt | mu | 2.164 | 7.466 | 7.618 | 8.098 | 7.647 |
-| schematic | err_2pt | bs | 1.265 | 0.280 | 1.270 | 1.399 | 1.198 |
-| schematic | err_1pt | bs | 9.366 | 5.115 | 10.540 | 11.800 | 10.201 |
-| schematic | err_2pt | vi | 0.494 | 0.252 | 0.499 | 0.378 | 0.504 |
-| schematic | err_1pt | vi | 0.865 | 7.432 | 7.235 | 7.894 | 7.220 |
-| extracted | err_2pt | x (gates) | 0.376 | 0.221 | 0.403 | - | 0.401 |
-| extracted | err_1pt | x (gates) | 2.583 | 7.349 | 7.634 | - | 7.646 |
-| extracted | err_2pt | mu | 0.363 | 0.218 | 0.389 | - | 0.384 |
-| extracted | err_1pt | mu | 2.165 | 7.725 | 7.827 | - | 7.843 |
-| extracted | err_2pt | bs | 1.265 | 0.289 | 1.269 | - | 1.196 |
-| extracted | err_1pt | bs | 9.366 | 5.328 | 10.629 | - | 10.289 |
-| extracted | err_2pt | vi | 0.493 | 0.254 | 0.502 | - | 0.508 |
-| extracted | err_1pt | vi | 0.865 | 7.698 | 7.525 | - | 7.513 |
+| schematic | err_2pt | x (gates) | 0.373 | 0.212 | 0.392 | 0.350 | 0.389 |
+| schematic | err_1pt | x (gates) | 2.576 | 7.091 | 7.445 | 7.880 | 7.452 |
+| schematic | err_2pt | mu | 0.361 | 0.209 | 0.378 | 0.350 | 0.372 |
+| schematic | err_1pt | mu | 2.161 | 7.466 | 7.618 | 8.098 | 7.647 |
+| schematic | err_2pt | bs | 1.260 | 0.280 | 1.264 | 1.397 | 1.193 |
+| schematic | err_1pt | bs | 9.354 | 5.115 | 10.529 | 11.798 | 10.191 |
+| schematic | err_2pt | vi | 0.478 | 0.252 | 0.483 | 0.372 | 0.488 |
+| schematic | err_1pt | vi | 0.830 | 7.433 | 7.232 | 7.895 | 7.217 |
+| extracted | err_2pt | x (gates) | 0.373 | 0.219 | 0.394 | - | 0.389 |
+| extracted | err_1pt | x (gates) | 2.577 | 7.275 | 7.601 | - | 7.609 |
+| extracted | err_2pt | mu | 0.361 | 0.218 | 0.380 | - | 0.374 |
+| extracted | err_1pt | mu | 2.161 | 7.646 | 7.775 | - | 7.806 |
+| extracted | err_2pt | bs | 1.259 | 0.288 | 1.264 | - | 1.193 |
+| extracted | err_1pt | bs | 9.353 | 5.324 | 10.610 | - | 10.272 |
+| extracted | err_2pt | vi | 0.478 | 0.256 | 0.484 | - | 0.489 |
+| extracted | err_1pt | vi | 0.830 | 7.690 | 7.522 | - | 7.508 |
 
 Figures in C, 3 sigma over -20..80 C; master curve fitted to each population's mean (the curve
 fitted to the TT part beside it).
 
-Combination witness: err_2pt combined 0.396 C vs joint 0.352 C (ratio 0.889, within 1 +- 0.213: pass); err_1pt combined 7.447 C vs joint 7.880 C (ratio 1.058, within 1 +- 0.213: pass).
+Combination witness: err_2pt combined 0.392 C vs joint 0.350 C (ratio 0.892, within 1 +- 0.213: pass); err_1pt combined 7.445 C vs joint 7.880 C (ratio 1.058, within 1 +- 0.213: pass).
 The tolerance is 3 standard errors of the ratio of two sample sigmas, sqrt(2)/sqrt(2(n-1)) with n = 200.
 
 
@@ -72,25 +72,25 @@ The tolerance is 3 standard errors of the ratio of two sample sigmas, sqrt(2)/sq
 
 | View | Row | Population | n | 3-sigma | 95 % bound | Cpk | Yield | Yield, 95 % lower bound |
 |---|---|---|---|---|---|---|---|---|
-| schematic | err_2pt | combined | 200 + 200 | 0.396 | 0.434 | 3.04 | - | - |
-| schematic | err_2pt | global | 200 | 0.376 | 0.412 | 3.26 | 200/200 | 0.985 |
-| schematic | err_2pt | local | 200 | 0.212 | 0.226 | 6.72 | 200/200 | 0.985 |
-| schematic | err_2pt | joint | 200 | 0.352 | 0.385 | 3.56 | 200/200 | 0.985 |
-| schematic | err_1pt | combined | 200 + 200 | 7.447 | 8.400 | 0.26 | - | - |
-| schematic | err_1pt | global | 200 | 2.583 | 2.910 | 0.77 | 194/200 | 0.942 |
+| schematic | err_2pt | combined | 200 + 200 | 0.392 | 0.430 | 3.07 | - | - |
+| schematic | err_2pt | global | 200 | 0.373 | 0.408 | 3.30 | 200/200 | 0.985 |
+| schematic | err_2pt | local | 200 | 0.212 | 0.226 | 6.71 | 200/200 | 0.985 |
+| schematic | err_2pt | joint | 200 | 0.350 | 0.383 | 3.59 | 200/200 | 0.985 |
+| schematic | err_1pt | combined | 200 + 200 | 7.445 | 8.398 | 0.26 | - | - |
+| schematic | err_1pt | global | 200 | 2.576 | 2.903 | 0.77 | 194/200 | 0.942 |
 | schematic | err_1pt | local | 200 | 7.091 | 7.986 | 0.26 | 127/200 | 0.575 |
 | schematic | err_1pt | joint | 200 | 7.880 | 8.886 | 0.24 | 110/200 | 0.489 |
 | schematic | margin (mV) | global | 200 | 94.6 | 82.7 | 1.70 | 200/200 | 0.985 |
 | schematic | margin (mV) | local | 200 | 176.1 | 175.3 | 24.01 | 200/200 | 0.985 |
 | schematic | margin (mV) | joint | 200 | 76.4 | 62.8 | 1.44 | 200/200 | 0.985 |
-| extracted | err_2pt | combined | 200 + 200 | 0.403 | 0.442 | 2.99 | - | - |
-| extracted | err_2pt | global | 200 | 0.376 | 0.412 | 3.26 | 200/200 | 0.985 |
-| extracted | err_2pt | local | 200 | 0.221 | 0.236 | 6.30 | 200/200 | 0.985 |
-| extracted | err_1pt | combined | 200 + 200 | 7.634 | 8.618 | 0.26 | - | - |
-| extracted | err_1pt | global | 200 | 2.583 | 2.910 | 0.77 | 194/200 | 0.942 |
-| extracted | err_1pt | local | 200 | 7.349 | 8.276 | 0.25 | 122/200 | 0.550 |
+| extracted | err_2pt | combined | 200 + 200 | 0.394 | 0.432 | 3.05 | - | - |
+| extracted | err_2pt | global | 200 | 0.373 | 0.408 | 3.31 | 200/200 | 0.985 |
+| extracted | err_2pt | local | 200 | 0.219 | 0.233 | 6.50 | 200/200 | 0.985 |
+| extracted | err_1pt | combined | 200 + 200 | 7.601 | 8.576 | 0.26 | - | - |
+| extracted | err_1pt | global | 200 | 2.577 | 2.903 | 0.77 | 194/200 | 0.942 |
+| extracted | err_1pt | local | 200 | 7.275 | 8.193 | 0.26 | 118/200 | 0.530 |
 | extracted | margin (mV) | global | 200 | 94.6 | 82.7 | 1.70 | 200/200 | 0.985 |
-| extracted | margin (mV) | local | 200 | 176.7 | 175.9 | 25.69 | 200/200 | 0.985 |
+| extracted | margin (mV) | local | 200 | 176.4 | 175.6 | 24.84 | 200/200 | 0.985 |
 
 Error rows: 3-sigma is max over temperature of |mean| + 3 sd; its bound takes the mean at its
 95 % t-limit and each sigma at its 95 % chi-square limit (upper). Margin: mean - 3 sd of each
@@ -109,36 +109,36 @@ VDACS_H - V_I over supply and temperature; X at 80 C.
 
 | Corner | View | MOS / RES / CAP | I_DD (uA) | V_R1 (mV) | V_I (mV) | VDACS_H (mV) | X at 80 C | Margin (mV) | Supply shift (C) | Start-up (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | mos_tt / res_typ / cap_typ | 2.270 | 47.01 | 117.41 | 326.43 | 0.434 | 182.9 | 0.088 | 15.06 |
-| tt_bcs | schematic | mos_tt / res_bcs / cap_bcs | 2.519 | 47.46 | 118.54 | 335.56 | 0.423 | 192.9 | 0.083 | 15.12 |
-| tt_wcs | schematic | mos_tt / res_wcs / cap_wcs | 2.071 | 46.65 | 116.50 | 318.55 | 0.444 | 174.1 | 0.094 | 14.96 |
-| ff_typ | schematic | mos_ff / res_typ / cap_typ | 2.413 | 46.96 | 117.42 | 289.62 | 0.490 | 145.6 | 0.191 | 12.64 |
-| ff_bcs | schematic | mos_ff / res_bcs / cap_bcs | 2.654 | 47.39 | 118.49 | 298.58 | 0.476 | 155.6 | 0.148 | 12.70 |
-| ff_wcs | schematic | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.54 | 281.88 | 0.504 | 137.0 | 5.976 | 12.64 |
-| ss_typ | schematic | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.084 | 18.32 |
-| ss_bcs | schematic | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.54 | 373.40 | 0.380 | 231.2 | 0.083 | 18.30 |
-| ss_wcs | schematic | mos_ss / res_wcs / cap_wcs | 1.983 | 46.68 | 116.42 | 356.08 | 0.396 | 212.1 | 0.085 | 18.30 |
-| sf_typ | schematic | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.02 | 0.409 | 202.0 | 0.099 | 15.08 |
-| sf_bcs | schematic | mos_sf / res_bcs / cap_bcs | 2.510 | 47.37 | 118.19 | 354.21 | 0.399 | 212.1 | 0.093 | 15.12 |
-| sf_wcs | schematic | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.106 | 15.02 |
-| fs_typ | schematic | mos_fs / res_typ / cap_typ | 2.280 | 47.10 | 117.73 | 308.23 | 0.461 | 164.1 | 0.087 | 14.92 |
-| fs_bcs | schematic | mos_fs / res_bcs / cap_bcs | 2.530 | 47.55 | 118.86 | 317.30 | 0.449 | 174.1 | 0.081 | 15.02 |
-| fs_wcs | schematic | mos_fs / res_wcs / cap_wcs | 2.080 | 46.73 | 116.81 | 300.40 | 0.473 | 155.5 | 0.094 | 14.74 |
-| tt | extracted | mos_tt / res_typ / cap_typ | 2.270 | 47.01 | 117.41 | 326.43 | 0.434 | 182.9 | 0.087 | 14.22 |
-| tt_bcs | extracted | mos_tt / res_bcs / cap_bcs | 2.519 | 47.46 | 118.54 | 335.56 | 0.423 | 192.9 | 0.083 | 13.88 |
-| tt_wcs | extracted | mos_tt / res_wcs / cap_wcs | 2.071 | 46.65 | 116.50 | 318.55 | 0.444 | 174.1 | 0.093 | 14.50 |
-| ff_typ | extracted | mos_ff / res_typ / cap_typ | 2.413 | 46.96 | 117.42 | 289.62 | 0.490 | 145.6 | 0.190 | 12.50 |
-| ff_bcs | extracted | mos_ff / res_bcs / cap_bcs | 2.654 | 47.39 | 118.49 | 298.58 | 0.476 | 155.6 | 0.149 | 12.14 |
-| ff_wcs | extracted | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.54 | 281.88 | 0.504 | 137.0 | 5.976 | 12.82 |
-| ss_typ | extracted | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.083 | 16.72 |
-| ss_bcs | extracted | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.54 | 373.40 | 0.380 | 231.2 | 0.083 | 16.40 |
-| ss_wcs | extracted | mos_ss / res_wcs / cap_wcs | 1.983 | 46.68 | 116.42 | 356.08 | 0.396 | 212.1 | 0.086 | 17.02 |
-| sf_typ | extracted | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.02 | 0.409 | 202.0 | 0.100 | 13.98 |
-| sf_bcs | extracted | mos_sf / res_bcs / cap_bcs | 2.510 | 47.37 | 118.19 | 354.21 | 0.399 | 212.1 | 0.092 | 13.64 |
-| sf_wcs | extracted | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.106 | 14.30 |
-| fs_typ | extracted | mos_fs / res_typ / cap_typ | 2.280 | 47.10 | 117.73 | 308.23 | 0.461 | 164.1 | 0.086 | 14.40 |
-| fs_bcs | extracted | mos_fs / res_bcs / cap_bcs | 2.530 | 47.55 | 118.86 | 317.30 | 0.449 | 174.1 | 0.080 | 14.08 |
-| fs_wcs | extracted | mos_fs / res_wcs / cap_wcs | 2.080 | 46.73 | 116.81 | 300.40 | 0.473 | 155.5 | 0.094 | 14.68 |
+| tt | schematic | mos_tt / res_typ / cap_typ | 2.270 | 47.01 | 117.41 | 326.42 | 0.434 | 182.9 | 0.090 | 14.70 |
+| tt_bcs | schematic | mos_tt / res_bcs / cap_bcs | 2.519 | 47.46 | 118.53 | 335.56 | 0.423 | 192.9 | 0.085 | 14.80 |
+| tt_wcs | schematic | mos_tt / res_wcs / cap_wcs | 2.071 | 46.65 | 116.49 | 318.54 | 0.444 | 174.1 | 0.096 | 14.56 |
+| ff_typ | schematic | mos_ff / res_typ / cap_typ | 2.412 | 46.96 | 117.41 | 289.61 | 0.490 | 145.6 | 0.182 | 13.00 |
+| ff_bcs | schematic | mos_ff / res_bcs / cap_bcs | 2.654 | 47.39 | 118.48 | 298.57 | 0.476 | 155.6 | 0.149 | 13.02 |
+| ff_wcs | schematic | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.53 | 281.87 | 0.504 | 137.0 | 0.244 | 13.02 |
+| ss_typ | schematic | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.084 | 16.60 |
+| ss_bcs | schematic | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.53 | 373.40 | 0.380 | 231.2 | 0.083 | 16.68 |
+| ss_wcs | schematic | mos_ss / res_wcs / cap_wcs | 1.983 | 46.68 | 116.42 | 356.08 | 0.396 | 212.1 | 0.086 | 16.60 |
+| sf_typ | schematic | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.01 | 0.409 | 202.0 | 0.101 | 14.30 |
+| sf_bcs | schematic | mos_sf / res_bcs / cap_bcs | 2.510 | 47.37 | 118.19 | 354.20 | 0.399 | 212.1 | 0.094 | 14.40 |
+| sf_wcs | schematic | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.108 | 14.16 |
+| fs_typ | schematic | mos_fs / res_typ / cap_typ | 2.280 | 47.10 | 117.72 | 308.22 | 0.461 | 164.1 | 0.089 | 15.04 |
+| fs_bcs | schematic | mos_fs / res_bcs / cap_bcs | 2.530 | 47.55 | 118.85 | 317.30 | 0.449 | 174.1 | 0.084 | 15.12 |
+| fs_wcs | schematic | mos_fs / res_wcs / cap_wcs | 2.080 | 46.72 | 116.80 | 300.39 | 0.473 | 155.5 | 0.097 | 14.92 |
+| tt | extracted | mos_tt / res_typ / cap_typ | 2.270 | 47.01 | 117.41 | 326.42 | 0.434 | 182.9 | 0.089 | 14.12 |
+| tt_bcs | extracted | mos_tt / res_bcs / cap_bcs | 2.519 | 47.46 | 118.53 | 335.56 | 0.423 | 192.9 | 0.084 | 13.80 |
+| tt_wcs | extracted | mos_tt / res_wcs / cap_wcs | 2.071 | 46.65 | 116.49 | 318.54 | 0.444 | 174.1 | 0.096 | 14.42 |
+| ff_typ | extracted | mos_ff / res_typ / cap_typ | 2.412 | 46.96 | 117.41 | 289.61 | 0.490 | 145.6 | 0.181 | 12.56 |
+| ff_bcs | extracted | mos_ff / res_bcs / cap_bcs | 2.654 | 47.39 | 118.48 | 298.57 | 0.476 | 155.6 | 0.149 | 12.46 |
+| ff_wcs | extracted | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.53 | 281.87 | 0.504 | 137.0 | 0.244 | 12.90 |
+| ss_typ | extracted | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.083 | 15.96 |
+| ss_bcs | extracted | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.54 | 373.40 | 0.380 | 231.2 | 0.083 | 15.66 |
+| ss_wcs | extracted | mos_ss / res_wcs / cap_wcs | 1.983 | 46.68 | 116.42 | 356.08 | 0.396 | 212.1 | 0.087 | 16.26 |
+| sf_typ | extracted | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.01 | 0.409 | 202.0 | 0.102 | 13.80 |
+| sf_bcs | extracted | mos_sf / res_bcs / cap_bcs | 2.510 | 47.37 | 118.19 | 354.20 | 0.399 | 212.1 | 0.093 | 13.48 |
+| sf_wcs | extracted | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.107 | 14.10 |
+| fs_typ | extracted | mos_fs / res_typ / cap_typ | 2.280 | 47.10 | 117.72 | 308.22 | 0.461 | 164.1 | 0.089 | 14.44 |
+| fs_bcs | extracted | mos_fs / res_bcs / cap_bcs | 2.530 | 47.55 | 118.85 | 317.30 | 0.449 | 174.1 | 0.083 | 14.14 |
+| fs_wcs | extracted | mos_fs / res_wcs / cap_wcs | 2.080 | 46.72 | 116.80 | 300.39 | 0.473 | 155.5 | 0.095 | 14.74 |
 
 Extraction uses the kit's single typical interconnect stack for every corner.
 
@@ -155,51 +155,51 @@ equal). Its VGS at that current must equal the simulated VDACS_H within 5.0 mV
 
 | Corner | T (C) | I (nA) | Predicted (mV) | Simulated (mV) | Difference (mV) | Verdict |
 |---|---|---|---|---|---|---|
-| tt | -20 | 258.9 | 330.75 | 330.75 | -0.001 | pass |
-| tt | 27 | 307.7 | 326.43 | 326.43 | -0.001 | pass |
-| tt | 80 | 363.7 | 323.05 | 323.04 | -0.004 | pass |
+| tt | -20 | 258.9 | 330.74 | 330.74 | -0.001 | pass |
+| tt | 27 | 307.7 | 326.42 | 326.42 | -0.001 | pass |
+| tt | 80 | 363.7 | 323.04 | 323.04 | -0.004 | pass |
 | tt_bcs | -20 | 290.3 | 338.15 | 338.15 | -0.001 | pass |
 | tt_bcs | 27 | 345.1 | 335.56 | 335.56 | -0.001 | pass |
-| tt_bcs | 80 | 407.8 | 334.41 | 334.41 | -0.004 | pass |
+| tt_bcs | 80 | 407.8 | 334.41 | 334.40 | -0.004 | pass |
 | tt_wcs | -20 | 233.5 | 324.35 | 324.35 | -0.001 | pass |
-| tt_wcs | 27 | 277.6 | 318.55 | 318.55 | -0.001 | pass |
-| tt_wcs | 80 | 328.2 | 313.25 | 313.25 | -0.004 | pass |
-| ff_typ | -20 | 259.1 | 294.24 | 294.24 | -0.001 | pass |
-| ff_typ | 27 | 307.7 | 289.62 | 289.62 | -0.002 | pass |
-| ff_typ | 80 | 363.8 | 285.85 | 285.84 | -0.004 | pass |
-| ff_bcs | -20 | 290.5 | 301.52 | 301.51 | -0.001 | pass |
-| ff_bcs | 27 | 345.0 | 298.58 | 298.58 | -0.002 | pass |
-| ff_bcs | 80 | 407.6 | 296.98 | 296.98 | -0.004 | pass |
-| ff_wcs | -20 | 233.8 | 287.96 | 287.96 | -0.001 | pass |
-| ff_wcs | 27 | 277.7 | 281.88 | 281.88 | -0.002 | pass |
-| ff_wcs | 80 | 328.5 | 276.25 | 276.25 | -0.004 | pass |
+| tt_wcs | 27 | 277.6 | 318.54 | 318.54 | -0.001 | pass |
+| tt_wcs | 80 | 328.2 | 313.25 | 313.24 | -0.004 | pass |
+| ff_typ | -20 | 259.0 | 294.24 | 294.24 | -0.001 | pass |
+| ff_typ | 27 | 307.7 | 289.61 | 289.61 | -0.002 | pass |
+| ff_typ | 80 | 363.7 | 285.83 | 285.83 | -0.004 | pass |
+| ff_bcs | -20 | 290.4 | 301.51 | 301.51 | -0.001 | pass |
+| ff_bcs | 27 | 344.9 | 298.57 | 298.57 | -0.002 | pass |
+| ff_bcs | 80 | 407.5 | 296.97 | 296.96 | -0.004 | pass |
+| ff_wcs | -20 | 233.7 | 287.96 | 287.96 | -0.001 | pass |
+| ff_wcs | 27 | 277.7 | 281.88 | 281.87 | -0.002 | pass |
+| ff_wcs | 80 | 328.4 | 276.24 | 276.23 | -0.004 | pass |
 | ss_typ | -20 | 258.5 | 368.10 | 368.10 | -0.001 | pass |
 | ss_typ | 27 | 307.6 | 364.10 | 364.10 | -0.001 | pass |
-| ss_typ | 80 | 363.8 | 361.15 | 361.15 | -0.004 | pass |
-| ss_bcs | -20 | 290.1 | 375.64 | 375.63 | -0.001 | pass |
+| ss_typ | 80 | 363.7 | 361.15 | 361.15 | -0.004 | pass |
+| ss_bcs | -20 | 290.1 | 375.63 | 375.63 | -0.001 | pass |
 | ss_bcs | 27 | 345.1 | 373.40 | 373.40 | -0.001 | pass |
 | ss_bcs | 80 | 408.0 | 372.73 | 372.73 | -0.004 | pass |
 | ss_wcs | -20 | 233.2 | 361.60 | 361.60 | -0.001 | pass |
 | ss_wcs | 27 | 277.4 | 356.08 | 356.08 | -0.001 | pass |
 | ss_wcs | 80 | 328.1 | 351.18 | 351.17 | -0.004 | pass |
 | sf_typ | -20 | 258.1 | 349.24 | 349.24 | -0.001 | pass |
-| sf_typ | 27 | 306.9 | 345.02 | 345.02 | -0.001 | pass |
+| sf_typ | 27 | 306.8 | 345.02 | 345.01 | -0.001 | pass |
 | sf_typ | 80 | 362.8 | 341.80 | 341.80 | -0.005 | pass |
-| sf_bcs | -20 | 289.5 | 356.70 | 356.69 | -0.001 | pass |
-| sf_bcs | 27 | 344.1 | 354.21 | 354.21 | -0.001 | pass |
+| sf_bcs | -20 | 289.5 | 356.69 | 356.69 | -0.001 | pass |
+| sf_bcs | 27 | 344.1 | 354.20 | 354.20 | -0.001 | pass |
 | sf_bcs | 80 | 406.7 | 353.23 | 353.23 | -0.005 | pass |
-| sf_wcs | -20 | 232.9 | 342.81 | 342.81 | -0.001 | pass |
+| sf_wcs | -20 | 232.8 | 342.81 | 342.81 | -0.001 | pass |
 | sf_wcs | 27 | 276.8 | 337.09 | 337.09 | -0.001 | pass |
-| sf_wcs | 80 | 327.4 | 331.96 | 331.95 | -0.005 | pass |
-| fs_typ | -20 | 259.5 | 312.64 | 312.63 | -0.001 | pass |
-| fs_typ | 27 | 308.6 | 308.23 | 308.23 | -0.001 | pass |
-| fs_typ | 80 | 364.7 | 304.69 | 304.69 | -0.003 | pass |
+| sf_wcs | 80 | 327.4 | 331.95 | 331.95 | -0.005 | pass |
+| fs_typ | -20 | 259.5 | 312.63 | 312.63 | -0.001 | pass |
+| fs_typ | 27 | 308.5 | 308.22 | 308.22 | -0.001 | pass |
+| fs_typ | 80 | 364.6 | 304.68 | 304.68 | -0.003 | pass |
 | fs_bcs | -20 | 291.1 | 319.99 | 319.99 | -0.001 | pass |
-| fs_bcs | 27 | 346.1 | 317.30 | 317.30 | -0.001 | pass |
-| fs_bcs | 80 | 408.9 | 315.99 | 315.98 | -0.003 | pass |
+| fs_bcs | 27 | 346.0 | 317.30 | 317.30 | -0.001 | pass |
+| fs_bcs | 80 | 408.8 | 315.98 | 315.97 | -0.003 | pass |
 | fs_wcs | -20 | 234.1 | 306.28 | 306.28 | -0.001 | pass |
-| fs_wcs | 27 | 278.3 | 300.40 | 300.40 | -0.001 | pass |
-| fs_wcs | 80 | 329.1 | 294.96 | 294.95 | -0.003 | pass |
+| fs_wcs | 27 | 278.3 | 300.39 | 300.39 | -0.001 | pass |
+| fs_wcs | 80 | 329.0 | 294.95 | 294.94 | -0.003 | pass |
 
 
 ## Independent check: n from the subthreshold slope
@@ -210,8 +210,8 @@ simulated V_R1 within 3.0 %.
 
 | Corner | n | I_op (nA) | n*kT/q*ln4 (mV) | V_R1 simulated (mV) | ratio | verdict |
 |---|---|---|---|---|---|---|
-| tt | 1.3044 | 307.8 | 46.772 | 47.014 | 0.9948 | pass |
-| ff_wcs | 1.2925 | 277.8 | 46.344 | 46.608 | 0.9943 | pass |
+| tt | 1.3044 | 307.8 | 46.772 | 47.013 | 0.9949 | pass |
+| ff_wcs | 1.2925 | 277.7 | 46.343 | 46.606 | 0.9944 | pass |
 | ss_bcs | 1.3190 | 345.2 | 47.295 | 47.521 | 0.9952 | pass |
 
 ## Layout sign-off
@@ -227,7 +227,7 @@ simulated V_R1 within 3.0 %.
 | Matching, vn_mirrors | pass: centroid offset MN2 0.000 um (tol 0.05); finger W spread 0.000, L spread 0.000 um; dummies 2.28/2.28 um; same orientation (R0) |
 | Matching, r1_r2 | pass: centroid offset R2 0.000 um (tol 0.05); strip w spread 0.000, l spread 0.000 um; dummies 1.10/1.10 um; same orientation (R90) |
 | Extraction | kpex 0.6.12 2.5D CC |
-| Extracted devices | extracted 91 devices (10 dummies): rppd 7 strips 2100 squares; sg13_lv_nmos 15 fingers W 24 um W/L 6; sg13_lv_pmos 59 fingers W 464.3 um W/L 116; equal to the LVS netlist tsense_fe_lvs.spice (within 0.1 %) |
-| kpex's own LVS | kpex runs the deck's LVS only to name the nets it extracts, with device combining off ('Selected COMBINE DEVICES option: false' in its log): each drawn gate finger stays a device of its own, so every schematic device with ng > 1 is left unpaired and a correct layout 'does not match' (here it paired 26 of 91 layout devices with 26 of 38 schematic ones). Sign-off LVS is the kit's runner (avocet.signoff.lvs); extract() checks the extracted devices against the LVS netlist (PexResult.devices). |
+| Extracted devices | extracted 94 devices (10 dummies): rppd 7 strips 2100 squares; sg13_lv_nmos 18 fingers W 24 um W/L 6; sg13_lv_pmos 59 fingers W 464.3 um W/L 116; equal to the LVS netlist tsense_fe_lvs.spice (within 0.1 %) |
+| kpex's own LVS | kpex runs the deck's LVS only to name the nets it extracts, with device combining off ('Selected COMBINE DEVICES option: false' in its log): each drawn gate finger stays a device of its own, so every schematic device with ng > 1 is left unpaired and a correct layout 'does not match' (here it paired 26 of 94 layout devices with 26 of 38 schematic ones). Sign-off LVS is the kit's runner (avocet.signoff.lvs); extract() checks the extracted devices against the LVS netlist (PexResult.devices). |
 
 ![Floorplan, rendered from the signed-off GDS](tsense_fe_floorplan.png)
