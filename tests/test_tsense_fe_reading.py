@@ -169,7 +169,8 @@ def test_combined_error_recomputed_from_the_tables(campaign):
     mu = stats["global"][0] + stats["local"][0] - stats["local"][2]
     sd = np.hypot(stats["global"][1], stats["local"][1])
     want = float(np.max(np.abs(mu) + 3 * sd))
-    assert campaign["results"]["schematic"]["figures"]["err_2pt"] == pytest.approx(want, rel=1e-6)
+    # the tables hold 9 significant digits: that rounding alone moves the figure by a few 1e-6
+    assert campaign["results"]["schematic"]["figures"]["err_2pt"] == pytest.approx(want, rel=1e-5)
 
 
 def test_combination_held_against_the_joint_population(campaign):
@@ -214,8 +215,20 @@ def test_extracted_view_reruns_the_monte_carlo(campaign):
     ext, sch = res["extracted"]["mc"], res["schematic"]["mc"]
     assert ext["samples"] == sch["samples"] == campaign["block"].spec.conditions["mc_samples_ci"]
     assert set(ext["populations"]) == {"global", "local"}
-    for key in ("err_2pt", "err_1pt", "margin"):
-        assert res["extracted"]["figures"][key] == pytest.approx(res["schematic"]["figures"][key], rel=0.1), key
+    # Global process is drawn per model parameter: the same draws in both views, and parasitic C
+    # cannot move a DC figure, so they agree closely. Local mismatch is drawn per device, and the
+    # extraction writes every finger as a device of its own: another realization of the same
+    # statistics, so the two agree within the sampling error of two independent 3-sigma figures
+    # (3 standard errors of the ratio of two sample sigmas, sqrt(2)/sqrt(2(n-1)) each).
+    n = ext["samples"]
+    tol_local = 3 * math.sqrt(2) / math.sqrt(2 * (n - 1))
+    for key in ("err_2pt", "err_1pt"):
+        e, s = ext["readings"][ext["reading"]][key], sch["readings"][sch["reading"]][key]
+        assert e["global"]["figure"] == pytest.approx(s["global"]["figure"], rel=0.02), key
+        assert abs(e["local"]["figure"] / s["local"]["figure"] - 1) <= tol_local, key
+    assert ext["margin"]["global"]["figure"] == pytest.approx(sch["margin"]["global"]["figure"], rel=0.02)
+    # the local margin is its mean less 3 sd: a small spread on a large mean
+    assert ext["margin"]["local"]["figure"] == pytest.approx(sch["margin"]["local"]["figure"], rel=0.05)
 
 
 # ---------------------------------------------------------------- tables and the joint library

@@ -14,6 +14,20 @@ def test_netlist_has_the_symbol_pins(campaign):
     assert steps.symbol_pins(b) == ["VDD", "VSS", "VI", "VS1", "VDACS_H"]
 
 
+def test_layout_dummies_are_netlisted_for_lvs_only(campaign):
+    """The dummies (every terminal on one net) are in the LVS netlist for the deck to pair with
+    the drawn ones, and out of the simulation netlist, where they would only add solver nodes."""
+    b = campaign["block"]
+    dummies = ("MDP1", "MDP2", "MDN1", "RDb", "RDt")
+    sim = (b.build / "netlist" / "tsense_fe.spice").read_text().split()
+    lvs = [l.split() for l in (b.build / "netlist" / "tsense_fe_lvs.spice").read_text().splitlines()]
+    assert not any(t.endswith(d) for t in sim for d in dummies)
+    for d in dummies:
+        [line] = [f for f in lvs if f and f[0][1:] == d]
+        nets = line[1:5] if line[0][0] == "M" else line[1:3]
+        assert len(set(nets)) == 1, line
+
+
 def test_figures_at_typical_and_two_extremes(campaign):
     res = campaign["results"]["schematic"]
     spec = campaign["block"].spec

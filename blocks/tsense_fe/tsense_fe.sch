@@ -171,25 +171,26 @@ C {opin.sym} -100 -260 0 0 {name=p4 lab=VDACS_H}
 T {VDACS_H: MP6/MP66 copy the PTAT current (1:1 with MP3) into the diode MN3 (1u/10u, the size of MN1 and MN2).
 At 0.3 uA it sits in moderate inversion near its zero-TC point: about 0.33 V, flat to -0.1 mV/K, spread by global Vth.} 1800 -700 0 0 0 0.3 0.3 {}
 T {Layout dummies, every terminal on one net: the end units of the PMOS wells (one 8/4 um finger each),
-of the vn array and the rppd strips that close the stack. Drawn so that LVS pairs them; they carry no current.} 2400 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -500 0 0 {name=MDP1 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+of the vn array and the rppd strips that close the stack. Netlisted for LVS only (spice_ignore outside an
+LVS netlist): they carry no current, and in a simulation they only add nodes for the solver.} 2400 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -500 0 0 {name=MDP1 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X spice_ignore="tcleval([expr !$::lvs_netlist])"}
 C {lab_pin.sym} 2460 -470 0 1 {name=l301 sig_type=std_logic lab=VS1}
 C {lab_pin.sym} 2460 -530 0 1 {name=l302 sig_type=std_logic lab=VS1}
 C {lab_pin.sym} 2420 -500 0 0 {name=l303 sig_type=std_logic lab=VS1}
 C {lab_pin.sym} 2460 -500 0 1 {name=l304 sig_type=std_logic lab=VS1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -500 0 0 {name=MDP2 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -500 0 0 {name=MDP2 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X spice_ignore="tcleval([expr !$::lvs_netlist])"}
 C {lab_pin.sym} 2620 -470 0 1 {name=l305 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 -530 0 1 {name=l306 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2580 -500 0 0 {name=l307 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 -500 0 1 {name=l308 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -250 0 0 {name=MDN1 w=1u l=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -250 0 0 {name=MDN1 w=1u l=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X spice_ignore="tcleval([expr !$::lvs_netlist])"}
 C {lab_pin.sym} 2460 -280 0 1 {name=l309 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2460 -220 0 1 {name=l310 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -250 0 0 {name=l311 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2460 -250 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2600 -250 0 0 {name=RDb w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=77.2k}
+C {sg13g2_pr/rppd.sym} 2600 -250 0 0 {name=RDb w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=77.2k spice_ignore="tcleval([expr !$::lvs_netlist])"}
 C {lab_pin.sym} 2600 -280 0 0 {name=l313 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2600 -220 0 0 {name=l314 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2720 -250 0 0 {name=RDt w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=77.2k}
+C {sg13g2_pr/rppd.sym} 2720 -250 0 0 {name=RDt w=0.5e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=77.2k spice_ignore="tcleval([expr !$::lvs_netlist])"}
 C {lab_pin.sym} 2720 -280 0 0 {name=l315 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2720 -220 0 0 {name=l316 sig_type=std_logic lab=VSS}
