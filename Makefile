@@ -9,7 +9,8 @@ MODE ?= full
 VENV := .venv
 PEXVENV := .venv-pex
 AVOCET := $(VENV)/bin/avocet --kit $(PDK)
-PY312 := $(firstword $(wildcard /root/.pyenv/versions/3.12.1/bin/python /usr/bin/python3.13))
+# klayout-pex needs Python >= 3.12: the first such interpreter on PATH that runs
+PYPEX := $(firstword $(foreach p,python3.12 python3.13 python3.14,$(shell $(p) -c 'import sys; print(sys.executable)' 2>/dev/null)))
 
 .PHONY: all setup signoff sim mc layout drc lvs pex datasheet check test release clean
 
@@ -24,7 +25,8 @@ $(VENV)/.done: requirements.txt pyproject.toml
 	touch $@
 
 $(PEXVENV)/.done: requirements-pex.txt
-	$(PY312) -m venv $(PEXVENV)
+	@test -n "$(PYPEX)" || { echo "setup: no Python >= 3.12 on PATH (python3.12, python3.13, python3.14): klayout-pex needs one" >&2; exit 1; }
+	$(PYPEX) -m venv $(PEXVENV)
 	$(PEXVENV)/bin/pip install -q -r requirements-pex.txt
 	touch $@
 

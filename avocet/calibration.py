@@ -2,7 +2,7 @@
 
 The master curve maps the typical sensor voltage to temperature with a
 second-order polynomial. Each part is trimmed onto the master curve:
-two points (gain and offset, at -10 and 65 C by the brief) or one point
+two points (gain and offset, at -10 and 65 C as the specification sets them) or one point
 (gain only, at 30 C).
 """
 from __future__ import annotations

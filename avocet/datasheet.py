@@ -93,7 +93,7 @@ def write(spec, kit, results: dict, out: Path, block=None) -> Path:
     for r in spec.rows:
         s, e, v = row_figures(r, results)
         rows.append(dict(id=r.id, parameter=r.parameter, kind=r.kind, side=r.side,
-                         limit=fmt(r.limit), brief=fmt(r.brief), unit=r.unit, conditions=r.conditions,
+                         limit=fmt(r.limit), specified=fmt(r.specified), unit=r.unit, conditions=r.conditions,
                          revised=r.revised, analysis=r.analysis, sch=fmt(s) if s is not None else "-",
                          ext=fmt(e) if e is not None else "-", status=r.check(v),
                          at=worst_at_text(r, results) or "-"))

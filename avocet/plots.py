@@ -69,7 +69,7 @@ def _finite_limit(limits: dict, key: str, out: Path) -> float:
     return abs(lim)
 
 
-# ---------------------------------------------------------------- drawing helpers
+# ---------------------------------------------------------------- drawing
 
 def _save(fig: Figure, out: Path) -> Path:
     FigureCanvasAgg(fig)

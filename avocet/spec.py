@@ -1,6 +1,6 @@
 """The specification table: one YAML file per block, the single source of truth for limits.
 
-A row: id, parameter, limit, brief (the brief's own figure), unit, side
+A row: id, parameter, limit, specified (the specification's own figure), unit, side
 (max | min | range | true), conditions, kind (binding | stretch), optionally
 corners (the corner sets the row is judged over; default every simulated one)
 and, where a limit was revised at the first milestone, `revised` with the
@@ -35,7 +35,7 @@ class Row:
     side: str
     conditions: str
     kind: str
-    brief: object = None
+    specified: object = None       # the specification's own figure
     revised: str | None = None
     analysis: str | None = None     # the milestone-1 hand analysis behind the limit
     corners: list | None = None     # corner sets this row is judged over (None: all simulated)
@@ -229,7 +229,7 @@ def _row(raw, path, lines, i, corners) -> Row:
     if raw["kind"] not in KINDS:
         raise AvocetError(f"row '{rid}': kind must be one of {', '.join(KINDS)}, not {raw['kind']!r}",
                           path, lines.at("rows", i, "kind"))
-    for k in ("limit", "brief"):
+    for k in ("limit", "specified"):
         if k in raw and raw[k] is not None:
             _check_limit(rid, k, raw[k], raw["side"], path, lines.at("rows", i, k))
     if raw.get("corners") is not None:
@@ -268,16 +268,16 @@ def _check_limit(rid, key, v, side, path, at):
 
 def _check_revision(row: Row, path: Path, at):
     """A changed limit needs a written reason, keeps its sign and stays within a factor of 2."""
-    if row.brief is None or row.side == "true" or row.limit == row.brief:
+    if row.specified is None or row.side == "true" or row.limit == row.specified:
         return
     if not row.revised:
-        raise AvocetError(f"row '{row.id}': limit {row.limit} differs from the brief's {row.brief} "
+        raise AvocetError(f"row '{row.id}': limit {row.limit} differs from the specification's {row.specified} "
                           f"without a reason (field 'revised')", path, at)
-    pairs = zip(row.limit, row.brief) if row.side == "range" else [(row.limit, row.brief)]
-    for lim, brf in pairs:
-        if lim == brf:
+    pairs = zip(row.limit, row.specified) if row.side == "range" else [(row.limit, row.specified)]
+    for lim, spc in pairs:
+        if lim == spc:
             continue
         # the ratio, not its magnitude: -4 against 4 is a flipped sign, not "within 2x"
-        if brf == 0 or not (0.5 <= lim / brf <= 2.0):
+        if spc == 0 or not (0.5 <= lim / spc <= 2.0):
             raise AvocetError(f"row '{row.id}': revised limit {lim} is not within a factor 2 of the "
-                              f"brief's {brf} with the same sign", path, at)
+                              f"specification's {spc} with the same sign", path, at)

@@ -8,8 +8,8 @@ from avocet.spec import Row, load
 from avocet import project
 
 
-def row(side, limit, brief=None, revised=None):
-    return Row("x", "x", limit, "u", side, "c", "binding", brief=brief, revised=revised)
+def row(side, limit, specified=None, revised=None):
+    return Row("x", "x", limit, "u", side, "c", "binding", specified=specified, revised=revised)
 
 
 @pytest.mark.parametrize("value,expect", [(3.999e-6, "pass"), (4.0e-6, "pass"), (4.001e-6, "fail")])
@@ -32,14 +32,14 @@ def test_true_row(value, expect):
     assert row("true", True).check(value) == expect
 
 
-def _spec_file(tmp_path, limit, brief, revised=None, side="max"):
+def _spec_file(tmp_path, limit, specified, revised=None, side="max"):
     text = f"""block: b
 kit: ihp-sg13g2
 rows:
   - id: r
     parameter: p
     limit: {limit}
-    brief: {brief}
+    specified: {specified}
     unit: A
     side: {side}
     conditions: c
@@ -73,15 +73,15 @@ def test_revision_at_exactly_factor_two_both_ways(tmp_path):
         load(_spec_file(tmp_path, 1.99, 4.0, "hand analysis"))
 
 
-@pytest.mark.parametrize("limit,brief,ok", [
+@pytest.mark.parametrize("limit,specified,ok", [
     ([-2.0, 3.0], [-1.5, 3.0], True),      # same sign, ratio 1.33
     ([-2.0, 3.0], [2.0, 3.0], False),      # sign flipped: ratio -1, not "within 2x"
     ([1.0, 3.0], [-1.0, 3.0], False),
     ([0.0, 3.0], [0.0, 3.0], True),
     ([0.1, 3.0], [0.0, 3.0], False),       # nothing is within 2x of zero
 ])
-def test_a_revision_keeps_the_sign(tmp_path, limit, brief, ok):
-    p = _spec_file(tmp_path, limit, brief, "hand analysis", side="range")
+def test_a_revision_keeps_the_sign(tmp_path, limit, specified, ok):
+    p = _spec_file(tmp_path, limit, specified, "hand analysis", side="range")
     if ok:
         assert load(p).rows[0].limit == limit
     else:
@@ -102,8 +102,8 @@ def test_bad_spec_names_file_and_line(tmp_path):
     assert str(p) in str(e.value) and ":4:" in str(e.value)
 
 
-def test_every_brief_row_is_in_a_spec_table():
-    """The brief's binding and stretch rows, block by block; none may be dropped."""
+def test_every_specified_row_is_in_a_spec_table():
+    """The specification's binding and stretch rows, block by block; none may be dropped."""
     want = {
         "tsense_fe": {"idd": ("max", 4e-6, "binding"), "err_2pt": ("max", 1.0, "binding"),
                       "supply_shift": ("max", 0.5, "binding"), "startup": ("max", 20e-6, "binding"),
@@ -113,6 +113,6 @@ def test_every_brief_row_is_in_a_spec_table():
     }
     for name, rows in want.items():
         spec = project.block(name).spec
-        for rid, (side, brief, kind) in rows.items():
+        for rid, (side, specified, kind) in rows.items():
             r = spec.row(rid)
-            assert (r.side, r.brief, r.kind) == (side, brief, kind), rid
+            assert (r.side, r.specified, r.kind) == (side, specified, kind), rid

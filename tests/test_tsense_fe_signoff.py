@@ -132,7 +132,7 @@ def test_extracted_resimulation(campaign):
         assert abs(ext["corners"][cn]["vi"] / sch["corners"][cn]["vi"] - 1) < 0.05
 
 
-def test_area_within_brief(campaign):
+def test_area_within_its_row(campaign):
     assert 0 < campaign["results"]["figures"]["area"] <= campaign["block"].spec.row("area").limit
 
 

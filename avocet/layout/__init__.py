@@ -1,1 +1,1 @@
-"""Generic layout helpers (geometry in integer dbu); kit-specific drawing lives in avocet.kits.*."""
+"""Generic layout code (geometry in integer dbu); kit-specific drawing lives in avocet.kits.*."""

@@ -44,7 +44,7 @@
   cause: "spec names block 'tsense_fx' but lives in blocks/tsense_fe"
 - id: limit_written_as_string
   file: blocks/tsense_fe/spec.yaml
-  replace: ["    limit: 4.0e-6\n    brief: 4.0e-6\n", "    limit: 4uA\n    brief: 4.0e-6\n"]
+  replace: ["    limit: 4.0e-6\n    specified: 4.0e-6\n", "    limit: 4uA\n    specified: 4.0e-6\n"]
   argv: [check]
   at: "limit: 4uA"
   cause: "row 'idd': limit must be a number"
@@ -92,22 +92,22 @@
   cause: "row 'area': limit -0.02 is negative"
 - id: revision_flips_sign
   file: blocks/dsm1/spec.yaml
-  replace: ["rows:\n", "rows:\n  - {id: offset, parameter: Offset, limit: [-2.0, 3.0], brief: [2.0, 3.0], revised: hand analysis,\n     unit: mV, side: range, conditions: c, kind: binding}\n"]
+  replace: ["rows:\n", "rows:\n  - {id: offset, parameter: Offset, limit: [-2.0, 3.0], specified: [2.0, 3.0], revised: hand analysis,\n     unit: mV, side: range, conditions: c, kind: binding}\n"]
   argv: [check]
   at: "limit: [-2.0, 3.0]"
-  cause: "revised limit -2.0 is not within a factor 2 of the brief's 2.0 with the same sign"
+  cause: "revised limit -2.0 is not within a factor 2 of the specification's 2.0 with the same sign"
 - id: revision_past_factor_two
   file: blocks/tsense_fe/spec.yaml
   replace: ["    limit: 4.0e-6\n", "    limit: 8.5e-6\n    revised: hand analysis says more\n"]
   argv: [check]
   at: "limit: 8.5e-6"
-  cause: "revised limit 8.5e-06 is not within a factor 2 of the brief's 4e-06"
+  cause: "revised limit 8.5e-06 is not within a factor 2 of the specification's 4e-06"
 - id: revision_without_reason
   file: blocks/tsense_fe/spec.yaml
   replace: ["    limit: 4.0e-6\n", "    limit: 5.0e-6\n"]
   argv: [check]
   at: "limit: 5.0e-6"
-  cause: "differs from the brief's 4e-06 without a reason"
+  cause: "differs from the specification's 4e-06 without a reason"
 - id: range_limit_reversed
   file: blocks/dsm1/spec.yaml
   replace: ["rows:\n", "rows:\n  - {id: swing, parameter: Swing, limit: [0.9, 0.1], unit: V, side: range, conditions: c, kind: binding}\n"]
@@ -116,7 +116,7 @@
   cause: "a range row's limit is two numbers [low, high] with low < high"
 - id: true_row_with_number
   file: blocks/dsm1/spec.yaml
-  replace: ["    limit: true\n    brief: true\n", "    limit: 1\n    brief: true\n"]
+  replace: ["    limit: true\n    specified: true\n", "    limit: 1\n    specified: true\n"]
   argv: [check]
   at: "limit: 1"
   cause: "a true row's limit is true"

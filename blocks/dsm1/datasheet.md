@@ -8,7 +8,7 @@ sign-off run (full). Kit: ihp-sg13g2. Do not edit by hand.
 Each figure is the worse of the schematic and extracted views, over every corner, temperature,
 supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
 
-| Row | Parameter | Kind | Side | Limit | Brief | Schematic | Extracted | Status | Worst at |
+| Row | Parameter | Kind | Side | Limit | Specified | Schematic | Extracted | Status | Worst at |
 |---|---|---|---|---|---|---|---|---|---|
 | no_overflow | No integrator overflow | binding | true | True - | True | True | - | pass | schematic, tt, 27 C, 1.2 V |
 | model_agree | Count, bitstream and every cycle agree with the bit-true model | binding | true | True - | - | True | - | pass | schematic, tt, 27 C, 1.2 V |

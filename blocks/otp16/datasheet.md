@@ -8,7 +8,7 @@ sign-off run (full). Kit: ihp-sg13g2. Do not edit by hand.
 Each figure is the worse of the schematic and extracted views, over every corner, temperature,
 supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
 
-| Row | Parameter | Kind | Side | Limit | Brief | Schematic | Extracted | Status | Worst at |
+| Row | Parameter | Kind | Side | Limit | Specified | Schematic | Extracted | Status | Worst at |
 |---|---|---|---|---|---|---|---|---|---|
 | bits_correct | Every bit reads correctly | binding | true | True - | True | True | - | pass | schematic, tt, -20..80 C, 1.08..1.32 V |
 | idle_leak | Idle leakage | binding | max | 1e-08 A | 1e-08 | 1.665e-09 | - | pass | schematic, ff_wcs, 80 C, 1.2 V |

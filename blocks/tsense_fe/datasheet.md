@@ -8,7 +8,7 @@ sign-off run (full). Kit: ihp-sg13g2. Do not edit by hand.
 Each figure is the worse of the schematic and extracted views, over every corner, temperature,
 supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
 
-| Row | Parameter | Kind | Side | Limit | Brief | Schematic | Extracted | Status | Worst at |
+| Row | Parameter | Kind | Side | Limit | Specified | Schematic | Extracted | Status | Worst at |
 |---|---|---|---|---|---|---|---|---|---|
 | idd | Supply current | binding | max | 4e-06 A | 4e-06 | 2.27e-06 | 2.27e-06 | pass | schematic, tt, 27 C, 1.2 V |
 | err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.3924 | 0.3942 | pass | extracted, global + local, 80 C, 1.2 V |
@@ -24,7 +24,7 @@ Conditions of each row:
 - **err_2pt**: reading X = V_I/VDACS_H, -20..80 C, trim at -10 and 65 C, 2nd-order master curve fitted to each population's mean; fixed-seed Monte Carlo of global process and of local mismatch, combined (means add, variances add). Hand analysis: mismatch and process move V_I and VDACS_H mostly by gain and offset, which two points remove; what is left is the spread of the curvature of n(T), of the rppd TC and of VDACS_H(T) (MN3 near its zero-TC point: a global Vth shift tilts it little), a few tenths of a degree each, about 0.4 C combined; confirmed
 - **supply_shift**: reading X, 1.08..1.32 V, -20..80 C, every MOS x RES corner in full mode. Hand analysis: 0.5 C is 0.15 % of X over 240 mV: the NMOS mirror drain (3.8 mV per 240 mV with a plain cascode gave 0.1 %) must move by well under a few mV, which cascodes on every branch and a regulated cascode on MN2 give; VDACS_H's copy is cascoded like V_I's, so both move together and X moves less than either; confirmed
 - **startup**: 0 -> 1.2 V in 10 us, V_I and VDACS_H within 2 %, every corner, -20/27/80 C. Hand analysis: the ramp itself takes 10 us; the start-up pulls the gates hard and the core then settles with C/gm of a few us at 0.3 uA; confirmed
-- **margin**: every MOS x RES corner, supply 1.08..1.32 V, -20..80 C, and every Monte Carlo sample (global, local, joint) at 1.2 V; the front-end's share of the brief's 'no overflow' row. Hand analysis: with the 4/5 trick the integrator takes V_I - VDACS_H on a 1 and V_I/5 on a 0: it stays bounded while the 1-step is negative, so VDACS_H - V_I must exceed what the modulator adds to V_I or takes from VDACS_H at 3 sigma: comparator offset through the integrator (20 mV for a latch without preamplifier), bottom-plate charge injection (5 mV), 4C/1C mismatch 0.1 % of 5 VDACS_H (1.7 mV), sampling sag of the unbuffered front-end (below 1 mV at the chosen clock), OTA gain error VDACS_H/A (0.3 mV at 60 dB): 28 mV, limit 30 mV. VDACS_H is 0.32 V at 80 C spread 36 mV (1 sigma) by global Vth, V_I 0.14 V: margin about 0.18 V typical, 0.07 V at 3 sigma; confirmed
+- **margin**: every MOS x RES corner, supply 1.08..1.32 V, -20..80 C, and every Monte Carlo sample (global, local, joint) at 1.2 V; the front-end's share of the specification's 'no overflow' row. Hand analysis: with the 4/5 trick the integrator takes V_I - VDACS_H on a 1 and V_I/5 on a 0: it stays bounded while the 1-step is negative, so VDACS_H - V_I must exceed what the modulator adds to V_I or takes from VDACS_H at 3 sigma: comparator offset through the integrator (20 mV for a latch without preamplifier), bottom-plate charge injection (5 mV), 4C/1C mismatch 0.1 % of 5 VDACS_H (1.7 mV), sampling sag of the unbuffered front-end (below 1 mV at the chosen clock), OTA gain error VDACS_H/A (0.3 mV at 60 dB): 28 mV, limit 30 mV. VDACS_H is 0.32 V at 80 C spread 36 mV (1 sigma) by global Vth, V_I 0.14 V: margin about 0.18 V typical, 0.07 V at 3 sigma; confirmed
 - **area**: bounding box of the signed-off layout. Hand analysis: about 0.003 mm2 of gates and rppd strips; matched arrays in rows (a gate column and a source column between units, NW.b1 between the VS1 and VDD wells, dummies at every well end), two routing channels and two rings take it to about five times that, 0.016 mm2; confirmed
 - **err_1pt**: reading X, -20..80 C, gain trim at 30 C, fixed-seed Monte Carlo of global process and local mismatch, combined
 
