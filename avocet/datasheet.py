@@ -29,9 +29,10 @@ def signoff_summary(results: dict) -> dict:
         so["LVS (kit deck, deep)"] = "match" if results["lvs"]["match"] else "MISMATCH"
     if "guard_ring" in results:
         gr = results["guard_ring"]
-        for name, r in (gr.get("rings") or {"p+": gr}).items():
-            so[f"Guard ring {name}"] = r["reason"] if "rings" in gr else (
-                "closed, encloses devices" if r["ok"] else r["reason"])
+        # results from before the n+ ring carry one verdict for the p+ ring
+        rings = gr.get("rings") or {"p+": {"reason": "closed, encloses devices" if gr["ok"] else gr["reason"]}}
+        for name, r in rings.items():
+            so[f"Guard ring {name}"] = r["reason"]
     for g, m in (results.get("matching") or {}).items():
         so[f"Matching, {g}"] = ("pass: " if m["ok"] else "FAIL: ") + m["reason"]
     if "pex" in results:

@@ -107,15 +107,8 @@ def build_layout(kit, block, out: Path | None = None, fault: str | None = None) 
 def area_mm2(gds: Path, cell: str, script: Path | None = None) -> float:
     """Bounding-box area of `cell`. An empty cell is an error naming the layout script: it
     would reach LVS as 'every device missing', which blames the schematic."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise AvocetError(f"unreadable GDS: {e}", gds) from None
-    c = ly.cell(cell)
-    if c is None:
-        raise AvocetError(f"no cell '{cell}' in {Path(gds).name}", script or gds)
+    from avocet.layout.gds import open_cell
+    _, c = open_cell(gds, cell, blame=script)
     if c.bbox().empty():
         raise AvocetError(f"layout is empty: cell '{cell}' has no shapes (the layout script drew nothing)",
                           script or gds)
@@ -183,10 +176,8 @@ def floorplan(block, gds: Path) -> Path:
 
 def group_outlines(gds: Path, cell: str, groups) -> list:
     """(group name, bounding box in um) of each matched group's unit, strip and dummy cells."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
+    from avocet.layout.gds import open_cell
+    ly, top = open_cell(gds, cell)
     out = []
     for g in groups:
         names = {c for cells in g.members.values() for c in cells} | set(g.dummies)

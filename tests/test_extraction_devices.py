@@ -269,7 +269,7 @@ def test_magic_keeps_a_pmos_whose_well_is_in_the_parent(tmp_path):
 def test_magic_on_an_unreadable_layout_is_an_error(tmp_path):
     gds = tmp_path / "x.gds"
     gds.write_bytes(b"\0")
-    with pytest.raises(AvocetError, match="x.gds: unreadable GDS"):
+    with pytest.raises(AvocetError, match="x.gds: cannot read layout"):
         pex.magic(get_kit("ihp-sg13g2"), gds, "top", tmp_path / "run")
 
 
@@ -278,7 +278,7 @@ def test_magic_without_the_top_cell_is_an_error(tmp_path):
     layout.create_cell("other")
     gds = tmp_path / "other.gds"
     layout.write(str(gds))
-    with pytest.raises(AvocetError, match="other.gds: cell 'top' not found in other.gds"):
+    with pytest.raises(AvocetError, match="other.gds: cell 'top' not in layout"):
         pex.magic(get_kit("ihp-sg13g2"), gds, "top", tmp_path / "run")
 
 

@@ -501,11 +501,11 @@ def test_missing_file_or_top_cell_names_the_file(tmp_path):
         check_matching(tmp_path / "none.gds", TOP, [g])
     gds = tmp_path / "pair.gds"
     layout.write(str(gds))
-    with pytest.raises(AvocetError, match=r"pair.gds: top cell 'other' not in layout"):
+    with pytest.raises(AvocetError, match=r"pair.gds: cell 'other' not in layout"):
         check_matching(gds, "other", [g])
     junk = tmp_path / "junk.gds"
     junk.write_text("not a layout\n")
-    with pytest.raises(AvocetError, match="junk.gds: unreadable layout"):
+    with pytest.raises(AvocetError, match="junk.gds: cannot read layout"):
         check_matching(junk, TOP, [g])
 
 

@@ -123,4 +123,4 @@ def test_kpex_lvs_verdict_carries_why_it_is_not_the_sign_off(tmp_path, gds, lvs_
     monkeypatch.setenv("AVOCET_KPEX", str(fake_kpex(tmp_path, 0, True, log=log)))
     r = pex.kpex(get_kit("ihp-sg13g2"), gds, "top", lvs_nl, tmp_path / "run")
     assert r.lvs_match is False
-    assert "device combining off" in r.lvs_note and "avocet.signoff.lvs" in r.lvs_note
+    assert "device combining off" in r.lvs_note and "sign-off LVS is the kit's runner" in r.lvs_note

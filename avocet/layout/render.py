@@ -19,6 +19,7 @@ from matplotlib.patches import Patch, PathPatch, Rectangle
 from matplotlib.path import Path as MplPath
 
 from avocet.errors import AvocetError
+from avocet.layout.gds import open_cell
 from avocet.kits.ihp_sg13g2.layers import LAYERS
 from avocet.project import write_text
 
@@ -48,20 +49,6 @@ LABEL_PT = 8
 ANNOTATE_COLOUR = "#333333"
 
 
-def _open(gds, cell: str):
-    path = Path(gds)
-    if not path.is_file():
-        raise AvocetError("layout not found", path)
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        raise AvocetError(f"cannot read layout: {str(e).splitlines()[0]}", path) from None
-    found = layout.cell(cell)
-    if found is None:
-        tops = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"
-        raise AvocetError(f"cell '{cell}' not in layout (top cells: {tops})", path)
-    return layout, found
 
 
 def _region(layout, cell, name: str) -> kdb.Region:
@@ -178,7 +165,7 @@ def render_floorplan(gds, cell: str, png, title: str | None = None,
     outlines, e.g. to mark matched device groups.
     """
     png = Path(png)
-    layout, top = _open(gds, cell)
+    layout, top = open_cell(gds, cell)
     boxes = _check_annotations(annotate, png)
     dbu = layout.dbu
     regions = _regions(layout, top)

@@ -172,22 +172,25 @@ def _equal(attr: str, a: float, b: float, tol: float) -> bool:
 
 # ---- reading a netlist ----
 
+def logical_lines(text: str) -> list[tuple[int, str, list[str]]]:
+    """(first line number, joined text, raw lines) for each SPICE statement."""
+    out: list[tuple[int, str, list[str]]] = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+") and out:
+            first, joined, raws = out[-1]
+            out[-1] = (first, joined + " " + raw[1:].strip(), raws + [raw])
+        else:
+            out.append((number, raw.strip(), [raw]))
+    return out
+
+
 def _statements(path: Path) -> list[tuple[int, str]]:
+    """(line number, text) of each statement that is not a comment or blank."""
     try:
         text = path.read_text(errors="replace")
     except OSError as exc:
         raise AvocetError(f"cannot read the netlist: {exc.strerror}", path) from None
-    out: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+"):
-            if out:
-                out[-1] = (out[-1][0], out[-1][1] + " " + line[1:])
-            continue
-        if not line or line.startswith("*"):
-            continue
-        out.append((number, line))
-    return out
+    return [(n, t) for n, t, _ in logical_lines(text) if t and not t.startswith("*")]
 
 
 def _split(line: str) -> tuple[list[str], dict, str | None]:

@@ -11,9 +11,8 @@ group only.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from avocet.errors import AvocetError
+from avocet.layout.gds import open_cell
 from avocet.kits.ihp_sg13g2.layers import LAYERS
 
 DEVICE_LAYERS = ("Activ", "GatPoly", "PolyRes")
@@ -89,25 +88,6 @@ def _region(layout, cell, name: str, layers: dict):
     return kdb.Region(cell.begin_shapes_rec(index))
 
 
-def _open(layout, cell):
-    import klayout.db as kdb
-    where = None
-    if not isinstance(layout, kdb.Layout):
-        where = Path(layout)
-        if not where.is_file():
-            raise AvocetError("layout not found", where)
-        layout_obj = kdb.Layout()
-        try:
-            layout_obj.read(str(where))
-        except RuntimeError as e:
-            raise AvocetError(f"cannot read layout: {str(e).splitlines()[0]}", where) from None
-        layout = layout_obj
-    if isinstance(cell, kdb.Cell):
-        return layout, cell
-    found = layout.cell(cell)
-    if found is None:
-        raise AvocetError(f"cell '{cell}' not in layout", where)
-    return layout, found
 
 
 def _plural(n: int, what: str) -> str:
@@ -178,7 +158,7 @@ def check_guard_ring(layout, cell, device_layers=DEVICE_LAYERS,
     import klayout.db as kdb
 
     layers = layers or LAYERS
-    layout, cell = _open(layout, cell)
+    layout, cell = open_cell(layout, cell)
     dbu = layout.dbu
     activ = _region(layout, cell, "Activ", layers)
     psd = _region(layout, cell, "pSD", layers)

@@ -17,9 +17,9 @@ import math
 from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
-from pathlib import Path
 
 from avocet.errors import AvocetError
+from avocet.layout.gds import open_cell
 from avocet.kits.ihp_sg13g2.layers import LAYERS
 
 CENTROID_TOL_UM = 0.05   # max distance of any member's centroid from the first member's
@@ -67,25 +67,6 @@ class GroupResult:
 
 # ---------------------------------------------------------------- input
 
-def _open(layout, topcell):
-    import klayout.db as kdb
-    path = None
-    if not isinstance(layout, kdb.Layout):
-        path = Path(layout)
-        if not path.is_file():
-            raise AvocetError("layout not found", path)
-        layout_obj = kdb.Layout()
-        try:
-            layout_obj.read(str(path))
-        except RuntimeError as e:
-            raise AvocetError(f"unreadable layout: {' '.join(str(e).split())}", path) from None
-        layout = layout_obj
-    if isinstance(topcell, kdb.Cell):
-        return layout, topcell
-    found = layout.cell(topcell)
-    if found is None:
-        raise AvocetError(f"top cell '{topcell}' not in layout", path)
-    return layout, found
 
 
 def _validate(groups) -> None:
@@ -259,7 +240,7 @@ def check_matching(layout, topcell, groups, layers: dict | None = None) -> list[
     groups = list(groups)
     _validate(groups)
     layers = layers or LAYERS
-    layout, top = _open(layout, topcell)
+    layout, top = open_cell(layout, topcell)
     idx = {name: _layer_index(layout, layers, name) for name in ("Activ", "GatPoly", "PolyRes")}
     wanted = {}
     for g in groups:

@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from avocet.errors import AvocetError
+from avocet.layout.gds import open_cell
 from avocet.signoff import devicecount
 from avocet.signoff._proc import require_file, run_logged, tool_env
 
@@ -109,8 +110,8 @@ def _kpex_lvs_note(log_text: str, lvs_match: bool | None, out_dir: Path, topcell
                 "log): each drawn gate finger stays a device of its own, so every schematic "
                 "device with ng > 1 is left unpaired and a correct layout 'does not match'"
                 + _kpex_pairing(out_dir, topcell))
-    return (why + ". Sign-off LVS is the kit's runner (avocet.signoff.lvs); extract() checks "
-            "the extracted devices against the LVS netlist (PexResult.devices).")
+    return (why + ". The sign-off LVS is the kit's runner; the extraction's devices are checked "
+            "against the LVS netlist apart.")
 
 
 def _kpex_pairing(out_dir: Path, topcell: str) -> str:
@@ -194,15 +195,7 @@ def magic(kit, gds, topcell: str, run_dir) -> PexResult:
 
 def _cells_below(gds: Path, topcell: str) -> list[str]:
     """Names of the cells topcell instantiates, at any depth."""
-    import klayout.db as kdb
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise AvocetError(f"unreadable GDS: {exc}", gds) from None
-    top = layout.cell(topcell)
-    if top is None:
-        raise AvocetError(f"cell '{topcell}' not found in {gds.name}", gds)
+    layout, top = open_cell(gds, topcell)
     return sorted(layout.cell(i).name for i in top.called_cells())
 
 
@@ -259,18 +252,6 @@ def _check_devices(result: PexResult, reference, topcell: str) -> None:
 
 # ---- instantiating the extracted netlist by pin name ----
 
-def _logical_lines(text: str) -> list[tuple[int, str, list[str]]]:
-    """(first line number, joined text, raw lines) for each SPICE statement."""
-    out: list[tuple[int, str, list[str]]] = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+") and out:
-            first, joined, raws = out[-1]
-            out[-1] = (first, joined + " " + raw[1:].strip(), raws + [raw])
-        else:
-            out.append((number, raw.strip(), [raw]))
-    return out
-
-
 def _ports(tokens: list[str]) -> list[str]:
     ports = []
     for tok in tokens:
@@ -307,7 +288,7 @@ def extracted_subckt(netlist_path, topcell: str, pins, ties: dict | None = None)
         if pin.lower() not in lower_pins:
             raise AvocetError(f"tie {port} -> {pin}: {pin} is not one of the pins {pins}")
     text = path.read_text(errors="replace")
-    statements = _logical_lines(text)
+    statements = devicecount.logical_lines(text)
     raw_name = f"{topcell}__pex"
     header = None
     for index, (number, joined, _raws) in enumerate(statements):
