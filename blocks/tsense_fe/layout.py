@@ -52,7 +52,7 @@ Faults (each still writes a GDS): see FAULTS.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -258,7 +258,6 @@ class Dev:
     t: kdb.Trans
     act_r: int = 0
     wf: int = 0
-    tie: str | None = None   # dummies: side of the tie strap ("left"/"right")
 
     @property
     def name(self) -> str:
@@ -351,7 +350,6 @@ class Builder:
         P.draw(cell, "Metal1", _box(min(x0, g.left), g.bottom, max(x1, g.right), g.top))
         P.draw(cell, "Metal2", _box(min(x0, db.left), db.bottom, max(x1, db.right), db.top))
         P.via_stack(cell, _box(x0, db.top - PAD, x1, db.top), "Metal1", "Metal2")
-        d.tie = side
 
     # Pads, in the device's own (unmirrored) coordinates, then transformed.
     def gate_pad(self, d: Dev):
