@@ -176,6 +176,8 @@ def floorplan(block, gds: Path) -> Path:
 
 def group_outlines(gds: Path, cell: str, groups) -> list:
     """(group name, bounding box in um) of each matched group's unit, strip and dummy cells."""
+    import klayout.db as kdb
+
     from avocet.layout.gds import open_cell
     ly, top = open_cell(gds, cell)
     out = []
