@@ -127,3 +127,24 @@ def test_cell_without_drawn_layers_is_an_error(tmp_path):
 def test_bad_annotation_is_an_error_naming_the_picture(tmp_path, bad):
     with pytest.raises(AvocetError, match="x.png.*annotation"):
         render_floorplan(_gds(tmp_path), "top", tmp_path / "x.png", annotate=bad)
+
+
+def test_floorplan_outlines_each_matched_group(tmp_path, monkeypatch):
+    """The sign-off's floorplan step on tsense_fe's own layout: one outline per group the layout
+    script names, each around that group's units (the vn array sits in the NMOS row, at the
+    bottom; the strips above the PMOS row)."""
+    from avocet import project, steps
+    from avocet.kits import get_kit
+    monkeypatch.setenv("AVOCET_BUILD", str(tmp_path / "build"))
+    b = project.block("tsense_fe")
+    gds = steps.build_layout(get_kit("ihp-sg13g2"), b, tmp_path / "tsense_fe.gds")
+    groups = b.module("layout").matched_groups()
+    outlines = dict(steps.group_outlines(gds, "tsense_fe", groups))
+    assert set(outlines) == {g.name for g in groups}
+    vn, strips, pair = outlines["vn_mirrors"], outlines["r1_r2"], outlines["core_pair"]
+    assert vn[3] < pair[1] < pair[3] < strips[1]
+    # the vg mirrors lie inside the core pair's array, between its two VS1 wells
+    mir = outlines["vg_mirrors"]
+    assert pair[0] < mir[0] < mir[2] < pair[2]
+    png = steps.floorplan(b, gds)
+    assert png.is_file() and png.stat().st_size > 20_000
