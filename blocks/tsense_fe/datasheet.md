@@ -228,6 +228,6 @@ simulated V_R1 within 3.0 %.
 | Matching, r1_r2 | pass: centroid offset R2 0.000 um (tol 0.05); strip w spread 0.000, l spread 0.000 um; dummies 1.10/1.10 um; same orientation (R90) |
 | Extraction | kpex 0.6.12 2.5D CC |
 | Extracted devices | extracted 94 devices (10 dummies): rppd 7 strips 2100 squares; sg13_lv_nmos 18 fingers W 24 um W/L 6; sg13_lv_pmos 59 fingers W 464.3 um W/L 116; equal to the LVS netlist tsense_fe_lvs.spice (within 0.1 %) |
-| kpex's own LVS | kpex runs the deck's LVS only to name the nets it extracts, with device combining off ('Selected COMBINE DEVICES option: false' in its log): each drawn gate finger stays a device of its own, so every schematic device with ng > 1 is left unpaired and a correct layout 'does not match' (here it paired 26 of 94 layout devices with 26 of 38 schematic ones). Sign-off LVS is the kit's runner (avocet.signoff.lvs); extract() checks the extracted devices against the LVS netlist (PexResult.devices). |
+| kpex's own LVS | kpex runs the deck's LVS only to name the nets it extracts, with device combining off ('Selected COMBINE DEVICES option: false' in its log): each drawn gate finger stays a device of its own, so every schematic device with ng > 1 is left unpaired and a correct layout 'does not match' (here it paired 26 of 94 layout devices with 26 of 38 schematic ones). The sign-off LVS is the kit's runner; the extraction's devices are checked against the LVS netlist apart. |
 
 ![Floorplan, rendered from the signed-off GDS](tsense_fe_floorplan.png)
