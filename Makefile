@@ -9,10 +9,10 @@ MODE ?= full
 VENV := .venv
 PEXVENV := .venv-pex
 AVOCET := $(VENV)/bin/avocet --kit $(PDK)
-# klayout-pex needs Python >= 3.12: the first such interpreter on PATH that runs
-PYPEX := $(firstword $(foreach p,python3.12 python3.13 python3.14,$(shell $(p) -c 'import sys; print(sys.executable)' 2>/dev/null)))
+# klayout-pex needs Python >= 3.12: the first such interpreter on PATH that can make a venv
+PYPEX := $(firstword $(foreach p,python3.12 python3.13 python3.14,$(shell $(p) -c 'import sys, venv, ensurepip; print(sys.executable)' 2>/dev/null)))
 
-.PHONY: all setup signoff sim mc layout drc lvs pex datasheet check test release clean
+.PHONY: all setup signoff sim mc layout drc lvs pex faults datasheet check test release clean
 
 all: signoff
 
@@ -36,7 +36,7 @@ signoff: setup
 sim pex: setup
 	$(AVOCET) $@ $(BLOCKS) --mode $(MODE)
 
-mc layout drc lvs datasheet: setup
+mc layout drc lvs faults datasheet: setup
 	$(AVOCET) $@ $(BLOCKS)
 
 check: setup

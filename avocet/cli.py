@@ -109,6 +109,13 @@ def cmd_pex(a):
         steps.pex(kit, b, steps.build_layout(kit, b), lvs_nl, a.mode)
 
 
+def cmd_faults(a):
+    from avocet import planted
+    for kit, b in _each(a, layout=True):
+        for f, r in planted.run_all(kit, b).items():
+            print(f"planted fault {f}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['check']} ({r['detail']})")
+
+
 def cmd_signoff(a):
     pairs = _each(a, layout=True)
     for kit, b in pairs:
@@ -154,7 +161,8 @@ def _parser() -> argparse.ArgumentParser:
         ("drc", cmd_drc, "kit DRC deck"),
         ("lvs", cmd_lvs, "kit LVS deck and the guard-ring check"),
         ("pex", cmd_pex, "extraction and extracted re-simulation"),
-        ("signoff", cmd_signoff, "every step, the datasheet and the spec check"),
+        ("faults", cmd_faults, "plant each of the block's faults and run the check that must catch it"),
+        ("signoff", cmd_signoff, "every step (planted faults too), the datasheet and the spec check"),
         ("datasheet", cmd_datasheet, "datasheet.md from the last results (refused if rows are unmeasured)"),
     ]
     for name, fn, hlp in steps_table:
@@ -162,7 +170,7 @@ def _parser() -> argparse.ArgumentParser:
                            formatter_class=argparse.RawDescriptionHelpFormatter)
         s.add_argument("blocks", nargs="*", metavar="BLOCK",
                        help="block folder names under blocks/ (default: every block with benches)")
-        if name not in ("mc", "netlist", "layout", "drc", "lvs", "datasheet"):
+        if name not in ("mc", "netlist", "layout", "drc", "lvs", "datasheet", "faults"):
             s.add_argument("--mode", choices=["ci", "full"], default=DEFAULT_MODE,
                            help=f"full: corners_full and mc_samples_full; ci: corners and mc_samples_ci "
                                 f"(default {DEFAULT_MODE})")

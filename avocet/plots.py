@@ -26,6 +26,7 @@ CYCLE = ["tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple",
          "tab:brown", "tab:pink", "tab:gray", "tab:olive", "tab:cyan"]
 CAL_TITLES = {"err_2pt": "after two-point calibration", "err_1pt": "after one-point calibration"}
 ERR_KEYS = ("err_2pt", "err_1pt")
+CORNER_MARKERS = ("o", "s", "D", "v", "P")
 # Supplies are written from YAML floats; a looser match than == keeps 1.2 finding 1.2000000001.
 VDD_TOL = 1e-6
 
@@ -245,34 +246,48 @@ def histograms(mc: pd.DataFrame, temp: float, out: Path, view: str = "schematic"
 
 # ---------------------------------------------------------------- 3. start-up
 
-def _startup_figure(rows: pd.DataFrame, corner: str, view: str) -> Figure:
-    temps = sorted(rows["temp"].astype(float).unique())
-    colours = dict(zip(temps, (CYCLE[i % len(CYCLE)] for i in range(len(temps)))))
-    fig = Figure(figsize=(11, 5), dpi=DPI, layout="constrained")
-    axes = fig.subplots(1, 2, sharex=True, sharey=True)
-    for ax, col, name in zip(axes, ("vi", "vh"), ("V_I", "VDACS_H")):
-        for t in temps:
-            run = rows[np.isclose(rows["temp"].astype(float), t)].sort_values("time")
-            us = run["time"].to_numpy(float) * 1e6
-            ax.plot(us, run[col].to_numpy(float), color=colours[t], lw=1.6, gid=f"{col}:{t:g}")
-            ax.plot(us, run["vdd"].to_numpy(float), color=colours[t], lw=0.9, ls="--", gid=f"vdd:{t:g}")
-        ax.set_title(f"{name} start-up")
-        ax.set_xlabel("time (us)")
-        ax.set_ylabel("voltage (V)")
-        ax.grid(True, alpha=0.3)
-    fig.suptitle(f"Start-up at corner {corner} ({view})")
-    handles = [Line2D([], [], color=colours[t], lw=1.6, label=f"{t:g} C") for t in temps]
-    handles += [Line2D([], [], color="black", lw=1.6, label="node voltage"),
-                Line2D([], [], color="black", lw=0.9, ls="--", label="vdd")]
-    _outside_legend(fig, handles)
+def _startup_figure(rows: pd.DataFrame, corners: list[str], limit: float, view: str) -> Figure:
+    colours = _colour_map(corners)
+    # the full run has more corners than CYCLE has colours: the marker tells a repeated colour apart
+    markers = {cn: CORNER_MARKERS[(i // len(CYCLE)) % len(CORNER_MARKERS)] for i, cn in enumerate(corners)}
+    fig = Figure(figsize=(8, 5), dpi=DPI, layout="constrained")
+    ax = fig.subplots()
+    for cn in corners:
+        run = rows[rows["corner"].astype(str) == cn].sort_values("temp")
+        t = run["temp"].to_numpy(float)
+        us = run["startup"].to_numpy(float) * 1e6
+        ok = np.isfinite(us)
+        ax.plot(t[ok], us[ok], color=colours[cn], lw=1.5, marker=markers[cn], gid=f"startup:{cn}")
+        if not ok.all():
+            # a run that never settled has no time to plot: mark it on the top edge
+            ax.plot(t[~ok], np.ones(int((~ok).sum())), color=colours[cn], ls="none", marker="^", ms=9,
+                    transform=ax.get_xaxis_transform(), clip_on=False, gid=f"unsettled:{cn}")
+    ax.axhline(limit * 1e6, color="tab:red", lw=1.4, ls="--", gid="limit")
+    ax.set_ylim(bottom=0)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("start-up time (us)")
+    ax.grid(True, alpha=0.3)
+    fig.suptitle(f"Start-up time after the supply ramp, every corner ({view})")
+    handles = [Line2D([], [], color=colours[cn], lw=1.5, marker=markers[cn], label=cn) for cn in corners]
+    handles += [Line2D([], [], color="tab:red", lw=1.4, ls="--", label=f"limit {limit * 1e6:g} us")]
+    if not np.isfinite(rows["startup"].to_numpy(float)).all():
+        handles += [Line2D([], [], color="black", ls="none", marker="^", ms=9, label="never settled")]
+    _outside_legend(fig, handles, ncol=min(len(handles), 6))
     return fig
 
 
-def startup(st: pd.DataFrame, corner: str, out: Path, view: str = "schematic") -> Path:
-    """V_I and VDACS_H (with the supply ramp dashed) against time, one colour per ambient temperature."""
-    _need(st, ("view", "corner", "temp", "time", "vi", "vh", "vdd"), "startup table", out)
-    rows = _rows(st, "startup table", out, view=view, corner=corner)
-    return _save(_startup_figure(rows, corner, view), out)
+def startup(st: pd.DataFrame, limit: float, out: Path, view: str = "schematic",
+            corners: list[str] | None = None) -> Path:
+    """Start-up time (the later of V_I's and VDACS_H's settling) against temperature, one line per
+    corner of the view (those given, each required, or all in table order), with the row's limit."""
+    _need(st, ("view", "corner", "temp", "startup"), "startup table", out)
+    rows = _rows(st, "startup table", out, view=view)
+    lim = _finite_limit({"startup": limit}, "startup", out)
+    if not corners:
+        corners = list(pd.unique(rows["corner"].astype(str)))
+    corners = [str(cn) for cn in corners]
+    picked = pd.concat([_rows(rows, "startup table", out, corner=cn) for cn in corners])
+    return _save(_startup_figure(picked, corners, lim, view), out)
 
 
 # ---------------------------------------------------------------- 4. over temperature, by corner

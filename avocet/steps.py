@@ -210,8 +210,10 @@ def pex(kit, block, gds: Path, lvs_netlist: Path, mode: str = "ci"):
     return r
 
 
-def signoff(kit, block, mode: str = "ci"):
-    """Every step for one block; the figures that need a layout are added to `figures`.
+def signoff(kit, block, mode: str = "ci", faults: bool = True):
+    """Every step for one block; the figures that need a layout are added to `figures`, and
+    every planted fault is run through the check that must catch it (faults=False leaves them
+    to the caller, who may run them beside the sign-off: avocet.planted).
 
     The results are gathered apart and replace results.json only when every step has
     run: a failed or interrupted sign-off leaves the previous results where they were.
@@ -229,6 +231,9 @@ def signoff(kit, block, mode: str = "ci"):
         matching(kit, block, gds)
         floorplan(block, gds)
         pex(kit, block, gds, lvs_nl, mode)
+    if faults:
+        from avocet import planted
+        planted.run_all(kit, block)
     block.finish_run()
 
 
@@ -264,6 +269,10 @@ def signoff_problems(block) -> list[str]:
         vc = (res.get(view) or {}).get("vr1_check")
         if vc is not None and not vc["pass"]:
             probs.append(f"{block.name}: {view} V_R1 {vc['vr1']:.4g} V outside {vc['range']}")
+    from avocet import planted
+    unplanted = [f for f in planted.defined(block) if f not in (res.get("faults") or {})]
+    if unplanted:
+        probs.append(f"{block.name}: planted faults not run: {', '.join(unplanted)}")
     for f, r in (res.get("faults") or {}).items():
         if not r["caught"]:
             probs.append(f"{block.name}: planted fault {f} not caught by {r['check']}")
@@ -331,24 +340,23 @@ def report(block) -> str:
 
 
 def evaluate():
-    """(statuses of every spec row, the unmet list, gate problems) from every block's saved results."""
-    from avocet import unmet
-    figs, problems, specs = {}, [], []
+    """(where every register item stands, the unmet list, gate problems) from the blocks and their results."""
+    from avocet import requirements, unmet
+    reg = requirements.load()
+    problems = requirements.dangling(reg)
     for b in project.blocks_with("spec.yaml"):
-        specs.append(b.spec)
         if b.results():
-            figs[b.name] = figures(b)
             problems += signoff_problems(b)
-    stats = unmet.statuses(specs, figs)
+    stands = requirements.standings(reg)
     listed = unmet.load_list(project.root())
-    problems += unmet.gate(stats, listed)
-    return stats, listed, problems
+    problems += unmet.gate(stands, listed)
+    return stands, listed, problems
 
 
 def check_all():
     """What `avocet check` prints (each block's sign-off report and the unmet list) and its problems."""
     from avocet import unmet
-    stats, listed, problems = evaluate()
+    stands, listed, problems = evaluate()
     out = [report(b) for b in project.blocks_with("spec.yaml") if b.results()]
-    out.append(unmet.render(listed, stats))
+    out.append(unmet.render(listed, stands))
     return "\n".join(out), problems

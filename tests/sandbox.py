@@ -1,4 +1,4 @@
-"""A copy of the project (blocks/, UNMET.yaml) with a previous sign-off in its build folder,
+"""A copy of the project (blocks/, the register and UNMET.yaml) with a previous sign-off in its build folder,
 for tests that run the command line against inputs they break or results they plant."""
 from __future__ import annotations
 
@@ -17,7 +17,8 @@ OTP_RESULTS = Path(__file__).parent / "cases" / "results" / "otp16.json"       #
 
 def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = None) -> Path:
     shutil.copytree(REPO / "blocks", root / "blocks", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copy(REPO / "UNMET.yaml", root / "UNMET.yaml")
+    for f in ("UNMET.yaml", "requirements.yaml"):
+        shutil.copy(REPO / f, root / f)
     b = root / "build" / "tsense_fe"
     b.mkdir(parents=True)
     data = json.loads(results.read_text())

@@ -249,7 +249,7 @@ def test_failed_run_names_deck_and_cause(kit, tmp_path, case, msg):
 def test_failed_run_keeps_the_other_results(kit, tmp_path):
     good = tmp_path / "good"
     good.mkdir()
-    (good / "good.sp").write_text("* ok\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n"
+    (good / "good.sp").write_text("* ok\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\nprint v(a)\n"
                                   "wrdata good.txt v(a)\n.endc\n.end\n")
     jobs = [ngspice.Job("good", good / "good.sp", ["good.txt"]), _job(tmp_path, "singular")]
     with pytest.raises(AvocetError, match="singular"):

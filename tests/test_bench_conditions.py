@@ -124,6 +124,28 @@ def test_one_thread_per_run(decks):
         assert "set num_threads=1" in t, n
 
 
+REPO = Path(__file__).resolve().parent.parent
+ANALYSES = {"op", "dc", "ac", "tran", "noise", "tf", "sens", "pz", "disto", "pss", "sp", "run"}
+
+
+def test_every_deck_sets_one_thread_in_its_control_section():
+    """Runs go in parallel, one core each. `set` is an interpreter command, read only inside
+    .control, and it holds for the analyses that follow it: every bench template and every test
+    deck sets one thread there before its first analysis."""
+    templates = sorted(REPO.glob("blocks/*/benches/*.j2"))
+    cases = sorted((REPO / "tests" / "cases" / "ngspice").glob("*.sp"))
+    assert {p.parent.parent.name for p in templates} >= {"tsense_fe", "dsm1", "otp16"}
+    assert {p.stem for p in cases} >= {"missing_model", "singular", "timestep"}
+    for path in templates + cases:
+        sections = re.findall(r"^\.control[ \t]*$(.*?)^\.endc[ \t]*$", path.read_text(), re.M | re.S | re.I)
+        assert len(sections) == 1, f"{path}: {len(sections)} .control sections"
+        lines = [ln.strip() for ln in sections[0].splitlines()]
+        assert "set num_threads=1" in lines, path
+        first = next((i for i, ln in enumerate(lines) if ln.split()[:1] and ln.split()[0].lower() in ANALYSES),
+                     len(lines))
+        assert lines.index("set num_threads=1") < first, path
+
+
 def test_nslope_bench_uses_the_pair_device_and_check_temperature(decks):
     kit, spec, d = decks
     chk = spec.checks["nslope"]

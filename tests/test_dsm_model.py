@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import dataclasses
 import math
-import time
+import sys
 
 import numpy as np
 import pytest
@@ -223,9 +223,59 @@ def test_gain_over_plain_is_slope_of_hand_bs(x):
     assert dsm.gain_over_plain(x) == pytest.approx(slope, rel=1e-6)
 
 
-def test_long_run_is_fast():
+# A cycle is a decision and a few charge equations, about 20 traced lines: room for more non-idealities.
+LINES_PER_CYCLE = 50
+# A run converts its bits and states to arrays once: a handful of numpy or builtin calls in all.
+OUTSIDE_CALLS = 100
+
+
+class _OverBudget(Exception):
+    pass
+
+
+def _work(n, p, max_lines, max_outside):
+    """One run of n cycles and what it executed: lines of the model's own code (inner loops and
+    generators included) and calls to anything outside it (numpy, builtins). The run is stopped
+    once either count passes its budget, so a quadratic model fails at once instead of running on."""
+    count = {"lines": 0, "outside": 0, "over": False}
+
+    def lines(frame, event, arg):
+        if frame.f_code.co_filename != dsm.__file__:
+            return None
+        if event == "line":
+            count["lines"] += 1
+            if count["lines"] > max_lines or count["outside"] > max_outside:
+                raise _OverBudget
+        return lines
+
+    def calls(frame, event, arg):
+        if event == "c_call" or (event == "call" and frame.f_code.co_filename != dsm.__file__):
+            count["outside"] += 1
+
+    old_trace, old_profile = sys.gettrace(), sys.getprofile()
+    sys.settrace(lines)
+    sys.setprofile(calls)
+    try:
+        tr = dsm.run(0.5, 1.0, n, p)
+    except _OverBudget:
+        tr, count["over"] = None, True
+    finally:
+        sys.setprofile(old_profile)
+        sys.settrace(old_trace)
+    return tr, count
+
+
+def test_long_run_costs_the_same_few_lines_every_cycle():
+    """A run's work grows with its cycles only: the same few lines of the model each cycle and a
+    fixed number of numpy or builtin calls in all. A loop over the cycles so far inside the cycle
+    loop, or an append, sum or conversion called each cycle, makes a long run quadratic; these
+    counts show it where a stopwatch would depend on the machine."""
     p = params(gain=1000.0, cp=100e-15, vos_ota=1e-3, vos_cmp=2e-3, q_inj=1e-17)
-    start = time.perf_counter()
-    tr = dsm.run(0.5, 1.0, 16384, p)
-    assert time.perf_counter() - start < 1.0
+    _, short = _work(1024, p, LINES_PER_CYCLE * 1024, OUTSIDE_CALLS)
+    assert not short["over"], short
+    assert short["lines"] >= 1024                          # the counter saw the cycles
+    # 16 times the cycles: at most 16 times the lines (a quarter more for data-dependent branches)
+    # and not one more call outside the model
+    tr, long = _work(16384, p, 1.25 * 16 * short["lines"], short["outside"])
+    assert not long["over"], (short, long)
     assert tr.bits.size == 16384

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 import yaml
 
-from avocet import measures, project, steps, unmet
+from avocet import measures, project, steps
 from avocet.spec import Row
 
 from sandbox import REPO, make_sandbox
@@ -49,8 +49,8 @@ def test_worse_view_decides_through_the_results_file(tmp_path, monkeypatch):
     b.save("extracted", {"figures": {"supply_shift": 0.6, "startup": 10e-6}})
     f = steps.figures(b)
     assert f["supply_shift"] == 0.6 and f["startup"] == 30e-6
-    st = {s.id: s.status for s in unmet.statuses([b.spec], {"tsense_fe": f})}
-    assert st["supply_shift"] == "fail" and st["startup"] == "fail"
+    assert b.spec.row("supply_shift").check(f["supply_shift"]) == "fail"
+    assert b.spec.row("startup").check(f["startup"]) == "fail"
 
 
 # ---- per-corner rows take the worst corner ----
@@ -139,19 +139,24 @@ def proj(tmp_path):
 def test_check_passes_a_good_signoff(proj):
     p = _check(proj)
     assert p.returncode == 0, p.stderr
-    assert "UNMET LIST (0 binding rows not yet met)" in p.stdout
+    n_open = len(yaml.safe_load((proj / "UNMET.yaml").read_text())["items"])
+    assert f"UNMET LIST: {n_open} of " in p.stdout and "register items not yet built or met" in p.stdout
+    assert "fe.err_1pt [stretch row tsense_fe.err_1pt] not met: " in p.stdout
     assert "== otp16 sign-off ==" in p.stdout and "row bits_correct: True" in p.stdout
 
 
 @pytest.mark.parametrize("edit,words", [
-    (lambda d: d["schematic"]["figures"].__setitem__("idd", 4.01e-6), "tsense_fe.idd: fail but not on the unmet list"),
-    (lambda d: d["extracted"]["figures"].__setitem__("startup", 20.1e-6), "tsense_fe.startup: fail"),
-    (lambda d: d["figures"].__setitem__("area", 0.0201), "tsense_fe.area: fail"),
-    (lambda d: [d[v]["figures"].pop("err_2pt") for v in ("schematic", "extracted")], "tsense_fe.err_2pt: unmeasured"),
+    (lambda d: d["schematic"]["figures"].__setitem__("idd", 4.01e-6),
+     "fe.idd: failing, 4.01e-06 A against max 4e-06 but not on the unmet list"),
+    (lambda d: d["extracted"]["figures"].__setitem__("startup", 20.1e-6), "fe.startup: failing"),
+    (lambda d: d["figures"].__setitem__("area", 0.0201), "fe.area: failing"),
+    (lambda d: [d[v]["figures"].pop("err_2pt") for v in ("schematic", "extracted")],
+     "fe.err_2pt: not run but not on the unmet list"),
     (lambda d: d["schematic"]["vr1_check"].update({"vr1": 0.0121, "pass": False}), "schematic V_R1 0.0121 V outside"),
     (lambda d: d["faults"]["r1_short"].update({"caught": False}), "planted fault r1_short not caught by lvs"),
     (lambda d: d["faults"]["pair_ratio_1to1"].update({"caught": False}), "planted fault pair_ratio_1to1 not caught"),
-    (lambda d: d["drc"].update({"passed": False, "count": 1, "rules": {"M1.b": 1}}), "DRC not clean"),
+    (lambda d: d["faults"].pop("net_open"), "planted faults not run: net_open"),
+    (lambda d: d["drc"].update({"passed": False, "count": 1, "rules": {"V1.b": 1}}), "DRC not clean"),
     (lambda d: d["lvs"].update({"match": False, "mismatches": ["net x"]}), "LVS does not match"),
     (lambda d: d["guard_ring"].update({"ok": False, "reason": "two holes"}), "guard ring: two holes"),
     (lambda d: d.pop("extracted"), "no extracted re-simulation"),
@@ -164,43 +169,73 @@ def test_check_fails_on_each_gate(proj, edit, words):
     assert "Traceback" not in p.stderr
 
 
-def test_check_fails_on_a_stretch_row_never(proj):
+def test_a_stretch_row_is_listed_while_it_misses_and_taken_off_once_met(proj):
     _edit_results(proj, lambda d: d["schematic"]["figures"].__setitem__("err_1pt", 50.0))
-    assert _check(proj).returncode == 0
+    assert _check(proj).returncode == 0          # listed: gates nothing before a release
+    for view in ("schematic", "extracted"):
+        _edit_results(proj, lambda d: d[view]["figures"].__setitem__("err_1pt", 2.0))
+    p = _check(proj)
+    assert p.returncode == 1 and "fe.err_1pt: built and met now; take it off the unmet list" in p.stderr
 
 
 def test_check_runs_the_unmet_list_gate(proj):
-    """A listed row that passes, and a binding miss that is listed, both through the entry point."""
+    """A listed item that is met, and a binding miss that is listed, both through the entry point."""
     listed = proj / "UNMET.yaml"
     data = yaml.safe_load(listed.read_text())
-    data["rows"].append({"block": "tsense_fe", "id": "idd", "why": "planted"})
+    data["items"].append({"id": "fe.idd", "why": "planted"})
     listed.write_text(yaml.safe_dump(data))
     p = _check(proj)
-    assert p.returncode == 1 and "tsense_fe.idd: passes now; take it off the unmet list" in p.stderr
+    assert p.returncode == 1 and "fe.idd: built and met now; take it off the unmet list" in p.stderr
     _edit_results(proj, lambda d: d["schematic"]["figures"].__setitem__("idd", 5e-6))
     assert _check(proj).returncode == 0          # the miss is on the list: allowed before a release
 
 
-def test_release_and_after_release_any_miss_fails(proj):
-    for b in ("dsm1", "otp16"):                   # a project whose every binding row is met
-        shutil.rmtree(proj / "blocks" / b)
-    (proj / "UNMET.yaml").write_text("released: null\nrows: []\n")
+def _front_end_only(proj, err_1pt_attempts: int) -> None:
+    """The project cut down to the front-end: a register of its items alone, and an unmet list that
+    holds only the one-point row, out of reach with `err_1pt_attempts` attempts recorded."""
+    for b in ("dsm1", "otp16"):
+        shutil.rmtree(proj / "blocks" / b, ignore_errors=True)
+    reg = yaml.safe_load((proj / "requirements.yaml").read_text())
+    reg["blocks"] = ["tsense_fe"]
+    reg["items"] = [i for i in reg["items"] if i["id"].startswith("fe.")
+                    or i["id"] in ("fault.pair_ratio", "fault.r1_short", "fault.net_open")]
+    (proj / "requirements.yaml").write_text(yaml.safe_dump(reg, sort_keys=False))
+    att = [{"commit": f"c{k}", "figure": 7.6, "tried": "t"} for k in range(err_1pt_attempts)]
+    (proj / "UNMET.yaml").write_text(yaml.safe_dump({"released": None, "items": [
+        {"id": "fe.err_1pt", "why": "w", "out_of_reach": {"analysis": "a", "attempts": att}}]}))
+
+
+def test_release_refused_with_two_attempts_accepted_with_three(proj):
+    _front_end_only(proj, 2)
+    assert _check(proj).returncode == 0, _check(proj).stderr
+    p = _check(proj, "release", "0.1")
+    assert p.returncode == 2 and "not rows shown out of reach" in p.stderr
+    _front_end_only(proj, 3)
     p = _check(proj, "release", "0.1")
     assert p.returncode == 0, p.stderr
     assert yaml.safe_load((proj / "UNMET.yaml").read_text())["released"] == "0.1"
-    assert _check(proj).returncode == 0
+
+
+def test_release_refused_while_the_register_has_an_unbuilt_item(proj):
+    p = _check(proj, "release", "0.1")
+    assert p.returncode == 2 and "no release while the unmet list holds" in p.stderr and "dsm1.layout" in p.stderr
+
+
+def test_after_release_a_binding_miss_fails(proj):
+    _front_end_only(proj, 3)
+    assert _check(proj, "release", "0.1").returncode == 0
+    assert _check(proj).returncode == 0          # the out-of-reach row stays listed and printed
     _edit_results(proj, lambda d: d["schematic"]["figures"].__setitem__("supply_shift", 0.51))
     p = _check(proj)
-    assert p.returncode == 1 and "tsense_fe.supply_shift: fail after release 0.1" in p.stderr
+    assert p.returncode == 1 and "fe.supply_shift: failing, 0.51 degC against max 0.5" in p.stderr
+    assert "after release 0.1" in p.stderr
 
 
 def test_release_refused_while_a_gate_fails(proj):
-    for b in ("dsm1", "otp16"):
-        shutil.rmtree(proj / "blocks" / b)
-    (proj / "UNMET.yaml").write_text("released: null\nrows: []\n")
+    _front_end_only(proj, 3)
     _edit_results(proj, lambda d: d["lvs"].update({"match": False, "mismatches": ["x"]}))
     p = _check(proj, "release", "0.1")
-    assert p.returncode == 2 and "no release while the sign-off gate fails" in p.stderr
+    assert p.returncode == 2 and "no release" in p.stderr and "fe.layout failing" in p.stderr
     assert yaml.safe_load((proj / "UNMET.yaml").read_text())["released"] is None
 
 

@@ -20,6 +20,10 @@ def test_net_opened_in_layout_fails_lvs(campaign):
     assert campaign["faults"]["net_open"].match is False
 
 
+def test_net_shorted_in_layout_fails_lvs(campaign):
+    assert campaign["faults"]["net_short"].match is False
+
+
 def test_key_device_missized_fails_lvs(campaign):
     r = campaign["faults"]["missized"]
     assert r.match is False
@@ -28,7 +32,9 @@ def test_key_device_missized_fails_lvs(campaign):
 
 def test_cut_spacing_fails_drc(campaign):
     r = campaign["faults"]["cut_spacing"]
+    # the cut space itself, and nothing that the extra cut's metal could have drawn
     assert r.passed is False and r.count >= 1
+    assert set(r.rules) == {"V1.b"}, r.rules
 
 
 def test_gap_in_guard_ring_fails_ring_check(campaign):
@@ -68,18 +74,21 @@ def test_matching_fault_figures(campaign):
 
 def test_signoff_problems_flag_failed_steps(tmp_path, monkeypatch):
     """The gate that turns sign-off results into CI failures, one failed step at a time."""
-    from avocet import project
+    from avocet import planted, project
     monkeypatch.setenv("AVOCET_BUILD", str(tmp_path))
     b = project.block("tsense_fe")
     good = {"drc": {"passed": True, "count": 0}, "lvs": {"match": True}, "guard_ring": {"ok": True},
-            "matching": {"core_pair": {"ok": True, "reason": "ok"}}, "extracted": {}}
+            "matching": {"core_pair": {"ok": True, "reason": "ok"}}, "extracted": {},
+            "faults": {f: {"check": c, "caught": True, "detail": ""} for f, c in planted.defined(b).items()}}
     for k, v in good.items():
         b.save(k, v)
     assert steps.signoff_problems(b) == []
     for key, bad, word in [("drc", {"passed": False, "count": 1, "rules": {"M1.b": 1}}, "DRC"),
                            ("lvs", {"match": False, "mismatches": ["net x"]}, "LVS"),
                            ("guard_ring", {"ok": False, "reason": "open"}, "guard ring"),
-                           ("matching", {"core_pair": {"ok": False, "reason": "centroid"}}, "matching")]:
+                           ("matching", {"core_pair": {"ok": False, "reason": "centroid"}}, "matching"),
+                           ("faults", {f: v for f, v in good["faults"].items() if f != "net_short"},
+                            "planted faults not run: net_short")]:
         b.save(key, bad)
         assert any(word in p for p in steps.signoff_problems(b))
         b.save(key, good[key])
@@ -96,3 +105,33 @@ def test_finger_count_is_compared(campaign, tmp_path):
         bad = tmp_path / f"{wrong}.spice"
         bad.write_text(good.read_text().replace("w=128u l=4u ng=16", f"w=128u l=4u {wrong}"))
         assert finger_mismatches(lvsdb, bad) == [f"device MMP1: {wrong} in the schematic, 16 gate fingers drawn"]
+
+
+def test_every_fault_a_block_defines_is_planted_and_saved(tmp_path, monkeypatch):
+    """planted.run_all, as `make` runs it: each fault through its own check, every outcome saved; one
+    fault its check misses (the DRC deck clean on the via-spacing layout) is the one the gate names."""
+    from types import SimpleNamespace as NS
+    from avocet import planted, project
+    monkeypatch.setenv("AVOCET_BUILD", str(tmp_path))
+    b = project.block("tsense_fe")
+    checks = planted.layout_faults(b)
+    caught = {"lvs": NS(match=False, mismatches=["net VS1: in schematic only"]),
+              "drc": NS(passed=False, rules={"V1.b": 1}), "guard_ring": NS(ok=False, reason="open"),
+              "matching": [NS(name="core_pair", ok=False, reason="centroid")]}
+
+    def fake_layout_fault(kit, block, root, fault, lvs_nl):
+        if fault == "cut_spacing":
+            return NS(passed=True, rules={})
+        return caught[checks[fault]]
+
+    monkeypatch.setattr(planted, "run_layout_fault", fake_layout_fault)
+    monkeypatch.setattr(planted, "run_bench_faults", lambda kit, block, root: {
+        "pair_ratio_1to1": {"check": "V_R1 range + n check", "caught": True, "detail": "V_R1 12.6 mV"}})
+    monkeypatch.setattr(steps, "netlists", lambda kit, block, schematic=None, out=None: (None, None))
+    out = planted.run_all(None, b, workers=2)
+    assert set(out) == set(planted.defined(b)) == set(checks) | {"pair_ratio_1to1"}
+    assert b.results()["faults"] == out
+    assert [f for f, r in out.items() if not r["caught"]] == ["cut_spacing"]
+    assert out["cut_spacing"]["check"] == "drc" and out["net_short"]["check"] == "lvs"
+    assert [p for p in steps.signoff_problems(b) if "planted" in p] == [
+        "tsense_fe: planted fault cut_spacing not caught by drc"]

@@ -1,5 +1,6 @@
 """The datasheet plots on small synthetic tables: PNGs written, byte for byte repeatable,
-bad tables refused by name, and the error plot's limit and band lines where they belong."""
+bad tables refused by name, the error plot's limit and band lines and the start-up plot's
+points and limit where they belong."""
 from __future__ import annotations
 
 import numpy as np
@@ -12,6 +13,7 @@ from avocet.errors import AvocetError
 PNG = b"\x89PNG"
 TEMPS = np.arange(-40.0, 126.0, 15.0)
 LIMITS = {"err_2pt": 0.5, "err_1pt": 1.5}
+STARTUP_LIMIT = 20e-6
 
 
 def make_mc(populations=("global", "local", "joint"), n=12) -> pd.DataFrame:
@@ -38,15 +40,16 @@ def make_bands(mc: pd.DataFrame) -> dict[str, pd.DataFrame]:
 
 
 def make_startup() -> pd.DataFrame:
-    time = np.linspace(0, 20e-6, 60)
+    """One row per start-up run, as the sign-off writes it; the temperatures out of table order."""
     rows = []
-    for corner in ("tt_typ", "ff_wcs"):
-        for temp in (-40.0, 27.0, 125.0):
-            vdd = 1.5 * np.clip(time / 5e-6, 0, 1)
-            settle = 1 - np.exp(-time / (3e-6 + 1e-8 * temp))
-            for t, d, s in zip(time, vdd, settle):
-                rows.append(dict(view="schematic", corner=corner, temp=temp, time=t,
-                                 vi=0.6 * s, vh=0.62 * s, vdd=d))
+    for view, slower in (("schematic", 1.0), ("extracted", 1.1)):
+        for k, corner in enumerate(("tt_typ", "ff_wcs")):
+            for temp in (27.0, -40.0, 125.0):
+                t_vi = slower * (12e-6 + 2e-6 * k - 1e-8 * temp)
+                t_vh = slower * (11e-6 + 1e-8 * temp)
+                vi, vh = 0.55 + 1e-3 * temp, 0.62
+                rows.append(dict(view=view, corner=corner, temp=temp, vdd=1.2, startup=max(t_vi, t_vh),
+                                 t_vi=t_vi, t_vh=t_vh, vi_dc=vi, vh_dc=vh, vi_end=vi * 1.001, vh_end=vh))
     return pd.DataFrame(rows)
 
 
@@ -184,28 +187,44 @@ def test_histograms_name_an_absent_reading_or_view(tmp_path):
 
 def test_startup_writes_a_repeatable_png(tmp_path):
     st = make_startup()
-    _same_twice(tmp_path, lambda p: plots.startup(st, "ff_wcs", p))
+    _same_twice(tmp_path, lambda p: plots.startup(st, STARTUP_LIMIT, p))
+    _png(plots.startup(st, STARTUP_LIMIT, tmp_path / "x.png", view="extracted", corners=["ff_wcs"]))
 
 
-def test_startup_draws_only_the_asked_corner_in_microseconds():
+def test_startup_plots_each_runs_figure_in_microseconds_against_the_limit():
     st = make_startup()
-    rows = st[st.corner == "tt_typ"]
-    fig = plots._startup_figure(rows, "tt_typ", "schematic")
-    assert "tt_typ" in fig._suptitle.get_text()
-    vi = [ln for ln in fig.axes[0].get_lines() if ln.get_gid().startswith("vi:")]
-    assert len(vi) == 3
-    assert np.isclose(max(vi[0].get_xdata()), 20.0)
+    st.loc[(st.view == "schematic") & (st.corner == "ff_wcs") & (st.temp == 125.0), "startup"] = np.inf
+    rows = st[st.view == "schematic"]
+    fig = plots._startup_figure(rows, ["tt_typ", "ff_wcs"], STARTUP_LIMIT, "schematic")
+    [ax] = fig.axes
+    assert "schematic" in fig._suptitle.get_text()
+    for cn in ("tt_typ", "ff_wcs"):
+        runs = rows[rows.corner == cn].sort_values("temp")
+        settled = runs[np.isfinite(runs.startup)]
+        line = _lines(ax, f"startup:{cn}")
+        assert np.array_equal(line.get_xdata(), settled.temp.to_numpy())
+        assert np.allclose(line.get_ydata(), settled.startup.to_numpy() * 1e6, rtol=1e-12, atol=0)
+    assert _lines(ax, "startup:tt_typ").get_color() != _lines(ax, "startup:ff_wcs").get_color()
+    # the run that never settled is marked at its temperature, not dropped
+    assert list(_lines(ax, "unsettled:ff_wcs").get_xdata()) == [125.0]
+    assert not [ln for ln in ax.get_lines() if ln.get_gid() == "unsettled:tt_typ"]
+    assert np.allclose(_lines(ax, "limit").get_ydata(), STARTUP_LIMIT * 1e6, rtol=1e-12, atol=0)
+    lo, hi = ax.get_ylim()
+    assert lo == 0 and hi > STARTUP_LIMIT * 1e6
 
 
-def test_startup_names_an_absent_corner_or_column(tmp_path):
+def test_startup_names_an_absent_corner_column_view_or_limit(tmp_path):
     st = make_startup()
+    out = tmp_path / "s.png"
     with pytest.raises(AvocetError, match="corner 'ss_bcs'.*ff_wcs, tt_typ"):
-        plots.startup(st, "ss_bcs", tmp_path / "s.png")
-    with pytest.raises(AvocetError, match="vdd"):
-        plots.startup(st.drop(columns="vdd"), "tt_typ", tmp_path / "s.png")
-    with pytest.raises(AvocetError, match="view 'extracted'"):
-        plots.startup(st, "tt_typ", tmp_path / "s.png", view="extracted")
-    assert not (tmp_path / "s.png").exists()
+        plots.startup(st, STARTUP_LIMIT, out, corners=["tt_typ", "ss_bcs"])
+    with pytest.raises(AvocetError, match=r"lacks column\(s\): startup"):
+        plots.startup(st.drop(columns="startup"), STARTUP_LIMIT, out)
+    with pytest.raises(AvocetError, match="view 'layout'.*extracted, schematic"):
+        plots.startup(st, STARTUP_LIMIT, out, view="layout")
+    with pytest.raises(AvocetError, match="limit startup is not a number"):
+        plots.startup(st, float("nan"), out)
+    assert not out.exists()
 
 
 # ---------------------------------------------------------------- over temperature
@@ -257,3 +276,9 @@ def test_tables_read_back_from_csv_plot_the_same(tmp_path):
     b = plots.error_over_temperature(mc_csv, make_bands(mc_csv), LIMITS, tmp_path / "b.png")
     assert _png(a) == _png(b)
     _png(plots.over_temperature(corners_csv, 1.2, tmp_path / "o.png"))
+    st = make_startup()
+    st.loc[0, "startup"] = np.inf   # a run that never settled: written "inf", read back as a float
+    st.to_csv(tmp_path / "st.csv", index=False)
+    a = plots.startup(st, STARTUP_LIMIT, tmp_path / "sa.png")
+    b = plots.startup(pd.read_csv(tmp_path / "st.csv"), STARTUP_LIMIT, tmp_path / "sb.png")
+    assert _png(a) == _png(b)

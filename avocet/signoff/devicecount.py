@@ -135,7 +135,8 @@ class DeviceCheck:
         return {"ok": self.ok, "reason": self.reason, "devices": self.devices,
                 "dummies": self.dummies, "reference_devices": self.reference_devices,
                 "reference_dummies": self.reference_dummies, "tolerance": self.tolerance,
-                "extracted": str(self.extracted), "reference": str(self.reference),
+                # file names only: they sit in the block's build folder, and results name no machine path
+                "extracted": Path(self.extracted).name, "reference": Path(self.reference).name,
                 "models": {r.model: {"kind": r.kind, "ok": r.ok,
                                      "extracted": {a: getattr(r.extracted, a) for _, a, _ in _FIGURES[r.kind]},
                                      "reference": {a: getattr(r.reference, a) for _, a, _ in _FIGURES[r.kind]}}

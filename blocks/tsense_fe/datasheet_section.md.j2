@@ -59,7 +59,7 @@ Extraction uses the kit's single typical interconnect stack for every corner.
 
 ![V_I and VDACS_H over temperature per MOS corner]({{ png.vt }})
 
-![Start-up at the slowest corner]({{ png.startup }})
+![Start-up time over temperature, every corner, against its limit]({{ png.startup }})
 {% if witness %}
 ## Independent check: VDACS_H from the lone diode
 

@@ -171,21 +171,22 @@ def measure_corner(kit, spec, run_root, cn, view="schematic"):
     shift = calibration.supply_shift_curve(rd, master)
     per["supply_shift"] = float(shift.max())
     at["supply_shift"] = {"temp": float(temps[int(shift.argmax())]), "vdd": vdds}
-    st, waves = [], []
+    st, runs = [], []
     for t in c["startup_temps"]:
         r = read_raw(Path(run_root) / f"startup_{cn}_{t}C" / "startup.raw")
-        ts = [startup_time(r["time"], r[sig], float(np.interp(t, temps, nom[sig])), c["startup_settle"])
-              for sig in ("v(vi)", "v(vdacs_h)")]
-        st.append(max(ts))
-        keep = slice(None, None, max(1, len(r["time"]) // 400))
-        waves.append(pd.DataFrame({"view": view, "corner": cn, "temp": t, "time": r["time"][keep],
-                                   "vi": r["v(vi)"][keep], "vh": r["v(vdacs_h)"][keep], "vdd": r["v(vdd)"][keep]}))
+        dc = {sig: float(np.interp(t, temps, nom[sig])) for sig in ("v(vi)", "v(vdacs_h)")}
+        ts = {sig: startup_time(r["time"], r[sig], dc[sig], c["startup_settle"]) for sig in dc}
+        st.append(max(ts.values()))
+        # the end-of-window values beside the DC targets show how far off a run that never settles is
+        runs.append({"view": view, "corner": cn, "temp": t, "vdd": c["vdd"], "startup": st[-1],
+                     "t_vi": ts["v(vi)"], "t_vh": ts["v(vdacs_h)"], "vi_dc": dc["v(vi)"], "vh_dc": dc["v(vdacs_h)"],
+                     "vi_end": float(r["v(vi)"][-1]), "vh_end": float(r["v(vdacs_h)"][-1])})
     per["startup"] = max(st)
     at["startup"] = {"temp": c["startup_temps"][int(np.argmax(st))], "vdd": c["vdd"]}
     per["at"] = at
     curve = {"temp": temps.tolist(), "vr1": nom["vr1"].tolist(), "vi": nom["v(vi)"].tolist(),
              "vh": nom["v(vdacs_h)"].tolist()}
-    return per, curve, table, pd.concat(waves, ignore_index=True)
+    return per, curve, table, pd.DataFrame(runs)
 
 
 def _population(run_root, pop, n):
@@ -300,11 +301,11 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
     out = {"corners": {}, "figures": {}, "curves": {}, "worst_at": {}}
     ctab, stab = [], []
     for cn in corners:
-        per, curve, table, waves = measure_corner(kit, spec, run_root, cn, view)
+        per, curve, table, runs = measure_corner(kit, spec, run_root, cn, view)
         out["corners"][cn] = per
         out["curves"][cn] = curve
         ctab.append(table)
-        stab.append(waves)
+        stab.append(runs)
     fig = out["figures"]
     for row in spec.rows:
         cn, value = measures.worst_corner(row, out["corners"])
@@ -345,7 +346,8 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
 
 
 def write_tables(folder: Path, view: str, corners: pd.DataFrame, startup: pd.DataFrame, mc):
-    """Tidy tables (one row per run and temperature) beside results.json: CSV, not committed."""
+    """Tidy tables beside results.json, CSV, not committed: corners and mc one row per run and
+    temperature, startup one row per start-up run (its settling times and DC targets)."""
     for name, df in (("corners", corners), ("startup", startup), ("mc", mc)):
         if df is not None:
             write_text(Path(folder) / f"{name}_{view}.csv", df.to_csv(index=False, float_format="%.9g"))
@@ -476,8 +478,8 @@ def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> 
     png["hist"] = plots.histograms(mc_t, c["temp_nom"], out_dir / f"{name}_hist.png", reading=c["reading"]).name
     png["vt"] = plots.over_temperature(_table(tables, "corners_schematic.csv"), c["vdd"],
                                        out_dir / f"{name}_vt.png").name
-    slow = (sch.get("worst_at") or {}).get("startup", {}).get("corner", "tt")
-    png["startup"] = plots.startup(_table(tables, "startup_schematic.csv"), slow, out_dir / f"{name}_startup.png").name
+    png["startup"] = plots.startup(_table(tables, "startup_schematic.csv"), spec.row("startup").limit,
+                                   out_dir / f"{name}_startup.png", corners=list(sch.get("corners") or {})).name
     reading_rows, yields, corners = [], [], []
     for view in ("schematic", "extracted"):
         r = results.get(view) or {}
@@ -517,3 +519,29 @@ def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> 
         samples=(sch.get("mc") or {}).get("samples"), png=png, temp_nom=c["temp_nom"], vdd=c["vdd"],
         tmax=c["temp_range"][1], witness=sch.get("vh_witness"), wit=spec.checks["vh_witness"],
         nslope=sch.get("nslope"), ns=spec.checks["nslope"])
+
+
+# ---------------------------------------------------------------- planted faults
+
+# The specification's schematic fault: the pair ratio set to 1:1 (MP1 drawn as MP2). Each fault is one
+# edit of the block's netlist: (the line as drawn, as planted). The layout's faults are layout.FAULTS.
+FAULTS = {
+    "pair_ratio_1to1": ("XMP1 d1 vg VS1 VS1 sg13_lv_pmos w=128u l=4u ng=16",
+                        "XMP1 d1 vg VS1 VS1 sg13_lv_pmos w=32u l=4u ng=4"),
+}
+
+
+def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
+    """The pair ratio set to 1:1 at typical: V_R1 collapses (ln 1 = 0), so the V_R1 range check and
+    the n check at every CI corner must both fail."""
+    from avocet import faults
+    run_root = Path(run_root).resolve()
+    dut = faults.plant(netlist, "pair_ratio_1to1", FAULTS["pair_ratio_1to1"],
+                       run_root / "netlists" / "pair_ratio_1to1.spice")
+    r = simulate(kit, spec, dut, run_root / "pair_ratio_1to1", 0, spec.conditions["corners"])
+    return {"pair_ratio_1to1": {
+        "check": "V_R1 range + n check",
+        "caught": not r["vr1_check"]["pass"] and not any(v["pass"] for v in r["nslope"].values()),
+        "detail": f"V_R1 {r['vr1_check']['vr1'] * 1e3:.2f} mV; n check "
+                  + ", ".join(f"{k} ratio {v['ratio']:.2f}" for k, v in r["nslope"].items()),
+        "vr1_check": r["vr1_check"], "nslope": r["nslope"]}}

@@ -68,7 +68,9 @@ FAULTS = {
     "r1_short": "Metal2 strap from the VDD track to the VS1 track: R1a+R1b shorted",
     "net_open": "MP3's first unit's gate pad left without its Metal3 column to the vg track",
     "missized": "one MP1 unit drawn w=8u ng=1 instead of w=16u ng=2",
-    "cut_spacing": "extra Metal1 box 0.10 um from a VDD rail (M1.b)",
+    "cut_spacing": "extra Via1 0.21 um from the Via1 of a VDD rail's pad (V1.b: 0.22), "
+                   "on that rail's Metal1 and the pad's Metal2 (VDD both)",
+    "net_short": "Metal2 strap from the VI track to the VS1 track: VI and VS1 shorted",
     "ring_gap": "1 um gap cut across the left side of the p+ guard ring",
     "unit_off_centroid": "one MP1 unit moved 0.8 um along the row: MP1's centroid 0.1 um off MP2's",
     "finger_w_split": "one MP1 unit drawn with fingers of 7.8 and 8.2 um (its total kept)",
@@ -76,7 +78,8 @@ FAULTS = {
     "dummy_removed": "the dummy at the left end of the PMOS array left out",
 }
 # which check must catch each fault
-FAULT_CHECKS = {"r1_short": "lvs", "net_open": "lvs", "missized": "lvs", "cut_spacing": "drc",
+FAULT_CHECKS = {"r1_short": "lvs", "net_open": "lvs", "missized": "lvs", "net_short": "lvs",
+                "cut_spacing": "drc",
                 "ring_gap": "guard_ring", "unit_off_centroid": "matching",
                 "finger_w_split": "matching", "r1_strips_unequal": "matching",
                 "dummy_removed": "matching"}
@@ -174,7 +177,8 @@ RES_ROWS = [
 ]
 RES_W, RES_L = 0.5, 150
 # Track order in C2, bottom to top. VDACS_H comes only from the P row below, so
-# it takes the lowest track; VS1 and VDD stay adjacent (the r1_short fault bridges them).
+# it takes the lowest track; VS1 and VDD stay adjacent (the r1_short fault bridges them),
+# as do VI and VS1 (net_short).
 C2_NETS = ("VDACS_H", "VI", "VS1", "VDD")
 PINS = ("VDD", "VSS", "VI", "VS1", "VDACS_H")
 PIN_L = 1000          # Metal2 pin length along its track
@@ -509,6 +513,9 @@ class Builder:
         # each rail reaches C2 once, in the middle of its well
         for k, (net, r) in enumerate(self.rails):
             self.col(net, self.pad_on(r, r.center().x), "C2", f"prow.{net}.{k}")
+        if self.fault == "cut_spacing":
+            # drawn in the row's cell with the pad it spoils: one DRC item, not one per level
+            self.cut_too_close(next(c for c in self.cols if c.tag.startswith("prow.VDD.")))
         self.n_ring()
         self.cell = self.top
 
@@ -726,16 +733,24 @@ class Builder:
         self.ring()
 
     def faults_before_ring(self, spans2):
-        if self.fault == "r1_short":
-            lo = max(spans2["VDD"][0], spans2["VS1"][0])
-            hi = min(spans2["VDD"][1], spans2["VS1"][1])
+        if self.fault in ("r1_short", "net_short"):
+            a, b = ("VDD", "VS1") if self.fault == "r1_short" else ("VI", "VS1")
+            lo = max(spans2[a][0], spans2[b][0])
+            hi = min(spans2[a][1], spans2[b][1])
             x = (lo + hi) // 2
-            y0, y1 = sorted((self.tracks[("C2", "VDD")], self.tracks[("C2", "VS1")]))
+            # adjacent tracks: the strap crosses no other net's Metal2
+            y0, y1 = sorted((self.tracks[("C2", a)], self.tracks[("C2", b)]))
+            if y1 - y0 != TRACK_PITCH:
+                raise AvocetError(f"tsense_fe layout: {self.fault} needs {a} and {b} on adjacent C2 tracks")
             self.d("Metal2", _box(x - HP, y0, x + HP, y1))
-        elif self.fault == "cut_spacing":
-            r = next(r for n, r in self.rails if n == "VDD")
-            x = r.left + 3000
-            self.d("Metal1", _box(x, r.top + 100, x + 500, r.top + 600))
+
+    def cut_too_close(self, c: Col):
+        """A VDD rail's pad c: its Metal2 lengthened along the rail's Metal1 to hold a second
+        Via1 10 nm closer than V1.b to the pad's own, so both cuts join VDD to VDD and only
+        the cut space is wrong (a single pair: no V1.b1 array)."""
+        x0 = c.x + P.R.V1 // 2 + P.R.V1_S - 10
+        self.d("Via1", _box(x0, c.y - P.R.V1 // 2, x0 + P.R.V1, c.y + P.R.V1 // 2))
+        self.d("Metal2", _box(c.x - HP, c.y - HP, x0 + P.R.V1 + P.R.M2_ENDCAP, c.y + HP))
 
     def ring(self):
         inner = self.top.bbox().enlarged(RING_CLEAR, RING_CLEAR)

@@ -1,5 +1,5 @@
 # Bad inputs, one a case, played by tests/test_bad_input.py on a copy of the project (blocks/,
-# UNMET.yaml) whose build folder holds a passing full sign-off (tests/cases/results/tsense_fe_full.json)
+# the register, UNMET.yaml) whose build folder holds a passing full sign-off (tests/cases/results/tsense_fe_full.json)
 # and a datasheet. Each case edits one file, runs `avocet ARGV` through the CLI's main() and must get:
 # exit code 2, exactly one line on stderr, "avocet: error: FILE:LINE: " naming the file at fault
 # (`file`, relative to the copy) and the line (`line`: a number, or `at: TEXT` = the line of the
@@ -229,27 +229,50 @@
   at: "kit: ihp-sg13g2"
   cause: "nokit: unknown kit 'nokit' given by --kit / PDK"
 
-# ---- the unmet list ----
+# ---- the unmet list and the register ----
 - id: unmet_not_yaml
   file: UNMET.yaml
-  replace: ["rows: []\n", "rows: [\n  - block: otp16\n    id: idle_leak\n"]
+  replace: ["  - id: fe.err_1pt\n", "  - id: [fe.err_1pt\n"]
   argv: [check]
-  at: "- block: otp16"
+  line: any
   cause: "unmet list is not valid YAML"
-- id: unmet_row_without_block
+- id: unmet_entry_without_id
   file: UNMET.yaml
-  replace: ["rows: []\n", "rows:\n  - blok: otp16\n    id: idle_leak\n"]
+  replace: ["  - id: dsm1.cmim\n", "  - idd: dsm1.cmim\n"]
   argv: [check]
-  at: "blok: otp16"
-  cause: "each row names its block and id"
+  at: "idd: dsm1.cmim"
+  cause: "each entry names its register item (id)"
+- id: unmet_attempt_without_figure
+  file: UNMET.yaml
+  replace: ["  - id: dsm1.cmim\n", "  - id: dsm1.cmim\n    out_of_reach:\n      analysis: a\n      attempts:\n        - {commit: c1, tried: t}\n"]
+  argv: [check]
+  at: "{commit: c1, tried: t}"
+  cause: "each attempt names its commit, its figure (a number) and what was tried"
 - id: release_with_list_emptied_by_hand
-  # the list is empty, but a binding figure is missing from the results: the measurements refuse it
-  file: build/otp16/results.json
-  replace: ["  \"figures\": {\n   \"bits_correct\": true,", "  \"figures\": {\n   \"bits_correct_x\": true,"]
-  errfile: UNMET.yaml
+  # the list is empty, but the register's evidence refuses it
+  file: UNMET.yaml
+  write: "released: null\nitems: []\n"
   argv: [release, "1.0"]
   line: null
-  cause: "no release: 1 binding rows are not met by the measurements (otp16.bits_correct unmeasured"
+  cause: "no release: 14 register items are not built or met (fe.err_1pt failing"
+- id: register_not_yaml
+  file: requirements.yaml
+  replace: ["kits: [ihp-sg13g2, sky130A]\n", "kits: [ihp-sg13g2, sky130A\n"]
+  argv: [check]
+  line: any
+  cause: "requirements register is not valid YAML"
+- id: register_asks_no_paragraph
+  file: requirements.yaml
+  replace: ["    asks: \"Later work has three parts\"\n    proof: {block: dsm2}", "    asks: \"Later work has four parts\"\n    proof: {block: dsm2}"]
+  argv: [check]
+  at: "Later work has four parts"
+  cause: "asks 'Later work has four parts' opens no paragraph"
+- id: register_two_proofs
+  file: requirements.yaml
+  replace: ["    proof: {block: dsm2}", "    proof: {block: dsm2, kit: sky130A}"]
+  argv: [check]
+  at: "proof: {block: dsm2, kit: sky130A}"
+  cause: "proof names one kind of evidence"
 
 # ---- results and datasheet ----
 - id: results_cut_short

@@ -4,12 +4,14 @@ passing otp16 sign-off (`make_fixture.py otp16 [build/otp16]`).
 
 The sandbox tests seed a project copy with these as "the previous sign-off": they must be a
 passing full sign-off of the committed design, trimmed to stay small (three corners, every
-tenth temperature, five Monte Carlo samples a population in the tables).
+tenth temperature, five Monte Carlo samples a population in the tables; the start-up table keeps
+every run of the three corners, one row a run).
 
-    .venv/bin/python tests/cases/results/make_fixture.py [build/tsense_fe [build-test/tsense_fe]]
+    .venv/bin/python tests/cases/results/make_fixture.py [build/tsense_fe]
+    .venv/bin/python tests/cases/results/make_fixture.py faults [build-test [BLOCK ...]]
 
-The planted faults' outcomes are not part of `make`; they come from the tests' own sign-off
-(build-test/, written by `make test`).
+The planted faults' outcomes come with each sign-off; `faults` takes them alone from the tests'
+own sign-off (build-test/, written by `make test`), for a change of the faults that moves no figure.
 """
 from __future__ import annotations
 
@@ -41,12 +43,10 @@ def trim_view(v: dict) -> dict:
     return v
 
 
-def main(build: Path, tests_build: Path) -> None:
+def main(build: Path) -> None:
     data = json.loads((build / "results.json").read_text())
     assert data.get("mode") == "full", "the fixture is a full sign-off"
-    faults = json.loads((tests_build / "results.json").read_text())["faults"]
-    assert all(f["caught"] for f in faults.values()), "every planted fault caught"
-    data["faults"] = faults
+    assert data.get("faults") and all(f["caught"] for f in data["faults"].values()), "every planted fault caught"
     out = {"_about": "A passing full sign-off of tsense_fe, trimmed (3 corners, every 10th curve point; "
                      "the tables beside it keep 5 Monte Carlo samples a population): the previous results "
                      "the sandbox tests seed and must find unchanged. Remade by make_fixture.py."}
@@ -58,11 +58,9 @@ def main(build: Path, tests_build: Path) -> None:
     for f in sorted(build.glob("*.csv")):
         df = pd.read_csv(f)
         df = df[df["corner"].isin(KEEP)] if "corner" in df else df[df["sample"] < SAMPLES]
-        if "time" not in df:
+        if not f.name.startswith("startup_"):   # thinning its few temperatures would drop whole start-up runs
             temps = sorted(df["temp"].unique())[::STEP]
             df = df[df["temp"].isin(temps)]
-        else:
-            df = df.iloc[::STEP]
         (tables / f.name).write_text(df.to_csv(index=False, float_format="%.6g"))
 
 
@@ -96,11 +94,29 @@ def otp16(build: Path) -> None:
     (HERE / "otp16.json").write_text(json.dumps(out, indent=1) + "\n")
 
 
+FIXTURES = {"tsense_fe": "tsense_fe_full.json", "dsm1": "dsm1.json", "otp16": "otp16.json"}
+
+
+def faults(tests_build: Path, names=tuple(FIXTURES)) -> None:
+    """Each fixture's planted-fault outcomes replaced by the tests' own sign-off's (build-test/), every
+    one caught: for a change of the faults alone, which moves no figure."""
+    for name in names:
+        fixture = FIXTURES[name]
+        got = json.loads((tests_build / name / "results.json").read_text())["faults"]
+        assert all(f["caught"] for f in got.values()), f"every planted fault of {name} caught"
+        path = HERE / fixture
+        data = json.loads(path.read_text())
+        data["faults"] = got
+        path.write_text(json.dumps(data, indent=1) + "\n")
+
+
 if __name__ == "__main__":
     root = HERE.parents[2]
+    if sys.argv[1:2] == ["faults"]:
+        faults(Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build-test", sys.argv[3:] or tuple(FIXTURES))
+        sys.exit(0)
     if sys.argv[1:2] in (["dsm1"], ["otp16"]):
         name = sys.argv[1]
         {"dsm1": dsm1, "otp16": otp16}[name](Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build" / name)
         sys.exit(0)
-    main(Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build" / "tsense_fe",
-         Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build-test" / "tsense_fe")
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build" / "tsense_fe")

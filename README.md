@@ -9,7 +9,7 @@ block. The blocks it is proven on are built and laid out in this repository (`bl
 
 On a fresh `chip` machine (ngspice, xschem, KLayout, Magic and the IHP kit under `$PDK_ROOT` come with it):
 
-    make          # set-up, then sign off every block and regenerate its datasheet (full corners, 200 MC)
+    make          # set-up, then sign off every block (planted faults too) and regenerate its datasheet (full corners, 200 MC)
     make test     # set-up, then the test suite: CI sign-off of tsense_fe, dsm1 and otp16, planted faults, edge cases
 
 Both create `.venv` (Python 3.11, pinned `requirements.txt`) and `.venv-pex` (klayout-pex, which
@@ -26,9 +26,10 @@ Step targets, each for `BLOCKS=...` (default: every block with benches) and `MOD
 | `make sim` | schematic benches: `MODE=full` every corner set (`corners_full`) and `mc_samples_full` Monte Carlo samples; `MODE=ci` the CI corners (`corners`: tt and the combinations the full run found worst) and `mc_samples_ci` per population |
 | `make mc` | the same as `make sim MODE=full` |
 | `make layout` / `drc` / `lvs` / `pex` | layout script + matching check + floorplan picture, kit DRC deck, kit LVS deck + guard-ring check, extraction (device check) + extracted re-simulation |
+| `make faults` | each block's planted faults, each through the check that must catch it (`make` runs them too) |
 | `make datasheet` | the datasheet from the last results (see below) |
-| `make check` | every measured figure against its spec table; prints the unmet list |
-| `make release VERSION=x` | cuts a release; refused while a binding row is unmet |
+| `make check` | every measured figure against its spec table, every register item's evidence; prints the unmet list |
+| `make release VERSION=x` | cuts a release; refused while the unmet list holds anything but rows shown out of reach |
 
 The same steps are `avocet <step> [block]` (`avocet -h` and `avocet <step> -h` explain `--kit`,
 `--mode`, the blocks and `AVOCET_JOBS`). `PDK` (make) and `--kit` (avocet) must name the kit the
@@ -88,9 +89,10 @@ matching -> extraction -> the same benches.
   estimate. CI runs 40 samples a population, `make mc` 200; the extracted view re-runs the Monte
   Carlo rows too. Yield is reported with its 95 % Clopper-Pearson lower bound, the 3-sigma figure
   with its 95 % upper bound, and Cpk.
-- Each sign-off writes tidy tables (pandas) beside `results.json`: `corners_<view>.csv`,
-  `mc_<view>.csv`, `startup_<view>.csv`, one row per run and temperature; the datasheet and its
-  plots read them. They are build output, not committed.
+- Each sign-off writes tidy tables (pandas) beside `results.json`: `corners_<view>.csv` and
+  `mc_<view>.csv` (one row per run and temperature) and `startup_<view>.csv` (one row per start-up
+  run: the settling times of V_I and VDACS_H and their DC targets); the datasheet and its plots
+  read them. They are build output, not committed; no waveform is.
 - Every ngspice run is single-threaded (`set num_threads=1`) in its own run folder; runs go in
   parallel, as many as the CPUs the process may use (`taskset` limits them) or `AVOCET_JOBS`.
   Limits are counts (samples, sweep points), never seconds.
@@ -126,12 +128,16 @@ What the kit's decks do not see is checked on the GDS (`avocet/signoff/`):
 - kpex runs its own LVS only to name nets, without combining fingers, so it reports "don't match"
   on a good layout; its verdict is recorded with that note. The sign-off LVS is the kit's runner.
 
-The layout's planted faults and the check that catches each (CI plants all of them): R1 shorted,
-a gate net opened and one MP1 unit mis-sized (LVS); a Metal1 spacing cut (DRC); a gap in the p+
-ring (ring check); one MP1 unit moved off the centroid, one unit drawn with fingers of 7.8 and
-8.2 um, R1's strips drawn 165 and 135 um, and the dummy at the array's left end left out (matching
-check; the last three keep LVS's totals, so only the matching check can see them). The sign-off
-renders the floorplan from the GDS into the datasheet.
+The layout's planted faults and the check that catches each: R1 shorted (VDD bridged to VS1), a
+signal net shorted (VI bridged to VS1), a gate net opened and one MP1 unit mis-sized (LVS); a second
+Via1 0.21 um from a rail's own, just under V1.b's 0.22 um (DRC); a gap in the p+ ring (ring check);
+one MP1 unit moved off the centroid, one unit drawn with fingers of 7.8 and 8.2 um, R1's strips
+drawn 165 and 135 um, and the dummy at the array's left end left out (matching check; the last
+three keep LVS's totals, so only the matching check can see them). The schematic's fault, the pair
+ratio set to 1:1, must fail the V_R1 range and the n check at every CI corner. Every sign-off
+(`make` as well as the tests) plants each block's faults (`avocet/planted.py`), each in a run folder
+of its own, and fails unless each is caught. The sign-off renders the floorplan from the GDS into
+the datasheet.
 
 ## dsm1: the modulator and its bit-true witness
 
@@ -213,13 +219,29 @@ Carlo population, temperature, supply). Each figure has an independent witness i
 n-slope check for V_R1, the lone diode at the mirrored current for VDACS_H, the joint Monte Carlo
 population for the combined error, and a numpy-only recomputation of the error rows from the tables.
 
-## The unmet list
+## The register and the unmet list
 
-`UNMET.yaml` holds every binding row not yet met. CI prints it every run and fails when it disagrees
-with the measurements (a binding miss not on the list, or a listed row that passes). Stretch rows
-are measured and printed and gate nothing. `avocet release` refuses while the list holds a row, and
-re-checks the measurements itself (a list emptied by hand while rows are unmeasured or failing is
-refused); after a release, any miss fails CI.
+`requirements.yaml` is the register of everything the specification asks: each row, block, layout,
+extraction, check, view, device primitive and planted fault, with a short id, one line saying what
+it is, the opening words of the specification's paragraph that asks for it, and the one piece of
+evidence that proves it built and met (a spec row of a block, a block folder with schematic and
+benches, a signed-off layout, a check the sign-off ran, a fault caught by the check named for it, a
+view file and its check, a kit; the kinds are listed in `avocet/requirements.py`). Items marked
+`own` are the project's additions (the modulator's layout, the sensor's digital reading, the
+calibration word, rows and witnesses beyond the specification's). Every row of every block's spec
+table must be named by an item, and evidence that names what nothing defines is an error; a block
+the register names but that has no folder yet is simply not built.
+
+`avocet check` (and `make check`, and the end of `.ci/run`) works out where every item stands from
+the block folders and their last sign-off and prints the unmet list: every item not built, not run,
+or not met, stretch rows included, each with its figure now and its limit. `UNMET.yaml` is the
+committed form of that list; CI fails when the two disagree (an item not built or not met missing
+from it, or one built and met still on it). A row that analysis and three recorded attempts (each
+with its commit and figure) show out of reach stays on the list with its analysis and attempts
+(`out_of_reach:` in `UNMET.yaml`), printed as unmet with its best figure; it is the only kind of
+entry `avocet release` accepts. The release re-reads the evidence itself (a list emptied by hand
+while items are open is refused); after a release, any binding item not met fails CI, while a
+stretch row is printed and gates nothing.
 
 ## Packages and licence
 

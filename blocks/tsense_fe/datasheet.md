@@ -11,8 +11,8 @@ supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
 | Row | Parameter | Kind | Side | Limit | Specified | Schematic | Extracted | Status | Worst at |
 |---|---|---|---|---|---|---|---|---|---|
 | idd | Supply current | binding | max | 4e-06 A | 4e-06 | 2.27e-06 | 2.27e-06 | pass | schematic, tt, 27 C, 1.2 V |
-| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.3924 | 0.3942 | pass | extracted, global + local, 80 C, 1.2 V |
-| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.244 | 0.2431 | pass | schematic, ff_wcs, 80 C, 1.08..1.32 V |
+| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.3924 | 0.3937 | pass | extracted, global + local, 80 C, 1.2 V |
+| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.244 | 0.2436 | pass | schematic, ff_wcs, 80 C, 1.08..1.32 V |
 | startup | Start-up time after a supply ramp | binding | max | 2e-05 s | 2e-05 | 1.668e-05 | 1.626e-05 | pass | schematic, ss_bcs, -20 C, 1.2 V |
 | margin | No-overflow margin min(VDACS_H - V_I) | binding | min | 0.03 V | - | 0.07694 | 0.07694 | pass | schematic, global, sample 99, 1.2 V |
 | area | Layout area | binding | max | 0.02 mm2 | 0.02 | 0.01577 | - | pass | - |
@@ -52,14 +52,14 @@ own sections) witnesses that combination.
 | schematic | err_1pt | bs | 9.353 | 5.115 | 10.529 | 11.798 | 10.191 |
 | schematic | err_2pt | vi | 0.478 | 0.252 | 0.483 | 0.372 | 0.488 |
 | schematic | err_1pt | vi | 0.830 | 7.433 | 7.232 | 7.895 | 7.218 |
-| extracted | err_2pt | x (gates) | 0.372 | 0.219 | 0.394 | - | 0.391 |
+| extracted | err_2pt | x (gates) | 0.373 | 0.219 | 0.394 | - | 0.389 |
 | extracted | err_1pt | x (gates) | 2.577 | 7.275 | 7.601 | - | 7.609 |
-| extracted | err_2pt | mu | 0.361 | 0.218 | 0.381 | - | 0.376 |
+| extracted | err_2pt | mu | 0.361 | 0.218 | 0.380 | - | 0.374 |
 | extracted | err_1pt | mu | 2.161 | 7.646 | 7.775 | - | 7.806 |
-| extracted | err_2pt | bs | 1.259 | 0.288 | 1.264 | - | 1.191 |
+| extracted | err_2pt | bs | 1.259 | 0.288 | 1.264 | - | 1.193 |
 | extracted | err_1pt | bs | 9.353 | 5.324 | 10.610 | - | 10.272 |
-| extracted | err_2pt | vi | 0.478 | 0.256 | 0.485 | - | 0.491 |
-| extracted | err_1pt | vi | 0.830 | 7.690 | 7.522 | - | 7.509 |
+| extracted | err_2pt | vi | 0.478 | 0.256 | 0.484 | - | 0.489 |
+| extracted | err_1pt | vi | 0.830 | 7.690 | 7.522 | - | 7.508 |
 
 Figures in C, 3 sigma over -20..80 C; master curve fitted to each population's mean (the curve
 fitted to the TT part beside it).
@@ -84,7 +84,7 @@ The tolerance is 3 standard errors of the ratio of two sample sigmas, sqrt(2)/sq
 | schematic | margin (mV) | local | 200 | 176.1 | 175.3 | 24.01 | 200/200 | 0.985 |
 | schematic | margin (mV) | joint | 200 | 76.4 | 62.8 | 1.44 | 200/200 | 0.985 |
 | extracted | err_2pt | combined | 200 + 200 | 0.394 | 0.432 | 3.05 | - | - |
-| extracted | err_2pt | global | 200 | 0.372 | 0.408 | 3.31 | 200/200 | 0.985 |
+| extracted | err_2pt | global | 200 | 0.373 | 0.408 | 3.31 | 200/200 | 0.985 |
 | extracted | err_2pt | local | 200 | 0.219 | 0.233 | 6.50 | 200/200 | 0.985 |
 | extracted | err_1pt | combined | 200 + 200 | 7.601 | 8.576 | 0.26 | - | - |
 | extracted | err_1pt | global | 200 | 2.577 | 2.903 | 0.77 | 194/200 | 0.942 |
@@ -129,22 +129,22 @@ VDACS_H - V_I over supply and temperature; X at 80 C.
 | tt_wcs | extracted | mos_tt / res_wcs / cap_wcs | 2.071 | 46.65 | 116.49 | 318.54 | 0.444 | 174.1 | 0.096 | 14.42 |
 | ff_typ | extracted | mos_ff / res_typ / cap_typ | 2.412 | 46.96 | 117.41 | 289.61 | 0.490 | 145.6 | 0.181 | 12.56 |
 | ff_bcs | extracted | mos_ff / res_bcs / cap_bcs | 2.654 | 47.39 | 118.48 | 298.57 | 0.476 | 155.6 | 0.149 | 12.46 |
-| ff_wcs | extracted | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.53 | 281.87 | 0.504 | 137.0 | 0.243 | 12.90 |
-| ss_typ | extracted | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.084 | 15.96 |
-| ss_bcs | extracted | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.53 | 373.40 | 0.380 | 231.2 | 0.083 | 15.66 |
+| ff_wcs | extracted | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.53 | 281.87 | 0.504 | 137.0 | 0.244 | 12.90 |
+| ss_typ | extracted | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.083 | 15.96 |
+| ss_bcs | extracted | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.54 | 373.40 | 0.380 | 231.2 | 0.083 | 15.66 |
 | ss_wcs | extracted | mos_ss / res_wcs / cap_wcs | 1.983 | 46.68 | 116.42 | 356.08 | 0.396 | 212.1 | 0.087 | 16.26 |
-| sf_typ | extracted | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.01 | 0.409 | 202.0 | 0.101 | 13.80 |
+| sf_typ | extracted | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.01 | 0.409 | 202.0 | 0.102 | 13.80 |
 | sf_bcs | extracted | mos_sf / res_bcs / cap_bcs | 2.510 | 47.37 | 118.19 | 354.20 | 0.399 | 212.1 | 0.093 | 13.48 |
-| sf_wcs | extracted | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.108 | 14.10 |
-| fs_typ | extracted | mos_fs / res_typ / cap_typ | 2.280 | 47.10 | 117.72 | 308.22 | 0.461 | 164.1 | 0.088 | 14.44 |
+| sf_wcs | extracted | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.107 | 14.10 |
+| fs_typ | extracted | mos_fs / res_typ / cap_typ | 2.280 | 47.10 | 117.72 | 308.22 | 0.461 | 164.1 | 0.089 | 14.44 |
 | fs_bcs | extracted | mos_fs / res_bcs / cap_bcs | 2.530 | 47.55 | 118.85 | 317.30 | 0.449 | 174.1 | 0.083 | 14.14 |
-| fs_wcs | extracted | mos_fs / res_wcs / cap_wcs | 2.080 | 46.72 | 116.80 | 300.39 | 0.473 | 155.5 | 0.096 | 14.74 |
+| fs_wcs | extracted | mos_fs / res_wcs / cap_wcs | 2.080 | 46.72 | 116.80 | 300.39 | 0.473 | 155.5 | 0.095 | 14.74 |
 
 Extraction uses the kit's single typical interconnect stack for every corner.
 
 ![V_I and VDACS_H over temperature per MOS corner](tsense_fe_vt.png)
 
-![Start-up at the slowest corner](tsense_fe_startup.png)
+![Start-up time over temperature, every corner, against its limit](tsense_fe_startup.png)
 
 ## Independent check: VDACS_H from the lone diode
 
