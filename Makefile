@@ -43,7 +43,7 @@ check: setup
 	$(AVOCET) check
 
 test: setup
-	$(VENV)/bin/python -m pytest -v
+	$(VENV)/bin/python -m pytest -v --durations=15
 
 release: setup
 	$(AVOCET) release $(VERSION)

@@ -38,3 +38,23 @@ def test_no_path_of_this_machine():
 def test_the_scan_sees_the_files():
     names = [n for n, _ in tracked_text_files()]
     assert "README.md" in names and "requirements.yaml" in names and len(names) > 50
+
+
+def test_ci_names_each_missing_tool_and_still_prints_the_unmet_list(tmp_path):
+    """.ci/run on a machine without the EDA tools: one line a tool, no tests, the committed list."""
+    import shutil
+    (tmp_path / ".ci").mkdir()
+    shutil.copy(REPO / ".ci" / "run", tmp_path / ".ci" / "run")
+    shutil.copy(REPO / "UNMET.yaml", tmp_path / "UNMET.yaml")
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    for tool in ("bash", "cat", "mktemp", "mkdir", "dirname", "id"):
+        (bin_ / tool).symlink_to(shutil.which(tool))
+    p = subprocess.run([str(bin_ / "bash"), str(tmp_path / ".ci" / "run")], capture_output=True, text=True,
+                       env={"PATH": str(bin_), "HOME": str(tmp_path / "home"), "PDK_ROOT": str(tmp_path / "nopdk")})
+    out = p.stdout + p.stderr
+    assert p.returncode == 1, out
+    for tool in ("ngspice", "xschem", "klayout", "magic", "make"):
+        assert f"CI: tool {tool}: NOT FOUND" in out
+    assert "CI: kit ihp-sg13g2: NOT FOUND" in out and "the tests were not run" in out
+    assert "the committed UNMET.yaml says" in out and "id: fe.err_1pt" in out

@@ -205,8 +205,9 @@ regenerating latch is where the kit's PSP models stall ngspice.
 
 A read of all sixteen bits costs about 6 s of one core (some 700 PSP devices through every switching
 edge), so otp16's CI sign-off (162 runs) is about 2.5 CPU-hours and its full sign-off (522 runs, 100
-Monte Carlo samples a population) about 7. `.ci/run` took 35 minutes on 8 cores with otp16 in it; on
-2 cores it is estimated, by CPU time, at about 100 minutes, not yet timed.
+Monte Carlo samples a population) about 7. `.ci/run` took 47 minutes on 8 cores (the tests 43, every
+block's planted faults among them); on 2 cores it has not been timed, and by CPU time it would take
+longer than two hours.
 
 ## How a figure is judged
 
