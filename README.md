@@ -205,9 +205,9 @@ regenerating latch is where the kit's PSP models stall ngspice.
 
 A read of all sixteen bits costs about 6 s of one core (some 700 PSP devices through every switching
 edge), so otp16's CI sign-off (162 runs) is about 2.5 CPU-hours and its full sign-off (522 runs, 100
-Monte Carlo samples a population) about 7. `.ci/run` took 47 minutes on 8 cores (the tests 43, every
-block's planted faults among them); on 2 cores it has not been timed, and by CPU time it would take
-longer than two hours.
+Monte Carlo samples a population) about 7. `.ci/run` took 39 and 47 minutes on 8 cores in two runs (the
+tests 37 and 43, every block's planted faults among them) and 4.4 CPU-hours, so on 2 cores it would
+take more than two hours; it has not been timed there.
 
 ## How a figure is judged
 
