@@ -26,8 +26,7 @@ def defined(block) -> dict[str, str]:
     out = {}
     if (block.dir / "flow.py").is_file():
         out.update({f: "benches" for f in getattr(block.module("flow"), "FAULTS", {})})
-    if (block.dir / "layout.py").is_file():
-        out.update(getattr(block.module("layout"), "FAULT_CHECKS", {}))
+    out.update(layout_faults(block))
     return out
 
 
@@ -37,11 +36,12 @@ def layout_faults(block) -> dict[str, str]:
     return dict(getattr(block.module("layout"), "FAULT_CHECKS", {}))
 
 
-def run_layout_fault(kit, block, root: Path, fault: str, lvs_netlist: Path):
-    """Draw the layout with `fault` and run the check named for it; the check's own result."""
+def run_layout_fault(kit, block, root: Path, fault: str, lvs_netlist: Path, check: str | None = None):
+    """Draw the layout with `fault` and run the check named for it (read from the layout script when
+    not given); the check's own result."""
     d = Path(root) / fault
     gds = steps.build_layout(kit, block, d / f"{block.name}.gds", fault=fault)
-    check = layout_faults(block)[fault]
+    check = check or layout_faults(block)[fault]
     if check == "lvs":
         return steps.lvs(kit, block, gds, lvs_netlist, d / "lvs", save=False)
     if check == "drc":
@@ -75,15 +75,16 @@ def fresh_root(block) -> Path:
 def run_all(kit, block, workers: int = 4) -> dict:
     """Every fault of the block, side by side; the outcomes are saved under the results' `faults`."""
     root = fresh_root(block)
+    checks = layout_faults(block)
     steps.say(f"{block.name}: planting {len(defined(block))} faults")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         bench = pool.submit(run_bench_faults, kit, block, root)
         lay = {}
-        if layout_faults(block):
+        if checks:
             _, lvs_nl = steps.netlists(kit, block, out=root / "lvs_netlist")
-            lay = {f: pool.submit(run_layout_fault, kit, block, root, f, lvs_nl) for f in layout_faults(block)}
+            lay = {f: pool.submit(run_layout_fault, kit, block, root, f, lvs_nl, c) for f, c in checks.items()}
         out = dict(bench.result())
         for f, fu in lay.items():
-            out[f] = outcome(layout_faults(block)[f], fu.result())
+            out[f] = outcome(checks[f], fu.result())
     block.save("faults", out)
     return out

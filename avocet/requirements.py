@@ -33,20 +33,21 @@ from avocet.errors import AvocetError
 REGISTER_FILE = "requirements.yaml"
 KINDS = ("row", "block", "layout", "extraction", "check", "fault", "view", "primitive", "kit", "mc",
          "conditions", "test")
-# a check's entries in the results (path from the top) and the key of each entry's own verdict;
-# a single entry (guard ring) carries the verdict itself
+# a check's entries in the results (path from the top), the key of each entry's own verdict, and
+# what the gate calls it; a single entry (guard ring, V_R1 range) carries the verdict itself
 CHECKS = {
-    "nslope": (("schematic", "nslope"), "pass"),
-    "vh_witness": (("schematic", "vh_witness"), "pass"),
-    "combine_check": (("schematic", "combine_check"), "pass"),
-    "vr1_check": (("schematic", "vr1_check"), "pass"),
-    "matching": (("matching",), "ok"),
-    "guard_ring": (("guard_ring",), "ok"),
-    "overflow_probe": (("schematic", "overflow_probe"), "pass"),
-    "chain_model": (("schematic", "chain", "temps"), "model_pass"),
-    "trip_witness": (("schematic", "trips"), "witness_pass"),
-    "idle_witness": (("schematic", "idle_witness"), "pass"),
-    "trim_word": (("schematic", "trim_word"), "pass"),
+    "nslope": (("schematic", "nslope"), "pass", "n-slope check"),
+    "vh_witness": (("schematic", "vh_witness"), "pass", "VDACS_H witness"),
+    "combine_check": (("schematic", "combine_check"), "pass", "global+local vs joint Monte Carlo"),
+    "vr1_check": (("schematic", "vr1_check"), "pass", "V_R1 range"),
+    "matching": (("matching",), "ok", "matching check"),
+    "guard_ring": (("guard_ring",), "ok", "guard ring"),
+    "overflow_probe": (("schematic", "overflow_probe"), "pass",
+                       "overflow gate's own case (V_I above VH must trip, below must not)"),
+    "chain_model": (("schematic", "chain", "temps"), "model_pass", "chain count against the bit-true model"),
+    "trip_witness": (("schematic", "trips"), "witness_pass", "trip point against its reference"),
+    "idle_witness": (("schematic", "idle_witness"), "pass", "idle leakage against the thick-oxide off current"),
+    "trim_word": (("schematic", "trim_word"), "pass", "calibration word"),
 }
 SINGLE = {"guard_ring", "vr1_check"}
 VIEWS = {"liberty": ".lib", "sdc": ".sdc"}
@@ -172,12 +173,6 @@ def _block(name: str):
         d = project.blocks_dir() / name
         _BLOCKS[key] = project.block(name) if (d / "spec.yaml").is_file() else None
     return _BLOCKS[key]
-
-
-def _kit_module(name: str):
-    from avocet.kits import KNOWN
-    import importlib
-    return importlib.import_module(KNOWN[name]) if name in KNOWN else None
 
 
 def _tests_defined(path: Path) -> set[str]:
@@ -313,16 +308,8 @@ def _layout(it: Item) -> Standing:
     res = b.results()
     if "drc" not in res or "lvs" not in res:
         return Standing(it, "not run", detail="no DRC and LVS results")
-    bad = []
-    if not res["drc"].get("passed") or res["drc"].get("count"):
-        bad.append(f"DRC {res['drc'].get('count')} ({res['drc'].get('rules')})")
-    if not res["lvs"].get("match"):
-        bad.append("LVS mismatch")
-    if not (res.get("guard_ring") or {}).get("ok"):
-        bad.append("guard ring " + str((res.get("guard_ring") or {}).get("reason", "not checked")))
-    if hasattr(b.module("layout"), "matched_groups") and not res.get("matching"):
-        bad.append("matching not checked")
-    bad += [f"matching {g}" for g, m in (res.get("matching") or {}).items() if not m.get("ok")]
+    from avocet import steps
+    bad = steps.layout_problems(b, res)
     fig = f"DRC {res['drc'].get('count')}, LVS {'match' if res['lvs'].get('match') else 'mismatch'}"
     return Standing(it, "failing" if bad else "met", fig, "DRC 0, LVS match", detail="; ".join(bad))
 
@@ -349,18 +336,27 @@ def _extraction(it: Item) -> Standing:
                     detail="; ".join(bad))
 
 
+def failing_entries(res: dict, name: str):
+    """The entries of check `name` in a block's results that fail their own verdict; None when the
+    results hold no such check."""
+    path, verdict, _ = CHECKS[name]
+    entries = _dig(res, path)
+    if not entries:
+        return None
+    if name in SINGLE:
+        entries = {name: entries}
+    return [str(k) for k, v in entries.items() if not v.get(verdict)], len(entries)
+
+
 def _check(it: Item) -> Standing:
     b = _block(it.block)
     if b is None:
         return Standing(it, "not built", detail=f"no block {it.block}")
-    path, verdict = CHECKS[it.name]
-    entries = _dig(b.results(), path)
-    if not entries:
+    got = failing_entries(b.results(), it.name)
+    if got is None:
         return Standing(it, "not run", detail=f"no {it.name} in the results")
-    if it.name in SINGLE:
-        entries = {it.name: entries}
-    bad = [str(k) for k, v in entries.items() if not v.get(verdict)]
-    return Standing(it, "failing" if bad else "met", f"{len(entries) - len(bad)}/{len(entries)} pass",
+    bad, n = got
+    return Standing(it, "failing" if bad else "met", f"{n - len(bad)}/{n} pass",
                     detail=("fails at " + ", ".join(bad)) if bad else "")
 
 
@@ -386,15 +382,13 @@ def _view(it: Item) -> Standing:
 
 
 def _primitive(it: Item) -> Standing:
+    import importlib
+    from avocet.kits import KNOWN
     kit, _, name = it.arg.partition(".")
-    mod = _kit_module(kit)
-    prims = getattr(mod, "primitives", None) if mod else None
-    if prims is None and mod is not None:
-        import importlib
-        try:
-            prims = importlib.import_module(mod.__name__ + ".primitives")
-        except ImportError:
-            prims = None
+    try:
+        prims = importlib.import_module(KNOWN[kit] + ".primitives") if kit in KNOWN else None
+    except ImportError:
+        prims = None
     if prims is None or not callable(getattr(prims, name, None)):
         return Standing(it, "not built", detail=f"no primitive {name} in {kit}'s folder")
     return Standing(it, "met", detail=f"{kit} primitives.{name}")

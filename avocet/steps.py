@@ -244,22 +244,37 @@ def figures(block) -> dict:
     return {row.id: row_figures(row, res)[2] for row in block.spec.rows}
 
 
+def layout_problems(block, res: dict) -> list[str]:
+    """What keeps a block's layout from being signed off: DRC, LVS, guard rings, matching."""
+    from avocet.requirements import failing_entries
+    probs = []
+    drc = res.get("drc") or {}
+    if not drc.get("passed") or drc.get("count"):
+        probs.append(f"DRC not clean: {drc.get('rules')}")
+    if not (res.get("lvs") or {}).get("match"):
+        probs.append(f"LVS does not match: {(res.get('lvs') or {}).get('mismatches')}")
+    if not (res.get("guard_ring") or {}).get("ok"):
+        probs.append(f"guard ring: {(res.get('guard_ring') or {}).get('reason')}")
+    if hasattr(block.module("layout"), "matched_groups") and "matching" not in res:
+        probs.append("no matching check of the layout's matched groups")
+    bad, _ = failing_entries(res, "matching") or ([], 0)
+    if bad:
+        probs.append("matching check fails for " + "; ".join(f"{g}: {res['matching'][g]['reason']}" for g in bad))
+    return probs
+
+
+# the independent witnesses and gate self-checks a flow may run, each entry with its own verdict
+# (the n-slope and V_R1 checks are said apart, with their figures)
+WITNESSES = ("vh_witness", "combine_check", "overflow_probe", "chain_model", "trip_witness", "idle_witness")
+
+
 def signoff_problems(block) -> list[str]:
+    from avocet import planted
+    from avocet.requirements import CHECKS, failing_entries
     res = block.results()
     probs = []
     if (block.dir / "layout.py").is_file():
-        if not res.get("drc", {}).get("passed"):
-            probs.append(f"{block.name}: DRC not clean: {res.get('drc', {}).get('rules')}")
-        if not res.get("lvs", {}).get("match"):
-            probs.append(f"{block.name}: LVS does not match: {res.get('lvs', {}).get('mismatches')}")
-        if not res.get("guard_ring", {}).get("ok"):
-            probs.append(f"{block.name}: guard ring: {res.get('guard_ring', {}).get('reason')}")
-        if hasattr(block.module("layout"), "matched_groups") and "matching" not in res:
-            probs.append(f"{block.name}: no matching check of the layout's matched groups")
-        bad = [g for g, m in (res.get("matching") or {}).items() if not m["ok"]]
-        if bad:
-            probs.append(f"{block.name}: matching check fails for " + "; ".join(
-                f"{g}: {res['matching'][g]['reason']}" for g in bad))
+        probs += [f"{block.name}: {p}" for p in layout_problems(block, res)]
         if "extracted" not in res:
             probs.append(f"{block.name}: no extracted re-simulation")
         dev = (res.get("pex") or {}).get("devices")
@@ -269,32 +284,20 @@ def signoff_problems(block) -> list[str]:
         vc = (res.get(view) or {}).get("vr1_check")
         if vc is not None and not vc["pass"]:
             probs.append(f"{block.name}: {view} V_R1 {vc['vr1']:.4g} V outside {vc['range']}")
-    from avocet import planted
     unplanted = [f for f in planted.defined(block) if f not in (res.get("faults") or {})]
     if unplanted:
         probs.append(f"{block.name}: planted faults not run: {', '.join(unplanted)}")
     for f, r in (res.get("faults") or {}).items():
         if not r["caught"]:
             probs.append(f"{block.name}: planted fault {f} not caught by {r['check']}")
-    sch = res.get("schematic") or {}
-    ns = sch.get("nslope")
+    ns = (res.get("schematic") or {}).get("nslope")
     if ns is not None and not all(v["pass"] for v in ns.values()):
         probs.append(f"{block.name}: n-slope check fails: " +
                      ", ".join(f"{k} ratio {v['ratio']:.3f}" for k, v in ns.items()))
-    # independent witnesses and gate self-checks the flow ran: each entry carries its own verdict
-    for path, verdict, what in ((("vh_witness",), "pass", "VDACS_H witness"),
-                                (("combine_check",), "pass", "global+local vs joint Monte Carlo"),
-                                (("overflow_probe",), "pass",
-                                 "overflow gate's own case (V_I above VH must trip, below must not)"),
-                                (("chain", "temps"), "model_pass", "chain count against the bit-true model"),
-                                (("trips",), "witness_pass", "trip point against its reference"),
-                                (("idle_witness",), "pass", "idle leakage against the thick-oxide off current")):
-        entries = sch
-        for key in path:
-            entries = entries.get(key) or {}
-        bad = [str(k) for k, v in entries.items() if not v[verdict]]
+    for name in WITNESSES:
+        bad, _ = failing_entries(res, name) or ([], 0)
         if bad:
-            probs.append(f"{block.name}: {what} fails at {', '.join(bad)}")
+            probs.append(f"{block.name}: {CHECKS[name][2]} fails at {', '.join(bad)}")
     return probs
 
 

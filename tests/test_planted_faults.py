@@ -119,10 +119,11 @@ def test_every_fault_a_block_defines_is_planted_and_saved(tmp_path, monkeypatch)
               "drc": NS(passed=False, rules={"V1.b": 1}), "guard_ring": NS(ok=False, reason="open"),
               "matching": [NS(name="core_pair", ok=False, reason="centroid")]}
 
-    def fake_layout_fault(kit, block, root, fault, lvs_nl):
+    def fake_layout_fault(kit, block, root, fault, lvs_nl, check):
+        assert check == checks[fault]
         if fault == "cut_spacing":
             return NS(passed=True, rules={})
-        return caught[checks[fault]]
+        return caught[check]
 
     monkeypatch.setattr(planted, "run_layout_fault", fake_layout_fault)
     monkeypatch.setattr(planted, "run_bench_faults", lambda kit, block, root: {
