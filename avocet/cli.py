@@ -29,6 +29,25 @@ blocks:         the folders under blocks/ (each with spec.yaml); none named =
 AVOCET_JOBS:    parallel ngspice runs (a whole number >= 1); default: the CPUs
                 this process may use (taskset limits it).
 AVOCET_BUILD:   results folder (default build/); results in <block>/results.json.
+AVOCET_COST_LEDGER: where each tool run's CPU and wall seconds are kept (default
+                <build>/cost.jsonl); `avocet cost` prints them.
+"""
+
+
+COST_HELP = """\
+The cost table: every external tool run (ngspice, xschem, KLayout, Magic, kpex) appends its
+CPU seconds (user + system, its own and its children's) and its start and end to the ledger
+<build>/cost.jsonl (AVOCET_BUILD; AVOCET_COST_LEDGER names another file). The table groups
+the runs by the folder each ran in:
+
+  <build>/<block>/faults/...   <block> planted faults
+  <build>/<block>/...          <block> sign-off
+  anything else                other tests' tool runs
+
+with the number of runs, their CPU seconds and their wall seconds (first start to last end:
+runs go in parallel), and a total line. The ledger grows with every run until it is removed
+(.ci/run removes it before the tests). No ledger, or a line that is not one run's record, is an
+error (exit 2).
 """
 
 
@@ -121,7 +140,99 @@ def cmd_signoff(a):
     for kit, b in pairs:
         steps.signoff(kit, b, a.mode)
     cmd_datasheet(a)
-    return cmd_check(a)
+    # Named blocks: this command judges them alone. Every block signed off: the whole register.
+    return _judge([b for _, b in pairs] if a.blocks else None)
+
+
+def _judge(judged) -> int:
+    """Print the check (every block's report and the unmet list), then the verdict of the blocks
+    this command signed off; exit 1 only for problems of theirs or of the register itself.
+
+    A problem of a block not signed off here (its old results, its register items) is shown as
+    not judged: a user who signs off one block learns that block's verdict from the last lines,
+    and `avocet check` still judges every block."""
+    text, problems = steps.check_all()
+    print(text)
+    stands, listed, _ = steps.evaluate()
+    existing = project.blocks_with("spec.yaml")
+    judged_names = {b.name for b in existing} if judged is None else {b.name for b in judged}
+    unjudged = sorted(b.name for b in existing if b.name not in judged_names)
+
+    owners: dict[str, set] = {}     # problem -> the blocks it belongs to (none: the register's own)
+    for b in existing:
+        if b.results():
+            for p in steps.signoff_problems(b):
+                owners.setdefault(p, set()).add(b.name)
+    for st in stands:
+        it = st.item
+        if it.block:
+            blocks = {it.block}
+        elif it.kind == "kit":      # met once every block on the kit is signed off
+            blocks = {b.name for b in existing if b.spec.kit == it.arg}
+        else:
+            blocks = set()
+        own = {**listed, "items": [e for e in listed["items"] if e["id"] == it.id]}
+        for p in unmet.gate([st], own):
+            owners.setdefault(p, set()).update(blocks)
+    # excused: it belongs to a block that exists and was not signed off by this command (a block
+    # the register names without a folder cannot be signed off, so its items still count)
+    excused = [p for p in problems if owners.get(p) and owners[p] & set(unjudged)]
+    counted = [p for p in problems if p not in excused]
+    for b in judged or ():
+        if not b.results():     # a sign-off that left nothing to judge never passes
+            counted.append(f"{b.name}: no sign-off results")
+            owners[counted[-1]] = {b.name}
+
+    print()
+    print("== verdict of this sign-off ==")
+    for b in sorted(judged or existing, key=lambda b: b.name):
+        _block_verdict(b, stands, listed, [p for p in counted if b.name in owners.get(p, ())])
+    for p in counted:
+        if not owners.get(p, set()) & judged_names:   # the register's own, or a block not yet built
+            print(f"register: {p}")
+    if unjudged:
+        print(f"not judged by this command (not signed off here; `avocet check` judges every block): "
+              f"{', '.join(unjudged)}" + (f"; {len(excused)} problem(s) of theirs not counted:" if excused else ""))
+        for p in excused:
+            print(f"  not judged: {p}")
+    for p in counted:
+        print(f"GATE: {p}", file=sys.stderr)
+    return 1 if counted else 0
+
+
+def _block_verdict(b, stands, listed, probs) -> None:
+    from avocet.unmet import fmt
+    res = b.results()
+    if not res:
+        print(f"{b.name}: NOT SIGNED OFF: no sign-off results")
+        return
+    figs = steps.figures(b)
+    on_list = {e["id"] for e in listed["items"]}
+    item_of = {st.item.name: st.item.id for st in stands if st.item.kind == "row" and st.item.block == b.name}
+    misses = []
+    for row in b.spec.rows:
+        state = row.check(figs.get(row.id))
+        if state == "pass":
+            continue
+        what = "unmeasured" if state == "unmeasured" else \
+            " ".join(str(w) for w in (fmt(figs[row.id]), row.unit, "against", row.side, fmt(row.limit)) if w != "")
+        listed_ = " (on the unmet list)" if item_of.get(row.id) in on_list else ""
+        misses.append(f"{row.id} {what}{listed_}")
+    n = len(b.spec.rows)
+    print(f"{b.name}: {n - len(misses)} of {n} rows met" + (f"; not met: {'; '.join(misses)}" if misses else ""))
+    for p in probs:
+        print(f"{b.name}: problem: {p}")
+    if probs:
+        print(f"{b.name}: NOT SIGNED OFF: {len(probs)} problem(s) of its own (above)")
+    else:
+        mode = res.get("mode") or (res.get("schematic") or {}).get("mode")
+        print(f"{b.name}: SIGNED OFF{f' ({mode})' if mode else ''}: every row met or on the unmet list, "
+              f"its checks and planted faults pass")
+
+
+def cmd_cost(a):
+    from avocet import cost
+    print(cost.table())
 
 
 def cmd_datasheet(a):
@@ -162,7 +273,8 @@ def _parser() -> argparse.ArgumentParser:
         ("lvs", cmd_lvs, "kit LVS deck and the guard-ring check"),
         ("pex", cmd_pex, "extraction and extracted re-simulation"),
         ("faults", cmd_faults, "plant each of the block's faults and run the check that must catch it"),
-        ("signoff", cmd_signoff, "every step (planted faults too), the datasheet and the spec check"),
+        ("signoff", cmd_signoff, "every step (planted faults too), the datasheet and the spec check; "
+                                 "named blocks end on their own verdict (others are not judged)"),
         ("datasheet", cmd_datasheet, "datasheet.md from the last results (refused if rows are unmeasured)"),
     ]
     for name, fn, hlp in steps_table:
@@ -182,6 +294,10 @@ def _parser() -> argparse.ArgumentParser:
                        description=HELP, parents=[common], formatter_class=argparse.RawDescriptionHelpFormatter)
     r.add_argument("version")
     r.set_defaults(fn=cmd_release, blocks=[])
+    c = sub.add_parser("cost", help="CPU and wall seconds of the recorded tool runs, per block sign-off, "
+                                    "per planted-fault set and for the rest",
+                       description=COST_HELP, parents=[common], formatter_class=argparse.RawDescriptionHelpFormatter)
+    c.set_defaults(fn=cmd_cost, blocks=[])
     return p
 
 

@@ -4,6 +4,9 @@ Each run gets its own session (start_new_session): a terminal Ctrl-C then reache
 only our Python process, which ends the runs itself and can say what it stopped,
 instead of ngspice or KLayout dying mid-write on their own and the worker threads
 reporting those deaths as tool failures.
+
+Each run is reaped with wait4 and its CPU and wall seconds go to the cost ledger
+(avocet.cost), tied to the folder it ran in, so CI can say where its time went.
 """
 from __future__ import annotations
 
@@ -14,6 +17,7 @@ import subprocess
 import threading
 import time
 
+from avocet import cost
 from avocet.errors import AvocetError, Interrupted
 
 POLL = 0.02       # seconds between two looks at a process
@@ -63,12 +67,51 @@ def reset() -> None:
         _running.difference_update([p for p in _running if p.poll() is not None])
 
 
-def start(cmd: list, **popen_kwargs) -> subprocess.Popen:
-    """Popen cmd in its own session and register it; raises Interrupted after end_all."""
+class _Run(subprocess.Popen):
+    """A Popen that reaps its process with wait4 and keeps the rusage: the CPU time of the
+    run and of every child it waited for (a kit runner's klayout under its python wrapper).
+
+    CPython's Popen reaps in _try_wait (wait() and communicate() end there) and in poll();
+    waitpid, which they use, drops the rusage."""
+    usage = None      # os.wait4's rusage, once reaped
+    started = None    # time.time() before the fork
+    ended = None      # time.time() at the reaping
+    where = None      # the folder the run is accounted to
+    accounted = False
+
+    def _try_wait(self, wait_flags):
+        try:
+            pid, sts, usage = os.wait4(self.pid, wait_flags)
+        except ChildProcessError:
+            return self.pid, 0   # as Popen does: reaped elsewhere, its status is lost
+        if pid == self.pid:
+            self.usage, self.ended = usage, time.time()
+        return pid, sts
+
+    def poll(self):
+        # end_all, running() and _wait_exit look with poll(); whichever call reaps keeps the rusage
+        if self.returncode is None and self._waitpid_lock.acquire(False):
+            try:
+                if self.returncode is None:
+                    pid, sts = self._try_wait(os.WNOHANG)
+                    if pid == self.pid:
+                        self._handle_exitstatus(sts)
+            finally:
+                self._waitpid_lock.release()
+        return self.returncode
+
+
+def start(cmd: list, *, where=None, **popen_kwargs) -> subprocess.Popen:
+    """Popen cmd in its own session and register it; raises Interrupted after end_all.
+
+    `where` is the folder its cost is accounted to (default: its cwd, else ours)."""
     with _lock:
         if _stopping:
             raise Interrupted(f"interrupted: {cmd[0]} not started")
-        proc = subprocess.Popen([str(c) for c in cmd], start_new_session=True, **popen_kwargs)
+        began = time.time()
+        proc = _Run([str(c) for c in cmd], start_new_session=True, **popen_kwargs)
+        proc.started = began
+        proc.where = where or popen_kwargs.get("cwd") or os.getcwd()
         _running.add(proc)
         if _stopping:  # end_all ran from a signal handler while Popen was forking
             _end([proc])
@@ -83,13 +126,25 @@ def finish(proc: subprocess.Popen) -> None:
         _running.discard(proc)
         ended = proc in _ended
         _ended.discard(proc)
+    _account(proc)
     if ended:
         raise Interrupted(f"interrupted: {os.path.basename(str(proc.args[0]))} ended")
 
 
-def run(cmd: list, **popen_kwargs) -> subprocess.CompletedProcess:
-    """subprocess.run through the registry (pass stdout=PIPE etc. as for Popen)."""
-    proc = start(cmd, **popen_kwargs)
+def _account(proc) -> None:
+    """A reaped run's CPU and wall seconds into the cost ledger, once; the CPU it spent
+    counts even when an interrupt ended it."""
+    if getattr(proc, "usage", None) is None or proc.accounted:
+        return
+    proc.accounted = True
+    cost.record(os.path.basename(str(proc.args[0])), proc.where, proc.started, proc.ended,
+                proc.usage.ru_utime, proc.usage.ru_stime, proc.returncode)
+
+
+def run(cmd: list, *, where=None, **popen_kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run through the registry (pass stdout=PIPE etc. as for Popen);
+    `where` as for start()."""
+    proc = start(cmd, where=where, **popen_kwargs)
     try:
         out, err = proc.communicate()
     except BaseException:
@@ -99,6 +154,7 @@ def run(cmd: list, **popen_kwargs) -> subprocess.CompletedProcess:
         with _lock:
             _running.discard(proc)
             _ended.discard(proc)
+        _account(proc)
         raise
     finish(proc)
     return subprocess.CompletedProcess(proc.args, proc.returncode, out, err)

@@ -35,10 +35,11 @@ def run_logged(cmd: list, log: Path, env: dict, cwd: Path | None = None) -> tupl
         fh.write("$ " + " ".join(str(c) for c in cmd) + "\n")
         fh.flush()
         try:
-            # Through the registry, so an interrupt ends a DRC or LVS that takes minutes.
+            # Through the registry, so an interrupt ends a DRC or LVS that takes minutes;
+            # its cost is the log's folder's when it runs in ours (the kit's runners do).
             proc = procs.run(cmd, stdout=fh, stderr=subprocess.STDOUT,
                              stdin=subprocess.DEVNULL, env=env,
-                             cwd=str(cwd) if cwd else None)
+                             cwd=str(cwd) if cwd else None, where=cwd or log.parent)
         except FileNotFoundError as exc:
             raise AvocetError(f"cannot start {cmd[0]}: {exc.strerror}", log) from None
     return proc.returncode, time.monotonic() - start
