@@ -92,7 +92,10 @@ def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "run
     """Runs jobs in parallel; every finished result is kept even if another job fails.
 
     A KeyboardInterrupt (Ctrl-C, or SIGTERM turned into one) while waiting cancels the
-    queued jobs, ends the running ngspice processes and raises Interrupted saying so."""
+    queued jobs, ends the running ngspice processes and raises Interrupted saying so: every
+    job counted once, as finished (its run ended on its own, passed or failed), queued
+    cancelled (no ngspice started for it) or running ended."""
+    from concurrent.futures import wait
     from tqdm import tqdm
     workers = workers or max(1, min(len(jobs), procs.default_workers()))
     results, errors = {}, []
@@ -104,7 +107,9 @@ def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "run
     done = 0
     interrupted = False
     try:
-        futs = {pool.submit(run, kit, j): j for j in jobs}
+        # One at a time, so an interrupt among the submissions still knows what was queued.
+        for j in jobs:
+            futs[pool.submit(run, kit, j)] = j
         for f in as_completed(futs):
             j = futs[f]
             try:
@@ -121,14 +126,42 @@ def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "run
         interrupted = True
         pool.shutdown(wait=False, cancel_futures=True)
         ended = procs.end_all()
-        cancelled = sum(f.cancelled() for f in futs)
-        raise Interrupted(f"{label}: interrupted; {done} of {len(jobs)} runs finished, "
-                          f"{cancelled} queued cancelled, {ended} running ended") from None
+        # The counts are read once every worker has returned, not at the interrupt: a run
+        # whose ngspice ended on its own just before it, or a job a worker had taken but
+        # not yet started, is otherwise in no count. end_all has ended every ngspice and
+        # refuses new ones, so a worker returns after a few looks; the interpreter would
+        # join them at exit all the same. The count of looks only guards against a hang,
+        # and a second Ctrl-C ends the wait (no traceback); what is left is then named.
+        settle_looks = 1500    # looks, procs.POLL apart at most
+        try:
+            for _ in range(settle_looks):
+                # done() alone: wait() never counts a future that shutdown cancelled as done
+                pending = [f for f in futs if not f.done()]
+                if not pending:
+                    break
+                wait(pending, timeout=procs.POLL)
+        except KeyboardInterrupt:
+            pass
+        finished = stopped = 0
+        for f in futs:
+            if f.done() and not f.cancelled():
+                if isinstance(f.exception(), KeyboardInterrupt):
+                    stopped += 1     # its ngspice ended, or refused to start after end_all
+                else:
+                    finished += 1    # a result or a failed run: it ran to its end
+        unsettled = sum(not f.done() for f in futs)
+        # a job a worker took but whose ngspice end_all refused never started: it counts as
+        # cancelled, as one still in the queue (the jobs never submitted too); end_all's
+        # count is this batch's ngspice unless other tools ran beside it, hence the floor
+        cancelled = (len(jobs) - len(futs)) + sum(f.cancelled() for f in futs) + max(0, stopped - ended)
+        raise Interrupted(f"{label}: interrupted; {finished} of {len(jobs)} runs finished, "
+                          f"{cancelled} queued cancelled, {ended} running ended"
+                          + (f", {unsettled} still stopping" if unsettled else "")) from None
     finally:
         bar.close()
-        # After an interrupt, no waiting: the workers return as soon as their ngspice
-        # is ended, and the interpreter joins them on exit; a second Ctrl-C during a
-        # join here would end in a traceback.
+        # After an interrupt, no join here: the workers have returned (above) or the
+        # interpreter joins them on exit; a second Ctrl-C during a join would end in a
+        # traceback.
         if not interrupted:
             pool.shutdown(wait=True)
     if errors:

@@ -1,7 +1,9 @@
 """A process for tests/test_interrupt.py to interrupt, as a user would with Ctrl-C.
 
-  interrupt_driver.py batch ROOT   16 slow ngspice runs under ROOT through run_many,
-                                   handling Interrupted and SIGTERM as the CLI does
+  interrupt_driver.py batch ROOT   16 slow ngspice runs under ROOT (ROOT/rcNN) through
+                                   run_many, handling Interrupted and SIGTERM as the CLI
+                                   does; each run leaves ROOT/rcNN/started as it begins
+                                   and ROOT/rcNN/done.txt when it ends on its own
   interrupt_driver.py logged ROOT  one long tool run through run_logged in the main
                                    thread, with no handling at all
 """
@@ -21,11 +23,16 @@ RUNS = 16
 
 # One RC with its step forced to 1 ns over 2 ms: about 5 s of ngspice at one
 # thread, long enough to be caught running, and only one vector kept in memory.
+# Its first command leaves STARTED in its run folder (ngspice's own echo, no shell
+# under the folder): the test counts the runs that began, before and after the
+# interrupt, against the counts the last line gives.
+STARTED = "started"
 DECK = """* slow RC {n}
 V1 in 0 PULSE(0 1 0 1n 1n 5u 10u)
 R1 in out 1k
 C1 out 0 1n
 .control
+echo started > """ + STARTED + """
 set num_threads=1
 save v(out)
 tran 1n 2m 0 1n
