@@ -16,6 +16,8 @@ one piece of evidence that proves it built and met:
   mc: BLOCK                 Monte Carlo counts: `ci` samples in CI, more in `make mc`
   conditions: BLOCK         the block's spec conditions hold the values given (`values:`)
   test: FILE::NAME          a test of the kit's own suite (its verdict is the suite's)
+  ci_time: FILE             the last timing of .ci/run in FILE (avocet.citime): at most `minutes` of
+                            wall time, pinned to at most `cores` cores, no test failed
 
 The register also names every block it speaks of (`blocks:`): a block named there without a
 folder is not built yet; a block named in evidence but not there is a slip and an error.
@@ -32,7 +34,7 @@ from avocet.errors import AvocetError
 
 REGISTER_FILE = "requirements.yaml"
 KINDS = ("row", "block", "layout", "extraction", "check", "fault", "view", "primitive", "kit", "mc",
-         "conditions", "test")
+         "conditions", "test", "ci_time")
 # a check's entries in the results (path from the top), the key of each entry's own verdict, and
 # what the gate calls it; a single entry (guard ring, V_R1 range) carries the verdict itself
 CHECKS = {
@@ -47,6 +49,7 @@ CHECKS = {
     "chain_model": (("schematic", "chain", "temps"), "model_pass", "chain count against the bit-true model"),
     "trip_witness": (("schematic", "trips"), "witness_pass", "trip point against its reference"),
     "idle_witness": (("schematic", "idle_witness"), "pass", "idle leakage against the thick-oxide off current"),
+    "slice_witness": (("schematic", "slice_witness"), "pass", "bit slice against the whole array"),
     "trim_word": (("schematic", "trim_word"), "pass", "calibration word"),
 }
 SINGLE = {"guard_ring", "vr1_check"}
@@ -149,7 +152,7 @@ def load(root: Path | None = None) -> Register:
         kind = kinds[0]
         arg = proof[kind]
         extra = {k: v for k, v in proof.items() if k != kind}
-        allowed = {"mc": {"ci"}, "conditions": {"values"}}.get(kind, set())
+        allowed = {"mc": {"ci"}, "conditions": {"values"}, "ci_time": {"minutes", "cores"}}.get(kind, set())
         if set(extra) - allowed or not isinstance(arg, str):
             raise AvocetError(f"item '{iid}': proof {kind} takes a name"
                               + (f" and {', '.join(sorted(allowed))}" if allowed else "")
@@ -232,6 +235,9 @@ def dangling(reg: Register) -> list[str]:
                 out.append(f"{where}: kit '{kit}' is not among the register's kits")
             elif it.kind == "primitive" and "." not in it.arg:
                 out.append(f"{where}: primitive evidence is KIT.NAME, not '{it.arg}'")
+        elif it.kind == "ci_time":
+            if not all(isinstance(it.extra.get(k), int) and it.extra[k] > 0 for k in ("minutes", "cores")):
+                out.append(f"{where}: ci_time evidence needs minutes and cores, whole numbers > 0")
         elif it.kind == "test":
             file, _, name = it.arg.partition("::")
             if name not in _tests_defined(project.PACKAGE_ROOT / file):
@@ -449,9 +455,15 @@ def _test(it: Item) -> Standing:
     return Standing(it, "met" if ok else "not built", detail=it.arg)
 
 
+def _ci_time(it: Item) -> Standing:
+    from avocet import citime
+    state, fig, detail = citime.judge(project.root() / it.arg, it.extra["minutes"], it.extra["cores"])
+    return Standing(it, state, fig, it.extra["minutes"], "min", detail)
+
+
 JUDGES = {"row": _row, "block": _block_item, "layout": _layout, "extraction": _extraction, "check": _check,
           "fault": _fault, "view": _view, "primitive": _primitive, "kit": _kit, "mc": _mc,
-          "conditions": _conditions, "test": _test}
+          "conditions": _conditions, "test": _test, "ci_time": _ci_time}
 
 
 def standings(reg: Register) -> list[Standing]:

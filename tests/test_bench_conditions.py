@@ -243,7 +243,7 @@ def test_otp16_decks_use_the_spec_corners_temperatures_and_supplies(otp, otp_pla
         seen.add((cn, t_deck, v_deck))
     assert seen == {(cn, t, v) for cn in c["corners"] for t in c["temps"]
                     for v in (c["vdd_range"][0], c["vdd"], c["vdd_range"][1])}
-    assert c["corners"] == ["tt", "ff_bcs", "ss_wcs", "sf_typ", "fs_typ"] and c["temps"] == [-20, 27, 80]
+    assert c["corners"] == ["tt", "ff_bcs", "ss_wcs"] and c["temps"] == [-20, 27, 80]
     assert c["vdd_range"] == [1.08, 1.32]
     # trip searches at every corner and temperature at the nominal supply
     trips = {n for n in d if n.startswith("trip_")}
@@ -273,6 +273,31 @@ def test_otp16_decks_use_the_spec_corners_temperatures_and_supplies(otp, otp_pla
             assert float(re.search(r"^Vdd vdd 0 (\S+)$", t, re.M).group(1)) == sp["vdd"]
 
 
+def test_otp16_slice_runs_read_the_slice_and_array_runs_the_array(otp, otp_plan):
+    """The corner reads, trip searches, spacing sweep and Monte Carlo include the slice (bits 0 and 1
+    written); the pattern test, the witness's reads, searches and Monte Carlo the whole array (16 bits)."""
+    kit, spec, flow, tmp = otp
+    slice_nl, dut = tmp / "plan" / "otp16_slice.spice", tmp / "no_such_dut.spice"
+    on = {}
+    for n, text in otp_plan.items():
+        if n.startswith(("idle_", "header_")):
+            continue
+        inc = re.findall(r"^\.include (\S+)$", text, re.M)[-1]
+        bits = sorted({int(b) for b in re.findall(r"v\(x1\.xs(\d+)\.a\)", text)})
+        on[n] = "slice" if inc == str(slice_nl) else "array" if inc == str(dut) else inc
+        assert bits == ([0, 1] if on[n] == "slice" else list(range(16))), n
+    assert {n for n, v in on.items() if v == "array"} == (
+        {n for n in on if n.startswith(("pat_", "arr_rd_", "arr_trip_", "arr_mc_local_"))})
+    assert {n for n, v in on.items() if v == "slice"} == (
+        {n for n in on if n.startswith(("rd_", "trip_", "sp_", "mc_"))})
+    assert sum(n.startswith("arr_mc_local_") for n in on) == spec.checks["slice"]["array_mc"] == 6
+    # the array's witness Monte Carlo: the local population's corner set and first seeds
+    for k in range(6):
+        text = otp_plan[f"arr_mc_local_{k:04d}"]
+        assert re.search(r"^\.option seed=(\d+)$", text, re.M).group(1) == str(spec.conditions["mc_seed"] + k)
+        assert re.search(r"^\* otp16 read bench: (\S+),", text, re.M).group(1) == "mc"
+
+
 def _search_lines(text, k):
     """Bit k's search in a deck: its fixed state's source, node capacitor, stepping and state sources."""
     fe = re.search(rf"^Vfe{k} fe{k} 0 pwl\(([^)]*)\)$", text, re.M)
@@ -284,10 +309,16 @@ def _search_lines(text, k):
     return fe, cx, bx, bfs
 
 
+def _deck_bits(text):
+    """The bits a deck's netlist holds: those whose latch nodes it writes (a slice: 0 and 1)."""
+    return sorted({int(b) for b in re.findall(r"v\(x1\.xs(\d+)\.a\)", text)})
+
+
 def _check_search(spec, flow, text, reads, res):
-    """The search of a deck against the spec: every fuse's state follows its node x<k> from the first
-    search read's state_lead on (total resistance x R_ref, of the res values the deck was made with),
-    x<k> starts at the range's middle and is stepped by the dx of sar_schedule."""
+    """The search of a deck against the spec: every fuse of the deck's bits follows its node x<k> from
+    the first search read's state_lead on (total resistance x R_ref, of the res values the deck was made
+    with), x<k> starts at the range's middle and is stepped by the dx of sar_schedule; the state nodes
+    of bits outside a slice keep a fixed source."""
     tm, vdd = spec.checks["timing"], spec.conditions["vdd"]
     starts = [tm["t_rst"] + (i + 1) * tm["t_cycle"] for i in range(len(reads))]
     first = next(i for i, r in enumerate(reads) if r.kind == "sar")
@@ -295,8 +326,11 @@ def _check_search(spec, flow, text, reads, res):
     x0, _ = flow.sar_steps(spec)
     lo, hi = spec.checks["trip"]["sar_range"]
     assert sar["x0"] == (lo + hi) / 2 == x0
-    assert not re.search(r"^Vfs\d+ ", text, re.M)                  # no fixed state drives a fuse
-    for k in range(16):
+    bits = _deck_bits(text)
+    assert bits in ([0, 1], list(range(16)))
+    # no fixed state drives a fuse of the deck's bits
+    assert sorted(int(k) for k in re.findall(r"^Vfs(\d+) ", text, re.M)) == sorted(set(range(16)) - set(bits))
+    for k in bits:
         _, cx, bx, bfs = _search_lines(text, k)
         # 1 pF and a current of 1e-12 x dx: the node moves at dx volts a second, down when q reads blown
         assert float(bx.group(1)) * 1e12 == pytest.approx(1.0) and cx.group(1) == "1p"
@@ -306,13 +340,13 @@ def _check_search(spec, flow, text, reads, res):
         # the fuse's total (link + gap) is x R_ref, of the link and reference the deck was made with
         assert (r_ref, r_link) == (res["r_ref"], res["r_link"])
     ic = re.findall(r"v\(x(\d+)\)=(\S+)", re.search(r"^\.ic (.*)$", text, re.M).group(1))
-    assert [int(k) for k, _ in ic] == list(range(16)) and all(float(v) == pytest.approx(x0) for _, v in ic)
+    assert [int(k) for k, _ in ic] == bits and all(float(v) == pytest.approx(x0) for _, v in ic)
     td, vd = _pwl_of(text, "Vdx")
     tw, vw = np.array(sar["dx"].split(), float).reshape(-1, 2).T
     assert td == pytest.approx(list(tw), rel=1e-9, abs=0) and vd == pytest.approx(list(vw), rel=1e-9, abs=0)
     # every node is written to the raw file, where the read check holds it against the decisions
     write = re.search(r"^write read\.raw (.*)$", text, re.M).group(1).split()
-    assert all(f"v(x{k})" in write for k in range(16))
+    assert all(f"v(x{k})" in write for k in bits)
 
 
 def test_otp16_decks_place_the_window_and_the_search_from_the_spec(otp, otp_plan):
@@ -327,7 +361,7 @@ def test_otp16_decks_place_the_window_and_the_search_from_the_spec(otp, otp_plan
     def totals(text, n_reads, src="Vfs"):
         starts = [tm["t_rst"] + (i + 1) * tm["t_cycle"] for i in range(n_reads)]
         out = []
-        for k in range(16):
+        for k in (range(16) if src == "Vfs" else _deck_bits(text)):
             t, v = _pwl_of(text, f"{src}{k}")
             out.append([float(np.interp(s + tm["t_sc"], t, v)) for s in starts])
         return out                                # out[k][i]: fuse k's state in read i
@@ -346,20 +380,23 @@ def test_otp16_decks_place_the_window_and_the_search_from_the_spec(otp, otp_plan
     # no search in a corner read
     assert not re.search(r"^(Vdx|Bfs\d+|Bx\d+|Cx\d+|\.ic) ", text, re.M) and "v(x0)" not in text
     # the trip decks: the search alone, every fuse intact until it starts
-    trips = [n for n in d if n.startswith("trip_")]
+    trips = [n for n in d if n.startswith(("trip_", "arr_trip_"))]
     assert trips
     for n in trips:
         _check_search(spec, flow, d[n], flow.trip_reads(spec), OTP_RES)
-    fe = totals(d["trip_tt_27C"], len(flow.trip_reads(spec)), "Vfe")
-    assert all(x == flow.GAP_NONE for k in range(16) for x in fe[k])
+    for n in ("trip_tt_27C", "arr_trip_tt_27C"):
+        fe = totals(d[n], len(flow.trip_reads(spec)), "Vfe")
+        assert len(fe) == (16 if n.startswith("arr_") else 2)
+        assert all(x == flow.GAP_NONE for k in range(len(fe)) for x in fe[k])
     # the Monte Carlo decks: two reads at the window's edges (~W, W), then the search
-    mc = [n for n in d if n.startswith("mc_")]
+    mc = [n for n in d if n.startswith(("mc_", "arr_mc_"))]
     assert mc
     reads = flow.mc_reads(spec)
     for n in mc:
         _check_search(spec, flow, d[n], reads, OTP_RES)
-    fe = totals(d[mc[0]], flow.MC_EDGE_READS, "Vfe")
-    for k in range(16):
+    fe = totals(d["mc_local_0000"], flow.MC_EDGE_READS, "Vfe")
+    assert len(fe) == 2
+    for k in range(2):
         for i in range(flow.MC_EDGE_READS):
             blown = ((word ^ 0xFFFF if i % 2 == 0 else word) >> k) & 1
             assert rl + 10 ** fe[k][i] == pytest.approx(w["blown_min"] if blown else w["intact_max"], rel=1e-6)
@@ -477,7 +514,7 @@ def test_otp16_full_plan_adds_the_worst_corner_mismatch(otp, otp_full_plan, pop)
     assert re.search(r"^\* otp16 read bench: (\S+),", text, re.M).group(1) == \
         {"local": "mc", "global": "mc_global", "local_ss_wcs": f"mm_{worst}"}[pop]
     res = OTP_RES_AT[f"res_{worst}"] if pop == f"local_{worst}" else OTP_RES
-    for k in range(16):
+    for k in (0, 1):                               # the slice's two bits
         bfs = re.search(rf"^Bfs{k} fs{k} 0 V = .* log10\(max\(v\(x{k}\) \* (\S+) - (\S+), 0\.1\)\)$", text, re.M)
         assert (float(bfs.group(1)), float(bfs.group(2))) == (res["r_ref"], res["r_link"]), k
 

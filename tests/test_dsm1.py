@@ -298,3 +298,33 @@ def test_a_chain_that_disagrees_with_the_model_fails_the_check(campaign, monkeyp
     res["schematic"]["chain"]["temps"][t]["model_pass"] = False
     monkeypatch.setattr(type(b), "results", lambda self: res)
     assert [p for p in steps.signoff_problems(b) if says in p and str(t) in p]
+
+
+# ---------------------------------------------------------------- the OTA's own extra corner
+
+def test_ota_benches_also_run_where_the_gain_is_lowest(kit, block, flow, tmp_path):
+    """checks.ota.also_at adds corners to the OTA's own benches alone: its AC levels run there, its
+    per-temperature offsets (read by the modulator's model) and every other bench only at the
+    sign-off's corners; a corner already in the sign-off is not run twice."""
+    spec = block.spec
+    c = spec.conditions
+    assert spec.checks["ota"]["also_at"] == ["ss_bcs"] and "ss_bcs" not in c["corners"]
+    assert flow.ota_corners(spec, c["corners"]) == c["corners"] + ["ss_bcs"]
+    assert flow.ota_corners(spec, c["corners_full"]) == c["corners_full"]
+    jobs = {j.name for j in flow.plan(kit, spec, tmp_path / "no_such_dut.spice", tmp_path, 0, c["corners"])}
+    levels = spec.checks["ota"]["levels"]
+    for cn in c["corners"] + ["ss_bcs"]:
+        assert {f"ota_{cn}_{s:+.3f}" for s in levels} <= jobs
+    assert not [n for n in jobs if "ss_bcs" in n and not n.startswith("ota_ss_bcs_")]
+
+
+def test_campaign_ota_rows_take_the_extra_corner(campaign):
+    """The OTA's rows are the worst over the sign-off's corners and its own extra one; the extra corner
+    carries the OTA's rows alone."""
+    sch = campaign["dsm1"]["results"]["schematic"]
+    per = sch["corners"]
+    assert set(per["ss_bcs"]) == {"ota_gain", "ota_ugbw", "ota_pm", "at"}
+    assert sch["figures"]["ota_gain"] == min(x["ota_gain"] for x in per.values())
+    assert sch["figures"]["ota_ugbw"] == min(x["ota_ugbw"] for x in per.values())
+    assert sch["figures"]["ota_pm"] == min(x["ota_pm"] for x in per.values())
+    assert sch["ota"]["ss_bcs"]["gain_db"] == per["ss_bcs"]["ota_gain"]

@@ -463,7 +463,7 @@ def _mc_runs(spec, flow, n, full, misread=None, outside=None):
 
 def _measure_mc(spec, flow, monkeypatch, n, full, **plant):
     runs, trips = _mc_runs(spec, flow, n, full, **plant)
-    monkeypatch.setattr(flow, "check_reads", lambda spec, run_dir, reads, vdd, t_sc=None: runs[Path(run_dir).name])
+    monkeypatch.setattr(flow, "check_reads", lambda spec, run_dir, reads, vdd, t_sc=None, bits=None: runs[Path(run_dir).name])
     nokit = None                                   # measure_mc reads results, it runs nothing
     mc, rows = flow.measure_mc(nokit, spec, Path("/nonexistent/mc"), n, MC_RES, MC_NOMINAL, full)
     return mc, rows, trips
@@ -473,7 +473,7 @@ def _measure_mc(spec, flow, monkeypatch, n, full, **plant):
 def test_measure_mc_populations_and_combinations(spec, flow, monkeypatch, full):
     """CI: local and global at typical, one combination; the full sign-off adds local mismatch around
     the worst corner (its own reference and nominal trip), combined with the global one too, and the
-    wider combination is the figure."""
+    wider combination is the figure. A sample is one draw of the slice's own bit (bit 0)."""
     from avocet import yieldstats
     n = 5
     worst = spec.checks["mc"]["worst_corner"]
@@ -485,20 +485,20 @@ def test_measure_mc_populations_and_combinations(spec, flow, monkeypatch, full):
         want[f"local_{worst}"] = (worst, f"mm_{worst}")
     assert {p: (x["corner"], x["set"]) for p, x in pops.items()} == want
     assert set(mc["by_corner"]) == ({"tt", worst} if full else {"tt"})
-    assert len(rows) == len(want) * n * NB
+    assert len(rows) == len(want) * n and {r["bit"] for r in rows} == {flow.FIGURE_BIT} == {0}
     c = spec.conditions
     sig = {}
     for pop, x in pops.items():
         seed0 = c["mc_seed_global"] if pop == "global" else c["mc_seed"]
         assert x["seed0"] == seed0 and x["samples"] == n and x["misreads"] == 0
         assert x["r_ref"] == MC_RES[x["corner"]][27]["r_ref"] and x["nominal"] == MC_NOMINAL[x["corner"]]
-        a = np.array([_bisect(spec, trips[(pop, k)][b]) for k in range(n) for b in range(NB)])
+        a = np.array([_bisect(spec, trips[(pop, k)][0]) for k in range(n)])
         assert [r["trip_ratio"] for r in rows if r["population"] == pop] == pytest.approx(list(a), abs=1e-12)
         assert x["mean"] == pytest.approx(a.mean(), rel=1e-12) and x["outside_ramp"] == 0
         sig[pop] = np.std(a, ddof=1)
         assert x["sigma"] == pytest.approx(sig[pop], rel=1e-12)
         assert x["sigma_ucb"] == pytest.approx(yieldstats.sigma_upper(sig[pop], n), rel=1e-12)
-        n_read = n * NB * flow.MC_EDGE_READS
+        n_read = n * len(flow.SLICE_BITS) * flow.MC_EDGE_READS
         assert x["edge_yield_lcb"] == pytest.approx(yieldstats.clopper_pearson_lower(n_read, n_read), rel=1e-12)
     for at, cb in mc["by_corner"].items():
         local = "local" if at == "tt" else f"local_{at}"
@@ -512,7 +512,8 @@ def test_measure_mc_populations_and_combinations(spec, flow, monkeypatch, full):
 @pytest.mark.parametrize("read, counted", [(0, True), (1, True), (2, False), (3, False)])
 def test_measure_mc_counts_misreads_in_the_edge_reads_alone(spec, flow, monkeypatch, read, counted):
     """Misread bits in one of the MC_EDGE_READS edge reads of one sample count (that population, that
-    sample); in a search read they do not (a search read has no word of its own)."""
+    sample); in a search read they do not (a search read has no word of its own). Both bits of the
+    slice are read, so the bound counts two bits a read."""
     from avocet import yieldstats
     n = 4
     mc, rows, _ = _measure_mc(spec, flow, monkeypatch, n, False, misread=("global", 2, read, (3, 11)))
@@ -521,13 +522,13 @@ def test_measure_mc_counts_misreads_in_the_edge_reads_alone(spec, flow, monkeypa
     assert mc["misreads"] == bad
     assert {r["edge_misreads"] for r in rows if (r["population"], r["sample"]) == ("global", 2)} == {bad}
     assert {r["edge_misreads"] for r in rows if (r["population"], r["sample"]) != ("global", 2)} == {0}
-    n_read = n * NB * flow.MC_EDGE_READS
+    n_read = n * 2 * flow.MC_EDGE_READS
     assert mc["populations"]["global"]["edge_yield_lcb"] == pytest.approx(
         yieldstats.clopper_pearson_lower(n_read - bad, n_read), rel=1e-12)
 
 
 def test_measure_mc_one_trip_outside_the_range_leaves_that_population_unbounded(spec, flow, monkeypatch):
-    mc, _, _ = _measure_mc(spec, flow, monkeypatch, 4, False, outside=("local", 1, 6))
+    mc, _, _ = _measure_mc(spec, flow, monkeypatch, 4, False, outside=("local", 1, 0))
     loc, glob = mc["populations"]["local"], mc["populations"]["global"]
     assert loc["outside_ramp"] == 1 and loc["sigma"] == math.inf and loc["min"] == 0.0
     assert glob["outside_ramp"] == 0 and math.isfinite(glob["sigma"])
@@ -569,27 +570,27 @@ def _subckt(text, name):
 def test_plant_fuse_ref_swapped(flow, netlist, tmp_path):
     text = netlist.read_text()
     out = flow.plant(netlist, "fuse_ref_swapped", tmp_path / "f.spice").read_text()
-    f3, r3 = _line(text, "XF3"), _line(text, "XR3")
-    assert f3.split()[1:5] == ["f3", "vss", "fs3", "vss"] and r3.split()[1:4] == ["r3", "vss", "vss"]
+    f0, r0 = _line(text, "XF0"), _line(text, "XR0")
+    assert f0.split()[1:5] == ["f0", "vss", "fs0", "vss"] and r0.split()[1:4] == ["r0", "vss", "vss"]
     gone, new = _changed(text, out)
-    assert gone == sorted([f3, r3])
-    assert new == sorted([_retoken(f3, 1, "r3"), _retoken(r3, 1, "f3")])
+    assert gone == sorted([f0, r0])
+    assert new == sorted([_retoken(f0, 1, "r0"), _retoken(r0, 1, "f0")])
 
 
 def test_plant_ref_wrong_type(flow, netlist, tmp_path):
     text = netlist.read_text()
     out = flow.plant(netlist, "ref_wrong_type", tmp_path / "f.spice").read_text()
-    r5 = _line(text, "XR5")
-    assert r5.split()[4] == "rppd"
-    assert _changed(text, out) == ([r5], [_retoken(r5, 4, "rhigh")])
+    r0 = _line(text, "XR0")
+    assert r0.split()[4] == "rppd"
+    assert _changed(text, out) == ([r0], [_retoken(r0, 4, "rhigh")])
 
 
 def test_plant_flop_clock_inverted(flow, netlist, tmp_path):
     text = netlist.read_text()
     out = flow.plant(netlist, "flop_clock_inverted", tmp_path / "f.spice").read_text()
-    ff7 = _line(text, "XFF7")
-    assert ff7.split()[3] == "ck"
-    assert _changed(text, out) == ([ff7], [_retoken(ff7, 3, "clkb")])
+    ff0 = _line(text, "XFF0")
+    assert ff0.split()[3] == "ck"
+    assert _changed(text, out) == ([ff0], [_retoken(ff0, 3, "clkb")])
     # clkb is the clock buffer's inverted node, ck its output
     assert re.search(r"^XCK1 clk clkb ", text, re.M) and re.search(r"^XCK2 clkb ck ", text, re.M)
 
@@ -610,13 +611,26 @@ def test_plant_latch_node_loaded(flow, netlist, tmp_path):
     assert sum(1 for l in out.splitlines() if l.split()[-1:] == ["otp16_sense"]) == NB - 1
 
 
+@pytest.mark.parametrize("fault", ["fuse_ref_swapped", "ref_wrong_type", "latch_node_loaded", "flop_clock_inverted"])
+def test_every_fault_is_in_the_slice_s_own_bit(flow, netlist, tmp_path, fault):
+    """The faults run on the slice: each changes the slice cut from the planted netlist, and only in
+    bit 0's lines (bit 1 stands for fifteen bits; the others are not in the slice at all)."""
+    assert fault in flow.FAULTS and len(flow.FAULTS) == 4
+    good = flow.slice_netlist(netlist, tmp_path / "good.spice").read_text()
+    bad = flow.slice_netlist(flow.plant(netlist, fault, tmp_path / "f.spice"), tmp_path / "bad.spice").read_text()
+    # in the block's own subcircuit (a loaded latch is a copy of the sense cell beside it)
+    gone, new = _changed("\n".join(_subckt(good, "otp16")), "\n".join(_subckt(bad, "otp16")))
+    bit0 = {f"{p}0" for p in flow.BIT_CELLS}
+    assert gone and new and all(l.split()[0] in bit0 for l in gone + new), (gone, new)
+
+
 def test_a_fault_that_finds_nothing_to_plant_is_an_error(flow, tmp_path):
     nl = tmp_path / "otp16.spice"
     nl.write_text("* a netlist without the fuses\n.subckt otp16 a b\n.ends\n")
     for f in flow.FAULTS:
         with pytest.raises(AvocetError, match="found 0 times"):
             flow.plant(nl, f, tmp_path / "out.spice")
-    nl.write_text("XR5 r5 vss vss rppd w=1e-6 l=3.6e-6 m=1 b=0\nXR5 r5 vss vss rppd w=1e-6 l=3.6e-6 m=1 b=0\n")
+    nl.write_text("XR0 r0 vss vss rppd w=1e-6 l=3.6e-6 m=1 b=0\nXR0 r0 vss vss rppd w=1e-6 l=3.6e-6 m=1 b=0\n")
     with pytest.raises(AvocetError, match="found 2 times"):
         flow.plant(nl, "ref_wrong_type", tmp_path / "out.spice")
     nl.write_text("XS0 sen d0 f0 r0 vddi vss otp16_sense\n")
@@ -838,6 +852,10 @@ def _dip(i):
     return 0.03 + 0.01 * i              # vddi's dip in read i (V)
 
 
+def _rise(i):
+    return 1.0e-9 + 0.1e-9 * i          # the strobe's 10-90 % time in read i
+
+
 def _tri(t, pulses):
     """Triangles (start, stop, peak) on t."""
     y = np.zeros_like(t)
@@ -881,6 +899,13 @@ def synth(spec, flow, reads, vdd, t_sc=None, q_at=None, stuck=None, words=None):
     raw["idd"] = BG + _tri(t, [(45e-9, 50e-9, 5e-3)] +             # the wake and reset, before any read
                            [(s + 0.5e-9, s + 2.5e-9, _q_dd(i) / 1e-9) for i, s in enumerate(starts)])
     raw["ipp"] = _tri(t, [(s + 9e-9, s + 10e-9, 2 * _q_pp(i) / 1e-9) for i, s in enumerate(starts)])
+    # the latches' strobe: a straight ramp from the strobe edge's middle to the supply over
+    # _rise(i) / 0.8 (so its 10-90 % time is _rise(i)), low again when the strobe falls
+    sen = np.zeros_like(t)
+    for i, s in enumerate(starts):
+        t0, hi = s + e / 2, s + tm["t_sc"] + tm["t_hold"]
+        sen = np.maximum(sen, np.interp(t, [t0, t0 + _rise(i) / 0.8, hi, hi + e], [0, vdd, vdd, 0], left=0, right=0))
+    raw["v(x1.sen)"] = sen
     raw["v(x1.vddi)"] = vdd - _tri(t, [(s + 0.5e-9, s + 1.5e-9, _dip(i)) for i, s in enumerate(starts)])
     raw["v(x1.vddi)"] = np.minimum(raw["v(x1.vddi)"], np.interp(t, [0, 10e-9], [0, vdd]))   # asleep at 0
     return raw
@@ -903,6 +928,7 @@ def test_check_reads_passes_a_right_read_and_measures_it(spec, flow, monkeypatch
         assert x["before"] == prev and x["after"] == rd.word and x["prev"] == prev
         assert x["decision"] == pytest.approx(_dec(i, NB - 1), abs=2e-12)
         assert x["clk_to_q"] == pytest.approx(C2Q, abs=2e-12)
+        assert x["stb_edge"] == pytest.approx(_rise(i), abs=2 * STEP)
         # the read's energy: vdd x the charge from vdd and vpp over its cycle
         tc = spec.checks["timing"]["t_cycle"]
         assert x["energy"] == pytest.approx(vdd * (BG * tc + _q_dd(i) + _q_pp(i)), rel=1e-4, abs=0), i
@@ -977,6 +1003,116 @@ def test_check_reads_fails_a_flop_on_the_falling_edge(spec, flow, monkeypatch):
     r = _check(spec, flow, monkeypatch, reads, raw, vdd)
     assert r["ok"] is False
     assert all(7 in x["bad_bits"] and not x["ok"] for x in r["reads"])
+
+
+@pytest.mark.parametrize("bit, fails", [(0, True), (1, True), (5, False)])
+def test_check_reads_of_a_slice_judges_its_two_bits_alone(spec, flow, monkeypatch, bit, fails):
+    """A slice holds bits 0 and 1: a stuck bit 0 or 1 fails its reads, bit 5 is not in the slice; the
+    words are the slice's bits of the fuses' word, the decision the slower of its two bits."""
+    vdd = 1.2
+    reads = flow.corner_reads(spec)
+    raw = synth(spec, flow, reads, vdd, stuck={bit: 0})
+    monkeypatch.setattr(flow, "read_raw", lambda path: raw)
+    r = flow.check_reads(spec, Path("/nonexistent/run"), reads, vdd, bits=flow.SLICE_BITS)
+    assert flow.SLICE_BITS == (0, 1)
+    assert r["ok"] is not fails
+    for i, (x, rd) in enumerate(zip(r["reads"], reads)):
+        assert x["word"] == rd.word & 0b11
+        wrong = fails and (rd.word >> bit) & 1 == 1
+        assert x["ok"] is not wrong and x["bad_bits"] == ([bit] if wrong else [])
+        assert x["decision"] == pytest.approx(_dec(i, 1), abs=2e-12)
+
+
+# ---------------------------------------------------------------- the slice against the array
+
+ARR = {"stb_edge": 1.30e-9, "decision": 1.00e-9, "clk_to_q": 0.40e-9, "energy": 2.80e-12}
+TRIP = 0.967
+
+
+def _case(flow, scale=None, trip=0.0):
+    """A slice case's inputs: the array's reads and trips, the slice's scaled term by term, its trip moved."""
+    scale = scale or {}
+    slc = {k: v * scale.get(k, 1.0) for k, v in ARR.items()}
+    return slc, dict(ARR), {"ratios": {0: TRIP + trip}}, {"ratios": {k: TRIP for k in range(NB)}}
+
+
+def test_slice_case_every_term_on_the_array_passes(spec, flow):
+    r = flow.slice_case(spec, *_case(flow))
+    assert r["pass"] is True and set(r["terms"]) == {"stb_edge", "decision", "clk_to_q", "energy", "trip"}
+    assert r["terms"]["energy"]["slice"] == pytest.approx(ARR["energy"] / NB)      # per bit
+
+
+@pytest.mark.parametrize("term", ["stb_edge", "decision", "clk_to_q", "energy"])
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("f, ok", [(1.001, False), (0.999, True)])
+def test_slice_case_one_term_just_either_side_of_its_tolerance(spec, flow, term, side, f, ok):
+    tol = spec.checks["slice"]["tol"]
+    assert tol == 0.10
+    r = flow.slice_case(spec, *_case(flow, {term: 1 + side * f * tol}))
+    assert r["terms"][term]["pass"] is ok and r["pass"] is ok
+    assert all(x["pass"] for k, x in r["terms"].items() if k != term)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("f, ok", [(1.001, False), (0.999, True)])
+def test_slice_case_trip_just_either_side_of_one_grid_step(spec, flow, side, f, ok):
+    """One step of the search's grid: two of its last steps (the ratios a search can end at)."""
+    grid = 2 * flow.sar_steps(spec)[1][-1]
+    assert grid == pytest.approx(np.diff(_landings(spec))[0])
+    r = flow.slice_case(spec, *_case(flow, trip=side * f * grid))
+    assert r["terms"]["trip"]["pass"] is ok and r["pass"] is ok
+    assert r["terms"]["trip"]["diff"] == pytest.approx(side * f * grid)
+
+
+def test_slice_case_takes_the_array_s_mean_trip(spec, flow):
+    slc, arr, ts, ta = _case(flow)
+    ta = {"ratios": {k: TRIP + (0.05 if k < 8 else -0.05) for k in range(NB)}}
+    assert flow.slice_case(spec, slc, arr, ts, ta)["terms"]["trip"]["array"] == pytest.approx(TRIP)
+
+
+def test_a_bare_slice_s_reads_fail_the_case(spec, flow):
+    """What a bare slice measured at typical (strobe edge 0.10 against 1.31 ns, a ninth of the energy)."""
+    r = flow.slice_case(spec, *_case(flow, {"stb_edge": 0.101 / 1.309, "energy": 1.9 / 17.2}))
+    assert r["pass"] is False
+    assert {k for k, x in r["terms"].items() if not x["pass"]} == {"stb_edge", "energy"}
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("f, ok", [(1.001, False), (0.999, True)])
+def test_sigma_term_just_either_side_of_k_standard_errors(spec, flow, side, f, ok):
+    k = spec.checks["slice"]["sigma_k"]
+    tol = k * math.sqrt(1 / (2 * 39) + 1 / (2 * 95))
+    r = flow.sigma_term(spec, 0.1 * math.exp(side * f * tol), 40, 0.1, 96)
+    assert r["tol"] == pytest.approx(tol) and r["pass"] is ok
+
+
+@pytest.mark.parametrize("bad", [(math.inf, 0.1), (0.1, math.inf), (0.0, 0.1), (math.nan, 0.1)])
+def test_sigma_term_an_unbounded_or_empty_sigma_fails(spec, flow, bad):
+    assert flow.sigma_term(spec, bad[0], 40, bad[1], 96)["pass"] is False
+
+
+def _witness_out(spec, flow, off=None):
+    """Sign-off results for slice_witnesses: each witness case's slice and array reads and trips, and the
+    Monte Carlo sigmas; off (case index, term, scale) moves one term of one case."""
+    out = {"reads": {}, "trips": {}}
+    for i, (name, cn, t, v) in enumerate(flow.array_cases(spec)):
+        scale = {off[1]: off[2]} if off and off[0] == i else {}
+        slc, arr, ts, ta = _case(flow, scale)
+        out["reads"][name], out["reads"][name[len("arr_"):]] = arr, slc
+        out["trips"][f"trip_{cn}_{t}C"], out["trips"][f"arr_trip_{cn}_{t}C"] = ts, ta
+    sig = 0.05 if off and off[0] == "mc" else 0.1
+    out["mc"] = {"populations": {"local": {"sigma": sig, "samples": 40}}}
+    out["array_mc"] = {"sigma": 0.1, "draws": 96}
+    return out
+
+
+@pytest.mark.parametrize("off", [None, (0, "decision", 1.2), (1, "stb_edge", 0.5), ("mc", None, None)])
+def test_slice_witnesses_one_case_off_while_the_rest_pass(spec, flow, off):
+    w = flow.slice_witnesses(spec, _witness_out(spec, flow, off))
+    cases = [f"{cn} {t} C {v:.2f} V" for _, cn, t, v in flow.array_cases(spec)]
+    assert list(w) == cases + ["mc_local"] and len(cases) == 2
+    bad = {k for k, x in w.items() if not x["pass"]}
+    assert bad == (set() if off is None else {"mc_local" if off[0] == "mc" else cases[off[0]]})
 
 
 # ---------------------------------------------------------------- the read check on a search
@@ -1084,10 +1220,16 @@ def test_campaign_every_row_measured_and_the_binary_rows_met(campaign):
 def test_campaign_every_corner_read_ran(campaign):
     sch = _sch(campaign)
     c = campaign["otp16"]["block"].spec.conditions
+    chk = campaign["otp16"]["block"].spec.checks
     want = {f"rd_{cn}_{t}C_{v:.2f}V" for cn in c["corners"] for t in c["temps"]
             for v in (c["vdd_range"][0], c["vdd"], c["vdd_range"][1])}
-    assert set(sch["reads"]) == want
-    assert set(sch["trips"]) == {f"trip_{cn}_{t}C" for cn in c["corners"] for t in c["temps"]}
+    # the slice at every corner, temperature and supply; the whole array at the witness's cases
+    arr = {f"arr_rd_{cn}_{t}C_{v:.2f}V" for cn, t, v in chk["slice"]["cases"]}
+    assert arr == {"arr_rd_tt_27C_1.20V", "arr_rd_ss_wcs_80C_1.08V"}
+    assert set(sch["reads"]) == want | arr
+    assert {n for n, x in sch["reads"].items() if x["on"] == "array"} == arr
+    assert set(sch["trips"]) == {f"trip_{cn}_{t}C" for cn in c["corners"] for t in c["temps"]} | \
+        {"arr_trip_tt_27C", "arr_trip_ss_wcs_80C"}
 
 
 def test_campaign_planted_faults_caught(campaign, flow):
@@ -1096,8 +1238,8 @@ def test_campaign_planted_faults_caught(campaign, flow):
     assert all(x["caught"] for x in f.values()), f
     assert campaign["otp16"]["results"]["faults"] == f
     # each caught for its own reason: the swapped bit and the wrong-edge flop misread, the others move the trip
-    assert "read check" in f["fuse_ref_swapped"]["check"] and "bits misread [3]" in f["fuse_ref_swapped"]["detail"]
-    assert "read check" in f["flop_clock_inverted"]["check"] and "bits misread [7]" in f["flop_clock_inverted"]["detail"]
+    assert "read check" in f["fuse_ref_swapped"]["check"] and "bits misread [0]" in f["fuse_ref_swapped"]["detail"]
+    assert "read check" in f["flop_clock_inverted"]["check"] and "bits misread [0]" in f["flop_clock_inverted"]["detail"]
     assert "trip witness" in f["ref_wrong_type"]["check"]
     assert "trip witness" in f["latch_node_loaded"]["check"]
 
@@ -1108,7 +1250,8 @@ def test_campaign_trip_witness_and_idle_witness_pass(campaign):
     assert sch["trips"] and all(x["witness_pass"] is True for x in sch["trips"].values())
     ends = _landings(spec)
     for name, x in sch["trips"].items():
-        assert len(x["ratios"]) == NB
+        # the slice's trip is its own bit's; the array's, every bit's
+        assert len(x["ratios"]) == (NB if x["on"] == "array" else 1) and name.startswith("arr_") == (x["on"] == "array")
         for k, r in x["ratios"].items():
             assert abs(r - 1) <= 0.10, (name, k, r)
             # found by the search: the middle of one of its last intervals
@@ -1154,7 +1297,7 @@ def test_campaign_window_margin_recomputed(campaign):
     ms = []
     for x in sch["trips"].values():
         rref = sch["res"][x["corner"]][str(x["temp"])]["r_ref"]
-        r = np.array([x["ratios"][str(k)] for k in range(NB)]) * rref
+        r = np.array([x["ratios"][str(k)] for k in (range(NB) if x["on"] == "array" else [0])]) * rref
         with np.errstate(divide="ignore"):
             ms.append(np.min(np.minimum(r / 200.0, 5000.0 / r)))
     assert sch["figures"]["window_margin"] == pytest.approx(float(min(ms)), rel=1e-9)
@@ -1189,7 +1332,9 @@ def test_campaign_read_energy_against_the_hand_estimate(campaign):
     sch = _sch(campaign)
     c = campaign["otp16"]["block"].spec.conditions
     e = sch["figures"]["read_energy"]
-    assert e == sch["reads"][f"rd_tt_{c['temp_nom']}C_{c['vdd']:.2f}V"]["energy"]
+    # the whole array's read at typical; the slice's read there draws the same within the witness's tolerance
+    assert e == sch["reads"][f"arr_rd_tt_{c['temp_nom']}C_{c['vdd']:.2f}V"]["energy"]
+    assert sch["reads"][f"rd_tt_{c['temp_nom']}C_{c['vdd']:.2f}V"]["energy"] == pytest.approx(e, rel=0.10)
     assert 0.6 * 2.4e-12 <= e <= 1.6 * 2.4e-12, e
 
 
@@ -1208,14 +1353,14 @@ def test_campaign_trip_spread_and_misreads_recomputed(campaign, flow):
     n = c["mc_samples_ci"]
     table = pd.read_csv(b.build / "mc_schematic.csv")
     assert set(table.population) == set(mc["populations"]) == {"local", "global"}
-    assert len(table) == 2 * n * NB
+    assert len(table) == 2 * n
     assert set(mc["by_corner"]) == {"tt"} and mc["combined_at"] == "tt"
     ends = _landings(b.spec)
     var = {}
     for pop, seed0 in (("local", c["mc_seed"]), ("global", c["mc_seed_global"])):
         rows = table[table.population == pop]
         assert sorted(set(rows.seed)) == list(range(seed0, seed0 + n))
-        assert sorted(set(rows.bit)) == list(range(NB))
+        assert sorted(set(rows.bit)) == [0]                 # the slice's own bit
         a = rows.trip_ratio.to_numpy(float)
         inside = np.isfinite(a) & (a > 0)
         assert all(np.min(np.abs(ends - x)) < 1e-5 for x in a[inside])     # 6 significant digits
@@ -1224,7 +1369,7 @@ def test_campaign_trip_spread_and_misreads_recomputed(campaign, flow):
         p = mc["populations"][pop]
         assert p["misreads"] == int(per_sample.sum())
         assert p["outside_ramp"] == int((~inside).sum())
-        n_read = n * NB * flow.MC_EDGE_READS
+        n_read = n * len(flow.SLICE_BITS) * flow.MC_EDGE_READS
         assert p["edge_yield_lcb"] == pytest.approx(
             yieldstats.clopper_pearson_lower(n_read - p["misreads"], n_read), rel=1e-12)
     want = 3 * math.sqrt(var["global"] + var["local"])
@@ -1270,7 +1415,66 @@ def test_campaign_otp16_datasheet_is_generated(campaign, kit):
     text = out.read_text()
     for row in b.spec.rows:
         assert f"| {row.id} |" in text, row.id
-    for part in ("## Corner reads", "## Trip point", "## Pattern test", "## Idle leakage", "## Planted faults"):
+    for part in ("## The bit slice and its witness", "## Corner reads", "## Trip point", "## Pattern test",
+                 "## Idle leakage", "## Planted faults"):
         assert part in text, part
     for f in campaign["otp16"]["faults"]:
         assert f"| {f} |" in text, f
+
+
+def test_campaign_the_slice_agrees_with_the_array(campaign, flow):
+    """Every witness case and the Monte Carlo sigma within tolerance, the terms recomputed from the reads
+    and trips the sign-off saved."""
+    sch = _sch(campaign)
+    spec = campaign["otp16"]["block"].spec
+    w = sch["slice_witness"]
+    assert set(w) == {"tt 27 C 1.20 V", "ss_wcs 80 C 1.08 V", "mc_local"}
+    assert all(x["pass"] for x in w.values()), w
+    for name, cn, t, v in flow.array_cases(spec):
+        x = w[f"{cn} {t} C {v:.2f} V"]["terms"]
+        a, s_ = sch["reads"][name], sch["reads"][name[len("arr_"):]]
+        for k in ("stb_edge", "decision", "clk_to_q"):
+            assert x[k]["ratio"] == pytest.approx(s_[k] / a[k], rel=1e-9)
+        assert x["energy"]["slice"] == pytest.approx(s_["energy"] / NB, rel=1e-9)
+        # the array's strobe carries sixteen bits: over a nanosecond at either case, as the slice's
+        assert a["stb_edge"] > 0.8e-9 and s_["stb_edge"] > 0.8e-9
+    mc = w["mc_local"]["terms"]["sigma"]
+    assert mc["slice"] == sch["mc"]["populations"]["local"]["sigma"]
+    assert mc["n_array"] == NB * spec.checks["slice"]["array_mc"] == sch["array_mc"]["draws"]
+    assert sch["array_mc"]["misreads"] == 0
+
+
+def test_campaign_a_bare_slice_fails_the_witness(campaign, flow, kit, tmp_path):
+    """A slice whose strobe and clock drivers and header carry one bit (no lumped bit): its read and its
+    trip search at typical, held against the array's from the sign-off, fail the witness."""
+    b = campaign["otp16"]["block"]
+    spec, sch = b.spec, _sch(campaign)
+    c = spec.conditions
+    from avocet import ngspice
+    nl, _ = steps.netlists(kit, b, out=tmp_path / "nl")
+    bare = flow.slice_netlist(nl, tmp_path / "bare.spice", loaded=False)
+    ngspice.run_many(kit, [flow.res_job(kit, spec, tmp_path, "tt")])
+    res = flow.read_res(tmp_path / "res_tt", c["temp_nom"])
+    jobs = [flow.read_job(kit, spec, bare, tmp_path, f"bare_{k}", kit.corner("tt"), c["temp_nom"], c["vdd"], reads, res,
+                          bits=[0]) for k, reads in (("rd", flow.corner_reads(spec)), ("trip", flow.trip_reads(spec)))]
+    ngspice.run_many(kit, jobs)
+    rd = flow.check_reads(spec, tmp_path / "bare_rd", flow.corner_reads(spec), c["vdd"], bits=[0])
+    assert rd["ok"] is True                            # it reads right: only its loads are wrong
+    tr = flow.check_reads(spec, tmp_path / "bare_trip", flow.trip_reads(spec), c["vdd"], bits=[0])
+    summary = flow._read_summary("bare_rd", "tt", c["temp_nom"], c["vdd"], rd, "slice")
+    trip = {"ratios": {0: flow.sar_trip(spec, tr["reads"], 0)}}
+    r = flow.slice_case(spec, summary, sch["reads"]["arr_rd_tt_27C_1.20V"], trip, sch["trips"]["arr_trip_tt_27C"])
+    assert r["pass"] is False
+    assert not r["terms"]["stb_edge"]["pass"] and r["terms"]["stb_edge"]["ratio"] < 0.5
+    assert not r["terms"]["energy"]["pass"] and r["terms"]["energy"]["ratio"] < 0.5
+
+
+def test_campaign_a_slice_witness_that_failed_is_a_signoff_problem(campaign, monkeypatch):
+    b = campaign["otp16"]["block"]
+    res = b.results()
+    says = "bit slice against the whole array"
+    assert not [p for p in steps.signoff_problems(b) if says in p]
+    res["schematic"]["slice_witness"]["ss_wcs 80 C 1.08 V"]["pass"] = False
+    monkeypatch.setattr(type(b), "results", lambda self: res)
+    probs = [p for p in steps.signoff_problems(b) if says in p]
+    assert len(probs) == 1 and "ss_wcs 80 C 1.08 V" in probs[0] and "tt 27 C" not in probs[0]

@@ -101,17 +101,24 @@ def probe_cases(spec):
     return [(f"probe_{k}", "tt", t, vi, vh, k) for k, (vi, vh) in (("above", p["above"]), ("below", p["below"]))]
 
 
+def ota_corners(spec, corners) -> list:
+    """The corners the OTA's own benches run at: the sign-off's, and checks.ota.also_at (a corner that
+    bounds one of its rows but no other bench's), each once."""
+    return list(corners) + [cn for cn in spec.checks["ota"].get("also_at", []) if cn not in corners]
+
+
 def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, fe: Path | None = None):
     """Every bench job of a sign-off: OTA, comparator, the modulator from sources, the chain."""
     c = spec.conditions
     jobs = []
     cload = spec.checks["ota"]["cload"]
-    for cn in corners:
+    for cn in ota_corners(spec, corners):
         for s in spec.checks["ota"]["levels"]:
             name = f"ota_{cn}_{s:+.3f}"
             d = _deck(kit, "ota.spice.j2", run_root / name, kit.corner(cn), dut=dut, vdd=c["vdd"],
                       temp=c["temp_nom"], shift=s, cload=cload, ac=True)
             jobs.append(ngspice.Job(name, d, ["ota_op.raw", "ota_ac.raw"]))
+    for cn in corners:
         # the offset at each bench temperature: the model is fed the one its run saw
         for t in c["temps"]:
             name = f"otat_{cn}_{t}C"
@@ -338,8 +345,9 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
     n = c["n_short"]
     out = {"corners": {}, "figures": {}, "worst_at": {}, "ota": {}, "runs": {}, "n_short": n,
            "n_design": c["n_design"], "f_clk": c["f_clk"]}
-    for cn in corners:
+    for cn in ota_corners(spec, corners):
         out["ota"][cn] = ota_figures(run_root, cn, chk["ota"]["levels"], chk["ota"]["swing_drop_db"])
+    for cn in corners:
         # the offset each bench temperature saw: the model of a run is fed its own
         out["ota"][cn]["offset_at"] = {t: follower_offset(run_root / f"otat_{cn}_{t}C") for t in c["temps"]}
     table = []
@@ -370,6 +378,11 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
                      "idd": {"temp": c["temp_nom"], "vdd": c["vdd"]},
                      **{k: {"temp": c["temp_nom"], "vdd": c["vdd"]} for k in ("ota_gain", "ota_ugbw", "ota_pm")}}
         out["corners"][cn] = per
+    # a corner of the OTA's benches alone carries the OTA's rows alone
+    for cn in ota_corners(spec, corners)[len(corners):]:
+        o = out["ota"][cn]
+        out["corners"][cn] = {"ota_gain": o["gain_db"], "ota_ugbw": o["ugbw"], "ota_pm": o["pm"],
+                              "at": {k: {"temp": c["temp_nom"], "vdd": c["vdd"]} for k in ("ota_gain", "ota_ugbw", "ota_pm")}}
     # comparator: decision time at the slowest corner, both temperature ends, both signs
     dl, slowest = {}, None
     for cn in [x for x in chk["comparator"]["delay_corners"] if x in corners]:

@@ -21,6 +21,25 @@ link, 9: an open one), while the LVS netlist holds the link alone. The window is
 fuse resistance (link plus gap) at every corner and temperature: intact at most {{ "%.0f"|format(w.intact_max) }} ohm, blown at
 least {{ "%.0f"|format(w.blown_min / 1e3) }} kohm; the reference sits near its geometric middle ({{ "%.0f"|format((w.intact_max * w.blown_min) ** 0.5) }} ohm).
 
+## The bit slice and its witness
+
+The sixteen bits are one repeated cell, so the corner reads, the trip searches, the spacing sweep, the
+Monte Carlo and the planted faults run on a slice cut from the block's netlist: bit 0 as drawn and bit 1
+with the multiplier m = 15 standing for the other fifteen bits, so the strobe and clock drivers and the
+header carry sixteen bits' load while ngspice solves two bits' devices. A slice's figures are bit 0's
+(its trip, its Monte Carlo draws); both bits' reads must be right. The whole array runs the pattern test,
+the corner reads and trip searches of the cases below, and a local-mismatch Monte Carlo of
+{{ chk.slice.array_mc }} samples (sixteen draws each) at typical. The slice is held against the array at each case:
+strobe edge (10-90 % of the header's output), strobe to decision, clock to q and energy per bit (a read's
+energy over sixteen) within {{ "%.0f"|format(chk.slice.tol * 100) }} %, and the trip within one step of the search's grid; the
+Monte Carlo sigma within {{ chk.slice.sigma_k }} standard errors of the ratio of two sigmas.
+{% if r.slice_witness is defined %}
+| Case | Term | Slice | Array | Slice / array or difference | Tolerance | Verdict |
+|---|---|---|---|---|---|---|
+{%- for case, x in r.slice_witness.items() %}{% for term, y in x.terms.items() %}
+| {{ case }} | {{ term }} | {% if term == "trip" or term == "sigma" %}{{ "%.4f"|format(y.slice) }} | {{ "%.4f"|format(y.array) }}{% elif term == "energy" %}{{ "%.3f"|format(y.slice * 1e12) }} pJ | {{ "%.3f"|format(y.array * 1e12) }} pJ{% else %}{{ "%.3f"|format(y.slice * 1e9) }} ns | {{ "%.3f"|format(y.array * 1e9) }} ns{% endif %} | {% if term == "trip" %}{{ "%+.4f"|format(y.diff) }}{% else %}{{ "%.3f"|format(y.ratio) }}{% endif %} | {% if term == "sigma" %}ln ratio within {{ "%.3f"|format(y.tol) }} ({{ y.n_slice }} and {{ y.n_array }} draws){% elif term == "trip" %}{{ "%.4f"|format(y.tol) }}{% else %}{{ "%.0f"|format(y.tol * 100) }} %{% endif %} | {{ "pass" if y.pass else "FAIL" }} |
+{%- endfor %}{% endfor %}
+{% endif %}
 ## Link and reference
 
 The link as drawn (no gap) and the reference, from the kit's models at each corner and temperature.
@@ -40,10 +59,10 @@ edge is still the previous word and q after it is the word the fuses hold. Times
 of the run's reads: strobe to decision (the latch nodes half a supply apart), clock to q, and the energy
 one read draws from vdd and vpp; vddi is the header's output, lowest over the reads.
 
-| Run | Corner | T (C) | VDD (V) | Reads | Strobe to decision (ns) | Clock to q (ns) | Energy (pJ) | vddi min (V) |
-|---|---|---|---|---|---|---|---|---|
+| Run | On | Corner | T (C) | VDD (V) | Reads | Strobe to decision (ns) | Clock to q (ns) | Strobe edge (ns) | Energy (pJ) | vddi min (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
 {%- for name, x in r.reads.items() %}
-| {{ name }} | {{ x.corner }} | {{ x.temp }} | {{ "%.2f"|format(x.vdd) }} | {{ "right" if x.ok else "WRONG" }} | {{ "%.2f"|format(x.decision * 1e9) }} | {{ "%.2f"|format(x.clk_to_q * 1e9) }} | {{ "%.2f"|format(x.energy * 1e12) }} | {{ "%.3f"|format(x.vddi_min) }} |
+| {{ name }} | {{ x.on }} | {{ x.corner }} | {{ x.temp }} | {{ "%.2f"|format(x.vdd) }} | {{ "right" if x.ok else "WRONG" }} | {{ "%.2f"|format(x.decision * 1e9) }} | {{ "%.2f"|format(x.clk_to_q * 1e9) }} | {{ "%.2f"|format(x.stb_edge * 1e9) }} | {{ "%.2f"|format(x.energy * 1e12) }} | {{ "%.3f"|format(x.vddi_min) }} |
 {%- endfor %}
 {%- for name, x in r.reads.items() if not x.ok %}
 {%- if loop.first %}
@@ -62,10 +81,10 @@ interval's middle (0 or inf: every read one way, the trip outside the
 range). Witness: every bit's trip within {{ "%.0f"|format(chk.trip.tol * 100) }} % of the reference it compares with. Margin: the smaller
 of R_trip / {{ "%.0f"|format(w.intact_max) }} ohm and {{ "%.0f"|format(w.blown_min) }} ohm / R_trip, worst bit.
 
-| Corner | T (C) | R_ref (ohm) | Trip ratio min..max | R_trip min..max (ohm) | Margin (x) | Witness |
-|---|---|---|---|---|---|---|
+| On | Corner | T (C) | R_ref (ohm) | Trip ratio min..max | R_trip min..max (ohm) | Margin (x) | Witness |
+|---|---|---|---|---|---|---|---|
 {%- for name, x in r.trips.items() %}
-| {{ x.corner }} | {{ x.temp }} | {{ "%.0f"|format(x.r_ref) }} | {{ "%.3f"|format(x.ratios.values()|min) }}..{{ "%.3f"|format(x.ratios.values()|max) }} | {{ "%.0f"|format(x.r_trip.values()|min) }}..{{ "%.0f"|format(x.r_trip.values()|max) }} | {{ "%.2f"|format(x.margin) }} | {{ "pass" if x.witness.pass else "FAIL" }} (tol {{ "%.2f"|format(x.witness.tol) }}{% if x.witness.bad %}; bits {{ x.witness.bad.keys()|map("int")|sort|join(", ") }}{% endif %}) |
+| {{ x.on }} ({{ x.ratios|length }} bits) | {{ x.corner }} | {{ x.temp }} | {{ "%.0f"|format(x.r_ref) }} | {{ "%.3f"|format(x.ratios.values()|min) }}..{{ "%.3f"|format(x.ratios.values()|max) }} | {{ "%.0f"|format(x.r_trip.values()|min) }}..{{ "%.0f"|format(x.r_trip.values()|max) }} | {{ "%.2f"|format(x.margin) }} | {{ "pass" if x.witness.pass else "FAIL" }} (tol {{ "%.2f"|format(x.witness.tol) }}{% if x.witness.bad %}; bits {{ x.witness.bad.keys()|map("int")|sort|join(", ") }}{% endif %}) |
 {%- endfor %}
 {% if r.mc is defined %}
 ## Monte Carlo
@@ -73,7 +92,8 @@ of R_trip / {{ "%.0f"|format(w.intact_max) }} ohm and {{ "%.0f"|format(w.blown_m
 At {{ c.temp_nom }} C, {{ c.vdd }} V: global process and local mismatch at typical and, in the full sign-off, local
 mismatch around {{ chk.mc.worst_corner }} too (the kit's mismatch sections of that corner). Each sample reads the word at the
 window's edges twice (from the reset ~W, then W: every bit in both states, misreads counted bit by bit),
-then searches each bit's trip as above. Trip ratios are to the reference of the population's corner.
+then searches each bit's trip as above, on the slice: a sample is one draw of bit 0's trip, and the
+misreads count both bits of the slice. Trip ratios are to the reference of the population's corner.
 
 | Population | Corner | Samples | Seeds | Misread bits | Edge yield (95 % CP lower bound) | Trip ratio mean (nominal) | Sigma (95 % UCB) | Min..max | Bits outside the range |
 |---|---|---|---|---|---|---|---|---|---|
@@ -141,7 +161,7 @@ window's edges; the sense needs the smallest spacing from which every larger one
 {% if faults %}
 ## Planted faults
 
-Each fault is an edit of the block's netlist, run at typical, {{ c.temp_nom }} C, {{ c.vdd }} V through the corner reads and
+Each fault is an edit of bit 0 in the block's netlist, run on the slice cut from it at typical, {{ c.temp_nom }} C, {{ c.vdd }} V through the corner reads and
 the trip search; it is caught when the reads go wrong, a trip leaves the reference's tolerance or the window
 margin falls below its limit.
 

@@ -7,6 +7,12 @@ reset, then each read raises the strobe, clocks the flops and drops the strobe; 
 fuse's programmed gap moves to the next word's state (the fuse's simulation view). Each read is checked
 twice: q just before its clock edge must still be the previous word (so a flop that takes the wrong
 edge, or a stuck bit, cannot pass) and q after it must be the word the fuses hold.
+
+The sixteen bits are one repeated cell, so most reads run on a slice of the array (avocet.slice): bit 0
+as drawn and bit 1 standing for the other fifteen (m = 15), so the strobe and clock drivers and the header
+carry sixteen bits' load while ngspice solves two bits' devices. The whole array runs where bits can
+couple (the pattern test) and where the slice is held against it: the corner read at typical and at the
+slowest case, the trip search there, and a short local-mismatch Monte Carlo (the slice witness).
 """
 from __future__ import annotations
 
@@ -18,6 +24,7 @@ import numpy as np
 import pandas as pd
 
 from avocet import bench, faults, measures, ngspice, yieldstats
+from avocet import slice as slicer
 from avocet.errors import AvocetError
 from avocet.project import write_text
 from avocet.rawdata import read_raw
@@ -28,6 +35,12 @@ FUSE_MODEL = HERE / "otp16_fuse.spice"
 NB = 16
 MASK = (1 << NB) - 1
 MC_EDGE_READS = 2
+# the instances of one bit in the block's netlist (sense cell, fuse, reference, program device and its
+# twin, flop), each followed by the bit's number
+BIT_CELLS = ("XS", "XF", "XR", "XMPG", "XMPD", "XFF")
+# the bits a slice bench holds: bit 0 as drawn (its figures are the slice's) and bit 1, the lumped load
+SLICE_BITS = (0, 1)
+FIGURE_BIT = 0
 CONDITIONS = ("vdd", "vdd_range", "temps", "temp_nom", "temp_range", "temp_step", "mc_seed", "mc_seed_global")
 # Time-step settings a read bench is tried with, in order (the kit's PSP models can stall ngspice on a
 # switching edge under one setting and pass it under another); a setting that passes but computes
@@ -99,6 +112,24 @@ def check_spec(kit, spec) -> None:
     # its Monte Carlo is combined around the corner's own trip, which the corner benches measure
     need(all(x in c.get(k, []) for x in (worst, "tt") for k in ("corners", "corners_full")),
          f"mc.worst_corner {worst} and tt must be among both corners and corners_full", "mc", "worst_corner")
+    sl = chk.get("slice")
+    need(isinstance(sl, dict), "checks.slice is missing: the slice benches need their witness cases", "slice")
+    need(isinstance(sl.get("cases"), list) and sl["cases"], "slice.cases must list [corner, temperature, supply]",
+         "slice")
+    for i, case in enumerate(sl["cases"]):
+        need(isinstance(case, list) and len(case) == 3, f"a slice case is [corner, temperature, supply], "
+             f"not {case!r}", "slice", "cases", i)
+        corner(case[0], "slice", "cases", i)
+        # the slice's own read and trip search of the case must be in the plan, in CI and in `make` alike
+        need(all(case[0] in c.get(k, []) for k in ("corners", "corners_full")) and case[1] in c.get("temps", [])
+             and case[2] in (c.get("vdd"), *c.get("vdd_range", [])),
+             f"slice case {case!r}: its corner must be among corners and corners_full, its temperature among "
+             f"temps and its supply vdd or an end of vdd_range", "slice", "cases", i)
+    number("slice", "tol")
+    number("slice", "sigma_k")
+    am = sl.get("array_mc")
+    need(isinstance(am, int) and not isinstance(am, bool) and am >= 1, f"slice.array_mc must be a whole number "
+         f"of samples >= 1, not {am!r}", "slice", "array_mc")
     cases = chk.get("pattern", {}).get("cases")
     need(isinstance(cases, list) and cases, "pattern.cases must list [corner, temperature, supply]", "pattern")
     for i, case in enumerate(cases):
@@ -288,7 +319,7 @@ def read_res(run_dir: Path, temp: float) -> dict:
             "r_ref": float(np.interp(temp, t, np.real(r["r_ref"])))}
 
 
-def read_job(kit, spec, dut, run_root: Path, name: str, corner, temp, vdd, reads, res: dict,
+def read_job(kit, spec, dut, run_root: Path, name: str, corner, temp, vdd, reads, res: dict, bits=range(NB),
              t_sc=None, extra_load: str = "", what: str = "", seed: int | None = None):
     """A read sequence as a job: the first time-step setting, the rest of the ladder as fallbacks."""
     sch = schedule(spec, reads, edge_gaps(spec, res), vdd, t_sc)
@@ -297,16 +328,16 @@ def read_job(kit, spec, dut, run_root: Path, name: str, corner, temp, vdd, reads
     for i, (opts, tmax) in enumerate(STEP_LADDER):
         decks.append(_render(kit, "read.spice.j2", run_root / name, corner, name=f"read{'_retry%d' % i if i else ''}.spice",
                              dut=dut, temp=temp, vdd=vdd, what=what or name, extra_load=extra_load,
-                             step_options=opts, tstep=tmax / 4, tmax=tmax, tstop=sch["tstop"], seed=seed, sar=sar,
+                             step_options=opts, tstep=tmax / 4, tmax=tmax, tstop=sch["tstop"], seed=seed, sar=sar, bits=list(bits),
                              **{k: sch[k] for k in ("sleep", "rst", "stb", "clk", "states")}))
     return ngspice.Job(name, decks[0], ["read.raw"], fallbacks=decks[1:])
 
 
 # ---------------------------------------------------------------- measures
 
-def _word(raw, t: float, vdd: float) -> int:
+def _word(raw, t: float, vdd: float, bits=range(NB)) -> int:
     tt = raw["time"]
-    return sum(int(np.interp(t, tt, raw[f"v(q{k})"]) > vdd / 2) << k for k in range(NB))
+    return sum(int(np.interp(t, tt, raw[f"v(q{k})"]) > vdd / 2) << k for k in bits)
 
 
 def _cross(t, y, level, after, rising=None):
@@ -322,9 +353,23 @@ def _cross(t, y, level, after, rising=None):
     return math.inf
 
 
-def check_reads(spec, run_dir: Path, reads, vdd: float, t_sc: float | None = None) -> dict:
+def strobe_edge(t, sen, vddi, t_stb: float, lead: float) -> float:
+    """10-90 % rise time of the latches' strobe (sen) after the strobe input rises at t_stb; its top is
+    vddi just before the edge (the header's output, below the supply while the latches draw)."""
+    top = float(np.interp(t_stb - lead, t, vddi))
+    return _cross(t, sen, 0.9 * top, t_stb, rising=True) - _cross(t, sen, 0.1 * top, t_stb, rising=True)
+
+
+def bits_mask(bits) -> int:
+    return sum(1 << k for k in bits)
+
+
+def check_reads(spec, run_dir: Path, reads, vdd: float, t_sc: float | None = None, bits=range(NB)) -> dict:
     """Every read of a run: q before its clock edge (the previous word), q after (the word held), the
-    strobe-to-decision and clock-to-q times, and the energy the read draws from the supplies."""
+    strobe-to-decision and clock-to-q times, the strobe's edge and the energy the read draws from the
+    supplies. bits: the bits the run's netlist holds (a slice holds SLICE_BITS); the words are theirs."""
+    bits = list(bits)
+    mask = bits_mask(bits)
     tm = timing(spec, t_sc)
     sch = schedule(spec, reads, lambda k, r: 0.0, vdd, t_sc)
     raw = read_raw(Path(run_dir) / "read.raw")
@@ -333,22 +378,23 @@ def check_reads(spec, run_dir: Path, reads, vdd: float, t_sc: float | None = Non
     out, prev = [], 0                          # the reset leaves every flop at 0
     for i, (rd, s) in enumerate(zip(reads, sch["starts"])):
         t_clk = s + tm["t_sc"] + tm["edge"] / 2
-        before = _word(raw, t_clk - tm["edge"], vdd)
+        before = _word(raw, t_clk - tm["edge"], vdd, bits)
         # q after the rising edge, read just before the falling one: a flop on the wrong edge has not moved
-        after = _word(raw, s + tm["t_sc"] + tm["t_clk"] - tm["edge"], vdd)
+        after = _word(raw, s + tm["t_sc"] + tm["t_clk"] - tm["edge"], vdd, bits)
         t_stb = s + tm["edge"] / 2
         # the decision: the latch nodes a and b a full half supply apart
         dec = [_cross(t, np.abs(raw[f"v(x1.xs{k}.a)"] - raw[f"v(x1.xs{k}.b)"]), vdd / 2, t_stb) - t_stb
-               for k in range(NB)]
-        word = after if rd.kind == "sar" else rd.word      # a search step reads what the bit says
-        flips = [k for k in range(NB) if ((word ^ prev) >> k) & 1]
+               for k in bits]
+        word = after if rd.kind == "sar" else rd.word & mask      # a search step reads what the bit says
+        flips = [k for k in bits if ((word ^ prev) >> k) & 1]
         c2q = [_cross(t, raw[f"v(q{k})"], vdd / 2, t_clk - tm["edge"]) - t_clk for k in flips]
         w = (t >= s) & (t <= s + tm["t_cycle"])
         energy = float(vdd * np.trapezoid(raw["idd"][w] + raw["ipp"][w], t[w]))
         out.append({"i": i, "kind": rd.kind, "word": word, "prev": prev,
                     "before": before, "after": after, "ok": before == prev and after == word,
-                    "bad_bits": [k for k in range(NB) if ((after ^ word) | (before ^ prev)) >> k & 1],
+                    "bad_bits": [k for k in bits if ((after ^ word) | (before ^ prev)) >> k & 1],
                     "decision": float(max(dec)), "clk_to_q": float(max(c2q)) if c2q else None,
+                    "stb_edge": strobe_edge(t, raw["v(x1.sen)"], raw["v(x1.vddi)"], t_stb, tm["edge"]),
                     "energy": energy})
         prev = after
     res = {"reads": out, "ok": all(r["ok"] for r in out), "vddi_min": float(raw["v(x1.vddi)"][t > sch["starts"][0]].min())}
@@ -356,7 +402,7 @@ def check_reads(spec, run_dir: Path, reads, vdd: float, t_sc: float | None = Non
         # the bench's search nodes against the search the decisions call for: a bench that stepped
         # wrongly would report a trip the bits never read
         x0, steps = sar_steps(spec)
-        for k in range(NB):
+        for k in bits:
             want = x0 + sum(-d if (r["after"] >> k) & 1 else d for r, d in zip([r for r in out if r["kind"] == "sar"], steps))
             if f"v(x{k})" not in raw:
                 raise AvocetError(f"the trip search's node x{k} is not in the waveforms", Path(run_dir) / "read.raw")
@@ -422,14 +468,36 @@ def read_header(run_dir: Path) -> dict:
 # ---------------------------------------------------------------- the sign-off plan
 
 def read_cases(spec, corners) -> list[tuple]:
-    """(name, corner, temp, vdd) of every corner read: each supply, temperature and corner."""
+    """(name, corner, temp, vdd) of every corner read on the slice: each supply, temperature and corner."""
     c = spec.conditions
     vdds = [c["vdd_range"][0], c["vdd"], c["vdd_range"][1]]
     return [(f"rd_{cn}_{t}C_{v:.2f}V", cn, t, v) for cn in corners for t in c["temps"] for v in vdds]
 
 
+def array_cases(spec) -> list[tuple]:
+    """(name, corner, temp, vdd) of the corner reads on the whole array: the slice witness's cases."""
+    return [(f"arr_rd_{cn}_{t}C_{v:.2f}V", cn, t, v) for cn, t, v in spec.checks["slice"]["cases"]]
+
+
+def array_trip_cases(spec) -> list[tuple]:
+    """(name, corner, temp) of the trip searches on the whole array: each witness case's corner and
+    temperature, at the nominal supply as every search."""
+    seen = dict.fromkeys((cn, t) for cn, t, _ in spec.checks["slice"]["cases"])
+    return [(f"arr_trip_{cn}_{t}C", cn, t) for cn, t in seen]
+
+
 def pattern_cases(spec, corners) -> list[tuple]:
     return [(f"pat_{cn}_{t}C_{v:.2f}V", cn, t, v) for cn, t, v in spec.checks["pattern"]["cases"]]
+
+
+def slice_path(run_root: Path) -> Path:
+    return Path(run_root) / "otp16_slice.spice"
+
+
+def slice_netlist(dut: Path, out: Path, loaded: bool = True) -> Path:
+    """The slice of the block's netlist the slice benches read: bit 0 as drawn, bit 1 standing for the
+    other fifteen (loaded), or bit 0 alone (a bare slice: the witness must tell it from the array)."""
+    return slicer.cut(dut, "otp16", BIT_CELLS, NB, out, keep=SLICE_BITS[0], lump=SLICE_BITS[1] if loaded else None)
 
 
 def _job_res(kit, spec, dut, run_root, res, name, cn, temp, vdd, reads, **kw):
@@ -437,15 +505,21 @@ def _job_res(kit, spec, dut, run_root, res, name, cn, temp, vdd, reads, **kw):
                     read_res(run_root / f"res_{res}", temp), **kw)
 
 
-def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners) -> list:
-    """Every read, trip, pattern, spacing, Monte Carlo and idle job (after the res jobs ran)."""
+def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, slice_dut: Path | None = None) -> list:
+    """Every read, trip, pattern, spacing, Monte Carlo and idle job (after the res jobs ran). dut is the
+    whole array, slice_dut its slice (slice_netlist; by default where simulate writes it)."""
     c, chk = spec.conditions, spec.checks
+    sl = slice_dut or slice_path(run_root)
+    on_slice = {"bits": SLICE_BITS}
     jobs = []
     for name, cn, t, v in read_cases(spec, corners):
+        jobs.append(_job_res(kit, spec, sl, run_root, cn, name, cn, t, v, corner_reads(spec), **on_slice))
+    for name, cn, t, v in array_cases(spec):
         jobs.append(_job_res(kit, spec, dut, run_root, cn, name, cn, t, v, corner_reads(spec)))
     for cn in corners:
         for t in c["temps"]:
-            jobs.append(_job_res(kit, spec, dut, run_root, cn, f"trip_{cn}_{t}C", cn, t, c["vdd"], trip_reads(spec)))
+            jobs.append(_job_res(kit, spec, sl, run_root, cn, f"trip_{cn}_{t}C", cn, t, c["vdd"], trip_reads(spec),
+                                 **on_slice))
         d = _render(kit, "idle.spice.j2", run_root / f"idle_{cn}", kit.corner(cn), dut=dut, vdd=c["vdd"],
                     temp_range=c["temp_range"], temp_step=c["temp_step"], state=GAP_NONE)
         jobs.append(ngspice.Job(f"idle_{cn}", d, ["idle.raw"]))
@@ -453,16 +527,23 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners) -> list
                     temp_range=c["temp_range"], temp_step=c["temp_step"],
                     **{k: chk["header"][k] for k in ("w", "l", "ng")})
         jobs.append(ngspice.Job(f"header_{cn}", d, ["header.raw"]))
+    for name, cn, t in array_trip_cases(spec):
+        jobs.append(_job_res(kit, spec, dut, run_root, cn, name, cn, t, c["vdd"], trip_reads(spec)))
     for name, cn, t, v in pattern_cases(spec, corners):
         jobs.append(_job_res(kit, spec, dut, run_root, cn, name, cn, t, v, [Read(w) for _, w in pattern_words()]))
     sp = chk["spacing"]
     for s in sp["values"]:
-        jobs.append(_job_res(kit, spec, dut, run_root, sp["corner"], f"sp_{s * 1e9:.2f}ns", sp["corner"], sp["temp"],
-                             sp["vdd"], alternating(chk["word"], "edge"), t_sc=s))
+        jobs.append(_job_res(kit, spec, sl, run_root, sp["corner"], f"sp_{s * 1e9:.2f}ns", sp["corner"], sp["temp"],
+                             sp["vdd"], alternating(chk["word"], "edge"), t_sc=s, **on_slice))
     for pop, cn, seed0, at in mc_populations(spec, full_run(spec, corners)):
         for k in range(mc_samples):
-            jobs.append(_job_res(kit, spec, dut, run_root, at, f"mc_{pop}_{k:04d}", cn, c["temp_nom"], c["vdd"],
-                                 mc_reads(spec), seed=seed0 + k))
+            jobs.append(_job_res(kit, spec, sl, run_root, at, f"mc_{pop}_{k:04d}", cn, c["temp_nom"], c["vdd"],
+                                 mc_reads(spec), seed=seed0 + k, **on_slice))
+    # the slice witness's Monte Carlo: local mismatch at typical on the whole array, the local
+    # population's first seeds (every one of its sixteen bits is a draw)
+    for k in range(chk["slice"]["array_mc"] if mc_samples else 0):
+        jobs.append(_job_res(kit, spec, dut, run_root, "tt", f"arr_mc_local_{k:04d}", "mc", c["temp_nom"], c["vdd"],
+                             mc_reads(spec), seed=c["mc_seed"] + k))
     return jobs
 
 
@@ -490,13 +571,34 @@ def simulate(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, pro
              view="schematic", tables: Path | None = None) -> dict:
     run_root = Path(run_root)
     need = sorted(set(corners) | {spec.checks["spacing"]["corner"], "tt", spec.checks["mc"]["worst_corner"]}
-                  | {x[0] for x in spec.checks["pattern"]["cases"]})
+                  | {x[0] for x in spec.checks["pattern"]["cases"]} | {x[0] for x in spec.checks["slice"]["cases"]})
+    sl = slice_netlist(dut, slice_path(run_root))
     ngspice.run_many(kit, [res_job(kit, spec, run_root, cn) for cn in need], label=f"{spec.block} link/reference")
-    ngspice.run_many(kit, plan(kit, spec, dut, run_root, mc_samples, corners), label=spec.block)
+    ngspice.run_many(kit, plan(kit, spec, dut, run_root, mc_samples, corners, slice_dut=sl), label=spec.block)
     return measure(kit, spec, run_root, mc_samples, corners, tables=tables, view=view)
 
 
 # ---------------------------------------------------------------- measures of a sign-off
+
+def _read_summary(name, cn, t, v, r, on: str) -> dict:
+    return {"corner": cn, "temp": t, "vdd": v, "on": on, "ok": r["ok"], "vddi_min": r["vddi_min"],
+            "bad": [(x["i"], x["kind"], x["bad_bits"]) for x in r["reads"] if not x["ok"]],
+            "decision": max(x["decision"] for x in r["reads"]),
+            "clk_to_q": max(x["clk_to_q"] for x in r["reads"] if x["clk_to_q"] is not None),
+            "stb_edge": max(x["stb_edge"] for x in r["reads"]),
+            # the first read flips only the bits the reset left at 0: a read from the previous word is the
+            # one a user makes
+            "energy": max(x["energy"] for x in r["reads"][1:])}
+
+
+def _trip_summary(spec, cn, t, rref, ratios: dict, on: str) -> dict:
+    out = {"corner": cn, "temp": t, "on": on, "r_ref": rref, "ratios": ratios,
+           "r_trip": {k: x * rref for k, x in ratios.items()},
+           "margin": min(margin(spec, x * rref) for x in ratios.values()),
+           "witness": trip_witness(spec, ratios)}
+    out["witness_pass"] = out["witness"]["pass"]
+    return out
+
 
 def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, view="schematic") -> dict:
     c, chk = spec.conditions, spec.checks
@@ -504,28 +606,23 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
     out = {"corners": {}, "figures": {}, "worst_at": {}, "reads": {}, "trips": {}, "idle": {}, "header": {},
            "res": {}, "pattern": {}, "spacing": {}}
     table = []
-    for cn in sorted(set(corners) | {"tt", chk["mc"]["worst_corner"]}):
+    for cn in sorted(set(corners) | {"tt", chk["mc"]["worst_corner"]} | {x[0] for x in chk["slice"]["cases"]}):
         out["res"][cn] = {t: read_res(run_root / f"res_{cn}", t) for t in c["temps"]}
-    for name, cn, t, v in read_cases(spec, corners):
-        r = check_reads(spec, run_root / name, corner_reads(spec), v)
-        out["reads"][name] = {"corner": cn, "temp": t, "vdd": v, "ok": r["ok"], "vddi_min": r["vddi_min"],
-                              "bad": [(x["i"], x["kind"], x["bad_bits"]) for x in r["reads"] if not x["ok"]],
-                              "decision": max(x["decision"] for x in r["reads"]),
-                              "clk_to_q": max(x["clk_to_q"] for x in r["reads"] if x["clk_to_q"] is not None),
-                              "energy": max(x["energy"] for x in r["reads"][1:])}
-        table += [{"run": name, "corner": cn, "temp": t, "vdd": v, **{k: x[k] for k in (
-            "i", "kind", "word", "prev", "before", "after", "ok", "decision", "clk_to_q", "energy")}} for x in r["reads"]]
+    cases = [(x, SLICE_BITS, "slice") for x in read_cases(spec, corners)] + \
+            [(x, range(NB), "array") for x in array_cases(spec)]
+    for (name, cn, t, v), bits, on in cases:
+        r = check_reads(spec, run_root / name, corner_reads(spec), v, bits=bits)
+        out["reads"][name] = _read_summary(name, cn, t, v, r, on)
+        table += [{"run": name, "on": on, "corner": cn, "temp": t, "vdd": v, **{k: x[k] for k in (
+            "i", "kind", "word", "prev", "before", "after", "ok", "decision", "clk_to_q", "stb_edge", "energy")}}
+                  for x in r["reads"]]
+    trips = [(f"trip_{cn}_{t}C", cn, t, SLICE_BITS, (FIGURE_BIT,), "slice") for cn in corners for t in c["temps"]]
+    trips += [(name, cn, t, range(NB), range(NB), "array") for name, cn, t in array_trip_cases(spec)]
+    for name, cn, t, bits, figure_bits, on in trips:
+        r = check_reads(spec, run_root / name, trip_reads(spec), c["vdd"], bits=bits)
+        out["trips"][name] = _trip_summary(spec, cn, t, out["res"][cn][t]["r_ref"],
+                                           {k: sar_trip(spec, r["reads"], k) for k in figure_bits}, on)
     for cn in corners:
-        for t in c["temps"]:
-            name = f"trip_{cn}_{t}C"
-            r = check_reads(spec, run_root / name, trip_reads(spec), c["vdd"])
-            ratios = {k: sar_trip(spec, r["reads"], k) for k in range(NB)}
-            rref = out["res"][cn][t]["r_ref"]
-            out["trips"][name] = {"corner": cn, "temp": t, "r_ref": rref, "ratios": ratios,
-                                  "r_trip": {k: x * rref for k, x in ratios.items()},
-                                  "margin": min(margin(spec, x * rref) for x in ratios.values()),
-                                  "witness": trip_witness(spec, ratios)}
-            out["trips"][name]["witness_pass"] = out["trips"][name]["witness"]["pass"]
         out["idle"][cn] = read_idle(run_root / f"idle_{cn}")
         out["header"][cn] = read_header(run_root / f"header_{cn}")
     out["idle_witness"] = {cn: idle_witness(spec, out["idle"][cn], out["header"][cn]) for cn in corners}
@@ -536,8 +633,10 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
         per = {"bits_correct": all(r["ok"] for r in rd.values()), "idle_leak": out["idle"][cn]["worst"],
                "window_margin": tr[worst_tr]["margin"]}
         first_bad = next((r for r in rd.values() if not r["ok"]), None)
-        nom = f"rd_{cn}_{c['temp_nom']}C_{c['vdd']:.2f}V"
-        if nom in rd:
+        # a read's energy is the whole array's: on the array where it ran there, else on the slice, whose
+        # lumped bit draws the other fifteen bits' share
+        nom = next((n for n in (f"{p}rd_{cn}_{c['temp_nom']}C_{c['vdd']:.2f}V" for p in ("arr_", "")) if n in rd), None)
+        if nom:
             per["read_energy"] = rd[nom]["energy"]
         per["at"] = {"bits_correct": {"temp": first_bad["temp"], "vdd": first_bad["vdd"]} if first_bad else
                      {"temp": c["temps"], "vdd": [c["vdd_range"][0], c["vdd_range"][1]]},
@@ -553,7 +652,8 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
                                           for (p, _), x in zip(pattern_words(), r["reads"])]}
     sp = chk["spacing"]
     for s in sp["values"]:
-        r = check_reads(spec, run_root / f"sp_{s * 1e9:.2f}ns", alternating(chk["word"], "edge"), sp["vdd"], t_sc=s)
+        r = check_reads(spec, run_root / f"sp_{s * 1e9:.2f}ns", alternating(chk["word"], "edge"), sp["vdd"], t_sc=s,
+                        bits=SLICE_BITS)
         out["spacing"][s] = {"ok": r["ok"], "decision": max(x["decision"] for x in r["reads"])}
     fig, at = out["figures"], out["worst_at"]
     for row in spec.rows:
@@ -570,13 +670,15 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
     mc_table = []
     if mc_samples:
         nominal = {x["corner"]: float(np.mean(list(x["ratios"].values()))) for x in out["trips"].values()
-                   if x["temp"] == c["temp_nom"]}
+                   if x["temp"] == c["temp_nom"] and x["on"] == "slice"}
         out["mc"], mc_table = measure_mc(kit, spec, run_root, mc_samples, out["res"], nominal, full_run(spec, corners))
+        out["array_mc"] = array_mc(spec, run_root, chk["slice"]["array_mc"])
         fig["mc_misreads"] = out["mc"]["misreads"]
         fig["trip_spread"] = out["mc"]["combined"]["three_sigma"]
         at["mc_misreads"] = {"population": "global + local", "temp": c["temp_nom"], "vdd": c["vdd"]}
         at["trip_spread"] = {"population": f"global + local at {out['mc']['combined_at']}", "temp": c["temp_nom"],
                              "vdd": c["vdd"]}
+    out["slice_witness"] = slice_witnesses(spec, out)
     if tables is not None:
         write_text(Path(tables) / f"reads_{view}.csv", pd.DataFrame(table).to_csv(index=False, float_format="%.6g"))
         if mc_table:
@@ -584,34 +686,43 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
     return out
 
 
+def mc_sample(spec, run_dir: Path, bits, figure_bits) -> tuple[int, dict]:
+    """(misread bits at the window's edges, {bit: trip ratio}) of one Monte Carlo sample's run."""
+    r = check_reads(spec, run_dir, mc_reads(spec), spec.conditions["vdd"], bits=bits)
+    return (sum(len(x["bad_bits"]) for x in r["reads"][:MC_EDGE_READS]),
+            {b: sar_trip(spec, r["reads"], b) for b in figure_bits})
+
+
+def _spread(ratios: list) -> tuple[float, np.ndarray]:
+    """(sigma, finite mask) of trip ratios; a trip outside the search's range has no value, so a
+    population holding one has an unbounded spread."""
+    a = np.array(ratios, dtype=float)
+    finite = np.isfinite(a) & (a > 0)
+    return (float(a[finite].std(ddof=1)) if finite.all() and len(a) > 1 else math.inf), finite
+
+
 def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict, nominal: dict, full: bool) -> dict:
-    """Misreads at the window's edges and the trip ratio (to the reference of the population's corner) of
-    every bit of every sample, per population; the global population combines with each local one (at
-    typical, and around the worst corner) and the wider of the two is the figure. nominal: the trip
-    ratio without variation at each corner (the corner trips at temp_nom). Returns the summary and the
-    per-bit table (one row a bit a sample)."""
+    """Misreads at the window's edges (both bits of the slice) and the trip ratio of the slice's own bit
+    (to the reference of the population's corner) of every sample, per population; the global population
+    combines with each local one (at typical, and around the worst corner) and the wider of the two is
+    the figure. nominal: the trip ratio without variation at each corner (the corner trips at temp_nom).
+    Returns the summary and the per-sample table."""
     rows, pops = [], {}
-    reads = mc_reads(spec)
     for pop, cn, seed0, at in mc_populations(spec, full):
         ratios, misreads = [], 0
         for k in range(mc_samples):
-            r = check_reads(spec, run_root / f"mc_{pop}_{k:04d}", reads, spec.conditions["vdd"])
-            bad = sum(len(x["bad_bits"]) for x in r["reads"][:MC_EDGE_READS])
+            bad, trips = mc_sample(spec, run_root / f"mc_{pop}_{k:04d}", SLICE_BITS, (FIGURE_BIT,))
             misreads += bad
-            for b in range(NB):
-                x = sar_trip(spec, r["reads"], b)
+            for b, x in trips.items():
                 ratios.append(x)
                 rows.append({"population": pop, "sample": k, "seed": seed0 + k, "bit": b, "trip_ratio": x,
                              "edge_misreads": bad})
         a = np.array(ratios)
-        finite = np.isfinite(a) & (a > 0)
-        n_read = mc_samples * NB * MC_EDGE_READS
-        # a trip outside the search's range has no value: the population's spread is then unbounded
-        sigma = float(a[finite].std(ddof=1)) if finite.all() else math.inf
+        sigma, finite = _spread(ratios)
+        n_read = mc_samples * len(SLICE_BITS) * MC_EDGE_READS
         pops[pop] = {"samples": mc_samples, "seed0": seed0, "misreads": misreads, "corner": at, "set": cn,
                      "r_ref": res[at][spec.conditions["temp_nom"]]["r_ref"], "nominal": nominal[at],
                      "mean": float(a[finite].mean()) if finite.any() else math.nan, "sigma": sigma,
-                     # the bound counts samples, not bits: a global draw moves a die's sixteen bits together
                      "sigma_ucb": yieldstats.sigma_upper(sigma, mc_samples) if math.isfinite(sigma) else math.inf,
                      "edge_yield_lcb": yieldstats.clopper_pearson_lower(n_read - misreads, n_read),
                      "min": float(a.min()), "max": float(a.max()), "outside_ramp": int((~finite).sum())}
@@ -621,6 +732,67 @@ def measure_mc(kit, spec, run_root: Path, mc_samples: int, res: dict, nominal: d
     return {"populations": pops, "misreads": sum(p["misreads"] for p in pops.values()),
             "combined": comb[at], "combined_at": at, "by_corner": comb,
             "r_ref": pops["local"]["r_ref"]}, rows
+
+
+def array_mc(spec, run_root: Path, samples: int) -> dict:
+    """The whole array's local mismatch at typical: every bit of every sample is a draw."""
+    ratios, misreads = [], 0
+    for k in range(samples):
+        bad, trips = mc_sample(spec, Path(run_root) / f"arr_mc_local_{k:04d}", range(NB), range(NB))
+        misreads += bad
+        ratios += list(trips.values())
+    sigma, finite = _spread(ratios)
+    return {"samples": samples, "draws": len(ratios), "misreads": misreads, "sigma": sigma,
+            "mean": float(np.mean(np.array(ratios)[finite])) if finite.any() else math.nan}
+
+
+# ---------------------------------------------------------------- the slice against the array
+
+def slice_case(spec, rd_slice: dict, rd_array: dict, tr_slice: dict, tr_array: dict) -> dict:
+    """One case of the slice against the whole array, each term within its tolerance: the strobe's
+    edge, strobe to decision, clock to q and the energy of a read (per bit: over sixteen) within
+    checks.slice.tol of the array's; the slice's trip within one step of the search's grid of the
+    array's bits' mean."""
+    tol = spec.checks["slice"]["tol"]
+    terms = {}
+    for k in ("stb_edge", "decision", "clk_to_q", "energy"):
+        a, b = rd_slice[k], rd_array[k]
+        ratio = a / b if b > 0 else math.inf
+        terms[k] = {"slice": a / NB if k == "energy" else a, "array": b / NB if k == "energy" else b,
+                    "ratio": ratio, "tol": tol, "pass": bool(abs(ratio - 1) <= tol)}
+    grid = 2 * sar_steps(spec)[1][-1]
+    ts, ta = tr_slice["ratios"][FIGURE_BIT], float(np.mean(list(tr_array["ratios"].values())))
+    terms["trip"] = {"slice": ts, "array": ta, "diff": ts - ta, "tol": grid,
+                     "pass": bool(abs(ts - ta) <= grid * (1 + 1e-9))}
+    return {"terms": terms, "pass": all(x["pass"] for x in terms.values())}
+
+
+def sigma_term(spec, slice_sigma: float, n_slice: int, array_sigma: float, n_array: int) -> dict:
+    """The slice's local-mismatch trip sigma against the array's: |ln(ratio)| within k standard errors
+    of a sigma ratio estimated from n_slice and n_array draws (k: checks.slice.sigma_k)."""
+    k = spec.checks["slice"]["sigma_k"]
+    se = math.sqrt(1 / (2 * (n_slice - 1)) + 1 / (2 * (n_array - 1)))
+    ok = all(math.isfinite(x) and x > 0 for x in (slice_sigma, array_sigma))
+    ratio = slice_sigma / array_sigma if ok else math.nan
+    return {"slice": slice_sigma, "array": array_sigma, "n_slice": n_slice, "n_array": n_array, "ratio": ratio,
+            "tol": k * se, "pass": bool(ok and abs(math.log(ratio)) <= k * se)}
+
+
+def slice_witnesses(spec, out: dict) -> dict:
+    """Every case of checks.slice with its own verdict, and the Monte Carlo sigma at typical."""
+    c = spec.conditions
+    res = {}
+    for (name, cn, t, v) in array_cases(spec):
+        key = f"{cn} {t} C {v:.2f} V"
+        res[key] = {"corner": cn, "temp": t, "vdd": v, **slice_case(
+            spec, out["reads"][name[len("arr_"):]], out["reads"][name],
+            out["trips"][f"trip_{cn}_{t}C"], out["trips"][f"arr_trip_{cn}_{t}C"])}
+    if "mc" in out:
+        loc, arr = out["mc"]["populations"]["local"], out["array_mc"]
+        res["mc_local"] = {"corner": "tt", "temp": c["temp_nom"], "vdd": c["vdd"],
+                           "terms": {"sigma": sigma_term(spec, loc["sigma"], loc["samples"], arr["sigma"], arr["draws"])}}
+        res["mc_local"]["pass"] = res["mc_local"]["terms"]["sigma"]["pass"]
+    return res
 
 
 def combine(spec, glob: dict, local: dict) -> dict:
@@ -638,18 +810,18 @@ def combine(spec, glob: dict, local: dict) -> dict:
 
 # ---------------------------------------------------------------- planted faults
 
-# Each fault is an edit of the block's netlist: (the line as drawn, as planted), '|' between edits;
-# `add` is text appended to the netlist (a loaded copy of the sense cell for one bit).
+# Each fault is an edit of the block's netlist: (the line as drawn, as planted), '|' between edits.
+# Every fault is planted in bit 0, the bit a slice keeps as drawn: the faults run on the slice.
 FAULTS = {
-    # the specification's fault: bit 3's fuse on the reference's node and the reference on the fuse's
-    "fuse_ref_swapped": ("XF3 f3 vss fs3 vss otp16_fuse|XR3 r3 vss vss rppd",
-                         "XF3 r3 vss fs3 vss otp16_fuse|XR3 f3 vss vss rppd"),
-    # bit 5's reference drawn in rhigh (about 1.3 k/sq) instead of rppd: the trip moves to about 5 k
-    "ref_wrong_type": ("XR5 r5 vss vss rppd", "XR5 r5 vss vss rhigh"),
+    # the specification's fault: bit 0's fuse on the reference's node and the reference on the fuse's
+    "fuse_ref_swapped": ("XF0 f0 vss fs0 vss otp16_fuse|XR0 r0 vss vss rppd",
+                         "XF0 r0 vss fs0 vss otp16_fuse|XR0 f0 vss vss rppd"),
+    # bit 0's reference drawn in rhigh (about 1.3 k/sq) instead of rppd: the trip moves to about 5 k
+    "ref_wrong_type": ("XR0 r0 vss vss rppd", "XR0 r0 vss vss rhigh"),
     # bit 0's latch node a loaded with 2 fF more than b
     "latch_node_loaded": ("XS0 sen d0 f0 r0 vddi vss otp16_sense", "XS0 sen d0 f0 r0 vddi vss otp16_sense_loaded"),
-    # bit 7's flop clocked on the falling edge (the clock buffer's inverted node)
-    "flop_clock_inverted": ("XFF7 q7 qn7 ck d7", "XFF7 q7 qn7 clkb d7"),
+    # bit 0's flop clocked on the falling edge (the clock buffer's inverted node)
+    "flop_clock_inverted": ("XFF0 q0 qn0 ck d0", "XFF0 q0 qn0 clkb d0"),
 }
 LOADED_CELL = ("otp16_sense", "otp16_sense_loaded", "Cfault a vss 2f")
 
@@ -664,8 +836,9 @@ def plant(netlist: Path, fault: str, out: Path) -> Path:
 
 
 def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
-    """Every planted fault at typical, 27 C, 1.2 V: the corner reads and the trip search, judged by the
-    read check (bits_correct), the trip witness and the window margin."""
+    """Every planted fault at typical, 27 C, 1.2 V on the slice cut from the planted netlist: the corner
+    reads and the trip search, judged by the read check (bits_correct), the trip witness and the window
+    margin."""
     run_root = Path(run_root).resolve()
     c = spec.conditions
     ngspice.run_many(kit, [res_job(kit, spec, run_root, "tt")], label=f"{spec.block} faults link/reference")
@@ -673,22 +846,24 @@ def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
     jobs = []
     for f in FAULTS:
         dut = plant(netlist, f, run_root / "netlists" / f"{f}.spice")
-        jobs.append(read_job(kit, spec, dut, run_root, f"fault_{f}_rd", kit.corner("tt"), c["temp_nom"], c["vdd"],
-                             corner_reads(spec), res))
-        jobs.append(read_job(kit, spec, dut, run_root, f"fault_{f}_trip", kit.corner("tt"), c["temp_nom"], c["vdd"],
-                             trip_reads(spec), res))
+        sl = slice_netlist(dut, run_root / "netlists" / f"{f}_slice.spice")
+        for kind, reads in (("rd", corner_reads(spec)), ("trip", trip_reads(spec))):
+            jobs.append(read_job(kit, spec, sl, run_root, f"fault_{f}_{kind}", kit.corner("tt"), c["temp_nom"],
+                                 c["vdd"], reads, res, bits=SLICE_BITS))
     ngspice.run_many(kit, jobs, label=f"{spec.block} faults")
     out = {}
     for f in FAULTS:
-        out[f] = judge_fault(spec, check_reads(spec, run_root / f"fault_{f}_rd", corner_reads(spec), c["vdd"]),
-                             check_reads(spec, run_root / f"fault_{f}_trip", trip_reads(spec), c["vdd"]), res)
+        out[f] = judge_fault(spec, check_reads(spec, run_root / f"fault_{f}_rd", corner_reads(spec), c["vdd"],
+                                               bits=SLICE_BITS),
+                             check_reads(spec, run_root / f"fault_{f}_trip", trip_reads(spec), c["vdd"],
+                                         bits=SLICE_BITS), res, figure_bits=(FIGURE_BIT,))
     return out
 
 
-def judge_fault(spec, rd: dict, tr: dict, res: dict) -> dict:
-    """A fault is caught when the reads go wrong, a trip leaves the reference's tolerance or the
-    window margin falls below its limit."""
-    ratios = {k: sar_trip(spec, tr["reads"], k) for k in range(NB)}
+def judge_fault(spec, rd: dict, tr: dict, res: dict, figure_bits=range(NB)) -> dict:
+    """A fault is caught when the reads go wrong, a trip (of figure_bits) leaves the reference's
+    tolerance or the window margin falls below its limit."""
+    ratios = {k: sar_trip(spec, tr["reads"], k) for k in figure_bits}
     wit = trip_witness(spec, ratios)
     m = min(margin(spec, x * res["r_ref"]) for x in ratios.values())
     lim = spec.row("window_margin").limit
@@ -719,9 +894,9 @@ def report_lines(spec, res: dict) -> list[str]:
     sch = res.get("schematic") or {}
     reads = sch.get("reads") or {}
     if reads:
-        out.append("corner reads:  run | corner | T | VDD | reads | strobe to decision | clock to q | energy | vddi min")
+        out.append("corner reads:  run | on | corner | T | VDD | reads | strobe to decision | clock to q | energy | vddi min")
     for name, x in reads.items():
-        out.append(f"  {name:18s} {x['corner']:7s} {x['temp']:>4} C {x['vdd']:.2f} V  "
+        out.append(f"  {name:22s} {x.get('on', 'array'):5s} {x['corner']:7s} {x['temp']:>4} C {x['vdd']:.2f} V  "
                    f"{'right' if x['ok'] else 'WRONG'}  {x['decision'] * 1e9:.2f} ns  {x['clk_to_q'] * 1e9:.2f} ns  "
                    f"{x['energy'] * 1e12:.2f} pJ  {x['vddi_min']:.3f} V")
         for i, kind, bits in x.get("bad") or []:
@@ -733,6 +908,13 @@ def report_lines(spec, res: dict) -> list[str]:
                    f"{min(ratios):.3f}..{max(ratios):.3f}, R_trip {min(rt):.0f}..{max(rt):.0f} ohm, margin "
                    f"{x['margin']:.2f}x, witness {'pass' if wit['pass'] else 'FAIL'} (|R_trip/R_ref - 1| <= "
                    f"{wit['tol']:.2f}{'; ' + bad if bad else ''})")
+    for case, x in (sch.get("slice_witness") or {}).items():
+        terms = "; ".join(f"{k} {'ok' if y['pass'] else 'OFF'} "
+                          + (f"{y['diff']:+.4f} (tol {y['tol']:.4f})" if k == "trip" else
+                             f"ln ratio {math.log(y['ratio']) if y['ratio'] > 0 else math.nan:+.3f} (tol {y['tol']:.3f})"
+                             if k == "sigma" else f"ratio {y['ratio']:.3f}")
+                          for k, y in x["terms"].items())
+        out.append(f"slice against array, {case}: {'pass' if x['pass'] else 'FAIL'} ({terms})")
     mc = sch.get("mc")
     if mc:
         for pop, p in mc["populations"].items():

@@ -1,5 +1,6 @@
 # Register ids that must stay (tests/test_requirements.py): an item removed from requirements.yaml fails.
 specification:
+- ci.time
 - fe.block
 - fe.idd
 - fe.err_2pt
@@ -67,6 +68,7 @@ project:
 - otp16.stb_clk_spacing
 - otp16.read_energy
 - otp16.trip_witness
+- otp16.slice_witness
 - otp16.idle_witness
 - tsense.reading
 - tsense.trim_word

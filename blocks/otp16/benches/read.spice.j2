@@ -11,7 +11,8 @@
 {% endif -%}
 .option {{ step_options }} klu
 .temp {{ temp }}
-* each fuse's state node: log10 of its programmed gap in ohms (the fuse's simulation view)
+* each fuse's state node: log10 of its programmed gap in ohms (the fuse's simulation view); a slice of
+* the array holds bits {{ bits | join(', ') }} of them, the others' state nodes reach no fuse
 .global {% for k in range(16) %}fs{{ k }} {% endfor %}
 Vdd vdd 0 {{ vdd }}
 * read mode: the program supply sits at vdd, so the held-off program devices see no gate drive
@@ -28,7 +29,7 @@ Vclk clk 0 pwl({{ clk }})
 Vdx dx 0 pwl({{ sar.dx }})
 {% endif -%}
 {% for k in range(16) -%}
-{% if sar -%}
+{% if sar and k in bits -%}
 Vfe{{ k }} fe{{ k }} 0 pwl({{ states[k] }})
 Cx{{ k }} x{{ k }} 0 1p
 Bx{{ k }} 0 x{{ k }} I = 1e-12 * v(dx) * (v(q{{ k }}) > {{ sar.q_mid }} ? -1 : 1)
@@ -38,7 +39,7 @@ Vfs{{ k }} fs{{ k }} 0 pwl({{ states[k] }})
 {% endif -%}
 {% endfor -%}
 {% if sar -%}
-.ic {% for k in range(16) %}v(x{{ k }})={{ sar.x0 }} {% endfor %}
+.ic {% for k in bits %}v(x{{ k }})={{ sar.x0 }} {% endfor %}
 {% endif -%}
 X1 sleep stb clk rst_n {% for k in range(16) %}q{{ k }} {% endfor %}vdd vss vpp otp16
 .control
@@ -46,6 +47,6 @@ set num_threads=1
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
 let idd = -i(vdd)
 let ipp = -i(vpp)
-write read.raw v(stb) v(clk) v(rst_n) v(sleep) v(x1.sen) v(x1.ck) v(x1.vddi) idd ipp {% for k in range(16) %}v(q{{ k }}) v(x1.d{{ k }}) v(x1.xs{{ k }}.a) v(x1.xs{{ k }}.b) v(x1.f{{ k }}) {% if sar %}v(x{{ k }}) {% endif %}{% endfor %}
+write read.raw v(stb) v(clk) v(rst_n) v(sleep) v(x1.sen) v(x1.ck) v(x1.vddi) idd ipp {% for k in bits %}v(q{{ k }}) v(x1.d{{ k }}) v(x1.xs{{ k }}.a) v(x1.xs{{ k }}.b) v(x1.f{{ k }}) {% if sar %}v(x{{ k }}) {% endif %}{% endfor %}
 .endc
 .end

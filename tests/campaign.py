@@ -1,0 +1,79 @@
+"""The tests' sign-off campaign, run as a process of its own beside the rest of the tests.
+
+Every block's CI sign-off plus every planted fault, side by side (each in its own run folder): DRC,
+LVS and the transistor-level benches take most of the suite's time, so conftest starts this process
+when the session starts and the tests that read its results run last, while the others run beside
+it. A process rather than a thread: the tests that seed a sandbox change AVOCET_ROOT and
+AVOCET_BUILD while they run, which a thread of the same process would follow.
+
+    python tests/campaign.py OUT.pickle     writes what the `campaign` fixture returns (blocks by name)
+"""
+from __future__ import annotations
+
+import os
+import pickle
+import signal
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+TEST_BUILD = Path(__file__).resolve().parent.parent / "build-test"
+os.environ["AVOCET_BUILD"] = str(TEST_BUILD)
+
+from avocet import planted, procs, project, steps   # noqa: E402  (after AVOCET_BUILD: the modules read it)
+from avocet.kits import get_kit               # noqa: E402
+
+BLOCK, DSM, OTP = "tsense_fe", "dsm1", "otp16"
+
+
+def run() -> dict:
+    kit = get_kit("ihp-sg13g2")
+    block = project.block(BLOCK)
+    dsm, otp = project.block(DSM), project.block(OTP)
+    layout_faults = planted.layout_faults(block)
+    roots = {b.name: planted.fresh_root(b) for b in (block, dsm, otp)}
+    _, lvs_nl = steps.netlists(kit, block, out=roots[BLOCK] / "lvs_netlist")
+    with ThreadPoolExecutor(max_workers=7) as pool:
+        mains = [pool.submit(steps.signoff, kit, b, "ci", faults=False) for b in (block, dsm, otp)]
+        bench = {b.name: pool.submit(planted.run_bench_faults, kit, b, roots[b.name]) for b in (block, dsm, otp)}
+        lay = {f: pool.submit(planted.run_layout_fault, kit, block, roots[BLOCK], f, lvs_nl) for f in layout_faults}
+        for m in mains:
+            m.result()
+        out = {"faults": {f: fu.result() for f, fu in lay.items()}}
+        bench = {name: fu.result() for name, fu in bench.items()}
+    out["ratio"] = bench[BLOCK]["pair_ratio_1to1"]
+    block.save("faults", {**bench[BLOCK],
+                          **{f: planted.outcome(layout_faults[f], r) for f, r in out["faults"].items()}})
+    out["results"] = block.results()
+    for b in (dsm, otp):
+        b.save("faults", bench[b.name])
+        out[b.name] = {"faults": bench[b.name], "results": b.results()}
+    return out
+
+
+def _stop(signum, frame):
+    """SIGTERM (the session ended before any reader waited, or was interrupted): end every tool run,
+    each of which leads a session of its own, and go."""
+    procs.end_all()
+    os._exit(130)
+
+
+def _orphaned(parent: int) -> None:
+    """The test session that started this campaign is gone (killed, so its end hook never ran): stop
+    too, rather than run on for nobody."""
+    while os.getppid() == parent:
+        time.sleep(1)
+    _stop(signal.SIGTERM, None)
+
+
+if __name__ == "__main__":
+    signal.signal(signal.SIGTERM, _stop)
+    signal.signal(signal.SIGINT, _stop)
+    threading.Thread(target=_orphaned, args=(os.getppid(),), daemon=True).start()
+    res = run()
+    target = Path(sys.argv[1])
+    tmp = target.with_name(target.name + ".tmp")
+    tmp.write_bytes(pickle.dumps(res))
+    tmp.replace(target)

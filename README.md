@@ -39,8 +39,12 @@ spec's name.
 Results of each step are merged into `build/<block>/results.json`. A sign-off gathers its results
 in `results.partial.json` and puts them in place only when every step has run, so a failed or
 interrupted sign-off leaves the previous results (and the datasheet) as they were; the one before
-is kept as `results.prev.json`. Ctrl-C (or SIGTERM) stops a run within a second or two: queued
-ngspice runs are cancelled, running ones ended, and one line says what stopped.
+is kept as `results.prev.json`. Ctrl-C (or SIGTERM) stops a run: queued ngspice runs are cancelled,
+running ones ended, none starts after the signal, and one line says how many runs finished, were
+cancelled and were ended. On a quiet machine `avocet signoff` is gone about a third of a second after
+the signal (most of it Python's own exit) and a bare batch of runs in under a tenth; on a loaded one
+the stop does the same and Python's exit takes longer (4 to 15 s at a load of 40 on 8 cores). The
+tests judge the stop by what it did, with a count of looks only as a hang guard.
 
 `avocet datasheet` writes `blocks/<block>/datasheet.md` only from a full sign-off whose every row
 is measured; results of a CI run (or a mix) are labelled `ci` and go to `build/<block>/datasheet.md`,
@@ -187,27 +191,34 @@ is stated on the total fuse resistance: intact at most 200 ohm, blown at least 5
 A read bench is one transient: the read path wakes, is reset, and reads a sequence of words; between
 reads the fuses' gaps move to the next word. Each read is right only if q just before its clock edge
 is still the previous word and q after it is the new one, and every read flips every bit, so a stuck
-bit or a flop on the wrong edge cannot pass. The benches: every bit at every corner, -20/27/80 C and
-1.08/1.2/1.32 V at the window's edges and with an intact and an open link; each bit's trip point,
-found by successive approximation (six reads, each halving the interval; the bench keeps the search
-on a node of its own and the decisions are held against it) and compared with the reference simulated
-alone; Monte Carlo (global process and local mismatch at typical, 40 samples each in CI, 100 in `make
-mc`, which adds local mismatch around the corner the trip spreads most at) counting misreads at the
-window's edges and the trip's spread; the pattern test (all-1, all-0, both checkerboards, walking 1 and 0) at the
-three corners that bound speed, leakage and trip; the idle leakage at every corner over -20..80 C, held
-against the header's own off current scaled by the thick-oxide width; the strobe-to-clock spacing
-swept at the slowest corner; the read energy. Four planted faults (the fuse and its reference swapped,
-a reference of the wrong resistor type, one latch node loaded with 2 fF, a flop on the falling clock
-edge) must fail the read check, the trip witness or the window margin. The read benches add `rshunt`
-(1 Tohm a node): without it a near-balanced decision of the trip search stalls ngspice on a singular
-matrix; and time points are pinned every 0.2 ns while the strobe is high, since a long step across a
-regenerating latch is where the kit's PSP models stall ngspice.
+bit or a flop on the wrong edge cannot pass.
 
-A read of all sixteen bits costs about 6 s of one core (some 700 PSP devices through every switching
-edge), so otp16's CI sign-off (162 runs) is about 2.5 CPU-hours and its full sign-off (522 runs, 100
-Monte Carlo samples a population) about 7. `.ci/run` took 39 and 47 minutes on 8 cores in two runs (the
-tests 37 and 43, every block's planted faults among them) and 4.4 CPU-hours, so on 2 cores it would
-take more than two hours; it has not been timed there.
+The sixteen bits are one repeated cell, so most reads run on a **bit slice** cut from the block's own
+netlist (`avocet/slice.py`): bit 0 as drawn, and bit 1 with the instance multiplier m = 15 standing for
+the other fifteen bits, so the strobe and clock drivers and the header carry sixteen bits' load while
+ngspice solves two bits' devices (a read costs about a fifth of the whole array's). A slice's figures
+are bit 0's; both bits' reads must be right. The slice runs the corner reads (every corner, -20/27/80 C
+and 1.08/1.2/1.32 V, at the window's edges and with an intact and an open link), each corner's trip
+point (found by successive approximation: six reads, each halving the interval; the bench keeps the
+search on a node of its own and the decisions are held against it; compared with the reference
+simulated alone), the strobe-to-clock spacing swept at the slowest corner, the Monte Carlo (global
+process and local mismatch at typical, 40 samples each in CI, 200 in `make mc`, which adds local
+mismatch around the corner the trip spreads most at; misreads at the window's edges and the trip's
+spread) and the four planted faults, all planted in bit 0 (the fuse and its reference swapped, a
+reference of the wrong resistor type, one latch node loaded with 2 fF, a flop on the falling clock
+edge), which must fail the read check, the trip witness or the window margin. The whole array runs
+where bits can couple: the pattern test (all-1, all-0, both checkerboards, walking 1 and 0) at the three
+cases that bound speed, leakage and trip, the idle leakage at every corner over -20..80 C (held against
+the header's own off current scaled by the thick-oxide width), and the **slice witness**: at typical
+(tt, 27 C, 1.2 V) and at the slowest case (ss_wcs, 80 C, 1.08 V) the array's corner read and trip
+search against the slice's (strobe edge, strobe to decision, clock to q and energy per bit within 10 %,
+the trip within one step of the search's grid), and six local-mismatch samples of the array (96 draws)
+against the slice's 40 (their sigmas within three standard errors of a sigma ratio). A bare slice (no
+lumped bit) fails it: its strobe rose in 0.10 ns against the array's 1.31, and its trip's local sigma
+was 0.042 against 0.112. The read energy row is the array's. The read benches add `rshunt` (1 Tohm a
+node): without it a near-balanced decision of the trip search stalls ngspice on a singular matrix; and
+time points are pinned every 0.2 ns while the strobe is high, since a long step across a regenerating
+latch is where the kit's PSP models stall ngspice.
 
 ## How a figure is judged
 
