@@ -7,16 +7,23 @@ block. The blocks it is proven on are built and laid out in this repository (`bl
 
 ## Set-up and the two commands
 
-On a fresh `chip` machine (ngspice, xschem, KLayout, Magic and the IHP kit under `$PDK_ROOT` come with it):
+On a fresh `chip` machine (ngspice, xschem, KLayout, Magic and the IHP kit under `$PDK_ROOT` come with it;
+`.ci/run` installs ngspice, xschem, KLayout and make from Debian's packages where a machine lacks them,
+while Magic, which Debian 13 does not serve, and the kit must come with the machine):
 
     make          # set-up, then sign off every block (planted faults too) and regenerate its datasheet (full corners, 200 MC)
     make test     # set-up, then the test suite: CI sign-off of tsense_fe, dsm1 and otp16, planted faults, edge cases
 
 Both create `.venv` (Python 3.11, pinned `requirements.txt`) and `.venv-pex` (klayout-pex, which
 needs Python 3.12 or newer, pinned in `requirements-pex.txt`) on first use. CI runs `.ci/run`,
-which calls `make test` and then prints the spec check and the unmet list of the tests' sign-off.
-`make test` signs off into its own folder, `build-test/`: a user's `build/<block>/results.json` is
-never touched by the tests.
+which prints the version of each tool it uses, calls `make test` and then prints the spec check and
+the unmet list of the tests' sign-off and a cost table: the CPU and wall seconds of every block's
+sign-off, of each block's planted faults and of the other tests' tool runs, from each run's own
+accounting (`avocet cost` reads the ledger every tool run writes, `build-test/cost.jsonl`), beside
+the whole run's CPU from bash's `times`. `make test` signs off into its own folder, `build-test/`: a
+user's `build/<block>/results.json` is never touched by the tests. The tests' sign-off campaign
+(every block's CI sign-off and planted faults, `tests/campaign.py`) runs as a process of its own
+from the start of the session; the tests that read it run last, the others beside it.
 
 Step targets, each for `BLOCKS=...` (default: every block with benches) and `MODE=full|ci`
 (default `full`, the same default as `avocet --mode`):
@@ -34,7 +41,8 @@ Step targets, each for `BLOCKS=...` (default: every block with benches) and `MOD
 The same steps are `avocet <step> [block]` (`avocet -h` and `avocet <step> -h` explain `--kit`,
 `--mode`, the blocks and `AVOCET_JOBS`). `PDK` (make) and `--kit` (avocet) must name the kit the
 block's `spec.yaml` names; any other name is refused (`nokit: unknown kit ...`), never run under the
-spec's name.
+spec's name. `avocet signoff BLOCK` ends with that block's own verdict (its rows met or not, its
+sign-off problems) and exits on it; blocks it did not sign off are named as not judged.
 
 Results of each step are merged into `build/<block>/results.json`. A sign-off gathers its results
 in `results.partial.json` and puts them in place only when every step has run, so a failed or
@@ -82,8 +90,10 @@ matching -> extraction -> the same benches.
 - Models load through the kit's `.spiceinit` (copied beside each deck) and one `.lib` load each of
   `cornerMOSlv`, `cornerRES` and `cornerCAP`. Corner sets cross every MOS section with every RES
   section (5 x 3): `tt` = mos_tt/res_typ, the others `<mos>_<res>` (`ff_wcs` = mos_ff/res_wcs); the
-  CAP section follows RES. Full mode runs all fifteen; CI runs the ones the spec names (`tt` and the
-  combinations the full run found worst).
+  CAP section follows RES. Full mode runs all fifteen; CI runs the ones the spec names: `tt` and the
+  combinations the full run found worst for the block's rows, each spec.yaml saying which row each
+  CI corner bounds (tsense_fe: ff_wcs, ss_bcs; dsm1 and otp16: ff_bcs, ss_wcs, with dsm1's OTA benches
+  also at ss_bcs, where its gain was lowest).
 - Monte Carlo runs two populations, each one load of each corner library with fixed seeds: global
   process (the kit's `_stat` sections, seeds from `mc_seed_global`) and local mismatch (`_mismatch`,
   seeds from `mc_seed`). Rows are gated on their combination (means add once, variances add: a die's
@@ -100,6 +110,17 @@ matching -> extraction -> the same benches.
 - Every ngspice run is single-threaded (`set num_threads=1`) in its own run folder; runs go in
   parallel, as many as the CPUs the process may use (`taskset` limits them) or `AVOCET_JOBS`.
   Limits are counts (samples, sweep points), never seconds.
+- Solver: each bench kind was run with ngspice 45's default solver (Sparse 1.3) and with KLU on the
+  same decks, one thread each (rendered at 83b955d; the tsense_fe and dsm1 templates unchanged
+  through 80a1c05; otp16's reads on the whole array): 24 tsense_fe DC sweeps, 8 of its transient,
+  slope and witness runs, 74 OTA decks, 9 comparator decks, 29 modulator runs at tt, ss_wcs and
+  ff_bcs, and 11 otp16 decks. Every decision was the same (bitstreams, reads, trip ratios, start-up
+  and settling checks); figures agreed within 0.6 uV at DC and 40 uV on the modulator's settled
+  states. KLU stays where it saved CPU and agreed: the tsense_fe DC sweep (16 % less CPU, 22 % fewer
+  Newton iterations) and the otp16 reads (12 % less); the modulator keeps it (no slower, no more
+  stalls). Elsewhere the default stays: KLU saved under 5 % or cost time on those small matrices.
+  Stalls ("timestep too small") came under both solvers, on different runs, and the retry ladder
+  passed each: KLU does not work for every simulation, as the kit notes.
 - The kit ships one interconnect stack, so every corner set is re-simulated on the same typical RC
   extraction. Extraction is klayout-pex (2.5D, CC mode) and falls back to Magic's extractor
   (`ext2spice cthresh 0`; never `extresist`) where kpex cannot run; the datasheet says which ran.
