@@ -254,7 +254,8 @@
   write: "released: null\nitems: []\n"
   argv: [release, "1.0"]
   line: null
-  cause: "no release: 14 register items are not built or met (fe.err_1pt failing"
+  # the count and the first item depend on the CI-time record (ci.time); the refusal does not
+  cause: "register items are not built or met ("
 - id: register_not_yaml
   file: requirements.yaml
   replace: ["kits: [ihp-sg13g2, sky130A]\n", "kits: [ihp-sg13g2, sky130A\n"]

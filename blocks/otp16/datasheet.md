@@ -13,10 +13,10 @@ supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
 | bits_correct | Every bit reads correctly | binding | true | True - | True | True | - | pass | schematic, tt, -20..80 C, 1.08..1.32 V |
 | idle_leak | Idle leakage | binding | max | 1e-08 A | 1e-08 | 1.665e-09 | - | pass | schematic, ff_wcs, 80 C, 1.2 V |
 | window_margin | Margin of the fuse window to the trip point | binding | min | 2 x | - | 4.351 | - | pass | schematic, tt_bcs, -20 C, 1.2 V |
-| trip_spread | Trip-point spread (3 sigma, global process and local mismatch combined) | binding | max | 0.5 R_ref | - | 0.3912 | - | pass | schematic, global + local at ss_wcs, 27 C, 1.2 V |
+| trip_spread | Trip-point spread (3 sigma, global process and local mismatch combined) | binding | max | 0.5 R_ref | - | 0.4091 | - | pass | schematic, global + local at ss_wcs, 27 C, 1.2 V |
 | mc_misreads | Misreads at the window's edges over Monte Carlo | binding | max | 0 bits | - | 0 | - | pass | schematic, global + local, 27 C, 1.2 V |
 | pattern_test | Transistor-level pattern test on all sixteen bits | binding | true | True - | - | True | - | pass | schematic, ss_wcs, 80 C, 1.08 V |
-| stb_clk_spacing | Strobe-to-clock spacing the sense needs | binding | max | 3e-09 s | - | 1.25e-09 | - | pass | schematic, ss_wcs, 80 C, 1.08 V |
+| stb_clk_spacing | Strobe-to-clock spacing the sense needs | binding | max | 3e-09 s | - | 1.5e-09 | - | pass | schematic, ss_wcs, 80 C, 1.08 V |
 | read_energy | Energy of one read (sixteen bits) | binding | max | 5e-12 J | - | 2.76e-12 | - | pass | schematic, tt, 27 C, 1.2 V |
 
 Conditions of each row:
@@ -49,6 +49,33 @@ gap in series, a resistor whose value a state node carries as log10 of the gap i
 link, 9: an open one), while the LVS netlist holds the link alone. The window is stated on the total
 fuse resistance (link plus gap) at every corner and temperature: intact at most 200 ohm, blown at
 least 5 kohm; the reference sits near its geometric middle (1000 ohm).
+
+## The bit slice and its witness
+
+The sixteen bits are one repeated cell, so the corner reads, the trip searches, the spacing sweep, the
+Monte Carlo and the planted faults run on a slice cut from the block's netlist: bit 0 as drawn and bit 1
+with the multiplier m = 15 standing for the other fifteen bits, so the strobe and clock drivers and the
+header carry sixteen bits' load while ngspice solves two bits' devices. A slice's figures are bit 0's
+(its trip, its Monte Carlo draws); both bits' reads must be right. The whole array runs the pattern test,
+the corner reads and trip searches of the cases below, and a local-mismatch Monte Carlo of
+6 samples (sixteen draws each) at typical. The slice is held against the array at each case:
+strobe edge (10-90 % of the header's output), strobe to decision, clock to q and energy per bit (a read's
+energy over sixteen) within 10 %, and the trip within one step of the search's grid; the
+Monte Carlo sigma within 3 standard errors of the ratio of two sigmas.
+
+| Case | Term | Slice | Array | Slice / array or difference | Tolerance | Verdict |
+|---|---|---|---|---|---|---|
+| tt 27 C 1.20 V | stb_edge | 1.269 ns | 1.244 ns | 1.021 | 10 % | pass |
+| tt 27 C 1.20 V | decision | 1.090 ns | 1.048 ns | 1.040 | 10 % | pass |
+| tt 27 C 1.20 V | clk_to_q | 0.439 ns | 0.438 ns | 1.003 | 10 % | pass |
+| tt 27 C 1.20 V | energy | 0.179 pJ | 0.173 pJ | 1.036 | 10 % | pass |
+| tt 27 C 1.20 V | trip | 0.9672 | 0.9672 | +0.0000 | 0.0219 | pass |
+| ss_wcs 80 C 1.08 V | stb_edge | 1.916 ns | 1.849 ns | 1.037 | 10 % | pass |
+| ss_wcs 80 C 1.08 V | decision | 1.742 ns | 1.725 ns | 1.010 | 10 % | pass |
+| ss_wcs 80 C 1.08 V | clk_to_q | 0.692 ns | 0.689 ns | 1.003 | 10 % | pass |
+| ss_wcs 80 C 1.08 V | energy | 0.136 pJ | 0.131 pJ | 1.037 | 10 % | pass |
+| ss_wcs 80 C 1.08 V | trip | 0.9672 | 0.9672 | +0.0000 | 0.0219 | pass |
+| mc_local | sigma | 0.1219 | 0.1120 | 1.088 | ln ratio within 0.265 (200 and 96 draws) | pass |
 
 ## Link and reference
 
@@ -111,143 +138,145 @@ edge is still the previous word and q after it is the word the fuses hold. Times
 of the run's reads: strobe to decision (the latch nodes half a supply apart), clock to q, and the energy
 one read draws from vdd and vpp; vddi is the header's output, lowest over the reads.
 
-| Run | Corner | T (C) | VDD (V) | Reads | Strobe to decision (ns) | Clock to q (ns) | Energy (pJ) | vddi min (V) |
-|---|---|---|---|---|---|---|---|---|
-| rd_tt_-20C_1.08V | tt | -20 | 1.08 | right | 1.26 | 0.57 | 2.12 | 0.911 |
-| rd_tt_-20C_1.20V | tt | -20 | 1.20 | right | 0.98 | 0.44 | 2.69 | 1.037 |
-| rd_tt_-20C_1.32V | tt | -20 | 1.32 | right | 0.83 | 0.37 | 3.38 | 1.136 |
-| rd_tt_27C_1.08V | tt | 27 | 1.08 | right | 1.35 | 0.56 | 2.16 | 0.902 |
-| rd_tt_27C_1.20V | tt | 27 | 1.20 | right | 1.05 | 0.44 | 2.76 | 1.035 |
-| rd_tt_27C_1.32V | tt | 27 | 1.32 | right | 0.89 | 0.38 | 3.45 | 1.125 |
-| rd_tt_80C_1.08V | tt | 80 | 1.08 | right | 1.44 | 0.55 | 2.27 | 0.900 |
-| rd_tt_80C_1.20V | tt | 80 | 1.20 | right | 1.15 | 0.44 | 2.90 | 1.023 |
-| rd_tt_80C_1.32V | tt | 80 | 1.32 | right | 0.98 | 0.38 | 3.64 | 1.111 |
-| rd_tt_bcs_-20C_1.08V | tt_bcs | -20 | 1.08 | right | 1.29 | 0.57 | 2.12 | 0.912 |
-| rd_tt_bcs_-20C_1.20V | tt_bcs | -20 | 1.20 | right | 0.98 | 0.44 | 2.70 | 1.035 |
-| rd_tt_bcs_-20C_1.32V | tt_bcs | -20 | 1.32 | right | 0.82 | 0.37 | 3.38 | 1.132 |
-| rd_tt_bcs_27C_1.08V | tt_bcs | 27 | 1.08 | right | 1.37 | 0.56 | 2.17 | 0.902 |
-| rd_tt_bcs_27C_1.20V | tt_bcs | 27 | 1.20 | right | 1.06 | 0.44 | 2.77 | 1.033 |
-| rd_tt_bcs_27C_1.32V | tt_bcs | 27 | 1.32 | right | 0.89 | 0.38 | 3.48 | 1.122 |
-| rd_tt_bcs_80C_1.08V | tt_bcs | 80 | 1.08 | right | 1.47 | 0.55 | 2.29 | 0.902 |
-| rd_tt_bcs_80C_1.20V | tt_bcs | 80 | 1.20 | right | 1.17 | 0.44 | 2.92 | 1.021 |
-| rd_tt_bcs_80C_1.32V | tt_bcs | 80 | 1.32 | right | 1.00 | 0.38 | 3.70 | 1.107 |
-| rd_tt_wcs_-20C_1.08V | tt_wcs | -20 | 1.08 | right | 1.25 | 0.57 | 2.11 | 0.911 |
-| rd_tt_wcs_-20C_1.20V | tt_wcs | -20 | 1.20 | right | 0.99 | 0.44 | 2.69 | 1.039 |
-| rd_tt_wcs_-20C_1.32V | tt_wcs | -20 | 1.32 | right | 0.84 | 0.37 | 3.37 | 1.136 |
-| rd_tt_wcs_27C_1.08V | tt_wcs | 27 | 1.08 | right | 1.32 | 0.56 | 2.16 | 0.901 |
-| rd_tt_wcs_27C_1.20V | tt_wcs | 27 | 1.20 | right | 1.06 | 0.44 | 2.75 | 1.036 |
-| rd_tt_wcs_27C_1.32V | tt_wcs | 27 | 1.32 | right | 0.90 | 0.38 | 3.46 | 1.128 |
-| rd_tt_wcs_80C_1.08V | tt_wcs | 80 | 1.08 | right | 1.42 | 0.55 | 2.26 | 0.900 |
-| rd_tt_wcs_80C_1.20V | tt_wcs | 80 | 1.20 | right | 1.14 | 0.44 | 2.88 | 1.025 |
-| rd_tt_wcs_80C_1.32V | tt_wcs | 80 | 1.32 | right | 0.98 | 0.38 | 3.61 | 1.114 |
-| rd_ff_typ_-20C_1.08V | ff_typ | -20 | 1.08 | right | 1.04 | 0.45 | 2.25 | 0.928 |
-| rd_ff_typ_-20C_1.20V | ff_typ | -20 | 1.20 | right | 0.86 | 0.37 | 2.89 | 1.024 |
-| rd_ff_typ_-20C_1.32V | ff_typ | -20 | 1.32 | right | 0.74 | 0.31 | 3.63 | 1.115 |
-| rd_ff_typ_27C_1.08V | ff_typ | 27 | 1.08 | right | 1.10 | 0.45 | 2.33 | 0.922 |
-| rd_ff_typ_27C_1.20V | ff_typ | 27 | 1.20 | right | 0.92 | 0.37 | 3.00 | 1.013 |
-| rd_ff_typ_27C_1.32V | ff_typ | 27 | 1.32 | right | 0.80 | 0.31 | 3.76 | 1.107 |
-| rd_ff_typ_80C_1.08V | ff_typ | 80 | 1.08 | right | 1.22 | 0.44 | 2.53 | 0.901 |
-| rd_ff_typ_80C_1.20V | ff_typ | 80 | 1.20 | right | 1.02 | 0.36 | 3.24 | 0.988 |
-| rd_ff_typ_80C_1.32V | ff_typ | 80 | 1.32 | right | 0.88 | 0.32 | 4.09 | 1.075 |
-| rd_ff_bcs_-20C_1.08V | ff_bcs | -20 | 1.08 | right | 1.03 | 0.45 | 2.26 | 0.928 |
-| rd_ff_bcs_-20C_1.20V | ff_bcs | -20 | 1.20 | right | 0.85 | 0.36 | 2.91 | 1.022 |
-| rd_ff_bcs_-20C_1.32V | ff_bcs | -20 | 1.32 | right | 0.73 | 0.31 | 3.64 | 1.112 |
-| rd_ff_bcs_27C_1.08V | ff_bcs | 27 | 1.08 | right | 1.12 | 0.45 | 2.35 | 0.920 |
-| rd_ff_bcs_27C_1.20V | ff_bcs | 27 | 1.20 | right | 0.93 | 0.36 | 3.02 | 1.011 |
-| rd_ff_bcs_27C_1.32V | ff_bcs | 27 | 1.32 | right | 0.80 | 0.31 | 3.78 | 1.103 |
-| rd_ff_bcs_80C_1.08V | ff_bcs | 80 | 1.08 | right | 1.24 | 0.44 | 2.54 | 0.897 |
-| rd_ff_bcs_80C_1.20V | ff_bcs | 80 | 1.20 | right | 1.04 | 0.37 | 3.25 | 0.989 |
-| rd_ff_bcs_80C_1.32V | ff_bcs | 80 | 1.32 | right | 0.89 | 0.32 | 4.09 | 1.071 |
-| rd_ff_wcs_-20C_1.08V | ff_wcs | -20 | 1.08 | right | 1.04 | 0.46 | 2.25 | 0.929 |
-| rd_ff_wcs_-20C_1.20V | ff_wcs | -20 | 1.20 | right | 0.86 | 0.37 | 2.90 | 1.025 |
-| rd_ff_wcs_-20C_1.32V | ff_wcs | -20 | 1.32 | right | 0.75 | 0.31 | 3.63 | 1.117 |
-| rd_ff_wcs_27C_1.08V | ff_wcs | 27 | 1.08 | right | 1.11 | 0.45 | 2.32 | 0.923 |
-| rd_ff_wcs_27C_1.20V | ff_wcs | 27 | 1.20 | right | 0.93 | 0.37 | 2.99 | 1.015 |
-| rd_ff_wcs_27C_1.32V | ff_wcs | 27 | 1.32 | right | 0.81 | 0.31 | 3.75 | 1.109 |
-| rd_ff_wcs_80C_1.08V | ff_wcs | 80 | 1.08 | right | 1.20 | 0.44 | 2.51 | 0.906 |
-| rd_ff_wcs_80C_1.20V | ff_wcs | 80 | 1.20 | right | 1.01 | 0.37 | 3.23 | 0.992 |
-| rd_ff_wcs_80C_1.32V | ff_wcs | 80 | 1.32 | right | 0.89 | 0.32 | 4.06 | 1.081 |
-| rd_ss_typ_-20C_1.08V | ss_typ | -20 | 1.08 | right | 1.60 | 0.72 | 2.01 | 0.906 |
-| rd_ss_typ_-20C_1.20V | ss_typ | -20 | 1.20 | right | 1.16 | 0.54 | 2.55 | 1.018 |
-| rd_ss_typ_-20C_1.32V | ss_typ | -20 | 1.32 | right | 0.94 | 0.44 | 3.17 | 1.143 |
-| rd_ss_typ_27C_1.08V | ss_typ | 27 | 1.08 | right | 1.67 | 0.71 | 2.04 | 0.917 |
-| rd_ss_typ_27C_1.20V | ss_typ | 27 | 1.20 | right | 1.25 | 0.54 | 2.59 | 1.019 |
-| rd_ss_typ_27C_1.32V | ss_typ | 27 | 1.32 | right | 1.00 | 0.43 | 3.22 | 1.142 |
-| rd_ss_typ_80C_1.08V | ss_typ | 80 | 1.08 | right | 1.75 | 0.69 | 2.10 | 0.915 |
-| rd_ss_typ_80C_1.20V | ss_typ | 80 | 1.20 | right | 1.35 | 0.54 | 2.66 | 1.013 |
-| rd_ss_typ_80C_1.32V | ss_typ | 80 | 1.32 | right | 1.10 | 0.44 | 3.31 | 1.138 |
-| rd_ss_bcs_-20C_1.08V | ss_bcs | -20 | 1.08 | right | 1.63 | 0.73 | 2.01 | 0.907 |
-| rd_ss_bcs_-20C_1.20V | ss_bcs | -20 | 1.20 | right | 1.18 | 0.54 | 2.55 | 1.018 |
-| rd_ss_bcs_-20C_1.32V | ss_bcs | -20 | 1.32 | right | 0.93 | 0.44 | 3.17 | 1.141 |
-| rd_ss_bcs_27C_1.08V | ss_bcs | 27 | 1.08 | right | 1.71 | 0.71 | 2.06 | 0.907 |
-| rd_ss_bcs_27C_1.20V | ss_bcs | 27 | 1.20 | right | 1.27 | 0.54 | 2.59 | 1.020 |
-| rd_ss_bcs_27C_1.32V | ss_bcs | 27 | 1.32 | right | 1.01 | 0.44 | 3.22 | 1.140 |
-| rd_ss_bcs_80C_1.08V | ss_bcs | 80 | 1.08 | right | 1.79 | 0.69 | 2.11 | 0.914 |
-| rd_ss_bcs_80C_1.20V | ss_bcs | 80 | 1.20 | right | 1.38 | 0.54 | 2.67 | 1.012 |
-| rd_ss_bcs_80C_1.32V | ss_bcs | 80 | 1.32 | right | 1.12 | 0.44 | 3.32 | 1.137 |
-| rd_ss_wcs_-20C_1.08V | ss_wcs | -20 | 1.08 | right | 1.57 | 0.72 | 2.01 | 0.907 |
-| rd_ss_wcs_-20C_1.20V | ss_wcs | -20 | 1.20 | right | 1.16 | 0.54 | 2.55 | 1.018 |
-| rd_ss_wcs_-20C_1.32V | ss_wcs | -20 | 1.32 | right | 0.95 | 0.44 | 3.17 | 1.145 |
-| rd_ss_wcs_27C_1.08V | ss_wcs | 27 | 1.08 | right | 1.64 | 0.71 | 2.05 | 0.911 |
-| rd_ss_wcs_27C_1.20V | ss_wcs | 27 | 1.20 | right | 1.23 | 0.54 | 2.59 | 1.019 |
-| rd_ss_wcs_27C_1.32V | ss_wcs | 27 | 1.32 | right | 1.01 | 0.44 | 3.21 | 1.144 |
-| rd_ss_wcs_80C_1.08V | ss_wcs | 80 | 1.08 | right | 1.73 | 0.69 | 2.10 | 0.914 |
-| rd_ss_wcs_80C_1.20V | ss_wcs | 80 | 1.20 | right | 1.33 | 0.54 | 2.66 | 1.012 |
-| rd_ss_wcs_80C_1.32V | ss_wcs | 80 | 1.32 | right | 1.09 | 0.44 | 3.30 | 1.140 |
-| rd_sf_typ_-20C_1.08V | sf_typ | -20 | 1.08 | right | 1.21 | 0.57 | 2.10 | 0.935 |
-| rd_sf_typ_-20C_1.20V | sf_typ | -20 | 1.20 | right | 0.94 | 0.43 | 2.66 | 1.052 |
-| rd_sf_typ_-20C_1.32V | sf_typ | -20 | 1.32 | right | 0.80 | 0.37 | 3.35 | 1.147 |
-| rd_sf_typ_27C_1.08V | sf_typ | 27 | 1.08 | right | 1.28 | 0.56 | 2.15 | 0.928 |
-| rd_sf_typ_27C_1.20V | sf_typ | 27 | 1.20 | right | 1.00 | 0.43 | 2.73 | 1.048 |
-| rd_sf_typ_27C_1.32V | sf_typ | 27 | 1.32 | right | 0.86 | 0.37 | 3.44 | 1.140 |
-| rd_sf_typ_80C_1.08V | sf_typ | 80 | 1.08 | right | 1.37 | 0.54 | 2.28 | 0.922 |
-| rd_sf_typ_80C_1.20V | sf_typ | 80 | 1.20 | right | 1.10 | 0.44 | 2.90 | 1.035 |
-| rd_sf_typ_80C_1.32V | sf_typ | 80 | 1.32 | right | 0.94 | 0.38 | 3.67 | 1.123 |
-| rd_sf_bcs_-20C_1.08V | sf_bcs | -20 | 1.08 | right | 1.23 | 0.57 | 2.10 | 0.936 |
-| rd_sf_bcs_-20C_1.20V | sf_bcs | -20 | 1.20 | right | 0.94 | 0.44 | 2.66 | 1.051 |
-| rd_sf_bcs_-20C_1.32V | sf_bcs | -20 | 1.32 | right | 0.79 | 0.37 | 3.35 | 1.145 |
-| rd_sf_bcs_27C_1.08V | sf_bcs | 27 | 1.08 | right | 1.30 | 0.56 | 2.15 | 0.929 |
-| rd_sf_bcs_27C_1.20V | sf_bcs | 27 | 1.20 | right | 1.01 | 0.43 | 2.74 | 1.046 |
-| rd_sf_bcs_27C_1.32V | sf_bcs | 27 | 1.32 | right | 0.85 | 0.37 | 3.46 | 1.138 |
-| rd_sf_bcs_80C_1.08V | sf_bcs | 80 | 1.08 | right | 1.40 | 0.55 | 2.32 | 0.922 |
-| rd_sf_bcs_80C_1.20V | sf_bcs | 80 | 1.20 | right | 1.12 | 0.44 | 2.94 | 1.031 |
-| rd_sf_bcs_80C_1.32V | sf_bcs | 80 | 1.32 | right | 0.95 | 0.38 | 3.70 | 1.118 |
-| rd_sf_wcs_-20C_1.08V | sf_wcs | -20 | 1.08 | right | 1.20 | 0.57 | 2.09 | 0.936 |
-| rd_sf_wcs_-20C_1.20V | sf_wcs | -20 | 1.20 | right | 0.95 | 0.44 | 2.66 | 1.054 |
-| rd_sf_wcs_-20C_1.32V | sf_wcs | -20 | 1.32 | right | 0.81 | 0.37 | 3.35 | 1.147 |
-| rd_sf_wcs_27C_1.08V | sf_wcs | 27 | 1.08 | right | 1.26 | 0.55 | 2.14 | 0.928 |
-| rd_sf_wcs_27C_1.20V | sf_wcs | 27 | 1.20 | right | 1.01 | 0.44 | 2.73 | 1.050 |
-| rd_sf_wcs_27C_1.32V | sf_wcs | 27 | 1.32 | right | 0.86 | 0.37 | 3.43 | 1.141 |
-| rd_sf_wcs_80C_1.08V | sf_wcs | 80 | 1.08 | right | 1.35 | 0.54 | 2.25 | 0.922 |
-| rd_sf_wcs_80C_1.20V | sf_wcs | 80 | 1.20 | right | 1.09 | 0.44 | 2.87 | 1.038 |
-| rd_sf_wcs_80C_1.32V | sf_wcs | 80 | 1.32 | right | 0.94 | 0.38 | 3.61 | 1.127 |
-| rd_fs_typ_-20C_1.08V | fs_typ | -20 | 1.08 | right | 1.35 | 0.58 | 2.14 | 0.890 |
-| rd_fs_typ_-20C_1.20V | fs_typ | -20 | 1.20 | right | 1.04 | 0.45 | 2.73 | 1.020 |
-| rd_fs_typ_-20C_1.32V | fs_typ | -20 | 1.32 | right | 0.87 | 0.37 | 3.40 | 1.117 |
-| rd_fs_typ_27C_1.08V | fs_typ | 27 | 1.08 | right | 1.43 | 0.57 | 2.19 | 0.888 |
-| rd_fs_typ_27C_1.20V | fs_typ | 27 | 1.20 | right | 1.10 | 0.45 | 2.78 | 1.019 |
-| rd_fs_typ_27C_1.32V | fs_typ | 27 | 1.32 | right | 0.93 | 0.38 | 3.48 | 1.110 |
-| rd_fs_typ_80C_1.08V | fs_typ | 80 | 1.08 | right | 1.53 | 0.56 | 2.28 | 0.891 |
-| rd_fs_typ_80C_1.20V | fs_typ | 80 | 1.20 | right | 1.22 | 0.45 | 2.89 | 1.011 |
-| rd_fs_typ_80C_1.32V | fs_typ | 80 | 1.32 | right | 1.03 | 0.38 | 3.64 | 1.098 |
-| rd_fs_bcs_-20C_1.08V | fs_bcs | -20 | 1.08 | right | 1.37 | 0.58 | 2.14 | 0.894 |
-| rd_fs_bcs_-20C_1.20V | fs_bcs | -20 | 1.20 | right | 1.03 | 0.44 | 2.73 | 1.019 |
-| rd_fs_bcs_-20C_1.32V | fs_bcs | -20 | 1.32 | right | 0.86 | 0.37 | 3.41 | 1.114 |
-| rd_fs_bcs_27C_1.08V | fs_bcs | 27 | 1.08 | right | 1.46 | 0.57 | 2.19 | 0.887 |
-| rd_fs_bcs_27C_1.20V | fs_bcs | 27 | 1.20 | right | 1.12 | 0.45 | 2.78 | 1.018 |
-| rd_fs_bcs_27C_1.32V | fs_bcs | 27 | 1.32 | right | 0.94 | 0.38 | 3.49 | 1.107 |
-| rd_fs_bcs_80C_1.08V | fs_bcs | 80 | 1.08 | right | 1.56 | 0.56 | 2.29 | 0.891 |
-| rd_fs_bcs_80C_1.20V | fs_bcs | 80 | 1.20 | right | 1.24 | 0.44 | 2.91 | 1.008 |
-| rd_fs_bcs_80C_1.32V | fs_bcs | 80 | 1.32 | right | 1.05 | 0.38 | 3.66 | 1.095 |
-| rd_fs_wcs_-20C_1.08V | fs_wcs | -20 | 1.08 | right | 1.33 | 0.58 | 2.14 | 0.894 |
-| rd_fs_wcs_-20C_1.20V | fs_wcs | -20 | 1.20 | right | 1.05 | 0.44 | 2.72 | 1.022 |
-| rd_fs_wcs_-20C_1.32V | fs_wcs | -20 | 1.32 | right | 0.88 | 0.37 | 3.39 | 1.119 |
-| rd_fs_wcs_27C_1.08V | fs_wcs | 27 | 1.08 | right | 1.41 | 0.57 | 2.18 | 0.887 |
-| rd_fs_wcs_27C_1.20V | fs_wcs | 27 | 1.20 | right | 1.11 | 0.45 | 2.78 | 1.020 |
-| rd_fs_wcs_27C_1.32V | fs_wcs | 27 | 1.32 | right | 0.94 | 0.37 | 3.47 | 1.112 |
-| rd_fs_wcs_80C_1.08V | fs_wcs | 80 | 1.08 | right | 1.51 | 0.56 | 2.27 | 0.892 |
-| rd_fs_wcs_80C_1.20V | fs_wcs | 80 | 1.20 | right | 1.20 | 0.45 | 2.88 | 1.012 |
-| rd_fs_wcs_80C_1.32V | fs_wcs | 80 | 1.32 | right | 1.02 | 0.38 | 3.62 | 1.101 |
+| Run | On | Corner | T (C) | VDD (V) | Reads | Strobe to decision (ns) | Clock to q (ns) | Strobe edge (ns) | Energy (pJ) | vddi min (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rd_tt_-20C_1.08V | slice | tt | -20 | 1.08 | right | 1.30 | 0.57 | 1.58 | 2.21 | 0.876 |
+| rd_tt_-20C_1.20V | slice | tt | -20 | 1.20 | right | 1.04 | 0.44 | 1.23 | 2.81 | 1.007 |
+| rd_tt_-20C_1.32V | slice | tt | -20 | 1.32 | right | 0.87 | 0.36 | 1.03 | 3.51 | 1.099 |
+| rd_tt_27C_1.08V | slice | tt | 27 | 1.08 | right | 1.36 | 0.56 | 1.58 | 2.24 | 0.874 |
+| rd_tt_27C_1.20V | slice | tt | 27 | 1.20 | right | 1.09 | 0.44 | 1.27 | 2.86 | 1.005 |
+| rd_tt_27C_1.32V | slice | tt | 27 | 1.32 | right | 0.93 | 0.37 | 1.08 | 3.57 | 1.095 |
+| rd_tt_80C_1.08V | slice | tt | 80 | 1.08 | right | 1.46 | 0.54 | 1.65 | 2.31 | 0.873 |
+| rd_tt_80C_1.20V | slice | tt | 80 | 1.20 | right | 1.18 | 0.44 | 1.36 | 2.94 | 0.998 |
+| rd_tt_80C_1.32V | slice | tt | 80 | 1.32 | right | 1.01 | 0.37 | 1.19 | 3.68 | 1.087 |
+| rd_tt_bcs_-20C_1.08V | slice | tt_bcs | -20 | 1.08 | right | 1.31 | 0.57 | 1.58 | 2.21 | 0.876 |
+| rd_tt_bcs_-20C_1.20V | slice | tt_bcs | -20 | 1.20 | right | 1.03 | 0.44 | 1.23 | 2.81 | 1.006 |
+| rd_tt_bcs_-20C_1.32V | slice | tt_bcs | -20 | 1.32 | right | 0.87 | 0.36 | 1.03 | 3.50 | 1.098 |
+| rd_tt_bcs_27C_1.08V | slice | tt_bcs | 27 | 1.08 | right | 1.39 | 0.56 | 1.58 | 2.24 | 0.876 |
+| rd_tt_bcs_27C_1.20V | slice | tt_bcs | 27 | 1.20 | right | 1.09 | 0.44 | 1.27 | 2.86 | 1.003 |
+| rd_tt_bcs_27C_1.32V | slice | tt_bcs | 27 | 1.32 | right | 0.92 | 0.37 | 1.08 | 3.57 | 1.093 |
+| rd_tt_bcs_80C_1.08V | slice | tt_bcs | 80 | 1.08 | right | 1.48 | 0.54 | 1.77 | 2.31 | 0.874 |
+| rd_tt_bcs_80C_1.20V | slice | tt_bcs | 80 | 1.20 | right | 1.20 | 0.44 | 1.46 | 2.95 | 0.997 |
+| rd_tt_bcs_80C_1.32V | slice | tt_bcs | 80 | 1.32 | right | 1.02 | 0.37 | 1.27 | 3.70 | 1.084 |
+| rd_tt_wcs_-20C_1.08V | slice | tt_wcs | -20 | 1.08 | right | 1.31 | 0.57 | 1.58 | 2.21 | 0.876 |
+| rd_tt_wcs_-20C_1.20V | slice | tt_wcs | -20 | 1.20 | right | 1.04 | 0.44 | 1.23 | 2.81 | 1.008 |
+| rd_tt_wcs_-20C_1.32V | slice | tt_wcs | -20 | 1.32 | right | 0.88 | 0.36 | 1.03 | 3.51 | 1.101 |
+| rd_tt_wcs_27C_1.08V | slice | tt_wcs | 27 | 1.08 | right | 1.35 | 0.56 | 1.58 | 2.24 | 0.875 |
+| rd_tt_wcs_27C_1.20V | slice | tt_wcs | 27 | 1.20 | right | 1.10 | 0.44 | 1.27 | 2.86 | 1.006 |
+| rd_tt_wcs_27C_1.32V | slice | tt_wcs | 27 | 1.32 | right | 0.94 | 0.37 | 1.08 | 3.57 | 1.097 |
+| rd_tt_wcs_80C_1.08V | slice | tt_wcs | 80 | 1.08 | right | 1.44 | 0.54 | 1.60 | 2.31 | 0.873 |
+| rd_tt_wcs_80C_1.20V | slice | tt_wcs | 80 | 1.20 | right | 1.17 | 0.44 | 1.32 | 2.95 | 0.998 |
+| rd_tt_wcs_80C_1.32V | slice | tt_wcs | 80 | 1.32 | right | 1.01 | 0.37 | 1.15 | 3.68 | 1.088 |
+| rd_ff_typ_-20C_1.08V | slice | ff_typ | -20 | 1.08 | right | 1.09 | 0.45 | 1.28 | 2.34 | 0.902 |
+| rd_ff_typ_-20C_1.20V | slice | ff_typ | -20 | 1.20 | right | 0.90 | 0.36 | 1.04 | 3.00 | 0.995 |
+| rd_ff_typ_-20C_1.32V | slice | ff_typ | -20 | 1.32 | right | 0.78 | 0.30 | 0.89 | 3.74 | 1.085 |
+| rd_ff_typ_27C_1.08V | slice | ff_typ | 27 | 1.08 | right | 1.14 | 0.44 | 1.31 | 2.40 | 0.897 |
+| rd_ff_typ_27C_1.20V | slice | ff_typ | 27 | 1.20 | right | 0.96 | 0.36 | 1.09 | 3.07 | 0.987 |
+| rd_ff_typ_27C_1.32V | slice | ff_typ | 27 | 1.32 | right | 0.84 | 0.30 | 0.95 | 3.84 | 1.076 |
+| rd_ff_typ_80C_1.08V | slice | ff_typ | 80 | 1.08 | right | 1.25 | 0.43 | 1.56 | 2.54 | 0.888 |
+| rd_ff_typ_80C_1.20V | slice | ff_typ | 80 | 1.20 | right | 1.04 | 0.36 | 1.30 | 3.24 | 0.975 |
+| rd_ff_typ_80C_1.32V | slice | ff_typ | 80 | 1.32 | right | 0.92 | 0.31 | 1.12 | 4.03 | 1.063 |
+| rd_ff_bcs_-20C_1.08V | slice | ff_bcs | -20 | 1.08 | right | 1.08 | 0.45 | 1.28 | 2.34 | 0.902 |
+| rd_ff_bcs_-20C_1.20V | slice | ff_bcs | -20 | 1.20 | right | 0.89 | 0.36 | 1.04 | 3.00 | 0.994 |
+| rd_ff_bcs_-20C_1.32V | slice | ff_bcs | -20 | 1.32 | right | 0.77 | 0.30 | 0.89 | 3.74 | 1.083 |
+| rd_ff_bcs_27C_1.08V | slice | ff_bcs | 27 | 1.08 | right | 1.15 | 0.44 | 1.34 | 2.40 | 0.897 |
+| rd_ff_bcs_27C_1.20V | slice | ff_bcs | 27 | 1.20 | right | 0.95 | 0.36 | 1.13 | 3.07 | 0.986 |
+| rd_ff_bcs_27C_1.32V | slice | ff_bcs | 27 | 1.32 | right | 0.83 | 0.30 | 0.98 | 3.84 | 1.075 |
+| rd_ff_bcs_80C_1.08V | slice | ff_bcs | 80 | 1.08 | right | 1.27 | 0.43 | 1.58 | 2.56 | 0.886 |
+| rd_ff_bcs_80C_1.20V | slice | ff_bcs | 80 | 1.20 | right | 1.06 | 0.36 | 1.31 | 3.26 | 0.973 |
+| rd_ff_bcs_80C_1.32V | slice | ff_bcs | 80 | 1.32 | right | 0.91 | 0.31 | 1.13 | 4.05 | 1.062 |
+| rd_ff_wcs_-20C_1.08V | slice | ff_wcs | -20 | 1.08 | right | 1.10 | 0.45 | 1.28 | 2.34 | 0.903 |
+| rd_ff_wcs_-20C_1.20V | slice | ff_wcs | -20 | 1.20 | right | 0.91 | 0.36 | 1.04 | 3.00 | 0.996 |
+| rd_ff_wcs_-20C_1.32V | slice | ff_wcs | -20 | 1.32 | right | 0.79 | 0.30 | 0.89 | 3.75 | 1.087 |
+| rd_ff_wcs_27C_1.08V | slice | ff_wcs | 27 | 1.08 | right | 1.15 | 0.44 | 1.31 | 2.40 | 0.898 |
+| rd_ff_wcs_27C_1.20V | slice | ff_wcs | 27 | 1.20 | right | 0.97 | 0.36 | 1.09 | 3.07 | 0.988 |
+| rd_ff_wcs_27C_1.32V | slice | ff_wcs | 27 | 1.32 | right | 0.84 | 0.30 | 0.95 | 3.84 | 1.078 |
+| rd_ff_wcs_80C_1.08V | slice | ff_wcs | 80 | 1.08 | right | 1.23 | 0.43 | 1.54 | 2.52 | 0.888 |
+| rd_ff_wcs_80C_1.20V | slice | ff_wcs | 80 | 1.20 | right | 1.05 | 0.36 | 1.28 | 3.22 | 0.976 |
+| rd_ff_wcs_80C_1.32V | slice | ff_wcs | 80 | 1.32 | right | 0.92 | 0.31 | 1.11 | 4.03 | 1.066 |
+| rd_ss_typ_-20C_1.08V | slice | ss_typ | -20 | 1.08 | right | 1.63 | 0.73 | 2.01 | 2.10 | 0.900 |
+| rd_ss_typ_-20C_1.20V | slice | ss_typ | -20 | 1.20 | right | 1.21 | 0.54 | 1.48 | 2.67 | 0.996 |
+| rd_ss_typ_-20C_1.32V | slice | ss_typ | -20 | 1.32 | right | 0.99 | 0.44 | 1.19 | 3.32 | 1.108 |
+| rd_ss_typ_27C_1.08V | slice | ss_typ | 27 | 1.08 | right | 1.69 | 0.71 | 1.96 | 2.13 | 0.901 |
+| rd_ss_typ_27C_1.20V | slice | ss_typ | 27 | 1.20 | right | 1.27 | 0.54 | 1.49 | 2.70 | 0.985 |
+| rd_ss_typ_27C_1.32V | slice | ss_typ | 27 | 1.32 | right | 1.05 | 0.44 | 1.23 | 3.35 | 1.108 |
+| rd_ss_typ_80C_1.08V | slice | ss_typ | 80 | 1.08 | right | 1.77 | 0.69 | 1.92 | 2.18 | 0.902 |
+| rd_ss_typ_80C_1.20V | slice | ss_typ | 80 | 1.20 | right | 1.37 | 0.54 | 1.52 | 2.75 | 0.976 |
+| rd_ss_typ_80C_1.32V | slice | ss_typ | 80 | 1.32 | right | 1.12 | 0.44 | 1.29 | 3.42 | 1.105 |
+| rd_ss_bcs_-20C_1.08V | slice | ss_bcs | -20 | 1.08 | right | 1.66 | 0.73 | 2.01 | 2.10 | 0.900 |
+| rd_ss_bcs_-20C_1.20V | slice | ss_bcs | -20 | 1.20 | right | 1.20 | 0.54 | 1.47 | 2.67 | 0.997 |
+| rd_ss_bcs_-20C_1.32V | slice | ss_bcs | -20 | 1.32 | right | 0.98 | 0.44 | 1.19 | 3.32 | 1.106 |
+| rd_ss_bcs_27C_1.08V | slice | ss_bcs | 27 | 1.08 | right | 1.72 | 0.71 | 1.96 | 2.13 | 0.901 |
+| rd_ss_bcs_27C_1.20V | slice | ss_bcs | 27 | 1.20 | right | 1.29 | 0.54 | 1.49 | 2.70 | 0.986 |
+| rd_ss_bcs_27C_1.32V | slice | ss_bcs | 27 | 1.32 | right | 1.04 | 0.44 | 1.23 | 3.35 | 1.107 |
+| rd_ss_bcs_80C_1.08V | slice | ss_bcs | 80 | 1.08 | right | 1.80 | 0.69 | 1.91 | 2.17 | 0.902 |
+| rd_ss_bcs_80C_1.20V | slice | ss_bcs | 80 | 1.20 | right | 1.39 | 0.54 | 1.52 | 2.75 | 0.976 |
+| rd_ss_bcs_80C_1.32V | slice | ss_bcs | 80 | 1.32 | right | 1.14 | 0.45 | 1.29 | 3.42 | 1.104 |
+| rd_ss_wcs_-20C_1.08V | slice | ss_wcs | -20 | 1.08 | right | 1.61 | 0.73 | 2.02 | 2.10 | 0.899 |
+| rd_ss_wcs_-20C_1.20V | slice | ss_wcs | -20 | 1.20 | right | 1.22 | 0.54 | 1.48 | 2.67 | 0.995 |
+| rd_ss_wcs_-20C_1.32V | slice | ss_wcs | -20 | 1.32 | right | 1.00 | 0.44 | 1.19 | 3.32 | 1.109 |
+| rd_ss_wcs_27C_1.08V | slice | ss_wcs | 27 | 1.08 | right | 1.67 | 0.71 | 1.96 | 2.13 | 0.901 |
+| rd_ss_wcs_27C_1.20V | slice | ss_wcs | 27 | 1.20 | right | 1.27 | 0.54 | 1.49 | 2.70 | 0.985 |
+| rd_ss_wcs_27C_1.32V | slice | ss_wcs | 27 | 1.32 | right | 1.06 | 0.44 | 1.23 | 3.36 | 1.109 |
+| rd_ss_wcs_80C_1.08V | slice | ss_wcs | 80 | 1.08 | right | 1.74 | 0.69 | 1.92 | 2.18 | 0.902 |
+| rd_ss_wcs_80C_1.20V | slice | ss_wcs | 80 | 1.20 | right | 1.35 | 0.54 | 1.52 | 2.76 | 0.976 |
+| rd_ss_wcs_80C_1.32V | slice | ss_wcs | 80 | 1.32 | right | 1.13 | 0.45 | 1.29 | 3.43 | 1.107 |
+| rd_sf_typ_-20C_1.08V | slice | sf_typ | -20 | 1.08 | right | 1.25 | 0.56 | 1.40 | 2.18 | 0.914 |
+| rd_sf_typ_-20C_1.20V | slice | sf_typ | -20 | 1.20 | right | 1.00 | 0.44 | 1.10 | 2.78 | 1.026 |
+| rd_sf_typ_-20C_1.32V | slice | sf_typ | -20 | 1.32 | right | 0.84 | 0.36 | 0.93 | 3.47 | 1.117 |
+| rd_sf_typ_27C_1.08V | slice | sf_typ | 27 | 1.08 | right | 1.30 | 0.55 | 1.41 | 2.22 | 0.908 |
+| rd_sf_typ_27C_1.20V | slice | sf_typ | 27 | 1.20 | right | 1.05 | 0.44 | 1.14 | 2.83 | 1.021 |
+| rd_sf_typ_27C_1.32V | slice | sf_typ | 27 | 1.32 | right | 0.90 | 0.36 | 0.98 | 3.53 | 1.110 |
+| rd_sf_typ_80C_1.08V | slice | sf_typ | 80 | 1.08 | right | 1.39 | 0.53 | 1.62 | 2.29 | 0.900 |
+| rd_sf_typ_80C_1.20V | slice | sf_typ | 80 | 1.20 | right | 1.12 | 0.43 | 1.33 | 2.92 | 1.013 |
+| rd_sf_typ_80C_1.32V | slice | sf_typ | 80 | 1.32 | right | 0.97 | 0.37 | 1.15 | 3.66 | 1.101 |
+| rd_sf_bcs_-20C_1.08V | slice | sf_bcs | -20 | 1.08 | right | 1.25 | 0.56 | 1.40 | 2.18 | 0.914 |
+| rd_sf_bcs_-20C_1.20V | slice | sf_bcs | -20 | 1.20 | right | 0.99 | 0.44 | 1.10 | 2.78 | 1.024 |
+| rd_sf_bcs_-20C_1.32V | slice | sf_bcs | -20 | 1.32 | right | 0.83 | 0.36 | 0.93 | 3.47 | 1.116 |
+| rd_sf_bcs_27C_1.08V | slice | sf_bcs | 27 | 1.08 | right | 1.32 | 0.55 | 1.41 | 2.21 | 0.909 |
+| rd_sf_bcs_27C_1.20V | slice | sf_bcs | 27 | 1.20 | right | 1.04 | 0.43 | 1.14 | 2.83 | 1.020 |
+| rd_sf_bcs_27C_1.32V | slice | sf_bcs | 27 | 1.32 | right | 0.89 | 0.36 | 0.98 | 3.53 | 1.109 |
+| rd_sf_bcs_80C_1.08V | slice | sf_bcs | 80 | 1.08 | right | 1.42 | 0.53 | 1.70 | 2.33 | 0.901 |
+| rd_sf_bcs_80C_1.20V | slice | sf_bcs | 80 | 1.20 | right | 1.15 | 0.44 | 1.38 | 2.96 | 1.011 |
+| rd_sf_bcs_80C_1.32V | slice | sf_bcs | 80 | 1.32 | right | 0.97 | 0.37 | 1.18 | 3.70 | 1.099 |
+| rd_sf_wcs_-20C_1.08V | slice | sf_wcs | -20 | 1.08 | right | 1.26 | 0.56 | 1.40 | 2.18 | 0.914 |
+| rd_sf_wcs_-20C_1.20V | slice | sf_wcs | -20 | 1.20 | right | 1.00 | 0.44 | 1.10 | 2.78 | 1.027 |
+| rd_sf_wcs_-20C_1.32V | slice | sf_wcs | -20 | 1.32 | right | 0.85 | 0.36 | 0.93 | 3.47 | 1.119 |
+| rd_sf_wcs_27C_1.08V | slice | sf_wcs | 27 | 1.08 | right | 1.30 | 0.55 | 1.41 | 2.22 | 0.908 |
+| rd_sf_wcs_27C_1.20V | slice | sf_wcs | 27 | 1.20 | right | 1.05 | 0.44 | 1.14 | 2.83 | 1.022 |
+| rd_sf_wcs_27C_1.32V | slice | sf_wcs | 27 | 1.32 | right | 0.90 | 0.36 | 0.98 | 3.54 | 1.112 |
+| rd_sf_wcs_80C_1.08V | slice | sf_wcs | 80 | 1.08 | right | 1.37 | 0.53 | 1.49 | 2.29 | 0.900 |
+| rd_sf_wcs_80C_1.20V | slice | sf_wcs | 80 | 1.20 | right | 1.12 | 0.43 | 1.25 | 2.92 | 1.014 |
+| rd_sf_wcs_80C_1.32V | slice | sf_wcs | 80 | 1.32 | right | 0.97 | 0.37 | 1.09 | 3.66 | 1.102 |
+| rd_fs_typ_-20C_1.08V | slice | fs_typ | -20 | 1.08 | right | 1.37 | 0.58 | 1.82 | 2.24 | 0.868 |
+| rd_fs_typ_-20C_1.20V | slice | fs_typ | -20 | 1.20 | right | 1.09 | 0.45 | 1.38 | 2.85 | 0.987 |
+| rd_fs_typ_-20C_1.32V | slice | fs_typ | -20 | 1.32 | right | 0.91 | 0.37 | 1.14 | 3.54 | 1.081 |
+| rd_fs_typ_27C_1.08V | slice | fs_typ | 27 | 1.08 | right | 1.45 | 0.57 | 1.80 | 2.27 | 0.866 |
+| rd_fs_typ_27C_1.20V | slice | fs_typ | 27 | 1.20 | right | 1.14 | 0.45 | 1.41 | 2.89 | 0.987 |
+| rd_fs_typ_27C_1.32V | slice | fs_typ | 27 | 1.32 | right | 0.97 | 0.37 | 1.19 | 3.60 | 1.079 |
+| rd_fs_typ_80C_1.08V | slice | fs_typ | 80 | 1.08 | right | 1.55 | 0.55 | 1.79 | 2.34 | 0.865 |
+| rd_fs_typ_80C_1.20V | slice | fs_typ | 80 | 1.20 | right | 1.24 | 0.44 | 1.46 | 2.97 | 0.983 |
+| rd_fs_typ_80C_1.32V | slice | fs_typ | 80 | 1.32 | right | 1.05 | 0.37 | 1.26 | 3.71 | 1.071 |
+| rd_fs_bcs_-20C_1.08V | slice | fs_bcs | -20 | 1.08 | right | 1.39 | 0.58 | 1.82 | 2.24 | 0.868 |
+| rd_fs_bcs_-20C_1.20V | slice | fs_bcs | -20 | 1.20 | right | 1.08 | 0.45 | 1.38 | 2.84 | 0.986 |
+| rd_fs_bcs_-20C_1.32V | slice | fs_bcs | -20 | 1.32 | right | 0.90 | 0.37 | 1.14 | 3.54 | 1.079 |
+| rd_fs_bcs_27C_1.08V | slice | fs_bcs | 27 | 1.08 | right | 1.47 | 0.57 | 1.80 | 2.27 | 0.866 |
+| rd_fs_bcs_27C_1.20V | slice | fs_bcs | 27 | 1.20 | right | 1.15 | 0.45 | 1.41 | 2.89 | 0.986 |
+| rd_fs_bcs_27C_1.32V | slice | fs_bcs | 27 | 1.32 | right | 0.96 | 0.37 | 1.19 | 3.60 | 1.078 |
+| rd_fs_bcs_80C_1.08V | slice | fs_bcs | 80 | 1.08 | right | 1.58 | 0.55 | 1.83 | 2.34 | 0.865 |
+| rd_fs_bcs_80C_1.20V | slice | fs_bcs | 80 | 1.20 | right | 1.26 | 0.44 | 1.50 | 2.97 | 0.982 |
+| rd_fs_bcs_80C_1.32V | slice | fs_bcs | 80 | 1.32 | right | 1.07 | 0.37 | 1.30 | 3.71 | 1.071 |
+| rd_fs_wcs_-20C_1.08V | slice | fs_wcs | -20 | 1.08 | right | 1.38 | 0.58 | 1.82 | 2.24 | 0.867 |
+| rd_fs_wcs_-20C_1.20V | slice | fs_wcs | -20 | 1.20 | right | 1.09 | 0.45 | 1.38 | 2.85 | 0.988 |
+| rd_fs_wcs_-20C_1.32V | slice | fs_wcs | -20 | 1.32 | right | 0.92 | 0.37 | 1.14 | 3.54 | 1.083 |
+| rd_fs_wcs_27C_1.08V | slice | fs_wcs | 27 | 1.08 | right | 1.43 | 0.57 | 1.80 | 2.27 | 0.867 |
+| rd_fs_wcs_27C_1.20V | slice | fs_wcs | 27 | 1.20 | right | 1.15 | 0.45 | 1.42 | 2.89 | 0.989 |
+| rd_fs_wcs_27C_1.32V | slice | fs_wcs | 27 | 1.32 | right | 0.98 | 0.37 | 1.19 | 3.60 | 1.081 |
+| rd_fs_wcs_80C_1.08V | slice | fs_wcs | 80 | 1.08 | right | 1.53 | 0.55 | 1.79 | 2.34 | 0.865 |
+| rd_fs_wcs_80C_1.20V | slice | fs_wcs | 80 | 1.20 | right | 1.22 | 0.44 | 1.46 | 2.97 | 0.984 |
+| rd_fs_wcs_80C_1.32V | slice | fs_wcs | 80 | 1.32 | right | 1.06 | 0.37 | 1.25 | 3.71 | 1.073 |
+| arr_rd_tt_27C_1.20V | array | tt | 27 | 1.20 | right | 1.05 | 0.44 | 1.24 | 2.76 | 1.035 |
+| arr_rd_ss_wcs_80C_1.08V | array | ss_wcs | 80 | 1.08 | right | 1.73 | 0.69 | 1.85 | 2.10 | 0.914 |
 
 ## Trip point
 
@@ -258,66 +287,69 @@ interval's middle (0 or inf: every read one way, the trip outside the
 range). Witness: every bit's trip within 10 % of the reference it compares with. Margin: the smaller
 of R_trip / 200 ohm and 5000 ohm / R_trip, worst bit.
 
-| Corner | T (C) | R_ref (ohm) | Trip ratio min..max | R_trip min..max (ohm) | Margin (x) | Witness |
-|---|---|---|---|---|---|---|
-| tt | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
-| tt | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
-| tt | 80 | 1001 | 0.967..0.967 | 968..968 | 4.84 | pass (tol 0.10) |
-| tt_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
-| tt_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
-| tt_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
-| tt_wcs | -20 | 1083 | 0.967..0.967 | 1048..1048 | 4.77 | pass (tol 0.10) |
-| tt_wcs | 27 | 1087 | 0.967..0.967 | 1052..1052 | 4.75 | pass (tol 0.10) |
-| tt_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
-| ff_typ | -20 | 991 | 0.989..0.989 | 981..981 | 4.90 | pass (tol 0.10) |
-| ff_typ | 27 | 995 | 0.989..0.989 | 984..984 | 4.92 | pass (tol 0.10) |
-| ff_typ | 80 | 1001 | 0.989..0.989 | 990..990 | 4.95 | pass (tol 0.10) |
-| ff_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
-| ff_bcs | 27 | 902 | 0.989..0.989 | 893..893 | 4.46 | pass (tol 0.10) |
-| ff_bcs | 80 | 907 | 0.989..0.989 | 897..897 | 4.49 | pass (tol 0.10) |
-| ff_wcs | -20 | 1083 | 0.989..0.989 | 1071..1071 | 4.67 | pass (tol 0.10) |
-| ff_wcs | 27 | 1087 | 0.989..0.989 | 1075..1075 | 4.65 | pass (tol 0.10) |
-| ff_wcs | 80 | 1094 | 0.989..0.989 | 1082..1082 | 4.62 | pass (tol 0.10) |
-| ss_typ | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
-| ss_typ | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
-| ss_typ | 80 | 1001 | 0.967..0.967 | 968..968 | 4.84 | pass (tol 0.10) |
-| ss_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
-| ss_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
-| ss_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
-| ss_wcs | -20 | 1083 | 0.967..0.967 | 1048..1048 | 4.77 | pass (tol 0.10) |
-| ss_wcs | 27 | 1087 | 0.967..0.967 | 1052..1052 | 4.75 | pass (tol 0.10) |
-| ss_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
-| sf_typ | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
-| sf_typ | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
-| sf_typ | 80 | 1001 | 0.967..0.967 | 968..968 | 4.84 | pass (tol 0.10) |
-| sf_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
-| sf_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
-| sf_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
-| sf_wcs | -20 | 1083 | 0.967..0.967 | 1048..1048 | 4.77 | pass (tol 0.10) |
-| sf_wcs | 27 | 1087 | 0.967..0.967 | 1052..1052 | 4.75 | pass (tol 0.10) |
-| sf_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
-| fs_typ | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
-| fs_typ | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
-| fs_typ | 80 | 1001 | 0.967..0.967 | 968..968 | 4.84 | pass (tol 0.10) |
-| fs_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
-| fs_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
-| fs_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
-| fs_wcs | -20 | 1083 | 0.967..0.967 | 1048..1048 | 4.77 | pass (tol 0.10) |
-| fs_wcs | 27 | 1087 | 0.967..0.967 | 1052..1052 | 4.75 | pass (tol 0.10) |
-| fs_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
+| On | Corner | T (C) | R_ref (ohm) | Trip ratio min..max | R_trip min..max (ohm) | Margin (x) | Witness |
+|---|---|---|---|---|---|---|---|
+| slice (1 bits) | tt | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
+| slice (1 bits) | tt | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
+| slice (1 bits) | tt | 80 | 1001 | 0.967..0.967 | 968..968 | 4.84 | pass (tol 0.10) |
+| slice (1 bits) | tt_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
+| slice (1 bits) | tt_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
+| slice (1 bits) | tt_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
+| slice (1 bits) | tt_wcs | -20 | 1083 | 0.967..0.967 | 1048..1048 | 4.77 | pass (tol 0.10) |
+| slice (1 bits) | tt_wcs | 27 | 1087 | 0.967..0.967 | 1052..1052 | 4.75 | pass (tol 0.10) |
+| slice (1 bits) | tt_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
+| slice (1 bits) | ff_typ | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
+| slice (1 bits) | ff_typ | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
+| slice (1 bits) | ff_typ | 80 | 1001 | 0.989..0.989 | 990..990 | 4.95 | pass (tol 0.10) |
+| slice (1 bits) | ff_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
+| slice (1 bits) | ff_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
+| slice (1 bits) | ff_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
+| slice (1 bits) | ff_wcs | -20 | 1083 | 0.989..0.989 | 1071..1071 | 4.67 | pass (tol 0.10) |
+| slice (1 bits) | ff_wcs | 27 | 1087 | 0.989..0.989 | 1075..1075 | 4.65 | pass (tol 0.10) |
+| slice (1 bits) | ff_wcs | 80 | 1094 | 0.989..0.989 | 1082..1082 | 4.62 | pass (tol 0.10) |
+| slice (1 bits) | ss_typ | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
+| slice (1 bits) | ss_typ | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
+| slice (1 bits) | ss_typ | 80 | 1001 | 0.967..0.967 | 968..968 | 4.84 | pass (tol 0.10) |
+| slice (1 bits) | ss_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
+| slice (1 bits) | ss_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
+| slice (1 bits) | ss_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
+| slice (1 bits) | ss_wcs | -20 | 1083 | 0.967..0.967 | 1048..1048 | 4.77 | pass (tol 0.10) |
+| slice (1 bits) | ss_wcs | 27 | 1087 | 0.967..0.967 | 1052..1052 | 4.75 | pass (tol 0.10) |
+| slice (1 bits) | ss_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
+| slice (1 bits) | sf_typ | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
+| slice (1 bits) | sf_typ | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
+| slice (1 bits) | sf_typ | 80 | 1001 | 0.967..0.967 | 968..968 | 4.84 | pass (tol 0.10) |
+| slice (1 bits) | sf_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
+| slice (1 bits) | sf_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
+| slice (1 bits) | sf_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
+| slice (1 bits) | sf_wcs | -20 | 1083 | 0.967..0.967 | 1048..1048 | 4.77 | pass (tol 0.10) |
+| slice (1 bits) | sf_wcs | 27 | 1087 | 0.967..0.967 | 1052..1052 | 4.75 | pass (tol 0.10) |
+| slice (1 bits) | sf_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
+| slice (1 bits) | fs_typ | -20 | 991 | 0.967..0.967 | 959..959 | 4.79 | pass (tol 0.10) |
+| slice (1 bits) | fs_typ | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
+| slice (1 bits) | fs_typ | 80 | 1001 | 0.967..0.967 | 968..968 | 4.84 | pass (tol 0.10) |
+| slice (1 bits) | fs_bcs | -20 | 900 | 0.967..0.967 | 870..870 | 4.35 | pass (tol 0.10) |
+| slice (1 bits) | fs_bcs | 27 | 902 | 0.967..0.967 | 873..873 | 4.36 | pass (tol 0.10) |
+| slice (1 bits) | fs_bcs | 80 | 907 | 0.967..0.967 | 878..878 | 4.39 | pass (tol 0.10) |
+| slice (1 bits) | fs_wcs | -20 | 1083 | 0.967..0.967 | 1048..1048 | 4.77 | pass (tol 0.10) |
+| slice (1 bits) | fs_wcs | 27 | 1087 | 0.967..0.967 | 1052..1052 | 4.75 | pass (tol 0.10) |
+| slice (1 bits) | fs_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
+| array (16 bits) | tt | 27 | 995 | 0.967..0.967 | 962..962 | 4.81 | pass (tol 0.10) |
+| array (16 bits) | ss_wcs | 80 | 1094 | 0.967..0.967 | 1058..1058 | 4.72 | pass (tol 0.10) |
 
 ## Monte Carlo
 
 At 27 C, 1.2 V: global process and local mismatch at typical and, in the full sign-off, local
 mismatch around ss_wcs too (the kit's mismatch sections of that corner). Each sample reads the word at the
 window's edges twice (from the reset ~W, then W: every bit in both states, misreads counted bit by bit),
-then searches each bit's trip as above. Trip ratios are to the reference of the population's corner.
+then searches each bit's trip as above, on the slice: a sample is one draw of bit 0's trip, and the
+misreads count both bits of the slice. Trip ratios are to the reference of the population's corner.
 
 | Population | Corner | Samples | Seeds | Misread bits | Edge yield (95 % CP lower bound) | Trip ratio mean (nominal) | Sigma (95 % UCB) | Min..max | Bits outside the range |
 |---|---|---|---|---|---|---|---|---|---|
-| local | tt | 100 | 9000..9099 | 0 | 99.906 % | 0.979 (0.967) | 0.117 (0.133) | 0.617..1.448 | 0 |
-| global | tt | 100 | 9500..9599 | 0 | 99.906 % | 0.972 (0.967) | 0.028 (0.032) | 0.902..1.055 | 0 |
-| local_ss_wcs | ss_wcs | 100 | 9000..9099 | 0 | 99.906 % | 0.977 (0.967) | 0.127 (0.144) | 0.573..1.448 | 0 |
+| local | tt | 200 | 9000..9199 | 0 | 99.626 % | 0.985 (0.967) | 0.122 (0.133) | 0.683..1.295 | 0 |
+| global | tt | 200 | 9500..9699 | 0 | 99.626 % | 0.974 (0.967) | 0.031 (0.033) | 0.902..1.055 | 0 |
+| local_ss_wcs | ss_wcs | 200 | 9000..9199 | 0 | 99.626 % | 0.984 (0.967) | 0.133 (0.145) | 0.661..1.317 | 0 |
 
 The global population combined with each local one, its shift from typical's nominal trip added once
 and the variances added (a die's process and its devices' mismatch are independent); the wider is the
@@ -325,8 +357,8 @@ trip_spread figure. The upper bounds count samples, not bits (a global draw move
 
 | Local mismatch at | Mean | Sigma | 3 sigma (95 % UCB) | Trip range (x R_ref) | Window margin |
 |---|---|---|---|---|---|
-| tt | 0.984 | 0.120 | 0.361 (0.409) | 0.623..1.345 | 3.10 |
-| ss_wcs (the figure) | 0.982 | 0.130 | 0.391 (0.443) | 0.591..1.373 | 3.21 |
+| tt | 0.992 | 0.126 | 0.377 (0.411) | 0.615..1.369 | 3.06 |
+| ss_wcs (the figure) | 0.991 | 0.136 | 0.409 (0.446) | 0.582..1.400 | 3.16 |
 
 Misread bits at the window's edges, all samples: 0.
 
@@ -490,14 +522,27 @@ window's edges; the sense needs the smallest spacing from which every larger one
 
 | Spacing (ns) | Reads | Strobe to decision (ns) |
 |---|---|---|
-| 0.50 | WRONG | 1.85 |
-| 0.75 | WRONG | 1.81 |
-| 1.00 | WRONG | 1.81 |
-| 1.25 | right | 1.78 |
-| 1.50 | right | 1.73 |
-| 1.75 | right | 1.73 |
-| 2.00 | right | 1.73 |
-| 2.50 | right | 1.73 |
-| 3.00 | right | 1.73 |
+| 0.50 | WRONG | 1.89 |
+| 0.75 | WRONG | 1.84 |
+| 1.00 | WRONG | 1.83 |
+| 1.25 | WRONG | 1.81 |
+| 1.50 | right | 1.74 |
+| 1.75 | right | 1.74 |
+| 2.00 | right | 1.74 |
+| 2.50 | right | 1.74 |
+| 3.00 | right | 1.74 |
 
-Needed: 1.25 ns; the benches read with 4.0 ns.
+Needed: 1.50 ns; the benches read with 4.0 ns.
+
+## Planted faults
+
+Each fault is an edit of bit 0 in the block's netlist, run on the slice cut from it at typical, 27 C, 1.2 V through the corner reads and
+the trip search; it is caught when the reads go wrong, a trip leaves the reference's tolerance or the window
+margin falls below its limit.
+
+| Fault | Checks | Caught | Detail |
+|---|---|---|---|
+| fuse_ref_swapped | read check, trip witness, window margin | caught | bits misread [0]; trips off the reference at {0: 0.0}; margin 0.00 |
+| ref_wrong_type | read check, trip witness, window margin | caught | bits misread [0]; trips off the reference at {0: inf}; margin 0.00 |
+| latch_node_loaded | trip witness | caught | bits misread none; trips off the reference at {0: 0.595}; margin 2.96 |
+| flop_clock_inverted | read check, trip witness, window margin | caught | bits misread [0]; trips off the reference at {0: inf}; margin 0.00 |
