@@ -34,6 +34,7 @@ CAMPAIGN = Path(__file__).parent / "campaign.py"
 _started: dict = {}
 
 
+@pytest.hookimpl(trylast=True)      # after -k and -m have deselected: their items need no campaign
 def pytest_collection_modifyitems(session, config, items):
     """The campaign's readers last, in their order; the campaign starts once collection is done."""
     items.sort(key=lambda it: "campaign" in getattr(it, "fixturenames", ()))

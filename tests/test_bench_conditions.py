@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -485,13 +486,14 @@ def otp_full_plan(otp):
 
     def read_job(kit, spec, dut, run_root, name, *a, **kw):
         names.append(name)
-        return real(kit, spec, dut, run_root, name, *a, **kw) if name.startswith("mc_") else None
+        # the rest planned by name alone (the plan orders its jobs by name)
+        return real(kit, spec, dut, run_root, name, *a, **kw) if name.startswith("mc_") else SimpleNamespace(name=name)
 
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(flow, "read_res", lambda run_dir, temp: dict(OTP_RES_AT.get(Path(run_dir).name, OTP_RES)))
         mp.setattr(flow, "read_job", read_job)
         jobs = flow.plan(kit, spec, dut, tmp / "plan_full", 2, spec.conditions["corners_full"])
-    return names, {j.name: Path(j.deck).read_text() for j in jobs if j is not None and j.name.startswith("mc_")}
+    return names, {j.name: Path(j.deck).read_text() for j in jobs if j.name.startswith("mc_")}
 
 
 @pytest.mark.parametrize("pop", ["local", "global", "local_ss_wcs"])

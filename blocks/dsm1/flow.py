@@ -149,7 +149,9 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, fe: Pat
         for t in c["temps"]:
             jobs.append(_mod_job(kit, spec, dut, run_root, f"chain_{t}C", c["chain_corner"], t, None, None,
                                  c["n_short"], fe=fe))
-    return jobs
+    # a modulator run takes a minute of a core, the other benches seconds: started first, the
+    # modulator's runs do not leave the batch ending on a queue of them
+    return sorted(jobs, key=lambda j: not j.name.startswith(("mod_", "ext_", "probe_", "chain_")))
 
 
 def _mod_job(kit, spec, dut, run_root, name, cn, temp, vi, vh, n, fe=None):

@@ -544,7 +544,9 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, slice_d
     for k in range(chk["slice"]["array_mc"] if mc_samples else 0):
         jobs.append(_job_res(kit, spec, dut, run_root, "tt", f"arr_mc_local_{k:04d}", "mc", c["temp_nom"], c["vdd"],
                              mc_reads(spec), seed=c["mc_seed"] + k))
-    return jobs
+    # a run of the whole array costs several of the slice's: started first, they do not leave the
+    # batch ending on a queue of them
+    return sorted(jobs, key=lambda j: not j.name.startswith(("pat_", "arr_")))
 
 
 def full_run(spec, corners) -> bool:
