@@ -57,12 +57,14 @@ def outcome(check: str, result) -> dict:
 
 
 def run_bench_faults(kit, block, root: Path) -> dict:
-    """The block's netlist faults through its benches (flow.run_faults); {} if it plants none."""
+    """The block's netlist faults through its benches (flow.run_faults); {} if it plants none. The
+    sign-off's own run folder goes with them: a bench that no fault changes (a device swept alone, a
+    resistor alone) is read from there when it ran, not run again."""
     flow = block.module("flow")
     if not getattr(flow, "FAULTS", None):
         return {}
     sim_nl, _ = steps.netlists(kit, block, out=Path(root) / "netlist")
-    return flow.run_faults(kit, block.spec, sim_nl, Path(root) / "sim")
+    return flow.run_faults(kit, block.spec, sim_nl, Path(root) / "sim", signoff_runs=block.build / "sim_schematic")
 
 
 def fresh_root(block) -> Path:

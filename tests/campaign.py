@@ -35,9 +35,17 @@ def run() -> dict:
     layout_faults = planted.layout_faults(block)
     roots = {b.name: planted.fresh_root(b) for b in (block, dsm, otp)}
     _, lvs_nl = steps.netlists(kit, block, out=roots[BLOCK] / "lvs_netlist")
+
+    def then_faults(b):
+        # the faults read the benches no fault changes from the sign-off's runs (planted.run_bench_faults)
+        steps.signoff(kit, b, "ci", faults=False)
+        return planted.run_bench_faults(kit, b, roots[b.name])
+
     with ThreadPoolExecutor(max_workers=7) as pool:
-        mains = [pool.submit(steps.signoff, kit, b, "ci", faults=False) for b in (block, dsm, otp)]
-        bench = {b.name: pool.submit(planted.run_bench_faults, kit, b, roots[b.name]) for b in (block, dsm, otp)}
+        # dsm1's faults share no bench with its sign-off: they go beside it, off its long path
+        mains = [pool.submit(steps.signoff, kit, dsm, "ci", faults=False)]
+        bench = {dsm.name: pool.submit(planted.run_bench_faults, kit, dsm, roots[dsm.name])}
+        bench.update({b.name: pool.submit(then_faults, b) for b in (block, otp)})
         lay = {f: pool.submit(planted.run_layout_fault, kit, block, roots[BLOCK], f, lvs_nl) for f in layout_faults}
         for m in mains:
             m.result()

@@ -492,8 +492,9 @@ def plant(netlist: Path, fault: str, out: Path) -> Path:
     return faults.plant(netlist, fault, FAULTS[fault], out)
 
 
-def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
-    """Every planted fault at typical, the first range point, 27 C: each must fail the model check."""
+def run_faults(kit, spec, netlist: Path, run_root: Path, signoff_runs: Path | None = None) -> dict:
+    """Every planted fault at typical, the first range point, 27 C: each must fail the model check.
+    Every run reads the faulted netlist, so none is the sign-off's (signoff_runs is not read)."""
     run_root = Path(run_root).resolve()
     duts = {f: plant(netlist, f, run_root / "netlists" / f"{f}.spice") for f in FAULTS}
     c = spec.conditions

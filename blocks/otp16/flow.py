@@ -837,14 +837,18 @@ def plant(netlist: Path, fault: str, out: Path) -> Path:
     return out
 
 
-def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
+def run_faults(kit, spec, netlist: Path, run_root: Path, signoff_runs: Path | None = None) -> dict:
     """Every planted fault at typical, 27 C, 1.2 V on the slice cut from the planted netlist: the corner
     reads and the trip search, judged by the read check (bits_correct), the trip witness and the window
-    margin."""
+    margin. The link and the reference alone are no fault's: read from the sign-off's run at typical
+    (signoff_runs) when it ran, else run here."""
     run_root = Path(run_root).resolve()
     c = spec.conditions
-    ngspice.run_many(kit, [res_job(kit, spec, run_root, "tt")], label=f"{spec.block} faults link/reference")
-    res = read_res(run_root / "res_tt", c["temp_nom"])
+    res_root = Path(signoff_runs).resolve() if signoff_runs and (Path(signoff_runs) / "res_tt" / "res.raw").is_file() \
+        else run_root
+    if res_root == run_root:
+        ngspice.run_many(kit, [res_job(kit, spec, run_root, "tt")], label=f"{spec.block} faults link/reference")
+    res = read_res(res_root / "res_tt", c["temp_nom"])
     jobs = []
     for f in FAULTS:
         dut = plant(netlist, f, run_root / "netlists" / f"{f}.spice")

@@ -78,7 +78,8 @@ def mc_runs(spec, mc_samples: int, joint: bool):
             yield pop, cset, k, c[seed_key] + k
 
 
-def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_internal=True):
+def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_internal=True,
+         sweeps: Path | None = None):
     """The ngspice jobs that need no other run's result, each in its own run folder."""
     c = spec.conditions
     t0, t1 = c["temp_range"]
@@ -96,7 +97,7 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_i
             d = _deck(kit, "startup.spice.j2", run_root / name, corner, dut=dut, vdd=c["vdd"], temp=t,
                       ramp=c["startup_ramp"], tstop=3 * spec.row("startup").limit, tstep=20e-9)
             jobs.append(ngspice.Job(name, d, ["startup.raw"]))
-    if probe_internal:
+    if probe_internal and sweeps is None:      # sweeps: the pair device's, run elsewhere already
         chk = spec.checks["nslope"]
         geom = device_geometry(dut, chk["device"])
         for cn in [x for x in chk["corners"] if x in corners]:
@@ -296,7 +297,7 @@ def combine_check(spec, mc: dict) -> dict:
 
 
 def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=True,
-            view="schematic", tables: Path | None = None) -> dict:
+            view="schematic", tables: Path | None = None, sweeps: Path | None = None) -> dict:
     c = spec.conditions
     out = {"corners": {}, "figures": {}, "curves": {}, "worst_at": {}}
     ctab, stab = [], []
@@ -318,7 +319,8 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
         lo, hi = chk["range"]
         out["vr1_check"] = {"vr1": v, "range": [lo, hi], "pass": bool(lo <= v <= hi)}
     if probe_internal:
-        out["nslope"] = nslope_check(spec, run_root, [x for x in spec.checks["nslope"]["corners"] if x in corners])
+        out["nslope"] = nslope_check(spec, run_root, [x for x in spec.checks["nslope"]["corners"] if x in corners],
+                                     sweeps=sweeps)
         out["vh_witness"] = vh_witness(spec, run_root, out["curves"])
     mtab = None
     if mc_samples:
@@ -353,7 +355,8 @@ def write_tables(folder: Path, view: str, corners: pd.DataFrame, startup: pd.Dat
             write_text(Path(folder) / f"{name}_{view}.csv", df.to_csv(index=False, float_format="%.9g"))
 
 
-def nslope_check(spec, run_root, corners) -> dict:
+def nslope_check(spec, run_root, corners, sweeps: Path | None = None) -> dict:
+    """n from the pair device's sweeps (under sweeps, default run_root) against V_R1 of run_root's DC runs."""
     chk = spec.checks["nslope"]
     t = chk["temp"]
     rows = {}
@@ -361,7 +364,7 @@ def nslope_check(spec, run_root, corners) -> dict:
         temps, dc = _dc(run_root, f"dc_{cn}_{spec.conditions['vdd']:.2f}V")
         vsg_op = float(np.interp(t, temps, dc["vsg"]))
         vr1_sim = float(np.interp(t, temps, dc["vr1"]))
-        sw = read_raw(Path(run_root) / f"nslope_{cn}" / "nslope.raw")
+        sw = read_raw(Path(sweeps or run_root) / f"nslope_{cn}" / "nslope.raw")
         i_op = nslope.operating_current(sw["vsg"], sw["id"], vsg_op)
         n = nslope.slope_factor(sw["vsg"], sw["id"], i_op / 2, t)
         pred = nslope.predicted_vr1(n, t, chk["ratio"])
@@ -394,12 +397,13 @@ def within(diff: float, tol: float) -> bool:
 
 
 def simulate(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_internal=True,
-             view="schematic", tables: Path | None = None) -> dict:
-    jobs = plan(kit, spec, dut, run_root, mc_samples, corners, probe_internal)
+             view="schematic", tables: Path | None = None, sweeps: Path | None = None) -> dict:
+    """sweeps: a run folder whose n-slope sweeps of the pair device this run reads instead of its own."""
+    jobs = plan(kit, spec, dut, run_root, mc_samples, corners, probe_internal, sweeps)
     ngspice.run_many(kit, jobs, label=spec.block)
     if probe_internal:
         ngspice.run_many(kit, plan_witness(kit, spec, dut, run_root, corners), label=f"{spec.block} witness")
-    return measure(kit, spec, run_root, mc_samples, corners, probe_internal, view=view, tables=tables)
+    return measure(kit, spec, run_root, mc_samples, corners, probe_internal, view=view, tables=tables, sweeps=sweeps)
 
 
 def _f(v, fmt=".3f"):
@@ -531,14 +535,26 @@ FAULTS = {
 }
 
 
-def run_faults(kit, spec, netlist: Path, run_root: Path) -> dict:
+def run_faults(kit, spec, netlist: Path, run_root: Path, signoff_runs: Path | None = None) -> dict:
     """The pair ratio set to 1:1 at typical: V_R1 collapses (ln 1 = 0), so the V_R1 range check and
-    the n check at every CI corner must both fail."""
+    the n check at every CI corner must both fail. The pair device swept alone (the n-slope bench) is
+    the same deck with or without the fault: its sweeps are read from the sign-off's runs
+    (signoff_runs) when they ran there, else run here."""
     from avocet import faults
     run_root = Path(run_root).resolve()
     dut = faults.plant(netlist, "pair_ratio_1to1", FAULTS["pair_ratio_1to1"],
                        run_root / "netlists" / "pair_ratio_1to1.spice")
-    r = simulate(kit, spec, dut, run_root / "pair_ratio_1to1", 0, spec.conditions["corners"])
+    corners = spec.conditions["corners"]
+    ns = [x for x in spec.checks["nslope"]["corners"] if x in corners]
+    have = signoff_runs is not None and all((Path(signoff_runs) / f"nslope_{cn}" / "nslope.raw").is_file() for cn in ns)
+    sweeps = Path(signoff_runs).resolve() if have else None
+    if have:
+        # the pair device the n check sweeps must be the one the fault leaves as drawn
+        chk = spec.checks["nslope"]
+        if device_geometry(dut, chk["device"]) != device_geometry(netlist, chk["device"]):
+            raise AvocetError(f"the fault pair_ratio_1to1 changes {chk['device']}, the device the n-slope "
+                              f"bench sweeps: its sweeps cannot be the sign-off's", dut)
+    r = simulate(kit, spec, dut, run_root / "pair_ratio_1to1", 0, corners, sweeps=sweeps)
     return {"pair_ratio_1to1": {
         "check": "V_R1 range + n check",
         "caught": not r["vr1_check"]["pass"] and not any(v["pass"] for v in r["nslope"].values()),
