@@ -235,8 +235,8 @@ the header's own off current scaled by the thick-oxide width), and the **slice w
 search against the slice's (strobe edge, strobe to decision, clock to q and energy per bit within 10 %,
 the trip within one step of the search's grid), and six local-mismatch samples of the array (96 draws)
 against the slice's 40 (their sigmas within three standard errors of a sigma ratio). A bare slice (no
-lumped bit) fails it: its strobe rose in 0.10 ns against the array's 1.31, and its trip's local sigma
-was 0.042 against 0.112. The read energy row is the array's. The read benches add `rshunt` (1 Tohm a
+lumped bit) fails it: at typical its strobe rose in 0.095 ns against the array's 1.24 and a read drew
+0.28 pJ against 2.76, and its trip's local sigma was 0.042 against the loaded slice's 0.112. The read energy row is the array's. The read benches add `rshunt` (1 Tohm a
 node): without it a near-balanced decision of the trip search stalls ngspice on a singular matrix; and
 time points are pinned every 0.2 ns while the strobe is high, since a long step across a regenerating
 latch is where the kit's PSP models stall ngspice.
