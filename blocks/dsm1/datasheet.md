@@ -19,10 +19,10 @@ supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
 | ota_offset | OTA input offset (3 sigma, local mismatch) | binding | max | 0.015 V | - | 0.006404 | - | pass | schematic, local mismatch, 27 C, 1.2 V |
 | comp_offset | Comparator offset (3 sigma, local mismatch) | binding | max | 0.04 V | - | 0.01359 | - | pass | schematic, local mismatch, 27 C, 1.2 V |
 | comp_delay | Comparator settling at 10 mV past VTH | binding | max | 2e-06 s | - | 1.944e-07 | - | pass | schematic, ss_wcs, -20 C, 1.2 V |
-| sampling_error | Settling error of the unbuffered front-end at the end of phase 1 | binding | max | 0.0002 V | - | 0.0001165 | - | pass | schematic, tt, 80 C, 1.2 V |
-| chain_reading | Chain reading X = 5 bs/(1+4 bs) against V_I/VDACS_H | binding | max | 3 counts | - | 0.5054 | - | pass | schematic, tt, 1.2 V |
+| sampling_error | Settling error of the unbuffered front-end at the end of phase 1 | binding | max | 0.0002 V | - | 0.0001166 | - | pass | schematic, tt, 80 C, 1.2 V |
+| chain_reading | Chain reading X = 5 bs/(1+4 bs) against V_I/VDACS_H | binding | max | 3 counts | - | 0.5172 | - | pass | schematic, tt, 1.2 V |
 | idd | Supply current (average over a conversion) | binding | max | 1e-05 A | - | 7.932e-06 | - | pass | schematic, ff_bcs, 27 C, 1.2 V |
-| c_per_count | Resolution at the design N (16384) | binding | max | 0.2 C | - | 0.1109 | - | pass | schematic, tt, 1.2 V |
+| c_per_count | Resolution at the design N (16384) | binding | max | 0.2 C | - | 0.1106 | - | pass | schematic, tt, 1.2 V |
 | conv_time | Conversion time at the design N | binding | max | 0.2 s | - | 0.1311 | - | pass | - |
 
 Conditions of each row:
@@ -219,8 +219,16 @@ Overflow gate's own cases: V_I above VH: tripped (as it must); V_I below VH: not
 
 | T (C) | V_I (mV) | VDACS_H (mV) | Count | Model | X from count | V_I/VDACS_H | Error (counts) | Sampling error (mV) | Loading shift of V_I (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| -20 | 98.02 | 330.70 | 5 | 5 | 0.2976 | 0.2964 | +0.03 | 0.110 | -0.000 |
-| 27 | 117.31 | 326.35 | 6 | 6 | 0.3409 | 0.3595 | -0.47 | 0.111 | -0.000 |
-| 80 | 139.99 | 322.92 | 8 | 8 | 0.4167 | 0.4335 | -0.51 | 0.116 | +0.001 |
+| -20 | 98.08 | 330.74 | 5 | 5 | 0.2976 | 0.2965 | +0.02 | 0.110 | -0.000 |
+| 27 | 117.42 | 326.43 | 6 | 6 | 0.3409 | 0.3597 | -0.48 | 0.111 | -0.000 |
+| 80 | 140.17 | 323.05 | 8 | 8 | 0.4167 | 0.4339 | -0.52 | 0.117 | +0.001 |
 
-At the design N: 9.02 counts per C, 0.111 C a count.
+At the design N: 9.04 counts per C, 0.111 C a count.
+
+## Planted faults
+
+| Fault | Caught by | Caught | Detail |
+|---|---|---|---|
+| comparator_inputs_swapped | model comparison | yes | count 64 vs model 4, 64 wrong decisions, largest step error 139.4 mV, first bit differs at 0 |
+| groups_swapped | model comparison | yes | count 14 vs model 4, 0 wrong decisions, largest step error 28.7 mV, first bit differs at 2 |
+| feedback_inverted | model comparison | yes | count 0 vs model 4, 0 wrong decisions, largest step error 149.3 mV, first bit differs at 5 |

@@ -11,8 +11,8 @@ supply and Monte Carlo sample its row names; "Worst at" says where it occurs.
 | Row | Parameter | Kind | Side | Limit | Specified | Schematic | Extracted | Status | Worst at |
 |---|---|---|---|---|---|---|---|---|---|
 | idd | Supply current | binding | max | 4e-06 A | 4e-06 | 2.27e-06 | 2.27e-06 | pass | schematic, tt, 27 C, 1.2 V |
-| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.3924 | 0.3937 | pass | extracted, global + local, 80 C, 1.2 V |
-| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.244 | 0.2436 | pass | schematic, ff_wcs, 80 C, 1.08..1.32 V |
+| err_2pt | Temperature error after two-point calibration (3 sigma) | binding | max | 1 degC | 1 | 0.3926 | 0.3936 | pass | extracted, global + local, 80 C, 1.2 V |
+| supply_shift | Reading shift over supply | binding | max | 0.5 degC | 0.5 | 0.2436 | 0.2434 | pass | schematic, ff_wcs, 80 C, 1.08..1.32 V |
 | startup | Start-up time after a supply ramp | binding | max | 2e-05 s | 2e-05 | 1.668e-05 | 1.626e-05 | pass | schematic, ss_bcs, -20 C, 1.2 V |
 | margin | No-overflow margin min(VDACS_H - V_I) | binding | min | 0.03 V | - | 0.07694 | 0.07694 | pass | schematic, global, sample 99, 1.2 V |
 | area | Layout area | binding | max | 0.02 mm2 | 0.02 | 0.01577 | - | pass | - |
@@ -44,27 +44,27 @@ own sections) witnesses that combination.
 
 | View | Row | Reading | Global | Local | Combined | Joint (witness) | Combined, TT master |
 |---|---|---|---|---|---|---|---|
-| schematic | err_2pt | x (gates) | 0.373 | 0.212 | 0.392 | 0.350 | 0.388 |
-| schematic | err_1pt | x (gates) | 2.576 | 7.091 | 7.445 | 7.880 | 7.451 |
+| schematic | err_2pt | x (gates) | 0.373 | 0.212 | 0.393 | 0.350 | 0.389 |
+| schematic | err_1pt | x (gates) | 2.576 | 7.091 | 7.445 | 7.880 | 7.452 |
 | schematic | err_2pt | mu | 0.361 | 0.209 | 0.378 | 0.350 | 0.372 |
 | schematic | err_1pt | mu | 2.161 | 7.466 | 7.618 | 8.098 | 7.647 |
 | schematic | err_2pt | bs | 1.260 | 0.280 | 1.264 | 1.397 | 1.193 |
 | schematic | err_1pt | bs | 9.353 | 5.115 | 10.529 | 11.798 | 10.191 |
-| schematic | err_2pt | vi | 0.478 | 0.252 | 0.483 | 0.372 | 0.488 |
-| schematic | err_1pt | vi | 0.830 | 7.433 | 7.232 | 7.895 | 7.218 |
-| extracted | err_2pt | x (gates) | 0.373 | 0.219 | 0.394 | - | 0.389 |
-| extracted | err_1pt | x (gates) | 2.577 | 7.275 | 7.601 | - | 7.609 |
-| extracted | err_2pt | mu | 0.361 | 0.218 | 0.380 | - | 0.374 |
-| extracted | err_1pt | mu | 2.161 | 7.646 | 7.775 | - | 7.806 |
-| extracted | err_2pt | bs | 1.259 | 0.288 | 1.264 | - | 1.193 |
-| extracted | err_1pt | bs | 9.353 | 5.324 | 10.610 | - | 10.272 |
-| extracted | err_2pt | vi | 0.478 | 0.256 | 0.484 | - | 0.489 |
-| extracted | err_1pt | vi | 0.830 | 7.690 | 7.522 | - | 7.508 |
+| schematic | err_2pt | vi | 0.478 | 0.252 | 0.484 | 0.372 | 0.488 |
+| schematic | err_1pt | vi | 0.830 | 7.433 | 7.232 | 7.895 | 7.217 |
+| extracted | err_2pt | x (gates) | 0.373 | 0.219 | 0.394 | - | 0.390 |
+| extracted | err_1pt | x (gates) | 2.576 | 7.274 | 7.601 | - | 7.608 |
+| extracted | err_2pt | mu | 0.361 | 0.218 | 0.380 | - | 0.375 |
+| extracted | err_1pt | mu | 2.161 | 7.646 | 7.775 | - | 7.805 |
+| extracted | err_2pt | bs | 1.259 | 0.288 | 1.264 | - | 1.192 |
+| extracted | err_1pt | bs | 9.353 | 5.324 | 10.610 | - | 10.271 |
+| extracted | err_2pt | vi | 0.478 | 0.256 | 0.484 | - | 0.490 |
+| extracted | err_1pt | vi | 0.830 | 7.690 | 7.522 | - | 7.509 |
 
 Figures in C, 3 sigma over -20..80 C; master curve fitted to each population's mean (the curve
 fitted to the TT part beside it).
 
-Combination witness: err_2pt combined 0.392 C vs joint 0.350 C (ratio 0.892, within 1 +- 0.213: pass); err_1pt combined 7.445 C vs joint 7.880 C (ratio 1.058, within 1 +- 0.213: pass).
+Combination witness: err_2pt combined 0.393 C vs joint 0.350 C (ratio 0.892, within 1 +- 0.213: pass); err_1pt combined 7.445 C vs joint 7.880 C (ratio 1.058, within 1 +- 0.213: pass).
 The tolerance is 3 standard errors of the ratio of two sample sigmas, sqrt(2)/sqrt(2(n-1)) with n = 200.
 
 
@@ -72,13 +72,13 @@ The tolerance is 3 standard errors of the ratio of two sample sigmas, sqrt(2)/sq
 
 | View | Row | Population | n | 3-sigma | 95 % bound | Cpk | Yield | Yield, 95 % lower bound |
 |---|---|---|---|---|---|---|---|---|
-| schematic | err_2pt | combined | 200 + 200 | 0.392 | 0.430 | 3.07 | - | - |
+| schematic | err_2pt | combined | 200 + 200 | 0.393 | 0.431 | 3.07 | - | - |
 | schematic | err_2pt | global | 200 | 0.373 | 0.408 | 3.30 | 200/200 | 0.985 |
-| schematic | err_2pt | local | 200 | 0.212 | 0.226 | 6.72 | 200/200 | 0.985 |
+| schematic | err_2pt | local | 200 | 0.212 | 0.226 | 6.71 | 200/200 | 0.985 |
 | schematic | err_2pt | joint | 200 | 0.350 | 0.383 | 3.59 | 200/200 | 0.985 |
 | schematic | err_1pt | combined | 200 + 200 | 7.445 | 8.398 | 0.26 | - | - |
 | schematic | err_1pt | global | 200 | 2.576 | 2.903 | 0.77 | 194/200 | 0.942 |
-| schematic | err_1pt | local | 200 | 7.091 | 7.987 | 0.26 | 127/200 | 0.575 |
+| schematic | err_1pt | local | 200 | 7.091 | 7.986 | 0.26 | 127/200 | 0.575 |
 | schematic | err_1pt | joint | 200 | 7.880 | 8.886 | 0.24 | 110/200 | 0.489 |
 | schematic | margin (mV) | global | 200 | 94.6 | 82.7 | 1.70 | 200/200 | 0.985 |
 | schematic | margin (mV) | local | 200 | 176.1 | 175.3 | 24.01 | 200/200 | 0.985 |
@@ -87,8 +87,8 @@ The tolerance is 3 standard errors of the ratio of two sample sigmas, sqrt(2)/sq
 | extracted | err_2pt | global | 200 | 0.373 | 0.408 | 3.31 | 200/200 | 0.985 |
 | extracted | err_2pt | local | 200 | 0.219 | 0.233 | 6.50 | 200/200 | 0.985 |
 | extracted | err_1pt | combined | 200 + 200 | 7.601 | 8.576 | 0.26 | - | - |
-| extracted | err_1pt | global | 200 | 2.577 | 2.903 | 0.77 | 194/200 | 0.942 |
-| extracted | err_1pt | local | 200 | 7.275 | 8.193 | 0.26 | 118/200 | 0.530 |
+| extracted | err_1pt | global | 200 | 2.576 | 2.903 | 0.77 | 194/200 | 0.942 |
+| extracted | err_1pt | local | 200 | 7.274 | 8.193 | 0.26 | 118/200 | 0.530 |
 | extracted | margin (mV) | global | 200 | 94.6 | 82.7 | 1.70 | 200/200 | 0.985 |
 | extracted | margin (mV) | local | 200 | 176.4 | 175.6 | 24.84 | 200/200 | 0.985 |
 
@@ -110,32 +110,32 @@ VDACS_H - V_I over supply and temperature; X at 80 C.
 | Corner | View | MOS / RES / CAP | I_DD (uA) | V_R1 (mV) | V_I (mV) | VDACS_H (mV) | X at 80 C | Margin (mV) | Supply shift (C) | Start-up (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | schematic | mos_tt / res_typ / cap_typ | 2.270 | 47.01 | 117.41 | 326.42 | 0.434 | 182.9 | 0.090 | 14.70 |
-| tt_bcs | schematic | mos_tt / res_bcs / cap_bcs | 2.519 | 47.46 | 118.53 | 335.56 | 0.423 | 192.9 | 0.085 | 14.80 |
+| tt_bcs | schematic | mos_tt / res_bcs / cap_bcs | 2.519 | 47.46 | 118.53 | 335.56 | 0.423 | 192.9 | 0.084 | 14.80 |
 | tt_wcs | schematic | mos_tt / res_wcs / cap_wcs | 2.071 | 46.65 | 116.49 | 318.54 | 0.444 | 174.1 | 0.096 | 14.56 |
 | ff_typ | schematic | mos_ff / res_typ / cap_typ | 2.412 | 46.96 | 117.41 | 289.61 | 0.490 | 145.6 | 0.182 | 13.00 |
-| ff_bcs | schematic | mos_ff / res_bcs / cap_bcs | 2.654 | 47.39 | 118.48 | 298.57 | 0.476 | 155.6 | 0.149 | 13.02 |
+| ff_bcs | schematic | mos_ff / res_bcs / cap_bcs | 2.654 | 47.39 | 118.48 | 298.57 | 0.476 | 155.6 | 0.150 | 13.02 |
 | ff_wcs | schematic | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.53 | 281.87 | 0.504 | 137.0 | 0.244 | 13.02 |
 | ss_typ | schematic | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.084 | 16.60 |
 | ss_bcs | schematic | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.53 | 373.40 | 0.380 | 231.2 | 0.083 | 16.68 |
 | ss_wcs | schematic | mos_ss / res_wcs / cap_wcs | 1.983 | 46.68 | 116.42 | 356.08 | 0.396 | 212.1 | 0.086 | 16.60 |
-| sf_typ | schematic | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.01 | 0.409 | 202.0 | 0.101 | 14.30 |
-| sf_bcs | schematic | mos_sf / res_bcs / cap_bcs | 2.510 | 47.37 | 118.19 | 354.20 | 0.399 | 212.1 | 0.095 | 14.40 |
+| sf_typ | schematic | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.01 | 0.409 | 202.0 | 0.100 | 14.30 |
+| sf_bcs | schematic | mos_sf / res_bcs / cap_bcs | 2.510 | 47.37 | 118.19 | 354.20 | 0.399 | 212.1 | 0.094 | 14.40 |
 | sf_wcs | schematic | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.107 | 14.16 |
 | fs_typ | schematic | mos_fs / res_typ / cap_typ | 2.280 | 47.10 | 117.72 | 308.22 | 0.461 | 164.1 | 0.089 | 15.02 |
 | fs_bcs | schematic | mos_fs / res_bcs / cap_bcs | 2.530 | 47.55 | 118.85 | 317.30 | 0.449 | 174.1 | 0.083 | 15.12 |
 | fs_wcs | schematic | mos_fs / res_wcs / cap_wcs | 2.080 | 46.72 | 116.80 | 300.39 | 0.473 | 155.5 | 0.096 | 14.92 |
 | tt | extracted | mos_tt / res_typ / cap_typ | 2.270 | 47.01 | 117.41 | 326.42 | 0.434 | 182.9 | 0.089 | 14.12 |
 | tt_bcs | extracted | mos_tt / res_bcs / cap_bcs | 2.519 | 47.46 | 118.53 | 335.56 | 0.423 | 192.9 | 0.084 | 13.80 |
-| tt_wcs | extracted | mos_tt / res_wcs / cap_wcs | 2.071 | 46.65 | 116.49 | 318.54 | 0.444 | 174.1 | 0.096 | 14.42 |
+| tt_wcs | extracted | mos_tt / res_wcs / cap_wcs | 2.071 | 46.65 | 116.49 | 318.54 | 0.444 | 174.1 | 0.094 | 14.42 |
 | ff_typ | extracted | mos_ff / res_typ / cap_typ | 2.412 | 46.96 | 117.41 | 289.61 | 0.490 | 145.6 | 0.181 | 12.56 |
 | ff_bcs | extracted | mos_ff / res_bcs / cap_bcs | 2.654 | 47.39 | 118.48 | 298.57 | 0.476 | 155.6 | 0.149 | 12.46 |
-| ff_wcs | extracted | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.53 | 281.87 | 0.504 | 137.0 | 0.244 | 12.90 |
-| ss_typ | extracted | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.083 | 15.96 |
-| ss_bcs | extracted | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.54 | 373.40 | 0.380 | 231.2 | 0.083 | 15.66 |
-| ss_wcs | extracted | mos_ss / res_wcs / cap_wcs | 1.983 | 46.68 | 116.42 | 356.08 | 0.396 | 212.1 | 0.087 | 16.26 |
-| sf_typ | extracted | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.01 | 0.409 | 202.0 | 0.102 | 13.80 |
+| ff_wcs | extracted | mos_ff / res_wcs / cap_wcs | 2.219 | 46.61 | 116.53 | 281.87 | 0.504 | 137.0 | 0.243 | 12.90 |
+| ss_typ | extracted | mos_ss / res_typ / cap_typ | 2.188 | 47.06 | 117.37 | 364.10 | 0.388 | 221.0 | 0.084 | 15.96 |
+| ss_bcs | extracted | mos_ss / res_bcs / cap_bcs | 2.443 | 47.52 | 118.53 | 373.40 | 0.380 | 231.2 | 0.082 | 15.66 |
+| ss_wcs | extracted | mos_ss / res_wcs / cap_wcs | 1.983 | 46.68 | 116.42 | 356.08 | 0.396 | 212.1 | 0.086 | 16.26 |
+| sf_typ | extracted | mos_sf / res_typ / cap_typ | 2.262 | 46.93 | 117.08 | 345.01 | 0.409 | 202.0 | 0.100 | 13.80 |
 | sf_bcs | extracted | mos_sf / res_bcs / cap_bcs | 2.510 | 47.37 | 118.19 | 354.20 | 0.399 | 212.1 | 0.093 | 13.48 |
-| sf_wcs | extracted | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.107 | 14.10 |
+| sf_wcs | extracted | mos_sf / res_wcs / cap_wcs | 2.063 | 46.56 | 116.17 | 337.09 | 0.418 | 193.2 | 0.106 | 14.10 |
 | fs_typ | extracted | mos_fs / res_typ / cap_typ | 2.280 | 47.10 | 117.72 | 308.22 | 0.461 | 164.1 | 0.089 | 14.44 |
 | fs_bcs | extracted | mos_fs / res_bcs / cap_bcs | 2.530 | 47.55 | 118.85 | 317.30 | 0.449 | 174.1 | 0.083 | 14.14 |
 | fs_wcs | extracted | mos_fs / res_wcs / cap_wcs | 2.080 | 46.72 | 116.80 | 300.39 | 0.473 | 155.5 | 0.095 | 14.74 |
