@@ -66,28 +66,15 @@ def _tiny(tmp_path, body: str):
     return p
 
 
-def test_a_bit_cell_twice_is_an_error_naming_its_line(tmp_path):
-    p = _tiny(tmp_path, "XA0 a b cell\nXA1 a b cell\nXA1 a b cell\n")
-    with pytest.raises(AvocetError, match=r"tiny\.spice:5: .*XA1 stands twice"):
-        slicer.cut(p, "arr", ("XA",), 2, tmp_path / "s.spice")
-
-
-def test_a_bit_beyond_the_array_is_an_error(tmp_path):
-    p = _tiny(tmp_path, "XA0 a b cell\nXA1 a b cell\nXA2 a b cell\n")
-    with pytest.raises(AvocetError, match=r"tiny\.spice:5: .*bit 2 is beyond the array's 2 bits"):
-        slicer.cut(p, "arr", ("XA",), 2, tmp_path / "s.spice")
-
-
-def test_a_bit_cell_drawn_with_a_multiplier_is_an_error(tmp_path):
-    p = _tiny(tmp_path, "XA0 a b res m=1\nXA1 a b res m=2\n")
-    with pytest.raises(AvocetError, match=r"tiny\.spice:4: .*drawn with m=2"):
-        slicer.cut(p, "arr", ("XA",), 2, tmp_path / "s.spice")
-
-
-def test_a_continued_bit_cell_line_is_an_error(tmp_path):
-    p = _tiny(tmp_path, "XA0 a b cell\nXA1 a b\n+ cell\n")
-    with pytest.raises(AvocetError, match=r"tiny\.spice:5: .*XA1 continues on the next line"):
-        slicer.cut(p, "arr", ("XA",), 2, tmp_path / "s.spice")
+@pytest.mark.parametrize("body, says", [
+    ("XA0 a b cell\nXA1 a b cell\nXA1 a b cell\n", r"tiny\.spice:5: .*XA1 stands twice"),
+    ("XA0 a b cell\nXA1 a b cell\nXA2 a b cell\n", r"tiny\.spice:5: .*bit 2 is beyond the array's 2 bits"),
+    ("XA0 a b res m=1\nXA1 a b res m=2\n", r"tiny\.spice:4: .*drawn with m=2"),
+    ("XA0 a b cell\nXA1 a b\n+ cell\n", r"tiny\.spice:5: .*XA1 continues on the next line"),
+], ids=["twice", "beyond", "multiplied", "continued"])
+def test_a_netlist_the_slice_cannot_cut_is_an_error_naming_its_line(tmp_path, body, says):
+    with pytest.raises(AvocetError, match=says):
+        slicer.cut(_tiny(tmp_path, body), "arr", ("XA",), 2, tmp_path / "s.spice")
 
 
 def test_no_such_subcircuit_is_an_error(tmp_path):

@@ -184,8 +184,9 @@ inverted) that the model comparison must catch.
 Transistor-level runs are 64 cycles in CI and in `make` (about half a second of simulation a cycle:
 the design N of 16384 at every corner would take about two hours a case); the design N sets the
 datasheet's resolution and conversion time. dsm1's full sign-off (15 corners, 200 Monte Carlo
-samples, 122 modulator runs) took 43 minutes with 4 parallel runs; its CI sign-off about 6 minutes
-on 8 cores. Two things keep ngspice on the kit's PSP models honest in
+samples, 799 runs, 125 of them modulator runs) took 19 minutes of `make` on 8 cores at 333d647 (its
+benches 18.6, its planted faults 1); what its CI sign-off costs is in "What the runs cost" below. Two things keep
+ngspice on the kit's PSP models honest in
 these switching runs: no bistable element in the decision path (a latch's unstable middle is a
 solution ngspice can land on after a long step: the comparator's decision is held on a node, not a
 latch), and time points pinned just before and after each clock edge (the bench's PWL clock). If a run
@@ -217,7 +218,8 @@ bit or a flop on the wrong edge cannot pass.
 The sixteen bits are one repeated cell, so most reads run on a **bit slice** cut from the block's own
 netlist (`avocet/slice.py`): bit 0 as drawn, and bit 1 with the instance multiplier m = 15 standing for
 the other fifteen bits, so the strobe and clock drivers and the header carry sixteen bits' load while
-ngspice solves two bits' devices (a read costs about a fifth of the whole array's). A slice's figures
+ngspice solves two bits' devices (at tt, 27 C, six corner reads took 5.0 s on one core against the
+array's 22.8, a trip search 4.9 against 29.6; 2026-12-18, on a quiet machine). A slice's figures
 are bit 0's; both bits' reads must be right. The slice runs the corner reads (every corner, -20/27/80 C
 and 1.08/1.2/1.32 V, at the window's edges and with an intact and an open link), each corner's trip
 point (found by successive approximation: six reads, each halving the interval; the bench keeps the
@@ -235,11 +237,40 @@ the header's own off current scaled by the thick-oxide width), and the **slice w
 search against the slice's (strobe edge, strobe to decision, clock to q and energy per bit within 10 %,
 the trip within one step of the search's grid), and six local-mismatch samples of the array (96 draws)
 against the slice's 40 (their sigmas within three standard errors of a sigma ratio). A bare slice (no
-lumped bit) fails it: at typical its strobe rose in 0.095 ns against the array's 1.24 and a read drew
-0.28 pJ against 2.76, and its trip's local sigma was 0.042 against the loaded slice's 0.112. The read energy row is the array's. The read benches add `rshunt` (1 Tohm a
+lumped bit) fails it (its runs at tt, 27 C, 1.2 V on the benches of 80a1c05, 2026-12-18): its strobe
+rose in 0.095 ns against the array's 1.24, a read drew 0.28 pJ against 2.76, and its trip's local sigma
+over the 40 CI seeds was 0.042 against the loaded slice's 0.112. The read energy row is the array's. The read benches add `rshunt` (1 Tohm a
 node): without it a near-balanced decision of the trip search stalls ngspice on a singular matrix; and
 time points are pinned every 0.2 ns while the strobe is high, since a long step across a regenerating
 latch is where the kit's PSP models stall ngspice.
+
+## What the runs cost
+
+CI: `.ci/run` on a clean clone of 3154570 with an empty HOME, pinned to two cores (`taskset -c 0,1`,
+`AVOCET_JOBS=2`) on an 8-core machine, 2026-12-18: 914 passed, 0 failed, 35.9 minutes wall and 4,239
+CPU-seconds (1.18 CPU-hours; `ci_timing.yaml` keeps the record, the register's `ci.time` item judges
+it against the specification's 60 minutes). The cost table it printed:
+
+| group | tool runs | CPU s | wall s |
+|---|---|---|---|
+| dsm1 sign-off | 195 | 2,084 | 2,087 |
+| dsm1 planted faults | 5 | 179 | 509 |
+| otp16 sign-off | 150 | 1,438 | 1,732 |
+| otp16 planted faults | 10 | 30 | 32 |
+| tsense_fe sign-off | 253 | 168 | 522 |
+| tsense_fe planted faults | 36 | 79 | 542 |
+| other tests' tool runs | 122 | 53 | 2,074 |
+| the tests' own Python | | 161 | |
+
+Before this (83b955d, on 8 cores shared with other work) the same run took 10,157 CPU-seconds; each
+block's CI sign-off with its planted faults took tsense_fe 256, dsm1 2,238 and otp16 4,680. otp16 went
+to a third on the bit slice and three CI corners; dsm1 is now the longest path (its modulator runs,
+some of which stall and go down the step ladder, one rung a minute). The wall seconds of a group run
+from its first run's start to its last run's end, beside the other groups: the campaign runs as one
+process beside the rest of the tests, which ended after about 16 minutes.
+
+`make` (every block's full sign-off, planted faults and datasheets) on a clean clone of 333d647 with
+all 8 cores, 2026-12-18: 32.8 minutes wall, 13,929 CPU-seconds (dsm1 19 minutes, otp16 about 9, tsense_fe the rest).
 
 ## How a figure is judged
 
