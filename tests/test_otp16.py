@@ -1036,6 +1036,19 @@ def _case(flow, scale=None, trip=0.0):
     return slc, dict(ARR), {"ratios": {0: TRIP + trip}}, {"ratios": {k: TRIP for k in range(NB)}}
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_read_summary_takes_the_slowest_and_the_largest_in_either_order(flow, order):
+    """The run's worst read: the longest decision, clock to q and strobe edge, the largest energy of the
+    reads after the first (which starts from the reset); min in their place fails."""
+    vals = [1.0, 3.0, 2.0, 5.0, 4.0][::order]
+    reads = [{"i": i, "kind": "edge", "ok": True, "bad_bits": [], "decision": v * 1e-9, "clk_to_q": v * 0.1e-9,
+              "stb_edge": v * 0.2e-9, "energy": (9.0 if i == 0 else v) * 1e-12} for i, v in enumerate(vals)]
+    r = flow.read_summary("tt", 27, 1.2, {"reads": reads, "ok": True, "vddi_min": 1.0}, "slice")
+    assert r["decision"] == pytest.approx(5e-9) and r["clk_to_q"] == pytest.approx(0.5e-9)
+    assert r["stb_edge"] == pytest.approx(1e-9)
+    assert r["energy"] == pytest.approx(max(vals[1:]) * 1e-12)      # not the first read's 9 pJ
+
+
 def test_slice_case_every_term_on_the_array_passes(spec, flow):
     r = flow.slice_case(spec, *_case(flow))
     assert r["pass"] is True and set(r["terms"]) == {"stb_edge", "decision", "clk_to_q", "energy", "trip"}
@@ -1461,7 +1474,7 @@ def test_campaign_a_bare_slice_fails_the_witness(campaign, flow, kit, tmp_path):
     rd = flow.check_reads(spec, tmp_path / "bare_rd", flow.corner_reads(spec), c["vdd"], bits=[0])
     assert rd["ok"] is True                            # it reads right: only its loads are wrong
     tr = flow.check_reads(spec, tmp_path / "bare_trip", flow.trip_reads(spec), c["vdd"], bits=[0])
-    summary = flow._read_summary("bare_rd", "tt", c["temp_nom"], c["vdd"], rd, "slice")
+    summary = flow.read_summary("tt", c["temp_nom"], c["vdd"], rd, "slice")
     trip = {"ratios": {0: flow.sar_trip(spec, tr["reads"], 0)}}
     r = flow.slice_case(spec, summary, sch["reads"]["arr_rd_tt_27C_1.20V"], trip, sch["trips"]["arr_trip_tt_27C"])
     assert r["pass"] is False

@@ -582,7 +582,8 @@ def simulate(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, pro
 
 # ---------------------------------------------------------------- measures of a sign-off
 
-def _read_summary(name, cn, t, v, r, on: str) -> dict:
+def read_summary(cn, t, v, r, on: str) -> dict:
+    """What the results keep of a corner read run (check_reads' r) on the slice or the array (on)."""
     return {"corner": cn, "temp": t, "vdd": v, "on": on, "ok": r["ok"], "vddi_min": r["vddi_min"],
             "bad": [(x["i"], x["kind"], x["bad_bits"]) for x in r["reads"] if not x["ok"]],
             "decision": max(x["decision"] for x in r["reads"]),
@@ -614,7 +615,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
             [(x, range(NB), "array") for x in array_cases(spec)]
     for (name, cn, t, v), bits, on in cases:
         r = check_reads(spec, run_root / name, corner_reads(spec), v, bits=bits)
-        out["reads"][name] = _read_summary(name, cn, t, v, r, on)
+        out["reads"][name] = read_summary(cn, t, v, r, on)
         table += [{"run": name, "on": on, "corner": cn, "temp": t, "vdd": v, **{k: x[k] for k in (
             "i", "kind", "word", "prev", "before", "after", "ok", "decision", "clk_to_q", "stb_edge", "energy")}}
                   for x in r["reads"]]
