@@ -132,7 +132,7 @@ def cmd_faults(a):
     from avocet import planted
     for kit, b in _each(a, layout=True):
         for f, r in planted.run_all(kit, b).items():
-            print(f"planted fault {f}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['check']} ({r['detail']})")
+            print(planted.describe(f, r))
 
 
 def cmd_signoff(a):
@@ -241,6 +241,23 @@ def cmd_datasheet(a):
         print(publish(b, _kit_for(a, b)))
 
 
+def cmd_datasheet_check(a):
+    """Exit 1 when a datasheet differs from its results, 2 when one cannot be checked (its fixture
+    missing or damaged); every block is checked either way."""
+    from avocet import datasheetcheck
+    bad = failed = 0
+    for b in _blocks(a.blocks, "datasheet.md"):
+        try:
+            c = datasheetcheck.check(b, _kit_for(a, b))
+        except AvocetError as e:
+            print(f"avocet: error: {b.name}: {e}", file=sys.stderr)
+            failed += 1
+            continue
+        print("\n".join(c.lines()))
+        bad += not c.ok
+    return 2 if failed else 1 if bad else 0
+
+
 def cmd_check(a):
     report, problems = steps.check_all()
     print(report)
@@ -298,6 +315,14 @@ def _parser() -> argparse.ArgumentParser:
                                     "per planted-fault set and for the rest",
                        description=COST_HELP, parents=[common], formatter_class=argparse.RawDescriptionHelpFormatter)
     c.set_defaults(fn=cmd_cost, blocks=[])
+    d = sub.add_parser("datasheet-check", help="render each committed datasheet again from the results "
+                                               "committed beside the tests and compare every figure",
+                       description=f"blocks/<block>/datasheet.md against tests/cases/datasheets/<block>.json "
+                                   f"(written with it by a full sign-off): exit 1 on a difference\n\n{HELP}",
+                       parents=[common], formatter_class=argparse.RawDescriptionHelpFormatter)
+    d.add_argument("blocks", nargs="*", metavar="BLOCK",
+                   help="block folder names under blocks/ (default: every block with a datasheet.md)")
+    d.set_defaults(fn=cmd_datasheet_check)
     return p
 
 

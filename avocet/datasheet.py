@@ -45,22 +45,59 @@ def signoff_summary(results: dict) -> dict:
     return so
 
 
-def floorplan_png(block, out_dir: Path) -> str | None:
-    """The floorplan the layout step rendered, copied beside the datasheet; its file name."""
+def run_lines(results: dict) -> list[str]:
+    """The datasheet's opening lines naming the run its figures come from (results' "run",
+    avocet.runinfo.identity); results from before runs were recorded say so."""
+    run = results.get("run")
+    if not isinstance(run, dict):
+        return ["Run: run not recorded in these results (no commit, date, kit version or tools)"]
+    tools = run.get("tools") or {}
+    kit = f"{run.get('kit', 'not recorded')} {run.get('kit_version', 'version not recorded')}"
+    if run.get("kit_version_from"):
+        kit += f" ({run['kit_version_from']})"
+    if run.get("kit_models"):
+        kit += f"; models {run['kit_models']}"
+    return [f"Run: {run_label(run)}",
+            f"Kit: {kit}",
+            "Tools: " + (", ".join(f"{k} {v}" for k, v in tools.items()) if tools else "not recorded")]
+
+
+def run_label(run: dict | None) -> str:
+    """'full sign-off, commit 37a4480 with uncommitted changes (3 tracked files), 2025-01-31 12:00:00 UTC'."""
+    if not isinstance(run, dict):
+        return "run not recorded"
+    commit = str(run.get("commit") or "unknown")
+    if commit == "unknown":
+        text = "commit unknown" + (f" ({run['commit_note']})" if run.get("commit_note") else "")
+    else:
+        text = f"commit {commit[:7]}"
+        changed = run.get("uncommitted")
+        if changed:
+            text += f" with uncommitted changes ({len(changed)} tracked file{'s' if len(changed) != 1 else ''})"
+        elif changed is None:
+            text += f" ({run.get('commit_note') or 'uncommitted changes unknown'})"
+    date = str(run.get("date") or "date not recorded").replace("T", " ").replace("Z", " UTC")
+    return f"{run.get('mode', 'mode not recorded')} sign-off, {text}, {date}"
+
+
+def floorplan_png(block, out_dir: Path, pictures: bool = True) -> str:
+    """The floorplan's file name, the same whether pictures are made or not (the text must not
+    depend on them); with pictures, the one the layout step rendered is copied beside the datasheet."""
     import shutil
-    src = block.build / f"{block.name}_floorplan.png"
-    if not src.is_file():
-        return None
-    dst = Path(out_dir) / src.name
-    if dst.resolve() != src.resolve():
-        shutil.copyfile(src, dst)
-    return dst.name
+    name = f"{block.name}_floorplan.png"
+    src = block.build / name
+    if pictures and src.is_file():
+        dst = Path(out_dir) / name
+        if dst.resolve() != src.resolve():
+            shutil.copyfile(src, dst)
+    return name
 
 
 def publish(block, kit) -> Path:
     """Write the block's datasheet from its last results; refuse rather than print a gap.
 
-    Full sign-off results go to blocks/<block>/datasheet.md (committed); anything
+    Full sign-off results go to blocks/<block>/datasheet.md (committed), with the files it
+    was rendered from in tests/cases/datasheets/<block>.json (avocet.datasheetcheck); anything
     else to build/<block>/datasheet.md, so a CI run never replaces the signed one.
     """
     results = block.results()
@@ -72,9 +109,16 @@ def publish(block, kit) -> Path:
     if unmeasured:
         raise AvocetError(f"rows unmeasured in these results: {', '.join(unmeasured)}; run the whole "
                           f"sign-off (datasheet left as it was)", src)
-    mode = results_mode(results)
-    out = block.dir / "datasheet.md" if mode == "full" else block.build / "datasheet.md"
-    return write(block.spec, kit, results, out, block=block)
+    if results_mode(results) != "full":
+        return write(block.spec, kit, results, block.build / "datasheet.md", block=block)
+    from avocet import datasheetcheck
+    out = write(block.spec, kit, results, block.dir / "datasheet.md", block=block)
+    # The committed datasheet is tested against the results it was rendered from
+    # (tests/test_datasheet_check.py renders its text again from them and compares every
+    # figure), so those results are committed beside the tests.
+    fixture = datasheetcheck.write_fixture(block, src)
+    datasheetcheck.verify(block, kit, out, fixture)
+    return out
 
 
 def render_section(folder: Path, **ctx) -> str:
@@ -83,9 +127,11 @@ def render_section(folder: Path, **ctx) -> str:
     return env.get_template("datasheet_section.md.j2").render(**ctx)
 
 
-def write(spec, kit, results: dict, out: Path, block=None) -> Path:
+def write(spec, kit, results: dict, out: Path, block=None, pictures: bool = True) -> Path:
     """The datasheet of `spec`'s block from `results`; the block's flow adds its own section,
-    reading the tidy tables its sign-off wrote beside results.json."""
+    drawing its plots beside `out` from the tidy tables its sign-off wrote beside results.json.
+    pictures=False writes the text alone (the plots' names, no plot drawn), as a check of the
+    text renders it from the results."""
     from avocet import project
     from avocet.measures import worst_at_text
     block = block or project.block(spec.block)
@@ -102,11 +148,15 @@ def write(spec, kit, results: dict, out: Path, block=None) -> Path:
     if (block.dir / "flow.py").is_file():
         flow = block.module("flow")
         if hasattr(flow, "datasheet_section"):
-            section = flow.datasheet_section(spec, kit, results, block.build, Path(out).parent)
+            section = flow.datasheet_section(spec, kit, results, block.build if pictures else None,
+                                             Path(out).parent)
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
                              undefined=jinja2.StrictUndefined, trim_blocks=False)
-    floorplan = floorplan_png(block, Path(out).parent) if "drc" in results else None
+    floorplan = floorplan_png(block, Path(out).parent, pictures) if "drc" in results else None
     text = env.get_template("datasheet.md.j2").render(
-        spec=spec, rows=rows, mode=mode, section=section, signoff=signoff_summary(results),
-        floorplan=floorplan)
+        spec=spec, rows=rows, mode=mode, run=run_lines(results), section=section,
+        signoff=signoff_summary(results), floorplan=floorplan,
+        # results from before the faults were files keep no file, target or what it breaks
+        faults={f: {"patch": None, "target": None, "breaks": None, **x}
+                for f, x in (results.get("faults") or {}).items()})
     return write_text(out, text)

@@ -118,17 +118,7 @@ class Block:
         path = self.dir / f"{name}.py"
         if not path.is_file():
             raise AvocetError(f"block {self.name} has no {name}.py", path)
-        spec = importlib.util.spec_from_file_location(f"avocet_block_{self.name}_{name}", path)
-        mod = importlib.util.module_from_spec(spec)
-        sys.modules[spec.name] = mod  # dataclasses look their module up while the class is built
-        try:
-            spec.loader.exec_module(mod)
-        except AvocetError:
-            raise
-        except Exception as e:
-            raise AvocetError(f"{name}.py failed to load: {type(e).__name__}: {e}", path,
-                              exception_site(e, path)) from None
-        return mod
+        return load_module(path, f"avocet_block_{self.name}_{name}")
 
     @property
     def results_path(self) -> Path:
@@ -141,10 +131,16 @@ class Block:
     def results(self) -> dict:
         return read_results(self._target())
 
-    def start_run(self, mode: str) -> None:
-        """A sign-off gathers its results apart; results.json stays until finish_run()."""
+    def start_run(self, mode: str, run: dict | None = None) -> None:
+        """A sign-off gathers its results apart; results.json stays until finish_run().
+
+        `run` names the run (avocet.runinfo.identity: commit, date, kit, tools), kept under
+        "run" so the datasheet rendered from these results can say which run made them."""
         self._staging = self.build / "results.partial.json"
-        write_text(self._staging, json.dumps({"mode": mode}, indent=1))
+        data = {"mode": mode}
+        if run is not None:
+            data["run"] = run
+        write_text(self._staging, json.dumps(data, indent=1))
 
     def finish_run(self) -> None:
         """Put the finished sign-off in place; the previous one is kept as results.prev.json."""
@@ -169,6 +165,10 @@ class Block:
                                   target)
         data = read_results(target)
         data[key] = value
+        if self._staging is None:
+            # a step run on its own, outside a sign-off: the results no longer all come from
+            # the run they name, so they name none (a datasheet then says so)
+            data.pop("run", None)
         write_text(target, json.dumps(data, indent=1, default=_jsonable))
 
 
@@ -200,6 +200,22 @@ def _jsonable(o):
 
 def blocks_dir() -> Path:
     return root() / "blocks"
+
+
+def load_module(path: Path, name: str):
+    """Import the Python file `path` as module `name`; an error in it names that file and line."""
+    path = Path(path)
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = mod  # dataclasses look their module up while the class is built
+    try:
+        spec.loader.exec_module(mod)
+    except AvocetError:
+        raise
+    except Exception as e:
+        raise AvocetError(f"{path.name} failed to load: {type(e).__name__}: {e}", path,
+                          exception_site(e, path)) from None
+    return mod
 
 
 def block(name: str) -> Block:

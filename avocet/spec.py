@@ -6,7 +6,7 @@ corners (the corner sets the row is judged over; default every simulated one)
 and, where a limit was revised at the first milestone, `revised` with the
 reason. A revision keeps the limit's sign and moves it by a factor of 2 at most.
 
-Every fault in the file is one AvocetError naming the file, the line and the
+Every mistake in the file is one AvocetError naming the file, the line and the
 cause: a spec that loads is one the benches can run on.
 """
 from __future__ import annotations

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from avocet import netlist as netlistmod
-from avocet import project
+from avocet import project, runinfo
 from avocet.errors import AvocetError
 
 PINS_FROM_SYM = "B 5"
@@ -82,14 +82,16 @@ def simulate(kit, block, mode: str = "ci", dut: Path | None = None, view: str = 
     return res
 
 
-def build_layout(kit, block, out: Path | None = None, fault: str | None = None) -> Path:
-    lay = block.module("layout")
+def build_layout(kit, block, out: Path | None = None, script: Path | None = None) -> Path:
+    """Run the block's layout script (or `script`, a copy of it, e.g. one a planted fault patched)
+    and write its GDS to `out` (default build/<block>/<block>.gds)."""
     gds = out or block.build / f"{block.name}.gds"
-    say(f"{block.name}: drawing layout{' with fault ' + fault if fault else ''}")
-    script = block.dir / "layout.py"
+    script = Path(script) if script else block.dir / "layout.py"
+    say(f"{block.name}: drawing layout" + (f" from {script}" if script != block.dir / "layout.py" else ""))
+    lay = project.load_module(script, f"avocet_layout_{block.name}_{abs(hash(str(script)))}")
     project.check_writable(Path(gds).parent)
     try:
-        lay.build(kit, gds, fault=fault)
+        lay.build(kit, gds)
     except AvocetError:
         raise
     except OSError as e:
@@ -127,8 +129,10 @@ def drc(kit, block, gds: Path, run_dir: Path | None = None, save: bool = True):
 
 def lvs(kit, block, gds: Path, lvs_netlist: Path, run_dir: Path | None = None, save: bool = True):
     from avocet.signoff.lvs import run_lvs
-    say(f"{block.name}: LVS (kit deck, deep mode)")
-    r = run_lvs(kit, gds, block.name, lvs_netlist, run_dir or block.build / "lvs")
+    say(f"{block.name}: LVS (kit deck, deep mode, through a wrapper cell)")
+    # through a wrapper cell that calls the block by position in its symbol's pin order, as a
+    # parent would: a port order that differs from the layout's fails (avocet.signoff.lvs)
+    r = run_lvs(kit, gds, block.name, lvs_netlist, run_dir or block.build / "lvs", pins=symbol_pins(block))
     if save:
         block.save("lvs", {"match": r.match, "mismatches": r.mismatches})
     return r
@@ -219,7 +223,7 @@ def signoff(kit, block, mode: str = "ci", faults: bool = True):
     run: a failed or interrupted sign-off leaves the previous results where they were.
     The caller checks the inputs first (preflight), for every block before the first runs.
     """
-    block.start_run(mode)
+    block.start_run(mode, runinfo.identity(mode, kit))
     sim_nl, lvs_nl = netlists(kit, block)
     simulate(kit, block, mode, dut=sim_nl)
     if (block.dir / "layout.py").is_file():
@@ -338,8 +342,8 @@ def report(block) -> str:
             out.append(f"kpex's own LVS: {res['pex']['kpex_lvs_match']} ({res['pex']['kpex_lvs_note']})")
     if "area" in res.get("figures", {}):
         out.append(f"area: {res['figures']['area']:.5f} mm2")
-    for f, r in (res.get("faults") or {}).items():
-        out.append(f"planted fault {f}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['check']} ({r['detail']})")
+    from avocet.planted import describe
+    out += [describe(f, r) for f, r in (res.get("faults") or {}).items()]
     return "\n".join(out)
 
 

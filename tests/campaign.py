@@ -32,9 +32,7 @@ def run() -> dict:
     kit = get_kit("ihp-sg13g2")
     block = project.block(BLOCK)
     dsm, otp = project.block(DSM), project.block(OTP)
-    layout_faults = planted.layout_faults(block)
     roots = {b.name: planted.fresh_root(b) for b in (block, dsm, otp)}
-    _, lvs_nl = steps.netlists(kit, block, out=roots[BLOCK] / "lvs_netlist")
 
     def then_faults(b):
         # the faults read the benches no fault changes from the sign-off's runs (planted.run_bench_faults)
@@ -46,14 +44,14 @@ def run() -> dict:
         mains = [pool.submit(steps.signoff, kit, dsm, "ci", faults=False)]
         bench = {dsm.name: pool.submit(planted.run_bench_faults, kit, dsm, roots[dsm.name])}
         bench.update({b.name: pool.submit(then_faults, b) for b in (block, otp)})
-        lay = {f: pool.submit(planted.run_layout_fault, kit, block, roots[BLOCK], f, lvs_nl) for f in layout_faults}
+        # the same fault files and runner as `make`'s sign-off (planted.run_all)
+        lay = planted.LayoutFaults(kit, block, roots[BLOCK], pool)
         for m in mains:
             m.result()
-        out = {"faults": {f: fu.result() for f, fu in lay.items()}}
+        out = {"faults": lay.raw(), "design": lay.design_raw()}
         bench = {name: fu.result() for name, fu in bench.items()}
     out["ratio"] = bench[BLOCK]["pair_ratio_1to1"]
-    block.save("faults", {**bench[BLOCK],
-                          **{f: planted.outcome(layout_faults[f], r) for f, r in out["faults"].items()}})
+    block.save("faults", {**bench[BLOCK], **lay.outcomes()})
     out["results"] = block.results()
     for b in (dsm, otp):
         b.save("faults", bench[b.name])

@@ -20,7 +20,7 @@ import pytest
 TEST_BUILD = Path(__file__).resolve().parent.parent / "build-test"
 os.environ["AVOCET_BUILD"] = str(TEST_BUILD)
 
-from avocet import planted, project   # noqa: E402
+from avocet import project   # noqa: E402
 from avocet.kits import get_kit        # noqa: E402
 
 from sandbox import STOP_LOOKS, looks_until   # noqa: E402
@@ -28,8 +28,6 @@ from sandbox import STOP_LOOKS, looks_until   # noqa: E402
 BLOCK = "tsense_fe"
 DSM = "dsm1"
 OTP = "otp16"
-# each planted layout fault and the check that must catch it, as the layout script names them
-LAYOUT_FAULTS = planted.layout_faults(project.block(BLOCK))
 CAMPAIGN = Path(__file__).parent / "campaign.py"
 _started: dict = {}
 

@@ -17,6 +17,8 @@ OTP_RESULTS = Path(__file__).parent / "cases" / "results" / "otp16.json"       #
 
 def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = None) -> Path:
     shutil.copytree(REPO / "blocks", root / "blocks", ignore=shutil.ignore_patterns("__pycache__"))
+    # the planted faults a block's sign-off applies (avocet.faults)
+    shutil.copytree(REPO / "tests" / "cases" / "faults", root / "tests" / "cases" / "faults")
     for f in ("UNMET.yaml", "requirements.yaml", "ci_timing.yaml"):
         if not (REPO / f).is_file():
             continue

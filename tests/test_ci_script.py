@@ -19,7 +19,7 @@ from sandbox import REPO
 UTILITIES = ("bash", "cat", "mktemp", "mkdir", "dirname", "rm", "grep", "sed")
 VERSIONS = {"ngspice": "******\n** ngspice-44 : Circuit level simulation program (stand-in)",
             "xschem": "XSCHEM V3.4.4 (stand-in)", "klayout": "KLayout 0.30.0 (stand-in)",
-            "magic": "8.3.999 (stand-in)"}
+            "magic": "8.3.999 (stand-in)", "patch": "GNU patch 2.8 (stand-in)"}
 
 
 def _script(path: Path, body: str) -> None:
@@ -82,10 +82,13 @@ elif "test" in sys.argv:
     venv = root / ".venv" / "bin"
     venv.mkdir(parents=True)
     # avocet: `check` stands in; `cost` is the real one, on the ledger .ci/run names
-    _script(venv / "avocet", f"""import sys
+    _script(venv / "avocet", f"""import sys, os
 if sys.argv[1] == "check":
     print("UNMET LIST: (stand-in)")
     sys.exit(0)
+if sys.argv[1] == "datasheet-check":
+    print("DATASHEETS: (stand-in)")
+    sys.exit(int(os.environ.get("STAND_IN_DATASHEET_EXIT", "0")))
 sys.path.insert(0, {str(REPO)!r})
 from avocet import cli
 sys.exit(cli.main(sys.argv[1:]))
@@ -117,12 +120,12 @@ def test_a_missing_tool_is_installed_from_debian_and_every_version_is_said(tree)
     assert apt == ["apt-get update -qq", "apt-get install -y -qq ngspice"], calls
     assert "CI: apt-get install ngspice" in out
     assert f"CI: tool ngspice: {tree['bin'] / 'ngspice'} (installed from Debian's package ngspice)" in out
-    for tool in ("xschem", "klayout", "magic", "make"):                 # there already: not installed
+    for tool in ("xschem", "klayout", "magic", "make", "patch"):        # there already: not installed
         assert f"CI: tool {tool}: {tree['bin'] / tool}\n" in out, out
     for line in ("CI: version ngspice: ngspice-44 : Circuit level simulation program (stand-in)",
                  "CI: version klayout: KLayout 0.30.0 (stand-in)", "CI: version magic: 8.3.999 (stand-in)",
                  "CI: version xschem: XSCHEM V3.4.4 (stand-in)", "CI: version make: GNU Make 4.4.1 (stand-in)",
-                 "CI: version python3: Python 3 (stand-in)",
+                 "CI: version patch: GNU patch 2.8 (stand-in)", "CI: version python3: Python 3 (stand-in)",
                  "CI: version kit ihp-sg13g2: no version file; CHANGELOG.md's latest entry: [1.2.3] - 2024-10-14",
                  "CI: version .venv: Python 3.11 (stand-in)", "CI: version .venv-pex: Python 3.13 (stand-in), kpex"):
         assert line in out, out
@@ -188,3 +191,11 @@ def test_a_table_that_cannot_be_made_fails_the_run(tree):
     code, out, _ = _run(tree)
     assert code == 1, out
     assert "no cost ledger" in out and "the tool runs' cost table could not be made" in out
+
+
+def test_the_datasheet_comparison_is_printed_and_a_difference_fails_the_run(tree):
+    code, out, _ = _run(tree)
+    assert code == 0, out
+    assert "== Committed datasheets against the results they were rendered from ==\nDATASHEETS: (stand-in)" in out
+    code, out, _ = _run(tree, STAND_IN_DATASHEET_EXIT="1")
+    assert code == 1 and "DATASHEETS: (stand-in)" in out

@@ -182,11 +182,14 @@ def test_planted_faults_caught(campaign):
     assert all(x["caught"] for x in f.values()), f
 
 
-def test_a_fault_that_finds_nothing_to_plant_is_an_error(flow, tmp_path):
+def test_a_fault_that_finds_nothing_to_plant_is_an_error(tmp_path):
+    """Each fault file names the lines it changes; a netlist without them is an error naming the file."""
+    from avocet import faults
     nl = tmp_path / "dsm1.spice"
     nl.write_text("* a netlist without the comparator\n")
-    with pytest.raises(AvocetError, match="found 0 times"):
-        flow.plant(nl, "comparator_inputs_swapped", tmp_path / "out.spice")
+    for f in faults.listed("dsm1"):
+        with pytest.raises(AvocetError, match=f"{f.name} no longer applies"):
+            faults.apply(f, nl, tmp_path / "out.spice")
 
 
 # ---------------------------------------------------------------- hand witnesses of the figures

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from avocet import project, steps
+from avocet import faults, project, steps
 from avocet.errors import AvocetError
 
 NB = 16
@@ -560,6 +560,14 @@ def _changed(before: str, after: str):
     return sorted((a - b).elements()), sorted((b - a).elements())
 
 
+_FAULTS = {f.name: f for f in faults.listed("otp16")}
+
+
+def _plant(netlist, name, out):
+    """The block's netlist with one of its fault files applied (avocet.faults)."""
+    return faults.apply(_FAULTS[name], netlist, out)
+
+
 def _subckt(text, name):
     lines = text.splitlines()
     i = next(j for j, l in enumerate(lines) if l.startswith(f".subckt {name} "))
@@ -569,7 +577,7 @@ def _subckt(text, name):
 
 def test_plant_fuse_ref_swapped(flow, netlist, tmp_path):
     text = netlist.read_text()
-    out = flow.plant(netlist, "fuse_ref_swapped", tmp_path / "f.spice").read_text()
+    out = _plant(netlist, "fuse_ref_swapped", tmp_path / "f.spice").read_text()
     f0, r0 = _line(text, "XF0"), _line(text, "XR0")
     assert f0.split()[1:5] == ["f0", "vss", "fs0", "vss"] and r0.split()[1:4] == ["r0", "vss", "vss"]
     gone, new = _changed(text, out)
@@ -579,7 +587,7 @@ def test_plant_fuse_ref_swapped(flow, netlist, tmp_path):
 
 def test_plant_ref_wrong_type(flow, netlist, tmp_path):
     text = netlist.read_text()
-    out = flow.plant(netlist, "ref_wrong_type", tmp_path / "f.spice").read_text()
+    out = _plant(netlist, "ref_wrong_type", tmp_path / "f.spice").read_text()
     r0 = _line(text, "XR0")
     assert r0.split()[4] == "rppd"
     assert _changed(text, out) == ([r0], [_retoken(r0, 4, "rhigh")])
@@ -587,7 +595,7 @@ def test_plant_ref_wrong_type(flow, netlist, tmp_path):
 
 def test_plant_flop_clock_inverted(flow, netlist, tmp_path):
     text = netlist.read_text()
-    out = flow.plant(netlist, "flop_clock_inverted", tmp_path / "f.spice").read_text()
+    out = _plant(netlist, "flop_clock_inverted", tmp_path / "f.spice").read_text()
     ff0 = _line(text, "XFF0")
     assert ff0.split()[3] == "ck"
     assert _changed(text, out) == ([ff0], [_retoken(ff0, 3, "clkb")])
@@ -597,7 +605,7 @@ def test_plant_flop_clock_inverted(flow, netlist, tmp_path):
 
 def test_plant_latch_node_loaded(flow, netlist, tmp_path):
     text = netlist.read_text()
-    out = flow.plant(netlist, "latch_node_loaded", tmp_path / "f.spice").read_text()
+    out = _plant(netlist, "latch_node_loaded", tmp_path / "f.spice").read_text()
     s0 = _line(text, "XS0")
     gone, new = _changed(text, out)
     assert gone == [s0]
@@ -615,27 +623,23 @@ def test_plant_latch_node_loaded(flow, netlist, tmp_path):
 def test_every_fault_is_in_the_slice_s_own_bit(flow, netlist, tmp_path, fault):
     """The faults run on the slice: each changes the slice cut from the planted netlist, and only in
     bit 0's lines (bit 1 stands for fifteen bits; the others are not in the slice at all)."""
-    assert fault in flow.FAULTS and len(flow.FAULTS) == 4
+    assert fault in _FAULTS and len(_FAULTS) == 4
     good = flow.slice_netlist(netlist, tmp_path / "good.spice").read_text()
-    bad = flow.slice_netlist(flow.plant(netlist, fault, tmp_path / "f.spice"), tmp_path / "bad.spice").read_text()
+    bad = flow.slice_netlist(_plant(netlist, fault, tmp_path / "f.spice"), tmp_path / "bad.spice").read_text()
     # in the block's own subcircuit (a loaded latch is a copy of the sense cell beside it)
     gone, new = _changed("\n".join(_subckt(good, "otp16")), "\n".join(_subckt(bad, "otp16")))
     bit0 = {f"{p}0" for p in flow.BIT_CELLS}
     assert gone and new and all(l.split()[0] in bit0 for l in gone + new), (gone, new)
 
 
-def test_a_fault_that_finds_nothing_to_plant_is_an_error(flow, tmp_path):
+def test_a_fault_that_finds_nothing_to_plant_is_an_error(tmp_path):
+    """Each fault file names the lines it changes; a netlist without them is an error naming the file."""
     nl = tmp_path / "otp16.spice"
     nl.write_text("* a netlist without the fuses\n.subckt otp16 a b\n.ends\n")
-    for f in flow.FAULTS:
-        with pytest.raises(AvocetError, match="found 0 times"):
-            flow.plant(nl, f, tmp_path / "out.spice")
-    nl.write_text("XR0 r0 vss vss rppd w=1e-6 l=3.6e-6 m=1 b=0\nXR0 r0 vss vss rppd w=1e-6 l=3.6e-6 m=1 b=0\n")
-    with pytest.raises(AvocetError, match="found 2 times"):
-        flow.plant(nl, "ref_wrong_type", tmp_path / "out.spice")
-    nl.write_text("XS0 sen d0 f0 r0 vddi vss otp16_sense\n")
-    with pytest.raises(AvocetError, match="no subcircuit otp16_sense"):
-        flow.plant(nl, "latch_node_loaded", tmp_path / "out.spice")
+    for f in _FAULTS.values():
+        with pytest.raises(AvocetError, match=f"{f.name} no longer applies") as e:
+            faults.apply(f, nl, tmp_path / "out.spice")
+        assert str(f.path) in str(e.value)
 
 
 # ---------------------------------------------------------------- schedule
@@ -1247,7 +1251,7 @@ def test_campaign_every_corner_read_ran(campaign):
 
 def test_campaign_planted_faults_caught(campaign, flow):
     f = campaign["otp16"]["faults"]
-    assert set(f) == set(flow.FAULTS)
+    assert set(f) == set(_FAULTS)
     assert all(x["caught"] for x in f.values()), f
     assert campaign["otp16"]["results"]["faults"] == f
     # each caught for its own reason: the swapped bit and the wrong-edge flop misread, the others move the trip

@@ -1,6 +1,8 @@
 """Planted faults: each must be caught by the check named for it."""
 from __future__ import annotations
 
+import re
+
 import pytest
 
 from avocet import steps
@@ -108,31 +110,88 @@ def test_finger_count_is_compared(campaign, tmp_path):
 
 
 def test_every_fault_a_block_defines_is_planted_and_saved(tmp_path, monkeypatch):
-    """planted.run_all, as `make` runs it: each fault through its own check, every outcome saved; one
-    fault its check misses (the DRC deck clean on the via-spacing layout) is the one the gate names."""
+    """planted.run_all, as `make` runs it: each fault file through its own check, every outcome saved
+    with the file it applied; one fault its check misses (the DRC deck clean on the via-spacing
+    layout) is the one the gate names, and a reference-netlist damage counts only while the design's
+    own checks pass."""
     from types import SimpleNamespace as NS
-    from avocet import planted, project
+    from avocet import faults, planted, project
     monkeypatch.setenv("AVOCET_BUILD", str(tmp_path))
     b = project.block("tsense_fe")
-    checks = planted.layout_faults(b)
+    listed = {f.name: f for f in faults.listed(b.name)}
     caught = {"lvs": NS(match=False, mismatches=["net VS1: in schematic only"]),
+              "lvs_alone": NS(match=False, mismatches=["device MMP2: W 16 vs 16.005"]),
               "drc": NS(passed=False, rules={"V1.b": 1}), "guard_ring": NS(ok=False, reason="open"),
               "matching": [NS(name="core_pair", ok=False, reason="centroid")]}
+    design = {"drc": NS(passed=True, rules={}), "guard_ring": NS(ok=True, reason="closed"),
+              "matching": [NS(name="core_pair", ok=True, reason="ok")]}
 
-    def fake_layout_fault(kit, block, root, fault, lvs_nl, check):
-        assert check == checks[fault]
-        if fault == "cut_spacing":
+    def fake_layout_fault(kit, block, root, f, lvs_nl, design_gds):
+        assert f == listed[f.name] and design_gds == "design.gds"
+        if f.name == "cut_spacing":
             return NS(passed=True, rules={})
-        return caught[check]
+        return caught[f.check]
 
     monkeypatch.setattr(planted, "run_layout_fault", fake_layout_fault)
+    monkeypatch.setattr(planted, "run_check", lambda kit, block, check, gds, nl, d: design[check])
     monkeypatch.setattr(planted, "run_bench_faults", lambda kit, block, root: {
         "pair_ratio_1to1": {"check": "V_R1 range + n check", "caught": True, "detail": "V_R1 12.6 mV"}})
     monkeypatch.setattr(steps, "netlists", lambda kit, block, schematic=None, out=None: (None, None))
+    monkeypatch.setattr(steps, "build_layout", lambda kit, block, out=None, script=None: "design.gds")
     out = planted.run_all(None, b, workers=2)
-    assert set(out) == set(planted.defined(b)) == set(checks) | {"pair_ratio_1to1"}
+    assert set(out) == set(planted.defined(b)) == set(listed)
     assert b.results()["faults"] == out
     assert [f for f, r in out.items() if not r["caught"]] == ["cut_spacing"]
     assert out["cut_spacing"]["check"] == "drc" and out["net_short"]["check"] == "lvs"
+    assert out["lvs_w_step"]["check"] == "lvs_alone" and out["lvs_w_step"]["caught"]
+    assert out["net_short"]["patch"] == "tests/cases/faults/tsense_fe/net_short.patch"
+    assert out["ring_gap"]["patch"] == "tests/cases/faults/tsense_fe/ring_gap.py"
     assert [p for p in steps.signoff_problems(b) if "planted" in p] == [
         "tsense_fe: planted fault cut_spacing not caught by drc"]
+    # the design's own GDS failing a check too: the reference-netlist damages are no longer LVS's alone
+    design["guard_ring"] = NS(ok=False, reason="open at x=3")
+    out = planted.run_all(None, b, workers=2)
+    alone = [f for f, x in listed.items() if x.check == "lvs_alone"]
+    assert alone and all(not out[f]["caught"] and "guard_ring fails too: open at x=3" in out[f]["detail"]
+                         for f in alone)
+
+
+@pytest.mark.parametrize("lvs_match,ring_ok,caught", [(False, True, True), (True, True, False),
+                                                      (False, False, False), (True, False, False)])
+def test_lvs_alone_needs_lvs_to_fail_and_the_rest_to_pass(lvs_match, ring_ok, caught):
+    from types import SimpleNamespace as NS
+    from avocet import planted
+    design = {"drc": {"caught": False, "detail": ""}, "matching": {"caught": False, "detail": ""},
+              "guard_ring": {"caught": not ring_ok, "detail": "open"}}
+    r = planted.outcome_alone(NS(match=lvs_match, mismatches=["device MMP2: W 16 vs 16.005"]), design)
+    assert r["caught"] is caught and r["check"] == "lvs_alone"
+
+
+# ---------------------------------------------------------------- LVS alone: the reference-netlist damages
+
+LVS_ALONE = ("lvs_w_step", "lvs_l_step", "lvs_port_swap")
+
+
+def test_the_design_gds_passes_drc_rings_and_matching(campaign):
+    """The half of 'LVS alone' that the design's own GDS must pass, run once beside the damages."""
+    d = campaign["design"]
+    assert d["drc"].passed and d["drc"].count == 0
+    assert d["guard_ring"].ok
+    assert all(g.ok for g in d["matching"])
+
+
+@pytest.mark.parametrize("fault", LVS_ALONE)
+def test_reference_netlist_damage_fails_lvs_alone(campaign, fault):
+    r = campaign["faults"][fault]
+    assert r.match is False, fault
+    saved = campaign["results"]["faults"][fault]
+    assert saved["check"] == "lvs_alone" and saved["caught"], saved
+
+
+@pytest.mark.parametrize("fault,param", [("lvs_w_step", "W"), ("lvs_l_step", "L")])
+def test_a_one_step_size_damage_prints_both_values(campaign, fault, param):
+    """One 5 nm grid step: the mismatch line shows the two values apart, not '16 vs 16'."""
+    lines = [m for m in campaign["faults"][fault].mismatches if f"{param} " in m and " vs " in m]
+    assert lines, campaign["faults"][fault].mismatches
+    a, b = re.search(rf"{param} ([0-9.e+-]+)\S* vs ([0-9.e+-]+)", lines[0]).groups()
+    assert abs(abs(float(a) - float(b)) - 0.005) < 1e-9, lines[0]

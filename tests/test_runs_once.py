@@ -59,7 +59,7 @@ def test_tsense_fe_faults_read_the_sign_off_s_sweeps(kit, tmp_path):
 def test_otp16_faults_read_the_sign_off_s_link_and_reference(kit, tmp_path, monkeypatch):
     """The faults' link and reference come from the sign-off's res_tt when it ran: no res run of
     their own; every fault still runs its reads and search on its own slice."""
-    from avocet import ngspice, steps
+    from avocet import faults, ngspice, steps
     b = project.block("otp16")
     flow = b.module("flow")
     nl, _ = steps.netlists(kit, b, out=tmp_path / "nl")
@@ -72,9 +72,10 @@ def test_otp16_faults_read_the_sign_off_s_link_and_reference(kit, tmp_path, monk
     signoff = tmp_path / "signoff"
     (signoff / "res_tt").mkdir(parents=True)
     (signoff / "res_tt" / "res.raw").write_text("")
-    flow.run_faults(kit, b.spec, nl, tmp_path / "f1", signoff_runs=signoff)
+    duts = {f.name: faults.apply(f, nl, tmp_path / "nl" / f"{f.name}.spice") for f in faults.listed("otp16")}
+    flow.run_faults(kit, b.spec, nl, duts, tmp_path / "f1", signoff_runs=signoff)
     assert "res_tt" not in ran and f"read {signoff.resolve() / 'res_tt'}" in ran
-    assert {n for n in ran if not n.startswith("read ")} == {f"fault_{f}_{k}" for f in flow.FAULTS for k in ("rd", "trip")}
+    assert {n for n in ran if not n.startswith("read ")} == {f"fault_{f}_{k}" for f in duts for k in ("rd", "trip")}
     ran.clear()
-    flow.run_faults(kit, b.spec, nl, tmp_path / "f2", signoff_runs=tmp_path / "nothing_ran_here")
+    flow.run_faults(kit, b.spec, nl, duts, tmp_path / "f2", signoff_runs=tmp_path / "nothing_ran_here")
     assert "res_tt" in ran

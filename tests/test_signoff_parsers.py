@@ -1,6 +1,7 @@
 """Sign-off parsers and geometry checks on tiny inputs: no tool is run."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,7 @@ from avocet.errors import AvocetError
 from avocet.kits.ihp_sg13g2.layers import LAYERS
 from avocet.signoff.drc import category_name, parse_lyrdb
 from avocet.signoff.guardring import check_guard_ring
-from avocet.signoff.lvs import log_verdict
+from avocet.signoff.lvs import judge, log_verdict, lvsdb_mismatches, two_values, xref_errors
 from avocet.signoff.pex import extracted_subckt
 
 CASES = Path(__file__).parent / "cases"
@@ -52,6 +53,74 @@ def test_lyrdb_missing_or_not_a_report_is_an_avocet_error(tmp_path):
         parse_lyrdb(cut)
 
 
+# A clean report is one without items: every other part of it must be there, or a report
+# cut down to nothing would read as a clean run. Each garbling below starts from a clean report.
+CLEAN_REPORTS = [CASES / "drc_zero_items.lyrdb.xml", CASES / "signoff" / "drc_tiny_clean.lyrdb.xml"]
+GARBLED = {
+    "no top cell": (lambda t: re.sub(r"\s*<top-cell>[^<]*</top-cell>", "", t), "no top cell"),
+    "empty top cell": (lambda t: re.sub(r"<top-cell>[^<]*</top-cell>", "<top-cell></top-cell>", t),
+                       "no top cell"),
+    "no categories": (lambda t: re.sub(r"\n <categories>.*?\n </categories>", "", t, flags=re.S),
+                      "no <categories> section"),
+    "empty categories": (lambda t: re.sub(r"\n <categories>.*?\n </categories>",
+                                          "\n <categories>\n </categories>", t, flags=re.S),
+                         "empty <categories> section"),
+    "no items": (lambda t: re.sub(r"\s*<items>\s*</items>", "", t), "no <items> section"),
+}
+
+
+@pytest.mark.parametrize("clean", CLEAN_REPORTS, ids=lambda p: p.name)
+def test_clean_reports_have_every_part_a_verdict_needs(clean):
+    rep = parse_lyrdb(clean)
+    assert rep.count == 0 and rep.top_cell == "tiny"
+
+
+@pytest.mark.parametrize("clean", CLEAN_REPORTS, ids=lambda p: p.name)
+@pytest.mark.parametrize("garble", sorted(GARBLED))
+def test_clean_report_missing_a_part_is_an_error_naming_the_file(tmp_path, clean, garble):
+    edit, says = GARBLED[garble]
+    text = clean.read_text()
+    garbled = edit(text)
+    assert garbled != text, "the garbling found nothing to remove"
+    bad = tmp_path / clean.name
+    bad.write_text(garbled)
+    with pytest.raises(AvocetError, match=re.escape(says)) as exc:
+        parse_lyrdb(bad)
+    assert exc.value.path == str(bad.resolve())
+
+
+def test_report_missing_top_cell_and_categories_says_both(tmp_path):
+    text = (CASES / "drc_zero_items.lyrdb.xml").read_text()
+    bad = tmp_path / "bare.lyrdb"
+    bad.write_text(GARBLED["no categories"][0](GARBLED["no top cell"][0](text)))
+    with pytest.raises(AvocetError) as exc:
+        parse_lyrdb(bad)
+    assert "no top cell" in str(exc.value) and "no <categories> section" in str(exc.value)
+
+
+@pytest.mark.parametrize("garble", ["no top cell", "no categories"])
+def test_drc_gate_with_exit_0_does_not_pass_a_garbled_clean_report(tmp_path, monkeypatch, garble):
+    """The whole gate, with the stand-in runner exiting 0 (a clean run) beside the garbled report."""
+    from dataclasses import dataclass, field
+
+    from avocet.signoff.drc import run_drc
+
+    @dataclass(frozen=True)
+    class StandInKit:
+        drc_runner: Path = CASES / "signoff" / "standin_drc.py"
+        env: dict = field(default_factory=dict)
+
+    report = tmp_path / "garbled.lyrdb.xml"
+    report.write_text(GARBLED[garble][0]((CASES / "signoff" / "drc_tiny_clean.lyrdb.xml").read_text()))
+    gds = tmp_path / "blk.gds"
+    gds.write_bytes(b"")   # the stand-in never opens it
+    monkeypatch.setenv("AVOCET_STANDIN_LYRDB", str(report))
+    monkeypatch.setenv("AVOCET_STANDIN_EXIT", "0")
+    with pytest.raises(AvocetError, match=re.escape(GARBLED[garble][1])) as exc:
+        run_drc(StandInKit(), gds, "tiny", tmp_path / "drc")
+    assert exc.value.path == str(tmp_path / "drc" / "blk_tiny_full.lyrdb")
+
+
 # ---- LVS log verdict ----
 
 def test_lvs_log_verdict(tmp_path):
@@ -62,6 +131,58 @@ def test_lvs_log_verdict(tmp_path):
     assert log_verdict(log) is False
     log.write_text("ERROR: 'source': Cell name x not found\n")
     assert log_verdict(log) is None
+
+
+# ---- LVS mismatch lines ----
+
+LVS_CASES = CASES / "signoff"
+MISMATCH_LOG = "INFO : Starting SG13G2 LVS Comparison in strict port mode.\nERROR : Netlists don't match\n"
+
+
+@pytest.mark.parametrize("a, b, want", [
+    (16.0, 16.005, ("16", "16.005")),            # one 5 nm grid step
+    (15.999999999999998, 16.005, ("16", "16.005")),  # a summed W's last-bit noise is not printed
+    (1280.0, 1280.005, ("1280", "1280.005")),    # ':g' (6 digits) said 1280 vs 1280.01
+    (12800.0, 12800.005, ("12800", "12800.005")),  # ':g' said 12800 vs 12800
+    (1.0, 1.0000001, ("1", "1.0000001")),        # more digits only where the values need them
+    (1.0, 1.0000000000001, ("1", "1.0000000000001")),  # past 12 digits when those say 1 and 1
+    (0.13, 0.5, ("0.13", "0.5")),
+    (77200.0, 77200.0, ("77200", "77200")),      # equal values: the shortest form of each
+])
+def test_two_values_print_enough_digits_to_differ(a, b, want):
+    assert two_values(a, b) == want
+
+
+def test_lvs_parameter_mismatch_line_shows_both_values_and_the_unit(tmp_path):
+    """W 1.005u in the netlist for 1u drawn (make_lvs_fixtures.py, w_step): the deck pairs M1
+    with a warning, and the line says both W, layout first, in the parameter's unit."""
+    details = lvsdb_mismatches(LVS_CASES / "lvs_tiny_w_step.lvsdb.txt", "tiny")
+    assert "  device $1 (sg13_lv_nmos) <-> 1 (sg13_lv_nmos): MatchWithWarning (W 1 vs 1.005 um)" in details
+    log = tmp_path / "tiny.log"
+    log.write_text(MISMATCH_LOG)
+    match, judged = judge(log, LVS_CASES / "lvs_tiny_w_step.lvsdb.txt", "tiny",
+                          LVS_CASES / "lvs_tiny_w_step.spice")
+    assert not match and judged == details
+
+
+def test_lvs_port_mismatch_of_the_wrapper_is_named(tmp_path):
+    """G and D swapped on the .subckt line, run through the wrapper: every circuit pairs, and
+    only the strict port check's entries in the .lvsdb say which ports; they decide."""
+    lvsdb = LVS_CASES / "lvs_tiny_port_swap.lvsdb.txt"
+    want = ["circuit tiny_lvs_wrap: Port mismatch 'D' vs. 'G' (layout vs. schematic)",
+            "circuit tiny_lvs_wrap: Port mismatch 'G' vs. 'D' (layout vs. schematic)"]
+    assert lvsdb_mismatches(lvsdb, "tiny_lvs_wrap") == want
+    log = tmp_path / "tiny.log"
+    log.write_text(MISMATCH_LOG)
+    assert judge(log, lvsdb, "tiny_lvs_wrap", LVS_CASES / "lvs_tiny_port_swap.spice") == (False, want)
+
+
+def test_lvs_errors_of_an_unpaired_circuit_are_not_repeated():
+    """The compare logs one error per unmatched net; the cross-reference lines say those already."""
+    lvsdb = LVS_CASES / "lvs_tiny_wrong_w.lvsdb.txt"
+    assert "Net S is not matching any net from reference netlist" in xref_errors(lvsdb)["tiny"]
+    assert not any("not matching any net" in d for d in lvsdb_mismatches(lvsdb, "tiny"))
+    assert xref_errors(LVS_CASES / "lvs_tiny_match.lvsdb.txt") == {}
 
 
 # ---- guard ring ----

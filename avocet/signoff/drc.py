@@ -65,13 +65,24 @@ def _collect_descriptions(category, prefix: str, out: dict) -> None:
 
 
 def parse_lyrdb(path) -> LyrdbReport:
-    """Count the items of a KLayout report database, per category."""
+    """Count the items of a KLayout report database, per category.
+
+    A report without items only means a clean run when it also says which cell was
+    checked and against which rules: KLayout writes <top-cell>, a <categories> section
+    with every rule of the deck and an <items> section (empty when clean) in each deck
+    part, and the kit's merge keeps them (it refuses a first part without <categories>
+    or <items>); all 35 reports the kit's runner wrote on this project's layouts, merged
+    and single-part, clean and not, have the three. A report lacking any of them is not
+    a verdict, and is said to be so.
+    """
     path = require_file(path, "DRC report (.lyrdb)")
     rules: dict = {}
     descriptions: dict = {}
     top_cell = None
     stack: list[str] = []
     seen_root = False
+    sections: set = set()   # top-level sections the report has
+    categories = 0          # rules (top-level categories) it was checked against
     try:
         # iterparse: a bad layout can produce hundreds of thousands of items.
         for event, elem in ET.iterparse(path, events=("start", "end")):
@@ -84,11 +95,14 @@ def parse_lyrdb(path) -> LyrdbReport:
                 stack.append(tag)
                 continue
             stack.pop()
+            if stack == ["report-database"]:
+                sections.add(tag)
             if tag == "top-cell" and stack == ["report-database"]:
                 top_cell = (elem.text or "").strip() or None
             elif tag == "category" and stack == ["report-database", "categories"]:
                 # a top-level category is complete here, sub-categories included
                 _collect_descriptions(elem, "", descriptions)
+                categories += 1
                 elem.clear()
             elif tag == "item":
                 name = category_name(elem.findtext("category") or "")
@@ -98,6 +112,17 @@ def parse_lyrdb(path) -> LyrdbReport:
         raise AvocetError(f"unreadable DRC report: {exc}", path, exc.position[0]) from None
     if not seen_root:
         raise AvocetError("empty DRC report", path)
+    missing = []
+    if top_cell is None:
+        missing.append("no top cell (<top-cell> missing or empty): the report does not say which cell was checked")
+    if "categories" not in sections:
+        missing.append("no <categories> section: the report does not say which rules were checked")
+    elif categories == 0:
+        missing.append("an empty <categories> section: no rule was checked")
+    if "items" not in sections:
+        missing.append("no <items> section: the report does not list violations, not even none")
+    if missing:
+        raise AvocetError("DRC report is not a verdict: it has " + "; ".join(missing), path)
     return LyrdbReport(path=path, top_cell=top_cell, count=sum(rules.values()),
                        rules=dict(sorted(rules.items())),
                        descriptions={k: descriptions.get(k, "") for k in sorted(rules)})
@@ -130,7 +155,7 @@ def run_drc(kit, gds, topcell: str, run_dir, mp: int = 1, threads: int = 1,
         raise AvocetError(f"DRC produced no report {report.name} (exit {code})" + first_error(log),
                           log)
     parsed = parse_lyrdb(report)
-    if parsed.top_cell and parsed.top_cell != topcell:
+    if parsed.top_cell != topcell:
         raise AvocetError(f"DRC report is for cell '{parsed.top_cell}', not '{topcell}'", report)
     if code != 0 and parsed.count == 0:
         # A clean report with a failing runner means a deck part crashed after

@@ -51,12 +51,3 @@ Overflow gate's own cases: {% for k, p in r.overflow_probe.items() %}V_I {{ k }}
 
 At the design N: {{ "%.2f"|format(r.chain.counts_per_degree) }} counts per C, {{ "%.3f"|format(r.chain.c_per_count) }} C a count.
 {% endif %}
-{%- if faults %}
-## Planted faults
-
-| Fault | Caught by | Caught | Detail |
-|---|---|---|---|
-{%- for f, x in faults.items() %}
-| {{ f }} | {{ x.check }} | {{ "yes" if x.caught else "NO" }} | {{ x.detail }} |
-{%- endfor %}
-{% endif %}

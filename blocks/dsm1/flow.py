@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from avocet import bench, dsm_model, faults, measures, ngspice, yieldstats
+from avocet import bench, dsm_model, measures, ngspice, yieldstats
 from avocet.errors import AvocetError
 from avocet.project import write_text
 from avocet.rawdata import read_raw
@@ -478,28 +478,14 @@ def simulate(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, pro
 
 # ---------------------------------------------------------------- planted faults
 
-# Each fault is one edit of the block's netlist: (what is planted, the line as drawn, as planted).
-FAULTS = {
-    "comparator_inputs_swapped": ("xcmp vo vth pc p2e pb q qb", "xcmp vth vo pc p2e pb q qb"),
-    "groups_swapped": ("XC1 t b1 cap_cmim w=11.5e-6 l=11.5e-6 m=1|XC4 t b4 cap_cmim w=11.5e-6 l=11.5e-6 m=4",
-                       "XC1 t b1 cap_cmim w=11.5e-6 l=11.5e-6 m=4|XC4 t b4 cap_cmim w=11.5e-6 l=11.5e-6 m=1"),
-    "feedback_inverted": ("xn1 p2 qb n1|xn2 p2 q n2", "xn1 p2 q n1|xn2 p2 qb n2"),
-}
-
-
-def plant(netlist: Path, fault: str, out: Path) -> Path:
-    """The block's netlist with one fault planted (avocet.faults: an edit that finds nothing is an error)."""
-    return faults.plant(netlist, fault, FAULTS[fault], out)
-
-
-def run_faults(kit, spec, netlist: Path, run_root: Path, signoff_runs: Path | None = None) -> dict:
-    """Every planted fault at typical, the first range point, 27 C: each must fail the model check.
-    Every run reads the faulted netlist, so none is the sign-off's (signoff_runs is not read)."""
+def run_faults(kit, spec, netlist: Path, duts: dict, run_root: Path, signoff_runs: Path | None = None) -> dict:
+    """Each planted netlist (duts: {fault: netlist}, avocet.planted) at typical, the first range
+    point, 27 C: each must fail the model check. Every run reads a faulted netlist, so none is the
+    sign-off's (signoff_runs is not read)."""
     run_root = Path(run_root).resolve()
-    duts = {f: plant(netlist, f, run_root / "netlists" / f"{f}.spice") for f in FAULTS}
     c = spec.conditions
     vi, vh = c["points"][0]
-    jobs = [_mod_job(kit, spec, d, run_root, f"fault_{f}", "tt", c["temp_nom"], vi, vh, c["n_short"])
+    jobs = [_mod_job(kit, spec, Path(d).resolve(), run_root, f"fault_{f}", "tt", c["temp_nom"], vi, vh, c["n_short"])
             for f, d in duts.items()]
     ngspice.run_many(kit, jobs, label=f"{spec.block} faults")
     out = {}
@@ -559,5 +545,5 @@ def report_lines(spec, res: dict) -> list[str]:
 def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> str:
     from avocet.datasheet import render_section
     sch = results.get("schematic") or {}
-    return render_section(HERE, r=sch, c=spec.conditions, chk=spec.checks, faults=results.get("faults") or {},
+    return render_section(HERE, r=sch, c=spec.conditions, chk=spec.checks,
                           sets={cn: kit.corner(cn) for cn in (sch.get("ota") or {})})

@@ -158,16 +158,3 @@ window's edges; the sense needs the smallest spacing from which every larger one
 {%- endfor %}
 {% set need = r.figures.stb_clk_spacing %}
 {% if need < 1 %}Needed: {{ "%.2f"|format(need * 1e9) }} ns; the benches read with {{ "%.1f"|format(tm.t_sc * 1e9) }} ns.{% else %}No spacing tried reads right together with every larger one.{% endif %}
-{% if faults %}
-## Planted faults
-
-Each fault is an edit of bit 0 in the block's netlist, run on the slice cut from it at typical, {{ c.temp_nom }} C, {{ c.vdd }} V through the corner reads and
-the trip search; it is caught when the reads go wrong, a trip leaves the reference's tolerance or the window
-margin falls below its limit.
-
-| Fault | Checks | Caught | Detail |
-|---|---|---|---|
-{%- for f, x in faults.items() %}
-| {{ f }} | {{ x.check }} | {{ "caught" if x.caught else "NOT CAUGHT" }} | {{ x.detail }} |
-{%- endfor %}
-{% endif %}

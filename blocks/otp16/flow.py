@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from avocet import bench, faults, measures, ngspice, yieldstats
+from avocet import bench, measures, ngspice, yieldstats
 from avocet import slice as slicer
 from avocet.errors import AvocetError
 from avocet.project import write_text
@@ -813,36 +813,12 @@ def combine(spec, glob: dict, local: dict) -> dict:
 
 # ---------------------------------------------------------------- planted faults
 
-# Each fault is an edit of the block's netlist: (the line as drawn, as planted), '|' between edits.
-# Every fault is planted in bit 0, the bit a slice keeps as drawn: the faults run on the slice.
-FAULTS = {
-    # the specification's fault: bit 0's fuse on the reference's node and the reference on the fuse's
-    "fuse_ref_swapped": ("XF0 f0 vss fs0 vss otp16_fuse|XR0 r0 vss vss rppd",
-                         "XF0 r0 vss fs0 vss otp16_fuse|XR0 f0 vss vss rppd"),
-    # bit 0's reference drawn in rhigh (about 1.3 k/sq) instead of rppd: the trip moves to about 5 k
-    "ref_wrong_type": ("XR0 r0 vss vss rppd", "XR0 r0 vss vss rhigh"),
-    # bit 0's latch node a loaded with 2 fF more than b
-    "latch_node_loaded": ("XS0 sen d0 f0 r0 vddi vss otp16_sense", "XS0 sen d0 f0 r0 vddi vss otp16_sense_loaded"),
-    # bit 0's flop clocked on the falling edge (the clock buffer's inverted node)
-    "flop_clock_inverted": ("XFF0 q0 qn0 ck d0", "XFF0 q0 qn0 clkb d0"),
-}
-LOADED_CELL = ("otp16_sense", "otp16_sense_loaded", "Cfault a vss 2f")
-
-
-def plant(netlist: Path, fault: str, out: Path) -> Path:
-    """The block's netlist with one fault planted (avocet.faults: an edit that finds nothing is an error);
-    the loaded latch node is a copy of the sense cell with the extra capacitance, used by bit 0 alone."""
-    out = faults.plant(netlist, fault, FAULTS[fault], out)
-    if fault == "latch_node_loaded":
-        write_text(out, Path(out).read_text() + faults.cell_copy(netlist, *LOADED_CELL))
-    return out
-
-
-def run_faults(kit, spec, netlist: Path, run_root: Path, signoff_runs: Path | None = None) -> dict:
-    """Every planted fault at typical, 27 C, 1.2 V on the slice cut from the planted netlist: the corner
-    reads and the trip search, judged by the read check (bits_correct), the trip witness and the window
-    margin. The link and the reference alone are no fault's: read from the sign-off's run at typical
-    (signoff_runs) when it ran, else run here."""
+def run_faults(kit, spec, netlist: Path, duts: dict, run_root: Path, signoff_runs: Path | None = None) -> dict:
+    """Each planted netlist (duts: {fault: netlist}, avocet.planted; every fault is planted in bit 0,
+    the bit a slice keeps as drawn) at typical, 27 C, 1.2 V on the slice cut from it: the corner
+    reads and the trip search, judged by the read check (bits_correct), the trip witness and the
+    window margin. The link and the reference alone are no fault's: read from the sign-off's run
+    at typical (signoff_runs) when it ran, else run here."""
     run_root = Path(run_root).resolve()
     c = spec.conditions
     res_root = Path(signoff_runs).resolve() if signoff_runs and (Path(signoff_runs) / "res_tt" / "res.raw").is_file() \
@@ -851,15 +827,14 @@ def run_faults(kit, spec, netlist: Path, run_root: Path, signoff_runs: Path | No
         ngspice.run_many(kit, [res_job(kit, spec, run_root, "tt")], label=f"{spec.block} faults link/reference")
     res = read_res(res_root / "res_tt", c["temp_nom"])
     jobs = []
-    for f in FAULTS:
-        dut = plant(netlist, f, run_root / "netlists" / f"{f}.spice")
-        sl = slice_netlist(dut, run_root / "netlists" / f"{f}_slice.spice")
+    for f, dut in duts.items():
+        sl = slice_netlist(Path(dut).resolve(), run_root / "netlists" / f"{f}_slice.spice")
         for kind, reads in (("rd", corner_reads(spec)), ("trip", trip_reads(spec))):
             jobs.append(read_job(kit, spec, sl, run_root, f"fault_{f}_{kind}", kit.corner("tt"), c["temp_nom"],
                                  c["vdd"], reads, res, bits=SLICE_BITS))
     ngspice.run_many(kit, jobs, label=f"{spec.block} faults")
     out = {}
-    for f in FAULTS:
+    for f in duts:
         out[f] = judge_fault(spec, check_reads(spec, run_root / f"fault_{f}_rd", corner_reads(spec), c["vdd"],
                                                bits=SLICE_BITS),
                              check_reads(spec, run_root / f"fault_{f}_trip", trip_reads(spec), c["vdd"],
@@ -967,5 +942,5 @@ def report_lines(spec, res: dict) -> list[str]:
 def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> str:
     from avocet.datasheet import render_section
     sch = results.get("schematic") or {}
-    return render_section(HERE, r=sch, c=spec.conditions, chk=spec.checks, faults=results.get("faults") or {},
+    return render_section(HERE, r=sch, c=spec.conditions, chk=spec.checks,
                           hdr={cn: _header_at(sch, cn, x["at"]) for cn, x in (sch.get("idle") or {}).items()})

@@ -468,22 +468,24 @@ def _table(folder: Path, name: str) -> pd.DataFrame:
     return pd.read_csv(path)
 
 
-def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> str:
-    """This block's part of the datasheet: the reading, yield, corners, witnesses and plots."""
+def datasheet_section(spec, kit, results: dict, tables: Path | None, out_dir: Path) -> str:
+    """This block's part of the datasheet: the reading, yield, corners, witnesses and plots. The
+    plots are drawn from the sign-off's tables (`tables`); with none, only their names go in the
+    text (a check of the text renders it so: no figure printed comes from a table)."""
     from avocet import plots
     c = spec.conditions
     sch = results.get("schematic") or {}
     name = spec.block
-    png = {}
-    mc_t = _table(tables, "mc_schematic.csv")
-    bands = {k: pd.DataFrame(v) for k, v in sch["mc"]["bands"].items()}
-    limits = {k: spec.row(k).limit for k in ERROR_ROWS}
-    png["error"] = plots.error_over_temperature(mc_t, bands, limits, out_dir / f"{name}_error.png").name
-    png["hist"] = plots.histograms(mc_t, c["temp_nom"], out_dir / f"{name}_hist.png", reading=c["reading"]).name
-    png["vt"] = plots.over_temperature(_table(tables, "corners_schematic.csv"), c["vdd"],
-                                       out_dir / f"{name}_vt.png").name
-    png["startup"] = plots.startup(_table(tables, "startup_schematic.csv"), spec.row("startup").limit,
-                                   out_dir / f"{name}_startup.png", corners=list(sch.get("corners") or {})).name
+    png = {k: f"{name}_{k}.png" for k in ("error", "hist", "vt", "startup")}
+    if tables is not None:
+        mc_t = _table(tables, "mc_schematic.csv")
+        bands = {k: pd.DataFrame(v) for k, v in sch["mc"]["bands"].items()}
+        limits = {k: spec.row(k).limit for k in ERROR_ROWS}
+        plots.error_over_temperature(mc_t, bands, limits, out_dir / png["error"])
+        plots.histograms(mc_t, c["temp_nom"], out_dir / png["hist"], reading=c["reading"])
+        plots.over_temperature(_table(tables, "corners_schematic.csv"), c["vdd"], out_dir / png["vt"])
+        plots.startup(_table(tables, "startup_schematic.csv"), spec.row("startup").limit,
+                      out_dir / png["startup"], corners=list(sch.get("corners") or {}))
     reading_rows, yields, corners = [], [], []
     for view in ("schematic", "extracted"):
         r = results.get(view) or {}
@@ -527,37 +529,25 @@ def datasheet_section(spec, kit, results: dict, tables: Path, out_dir: Path) -> 
 
 # ---------------------------------------------------------------- planted faults
 
-# The specification's schematic fault: the pair ratio set to 1:1 (MP1 drawn as MP2). Each fault is one
-# edit of the block's netlist: (the line as drawn, as planted). The layout's faults are layout.FAULTS.
-FAULTS = {
-    "pair_ratio_1to1": ("XMP1 d1 vg VS1 VS1 sg13_lv_pmos w=128u l=4u ng=16",
-                        "XMP1 d1 vg VS1 VS1 sg13_lv_pmos w=32u l=4u ng=4"),
-}
-
-
-def run_faults(kit, spec, netlist: Path, run_root: Path, signoff_runs: Path | None = None) -> dict:
-    """The pair ratio set to 1:1 at typical: V_R1 collapses (ln 1 = 0), so the V_R1 range check and
-    the n check at every CI corner must both fail. The pair device swept alone (the n-slope bench) is
-    the same deck with or without the fault: its sweeps are read from the sign-off's runs
-    (signoff_runs) when they ran there, else run here."""
-    from avocet import faults
+def run_faults(kit, spec, netlist: Path, duts: dict, run_root: Path, signoff_runs: Path | None = None) -> dict:
+    """Each planted netlist (duts: {fault: netlist}, avocet.planted) at the CI corners: a fault that
+    breaks the core (the specification's: the pair ratio set to 1:1, so V_R1 = n kT/q ln 1 collapses)
+    must fail both the V_R1 range check and the n check at every CI corner. The pair device swept
+    alone (the n-slope bench) is read from the sign-off's runs (signoff_runs) when they ran there and
+    the fault leaves that device as drawn in `netlist`, else run here."""
     run_root = Path(run_root).resolve()
-    dut = faults.plant(netlist, "pair_ratio_1to1", FAULTS["pair_ratio_1to1"],
-                       run_root / "netlists" / "pair_ratio_1to1.spice")
     corners = spec.conditions["corners"]
-    ns = [x for x in spec.checks["nslope"]["corners"] if x in corners]
+    chk = spec.checks["nslope"]
+    ns = [x for x in chk["corners"] if x in corners]
     have = signoff_runs is not None and all((Path(signoff_runs) / f"nslope_{cn}" / "nslope.raw").is_file() for cn in ns)
-    sweeps = Path(signoff_runs).resolve() if have else None
-    if have:
-        # the pair device the n check sweeps must be the one the fault leaves as drawn
-        chk = spec.checks["nslope"]
-        if device_geometry(dut, chk["device"]) != device_geometry(netlist, chk["device"]):
-            raise AvocetError(f"the fault pair_ratio_1to1 changes {chk['device']}, the device the n-slope "
-                              f"bench sweeps: its sweeps cannot be the sign-off's", dut)
-    r = simulate(kit, spec, dut, run_root / "pair_ratio_1to1", 0, corners, sweeps=sweeps)
-    return {"pair_ratio_1to1": {
-        "check": "V_R1 range + n check",
-        "caught": not r["vr1_check"]["pass"] and not any(v["pass"] for v in r["nslope"].values()),
-        "detail": f"V_R1 {r['vr1_check']['vr1'] * 1e3:.2f} mV; n check "
-                  + ", ".join(f"{k} ratio {v['ratio']:.2f}" for k, v in r["nslope"].items()),
-        "vr1_check": r["vr1_check"], "nslope": r["nslope"]}}
+    out = {}
+    for f, dut in duts.items():
+        dut = Path(dut).resolve()
+        same = have and device_geometry(dut, chk["device"]) == device_geometry(netlist, chk["device"])
+        r = simulate(kit, spec, dut, run_root / f, 0, corners, sweeps=Path(signoff_runs).resolve() if same else None)
+        out[f] = {"check": "V_R1 range + n check",
+                  "caught": not r["vr1_check"]["pass"] and not any(v["pass"] for v in r["nslope"].values()),
+                  "detail": f"V_R1 {r['vr1_check']['vr1'] * 1e3:.2f} mV; n check "
+                            + ", ".join(f"{k} ratio {v['ratio']:.2f}" for k, v in r["nslope"].items()),
+                  "vr1_check": r["vr1_check"], "nslope": r["nslope"]}
+    return out

@@ -1,6 +1,6 @@
 """Layout of tsense_fe (IHP SG13G2), drawn with klayout.db on avocet's own primitives.
 
-    build(kit, gds_path, fault=None) -> Path
+    build(kit, gds_path) -> Path
     matched_groups() -> list[matching.Group]
 
 writes top cell `tsense_fe` (dbu 0.001) that matches the xschem LVS netlist
@@ -48,7 +48,8 @@ kept >= COL_PITCH apart (checked), tracks are assigned left-edge per channel.
 The matched groups (matched_groups) are checked on the GDS by
 avocet.signoff.matching: centroids, finger and strip sizes, dummies at both ends.
 
-Faults (each still writes a GDS): see FAULTS.
+The planted faults are files under tests/cases/faults/tsense_fe/, applied to copies of this
+script or of its GDS (avocet.faults); this script draws the design alone.
 """
 from __future__ import annotations
 
@@ -63,26 +64,6 @@ from avocet.layout.geom import rect
 from avocet.signoff.matching import Group
 
 TOP = "tsense_fe"
-FAULTS = {
-    None: "no fault",
-    "r1_short": "Metal2 strap from the VDD track to the VS1 track: R1a+R1b shorted",
-    "net_open": "MP3's first unit's gate pad left without its Metal3 column to the vg track",
-    "missized": "one MP1 unit drawn w=8u ng=1 instead of w=16u ng=2",
-    "cut_spacing": "extra Via1 0.21 um from the Via1 of a VDD rail's pad (V1.b: 0.22), "
-                   "on that rail's Metal1 and the pad's Metal2 (VDD both)",
-    "net_short": "Metal2 strap from the VI track to the VS1 track: VI and VS1 shorted",
-    "ring_gap": "1 um gap cut across the left side of the p+ guard ring",
-    "unit_off_centroid": "one MP1 unit moved 0.8 um along the row: MP1's centroid 0.1 um off MP2's",
-    "finger_w_split": "one MP1 unit drawn with fingers of 7.8 and 8.2 um (its total kept)",
-    "r1_strips_unequal": "R1a drawn 165 um and R1b 135 um long (R1's total kept)",
-    "dummy_removed": "the dummy at the left end of the PMOS array left out",
-}
-# which check must catch each fault
-FAULT_CHECKS = {"r1_short": "lvs", "net_open": "lvs", "missized": "lvs", "net_short": "lvs",
-                "cut_spacing": "drc",
-                "ring_gap": "guard_ring", "unit_off_centroid": "matching",
-                "finger_w_split": "matching", "r1_strips_unequal": "matching",
-                "dummy_removed": "matching"}
 # both rings are checked: the p+ ring around the block and the n+ ring around the PMOS
 GUARD_RINGS = ("p", "n")
 
@@ -177,8 +158,7 @@ RES_ROWS = [
 ]
 RES_W, RES_L = 0.5, 150
 # Track order in C2, bottom to top. VDACS_H comes only from the P row below, so
-# it takes the lowest track; VS1 and VDD stay adjacent (the r1_short fault bridges them),
-# as do VI and VS1 (net_short).
+# it takes the lowest track.
 C2_NETS = ("VDACS_H", "VI", "VS1", "VDD")
 PINS = ("VDD", "VSS", "VI", "VS1", "VDACS_H")
 PIN_L = 1000          # Metal2 pin length along its track
@@ -232,9 +212,6 @@ RES_HEAD_X = 2500     # left edge of the left head Metal1
 RES_JOIN_DX = 800     # right head to first right Metal2 column
 RES_JOIN_PITCH = 700
 RES_CLEAR_NW = 1000   # n+ ring's NWell band to the lowest strip's doping
-# unit_off_centroid: one MP1 unit (of 8) moved towards the end dummy, which stays
-# within reach; MP1's centroid moves 0.1 um
-OFF_CENTROID = -800
 
 
 def _box(x0, y0, x1, y1):
@@ -299,8 +276,7 @@ class Dev:
 
 
 class Builder:
-    def __init__(self, fault):
-        self.fault = fault
+    def __init__(self):
         self.ly = kdb.Layout()
         self.ly.dbu = 0.001
         self.top = self.ly.create_cell(TOP)
@@ -322,8 +298,6 @@ class Builder:
     def _mos(self, kind, slot: Slot):
         """Make the device cell (not yet placed)."""
         w, nf = slot.w, slot.nf
-        if self.fault == "missized" and slot.cell == "MP1_u2":
-            w, nf = w / 2, nf // 2
         if kind == "p":
             dev = P.pmos(self.ly, w, slot.l, nf, name=slot.cell, well=False, ntap=True)
         else:
@@ -333,8 +307,6 @@ class Builder:
         d = Dev(slot, dev, kdb.Trans())
         d.act_r = dev.ports["S"].box.right
         d.wf = round(dev.params["finger_w"] * 1000)
-        if self.fault == "finger_w_split" and slot.cell == "MP1_u0":
-            _split_fingers(dev, 200)
         return d
 
     def _put(self, d: Dev, t: kdb.Trans) -> Dev:
@@ -464,12 +436,9 @@ class Builder:
                 x += WELL_GAP - GAP
             devs = []
             for slot in slots:
-                if self.fault == "dummy_removed" and slot.cell == "DP0":
-                    continue
                 d = self._mos("p", slot)
-                dx = OFF_CENTROID if self.fault == "unit_off_centroid" and slot.cell == "MP1_u0" else 0
-                devs.append(self._put(d, kdb.Trans(0, True, x + dx, 0)))
-                x = d.x1 - dx + GAP
+                devs.append(self._put(d, kdb.Trans(0, True, x, 0)))
+                x = d.x1 + GAP
             wells.append((bulk, devs))
             self.pmos += devs
         for bulk, devs in wells:
@@ -494,8 +463,7 @@ class Builder:
                 # the gate reaches its net through the drain link: pad only, kept in the column check
                 self.col(d.g_net, gp, None, d.name + ".G", draw=False)
             else:
-                draw = not (self.fault == "net_open" and d.name == "MP3_u0")
-                self.col(d.g_net, gp, "C1", d.name + ".G", draw)
+                self.col(d.g_net, gp, "C1", d.name + ".G")
             if link_r:
                 a, b = d.port("D"), right.port("D")
                 self.d("Metal2", _box(a.right - 10, a.bottom, b.left + 10, a.top))
@@ -513,9 +481,6 @@ class Builder:
         # each rail reaches C2 once, in the middle of its well
         for k, (net, r) in enumerate(self.rails):
             self.col(net, self.pad_on(r, r.center().x), "C2", f"prow.{net}.{k}")
-        if self.fault == "cut_spacing":
-            # drawn in the row's cell with the pad it spoils: one DRC item, not one per level
-            self.cut_too_close(next(c for c in self.cols if c.tag.startswith("prow.VDD.")))
         self.n_ring()
         self.cell = self.top
 
@@ -560,10 +525,7 @@ class Builder:
     def resistors(self, y0):
         rows = []
         for i, (name, ln, rn) in enumerate(RES_ROWS):
-            length = RES_L
-            if self.fault == "r1_strips_unequal" and name in ("R1a", "R1b"):
-                length = RES_L + (15 if name == "R1a" else -15)
-            dev = P.rppd(self.ly, RES_W, length, name=name)
+            dev = P.rppd(self.ly, RES_W, RES_L, name=name)
             if dev.cell.name != name:
                 raise AvocetError(f"tsense_fe layout: cell name {name} used twice")
             ml = dev.ports["M"].box      # top head -> left after R90
@@ -729,28 +691,7 @@ class Builder:
             y = self.tracks[("C2", net)]
             P.pin(self.top, "Metal2", _box(lo - HP, y - WIRE // 2, lo - HP + PIN_L, y + WIRE // 2), net)
 
-        self.faults_before_ring(spans2)
         self.ring()
-
-    def faults_before_ring(self, spans2):
-        if self.fault in ("r1_short", "net_short"):
-            a, b = ("VDD", "VS1") if self.fault == "r1_short" else ("VI", "VS1")
-            lo = max(spans2[a][0], spans2[b][0])
-            hi = min(spans2[a][1], spans2[b][1])
-            x = (lo + hi) // 2
-            # adjacent tracks: the strap crosses no other net's Metal2
-            y0, y1 = sorted((self.tracks[("C2", a)], self.tracks[("C2", b)]))
-            if y1 - y0 != TRACK_PITCH:
-                raise AvocetError(f"tsense_fe layout: {self.fault} needs {a} and {b} on adjacent C2 tracks")
-            self.d("Metal2", _box(x - HP, y0, x + HP, y1))
-
-    def cut_too_close(self, c: Col):
-        """A VDD rail's pad c: its Metal2 lengthened along the rail's Metal1 to hold a second
-        Via1 10 nm closer than V1.b to the pad's own, so both cuts join VDD to VDD and only
-        the cut space is wrong (a single pair: no V1.b1 array)."""
-        x0 = c.x + P.R.V1 // 2 + P.R.V1_S - 10
-        self.d("Via1", _box(x0, c.y - P.R.V1 // 2, x0 + P.R.V1, c.y + P.R.V1 // 2))
-        self.d("Metal2", _box(c.x - HP, c.y - HP, x0 + P.R.V1 + P.R.M2_ENDCAP, c.y + HP))
 
     def ring(self):
         inner = self.top.bbox().enlarged(RING_CLEAR, RING_CLEAR)
@@ -767,10 +708,6 @@ class Builder:
         h = self.res_vss_left
         self.d("Metal1", _box(inner.left - 150, h.bottom, h.right, h.top))
         P.pin(self.top, "Metal1", ring.ports["bottom"].box, "VSS")
-        if self.fault == "ring_gap":
-            y = inner.center().y
-            gap = _box(inner.left - 1000, y - 500, inner.left + 100, y + 500)
-            _cut(ring.cell, gap)
 
 
 def _well_of(wells, d):
@@ -781,56 +718,9 @@ def _well_net(wells, d):
     return wells[_well_of(wells, d)][0]
 
 
-def _split_fingers(dev: P.Device, delta: int) -> None:
-    """Redraw a two-finger device's Activ so finger 0 is `delta` narrower and finger 1
-    `delta` wider: the total width is kept, so LVS (which sums fingers) cannot see it."""
-    cell = dev.cell
-    ly = cell.layout()
-    li = ly.layer(*P.LAYERS["Activ"])
-    poly = kdb.Region(cell.shapes(ly.layer(*P.LAYERS["GatPoly"])))
-    # the channel's Activ, not the ntap's
-    act = kdb.Region(cell.shapes(li)).merged().interacting(poly).bbox()
-    gates = sorted((g.bbox() for g in (poly & kdb.Region(act)).each()), key=lambda b: b.left)
-    if len(gates) != 2:
-        raise AvocetError(f"finger_w_split needs a two-finger device, {cell.name} has {len(gates)}")
-    mid = (gates[0].right + gates[1].left) // 2
-    new = (kdb.Region(cell.shapes(li)) - kdb.Region(kdb.Box(act.left, act.top - delta, mid, act.top))
-           + kdb.Region(kdb.Box(mid, act.top, act.right, act.top + delta)))
-    cell.shapes(li).clear()
-    cell.shapes(li).insert(new.merged())
-
-
-def _cut(cell: kdb.Cell, box: kdb.Box) -> None:
-    """Cut a horizontal gap `box` across every layer of `cell` (cuts touching it go whole).
-
-    pSD keeps 0.03 past the cut Activ ends (pSD.c1), so the open ring stays DRC-clean:
-    only the guard-ring check can see the gap.
-    """
-    ly = cell.layout()
-    enc = P.R.PSD_ENC_PACT_PW
-    for li in ly.layer_indexes():
-        shapes = cell.shapes(li)
-        if shapes.is_empty():
-            continue
-        info = ly.get_info(li)
-        key = (info.layer, info.datatype)
-        reg = kdb.Region(shapes)
-        if key == P.LAYERS["Cont"]:
-            keep = reg.not_interacting(kdb.Region(box))
-        elif key == P.LAYERS["pSD"]:
-            keep = reg - kdb.Region(box.enlarged(0, -enc))
-        else:
-            keep = reg - kdb.Region(box)
-        shapes.clear()
-        shapes.insert(keep)
-
-
-def build(kit, gds_path, fault=None) -> Path:
-    """Draw tsense_fe and write it to gds_path; `fault` draws one known defect (see FAULTS)."""
-    if fault not in FAULTS:
-        raise AvocetError(f"unknown tsense_fe layout fault '{fault}' (known: "
-                          f"{', '.join(k for k in FAULTS if k)})")
-    b = Builder(fault)
+def build(kit, gds_path) -> Path:
+    """Draw tsense_fe and write it to gds_path."""
+    b = Builder()
     b.build()
     gds_path = Path(gds_path)
     gds_path.parent.mkdir(parents=True, exist_ok=True)

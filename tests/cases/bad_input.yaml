@@ -340,7 +340,7 @@
 - id: layout_script_raises
   after_work: true
   file: blocks/tsense_fe/layout.py
-  replace: ["    b = Builder(fault)\n", "    b = Builder(fault)\n    raise ValueError('planted: no layout today')\n"]
+  replace: ["    b = Builder()\n", "    b = Builder()\n    raise ValueError('planted: no layout today')\n"]
   argv: [layout, tsense_fe]
   at: "planted: no layout today"
   cause: "layout script failed: ValueError: planted: no layout today"

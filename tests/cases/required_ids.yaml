@@ -72,3 +72,6 @@ project:
 - otp16.idle_witness
 - tsense.reading
 - tsense.trim_word
+- fault.lvs_w_step
+- fault.lvs_l_step
+- fault.lvs_port_swap

@@ -23,7 +23,7 @@ accounting (`avocet cost` reads the ledger every tool run writes, `build-test/co
 the whole run's CPU from bash's `times`. `make test` signs off into its own folder, `build-test/`: a
 user's `build/<block>/results.json` is never touched by the tests. The tests' sign-off campaign
 (every block's CI sign-off and planted faults, `tests/campaign.py`) runs as a process of its own
-from the start of the session; the tests that read it run last, the others beside it.
+from the start of the test run; the tests that read it run last, the others beside it.
 
 Step targets, each for `BLOCKS=...` (default: every block with benches) and `MODE=full|ci`
 (default `full`, the same default as `avocet --mode`):
@@ -152,16 +152,42 @@ What the kit's decks do not see is checked on the GDS (`avocet/signoff/`):
   it drops a device whose well is drawn in a parent cell.
 - kpex runs its own LVS only to name nets, without combining fingers, so it reports "don't match"
   on a good layout; its verdict is recorded with that note. The sign-off LVS is the kit's runner.
+- LVS runs the kit's runner through a wrapper cell, `<block>_lvs_wrap`, that calls the block by
+  position in its symbol's pin order, in a copy of the reference netlist and of the GDS alike
+  (`avocet/signoff/lvs.py`): KLayout pairs a top cell's pins by name, so without it two ports
+  swapped on the block's subcircuit line would still match, while a parent that calls the block
+  by position would be wired wrong. The kit's deck sets no tolerance on MOS W or L (its only
+  `EqualDeviceParameters` are the inductor's and the diode's, in `custom_devices.lvs`), so
+  KLayout's default holds: each primary parameter equal within a relative 1e-6. A mismatch line
+  prints both values to the digits that tell them apart ("W 16 vs 16.005 um").
 
-The layout's planted faults and the check that catches each: R1 shorted (VDD bridged to VS1), a
-signal net shorted (VI bridged to VS1), a gate net opened and one MP1 unit mis-sized (LVS); a second
-Via1 0.21 um from a rail's own, just under V1.b's 0.22 um (DRC); a gap in the p+ ring (ring check);
-one MP1 unit moved off the centroid, one unit drawn with fingers of 7.8 and 8.2 um, R1's strips
-drawn 165 and 135 um, and the dummy at the array's left end left out (matching check; the last
-three keep LVS's totals, so only the matching check can see them). The schematic's fault, the pair
-ratio set to 1:1, must fail the V_R1 range and the n check at every CI corner. Every sign-off
-(`make` as well as the tests) plants each block's faults (`avocet/planted.py`), each in a run folder
-of its own, and fails unless each is caught. The sign-off renders the floorplan from the GDS into
+Planted faults are files, never switches in the product: each block's are under
+`tests/cases/faults/<block>/`, a unified diff against a copy of the layout script or the netlist, or
+a klayout.db script that edits a copy of the GDS. Each opens with lines saying that it is a
+deliberate test bug, what it breaks and which check must catch it. Every sign-off (`make` as well
+as the tests) applies all of a block's files, sorted by name, to copies in run folders of their own
+under `build/<block>/faults/` (`avocet/faults.py`, `avocet/planted.py`) and fails unless each is
+caught. A patch that no longer applies is an error naming it; `tests/test_fault_files.py` applies
+every file to the design as it is and greps `avocet/` and `blocks/` for a fault parameter, table or
+branch.
+
+tsense_fe's faults, as a run of all four layout checks on each copy showed (DRC, LVS, rings,
+matching; the gate runs the check named in each file):
+- LVS: R1 shorted (VDD bridged to VS1), a signal net shorted (VI bridged to VS1), a gate net opened,
+  one MP1 unit mis-sized (the matching check fails on it too).
+- DRC: a second Via1 0.21 um from a rail pad's own, under V1.b's 0.22 um.
+- Ring check: a 1 um gap in the p+ ring (a GDS edit); DRC and LVS pass on it.
+- Matching: one MP1 unit moved 0.8 um off the centroid and R1's strips drawn 165 and 135 um (both
+  pass DRC and LVS: only the matching check sees them); one unit drawn with fingers of 7.8 and
+  8.2 um (a GDS edit; LVS sums the fingers and passes, and the copy is not DRC-clean either: Act.c,
+  Cnt.g, NW.c, pSD.c, pSD.i); the dummy at the array's left end left out (LVS fails on it too: the
+  dummy is a device of the reference netlist).
+- LVS alone, on the design's own GDS, whose DRC, rings and matching must pass in the same run: one
+  device's W, and in a second copy one device's L, one 5 nm grid step off in a copy of the LVS
+  reference netlist, and two ports swapped on the block's subcircuit line.
+- Benches: the pair ratio set to 1:1 must fail the V_R1 range and the n check at every CI corner.
+
+The sign-off renders the floorplan from the GDS into
 the datasheet.
 
 ## dsm1: the modulator and its bit-true witness
@@ -271,6 +297,19 @@ process beside the rest of the tests, which ended after about 16 minutes.
 
 `make` (every block's full sign-off, planted faults and datasheets) on a clean clone of 333d647 with
 all 8 cores, 2026-12-18: 32.8 minutes wall, 13,929 CPU-seconds (dsm1 19 minutes, otp16 about 9, tsense_fe the rest).
+
+## Datasheets and the run that made them
+
+Each sign-off records the run it is (`avocet/runinfo.py`): the mode, the commit and any tracked
+files changed beside it, the date, the kit and its version (the IHP kit has no version file; its
+CHANGELOG's first entry stands for it), the MOS models' revision and the tool versions. Each
+datasheet prints that run in its opening lines; results a step changed on its own after the
+sign-off name no run. A full sign-off writes the datasheet to `blocks/<block>/datasheet.md` and
+the results it was rendered from to `tests/cases/datasheets/<block>.json`; `avocet
+datasheet-check` (run by `tests/test_datasheet_check.py` and printed at the end of `.ci/run`)
+renders each datasheet's text again from those results and compares every figure to its printed
+digits and the words around it, so a datasheet edited by hand, or left behind by a later
+sign-off, fails.
 
 ## How a figure is judged
 
