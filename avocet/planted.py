@@ -67,8 +67,10 @@ def outcome_alone(lvs_result, design: dict) -> dict:
     lvs = outcome("lvs", lvs_result)
     others = [c for c in DESIGN_CHECKS if design[c]["caught"]]
     said = "; ".join(f"{c} fails too: {design[c]['detail']}" for c in others)
+    ok = ", ".join(c for c in DESIGN_CHECKS if c not in others)
     return {"check": "lvs_alone", "caught": lvs["caught"] and not others,
-            "detail": (lvs["detail"] + ("; " + said if said else "") or "LVS matches")[:200]}
+            "detail": ((f"LVS fails: {lvs['detail']}" if lvs["caught"] else "LVS matches")
+                       + (f"; {said}" if said else "") + (f"; {ok} pass on the same GDS" if ok else ""))[:240]}
 
 
 def run_check(kit, block, check: str, gds: Path, lvs_netlist: Path, run_dir: Path):

@@ -3,8 +3,8 @@
 A full sign-off publishes blocks/<block>/datasheet.md with the results it was rendered from in
 tests/cases/datasheets/<block>.json; the first test renders every committed datasheet's text again
 from those and compares. The others plant faults in a datasheet and in its fixture, which the check
-must catch, on datasheets rendered here: from the last full otp16 sign-off in build/otp16 and
-from the committed tsense_fe results the sandbox tests use (tests/cases/results).
+must catch, on datasheets rendered here: from otp16's committed datasheet results and from the
+tsense_fe results and tables the sandbox tests use (tests/cases/results).
 """
 from __future__ import annotations
 
@@ -18,7 +18,7 @@ import pytest
 
 from avocet import datasheetcheck as dc
 from avocet import project, runinfo
-from avocet.datasheet import run_lines, write
+from avocet.datasheet import run_label, run_lines, write
 from avocet.errors import AvocetError
 from sandbox import GOOD_RESULTS, GOOD_TABLES, REPO, make_sandbox, use_sandbox
 
@@ -38,7 +38,8 @@ def test_committed_datasheet_matches_the_results_it_was_rendered_from(name, kit)
 # ---- planted faults, on datasheets rendered here ----
 
 SOURCES = {
-    "otp16 from build/otp16": ("otp16", REPO / "build" / "otp16" / "results.json", REPO / "build" / "otp16"),
+    # otp16's section reads no table: its committed results alone render it
+    "otp16 from tests/cases/datasheets": ("otp16", REPO / dc.FIXTURES / "otp16.json", None),
     "tsense_fe from tests/cases/results": ("tsense_fe", GOOD_RESULTS, GOOD_TABLES),
 }
 
@@ -48,8 +49,6 @@ def published(request, tmp_path_factory, kit, monkeypatch_module):
     """A datasheet rendered as publish() renders it (plots drawn from the tables), and its fixture
     (the results alone), in a scratch folder."""
     name, results_path, tables = SOURCES[request.param]
-    if not results_path.is_file():
-        pytest.skip(f"{results_path} is not there: a full sign-off of {name} (make BLOCKS={name}) writes it")
     root = tmp_path_factory.mktemp(name)
     b = project.Block(name, REPO / "blocks" / name)
     results = json.loads(results_path.read_text())
@@ -57,7 +56,9 @@ def published(request, tmp_path_factory, kit, monkeypatch_module):
     out.parent.mkdir()
     # the sign-off's tables where publish() finds them: <build>/<block>/
     build = root / "build"
-    shutil.copytree(tables, build / name, ignore=shutil.ignore_patterns("*.json", "*.md"))
+    (build / name).mkdir(parents=True)
+    for f in sorted(tables.glob("*.csv")) if tables else ():
+        shutil.copy(f, build / name / f.name)
     monkeypatch_module.setenv("AVOCET_BUILD", str(build))
     write(b.spec, kit, results, out, block=b)
     monkeypatch_module.undo()
@@ -82,8 +83,8 @@ def test_a_datasheet_rendered_from_its_fixture_matches(published, kit):
     c = dc.check(published["block"], kit, published["datasheet"], published["fixture"])
     assert c.ok, "\n".join(c.lines())
     assert c.matched > 100
-    assert c.lines() == [f"{published['block'].name}: {c.matched} figures match the results of run "
-                         f"<run not recorded>"]
+    run = run_label(json.loads(published["fixture"].read_text()).get("run"))
+    assert c.lines() == [f"{published['block'].name}: {c.matched} figures match the results of run <{run}>"]
 
 
 def _first_figure_row(lines: list[str]) -> tuple[int, str]:

@@ -1,21 +1,20 @@
 """tsense_fe's LVS through the wrapper cell tsense_fe_lvs_wrap, on the kit's real deck.
 
 One GDS and one LVS netlist of the design are made here (no campaign); the netlist's planted
-faults (tests/cases/faults/tsense_fe/lvs_*.patch) are applied to copies with GNU patch as the
-fault gate applies them, and each copy and the design's own netlist run through the deck side
+faults (tests/cases/faults/tsense_fe/lvs_*.patch) are applied to copies as the fault gate
+applies them (avocet.faults), and each copy and the design's own netlist run through the deck side
 by side. The wrapper's own refusals (a pin the layout lacks, a netlist without the block)
 run no LVS.
 """
 from __future__ import annotations
 
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from avocet import project, steps
+from avocet import faults, project, steps
 from avocet.errors import AvocetError
 from avocet.signoff.lvs import run_lvs, wrap_layout, wrap_netlist, wrapper_name
 
@@ -36,13 +35,8 @@ CAUGHT = {
 
 
 def plant(netlist: Path, patch: Path, copy: Path) -> Path:
-    copy.write_bytes(netlist.read_bytes())
-    with open(patch) as fh:
-        r = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
-                            "--reject-file=-", str(copy)], stdin=fh, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert copy.read_bytes() != netlist.read_bytes()
-    return copy
+    """The fault applied to a copy as the fault gate applies it (avocet.faults)."""
+    return faults.apply(faults.read_header(patch), netlist, copy)
 
 
 @pytest.fixture(scope="module")

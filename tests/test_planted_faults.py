@@ -156,15 +156,19 @@ def test_every_fault_a_block_defines_is_planted_and_saved(tmp_path, monkeypatch)
                          for f in alone)
 
 
-@pytest.mark.parametrize("lvs_match,ring_ok,caught", [(False, True, True), (True, True, False),
-                                                      (False, False, False), (True, False, False)])
-def test_lvs_alone_needs_lvs_to_fail_and_the_rest_to_pass(lvs_match, ring_ok, caught):
+@pytest.mark.parametrize("lvs_match,failing,caught", [(False, None, True), (True, None, False),
+                                                      (False, "drc", False), (False, "guard_ring", False),
+                                                      (False, "matching", False), (True, "drc", False)])
+def test_lvs_alone_needs_lvs_to_fail_and_each_design_check_to_pass(lvs_match, failing, caught):
+    """Each term of the verdict alone: LVS must fail, and each of DRC, rings and matching, failing by
+    itself while the others pass, takes the catch away."""
     from types import SimpleNamespace as NS
     from avocet import planted
-    design = {"drc": {"caught": False, "detail": ""}, "matching": {"caught": False, "detail": ""},
-              "guard_ring": {"caught": not ring_ok, "detail": "open"}}
-    r = planted.outcome_alone(NS(match=lvs_match, mismatches=["device MMP2: W 16 vs 16.005"]), design)
+    design = {c: {"caught": c == failing, "detail": f"{c} says no"} for c in planted.DESIGN_CHECKS}
+    r = planted.outcome_alone(NS(match=lvs_match, mismatches=["device MMP2: W 16 vs 16.005 um"]), design)
     assert r["caught"] is caught and r["check"] == "lvs_alone"
+    if failing:
+        assert f"{failing} fails too: {failing} says no" in r["detail"]
 
 
 # ---------------------------------------------------------------- LVS alone: the reference-netlist damages

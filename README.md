@@ -295,8 +295,11 @@ some of which stall and go down the step ladder, one rung a minute). The wall se
 from its first run's start to its last run's end, beside the other groups: the campaign runs as one
 process beside the rest of the tests, which ended after about 16 minutes.
 
-`make` (every block's full sign-off, planted faults and datasheets) on a clean clone of 333d647 with
-all 8 cores, 2026-12-18: 32.8 minutes wall, 13,929 CPU-seconds (dsm1 19 minutes, otp16 about 9, tsense_fe the rest).
+`make` (every block's full sign-off, planted faults and datasheets; full mode) on a clean clone of
+2c5e5e0 with an empty HOME and all 8 cores, 2026-12-18: 30.9 minutes wall, 13,306 CPU-seconds (bash's
+`time`: 13,175 user + 131 sys), every block SIGNED OFF; the committed datasheets and
+`tests/cases/datasheets/` are that run's. The run before it, of 333d647, took 32.8 minutes and
+13,929 CPU-seconds (dsm1 19 minutes, otp16 about 9, tsense_fe the rest).
 
 ## Datasheets and the run that made them
 
