@@ -272,28 +272,33 @@ latch is where the kit's PSP models stall ngspice.
 
 ## What the runs cost
 
-CI: `.ci/run` on a clean clone of 3154570 with an empty HOME, pinned to two cores (`taskset -c 0,1`,
-`AVOCET_JOBS=2`) on an 8-core machine, 2026-12-18: 914 passed, 0 failed, 35.9 minutes wall and 4,239
-CPU-seconds (1.18 CPU-hours; `ci_timing.yaml` keeps the record, the register's `ci.time` item judges
-it against the specification's 60 minutes). The cost table it printed:
+CI: `.ci/run` on a clean clone of e3f6021 with an empty HOME, pinned to two cores (`taskset -c 0,1`,
+`AVOCET_JOBS=2`) on an 8-core machine whose other six cores ran a second `.ci/run` at the same
+time, 2026-12-18: 1044 passed, 0 failed, 35.0 minutes wall and 4,145 CPU-seconds (1.15 CPU-hours;
+`ci_timing.yaml` keeps the record, the register's `ci.time` item judges it against the
+specification's 60 minutes). The cost table it printed:
 
 | group | tool runs | CPU s | wall s |
 |---|---|---|---|
-| dsm1 sign-off | 195 | 2,084 | 2,087 |
-| dsm1 planted faults | 5 | 179 | 509 |
-| otp16 sign-off | 150 | 1,438 | 1,732 |
-| otp16 planted faults | 10 | 30 | 32 |
-| tsense_fe sign-off | 253 | 168 | 522 |
-| tsense_fe planted faults | 36 | 79 | 542 |
-| other tests' tool runs | 122 | 53 | 2,074 |
+| dsm1 sign-off | 195 | 2,072 | 2,044 |
+| dsm1 planted faults | 8 | 170 | 491 |
+| otp16 sign-off | 150 | 1,313 | 1,649 |
+| otp16 planted faults | 14 | 29 | 31 |
+| tsense_fe sign-off | 253 | 158 | 460 |
+| tsense_fe planted faults | 54 | 122 | 486 |
+| other tests' tool runs | 186 | 82 | 2,002 |
 | the tests' own Python | | 161 | |
 
-Before this (83b955d, on 8 cores shared with other work) the same run took 10,157 CPU-seconds; each
-block's CI sign-off with its planted faults took tsense_fe 256, dsm1 2,238 and otp16 4,680. otp16 went
-to a third on the bit slice and three CI corners; dsm1 is now the longest path (its modulator runs,
-some of which stall and go down the step ladder, one rung a minute). The wall seconds of a group run
-from its first run's start to its last run's end, beside the other groups: the campaign runs as one
-process beside the rest of the tests, which ended after about 16 minutes.
+The planted faults' tool runs count GNU patch, the GDS edits, the design's own DRC, ring and
+matching checks for the LVS-alone damages and their three LVS runs. Earlier timed runs: 3154570
+(914 passed, 35.9 minutes, 4,239 CPU-seconds; also in `ci_timing.yaml`) and 83b955d (on 8 cores
+shared with other work, 10,157 CPU-seconds: tsense_fe 256, dsm1 2,238 and otp16 4,680 for each
+block's CI sign-off with its faults). dsm1 is the
+longest path (its modulator runs, some of which stall and go down the step ladder, one rung a
+minute). The wall seconds of a group run from its first run's start to its last run's end, beside
+the other groups: the campaign runs as one process beside the rest of the tests. The second run, on
+the other six cores (`AVOCET_JOBS=6`), of the same commit: 1044 passed, 13.6 minutes wall, 3,986
+CPU-seconds.
 
 `make` (every block's full sign-off, planted faults and datasheets; full mode) on a clean clone of
 2c5e5e0 with an empty HOME and all 8 cores, 2026-12-18: 30.9 minutes wall, 13,306 CPU-seconds (bash's
