@@ -150,12 +150,15 @@ def run_many(kit, jobs: list[Job], workers: int | None = None, label: str = "run
                 else:
                     finished += 1    # a result or a failed run: it ran to its end
         unsettled = sum(not f.done() for f in futs)
-        # a job a worker took but whose ngspice end_all refused never started: it counts as
-        # cancelled, as one still in the queue (the jobs never submitted too); end_all's
-        # count is this batch's ngspice unless other tools ran beside it, hence the floor
-        cancelled = (len(jobs) - len(futs)) + sum(f.cancelled() for f in futs) + max(0, stopped - ended)
+        # Of this batch's stopped jobs, as many as end_all ended ran; the rest a worker had
+        # taken but end_all refused to start, so they count as cancelled, as those still in
+        # the queue (the jobs never submitted too). end_all also ends tools that ran beside
+        # this batch (another step of the same sign-off), so its count is capped at this
+        # batch's: every job is counted once.
+        ran = min(stopped, ended)
+        cancelled = (len(jobs) - len(futs)) + sum(f.cancelled() for f in futs) + (stopped - ran)
         raise Interrupted(f"{label}: interrupted; {finished} of {len(jobs)} runs finished, "
-                          f"{cancelled} queued cancelled, {ended} running ended"
+                          f"{cancelled} queued cancelled, {ran} running ended"
                           + (f", {unsettled} still stopping" if unsettled else "")) from None
     finally:
         bar.close()

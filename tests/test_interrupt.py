@@ -239,6 +239,41 @@ def test_a_taken_job_refused_by_the_stop_counts_as_cancelled(tmp_path, monkeypat
     assert str(caught.value) == "stand-in: interrupted; 0 of 6 runs finished, 5 queued cancelled, 1 running ended"
 
 
+def test_a_tool_ended_beside_the_batch_is_not_counted_as_one_of_its_runs(tmp_path, monkeypatch):
+    """end_all also ends a tool another step runs beside the batch (here a thread's own run):
+    the line counts this batch's jobs only, each once (one ended, the rest cancelled)."""
+    def fake_run(kit, job):
+        procs.run(["sleep", "30"], cwd=tmp_path)
+        return "ran"
+
+    beside = threading.Thread(target=lambda: _quietly(lambda: procs.run(["sleep", "30"], cwd=tmp_path)))
+    beside.start()
+
+    def interrupt():
+        # both tools under way (the batch's first job and the one beside), then Ctrl-C
+        assert looks_until(lambda: procs.running() >= 2, HANG_LOOKS) is not None
+        os.kill(os.getpid(), signal.SIGINT)
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    old = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        jobs = [ngspice.Job(n, tmp_path / f"{n}.sp") for n in "abcd"]
+        threading.Thread(target=interrupt, daemon=True).start()
+        with pytest.raises(Interrupted) as caught:
+            ngspice.run_many(None, jobs, workers=1, label="stand-in")
+    finally:
+        signal.signal(signal.SIGINT, old)
+        beside.join()
+    assert str(caught.value) == "stand-in: interrupted; 0 of 4 runs finished, 3 queued cancelled, 1 running ended"
+
+
+def _quietly(fn):
+    try:
+        fn()
+    except BaseException:   # noqa: BLE001 - the run beside is ended by the stop: that is the point
+        pass
+
+
 def test_interrupted_is_one_line():
     e = Interrupted("slow_rc: interrupted;\n 3 runs finished")
     assert isinstance(e, KeyboardInterrupt)
