@@ -121,7 +121,7 @@ GARBLED = [
     ("no breaks", lambda h: h[:2] + h[4:], "no 'Breaks:' line", None),
     ("empty breaks", lambda h: h[:2] + ["# Breaks:"] + h[4:], "no 'Breaks:' line", None),
     ("unknown target", lambda h: h[:1] + ["# Target: schematic"] + h[2:], "unknown target 'schematic'", 2),
-    ("unknown check", lambda h: h[:4] + ["# Caught by: review"] + h[5:], "unknown check 'review'", 5),
+    ("unknown check", lambda h: h[:4] + ["# Caught by: sight"] + h[5:], "unknown check 'sight'", 5),
     ("target twice", lambda h: h[:2] + ["# Target: gds"] + h[2:], "'target' given twice", 3),
     ("gds target in a patch", lambda h: h[:1] + ["# Target: gds"] + h[2:], "a fault on the gds is a .py file", 2),
 ]

@@ -1,14 +1,14 @@
 """tsense_fe's LVS through the wrapper cell tsense_fe_lvs_wrap, on the kit's real deck.
 
-One GDS and one LVS netlist of the design are made here (no campaign); the netlist's planted
-faults (tests/cases/faults/tsense_fe/lvs_*.patch) are applied to copies as the fault gate
-applies them (avocet.faults), and each copy and the design's own netlist run through the deck side
-by side. The wrapper's own refusals (a pin the layout lacks, a netlist without the block)
-run no LVS.
+The design's LVS and the netlist's planted faults (tests/cases/faults/tsense_fe/lvs_*.patch)
+are read from the tests' sign-off campaign, which runs them through the wrapper as `make`
+does; one GDS and one LVS netlist of the design are made here for the wrapper's own checks and
+the one LVS run of this file: the port-swapped copy on the direct path. The wrapper's own
+refusals (a pin the layout lacks, a netlist without the block) run no LVS.
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -50,19 +50,18 @@ def design(kit, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def runs(kit, design):
-    """{case: LvsResult}: the design's netlist and each planted copy through the wrapper, and the
-    port-swapped copy on the direct path too (three at a time)."""
-    gds, lvs_nl, pins, d = design
-    nets = {"design": lvs_nl}
-    for name in PATCHES:
-        nets[name] = plant(lvs_nl, FAULTS / f"{name}.patch", d / f"{name}.spice")
-    cases = {name: (nl, pins) for name, nl in nets.items()}
-    cases["lvs_port_swap_direct"] = (nets["lvs_port_swap"], None)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        futs = {name: pool.submit(run_lvs, kit, gds, BLOCK, nl, d / "lvs" / name, order)
-                for name, (nl, order) in cases.items()}
-        return {name: f.result() for name, f in futs.items()}
+def runs(kit, design, campaign):
+    """{case: LvsResult}: the design's netlist and each planted copy through the wrapper, as the
+    tests' sign-off campaign ran them (its LVS and its planted faults: not run again here), and
+    the port-swapped copy on the direct path, the one run of this file's own."""
+    gds, lvs_nl, _, d = design
+    swapped = plant(lvs_nl, FAULTS / "lvs_port_swap.patch", d / "lvs_port_swap.spice")
+    build = campaign["block"].build / "lvs"
+    signed = SimpleNamespace(match=campaign["results"]["lvs"]["match"],
+                             mismatches=campaign["results"]["lvs"]["mismatches"],
+                             lvsdb=build / f"{BLOCK}.lvsdb", log=build / f"{BLOCK}.log")
+    return {"design": signed, **{n: campaign["faults"][n] for n in PATCHES},
+            "lvs_port_swap_direct": run_lvs(kit, gds, BLOCK, swapped, d / "lvs" / "direct")}
 
 
 def test_the_design_matches_through_the_wrapper(runs):
@@ -70,7 +69,7 @@ def test_the_design_matches_through_the_wrapper(runs):
     assert r.match, r.mismatches
     assert r.mismatches == []
     # the runner names its outputs after the layout file: the wrapped copy keeps the block's name
-    assert r.lvsdb.name == f"{BLOCK}.lvsdb" and r.log.name == f"{BLOCK}.log"
+    assert r.lvsdb.is_file() and r.log.is_file()
 
 
 def test_the_wrapper_connects_each_pin_label_to_the_block(runs, design):
