@@ -100,7 +100,9 @@ def cmd_mc(a):
 def cmd_layout(a):
     for kit, b in _each(a, "layout.py", layout=True):
         gds = steps.build_layout(kit, b)
-        b.save("figures", {"area": steps.area_mm2(gds, b.name)})
+        area = steps.area_mm2(gds, b.name)
+        b.save("figures", {"area": area})
+        steps.layout_witnesses(b, gds, area)
         for g in steps.matching(kit, b, gds):
             print(f"matching {g.name}: {'ok' if g.ok else 'FAIL'} ({g.reason})")
         print(gds)

@@ -132,7 +132,7 @@ def write(spec, kit, results: dict, out: Path, block=None, pictures: bool = True
     drawing its plots beside `out` from the tidy tables its sign-off wrote beside results.json.
     pictures=False writes the text alone (the plots' names, no plot drawn), as a check of the
     text renders it from the results."""
-    from avocet import project
+    from avocet import project, witness
     from avocet.measures import worst_at_text
     block = block or project.block(spec.block)
     mode = results_mode(results)
@@ -155,6 +155,7 @@ def write(spec, kit, results: dict, out: Path, block=None, pictures: bool = True
     floorplan = floorplan_png(block, Path(out).parent, pictures) if "drc" in results else None
     text = env.get_template("datasheet.md.j2").render(
         spec=spec, rows=rows, mode=mode, run=run_lines(results), section=section,
+        witnesses=witness.table([r.id for r in spec.rows], results),
         signoff=signoff_summary(results), floorplan=floorplan,
         # results from before the faults were files keep no file, target or what it breaks
         faults={f: {"patch": None, "target": None, "breaks": None, **x}

@@ -51,6 +51,8 @@ CHECKS = {
     "idle_witness": (("schematic", "idle_witness"), "pass", "idle leakage against the thick-oxide off current"),
     "slice_witness": (("schematic", "slice_witness"), "pass", "bit slice against the whole array"),
     "trim_word": (("schematic", "trim_word"), "pass", "calibration word"),
+    # one entry a spec row: at least one independent witness, every one agreeing (avocet.witness)
+    "witnesses": ((), "pass", "independent witness of every figure"),
 }
 SINGLE = {"guard_ring", "vr1_check"}
 VIEWS = {"liberty": ".lib", "sdc": ".sdc"}
@@ -342,10 +344,22 @@ def _extraction(it: Item) -> Standing:
                     detail="; ".join(bad))
 
 
+def _witness_entries(b):
+    """(rows without an agreeing witness, rows) of a block; None before its first sign-off."""
+    from avocet import witness
+    res = b.results()
+    if not res:
+        return None
+    v = witness.row_verdicts([r.id for r in b.spec.rows], res)
+    return [r for r, x in v.items() if not x["pass"]], len(v)
+
+
 def failing_entries(res: dict, name: str):
     """The entries of check `name` in a block's results that fail their own verdict; None when the
     results hold no such check."""
     path, verdict, _ = CHECKS[name]
+    if not path:        # a check worked out from the spec's rows too (witnesses): _witness_entries
+        raise ValueError(f"check '{name}' is judged per block, not from the results alone")
     entries = _dig(res, path)
     if not entries:
         return None
@@ -358,7 +372,10 @@ def _check(it: Item) -> Standing:
     b = _block(it.block)
     if b is None:
         return Standing(it, "not built", detail=f"no block {it.block}")
-    got = failing_entries(b.results(), it.name)
+    if it.name == "witnesses":
+        got = _witness_entries(b)
+    else:
+        got = failing_entries(b.results(), it.name)
     if got is None:
         return Standing(it, "not run", detail=f"no {it.name} in the results")
     bad, n = got

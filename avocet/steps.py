@@ -228,7 +228,9 @@ def signoff(kit, block, mode: str = "ci", faults: bool = True):
     simulate(kit, block, mode, dut=sim_nl)
     if (block.dir / "layout.py").is_file():
         gds = build_layout(kit, block)
-        block.save("figures", {"area": area_mm2(gds, block.name)})
+        area = area_mm2(gds, block.name)
+        block.save("figures", {"area": area})
+        layout_witnesses(block, gds, area)
         drc(kit, block, gds)
         lvs(kit, block, gds, lvs_nl)
         guard_ring(kit, block, gds)
@@ -239,6 +241,16 @@ def signoff(kit, block, mode: str = "ci", faults: bool = True):
         from avocet import planted
         planted.run_all(kit, block)
     block.finish_run()
+
+
+def layout_witnesses(block, gds: Path, area: float) -> dict:
+    """The witnesses of the layout's figures (the area), from the block's flow, saved beside them."""
+    flow = block.module("flow") if (block.dir / "flow.py").is_file() else None
+    if not hasattr(flow, "layout_witnesses"):
+        return {}
+    recs = flow.layout_witnesses(block.spec, Path(gds), area)
+    block.save("witnesses", recs)
+    return recs
 
 
 def figures(block) -> dict:
@@ -303,6 +315,10 @@ def signoff_problems(block) -> list[str]:
         bad, _ = failing_entries(res, name) or ([], 0)
         if bad:
             probs.append(f"{block.name}: {CHECKS[name][2]} fails at {', '.join(bad)}")
+    from avocet import witness
+    bad = witness.failing(res)
+    if bad:
+        probs.append(f"{block.name}: independent witness disagrees with its figure: {', '.join(bad)}")
     return probs
 
 
@@ -316,12 +332,18 @@ def report(block) -> str:
     nl = block.build / "netlist" / f"{block.name}.spice"
     if nl.is_file():
         out.append(f"netlist: {nl} ({sum(1 for l in nl.read_text().splitlines() if l[:1] in 'XMR')} devices)")
+    from avocet import witness
     from avocet.measures import worst_at_text
     figs = figures(block)
     for row in block.spec.rows:
         at = worst_at_text(row, res)
         out.append(f"row {row.id}: {fmt(figs[row.id])} {row.unit} (limit {row.side} {fmt(row.limit)})"
                    + (f" worst at {at}" if at else ""))
+        # each row's witnesses beside it; a row with none says so
+        recs = witness.for_row(res, row.id)
+        out += [witness.line(f"{view}:{name}", rec) for view, name, rec in recs]
+        if not recs:
+            out.append(f"  witness: none yet for {row.id}")
     flow = block.module("flow") if (block.dir / "flow.py").is_file() else None
     if hasattr(flow, "report_lines"):
         out += flow.report_lines(block.spec, res)

@@ -103,9 +103,13 @@ def test_startup_ramp_and_window_follow_the_spec(decks):
 def test_monte_carlo_populations_seeds_and_count(decks, pop, seed_key, libs):
     kit, spec, d = decks
     mc = sorted(n for n in d if n.startswith(f"mc_{pop}_"))
-    assert len(mc) == spec.conditions["mc_samples_ci"] == 40
+    # the gating populations draw the CI count; the joint one, only the witness of their
+    # combination, at least mc_samples_joint_min (its sampling error is half that witness's tolerance)
+    want = 200 if pop == "joint" else 40
+    assert spec.conditions["mc_samples_ci"] == 40 and spec.conditions["mc_samples_joint_min"] == 200
+    assert len(mc) == want
     seeds = [int(re.search(r"^\.option seed=(\d+)$", d[n], re.M).group(1)) for n in mc]
-    assert seeds == list(range(spec.conditions[seed_key], spec.conditions[seed_key] + 40))
+    assert seeds == list(range(spec.conditions[seed_key], spec.conditions[seed_key] + want))
     for n in mc:
         assert _libs(d[n]) == libs, n
         # the seed is set before the models are read: their gauss()/agauss() draw at parse time

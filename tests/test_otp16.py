@@ -1349,10 +1349,15 @@ def test_campaign_read_energy_against_the_hand_estimate(campaign):
     sch = _sch(campaign)
     c = campaign["otp16"]["block"].spec.conditions
     e = sch["figures"]["read_energy"]
+    # the row takes the most any corner read draws
+    assert e == max(x["energy"] for x in sch["reads"].values())
     # the whole array's read at typical; the slice's read there draws the same within the witness's tolerance
-    assert e == sch["reads"][f"arr_rd_tt_{c['temp_nom']}C_{c['vdd']:.2f}V"]["energy"]
-    assert sch["reads"][f"rd_tt_{c['temp_nom']}C_{c['vdd']:.2f}V"]["energy"] == pytest.approx(e, rel=0.10)
-    assert 0.6 * 2.4e-12 <= e <= 1.6 * 2.4e-12, e
+    typ = sch["reads"][f"arr_rd_tt_{c['temp_nom']}C_{c['vdd']:.2f}V"]["energy"]
+    assert sch["reads"][f"rd_tt_{c['temp_nom']}C_{c['vdd']:.2f}V"]["energy"] == pytest.approx(typ, rel=0.10)
+    assert 0.6 * 2.4e-12 <= typ <= 1.6 * 2.4e-12, typ
+    # the worst read against the estimate at its own supply (the swing's energy goes with V squared)
+    v = sch["worst_at"]["read_energy"]["vdd"]
+    assert 0.6 * 2.4e-12 * (v / c["vdd"]) ** 2 <= e <= 1.6 * 2.4e-12 * (v / c["vdd"]) ** 2, (e, v)
 
 
 def test_campaign_trip_spread_and_misreads_recomputed(campaign, flow):

@@ -175,11 +175,15 @@ def test_combined_error_recomputed_from_the_tables(campaign):
 
 def test_combination_held_against_the_joint_population(campaign):
     """Global and local drawn apart and combined must agree with both drawn together, within the
-    stated sampling error: 3 standard errors of the ratio of two sample sigmas."""
+    stated sampling error: 3 standard errors of the ratio of two sample sigmas, the combined one's
+    from the gating count, the joint one's from the joint population's own (larger) count."""
     spec = campaign["block"].spec
     chk = campaign["results"]["schematic"]["combine_check"]
     n = spec.conditions["mc_samples_ci"]
-    tol = spec.checks["combine"]["sigmas"] * math.sqrt(2) / math.sqrt(2 * (n - 1))
+    nj = campaign["results"]["schematic"]["mc"]["populations"]["joint"]["count"]
+    assert nj == spec.conditions["mc_samples_joint_min"] > n
+    tol = spec.checks["combine"]["sigmas"] * math.sqrt(1 / (2 * (n - 1)) + 1 / (2 * (nj - 1)))
+    assert tol < 0.4         # a joint/combined ratio of 1.5 fails
     for key, r in chk.items():
         assert r["tolerance"] == pytest.approx(tol)
         assert abs(r["joint"] / r["combined"] - 1) <= tol, key
@@ -237,13 +241,15 @@ def test_tidy_tables_one_row_per_run_and_temperature(campaign):
     b = campaign["block"]
     c = b.spec.conditions
     nt = int((c["temp_range"][1] - c["temp_range"][0]) / c["temp_step"]) + 1
-    for view, pops in (("schematic", 3), ("extracted", 2)):
+    # the joint population (schematic only) draws its own count: the combination witness's
+    for view, samples in (("schematic", 2 * c["mc_samples_ci"] + c["mc_samples_joint_min"]),
+                          ("extracted", 2 * c["mc_samples_ci"])):
         cor = pd.read_csv(b.build / f"corners_{view}.csv")
         assert list(cor.columns) == ["view", "corner", "mos", "res", "cap", "vdd", "temp", "vi", "vh", "vr1",
                                      "idd", "margin"]
         assert len(cor) == len(c["corners"]) * 3 * nt and set(cor["view"]) == {view}
         mc = pd.read_csv(b.build / f"mc_{view}.csv")
-        assert len(mc) == pops * c["mc_samples_ci"] * nt
+        assert len(mc) == samples * nt
         assert {"population", "sample", "seed", "x", "mu", "bs", "err_2pt", "err_1pt"} <= set(mc.columns)
 
 

@@ -14,11 +14,14 @@ import pandas as pd
 
 from avocet import bench, dsm_model, measures, ngspice, yieldstats
 from avocet.errors import AvocetError
-from avocet.project import write_text
+from avocet.project import load_module, write_text
 from avocet.rawdata import read_raw
 
 HERE = Path(__file__).parent
 BENCHES = HERE / "benches"
+# the independent witnesses of this block's figures: their own decks and readers, apart from the
+# benches and measures that make the figures
+WITNESSES = [load_module(HERE / f"{m}.py", f"dsm1_{m}") for m in ("witness_ota", "witness_comp")]
 CONDITIONS = ("vdd", "temp_nom", "temps", "f_clk", "clk_edge", "n_short", "n_design", "points",
               "extremes", "mc_seed", "chain_corner", "chain_settle")
 DELAY_OVERDRIVE = 10e-3      # comparator settling is quoted at 10 mV past VTH (beyond its own offset)
@@ -149,6 +152,8 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, fe: Pat
         for t in c["temps"]:
             jobs.append(_mod_job(kit, spec, dut, run_root, f"chain_{t}C", c["chain_corner"], t, None, None,
                                  c["n_short"], fe=fe))
+        for w in WITNESSES:
+            jobs += w.plan(kit, spec, dut, run_root, corners)
     # a modulator run takes a minute of a core, the other benches seconds: started first, the
     # modulator's runs do not leave the batch ending on a queue of them
     return sorted(jobs, key=lambda j: not j.name.startswith(("mod_", "ext_", "probe_", "chain_")))
@@ -434,6 +439,11 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, chain: bool, ta
         out["worst_at"]["chain_reading"] = {"corner": c["chain_corner"], "vdd": c["vdd"]}
         out["worst_at"]["c_per_count"] = {"corner": c["chain_corner"], "vdd": c["vdd"]}
     fig["conv_time"] = c["n_design"] / c["f_clk"]
+    if chain:
+        # after every figure is in: each witness record holds the figure it is held against
+        out["witnesses"] = {}
+        for w in WITNESSES:
+            out["witnesses"].update(w.measure(kit, spec, run_root, out, corners))
     if tables is not None and table:
         write_text(Path(tables) / "runs_schematic.csv", pd.DataFrame(table).to_csv(index=False, float_format="%.6g"))
     return out

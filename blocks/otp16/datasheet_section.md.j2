@@ -148,7 +148,8 @@ Worst: {{ cn }}, {{ "%.3f"|format(x.worst * 1e9) }} nA at {{ "%.0f"|format(x.at)
 
 ## Read timing
 
-The strobe-to-clock spacing swept at {{ chk.spacing.corner }}, {{ chk.spacing.temp }} C, {{ chk.spacing.vdd }} V, the word and its complement read at the
+{% set sw = r.worst_at.stb_clk_spacing if r.worst_at is defined and r.worst_at.stb_clk_spacing is defined else chk.spacing -%}
+The strobe-to-clock spacing swept at {{ sw.corner }}, {{ sw.temp }} C, {{ sw.vdd }} V{% if r.slowest is defined %} (the slowest corner read by strobe to decision: {{ r.slowest.run }}, {{ "%.2f"|format(r.slowest.decision * 1e9) }} ns){% endif %}, the word and its complement read at the
 window's edges; the sense needs the smallest spacing from which every larger one reads right.
 
 | Spacing (ns) | Reads | Strobe to decision (ns) |

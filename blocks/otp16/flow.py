@@ -11,19 +11,20 @@ edge, or a stuck bit, cannot pass) and q after it must be the word the fuses hol
 The sixteen bits are one repeated cell, so most reads run on a slice of the array (avocet.slice): bit 0
 as drawn and bit 1 standing for the other fifteen (m = 15), so the strobe and clock drivers and the header
 carry sixteen bits' load while ngspice solves two bits' devices. The whole array runs where bits can
-couple (the pattern test) and where the slice is held against it: the corner read at typical and at the
-slowest case, the trip search there, and a short local-mismatch Monte Carlo (the slice witness).
+couple (the pattern test) and where the slice is held against it: the corner read at typical and at a
+slow case, the trip search there, and a short local-mismatch Monte Carlo (the slice witness).
 """
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from avocet import bench, measures, ngspice, yieldstats
+from avocet import bench, measures, ngspice, witness, yieldstats
 from avocet import slice as slicer
 from avocet.errors import AvocetError
 from avocet.project import write_text
@@ -141,6 +142,14 @@ def check_spec(kit, spec) -> None:
     need(isinstance(sp.get("values"), list) and sp["values"] and all(
         isinstance(x, (int, float)) and 0 < x < tm["t_cycle"] for x in sp["values"]),
         "spacing.values must list strobe-to-clock spacings inside a read cycle", "spacing", "values")
+    need(any(x == [sp.get("corner"), sp.get("temp"), sp.get("vdd")] for x in cases),
+         "the spacing sweep's case (corner, temp, vdd) must be one of pattern.cases: both are planned at the "
+         "slowest corner read", "spacing")
+    for k in ("liberty", "flop"):
+        need(isinstance(sp.get(k), str) and sp[k], f"spacing.{k} must name the kit's Liberty file and its flop",
+             "spacing")
+    for k in ("energy_tol", "idle_tol", "margin_tol"):
+        number("witness", k)
     for k in ("w", "l", "ng", "off_width"):
         number("header", k)
     band = chk.get("header", {}).get("band")
@@ -486,8 +495,54 @@ def array_trip_cases(spec) -> list[tuple]:
     return [(f"arr_trip_{cn}_{t}C", cn, t) for cn, t in seen]
 
 
-def pattern_cases(spec, corners) -> list[tuple]:
-    return [(f"pat_{cn}_{t}C_{v:.2f}V", cn, t, v) for cn, t, v in spec.checks["pattern"]["cases"]]
+def pattern_cases(spec, corners, slow: tuple | None = None) -> list[tuple]:
+    """(name, corner, temp, vdd) of the pattern test's runs: checks.pattern.cases, and the slowest corner
+    read's case (slow: (corner, temp, vdd)) where the corner reads found it outside them."""
+    cases = [tuple(x) for x in spec.checks["pattern"]["cases"]]
+    if slow is not None and not any(_same_case(slow, x) for x in cases):
+        cases.append(tuple(slow))
+    return [(f"pat_{cn}_{t}C_{v:.2f}V", cn, t, v) for cn, t, v in cases]
+
+
+def _same_case(a, b) -> bool:
+    return a[0] == b[0] and float(a[1]) == float(b[1]) and abs(float(a[2]) - float(b[2])) < 1e-9
+
+
+def planned_slowest(spec) -> tuple:
+    """The case the spacing sweep and the pattern's slow case are planned at (checks.spacing): the
+    slowest corner read when the spec was written. The corner reads of each run decide again."""
+    sp = spec.checks["spacing"]
+    return (sp["corner"], sp["temp"], sp["vdd"])
+
+
+def spacing_runs(spec, case: tuple) -> list[tuple[float, str]]:
+    """(spacing, run name) of the sweep at case: the planned case's runs keep their short names."""
+    tag = "" if _same_case(case, planned_slowest(spec)) else f"{case[0]}_{case[1]}C_{float(case[2]):.2f}V_"
+    return [(s, f"sp_{tag}{s * 1e9:.2f}ns") for s in spec.checks["spacing"]["values"]]
+
+
+def slowest_read(reads: dict) -> str:
+    """The corner read run slowest by strobe to decision ({run: read_summary}): where the sense needs
+    the most time between strobe and clock. A run without a finite decision time is the slowest (its
+    latch never decided), so it cannot hide behind a faster one."""
+    if not reads:
+        raise AvocetError("no corner read to find the slowest of")
+    key = {k: (x["decision"] if math.isfinite(x["decision"]) else math.inf) for k, x in reads.items()}
+    return max(key, key=lambda k: key[k])
+
+
+def case_jobs(kit, spec, dut, slice_dut, run_root: Path, case: tuple) -> list:
+    """The pattern run and the spacing sweep at the slowest corner read's case, where the plan did not
+    hold them already (the plan holds checks.pattern.cases and the sweep at checks.spacing's case)."""
+    if _same_case(case, planned_slowest(spec)):
+        return []
+    cn, t, v = case
+    chk = spec.checks
+    jobs = [_job_res(kit, spec, dut, run_root, cn, name, cn, t, v, [Read(w) for _, w in pattern_words()])
+            for name, *_ in pattern_cases(spec, None, case)[len(chk["pattern"]["cases"]):]]
+    jobs += [_job_res(kit, spec, slice_dut, run_root, cn, name, cn, t, v, alternating(chk["word"], "edge"), t_sc=s,
+                      bits=SLICE_BITS) for s, name in spacing_runs(spec, case)]
+    return jobs
 
 
 def slice_path(run_root: Path) -> Path:
@@ -532,8 +587,8 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, slice_d
     for name, cn, t, v in pattern_cases(spec, corners):
         jobs.append(_job_res(kit, spec, dut, run_root, cn, name, cn, t, v, [Read(w) for _, w in pattern_words()]))
     sp = chk["spacing"]
-    for s in sp["values"]:
-        jobs.append(_job_res(kit, spec, sl, run_root, sp["corner"], f"sp_{s * 1e9:.2f}ns", sp["corner"], sp["temp"],
+    for s, name in spacing_runs(spec, planned_slowest(spec)):
+        jobs.append(_job_res(kit, spec, sl, run_root, sp["corner"], name, sp["corner"], sp["temp"],
                              sp["vdd"], alternating(chk["word"], "edge"), t_sc=s, **on_slice))
     for pop, cn, seed0, at in mc_populations(spec, full_run(spec, corners)):
         for k in range(mc_samples):
@@ -577,7 +632,29 @@ def simulate(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, pro
     sl = slice_netlist(dut, slice_path(run_root))
     ngspice.run_many(kit, [res_job(kit, spec, run_root, cn) for cn in need], label=f"{spec.block} link/reference")
     ngspice.run_many(kit, plan(kit, spec, dut, run_root, mc_samples, corners, slice_dut=sl), label=spec.block)
+    # the pattern's slow case and the spacing sweep were planned where the spec found the slowest read;
+    # where this run's corner reads find a slower one, both run again there
+    reads = corner_read_results(spec, run_root, corners)[0]
+    x = reads[slowest_read(reads)]
+    extra = case_jobs(kit, spec, dut, sl, run_root, (x["corner"], x["temp"], x["vdd"]))
+    if extra:
+        ngspice.run_many(kit, extra, label=f"{spec.block} at the slowest corner read")
     return measure(kit, spec, run_root, mc_samples, corners, tables=tables, view=view)
+
+
+def corner_read_results(spec, run_root: Path, corners) -> tuple[dict, list]:
+    """{run: read_summary} of every corner read (the slice at every corner, temperature and supply, the
+    whole array at the slice witness's cases), and the per-read table."""
+    out, table = {}, []
+    cases = [(x, SLICE_BITS, "slice") for x in read_cases(spec, corners)] + \
+            [(x, range(NB), "array") for x in array_cases(spec)]
+    for (name, cn, t, v), bits, on in cases:
+        r = check_reads(spec, Path(run_root) / name, corner_reads(spec), v, bits=bits)
+        out[name] = read_summary(cn, t, v, r, on)
+        table += [{"run": name, "on": on, "corner": cn, "temp": t, "vdd": v, **{k: x[k] for k in (
+            "i", "kind", "word", "prev", "before", "after", "ok", "decision", "clk_to_q", "stb_edge", "energy")}}
+                  for x in r["reads"]]
+    return out, table
 
 
 # ---------------------------------------------------------------- measures of a sign-off
@@ -608,17 +685,14 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
     run_root = Path(run_root)
     out = {"corners": {}, "figures": {}, "worst_at": {}, "reads": {}, "trips": {}, "idle": {}, "header": {},
            "res": {}, "pattern": {}, "spacing": {}}
-    table = []
     for cn in sorted(set(corners) | {"tt", chk["mc"]["worst_corner"]} | {x[0] for x in chk["slice"]["cases"]}):
         out["res"][cn] = {t: read_res(run_root / f"res_{cn}", t) for t in c["temps"]}
-    cases = [(x, SLICE_BITS, "slice") for x in read_cases(spec, corners)] + \
-            [(x, range(NB), "array") for x in array_cases(spec)]
-    for (name, cn, t, v), bits, on in cases:
-        r = check_reads(spec, run_root / name, corner_reads(spec), v, bits=bits)
-        out["reads"][name] = read_summary(cn, t, v, r, on)
-        table += [{"run": name, "on": on, "corner": cn, "temp": t, "vdd": v, **{k: x[k] for k in (
-            "i", "kind", "word", "prev", "before", "after", "ok", "decision", "clk_to_q", "stb_edge", "energy")}}
-                  for x in r["reads"]]
+    out["reads"], table = corner_read_results(spec, run_root, corners)
+    # where the sense is slowest: the pattern's slow case and the spacing sweep are judged there
+    slow = slowest_read(out["reads"])
+    sx = out["reads"][slow]
+    case = (sx["corner"], sx["temp"], sx["vdd"])
+    out["slowest"] = {"run": slow, "corner": case[0], "temp": case[1], "vdd": case[2], "decision": sx["decision"]}
     trips = [(f"trip_{cn}_{t}C", cn, t, SLICE_BITS, (FIGURE_BIT,), "slice") for cn in corners for t in c["temps"]]
     trips += [(name, cn, t, range(NB), range(NB), "array") for name, cn, t in array_trip_cases(spec)]
     for name, cn, t, bits, figure_bits, on in trips:
@@ -636,28 +710,33 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
         per = {"bits_correct": all(r["ok"] for r in rd.values()), "idle_leak": out["idle"][cn]["worst"],
                "window_margin": tr[worst_tr]["margin"]}
         first_bad = next((r for r in rd.values() if not r["ok"]), None)
-        # a read's energy is the whole array's: on the array where it ran there, else on the slice, whose
-        # lumped bit draws the other fifteen bits' share
-        nom = next((n for n in (f"{p}rd_{cn}_{c['temp_nom']}C_{c['vdd']:.2f}V" for p in ("arr_", "")) if n in rd), None)
-        if nom:
-            per["read_energy"] = rd[nom]["energy"]
+        # a read's energy is the whole array's: on the array where it ran there, on the slice (whose lumped
+        # bit draws the other fifteen bits' share) everywhere else; the row takes the most any read drew
+        hi_e = max(rd, key=lambda k: rd[k]["energy"])
+        per["read_energy"] = rd[hi_e]["energy"]
         per["at"] = {"bits_correct": {"temp": first_bad["temp"], "vdd": first_bad["vdd"]} if first_bad else
                      {"temp": c["temps"], "vdd": [c["vdd_range"][0], c["vdd_range"][1]]},
                      "idle_leak": {"temp": out["idle"][cn]["at"], "vdd": c["vdd"]},
                      "window_margin": {"temp": tr[worst_tr]["temp"], "vdd": c["vdd"]},
-                     "read_energy": {"temp": c["temp_nom"], "vdd": c["vdd"]}}
+                     "read_energy": {"temp": rd[hi_e]["temp"], "vdd": rd[hi_e]["vdd"]}}
         out["corners"][cn] = per
     # the pattern test of the specification, on all sixteen bits
-    for name, cn, t, v in pattern_cases(spec, corners):
+    for name, cn, t, v in pattern_cases(spec, corners, case):
         r = check_reads(spec, run_root / name, [Read(w) for _, w in pattern_words()], v)
         out["pattern"][name] = {"corner": cn, "temp": t, "vdd": v, "ok": r["ok"],
                                 "reads": [{"pattern": p, "word": x["word"], "after": x["after"], "ok": x["ok"]}
                                           for (p, _), x in zip(pattern_words(), r["reads"])]}
-    sp = chk["spacing"]
-    for s in sp["values"]:
-        r = check_reads(spec, run_root / f"sp_{s * 1e9:.2f}ns", alternating(chk["word"], "edge"), sp["vdd"], t_sc=s,
-                        bits=SLICE_BITS)
-        out["spacing"][s] = {"ok": r["ok"], "decision": max(x["decision"] for x in r["reads"])}
+    # the sweep at the slowest corner read (the figure's), and at the planned case where it ran apart
+    out["spacing_sweeps"] = {}
+    for cs in [case] + ([planned_slowest(spec)] if not _same_case(case, planned_slowest(spec)) else []):
+        sweep = {}
+        for s, name in spacing_runs(spec, cs):
+            r = check_reads(spec, run_root / name, alternating(chk["word"], "edge"), cs[2], t_sc=s, bits=SLICE_BITS)
+            sweep[s] = {"ok": r["ok"], "decision": max(x["decision"] for x in r["reads"])}
+        out["spacing_sweeps"][f"{cs[0]} {cs[1]} C {float(cs[2]):.2f} V"] = {
+            "corner": cs[0], "temp": cs[1], "vdd": cs[2], "sweep": sweep,
+            "needed": spacing_needed({s: v["ok"] for s, v in sweep.items()})}
+    out["spacing"] = next(iter(out["spacing_sweeps"].values()))["sweep"]
     fig, at = out["figures"], out["worst_at"]
     for row in spec.rows:
         cn, value = measures.worst_corner(row, out["corners"])
@@ -666,10 +745,13 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
             at[row.id] = {"corner": cn, **out["corners"][cn]["at"].get(row.id, {})}
     pw = [k for k, p in out["pattern"].items() if not p["ok"]]
     fig["pattern_test"] = bool(out["pattern"]) and not pw
-    p0 = out["pattern"][pw[0] if pw else next(iter(out["pattern"]))]
+    p0 = out["pattern"][pw[0] if pw else pattern_cases(spec, corners, case)[
+        next(i for i, x in enumerate(pattern_cases(spec, corners, case)) if _same_case(x[1:], case))][0]]
     at["pattern_test"] = {"corner": p0["corner"], "temp": p0["temp"], "vdd": p0["vdd"]}
-    fig["stb_clk_spacing"] = spacing_needed({s: v["ok"] for s, v in out["spacing"].items()})
-    at["stb_clk_spacing"] = {"corner": sp["corner"], "temp": sp["temp"], "vdd": sp["vdd"]}
+    # the most any sweep needs (the slowest read's sweep first: it holds a tie)
+    sw = max(out["spacing_sweeps"].values(), key=lambda x: x["needed"])
+    fig["stb_clk_spacing"] = sw["needed"]
+    at["stb_clk_spacing"] = {"corner": sw["corner"], "temp": sw["temp"], "vdd": sw["vdd"]}
     mc_table = []
     if mc_samples:
         nominal = {x["corner"]: float(np.mean(list(x["ratios"].values()))) for x in out["trips"].values()
@@ -682,6 +764,8 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables=None, vi
         at["trip_spread"] = {"population": f"global + local at {out['mc']['combined_at']}", "temp": c["temp_nom"],
                              "vdd": c["vdd"]}
     out["slice_witness"] = slice_witnesses(spec, out)
+    # after every figure is in: each witness record holds the figure it is held against
+    out["witnesses"] = witnesses(kit, spec, run_root, out, corners, mc_samples, mc_table)
     if tables is not None:
         write_text(Path(tables) / f"reads_{view}.csv", pd.DataFrame(table).to_csv(index=False, float_format="%.6g"))
         if mc_table:
@@ -811,6 +895,337 @@ def combine(spec, glob: dict, local: dict) -> dict:
             "margin": min(margin(spec, lo * r_ref), margin(spec, hi * r_ref)) if math.isfinite(sig) else 0.0}
 
 
+# ---------------------------------------------------------------- independent witnesses of the rows
+#
+# Each row's figure against a second way to it (avocet.witness records): separate readers of the runs'
+# own waveforms (the words the flops latched, the charge the supplies gave, the flops' timing against the
+# kit's Liberty), the header alone off (idle), the reference alone (window margin) and the whole array's
+# Monte Carlo (trip spread). A reader takes the edges and windows from the waveforms themselves, never
+# from the bench's schedule, and none calls check_reads or the measures above. witness_data gathers what
+# each witness reads (plain numbers, kept beside the records); witness_records builds the records from it.
+
+# the kit's flop latches q a clock-to-q after its edge, 0.30 ns at the fastest corner read: q read this
+# long before an edge is still the word the previous edge latched
+Q_AHEAD = 0.2e-9
+
+
+def _crossings(t, y, level) -> list[tuple[float, bool]]:
+    """Every crossing of y through level as (time, rising), linear between samples."""
+    a = y > level
+    idx = np.nonzero(a[1:] != a[:-1])[0]
+    return [(float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])), bool(a[i + 1])) for i in idx]
+
+
+def _waves(run_dir: Path, need: tuple, raw_name: str = "read.raw") -> tuple[dict, Path]:
+    path = Path(run_dir) / raw_name
+    r = {k: np.real(v) for k, v in read_raw(path).items()}
+    miss = [k for k in need if k not in r]
+    if miss:
+        raise AvocetError(f"the waveforms lack {', '.join(miss)}", path)
+    return r, path
+
+
+def read_latched(run_dir: Path) -> dict:
+    """The words a run's flops latched, read by the run's own clock: each rising edge of the clock input
+    (through half its swing), q of every bit the run holds sampled halfway to the next edge (to the run's
+    end after the last), each against half the flops' supply there; and q Q_AHEAD before each edge (the
+    word the previous edge latched)."""
+    r, path = _waves(run_dir, ("time", "v(clk)", "v(x1.vddi)"))
+    bits = sorted(int(m.group(1)) for k in r for m in [re.fullmatch(r"v\(q(\d+)\)", k)] if m)
+    if not bits:
+        raise AvocetError("the waveforms hold no flop output q<k>", path)
+    t, clk = r["time"], r["v(clk)"]
+    edges = [x for x, up in _crossings(t, clk, 0.5 * float(clk.max())) if up]
+    if not edges:
+        raise AvocetError("no rising clock edge in the waveforms", path)
+    ends = edges[1:] + [float(t[-1])]
+
+    def word(at: float) -> int:
+        half = 0.5 * float(np.interp(at, t, r["v(x1.vddi)"]))
+        return sum(int(float(np.interp(at, t, r[f"v(q{k})"])) > half) << k for k in bits)
+    return {"bits": bits, "edges": edges, "latched": [word((a + b) / 2) for a, b in zip(edges, ends)],
+            "before": [word(a - Q_AHEAD) for a in edges]}
+
+
+def written_corner(spec) -> list[int]:
+    """The words a corner read's fuses hold, one a read: ~W from the reset, then W and ~W in turn."""
+    w = spec.checks["word"]
+    return [w ^ MASK if i % 2 == 0 else w for i in range(len(corner_reads(spec)))]
+
+
+def written_mc(spec) -> list[int]:
+    """The words a Monte Carlo sample's reads at the window's edges hold (its trip search follows)."""
+    w = spec.checks["word"]
+    return [w ^ MASK if i % 2 == 0 else w for i in range(MC_EDGE_READS)]
+
+
+def misread_bits(x: dict, words: str = "latched", upto: int | None = None) -> int:
+    """Bits read otherwise than written ({'bits', 'written', <words>}), over the first `upto` reads; a
+    run that latched a different number of words than were written counts every bit of the missing ones."""
+    mask = bits_mask(x["bits"])
+    got, want = x[words][:upto], x["written"][:upto]
+    bad = sum(bin((a ^ b) & mask).count("1") for a, b in zip(got, want))
+    return bad + abs(len(got) - len(want)) * len(x["bits"])
+
+
+def read_charge(run_dir: Path) -> dict:
+    """The energy of each read from the run's supply currents: each read's cycle from the strobe input's
+    own rising edges (the last sample at its low level before each edge to the next one; the run's end
+    after the last), each supply's charge over it (its own trapezoid sum) times that supply's voltage as
+    the deck sets it."""
+    deck = Path(run_dir) / "read.spice"
+    if not deck.is_file():
+        raise AvocetError("the read deck is missing", deck)
+    text = deck.read_text()
+    volts = {}
+    for src, node in (("Vdd", "vdd"), ("Vpp", "vpp")):
+        m = re.search(rf"^{src} {node} 0 (\S+)$", text, re.M)
+        if not m:
+            raise AvocetError(f"the deck sets no {src} {node} 0 <volts> source", deck)
+        volts[node] = float(m.group(1))
+    r, path = _waves(run_dir, ("time", "v(stb)", "idd", "ipp"))
+    t, stb = r["time"], r["v(stb)"]
+    low = 0.01 * float(stb.max())
+    starts = []
+    for x, up in _crossings(t, stb, 0.5 * float(stb.max())):
+        if up:
+            j = int(np.searchsorted(t, x)) - 1
+            while j > 0 and stb[j] > low:
+                j -= 1
+            starts.append(float(t[j]))
+    if not starts:
+        raise AvocetError("no rising strobe edge in the waveforms", path)
+    bounds = starts + [float(t[-1])]
+    energy = []
+    for node, i in (("vdd", r["idd"]), ("vpp", r["ipp"])):
+        q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+        qb = np.interp(bounds, t, q)
+        e = volts[node] * np.diff(qb)
+        energy = e if len(energy) == 0 else energy + e
+    return {"vdd": volts["vdd"], "vpp": volts["vpp"], "energies": [float(x) for x in energy]}
+
+
+def read_setup(path: Path, cell: str, pin: str = "D") -> dict:
+    """The setup_rising tables of a flop's data pin in a Liberty file (ns): {'rise'|'fall': (index_1:
+    the data pin's transition, index_2: the clock's transition, values)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise AvocetError("the Liberty file is missing", path)
+    text = path.read_text(errors="replace")
+    m = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", text)
+    if not m:
+        raise AvocetError(f"no cell {cell} in the Liberty file", path)
+    body = text[m.end():]
+    nxt = re.search(r"\n\s*cell\s*\(", body)
+    body = body[:nxt.start()] if nxt else body
+    p = re.search(rf"\bpin\s*\(\s*\"?{pin}\"?\s*\)", body)
+    s = re.search(r"timing_type\s*:\s*\"?setup_rising\"?", body[p.end():]) if p else None
+    if not s:
+        raise AvocetError(f"no setup_rising timing on pin {pin} of {cell} in the Liberty file", path)
+    block = body[p.end() + s.end():]
+    out = {}
+    for kind, key in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+        k = re.search(rf"{key}\s*\([^)]*\)\s*\{{(.*?)\}}", block, re.S)
+        try:
+            i1 = [float(v) for v in re.search(r'index_1\s*\(\s*"([^"]+)"', k.group(1)).group(1).split(",")]
+            i2 = [float(v) for v in re.search(r'index_2\s*\(\s*"([^"]+)"', k.group(1)).group(1).split(",")]
+            vals = re.search(r"values\s*\((.*?)\)\s*;", k.group(1), re.S).group(1)
+            rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', vals)]
+        except (AttributeError, ValueError):
+            raise AvocetError(f"the setup_rising {key} table of {cell} pin {pin} is unreadable", path) from None
+        if len(rows) != len(i1) or any(len(row) != len(i2) for row in rows):
+            raise AvocetError(f"the setup_rising {key} table of {cell} pin {pin} is not {len(i1)} x {len(i2)}", path)
+        out[kind] = (i1, i2, rows)
+    return out
+
+
+def setup_at(table, d_slew: float, ck_slew: float) -> float:
+    """A setup table (ns) at the data and clock transitions (s), bilinear and held at the table's edges."""
+    i1, i2, rows = table
+    x, y = np.clip(d_slew * 1e9, i1[0], i1[-1]), np.clip(ck_slew * 1e9, i2[0], i2[-1])
+    return float(np.interp(x, i1, [np.interp(y, i2, row) for row in rows])) * 1e-9
+
+
+def _slew(t, y, at: float, swing: float) -> float:
+    """20-80 % transition time of a ramp with y's slope at `at` (a few samples either side)."""
+    i = int(np.searchsorted(t, at))
+    a, b = max(i - 2, 0), min(i + 2, len(t) - 1)
+    slope = abs((y[b] - y[a]) / (t[b] - t[a]))
+    return 0.6 * swing / slope if slope > 0 else math.inf
+
+
+def read_timing(run_dir: Path, n_reads: int, setup: dict) -> dict:
+    """Strobe to clock spacing each read of a run needs by the flops' own timing: for every bit the time
+    its flop input d settles (its last crossing of half the flops' supply between the strobe input's
+    edge and the flops' clock), less the clock's delay to the flops (the clock input's edge to ck's
+    crossing), plus the flop's setup time from the kit's Liberty table at both transitions. The run's
+    need is the largest over its first n_reads reads and its bits."""
+    r, path = _waves(run_dir, ("time", "v(stb)", "v(clk)", "v(x1.ck)", "v(x1.vddi)"))
+    bits = sorted(int(m.group(1)) for k in r for m in [re.fullmatch(r"v\(x1\.d(\d+)\)", k)] if m)
+    if not bits:
+        raise AvocetError("the waveforms hold no flop input x1.d<k>", path)
+    t = r["time"]
+    stb = [x for x, up in _crossings(t, r["v(stb)"], 0.5 * float(r["v(stb)"].max())) if up]
+    clk = [x for x, up in _crossings(t, r["v(clk)"], 0.5 * float(r["v(clk)"].max())) if up]
+    if len(stb) < n_reads or len(clk) < n_reads:
+        raise AvocetError(f"{min(len(stb), len(clk))} strobe and clock edges in the waveforms, "
+                          f"{n_reads} reads wanted", path)
+    worst, at = -math.inf, None
+    for i in range(n_reads):
+        s, c = stb[i], clk[i]
+        vi = float(np.interp(c, t, r["v(x1.vddi)"]))
+        ck = next((x for x, up in _crossings(t, r["v(x1.ck)"], vi / 2) if up and x > c), None)
+        if ck is None:
+            raise AvocetError(f"the flops' clock ck never rises after clock edge {i}", path)
+        ck_slew = _slew(t, r["v(x1.ck)"], ck, vi)
+        for k in bits:
+            d = r[f"v(x1.d{k})"]
+            moves = [(x, up) for x, up in _crossings(t, d, vi / 2) if s < x < ck]
+            if not moves:
+                continue                       # d held its level through the read: nothing to set up
+            x, up = moves[-1]
+            need = (x - s) - (ck - c) + setup_at(setup["rise" if up else "fall"], _slew(t, d, x, vi), ck_slew)
+            if need > worst:
+                worst, at = need, {"read": i, "bit": k, "d_settles": x - s, "clock_delay": ck - c}
+    return {"need": worst, "at": at}
+
+
+def grid_spacing(values, need: float) -> float:
+    """The smallest swept spacing that covers a need (inf where none does)."""
+    return min((s for s in values if s >= need), default=math.inf)
+
+
+def witness_data(kit, spec, run_root: Path, out: dict, corners, mc_table: list) -> dict:
+    """What each witness reads from the runs, as plain numbers (kept with the records)."""
+    run_root = Path(run_root)
+    chk = spec.checks
+    data = {"words": {}, "pattern": {}, "mc": {}, "charge": {}, "timing": {}}
+    for n, x in out["reads"].items():
+        data["words"][n] = {"figure": x["ok"], "written": written_corner(spec), **read_latched(run_root / n)}
+        data["charge"][n] = {"figure": x["energy"], "corner": x["corner"], "temp": x["temp"], "vdd": x["vdd"],
+                             **read_charge(run_root / n)}
+    for n, x in out["pattern"].items():
+        data["pattern"][n] = {"figure": x["ok"], "written": [w for _, w in pattern_words()],
+                              **read_latched(run_root / n)}
+    per_run = {f"mc_{x['population']}_{x['sample']:04d}": x["edge_misreads"] for x in mc_table}
+    for n, bad in per_run.items():
+        data["mc"][n] = {"figure": bad, "written": written_mc(spec), **read_latched(run_root / n)}
+    lib = Path(kit.stdcells_spice).parent.parent / "lib" / chk["spacing"]["liberty"]
+    setup = read_setup(lib, chk["spacing"]["flop"])
+    edge_reads = sum(1 for r in corner_reads(spec) if r.kind == "edge")
+    for n, x in out["reads"].items():
+        if x["on"] == "slice":
+            data["timing"][n] = {"corner": x["corner"], "temp": x["temp"], "vdd": x["vdd"],
+                                 **read_timing(run_root / n, edge_reads, setup)}
+    data["sweeps"] = {k: {"corner": x["corner"], "temp": x["temp"], "vdd": x["vdd"], "needed": x["needed"],
+                          "run": f"rd_{x['corner']}_{x['temp']}C_{float(x['vdd']):.2f}V"}
+                      for k, x in out["spacing_sweeps"].items()}
+    data["spacing_values"] = list(chk["spacing"]["values"])
+    data["liberty"] = str(lib)
+    data["idle"] = {cn: {"figure": out["idle"][cn]["worst"], "at": out["idle"][cn]["at"],
+                         "header_temps": out["header"][cn]["temps"], "header_leak": out["header"][cn]["leak"]}
+                    for cn in out["idle"]}
+    data["trips"] = {n: {"figure": x["margin"], "corner": x["corner"], "temp": x["temp"], "r_ref": x["r_ref"]}
+                     for n, x in out["trips"].items()}
+    if "mc" in out:
+        mc = out["mc"]
+        data["spread"] = {"by_corner": {k: v["three_sigma"] for k, v in mc["by_corner"].items()},
+                          "global_sigma": mc["populations"]["global"]["sigma"],
+                          "local_samples": mc["populations"]["local"]["samples"],
+                          "array_sigma": out["array_mc"]["sigma"], "array_draws": out["array_mc"]["draws"]}
+    return data
+
+
+def witness_records(spec, fig: dict, data: dict) -> dict:
+    """Every row's witness record from witness_data's numbers and the rows' figures."""
+    wc = spec.checks["witness"]
+    w = spec.checks["window"]
+    out = {}
+    # the read checks' verdicts against the words read back by the run's own clock, run by run
+    items = {n: (x["figure"], misread_bits(x) == 0) for n, x in data["words"].items()}
+    out["bits_correct"] = witness.record(
+        "bits_correct", "q of every bit read halfway between the clock input's rising edges in every corner "
+        "read run, against the words the fuses held", fig["bits_correct"],
+        all(v for _, v in items.values()) if items else None, 0, kind="same", items=items)
+    items = {n: (x["figure"], misread_bits(x) == 0) for n, x in data["pattern"].items()}
+    out["pattern_test"] = witness.record(
+        "pattern_test", "q of all sixteen bits read halfway between the clock input's rising edges in every "
+        "pattern run, against the 36 patterns written", fig["pattern_test"],
+        all(v for _, v in items.values()) if items else None, 0, kind="same", items=items)
+    if "mc_misreads" in fig:
+        items = {n: (x["figure"], misread_bits(x, upto=MC_EDGE_READS)) for n, x in data["mc"].items()}
+        out["mc_misreads"] = witness.record(
+            "mc_misreads", f"bits latched otherwise than written in the {MC_EDGE_READS} reads at the window's "
+            "edges of every Monte Carlo sample, q read halfway between the clock input's rising edges",
+            fig["mc_misreads"], sum(v for _, v in items.values()), 0, kind="diff", unit="bits", items=items)
+    # the most a read drew (after the first: a read from the previous word), per corner read
+    items = {n: (x["figure"], max(x["energies"][1:])) for n, x in data["charge"].items()}
+    out["read_energy"] = witness.record(
+        "read_energy", "each supply's charge over each read cycle (strobe input edge to the next) times the "
+        "deck's supply voltage, every corner read, the largest read after the first",
+        fig["read_energy"], max(v for _, v in items.values()), wc["energy_tol"], kind="ratio", unit="J",
+        items=items)
+    # the sweep's result against the flops' own timing at the sweep's case: the swept spacing that covers
+    # d's settling less the clock's delay plus the Liberty setup
+    vals = data["spacing_values"]
+    items = {k: (x["needed"], grid_spacing(vals, data["timing"][x["run"]]["need"])) for k, x in data["sweeps"].items()}
+    hi = max(data["timing"].values(), key=lambda x: x["need"])
+    out["stb_clk_spacing"] = witness.record(
+        "stb_clk_spacing", "flop input d settled after the strobe, less the clock's delay to the flops, plus the "
+        "Liberty setup (kit's slow table), in the corner read at the sweep's case; the smallest swept spacing "
+        "covering it", fig["stb_clk_spacing"], max(v for _, v in items.values()), 0, kind="diff", unit="s",
+        items=items, note=f"timing need over every corner read on the slice: largest {hi['need'] * 1e9:.3f} ns at "
+        f"{hi['corner']} {hi['temp']} C {float(hi['vdd']):.2f} V")
+    # the block asleep against the header alone, scaled by the width of thick-oxide pMOS off
+    h = spec.checks["header"]
+    items = {}
+    for cn, x in data["idle"].items():
+        k = int(np.argmin(np.abs(np.array(x["header_temps"]) - x["at"])))
+        items[cn] = (x["figure"], x["header_leak"][k] * h["off_width"] / h["w"])
+    out["idle_leak"] = witness.record(
+        "idle_leak", "the thick-oxide header alone off (its own deck, swept over temperature) at the block's "
+        "worst temperature, scaled by the off thick-oxide pMOS width", fig["idle_leak"],
+        max(v for _, v in items.values()), wc["idle_tol"], kind="ratio", unit="A", items=items)
+    # the trip sits at the reference: the window's margin to the reference alone
+    items = {n: (x["figure"], min(x["r_ref"] / w["intact_max"], w["blown_min"] / x["r_ref"]))
+             for n, x in data["trips"].items()}
+    out["window_margin"] = witness.record(
+        "window_margin", "the window's margin to the reference resistor alone (its own deck at each corner "
+        "and temperature), every trip search's case", fig["window_margin"],
+        min(v for _, v in items.values()), wc["margin_tol"], kind="ratio", unit="x", items=items)
+    if "trip_spread" in fig and "spread" in data:
+        s = data["spread"]
+        sig = math.sqrt(s["global_sigma"] ** 2 + s["array_sigma"] ** 2)
+        out["trip_spread"] = witness.record(
+            "trip_spread", "the whole array's local mismatch (every bit of its samples a draw) combined with the "
+            "global population, 3 sigma", fig["trip_spread"], 3 * sig, spread_tol(spec, s), kind="ratio",
+            unit="R_ref", items={"tt": (s["by_corner"]["tt"], 3 * sig)})
+    return {f"{row}.{name}": out[row] for row, name in WITNESS_NAMES if row in out}
+
+
+# each row's witness, by the way it reaches the figure
+WITNESS_NAMES = (("bits_correct", "words"), ("pattern_test", "words"), ("mc_misreads", "words"),
+                 ("read_energy", "charge"), ("stb_clk_spacing", "timing"), ("idle_leak", "header"),
+                 ("window_margin", "reference"), ("trip_spread", "array_mc"))
+
+
+def spread_tol(spec, s: dict) -> float:
+    """How far the array's local sigma may honestly lie from the slice's (checks.slice.sigma_k standard
+    errors of a sigma ratio at both draw counts), carried into the combined spread by the local part's
+    share of its variance; the narrower side of the ratio's band."""
+    k = spec.checks["slice"]["sigma_k"]
+    se = math.sqrt(1 / (2 * (s["local_samples"] - 1)) + 1 / (2 * (s["array_draws"] - 1)))
+    share = s["array_sigma"] ** 2 / (s["global_sigma"] ** 2 + s["array_sigma"] ** 2)
+    return 1 - math.exp(-k * se * share)
+
+
+def witnesses(kit, spec, run_root: Path, out: dict, corners, mc_samples: int, mc_table: list) -> dict:
+    """The witness record of every row (avocet.witness), from the runs of this sign-off."""
+    data = witness_data(kit, spec, run_root, out, corners, mc_table)
+    out["witness_data"] = data
+    return witness_records(spec, out["figures"], data)
+
+
 # ---------------------------------------------------------------- planted faults
 
 def run_faults(kit, spec, netlist: Path, duts: dict, run_root: Path, signoff_runs: Path | None = None) -> dict:
@@ -927,15 +1342,29 @@ def report_lines(spec, res: dict) -> list[str]:
     if idle:
         cn = max(idle, key=lambda k: idle[k]["worst"])
         out.append(f"idle worst: {cn}, {idle[cn]['worst'] * 1e9:.3f} nA at {idle[cn]['at']:.0f} C")
-    sp = sch.get("spacing") or {}
-    if sp:
+    slow = sch.get("slowest")
+    if slow:
+        out.append(f"slowest corner read: {slow['run']} ({slow['corner']}, {slow['temp']} C, {slow['vdd']:.2f} V), "
+                   f"strobe to decision {slow['decision'] * 1e9:.2f} ns: the pattern's slow case and the spacing sweep")
+    sweeps = sch.get("spacing_sweeps") or {}
+    if not sweeps and sch.get("spacing"):
         s = spec.checks["spacing"]
-        need = (sch.get("figures") or {}).get("stb_clk_spacing", math.inf)
-        out.append(f"strobe-to-clock spacing ({s['corner']}, {s['temp']} C, {s['vdd']} V): "
+        sweeps = {f"{s['corner']} {s['temp']} C {s['vdd']:.2f} V": {
+            "sweep": sch["spacing"], "needed": (sch.get("figures") or {}).get("stb_clk_spacing", math.inf)}}
+    for case, x in sweeps.items():
+        need = x["needed"]
+        out.append(f"strobe-to-clock spacing ({case}): "
                    + (f"needs {need * 1e9:.2f} ns" if math.isfinite(need) else
                       "no spacing tried reads right together with every larger one"))
-        for k, v in sp.items():
+        for k, v in x["sweep"].items():
             out.append(f"  {float(k) * 1e9:5.2f} ns  {'right' if v['ok'] else 'WRONG'}  decision {v['decision'] * 1e9:.2f} ns")
+    # beside the sweep: what every corner read needs by the flops' own timing (the spacing witness)
+    tim = (sch.get("witness_data") or {}).get("timing") or {}
+    if tim:
+        hi = max(tim, key=lambda k: tim[k]["need"])
+        vals = spec.checks["spacing"]["values"]
+        out.append(f"flops' timing over the corner reads: largest need {tim[hi]['need'] * 1e9:.2f} ns at {hi} "
+                   f"({grid_spacing(vals, tim[hi]['need']) * 1e9:.2f} ns on the sweep's grid)")
     return out
 
 

@@ -23,7 +23,7 @@ Figures in C, 3 sigma over -20..80 C; master curve fitted to each population's m
 fitted to the TT part beside it).
 {% if combine %}
 Combination witness: {% for k, c in combine.items() %}{{ k }} combined {{ "%.3f"|format(c.combined) }} C vs joint {{ "%.3f"|format(c.joint) }} C (ratio {{ "%.3f"|format(c.ratio) }}, within 1 +- {{ "%.3f"|format(c.tolerance) }}: {{ "pass" if c.pass else "FAIL" }}){{ "; " if not loop.last }}{% endfor %}.
-The tolerance is {{ sigmas }} standard errors of the ratio of two sample sigmas, sqrt(2)/sqrt(2(n-1)) with n = {{ samples }}.
+The tolerance is {{ sigmas }} standard errors of the ratio of two sample sigmas, each of relative standard error 1/sqrt(2(n-1)), added in quadrature: n = {{ samples }} for the combined figure and {{ joint_n if joint_n else samples }} for the joint population.
 {% endif %}
 
 ## Yield

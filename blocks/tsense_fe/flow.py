@@ -14,15 +14,21 @@ import pandas as pd
 
 from avocet import bench, calibration, measures, ngspice, nslope, yieldstats
 from avocet.errors import AvocetError
-from avocet.project import write_text
+from avocet.project import load_module, write_text
 from avocet.rawdata import read_raw
 
 HERE = Path(__file__).parent
 BENCHES = HERE / "benches"
+# the independent witnesses of this block's figures (their own readers, numpy recomputations and
+# hand figures), apart from the measures that make the figures
+WITNESSES = load_module(HERE / "witnesses.py", "tsense_fe_witnesses")
+# the start-up transient's step: its settling time is read on this grid, so a second reader of the
+# same waveform may differ from it by one step
+STARTUP_TSTEP = 20e-9
 # The spec conditions these benches and measures read; the spec may hold no other.
 CONDITIONS = ("vdd", "vdd_range", "temp_nom", "temp_range", "temp_step", "startup_temps", "startup_ramp",
               "startup_settle", "cal_two_point", "cal_one_point", "master_order", "mc_seed",
-              "mc_seed_global", "mc_seed_joint", "reading", "reading_a")
+              "mc_seed_global", "mc_seed_joint", "reading", "reading_a", "mc_samples_joint_min")
 # Monte Carlo populations: (kit corner set, seed condition). Global and local are the
 # two the rows are gated on; joint draws both at once and only witnesses their combination.
 POPULATIONS = {"global": ("mc_global", "mc_seed_global"), "local": ("mc", "mc_seed"),
@@ -69,12 +75,24 @@ def readings(vi, vh, a: float) -> dict:
     return {"x": vi / vh, "mu": vi / (vh + a * vi), "bs": vi / (5 * vh - 4 * vi), "vi": vi}
 
 
+def joint_samples(spec, mc_samples: int) -> int:
+    """The joint population's count: at least mc_samples_joint_min in every mode. It gates no row;
+    it witnesses the combination of the other two, and its own sampling error is half of that
+    witness's tolerance (combine_check), so in CI it draws more than the gating populations."""
+    return max(int(mc_samples), int(spec.conditions["mc_samples_joint_min"]))
+
+
+def population_counts(spec, mc_samples: int, joint: bool) -> dict:
+    """{population: sample count} of one view's Monte Carlo."""
+    return {pop: joint_samples(spec, mc_samples) if pop == "joint" else mc_samples
+            for pop in POPULATIONS if joint or pop != "joint"}
+
+
 def mc_runs(spec, mc_samples: int, joint: bool):
     c = spec.conditions
-    for pop, (cset, seed_key) in POPULATIONS.items():
-        if pop == "joint" and not joint:
-            continue
-        for k in range(mc_samples):
+    for pop, n in population_counts(spec, mc_samples, joint).items():
+        cset, seed_key = POPULATIONS[pop]
+        for k in range(n):
             yield pop, cset, k, c[seed_key] + k
 
 
@@ -95,7 +113,7 @@ def plan(kit, spec, dut: Path, run_root: Path, mc_samples: int, corners, probe_i
         for t in c["startup_temps"]:
             name = f"startup_{cn}_{t}C"
             d = _deck(kit, "startup.spice.j2", run_root / name, corner, dut=dut, vdd=c["vdd"], temp=t,
-                      ramp=c["startup_ramp"], tstop=3 * spec.row("startup").limit, tstep=20e-9)
+                      ramp=c["startup_ramp"], tstop=3 * spec.row("startup").limit, tstep=STARTUP_TSTEP)
             jobs.append(ngspice.Job(name, d, ["startup.raw"]))
     if probe_internal and sweeps is None:      # sweeps: the pair device's, run elsewhere already
         chk = spec.checks["nslope"]
@@ -238,16 +256,17 @@ def measure_mc(spec, run_root, mc_samples, tt_curve, view, joint):
     c = spec.conditions
     pops = {}
     temps = None
-    for pop in POPULATIONS:
-        if pop == "joint" and not joint:
-            continue
-        temps, vi, vh = _population(run_root, pop, mc_samples)
+    counts = population_counts(spec, mc_samples, joint)
+    for pop, n in counts.items():
+        temps, vi, vh = _population(run_root, pop, n)
         pops[pop] = (vi, vh)
+    # "samples" is the gating populations' count; the joint witness's own is its "count" (it
+    # differs in CI)
     out = {"samples": mc_samples, "reading": c["reading"], "populations": {}, "readings": {}}
     rows = []
     for pop, (vi, vh) in pops.items():
         seed0 = c[POPULATIONS[pop][1]]
-        out["populations"][pop] = {"seed0": seed0, "corner_set": POPULATIONS[pop][0]}
+        out["populations"][pop] = {"seed0": seed0, "corner_set": POPULATIONS[pop][0], "count": counts[pop]}
         rd = readings(vi, vh, c["reading_a"])
         for k in range(len(vi)):
             rows.append(pd.DataFrame({"view": view, "population": pop, "sample": k, "seed": seed0 + k,
@@ -282,14 +301,23 @@ def measure_mc(spec, run_root, mc_samples, tt_curve, view, joint):
     return out, table, temps
 
 
+def combine_tolerance(spec, n: int, n_joint: int) -> float:
+    """sigmas standard errors of the ratio of the joint population's 3-sigma figure to the
+    combined one: each a sample sigma, relative standard error 1/sqrt(2(n-1)) (the combined sd
+    of two populations of n has at most that of one), independent, so they add in quadrature.
+    With n_joint = n it is sqrt(2)/sqrt(2(n-1)) per standard error."""
+    return float(spec.checks["combine"]["sigmas"] * np.hypot(yieldstats.rel_sampling_error_sd(n),
+                                                             yieldstats.rel_sampling_error_sd(n_joint)))
+
+
 def combine_check(spec, mc: dict) -> dict:
     """The combination of global and local against the joint population, per error row."""
-    sig = spec.checks["combine"]["sigmas"]
     rows = {}
     for key in ERROR_ROWS:
         e = mc["readings"][mc["reading"]][key]
         n = mc["samples"]
-        tol = sig * np.sqrt(2) * yieldstats.rel_sampling_error_sd(n)
+        n_joint = (mc.get("populations", {}).get("joint") or {}).get("count", n)
+        tol = combine_tolerance(spec, n, n_joint)
         ratio = e["joint"]["figure"] / e["combined"]["figure"]
         rows[key] = {"combined": e["combined"]["figure"], "joint": e["joint"]["figure"], "ratio": float(ratio),
                      "tolerance": float(tol), "pass": within(ratio - 1, tol)}
@@ -342,9 +370,20 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, probe_internal=
                                          "sample": mc["margin"][worst_pop]["min_sample"], "vdd": c["vdd"]}
         if probe_internal:
             out["combine_check"] = combine_check(spec, mc)
+    ctab, stab = pd.concat(ctab, ignore_index=True), pd.concat(stab, ignore_index=True)
+    # after every figure is in: each witness record holds the figure it is held against
+    counts = population_counts(spec, mc_samples, probe_internal) if mc_samples else {}
+    out["witnesses"] = WITNESSES.measure(spec, run_root, corners, out, ctab, stab, mtab, counts)
     if tables is not None:
-        write_tables(tables, view, pd.concat(ctab, ignore_index=True), pd.concat(stab, ignore_index=True), mtab)
+        write_tables(tables, view, ctab, stab, mtab)
     return out
+
+
+def layout_witnesses(spec, gds: Path, area: float) -> dict:
+    """The layout area's witnesses: {name: record} of the GDS read again by a reader of its own
+    (avocet.layout.gdsread, not KLayout) and of the hand estimate from the floorplan, against
+    `area`, the figure KLayout gave (avocet.steps.area_mm2)."""
+    return WITNESSES.layout(spec, Path(gds), area)
 
 
 def write_tables(folder: Path, view: str, corners: pd.DataFrame, startup: pd.DataFrame, mc):
@@ -433,10 +472,10 @@ def report_lines(spec, res: dict) -> list[str]:
         mc = (res.get(view) or {}).get("mc")
         if not mc:
             continue
-        pops = ", ".join(f"{p} seeds {v['seed0']}..{v['seed0'] + mc['samples'] - 1}"
+        pops = ", ".join(f"{p} seeds {v['seed0']}..{v['seed0'] + v.get('count', mc['samples']) - 1}"
                          for p, v in mc["populations"].items())
-        out.append(f"Monte Carlo {view}: {mc['samples']} samples each ({pops}); rows gated on reading "
-                   f"{mc['reading']} (combined global + local)")
+        out.append(f"Monte Carlo {view}: {mc['samples']} samples each in global and local ({pops}); rows gated "
+                   f"on reading {mc['reading']} (combined global + local)")
         for reading, rr in mc["readings"].items():
             for key, e in rr.items():
                 out.append(f"  {view} {key} on {reading:2s}: global {_f(e['global']['figure'])}, local "
@@ -522,7 +561,8 @@ def datasheet_section(spec, kit, results: dict, tables: Path | None, out_dir: Pa
     return env.get_template("datasheet_section.md.j2").render(
         reading=c["reading"], a=c["reading_a"], reading_rows=reading_rows, yields=yields, corners=corners,
         combine=sch.get("combine_check"), sigmas=spec.checks["combine"]["sigmas"],
-        samples=(sch.get("mc") or {}).get("samples"), png=png, temp_nom=c["temp_nom"], vdd=c["vdd"],
+        samples=(sch.get("mc") or {}).get("samples"),
+        joint_n=((sch.get("mc") or {}).get("populations", {}).get("joint") or {}).get("count"), png=png, temp_nom=c["temp_nom"], vdd=c["vdd"],
         tmax=c["temp_range"][1], witness=sch.get("vh_witness"), wit=spec.checks["vh_witness"],
         nslope=sch.get("nslope"), ns=spec.checks["nslope"])
 

@@ -16,6 +16,9 @@ specification:
 - fe.matching
 - fe.guard_ring
 - fe.nslope
+- fe.witnesses
+- dsm1.witnesses
+- otp16.witnesses
 - fault.pair_ratio
 - fault.r1_short
 - fault.fuse_ref_swapped
