@@ -51,12 +51,14 @@ def agrees(figure, witness, kind: str, tol) -> bool:
 
 
 def record(row: str, what: str, figure, witness, tol, kind: str = "ratio", unit: str = "",
-           items: dict | None = None, note: str = "") -> dict:
-    """One witness of one row's figure. items: {item: (figure at the item, witness at the item)}."""
+           items: dict | None = None, note: str = "", of: str = "") -> dict:
+    """One witness of one row's figure. items: {item: (figure at the item, witness at the item)}.
+    of: where the record holds not the row's figure but a figure the row leans on (a verdict row's
+    bench quantity, such as the OTA's swing under the no-overflow verdict), what that figure is."""
     if kind not in KINDS:
         raise ValueError(f"witness kind '{kind}' is not one of {KINDS}")
     rec = {"row": row, "what": what, "figure": _plain(figure), "witness": _plain(witness), "kind": kind,
-           "tolerance": tol, "unit": unit, "note": note,
+           "tolerance": tol, "unit": unit, "note": note, "of": of,
            "items": {str(k): {"figure": _plain(f), "witness": _plain(w)} for k, (f, w) in (items or {}).items()}}
     return judge(rec)
 
@@ -110,8 +112,9 @@ def line(name: str, rec: dict) -> str:
     """One line of CI's report: the witness beside its figure."""
     items = rec.get("items") or {}
     bad = rec.get("items_failing") or []
+    of = f" ({rec['of']}, which the row leans on)" if rec.get("of") else ""
     return (f"  witness {name}: {rec['what']}: {value_text(rec['witness'], rec['unit'])} against the figure "
-            f"{value_text(rec['figure'], rec['unit'])} (agreement {agreement_text(rec)}, tolerance "
+            f"{value_text(rec['figure'], rec['unit'])}{of} (agreement {agreement_text(rec)}, tolerance "
             f"{tolerance_text(rec)}" + (f", {len(items) - len(bad)}/{len(items)} items agree" if items else "")
             + f") {'pass' if rec['pass'] else 'FAIL'}" + (f" at {', '.join(bad[:4])}" if bad else ""))
 
@@ -156,14 +159,15 @@ def table(row_ids, res: dict) -> list[dict]:
         if not recs:
             out.append({"row": rid, "view": "-", "name": "-", "what": "no independent witness yet",
                         "figure": "-", "witness": "-", "agreement": "-", "tolerance": "-", "agreeing": "-",
-                        "verdict": "NONE"})
+                        "verdict": "NONE", "note": ""})
         for view, name, rec in recs:
             items = rec.get("items") or {}
             bad = rec.get("items_failing") or []
             out.append({"row": rid, "view": view, "name": name.split(".", 1)[-1], "what": rec["what"],
-                        "figure": value_text(rec["figure"], rec["unit"]),
+                        "figure": value_text(rec["figure"], rec["unit"]) + (f" ({rec['of']})" if rec.get("of") else ""),
                         "witness": value_text(rec["witness"], rec["unit"]),
                         "agreement": agreement_text(rec), "tolerance": tolerance_text(rec),
                         "agreeing": f"{len(items) - len(bad)}/{len(items)}" if items else "-",
-                        "verdict": "agrees" if judge(dict(rec))["pass"] else "DISAGREES"})
+                        "verdict": "agrees" if judge(dict(rec))["pass"] else "DISAGREES",
+                        "note": rec.get("note") or ""})
     return out

@@ -19,6 +19,7 @@ import pytest
 
 from avocet import faults, ngspice, project, steps, witness
 from avocet.errors import AvocetError
+from blockparts import block_fixtures
 
 FX = project.PACKAGE_ROOT / "tests" / "cases" / "witness" / "dsm1_comp.json"
 NAMES = ("comp_delay.step_deck", "comp_offset.pelgrom", "model_agree.comparator_polarity", "idd.charge", "idd.hand",
@@ -26,19 +27,7 @@ NAMES = ("comp_delay.step_deck", "comp_offset.pelgrom", "model_agree.comparator_
          "sampling_error.dc_level")
 
 
-@pytest.fixture(scope="module")
-def block():
-    return project.block("dsm1")
-
-
-@pytest.fixture(scope="module")
-def spec(block):
-    return block.spec
-
-
-@pytest.fixture(scope="module")
-def wc(block):
-    return block.module("witness_comp")
+block, spec, wc = block_fixtures("dsm1", module="witness_comp")
 
 
 @pytest.fixture(scope="module")

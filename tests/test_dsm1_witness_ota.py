@@ -20,25 +20,14 @@ import pytest
 from avocet import project, witness
 from avocet.errors import AvocetError
 from avocet.kits import get_kit
+from blockparts import block_fixtures
 
 CASE = project.PACKAGE_ROOT / "tests" / "cases" / "witness" / "dsm1_ota.json"
 NAMES = ("ota_gain.dc_slope", "ota_gain.gm_gds", "ota_ugbw.loop", "ota_pm.loop", "no_overflow.swing_dc",
          "no_overflow.states_dc", "ota_offset.pelgrom")
 
 
-@pytest.fixture(scope="module")
-def block():
-    return project.block("dsm1")
-
-
-@pytest.fixture(scope="module")
-def w(block):
-    return block.module("witness_ota")
-
-
-@pytest.fixture(scope="module")
-def spec(block):
-    return block.spec
+block, spec, w = block_fixtures("dsm1", module="witness_ota")
 
 
 @pytest.fixture(scope="module")

@@ -12,26 +12,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from avocet import faults, project, steps
+from avocet import faults, steps
 from avocet.errors import AvocetError
+from blockparts import block_fixtures
 
 NB = 16
 MASK = 0xFFFF
 
 
-@pytest.fixture(scope="module")
-def block():
-    return project.block("otp16")
-
-
-@pytest.fixture(scope="module")
-def spec(block):
-    return block.spec
-
-
-@pytest.fixture(scope="module")
-def flow(block):
-    return block.module("flow")
+block, spec, flow = block_fixtures("otp16")
 
 
 def _pwl(text: str):

@@ -18,8 +18,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from avocet import project, steps, witness
+from avocet import steps, witness
 from avocet.errors import AvocetError
+from blockparts import block_fixtures
 
 FIXTURE = Path(__file__).parent / "cases" / "witness" / "otp16_ci.json"
 ROWS = ("bits_correct", "idle_leak", "window_margin", "trip_spread", "mc_misreads", "pattern_test",
@@ -27,19 +28,7 @@ ROWS = ("bits_correct", "idle_leak", "window_margin", "trip_spread", "mc_misread
 MASK = 0xFFFF
 
 
-@pytest.fixture(scope="module")
-def block():
-    return project.block("otp16")
-
-
-@pytest.fixture(scope="module")
-def spec(block):
-    return block.spec
-
-
-@pytest.fixture(scope="module")
-def flow(block):
-    return block.module("flow")
+block, spec, flow = block_fixtures("otp16")
 
 
 @pytest.fixture(scope="module")
@@ -81,7 +70,9 @@ def test_every_record_rebuilt_from_its_data_agrees_and_holds_the_row_s_figure(sp
     for row, rec in recs.items():
         assert rec["pass"] is True, witness.line(row, rec)
         assert rec["figure"] == run["figures"][row], row
-        assert rec["what"] and rec["items"], row
+        # the spacing is judged on the figure alone (flow.witness_records says why); its sweeps' pairs
+        # stand in its note
+        assert rec["what"] and (rec["items"] or (row == "stb_clk_spacing" and "swept" in rec["note"])), row
         stored = run["witnesses"][next(k for k in run["witnesses"] if k.startswith(row + "."))]
         assert stored["pass"] is True and stored["figure"] == rec["figure"], row
         assert stored["witness"] == pytest.approx(rec["witness"], rel=1e-12, abs=0) \
@@ -283,17 +274,17 @@ def test_read_energy_the_least_energetic_read_for_the_most_fails(run):
 
 # ---------------------------------------------------------------- stb_clk_spacing.timing
 
-def test_stb_clk_spacing_twice_and_half_fail(run):
-    rec = run["witnesses"]["stb_clk_spacing.timing"]
+def test_stb_clk_spacing_twice_and_half_fail(spec, flow, run):
+    rec = _rebuilt(spec, flow, run)["stb_clk_spacing"]
     for f in (2.0, 0.5):
         assert _planted(rec, rec["figure"] * f)["pass"] is False
 
 
-def test_stb_clk_spacing_the_largest_failing_for_the_smallest_passing_fails(run):
+def test_stb_clk_spacing_the_largest_failing_for_the_smallest_passing_fails(spec, flow, run):
     case = next(k for k in run["spacing_sweeps"] if k.startswith(run["slowest"]["corner"]))
     sweep = {float(s): v["ok"] for s, v in run["spacing_sweeps"][case]["sweep"].items()}
     failed = max(s for s, ok in sweep.items() if not ok)
-    rec = run["witnesses"]["stb_clk_spacing.timing"]
+    rec = _rebuilt(spec, flow, run)["stb_clk_spacing"]
     assert failed < rec["figure"]
     assert _planted(rec, failed)["pass"] is False
 
@@ -304,7 +295,7 @@ def test_stb_clk_spacing_the_fastest_corner_read_for_the_slowest_fails(spec, flo
     t = run["witness_data"]["timing"]
     fastest = min(t.values(), key=lambda x: x["need"])
     fig = flow.grid_spacing(spec.checks["spacing"]["values"], fastest["need"])
-    rec = run["witnesses"]["stb_clk_spacing.timing"]
+    rec = _rebuilt(spec, flow, run)["stb_clk_spacing"]
     assert fig < rec["figure"]
     assert _planted(rec, fig)["pass"] is False
 
@@ -503,12 +494,6 @@ def test_trip_spread_witness_input_missing_or_truncated_names_the_file(spec, flo
         _raw(tmp_path / "arr_mc_local_0000" / "read.raw", READ_TRACES, 40, 10)
     with pytest.raises(AvocetError, match=r"arr_mc_local_0000/read\.raw"):
         flow.array_mc(spec, tmp_path, 1)
-
-
-@pytest.fixture(scope="module")
-def kit():
-    from avocet.kits import get_kit
-    return get_kit("ihp-sg13g2")
 
 
 # ---------------------------------------------------------------- the campaign's CI sign-off

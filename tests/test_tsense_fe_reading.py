@@ -137,10 +137,11 @@ def test_three_populations_with_their_seeds(campaign):
         "global": c["mc_seed_global"], "local": c["mc_seed"], "joint": c["mc_seed_joint"]}
 
 
-def _independent_two_point(temps, parts, nominal, t_cal, order):
-    """Two-point trim onto a 2nd-order master, written again with numpy alone."""
-    coef = np.polyfit(nominal, temps, order)
-    i1, i2 = (int(np.argmin(np.abs(temps - t))) for t in t_cal)
+def _independent_two_point(temps, parts, nominal, c):
+    """Two-point trim (offset and gain at the two calibration points) onto the master, written again
+    with numpy alone."""
+    coef = np.polyfit(nominal, temps, c["master_order"])
+    i1, i2 = (int(np.argmin(np.abs(temps - t))) for t in c["cal_two_point"])
     out = []
     for p in parts:
         gain = (nominal[i2] - nominal[i1]) / (p[i2] - p[i1])
@@ -148,9 +149,17 @@ def _independent_two_point(temps, parts, nominal, t_cal, order):
     return np.array(out)
 
 
-def test_combined_error_recomputed_from_the_tables(campaign):
-    """err_2pt = max over T of |mu_g + mu_l - e_tt| + 3 sqrt(sd_g^2 + sd_l^2), recomputed from the
-    CSV tables with numpy alone (not the flow's calibration or statistics code)."""
+def _independent_one_point(temps, parts, nominal, c):
+    """One-point trim (gain at the calibration point) onto the master, written again with numpy alone."""
+    coef = np.polyfit(nominal, temps, c["master_order"])
+    i = int(np.argmin(np.abs(temps - c["cal_one_point"])))
+    return np.array([np.polyval(coef, p * nominal[i] / p[i]) - temps for p in parts])
+
+
+@pytest.mark.parametrize("row, trim", [("err_2pt", _independent_two_point), ("err_1pt", _independent_one_point)])
+def test_error_rows_recomputed_from_the_tables(campaign, row, trim):
+    """Each error row = max over T of |mu_g + mu_l - e_tt| + 3 sqrt(sd_g^2 + sd_l^2), recomputed from
+    the CSV tables with numpy alone (not the flow's calibration or statistics code)."""
     b = campaign["block"]
     c = b.spec.conditions
     mc = pd.read_csv(b.build / "mc_schematic.csv")
@@ -163,14 +172,13 @@ def test_combined_error_recomputed_from_the_tables(campaign):
         parts = np.array([g.sort_values("temp")["x"].to_numpy()
                           for _, g in mc[mc["population"] == pop].groupby("sample")])
         nominal = parts.mean(axis=0)
-        e = _independent_two_point(temps, parts, nominal, c["cal_two_point"], c["master_order"])
-        e_tt = _independent_two_point(temps, x_tt[None, :], nominal, c["cal_two_point"], c["master_order"])[0]
-        stats[pop] = (e.mean(0), e.std(0, ddof=1), e_tt)
+        e = trim(temps, parts, nominal, c)
+        stats[pop] = (e.mean(0), e.std(0, ddof=1), trim(temps, x_tt[None, :], nominal, c)[0])
     mu = stats["global"][0] + stats["local"][0] - stats["local"][2]
     sd = np.hypot(stats["global"][1], stats["local"][1])
     want = float(np.max(np.abs(mu) + 3 * sd))
     # the tables hold 9 significant digits: that rounding alone moves the figure by a few 1e-6
-    assert campaign["results"]["schematic"]["figures"]["err_2pt"] == pytest.approx(want, rel=1e-5)
+    assert campaign["results"]["schematic"]["figures"][row] == pytest.approx(want, rel=1e-5)
 
 
 def test_combination_held_against_the_joint_population(campaign):

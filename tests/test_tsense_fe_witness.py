@@ -19,10 +19,11 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from avocet import project, steps, witness
+from avocet import steps, witness
 from avocet.errors import AvocetError
 from avocet.layout import gdsread
 from avocet.rawdata import read_raw
+from blockparts import block_fixtures
 
 FIX = Path(__file__).parent / "cases" / "witness" / "tsense_fe"
 REC = json.loads((FIX / "records.json").read_text())
@@ -36,19 +37,7 @@ STARTUP_RUN = "startup_ss_bcs_-20C"
 SAME_ON_THIS_DATA = {("startup.last_exit", "first entry into the band"), ("startup.last_exit", "V_I alone")}
 
 
-@pytest.fixture(scope="module")
-def block():
-    return project.block("tsense_fe")
-
-
-@pytest.fixture(scope="module")
-def spec(block):
-    return block.spec
-
-
-@pytest.fixture(scope="module")
-def flow(block):
-    return block.module("flow")
+block, spec, flow = block_fixtures("tsense_fe")
 
 
 @pytest.fixture(scope="module")
@@ -455,32 +444,3 @@ def test_signoff_layout_witnesses_pass(campaign, flow):
     area = campaign["results"]["figures"]["area"]
     for name, rec in flow.layout_witnesses(b.spec, b.build / "tsense_fe.gds", area).items():
         assert rec["pass"], name
-
-
-def test_one_point_error_recomputed_from_the_tables(campaign):
-    """err_1pt = max over T of |mu_g + mu_l - e_tt| + 3 sqrt(sd_g^2 + sd_l^2), the one-point trim
-    (gain at 30 C) written again with numpy alone, from the CSV tables."""
-    b = campaign["block"]
-    c = b.spec.conditions
-    mc = pd.read_csv(b.build / "mc_schematic.csv")
-    cor = pd.read_csv(b.build / "corners_schematic.csv")
-    tt = cor[(cor["corner"] == "tt") & np.isclose(cor["vdd"], c["vdd"])].sort_values("temp")
-    temps = tt["temp"].to_numpy(float)
-    x_tt = (tt["vi"] / tt["vh"]).to_numpy()
-    i = int(np.argmin(np.abs(temps - c["cal_one_point"])))
-
-    def one_point(parts, nominal):
-        coef = np.polyfit(nominal, temps, c["master_order"])
-        return np.array([np.polyval(coef, p * nominal[i] / p[i]) - temps for p in parts])
-
-    stats = {}
-    for pop in ("global", "local"):
-        parts = np.array([g.sort_values("temp")["x"].to_numpy() for _, g in mc[mc["population"] == pop].groupby("sample")])
-        nominal = parts.mean(axis=0)
-        e = one_point(parts, nominal)
-        stats[pop] = (e.mean(0), e.std(0, ddof=1), one_point(x_tt[None, :], nominal)[0])
-    mu = stats["global"][0] + stats["local"][0] - stats["local"][2]
-    sd = np.hypot(stats["global"][1], stats["local"][1])
-    # the tables hold 9 significant digits: that rounding alone moves the figure by a few 1e-6
-    assert campaign["results"]["schematic"]["figures"]["err_1pt"] == pytest.approx(float(np.max(np.abs(mu) + 3 * sd)),
-                                                                                   rel=1e-5)

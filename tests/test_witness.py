@@ -78,6 +78,13 @@ def test_a_row_without_a_witness_is_no_pass_and_the_table_says_so():
     assert witness.failing(res) == ["schematic:a.x"]
 
 
+def test_a_figure_the_row_leans_on_is_said_so_beside_it():
+    rec = witness.record("no_overflow", "DC transfer", 0.28, 0.28, 0.025, "diff", "V", of="the OTA's swing")
+    assert "0.28 V (the OTA's swing, which the row leans on)" in witness.line("x", rec)
+    assert witness.table(["no_overflow"], {"schematic": {"witnesses": {"x": rec}}})[0]["figure"] == \
+        "0.28 V (the OTA's swing)"
+
+
 def test_layout_witnesses_are_read_beside_the_views():
     res = {"witnesses": {"area.hand": witness.record("area", "w", 1.0, 1.0, 0.1)},
            "extracted": {"witnesses": {"b.x": witness.record("b", "w", 1.0, 1.0, 0.1)}}}
@@ -117,6 +124,11 @@ def test_every_figure_has_a_witness_that_agrees(campaign):
 def test_each_witness_holds_the_figure_the_row_is_judged_by(campaign):
     n = 0
     for name, view, wname, rec in _records(campaign):
+        if rec.get("of"):
+            # a figure the row leans on (the OTA's swing under the no-overflow verdict): its row has a
+            # witness of its own figure too
+            assert any(r["row"] == rec["row"] and not r.get("of") for _, _, _, r in _records(campaign)), wname
+            continue
         n += 1
         assert rec["figure"] == _view_figure(_results(campaign, name), view, rec["row"]), (name, view, wname)
     assert n >= 29
@@ -141,19 +153,19 @@ def _factor_two(rec):
 
 def test_the_figure_at_the_opposite_extreme_of_its_items_fails_every_witness(campaign):
     """Where a row takes the greatest (least) over its items, the least (greatest) in its place must
-    disagree with the witness's worst. A witness of one condition, or of verdicts, has no opposite
-    extreme: it is counted and must say so by having a single item or kind 'same'."""
-    planted = single = 0
+    disagree with the witness's worst. A witness of verdicts (kind 'same') or of fewer than two
+    distinct item figures has no opposite extreme here: its block's witness tests say why on the data."""
+    planted = 0
     for name, view, wname, rec in _records(campaign):
         figs = [it["figure"] for it in rec["items"].values()]
         nums = [f for f in figs if isinstance(f, (int, float)) and not isinstance(f, bool)]
+        if rec.get("of"):
+            continue        # a figure the row leans on: its block's witness tests plant its extremes
         if rec["kind"] == "same" or len(set(nums)) < 2:
-            single += 1
-            assert rec["kind"] == "same" or len(set(nums)) <= 1, (name, wname)
             continue
         side = project.block(name).spec.row(rec["row"]).side
         opposite = min(nums) if side == "max" else max(nums)
-        assert opposite != rec["figure"], (name, wname, "the figure is not the worst of its items")
+        assert opposite != rec["figure"], (name, wname, "its items' opposite extreme is the figure itself")
         p = copy.deepcopy(rec)
         p["figure"] = opposite
         assert not witness.judge(p)["pass"], (name, view, wname, rec["figure"], opposite)

@@ -406,7 +406,8 @@ def swing_record(spec, out: dict, wit: dict) -> dict:
     return witness.record("no_overflow", "open-loop DC transfer, incremental gain against output level, within "
                           f"{spec.checks['ota']['swing_drop_db']} dB of its value at VCM, on the bench's levels",
                           common_swing(bench), common_swing(dc), _tol(spec)["swing_v"], kind="diff", unit="V",
-                          items=items, note=f"the DC swing between levels: {cont}")
+                          items=items, note=f"the DC swing between levels: {cont}",
+                          of="the OTA's linear swing common to every corner")
 
 
 def states_record(spec, out: dict, wit: dict) -> dict:

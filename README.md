@@ -100,9 +100,10 @@ matching -> extraction -> the same benches.
   process and its devices' mismatch are independent); a third population draws both at once from a
   project library derived at run time from the kit's own sections (`joint_mc.lib`, seeds from
   `mc_seed_joint`) and must agree with the combination within the sampling error of a 3-sigma
-  estimate. CI runs 40 samples a population, `make mc` 200; the extracted view re-runs the Monte
-  Carlo rows too. Yield is reported with its 95 % Clopper-Pearson lower bound, the 3-sigma figure
-  with its 95 % upper bound, and Cpk.
+  estimate. CI runs 40 samples a gating population, `make mc` 200; the joint population, only the
+  witness, draws at least 200 in every mode (its sampling error is half of that witness's
+  tolerance); the extracted view re-runs the Monte Carlo rows too. Yield is reported with its 95 %
+  Clopper-Pearson lower bound, the 3-sigma figure with its 95 % upper bound, and Cpk.
 - Each sign-off writes tidy tables (pandas) beside `results.json`: `corners_<view>.csv` and
   `mc_<view>.csv` (one row per run and temperature) and `startup_<view>.csv` (one row per start-up
   run: the settling times of V_I and VDACS_H and their DC targets); the datasheet and its plots
@@ -250,8 +251,9 @@ are bit 0's; both bits' reads must be right. The slice runs the corner reads (ev
 and 1.08/1.2/1.32 V, at the window's edges and with an intact and an open link), each corner's trip
 point (found by successive approximation: six reads, each halving the interval; the bench keeps the
 search on a node of its own and the decisions are held against it; compared with the reference
-simulated alone), the strobe-to-clock spacing swept at the slowest corner, the Monte Carlo (global
-process and local mismatch at typical, 40 samples each in CI, 200 in `make mc`, which adds local
+simulated alone), the strobe-to-clock spacing swept at the slowest corner read (by strobe to
+decision; where the run's slowest read is another case than the one planned in spec.yaml, the sweep
+and the pattern's slow case run there too), the Monte Carlo (global process and local mismatch at typical, 40 samples each in CI, 200 in `make mc`, which adds local
 mismatch around the corner the trip spreads most at; misreads at the window's edges and the trip's
 spread) and the four planted faults, all planted in bit 0 (the fuse and its reference swapped, a
 reference of the wrong resistor type, one latch node loaded with 2 fF, a flop on the falling clock
@@ -265,7 +267,10 @@ the trip within one step of the search's grid), and six local-mismatch samples o
 against the slice's 40 (their sigmas within three standard errors of a sigma ratio). A bare slice (no
 lumped bit) fails it (its runs at tt, 27 C, 1.2 V on the benches of 80a1c05, 2026-12-18): its strobe
 rose in 0.095 ns against the array's 1.24, a read drew 0.28 pJ against 2.76, and its trip's local sigma
-over the 40 CI seeds was 0.042 against the loaded slice's 0.112. The read energy row is the array's. The read benches add `rshunt` (1 Tohm a
+over the 40 CI seeds was 0.042 against the loaded slice's 0.112. The read energy row takes the most
+any corner read draws (a read's energy is the whole array's: on the array where it ran there, on
+the slice, whose lumped bit draws the other fifteen bits' share, elsewhere). The read benches add
+`rshunt` (1 Tohm a
 node): without it a near-balanced decision of the trip search stalls ngspice on a singular matrix; and
 time points are pinned every 0.2 ns while the strobe is high, since a long step across a regenerating
 latch is where the kit's PSP models stall ngspice.
@@ -326,9 +331,58 @@ supply current at TT, is judged there only); a row measured on the schematic and
 takes the worse of the two. "Worst" follows the row's side; a NaN or a value of the wrong kind fails
 every side and is never saved as a figure.
 The datasheet and `make check` say for every row where its figure occurs (view, corner or Monte
-Carlo population, temperature, supply). Each figure has an independent witness in the tests: the
-n-slope check for V_R1, the lone diode at the mirrored current for VDACS_H, the joint Monte Carlo
-population for the combined error, and a numpy-only recomputation of the error rows from the tables.
+Carlo population, temperature, supply).
+
+## Independent witnesses
+
+Each datasheet has a table of witnesses: for every row, each witness of its figure, what was run
+or computed for it, the view, the figure, the witness's own value (its worst over its own items,
+taken by the row's side, by the witness's own code), the agreement (figure/witness, figure -
+witness, or whether the two are equal), the tolerance, and how many of the witness's items
+(corners, temperatures, signals, runs) agree, each item held to the same tolerance. `avocet check`
+(and so CI) prints each witness under its row. A witness that disagrees fails its block's
+sign-off; a row with none is printed as such and keeps the block's `*.witnesses` item of the
+register on the unmet list. The records are `avocet/witness.py`'s; each block's witnesses are
+its own code, apart from the benches and measures that make the figures:
+
+- tsense_fe (`blocks/tsense_fe/witnesses.py`): the supply current against the row's hand analysis
+  (seven branches of n kT/q ln4 / R1, R1 from the schematic's strips and the kit's sheet
+  resistance, plus the start-up pull-up; 15 %); start-up read again from every start-up run as
+  the last exit from the 2 % band, interpolated, V_I and VDACS_H at every corner and temperature
+  (one 20 ns step); the supply shift, the margin and both error rows recomputed with numpy alone
+  from the corner and Monte Carlo tables (rounding only); the error rows against the joint Monte
+  Carlo population, which draws at least 200 samples in every mode so that a joint/combined ratio
+  of 1.5 fails at CI's 40 + 40 (tolerance 1 +- 0.37); the area read again from the GDS by the
+  project's own GDSII reader (`avocet/layout/gdsread.py`, not KLayout) and against a hand
+  estimate written in spec.yaml from the floorplan's constants and the primitives' pitches (10 %).
+- dsm1 (`blocks/dsm1/witness_ota.py`, `witness_comp.py`): the OTA's gain as the slope of an
+  open-loop DC sweep at VCM (0.2 dB) and as gm over the cascoded output conductance from the
+  operating point (1 dB); its unity-gain frequency and phase margin from the loop gain of the
+  closed follower, broken by Middlebrook's voltage and current injection (6 %, 1.5 deg); its
+  linear swing from a DC transfer deck, and the no-overflow verdict again with that swing; the
+  OTA's and the comparator's offsets against Pelgrom figures from the kit's mismatch library at
+  the devices' areas and operating points; the comparator's settling from a deck of its own timed
+  by ngspice's `.meas` (10 %) and its polarity from a DC sweep of the whole block (a netlist with
+  the comparator's inputs swapped fails it); the supply current as the charge drawn over whole
+  clock cycles of every run, the Monte Carlo-extreme inputs among them (2 %), and against a hand
+  count of the bias branches at each corner's sheet resistance (15 %); the counts re-read from the
+  bitstreams; the sampling error against the unclocked operating point; resolution and conversion
+  time by hand.
+- otp16 (`blocks/otp16/flow.py`, `witness_records`): the read verdicts, the pattern test and the
+  Monte Carlo misreads from the words a separate reader takes off q halfway between the clock's
+  own rising edges; the read energy as each supply's charge over cycles found on the strobe's own
+  waveform (1 %); the strobe-to-clock spacing from the flops' timing (the flop input's settling,
+  less the clock's delay, plus the kit Liberty's setup) on the sweep's grid; the idle leakage
+  against the thick-oxide header alone scaled by the off width (30 %); the window margin against
+  the reference resistor alone (6 %); the trip spread against the whole array's local Monte Carlo.
+
+Each witness has tests (`tests/test_*_witness.py`, `tests/test_witness.py`) that plant three
+errors in the figure and see the witness disagree: twice and half what was measured; the figure
+with its sense or edge swapped (the first entry into the band, the phase lag for the margin, the
+faster sign, the other polarity, a supply current of the wrong sign, the comparator's offset for
+the OTA's); and the figure at the opposite extreme of its items. Where one of the three cannot
+apply (a figure of one condition, a verdict), the test asserts so on the data. Missing or garbled
+input to a witness is an error naming the file.
 
 ## The register and the unmet list
 
