@@ -275,7 +275,10 @@ def test_publish_writes_a_fixture_the_check_passes(tmp_path, monkeypatch, capsys
     capsys.readouterr()
     assert cli.main(["datasheet-check", "tsense_fe"]) == 0
     out = capsys.readouterr().out
-    assert re.fullmatch(r"tsense_fe: \d+ figures match the results of run <run not recorded>\n", out), out
+    # the run the sandbox's results name (the committed fixture's: tests/cases/results/)
+    from avocet.datasheet import run_label
+    label = run_label(json.loads(fx.read_text()).get("run"))
+    assert re.fullmatch(rf"tsense_fe: \d+ figures match the results of run <{re.escape(label)}>\n", out), out
     ds = root / "blocks" / "tsense_fe" / "datasheet.md"
     ds.write_text(ds.read_text().replace("| pass |", "| fail |", 1))
     assert cli.main(["datasheet-check", "tsense_fe"]) == 1
