@@ -285,6 +285,8 @@ def test_joint_population_makes_a_ratio_of_one_and_a_half_fail(flow, spec):
         "global": c["mc_samples_ci"], "local": c["mc_samples_ci"], "joint": c["mc_samples_joint_min"]}
     assert flow.population_counts(spec, c["mc_samples_full"], True)["joint"] == c["mc_samples_full"]
     assert "joint" not in flow.population_counts(spec, c["mc_samples_ci"], False)
+    # a run that draws no Monte Carlo (a planted fault's) draws no joint witness population either
+    assert flow.population_counts(spec, 0, True) == {"global": 0, "local": 0, "joint": 0}
     tol = flow.combine_tolerance(spec, c["mc_samples_ci"], c["mc_samples_joint_min"])
     assert tol <= 0.4          # 1.5 fails by a tenth or more
     for ratio, ok in ((1.5, False), (0.5, False), (1 + tol * 0.99, True), (1 + tol * 1.01, False)):

@@ -79,6 +79,9 @@ def joint_samples(spec, mc_samples: int) -> int:
     """The joint population's count: at least mc_samples_joint_min in every mode. It gates no row;
     it witnesses the combination of the other two, and its own sampling error is half of that
     witness's tolerance (combine_check), so in CI it draws more than the gating populations."""
+    # a run that draws no Monte Carlo (a planted fault's) draws no witness population either
+    if not mc_samples:
+        return 0
     return max(int(mc_samples), int(spec.conditions["mc_samples_joint_min"]))
 
 

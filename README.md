@@ -277,39 +277,53 @@ latch is where the kit's PSP models stall ngspice.
 
 ## What the runs cost
 
-CI: `.ci/run` on a clean clone of e3f6021 with an empty HOME, pinned to two cores (`taskset -c 0,1`,
-`AVOCET_JOBS=2`) on an 8-core machine whose other six cores ran a second `.ci/run` at the same
-time, 2026-12-18: 1044 passed, 0 failed, 35.0 minutes wall and 4,145 CPU-seconds (1.15 CPU-hours;
-`ci_timing.yaml` keeps the record, the register's `ci.time` item judges it against the
+CI: `.ci/run` on a clean clone of 180c710 with an empty HOME, pinned to two cores (`taskset -c 0,1`,
+`AVOCET_JOBS=2`) on an 8-core machine whose other six cores ran a full `make` of dsm1 and otp16 at
+the same time, 2026-12-18: 1312 passed, 0 failed, 52.8 minutes wall and 6,243 CPU-seconds (1.73
+CPU-hours; `ci_timing.yaml` keeps the record, the register's `ci.time` item judges it against the
 specification's 60 minutes). The cost table it printed:
 
 | group | tool runs | CPU s | wall s |
 |---|---|---|---|
-| dsm1 sign-off | 195 | 2,072 | 2,044 |
-| dsm1 planted faults | 8 | 170 | 491 |
-| otp16 sign-off | 150 | 1,313 | 1,649 |
-| otp16 planted faults | 14 | 29 | 31 |
-| tsense_fe sign-off | 253 | 158 | 460 |
-| tsense_fe planted faults | 54 | 122 | 486 |
-| other tests' tool runs | 186 | 82 | 2,002 |
-| the tests' own Python | | 161 | |
+| dsm1 sign-off | 210 | 2,991 | 3,054 |
+| dsm1 planted faults | 8 | 240 | 730 |
+| otp16 sign-off | 150 | 2,034 | 2,539 |
+| otp16 planted faults | 14 | 37 | 38 |
+| tsense_fe sign-off | 413 | 256 | 777 |
+| tsense_fe planted faults | 254 | 205 | 883 |
+| other tests' tool runs | 589 | 136 | 3,056 |
+| the tests' own Python | | 295 | |
+
+Against the run before it (e3f6021, 35.0 minutes, 4,145 CPU-seconds, beside a second `.ci/run`)
+the witnesses add 15 decks to dsm1's CI sign-off (about 15 CPU-seconds measured alone) and 160 joint
+Monte Carlo sweeps to tsense_fe's (0.16 CPU-seconds each); otp16's CI sign-off, which runs the same
+decks as before, took 2,034 CPU-seconds against 1,313: the full `make` on the other six cores
+slowed every run, so most of the rise is the machine's load, not the tests'. In that run the planted
+fault's tsense_fe runs drew the 200 joint sweeps too, which no fault reads (254 tool runs against
+54); they draw no Monte Carlo since.
 
 The planted faults' tool runs count GNU patch, the GDS edits, the design's own DRC, ring and
-matching checks for the LVS-alone damages and their three LVS runs. Earlier timed runs: 3154570
-(914 passed, 35.9 minutes, 4,239 CPU-seconds; also in `ci_timing.yaml`) and 83b955d (on 8 cores
+matching checks for the LVS-alone damages and their three LVS runs. Earlier timed runs: e3f6021
+(1044 passed, 35.0 minutes, 4,145 CPU-seconds) and 3154570 (914 passed, 35.9 minutes, 4,239
+CPU-seconds), both in `ci_timing.yaml`, and 83b955d (on 8 cores
 shared with other work, 10,157 CPU-seconds: tsense_fe 256, dsm1 2,238 and otp16 4,680 for each
 block's CI sign-off with its faults). dsm1 is the
 longest path (its modulator runs, some of which stall and go down the step ladder, one rung a
 minute). The wall seconds of a group run from its first run's start to its last run's end, beside
-the other groups: the campaign runs as one process beside the rest of the tests. The second run, on
-the other six cores (`AVOCET_JOBS=6`), of the same commit: 1044 passed, 13.6 minutes wall, 3,986
-CPU-seconds.
+the other groups: the campaign runs as one process beside the rest of the tests. Beside e3f6021's
+timed run, a second run of the same commit on the other six cores (`AVOCET_JOBS=6`): 1044 passed,
+13.6 minutes wall, 3,986 CPU-seconds.
 
 `make` (every block's full sign-off, planted faults and datasheets; full mode) on a clean clone of
-2c5e5e0 with an empty HOME and all 8 cores, 2026-12-18: 30.9 minutes wall, 13,306 CPU-seconds (bash's
-`time`: 13,175 user + 131 sys), every block SIGNED OFF; the committed datasheets and
-`tests/cases/datasheets/` are that run's. The run before it, of 333d647, took 32.8 minutes and
-13,929 CPU-seconds (dsm1 19 minutes, otp16 about 9, tsense_fe the rest).
+1ecd9ef with an empty HOME, pinned to six cores (`taskset -c 2-7`, `AVOCET_JOBS=6`) while a
+`.ci/run` held the other two, 2026-12-18: 54.7 minutes wall, 17,301 CPU-seconds (`/usr/bin/time`:
+17,116 user + 184 sys); dsm1 and tsense_fe SIGNED OFF, otp16 not: its spacing witness disagreed at
+one sweep by one step of the sweep's grid (judged on the figure since). `make BLOCKS="dsm1 otp16"`
+on a clean clone of 180c710 the same way: 56.1 minutes wall, 18,387 CPU-seconds (18,227 user + 160
+sys), both SIGNED OFF. The committed datasheets and `tests/cases/datasheets/` are those runs':
+tsense_fe of 1ecd9ef, dsm1 and otp16 of 180c710. Both ran beside a two-core `.ci/run`, which slowed
+them: `make` of 2c5e5e0 on all 8 cores of a quiet machine took 30.9 minutes and 13,306
+CPU-seconds (dsm1 19 minutes, otp16 about 9, tsense_fe the rest).
 
 ## Datasheets and the run that made them
 
@@ -372,7 +386,9 @@ its own code, apart from the benches and measures that make the figures:
   Monte Carlo misreads from the words a separate reader takes off q halfway between the clock's
   own rising edges; the read energy as each supply's charge over cycles found on the strobe's own
   waveform (1 %); the strobe-to-clock spacing from the flops' timing (the flop input's settling,
-  less the clock's delay, plus the kit Liberty's setup) on the sweep's grid; the idle leakage
+  less the clock's delay, plus the kit Liberty's setup) on the sweep's grid, judged on the figure
+  (each sweep's pair is in the record's note: where a need lies within the timing's own error of a
+  grid point, a sweep and its need land one step apart); the idle leakage
   against the thick-oxide header alone scaled by the off width (30 %); the window margin against
   the reference resistor alone (6 %); the trip spread against the whole array's local Monte Carlo.
 
