@@ -19,6 +19,7 @@ import pytest
 
 from avocet import project, witness
 from avocet.errors import AvocetError
+from avocet.kits.ihp_sg13g2 import mismatch
 from avocet.kits import get_kit
 from blockparts import block_fixtures
 
@@ -321,7 +322,7 @@ def test_gm_gds_by_hand():
 
 def test_pelgrom_coefficients_are_the_kits(case, w):
     kit = get_kit("ihp-sg13g2")
-    coef = w.mismatch_coefficients(kit.models)
+    coef = mismatch.mismatch_coefficients(kit.models)
     assert coef == case["wit"]["pelgrom"]["coefficients"]
     assert coef["n"]["delvto"] > coef["p"]["delvto"] > 0
 
@@ -506,24 +507,24 @@ def test_an_operating_point_without_a_devices_gds_is_an_error_naming_it(w, spec,
 
 
 def test_a_kit_without_its_mismatch_library_is_an_error_naming_it(w, spec, synthetic, tmp_path):
-    """The Pelgrom witness reads the kit's coefficients: a kit without them is nokit, named."""
+    """The Pelgrom witness reads the kit's coefficients: a kit folder without them is an error naming the file."""
     models = tmp_path / "models"
     shutil.copytree(get_kit("ihp-sg13g2").models, models,
-                    ignore=lambda d, names: [n for n in names if n != w.MISMATCH_MODELS])
-    with pytest.raises(AvocetError, match="nokit") as e:
+                    ignore=lambda d, names: [n for n in names if n != mismatch.MISMATCH_MODELS])
+    with pytest.raises(AvocetError, match="kit mismatch library missing") as e:
         _measure(w, spec, synthetic, kit=SimpleNamespace(models=models))
-    assert str(models / w.MISMATCH_FILE) in str(e.value)
+    assert str(models / mismatch.MISMATCH_FILE) in str(e.value)
 
 
 def test_a_mismatch_library_of_another_form_is_an_error_naming_it(w, tmp_path):
     models = tmp_path / "models"
     models.mkdir()
     src = get_kit("ihp-sg13g2").models
-    shutil.copy(src / w.MISMATCH_FILE, models)
-    (models / w.MISMATCH_MODELS).write_text((src / w.MISMATCH_MODELS).read_text().replace("sqrt(m*l*w*1e12)", "(m*l*w)"))
+    shutil.copy(src / mismatch.MISMATCH_FILE, models)
+    (models / mismatch.MISMATCH_MODELS).write_text((src / mismatch.MISMATCH_MODELS).read_text().replace("sqrt(m*l*w*1e12)", "(m*l*w)"))
     with pytest.raises(AvocetError, match="Pelgrom") as e:
-        w.mismatch_coefficients(models)
-    assert str(models / w.MISMATCH_MODELS) in str(e.value)
+        mismatch.mismatch_coefficients(models)
+    assert str(models / mismatch.MISMATCH_MODELS) in str(e.value)
 
 
 # ---------------------------------------------------------------- the CI sign-off

@@ -18,6 +18,7 @@ import numpy as np
 
 from avocet import bench, dsm_model, ngspice, witness
 from avocet.errors import AvocetError
+from avocet.kits.ihp_sg13g2.mismatch import mismatch_coefficients
 from avocet.rawdata import read_raw
 
 HERE = Path(__file__).parent
@@ -134,21 +135,10 @@ def delay_record(spec, run_root: Path, out: dict, corners) -> dict:
 # ---------------------------------------------------------------- comp_offset.pelgrom
 
 def _mismatch_params(kit) -> dict:
-    """The local-mismatch coefficients the kit's `mc` corner loads (mos_tt_mismatch includes
-    sg13g2_moslv_mismatch.lib): per device, agauss with 1 sigma = the coefficient, scaled by
-    1/sqrt(m l w / um^2) for delvto and factuo, absolute for w and l."""
-    path = Path(kit.models) / "sg13g2_moslv_mismatch.lib"
-    if not path.is_file():
-        raise AvocetError("kit mismatch library missing", path)
-    text = path.read_text(errors="replace")
-    out = {}
-    for dev in ("nmos", "pmos"):
-        for p in ("delvto", "factuo", "dw", "dl"):
-            m = re.search(rf"^\s*\.param\s+sg13g2_lv_{dev}_{p}_mm\s*=\s*([-+0-9.eE]+)", text, re.M)
-            if not m:
-                raise AvocetError(f"kit mismatch library has no sg13g2_lv_{dev}_{p}_mm", path)
-            out[(dev, p)] = float(m.group(1))
-    return out
+    """The local-mismatch coefficients the kit's `mc` corner loads, {(nmos|pmos, delvto|factuo|dw|dl):
+    value}: one sigma each, delvto and factuo scaled by 1/sqrt(m l w / um^2), w and l absolute."""
+    coef = mismatch_coefficients(kit.models)
+    return {(f"{t}mos", p): v for t, c in coef.items() for p, v in c.items()}
 
 
 def pelgrom_sigma(mm: dict, op: dict) -> dict:

@@ -28,6 +28,7 @@ import numpy as np
 
 from avocet import bench, ngspice, witness
 from avocet.errors import AvocetError
+from avocet.kits.ihp_sg13g2.mismatch import mismatch_coefficients
 from avocet.rawdata import read_raw
 
 HERE = Path(__file__).parent
@@ -45,8 +46,6 @@ OP_PARAMS = ("ids", "gm", "gmb", "gds", "cgg", "vth", "vgs", "vds", "vdss")
 # nodes and the NMOS mirror sinks; a cascode's own mismatch moves its current by gds/gm of
 # its VT step only (under 1/30 of a source's), left out.
 PAIRS = (("in", "in_ref"), ("src", "src_ref"), ("sink", "sink_ref"))
-MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
-MISMATCH_MODELS = "sg13g2_moslv_mod_mismatch.lib"
 
 
 # ---------------------------------------------------------------- the netlist's devices
@@ -244,41 +243,6 @@ def gm_gds_gain(op: dict) -> dict:
     a = op["in"]["gm"] / (g_p + g_n)
     return {"gain": a, "gain_db": 20 * math.log10(a), "r_pmos_side": 1 / g_p, "r_nmos_side": 1 / g_n,
             "intrinsic": {r: op[r]["gm"] / op[r]["gds"] for r in ("in", "src", "pcas", "ncas", "sink")}}
-
-
-def mismatch_coefficients(models: Path) -> dict:
-    """The kit's local-mismatch coefficients for the low-voltage MOS, as the `mc` corner loads them
-    (cornerMOSlv.lib section mos_tt_mismatch includes both files):
-      sg13g2_moslv_mismatch.lib       .param sg13g2_lv_{n,p}mos_delvto_mm   threshold, V um
-                                      .param sg13g2_lv_{n,p}mos_factuo_mm   mobility factor, relative um
-                                      .param sg13g2_lv_{n,p}mos_dw_mm, _dl_mm  width and length, m (not scaled)
-      sg13g2_moslv_mod_mismatch.lib   the instance: delvto = agauss(0, delvto_mm/sqrt(m*l*w*1e12), 1),
-                                      factuo = agauss(1, factuo_mm/sqrt(m*l*w*1e12), 1),
-                                      w = agauss(w, dw_mm, 1), l = agauss(l, dl_mm, 1): one sigma each
-    A file that no longer has this shape is an error naming it."""
-    models = Path(models)
-    pfile, mfile = models / MISMATCH_FILE, models / MISMATCH_MODELS
-    for p in (pfile, mfile):
-        if not p.is_file():
-            raise AvocetError("nokit: kit mismatch library missing", p)
-    params = {k.lower(): float(v) for k, v in
-              re.findall(r"^\s*\.param\s+(\w+)\s*=\s*([-+\d.eE]+)", pfile.read_text(), re.M)}
-    body = re.sub(r"\s+", "", mfile.read_text().lower())
-    out = {}
-    for t in ("n", "p"):
-        base = f"sg13g2_lv_{t}mos"
-        names = {k: f"{base}_{k}_mm" for k in ("delvto", "factuo", "dw", "dl")}
-        missing = [n for n in names.values() if n not in params]
-        if missing:
-            raise AvocetError(f"kit mismatch library lacks {', '.join(missing)}", pfile)
-        shapes = [f"delvto='agauss(0,{names['delvto']}/sqrt(m*l*w*1e12)", f"factuo='agauss(1,{names['factuo']}/sqrt(m*l*w*1e12)",
-                  f"w='agauss(w,{names['dw']}", f"l='agauss(l,{names['dl']}"]
-        gone = [s for s in shapes if s not in body]
-        if gone:
-            raise AvocetError(f"the {base} mismatch instance no longer reads {gone[0]}...: the Pelgrom witness "
-                              f"assumes that form", mfile)
-        out[t] = {k: params[n] for k, n in names.items()}
-    return out
 
 
 def pelgrom(op: dict, devs: dict, coef: dict) -> dict:
