@@ -274,23 +274,23 @@ def dbu_m(path: Path) -> float:
     return read(path)[1]
 
 
-def bbox(path: Path, cell: str) -> Box:
-    """`cell`'s bounding box in database units, every reference placed."""
-    cells, _ = read(path)
-    if cell not in cells:
-        raise AvocetError(f"GDS has no cell '{cell}' (it holds {', '.join(sorted(cells)[:8])})", path)
-    b = _cell_box(cells, cell, Path(path), {}, ())
-    if b is None:
-        raise AvocetError(f"GDS cell '{cell}' holds no shapes", path)
-    return b
-
-
-def area_mm2(path: Path, cell: str) -> tuple[float, Box, float]:
-    """(bounding-box area in mm2, the box in database units, the database unit in metres)."""
+def _placed_box(path: Path, cell: str) -> tuple[Box, float]:
+    """(`cell`'s bounding box in database units, every reference placed; the database unit in m)."""
     cells, dbu = read(path)
     if cell not in cells:
         raise AvocetError(f"GDS has no cell '{cell}' (it holds {', '.join(sorted(cells)[:8])})", path)
     b = _cell_box(cells, cell, Path(path), {}, ())
     if b is None:
         raise AvocetError(f"GDS cell '{cell}' holds no shapes", path)
+    return b, dbu
+
+
+def bbox(path: Path, cell: str) -> Box:
+    """`cell`'s bounding box in database units, every reference placed."""
+    return _placed_box(path, cell)[0]
+
+
+def area_mm2(path: Path, cell: str) -> tuple[float, Box, float]:
+    """(bounding-box area in mm2, the box in database units, the database unit in metres)."""
+    b, dbu = _placed_box(path, cell)
     return b.width * dbu * b.height * dbu * 1e6, b, dbu
