@@ -109,10 +109,25 @@ def start(cmd: list, *, where=None, **popen_kwargs) -> subprocess.Popen:
         if _stopping:
             raise Interrupted(f"interrupted: {cmd[0]} not started")
         began = time.time()
-        proc = _Run([str(c) for c in cmd], start_new_session=True, **popen_kwargs)
-        proc.started = began
-        proc.where = where or popen_kwargs.get("cwd") or os.getcwd()
-        _running.add(proc)
+        # Built in two steps, so that a Ctrl-C landing while Popen still waits for the exec (the
+        # child already running in its own session, where no terminal signal reaches it) finds
+        # the child's pid on the object and ends it, instead of losing it with the exception.
+        proc = _Run.__new__(_Run)
+        try:
+            proc.__init__([str(c) for c in cmd], start_new_session=True, **popen_kwargs)
+            proc.started = began
+            proc.where = where or popen_kwargs.get("cwd") or os.getcwd()
+            _running.add(proc)
+        except BaseException:
+            if getattr(proc, "pid", None):
+                _signal_group(proc, signal.SIGKILL)
+                try:        # the child may not lead its session yet
+                    os.kill(proc.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
+                proc.wait()
+            _running.discard(proc)
+            raise
         if _stopping:  # end_all ran from a signal handler while Popen was forking
             _end([proc])
             _ended.add(proc)
@@ -144,10 +159,13 @@ def _account(proc) -> None:
 def run(cmd: list, *, where=None, **popen_kwargs) -> subprocess.CompletedProcess:
     """subprocess.run through the registry (pass stdout=PIPE etc. as for Popen);
     `where` as for start()."""
-    proc = start(cmd, where=where, **popen_kwargs)
+    proc = None
     try:
+        proc = start(cmd, where=where, **popen_kwargs)
         out, err = proc.communicate()
     except BaseException:
+        if proc is None:    # start() ended its own child, if it had one
+            raise
         # A KeyboardInterrupt in this very thread: the tool is in its own
         # session, so nobody else would stop it.
         _end([proc])

@@ -151,6 +151,25 @@ def test_ctrl_c_during_a_logged_tool_ends_it(tmp_path):
     assert "KeyboardInterrupt" in err  # nothing caught it: the driver has no handler
 
 
+def test_ctrl_c_while_popen_waits_for_the_exec_ends_the_child(tmp_path, monkeypatch):
+    """The interrupt lands after the fork, while Popen still reads the exec's pipe (CI saw a sleep
+    outlive its Ctrl-C this way once): the child is already running in a session of its own, so
+    start() must end it before the KeyboardInterrupt leaves."""
+    real = procs._Run._execute_child
+    seen = []
+
+    def fork_then_interrupt(self, *a, **k):
+        real(self, *a, **k)
+        seen.append(self.pid)
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(procs._Run, "_execute_child", fork_then_interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        procs.run(["sleep", "30"], cwd=tmp_path)
+    assert seen and not alive(seen[0])
+    assert procs.running() == 0
+
+
 def test_each_run_has_its_own_session(tmp_path):
     """So a terminal's Ctrl-C reaches only us, and we end the runs ourselves."""
     proc = procs.start(["sleep", "30"], cwd=tmp_path)
