@@ -105,7 +105,8 @@ def publish(block, kit) -> Path:
     if not results:
         raise AvocetError("no results to write a datasheet from: run the sign-off first "
                           "(datasheet left as it was)", src)
-    unmeasured = [r.id for r in block.spec.rows if row_figures(r, results)[2] is None]
+    # a row that waits on something not built (a layout) is printed as not built, not refused
+    unmeasured = [r.id for r in block.spec.rows if row_figures(r, results)[2] is None and not r.waits_on]
     if unmeasured:
         raise AvocetError(f"rows unmeasured in these results: {', '.join(unmeasured)}; run the whole "
                           f"sign-off (datasheet left as it was)", src)
@@ -142,7 +143,8 @@ def write(spec, kit, results: dict, out: Path, block=None, pictures: bool = True
         rows.append(dict(id=r.id, parameter=r.parameter, kind=r.kind, side=r.side,
                          limit=fmt(r.limit), specified=fmt(r.specified), unit=r.unit, conditions=r.conditions,
                          revised=r.revised, analysis=r.analysis, sch=fmt(s) if s is not None else "-",
-                         ext=fmt(e) if e is not None else "-", status=r.check(v),
+                         ext=fmt(e) if e is not None else "-",
+                         status=f"not built (waits on the {r.waits_on})" if v is None and r.waits_on else r.check(v),
                          at=worst_at_text(r, results) or "-"))
     section = ""
     if (block.dir / "flow.py").is_file():

@@ -113,8 +113,10 @@ def step(vout: float, d: int, vi: float, vh: float, p: Params) -> float:
     """
     k = p.vcm + p.vos_ota + p.vcm / p.gain
     vx_prev = virtual_ground(vout, p)
-    v2_1c = vh if d else 0.0
-    v2_4c = vh if d else vi
+    # written as arithmetic on d (0 or 1), exactly `vh if d else 0.0` and `vh if d else vi`, so
+    # run_batch can step numpy arrays through the same equation
+    v2_1c = d * vh
+    v2_4c = d * vh + (1 - d) * vi
     lhs = (p.c1 * (p.vcm - vi + v2_1c) + p.c4 * (p.vcm - vi + v2_4c)
            + p.cint * (vx_prev - vout) + p.cp * vx_prev + p.q_inj)
     ctot = p.cs + p.cint + p.cp
@@ -195,3 +197,62 @@ def swing_margin(trace: Trace, lo: float, hi: float) -> float:
 
 def within_swing(trace: Trace, lo: float, hi: float) -> bool:
     return swing_margin(trace, lo, hi) >= 0
+
+
+@dataclass(frozen=True)
+class Batch:
+    """Many conversions at once (dies x temperatures): each one's count, its quantisation-free
+    count, and the least and greatest state it passed through."""
+    counts: np.ndarray
+    fine: np.ndarray
+    vmin: np.ndarray
+    vmax: np.ndarray
+
+
+class _Arrays:
+    """Params' fields as numpy arrays broadcast to one shape, so step() and virtual_ground()
+    serve a batch unchanged (they are arithmetic only)."""
+
+    def __init__(self, shape, **fields):
+        for k, v in fields.items():
+            setattr(self, k, np.broadcast_to(np.asarray(v, dtype=float), shape))
+        self.cs = self.c1 + self.c4
+
+
+def run_batch(vi, vh, n: int, *, c1, c4, cint, vcm, vth, gain=math.inf, vos_ota=0.0, vos_cmp=0.0,
+              cp=0.0, q_inj=0.0, v_reset=None) -> Batch:
+    """`run` for every element of the broadcast arrays at once (numpy, n steps of the same charge
+    equation): the sensor's dies and temperatures in one pass. v_reset None: the reset level is
+    vcm + vos_ota, as in Params.
+
+    fine = count + cint (vout_n - vout_0) / (c1 vi + cs (vh - vi)): the state's residue added
+    back (count_bound's sum of the per-cycle charges), so what quantisation takes from the
+    count is not in it; exact for an ideal OTA, within the residue's 1/A for a finite gain."""
+    if n < 0:
+        raise ValueError(f"n must be >= 0 cycles, got {n!r}")
+    fields = dict(vi=vi, vh=vh, c1=c1, c4=c4, cint=cint, vcm=vcm, vth=vth, gain=gain, vos_ota=vos_ota,
+                  vos_cmp=vos_cmp, cp=cp, q_inj=q_inj)
+    shape = np.broadcast_shapes(*(np.shape(v) for v in fields.values()),
+                                () if v_reset is None else np.shape(v_reset))
+    p = _Arrays(shape, **fields)
+    for name in ("c1", "c4", "cint"):
+        if not (getattr(p, name) > 0).all():
+            raise ValueError(f"{name} must be positive capacitances in farads")
+    for name in ("vi", "vh", "vcm", "vth", "vos_ota", "vos_cmp"):
+        if not np.isfinite(getattr(p, name)).all():
+            raise ValueError(f"{name} must be finite")
+    if not (p.gain > 0).all():
+        raise ValueError("gain must be > 0 (math.inf for an ideal OTA)")
+    v0 = (p.vcm + p.vos_ota if v_reset is None else np.broadcast_to(np.asarray(v_reset, float), shape)).copy()
+    v = v0.copy()
+    counts = np.zeros(shape, dtype=np.int64)
+    vmin, vmax = v.copy(), v.copy()
+    for _ in range(n):
+        d = (v > p.vth + p.vos_cmp).astype(np.int64)      # decide(), elementwise
+        v = step(v, d, p.vi, p.vh, p)
+        counts += d
+        np.minimum(vmin, v, out=vmin)
+        np.maximum(vmax, v, out=vmax)
+    span = p.c1 * p.vi + p.cs * (p.vh - p.vi)
+    fine = counts + p.cint * (v - v0) / span
+    return Batch(counts, fine, vmin, vmax)

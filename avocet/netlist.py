@@ -57,6 +57,19 @@ def check_netlist(netlist_text: str, stderr: str, sch: Path) -> None:
                 raise AvocetError(f"unlabelled net '{tok}' on {inst}: label every net", sch, at)
 
 
+def block_folders(sch: Path) -> list[Path]:
+    """Folders of the symbols `sch` instances by a relative path into another folder (a sensor's
+    top instancing its blocks), each once, in the order they first appear."""
+    out = []
+    for line in Path(sch).read_text(errors="replace").splitlines():
+        m = re.match(r"C \{(\.\.?/[^}]+\.sym)\}", line)
+        if m:
+            d = (Path(sch).parent / m.group(1)).resolve().parent
+            if d.is_dir() and d not in out:
+                out.append(d)
+    return out
+
+
 def netlist(kit, sch: Path, out_dir: Path, lvs: bool = False) -> Path:
     """Netlist `sch` with the kit's xschemrc; returns the .spice path in out_dir."""
     sch = Path(sch).resolve()
@@ -71,9 +84,12 @@ def netlist(kit, sch: Path, out_dir: Path, lvs: bool = False) -> Path:
         tcl += "; set spiceprefix 0; set lvs_netlist 1"
     env = dict(os.environ, HOME=str(home), **kit.env)
     # a hierarchical block's own symbols sit beside its schematic; the kit's xschemrc
-    # adds this variable to its library path, and nothing else would find them
+    # adds this variable to its library path, and nothing else would find them. A schematic that
+    # instances another block's symbol (../dsm1/dsm1.sym) needs that block's folder too: the
+    # symbols inside the other block's schematic sit beside it.
     user_path = env.get("XSCHEM_USER_LIBRARY_PATH")
-    env["XSCHEM_USER_LIBRARY_PATH"] = str(sch.parent) + (":" + user_path if user_path else "")
+    folders = [str(sch.parent)] + [str(d) for d in block_folders(sch)]
+    env["XSCHEM_USER_LIBRARY_PATH"] = ":".join(folders + ([user_path] if user_path else []))
     cmd = ["xschem", "-r", "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc),
            "--tcl", tcl, "-o", str(out_dir), "-N", name, str(sch)]
     out = out_dir / name

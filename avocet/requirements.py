@@ -51,6 +51,9 @@ CHECKS = {
     "idle_witness": (("schematic", "idle_witness"), "pass", "idle leakage against the thick-oxide off current"),
     "slice_witness": (("schematic", "slice_witness"), "pass", "bit slice against the whole array"),
     "trim_word": (("schematic", "trim_word"), "pass", "calibration word"),
+    "die_chain": (("schematic", "die_chain"), "pass", "chain runs of dies against the model fed their parameters"),
+    "error_budget": (("schematic", "budget_check"), "pass",
+                     "error budget's summed variances against the whole's"),
     # one entry a spec row: at least one independent witness, every one agreeing (avocet.witness)
     "witnesses": ((), "pass", "independent witness of every figure"),
 }
@@ -274,6 +277,9 @@ def _row(it: Item) -> Standing:
     fig = steps.figures(b).get(row.id) if b.results() else None
     state = {"pass": "met", "fail": "failing", "unmeasured": "not run"}[row.check(fig)]
     limit = "true" if row.side == "true" else f"{row.side} {row.limit}"
+    if fig is None and row.waits_on:
+        return Standing(it, "not built", None, row.limit, row.unit, f"{limit}; waits on the {row.waits_on}",
+                        stretch=row.kind == "stretch")
     return Standing(it, state, fig, row.limit, row.unit, limit, stretch=row.kind == "stretch")
 
 
@@ -287,15 +293,18 @@ def _missing_parts(b) -> list[str]:
 
 def _signed_off(b) -> tuple[str, str]:
     """A built block stands met once a sign-off has measured every row (the rows' own items judge
-    them); a sign-off that left rows unmeasured has not run whole."""
+    them); a sign-off that left rows unmeasured has not run whole. A row that waits on something
+    not built yet (a layout) is left out here: its own item stands not built."""
     from avocet import steps
     if not b.results():
         return "not run", "no sign-off results"
     figs = steps.figures(b)
-    missing = [r.id for r in b.spec.rows if figs.get(r.id) is None]
+    missing = [r.id for r in b.spec.rows if figs.get(r.id) is None and not r.waits_on]
     if missing:
         return "not run", "rows not measured: " + ", ".join(missing)
-    return "met", f"signed off, {len(b.spec.rows)} rows measured"
+    waiting = [f"{r.id} (waits on the {r.waits_on})" for r in b.spec.rows if figs.get(r.id) is None and r.waits_on]
+    return "met", (f"signed off, {len(b.spec.rows) - len(waiting)} rows measured"
+                   + (f"; not built: {', '.join(waiting)}" if waiting else ""))
 
 
 def _block_item(it: Item) -> Standing:

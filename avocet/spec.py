@@ -39,6 +39,7 @@ class Row:
     revised: str | None = None
     analysis: str | None = None     # the milestone-1 hand analysis behind the limit
     corners: list | None = None     # corner sets this row is judged over (None: all simulated)
+    waits_on: str | None = None     # what must be built before the row can be measured (a layout)
 
     def check(self, value) -> str:
         """'pass', 'fail' or 'unmeasured' for a measured value (None = not measured).
@@ -237,6 +238,9 @@ def _row(raw, path, lines, i, corners) -> Row:
         if not isinstance(cs, list) or not cs or any(c not in corners for c in cs):
             raise AvocetError(f"row '{rid}': corners must be a list of corner sets out of "
                               f"{', '.join(corners)}, not {cs!r}", path, lines.at("rows", i, "corners"))
+    if raw.get("waits_on") is not None and not (isinstance(raw["waits_on"], str) and raw["waits_on"].strip()):
+        raise AvocetError(f"row '{rid}': waits_on names what is not built yet, not {raw['waits_on']!r}",
+                          path, lines.at("rows", i, "waits_on"))
     row = Row(**{k: raw[k] for k in raw})
     _check_revision(row, path, lines.at("rows", i, "limit"))
     return row

@@ -282,7 +282,7 @@ def layout_problems(block, res: dict) -> list[str]:
 # the independent witnesses and gate self-checks a flow may run, each entry with its own verdict
 # (the n-slope and V_R1 checks are said apart, with their figures)
 WITNESSES = ("vh_witness", "combine_check", "overflow_probe", "chain_model", "trip_witness", "idle_witness",
-             "slice_witness")
+             "slice_witness", "die_chain", "error_budget")
 
 
 def signoff_problems(block) -> list[str]:

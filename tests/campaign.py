@@ -25,14 +25,14 @@ os.environ["AVOCET_BUILD"] = str(TEST_BUILD)
 from avocet import planted, procs, project, steps   # noqa: E402  (after AVOCET_BUILD: the modules read it)
 from avocet.kits import get_kit               # noqa: E402
 
-BLOCK, DSM, OTP = "tsense_fe", "dsm1", "otp16"
+BLOCK, DSM, OTP, SENSOR = "tsense_fe", "dsm1", "otp16", "tsense"
 
 
 def run() -> dict:
     kit = get_kit("ihp-sg13g2")
     block = project.block(BLOCK)
-    dsm, otp = project.block(DSM), project.block(OTP)
-    roots = {b.name: planted.fresh_root(b) for b in (block, dsm, otp)}
+    dsm, otp, sensor = project.block(DSM), project.block(OTP), project.block(SENSOR)
+    roots = {b.name: planted.fresh_root(b) for b in (block, dsm, otp, sensor)}
 
     def then_faults(b):
         # the faults read the benches no fault changes from the sign-off's runs (planted.run_bench_faults)
@@ -43,7 +43,8 @@ def run() -> dict:
         # dsm1's faults share no bench with its sign-off: they go beside it, off its long path
         mains = [pool.submit(steps.signoff, kit, dsm, "ci", faults=False)]
         bench = {dsm.name: pool.submit(planted.run_bench_faults, kit, dsm, roots[dsm.name])}
-        bench.update({b.name: pool.submit(then_faults, b) for b in (block, otp)})
+        # the sensor's planted terms run the design's own chain beside theirs: after its sign-off
+        bench.update({b.name: pool.submit(then_faults, b) for b in (sensor, block, otp)})
         # the same fault files and runner as `make`'s sign-off (planted.run_all)
         lay = planted.LayoutFaults(kit, block, roots[BLOCK], pool)
         for m in mains:
@@ -53,7 +54,7 @@ def run() -> dict:
     out["ratio"] = bench[BLOCK]["pair_ratio_1to1"]
     block.save("faults", {**bench[BLOCK], **lay.outcomes()})
     out["results"] = block.results()
-    for b in (dsm, otp):
+    for b in (dsm, otp, sensor):
         b.save("faults", bench[b.name])
         out[b.name] = {"faults": bench[b.name], "results": b.results()}
     return out

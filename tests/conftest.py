@@ -28,6 +28,7 @@ from sandbox import STOP_LOOKS, looks_until   # noqa: E402
 BLOCK = "tsense_fe"
 DSM = "dsm1"
 OTP = "otp16"
+SENSOR = "tsense"
 CAMPAIGN = Path(__file__).parent / "campaign.py"
 _started: dict = {}
 
@@ -79,6 +80,6 @@ def campaign(kit):
         pytest.fail(f"the campaign exited {code} (log {_started['log']}):\n{tail}")
     out = pickle.loads(_started["out"].read_bytes())
     out["block"] = project.block(BLOCK)
-    for name in (DSM, OTP):
+    for name in (DSM, OTP, SENSOR):
         out[name]["block"] = project.block(name)
     return out

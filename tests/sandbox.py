@@ -13,6 +13,7 @@ GOOD_RESULTS = Path(__file__).parent / "cases" / "results" / "tsense_fe_full.jso
 GOOD_TABLES = Path(__file__).parent / "cases" / "results" / "tsense_fe_full"   # its tidy tables
 DSM_RESULTS = Path(__file__).parent / "cases" / "results" / "dsm1.json"        # dsm1's, passing
 OTP_RESULTS = Path(__file__).parent / "cases" / "results" / "otp16.json"       # otp16's, passing
+SENSOR_RESULTS = Path(__file__).parent / "cases" / "results" / "tsense.json"   # the sensor's, every term caught
 
 
 def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = None) -> Path:
@@ -34,7 +35,7 @@ def make_sandbox(root: Path, results: Path = GOOD_RESULTS, mode: str | None = No
     for t in GOOD_TABLES.glob("*.csv"):
         shutil.copy(t, b / t.name)
     (b / "datasheet.md").write_text("# previous CI datasheet\n")
-    for name, fixture in (("dsm1", DSM_RESULTS), ("otp16", OTP_RESULTS)):
+    for name, fixture in (("dsm1", DSM_RESULTS), ("otp16", OTP_RESULTS), ("tsense", SENSOR_RESULTS)):
         d = root / "build" / name
         d.mkdir(parents=True)
         shutil.copy(fixture, d / "results.json")

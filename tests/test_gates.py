@@ -141,7 +141,7 @@ def test_check_passes_a_good_signoff(proj):
     assert p.returncode == 0, p.stderr
     n_open = len(yaml.safe_load((proj / "UNMET.yaml").read_text())["items"])
     assert f"UNMET LIST: {n_open} of " in p.stdout and "register items not yet built or met" in p.stdout
-    assert "fe.err_1pt [stretch row tsense_fe.err_1pt] not met: " in p.stdout
+    assert "fe.err_1pt_x [stretch row tsense_fe.err_1pt] not met: " in p.stdout
     assert "== otp16 sign-off ==" in p.stdout and "row bits_correct: True" in p.stdout
 
 
@@ -151,7 +151,7 @@ def test_check_passes_a_good_signoff(proj):
     (lambda d: d["extracted"]["figures"].__setitem__("startup", 20.1e-6), "fe.startup: failing"),
     (lambda d: d["figures"].__setitem__("area", 0.0201), "fe.area: failing"),
     (lambda d: [d[v]["figures"].pop("err_2pt") for v in ("schematic", "extracted")],
-     "fe.err_2pt: not run but not on the unmet list"),
+     "fe.err_2pt_x: not run but not on the unmet list"),
     (lambda d: d["schematic"]["vr1_check"].update({"vr1": 0.0121, "pass": False}), "schematic V_R1 0.0121 V outside"),
     (lambda d: d["faults"]["r1_short"].update({"caught": False}), "planted fault r1_short not caught by lvs"),
     (lambda d: d["faults"]["pair_ratio_1to1"].update({"caught": False}), "planted fault pair_ratio_1to1 not caught"),
@@ -175,7 +175,7 @@ def test_a_stretch_row_is_listed_while_it_misses_and_taken_off_once_met(proj):
     for view in ("schematic", "extracted"):
         _edit_results(proj, lambda d: d[view]["figures"].__setitem__("err_1pt", 2.0))
     p = _check(proj)
-    assert p.returncode == 1 and "fe.err_1pt: built and met now; take it off the unmet list" in p.stderr
+    assert p.returncode == 1 and "fe.err_1pt_x: built and met now; take it off the unmet list" in p.stderr
 
 
 def test_check_runs_the_unmet_list_gate(proj):
@@ -193,16 +193,17 @@ def test_check_runs_the_unmet_list_gate(proj):
 def _front_end_only(proj, err_1pt_attempts: int) -> None:
     """The project cut down to the front-end: a register of its items alone, and an unmet list that
     holds only the one-point row, out of reach with `err_1pt_attempts` attempts recorded."""
-    for b in ("dsm1", "otp16"):
+    for b in ("dsm1", "otp16", "tsense"):
         shutil.rmtree(proj / "blocks" / b, ignore_errors=True)
     reg = yaml.safe_load((proj / "requirements.yaml").read_text())
     reg["blocks"] = ["tsense_fe"]
-    reg["items"] = [i for i in reg["items"] if i["id"].startswith("fe.")
+    # the front-end's own items (the reading's rows are the sensor's, which this copy lacks)
+    reg["items"] = [i for i in reg["items"] if (i["id"].startswith("fe.") and "tsense." not in str(i["proof"]))
                     or i["id"] in ("fault.pair_ratio", "fault.r1_short", "fault.net_open")]
     (proj / "requirements.yaml").write_text(yaml.safe_dump(reg, sort_keys=False))
     att = [{"commit": f"c{k}", "figure": 7.6, "tried": "t"} for k in range(err_1pt_attempts)]
     (proj / "UNMET.yaml").write_text(yaml.safe_dump({"released": None, "items": [
-        {"id": "fe.err_1pt", "why": "w", "out_of_reach": {"analysis": "a", "attempts": att}}]}))
+        {"id": "fe.err_1pt_x", "why": "w", "out_of_reach": {"analysis": "a", "attempts": att}}]}))
 
 
 def test_release_refused_with_two_attempts_accepted_with_three(proj):
@@ -227,7 +228,7 @@ def test_after_release_a_binding_miss_fails(proj):
     assert _check(proj).returncode == 0          # the out-of-reach row stays listed and printed
     _edit_results(proj, lambda d: d["schematic"]["figures"].__setitem__("supply_shift", 0.51))
     p = _check(proj)
-    assert p.returncode == 1 and "fe.supply_shift: failing, 0.51 degC against max 0.5" in p.stderr
+    assert p.returncode == 1 and "fe.supply_shift_x: failing, 0.51 degC against max 0.5" in p.stderr
     assert "after release 0.1" in p.stderr
 
 

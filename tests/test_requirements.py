@@ -146,12 +146,12 @@ def test_the_passing_signoff_stands_as_the_committed_list_says(proj):
     ("fe.idd", lambda d: d["schematic"]["figures"].__setitem__("idd", 4.01e-6), "failing"),
     ("fe.block", lambda d: d["schematic"]["figures"].__setitem__("idd", 4.01e-6), "met"),
     ("fe.block", lambda d: [d[v]["figures"].pop("idd", None) for v in ("schematic", "extracted")], "not run"),
-    ("fe.err_1pt", lambda d: d["schematic"]["figures"].__setitem__("err_1pt", 2.0), "met"),
+    ("fe.err_1pt_x", lambda d: d["schematic"]["figures"].__setitem__("err_1pt", 2.0), "met"),
 ])
 def test_each_kind_of_evidence_is_judged_from_the_results(proj, iid, edit, state):
-    assert _standing(iid).state == ("failing" if iid == "fe.err_1pt" else "met")
+    assert _standing(iid).state == ("failing" if iid == "fe.err_1pt_x" else "met")
     _edit(proj, "tsense_fe", edit)
-    if iid == "fe.err_1pt":
+    if iid == "fe.err_1pt_x":
         _edit(proj, "tsense_fe", lambda d: d["extracted"]["figures"].__setitem__("err_1pt", 1.99))
     assert _standing(iid).state == state
 
@@ -160,7 +160,7 @@ def test_stretch_row_just_past_its_limit(proj):
     for v, state in ((2.0, "met"), (2.0001, "failing")):
         for view in ("schematic", "extracted"):
             _edit(proj, "tsense_fe", lambda d: d[view]["figures"].__setitem__("err_1pt", v))
-        s = _standing("fe.err_1pt")
+        s = _standing("fe.err_1pt_x")
         assert (s.state, s.stretch) == (state, True)
 
 

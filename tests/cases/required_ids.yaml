@@ -78,3 +78,13 @@ project:
 - fault.lvs_w_step
 - fault.lvs_l_step
 - fault.lvs_port_swap
+- fe.err_2pt_x
+- fe.err_1pt_x
+- fe.supply_shift_x
+- tsense.no_overflow
+- tsense.area
+- tsense.mc
+- tsense.die_chain
+- tsense.error_budget
+- fault.term_cap_unit
+- fault.term_ota_offset

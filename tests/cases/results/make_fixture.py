@@ -1,6 +1,7 @@
 """Remake tsense_fe_full.json and tsense_fe_full/*.csv from a passing full sign-off (build/tsense_fe),
 dsm1.json from a passing dsm1 sign-off (`make_fixture.py dsm1 [build/dsm1]`) and otp16.json from a
-passing otp16 sign-off (`make_fixture.py otp16 [build/otp16]`).
+passing otp16 sign-off (`make_fixture.py otp16 [build/otp16]`) and tsense.json from a sensor
+sign-off (`make_fixture.py tsense [build/tsense]`).
 
 The sandbox tests seed a project copy with these as "the previous sign-off": they must be a
 passing full sign-off of the committed design, trimmed to stay small (three corners, every
@@ -94,7 +95,21 @@ def otp16(build: Path) -> None:
     (HERE / "otp16.json").write_text(json.dumps(out, indent=1) + "\n")
 
 
-FIXTURES = {"tsense_fe": "tsense_fe_full.json", "dsm1": "dsm1.json", "otp16": "otp16.json"}
+def tsense(build: Path) -> None:
+    """The sensor's previous sign-off for the sandbox: every row but the area measured, every planted
+    term caught; the per-supply counts of its corner parts dropped (the figures are the whole run's)."""
+    data = json.loads((build / "results.json").read_text())
+    sch = data["schematic"]
+    assert all(r in sch["figures"] for r in ("err_2pt", "err_1pt", "supply_shift", "no_overflow")), "a whole sign-off"
+    assert data.get("faults") and all(f["caught"] for f in data["faults"].values()), "every planted term caught"
+    for s in sch["supply"].values():
+        s.pop("counts", None)
+    out = {"_about": f"A sign-off of tsense ({data.get('mode')} mode), its corner parts' counts dropped: the "
+                     f"previous results the sandbox seeds. Remade by make_fixture.py tsense.", **data}
+    (HERE / "tsense.json").write_text(json.dumps(out, indent=1) + "\n")
+
+
+FIXTURES = {"tsense_fe": "tsense_fe_full.json", "dsm1": "dsm1.json", "otp16": "otp16.json", "tsense": "tsense.json"}
 
 
 def faults(tests_build: Path, names=tuple(FIXTURES)) -> None:
@@ -115,8 +130,8 @@ if __name__ == "__main__":
     if sys.argv[1:2] == ["faults"]:
         faults(Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build-test", sys.argv[3:] or tuple(FIXTURES))
         sys.exit(0)
-    if sys.argv[1:2] in (["dsm1"], ["otp16"]):
+    if sys.argv[1:2] in (["dsm1"], ["otp16"], ["tsense"]):
         name = sys.argv[1]
-        {"dsm1": dsm1, "otp16": otp16}[name](Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build" / name)
+        {"dsm1": dsm1, "otp16": otp16, "tsense": tsense}[name](Path(sys.argv[2]) if len(sys.argv) > 2 else root / "build" / name)
         sys.exit(0)
     main(Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build" / "tsense_fe")
