@@ -243,7 +243,15 @@ def run_batch(vi, vh, n: int, *, c1, c4, cint, vcm, vth, gain=math.inf, vos_ota=
             raise ValueError(f"{name} must be finite")
     if not (p.gain > 0).all():
         raise ValueError("gain must be > 0 (math.inf for an ideal OTA)")
-    v0 = (p.vcm + p.vos_ota if v_reset is None else np.broadcast_to(np.asarray(v_reset, float), shape)).copy()
+    if not (p.cp >= 0).all():
+        raise ValueError("cp must be non-negative capacitances in farads")
+    if not np.isfinite(p.q_inj).all():
+        raise ValueError("q_inj must be finite")
+    # an ndarray even for scalar inputs (a 0-d sum is a numpy scalar, which out= refuses)
+    v0 = np.array(p.vcm + p.vos_ota if v_reset is None else np.broadcast_to(np.asarray(v_reset, float), shape),
+                  dtype=float)
+    if not np.isfinite(v0).all():
+        raise ValueError("v_reset must be finite")
     v = v0.copy()
     counts = np.zeros(shape, dtype=np.int64)
     vmin, vmax = v.copy(), v.copy()

@@ -66,7 +66,8 @@ def stack(temps, dies: list[dict]) -> Dies:
         raise ValueError("no dies")
     out = {"temps": np.asarray(temps, float)}
     for k in PER_TEMP:
-        out[k] = np.array([np.asarray(d[k], float) for d in dies])
+        # a value given once holds at every temperature (one die's parameters at one temperature)
+        out[k] = np.array([np.broadcast_to(np.asarray(d[k], float), out["temps"].shape) for d in dies])
     for k in PER_DIE:
         out[k] = np.array([[float(d[k])] for d in dies])
     return Dies(**out)

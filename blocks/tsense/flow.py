@@ -64,11 +64,12 @@ def cap_groups(netlist: Path) -> dict:
         if not tok:
             continue
         if tok[0].lower() == ".subckt":
-            inside = len(tok) > 1 and tok[1] == "dsm1"
+            inside = len(tok) > 1 and tok[1].lower() == "dsm1"
         elif tok[0].lower() == ".ends":
             inside = False
-        elif inside and tok[0][:1].upper() == "X" and "cap_cmim" in tok:
-            g = CAP_GROUPS.get(tuple(tok[1:3])) or CAP_GROUPS.get(tuple(tok[2:0:-1]))
+        elif inside and tok[0][:1].upper() == "X" and "cap_cmim" in (t.lower() for t in tok):
+            nets = tuple(t.lower() for t in tok[1:3])
+            g = CAP_GROUPS.get(nets) or CAP_GROUPS.get(nets[::-1])
             if g:
                 out[g].append(tok[0].lower())
     empty = [g for g, v in out.items() if not v]
@@ -202,9 +203,9 @@ def comparator_offset(path: Path, vdd: float) -> float:
     r = read_raw(path)
     c, vd = np.real(r["v(x0.xmod.xcmp.c)"]), np.real(r["v(vd)"])
     hi = c > vdd / 2
-    if hi.all() or not hi.any() or not hi[0] or hi[-1]:
-        raise AvocetError(f"the comparator's output does not fall through {vdd / 2:g} V once within the sweep "
-                          f"{vd[0]:+.3f}..{vd[-1]:+.3f} V", path)
+    if not hi[0] or hi[-1] or np.count_nonzero(hi[1:] != hi[:-1]) != 1:
+        raise AvocetError(f"the comparator's output does not fall through {vdd / 2:g} V exactly once within the "
+                          f"sweep {vd[0]:+.3f}..{vd[-1]:+.3f} V", path)
     k = int(np.nonzero(~hi)[0][0])
     return float(np.interp(vdd / 2, [c[k], c[k - 1]], [vd[k], vd[k - 1]]))
 
