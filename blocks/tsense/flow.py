@@ -22,7 +22,7 @@ import pandas as pd
 
 from avocet import bench, dsm_model, ngspice, project, sensor
 from avocet.errors import AvocetError
-from avocet.project import write_text
+from avocet.project import load_module, write_text
 from avocet.rawdata import read_raw
 
 HERE = Path(__file__).parent
@@ -30,6 +30,8 @@ BENCHES = HERE / "benches"
 CONDITIONS = ("vdd", "vdd_range", "temp_nom", "temp_range", "temp_step", "cal_two_point", "cal_one_point",
               "master_order", "mc_seed", "fe_seed_global", "fe_seed_local", "reading")
 ERROR_ROWS = ("err_2pt", "err_1pt")
+# the witnesses of the reading's figures: the stored counts taken again by numpy alone
+WITNESSES = load_module(HERE / "witnesses.py", "tsense_witnesses")
 DIE_OUTPUTS = ["die.op", "die_cmp.raw", "die_dc.raw"]
 # what die.op must hold, each once: the capacitor groups (F) and the OTA's open-loop gain (V/V)
 DIE_OP_KEYS = ("c1", "c4", "cint", "gain")
@@ -399,6 +401,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables: Path | 
             out["worst_at"][key] = {"population": f"{mc_samples} dies", "temp": float(dies.temps[f["worst_at"]]),
                                     "vdd": c["vdd"]}
         mc["temps"] = dies.temps.tolist()
+        mc["counts"] = b.counts.tolist()
         mc["dark_supply"] = sensor.dark_current_error(fig["supply_shift"], doubling)
         out["mc"] = mc
         out["overflow"] = _overflow(spec, dies, n, supply)
@@ -432,6 +435,8 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables: Path | 
                                           "count": b.counts[k], "fine": b.fine[k],
                                           "err_2pt": errs["err_2pt"][k], "err_1pt": errs["err_1pt"][k]}))
             write_text(Path(tables) / "dies_schematic.csv", pd.concat(rows).to_csv(index=False, float_format="%.9g"))
+    # after every figure is in: each witness record holds the figure it is held against
+    out["witnesses"] = WITNESSES.measure(spec, out, n, mspec.checks["model"]["ratio"])
     return out
 
 

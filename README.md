@@ -12,7 +12,7 @@ On a fresh `chip` machine (ngspice, xschem, KLayout, Magic and the IHP kit under
 while Magic, which Debian 13 does not serve, and the kit must come with the machine):
 
     make          # set-up, then sign off every block (planted faults too) and regenerate its datasheet (full corners, 200 MC)
-    make test     # set-up, then the test suite: CI sign-off of tsense_fe, dsm1 and otp16, planted faults, edge cases
+    make test     # set-up, then the test suite: CI sign-off of tsense_fe, dsm1, otp16 and the sensor (tsense), planted faults, edge cases
 
 Both create `.venv` (Python 3.11, pinned `requirements.txt`) and `.venv-pex` (klayout-pex, which
 needs Python 3.12 or newer, pinned in `requirements-pex.txt`) on first use. CI runs `.ci/run`,
@@ -220,6 +220,43 @@ latch), and time points pinned just before and after each clock edge (the bench'
 still stalls ("timestep too small"), it is re-run with the next of a fixed list of time-step settings
 (`STEP_LADDER` in `blocks/dsm1/flow.py`); a setting that ran but computed wrongly is caught by the
 cycle-by-cycle check.
+
+## tsense: the sensor's digital reading
+
+`blocks/tsense` is the sensor as a die carries it: `tsense.sch` instances the front-end and the
+modulator from their own folders (xschem finds the other blocks' symbols through the folders the
+schematic names), and the datasheet answers the specification's question on one page: the error of
+the digital reading after two-point and one-point calibration, 3 sigma with its 95 % bound and where
+it occurs, the reading's shift over supply, each also as the dark-current prediction error it causes
+(dark current doubles about every 11 C), no overflow over dies and corners, and the error budget.
+
+- A die is one seed of the joint Monte Carlo set (global process and every device's local mismatch
+  drawn together). Its die deck (`benches/die.spice.j2`) runs on the sensor's own netlist and
+  measures what the bit-true model needs: V_I, VDACS_H, VCM, VTH and the OTA's offset (the reset
+  closes it into a follower) over -20..80 C every 5 C, the capacitor groups as the kit's cmim model
+  draws them, the OTA's open-loop gain (the reset opened, a 1 TH inductor closing the loop in DC) and
+  the comparator's offset (the integrator's output forced across VTH). `avocet/sensor.py` runs the
+  model (`dsm_model.run_batch`, every die and temperature at once) at the design N of 16384, reads X
+  = 5 bs/(1 + 4 bs) from each count and trims it as the product would. 40 dies in CI, 200 in `make`.
+- The supply row reads one part per corner at 1.08, 1.2 and 1.32 V through the master curve fitted
+  at 1.2 V; no overflow takes every die's and corner part's states over the whole conversion against
+  the OTA's linear swing at its corner (from dsm1's full sign-off, 27 C, 1.2 V), and the dies again
+  with the comparator's offset at 3 sigma either way.
+- The error budget switches each source on alone in the model (the front-end, the capacitor
+  mismatch, the OTA's offset with its drift and gain, the comparator's offset with the bias levels),
+  the rest at the typical part's; quantisation is the counted error less the quantisation-free one
+  (each count with its final state's residue added back). The sum of the sources' variances is held
+  against the whole's.
+- Witnesses: transistor-level chain runs (`benches/chain.spice.j2`, the same circuit lines as the
+  die deck, so the same seed draws the same die) of dies 0, 1 and 2 at -20, 27 and 80 C, 64 cycles,
+  each against the model fed that die's parameters under dsm1's model check; the chain's operating
+  point against the die deck's shows the same die was drawn. Two planted terms
+  (`tests/cases/faults/tsense/`: one 4C unit 1 % wide, one OTA input device 9 % wide) must move the
+  chain's quantisation-free count as the model fed the copy's die deck says, with its sign.
+- The specification's two-point, one-point and supply rows are judged on this reading (register items
+  `fe.err_2pt`, `fe.err_1pt`, `fe.supply_shift`); the front-end's own figures on X stay in its
+  datasheet beside them (`fe.err_2pt_x`, `fe.err_1pt_x`, `fe.supply_shift_x`). The sensor's area
+  waits on the modulator's layout and stands on the unmet list as not built.
 
 ## otp16: the trim store's read path
 
