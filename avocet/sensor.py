@@ -25,6 +25,11 @@ SOURCES = {
     "comparator offset and the bias levels (VCM, VTH)": ("vos_cmp", "vcm", "vth"),
 }
 QUANTISATION = "quantisation"
+# Pairs of sources whose effects on the reading do not add: the OTA's offset is read through the
+# die's own VDACS_H and ones density (5 Vos/(VDACS_H (1 + 4 bs)) of X), which the front-end sets, and
+# one global draw moves both. Each pair is run on together; what it adds beyond the two alone and
+# their covariance is the pair's interaction term of the budget.
+INTERACTIONS = (("front-end (process and mismatch)", "OTA offset, its drift and gain"),)
 
 
 @dataclass(frozen=True)
@@ -129,13 +134,17 @@ def dark_current_error(err_c: float, doubling: float) -> float:
     return float(2.0 ** (abs(err_c) / doubling) - 1.0)
 
 
-def budget(whole: Dies, typ: Dies, n: int, cal: dict, key: str, limit: float, sigmas: float,
+def budget(whole: Dies, typ: Dies, n: int, cal: dict, key: str, limit: float, tol: float,
            kind: str = "x") -> dict:
     """The share of the 3-sigma error from each source: the model run with that source alone on
     (the other parameters at the typical part's), quantisation-free (the residue added back);
     quantisation as the counted reading's error less the quantisation-free one, all sources on.
-    The sources' variances at the whole's worst temperature are summed and held against the
-    whole's variance there."""
+
+    At the whole's worst temperature, the whole's variance is held against the budget's sum: the
+    sources' variances, twice their covariances (one global draw moves the front-end and the OTA
+    together), and the interaction of each pair in INTERACTIONS (the pair run on together, less
+    the two alone and their covariance). What the sum leaves out is the other sources'
+    interactions, each second order in spreads far below the OTA's; `tol` bounds it."""
     temps = whole.temps
     full = convert(whole, n)
     e_count = errors(temps, reading(full.counts, n, kind), cal)[key]
@@ -145,26 +154,33 @@ def budget(whole: Dies, typ: Dies, n: int, cal: dict, key: str, limit: float, si
     src = {}
     for name, keep in SOURCES.items():
         b = convert(whole.with_typical(typ, keep), n)
-        e = errors(temps, reading(b.fine, n, kind), cal)[key]
-        src[name] = {"figure": figure(e, limit)["figure"], "sd": float(e[:, at].std(ddof=1)), "errors": e}
-    q = e_count - e_fine
-    src[QUANTISATION] = {"figure": figure(q, limit)["figure"], "sd": float(q[:, at].std(ddof=1)), "errors": q}
+        src[name] = errors(temps, reading(b.fine, n, kind), cal)[key]
+    src[QUANTISATION] = e_count - e_fine
+    names = list(src)
+    cols = np.array([src[k][:, at] for k in names])        # sources x dies at the worst temperature
+    cov = np.atleast_2d(np.cov(cols, ddof=1))
     var_whole = float(e_count[:, at].var(ddof=1))
-    sds = np.array([s["sd"] for s in src.values()])
-    var_sum = float((sds ** 2).sum())
-    # independent sources on the same dies: each pair's sample covariance has a standard error of
-    # about sd_i sd_j / sqrt(n); twice each (the cross term of a variance of a sum)
-    i, j = np.triu_indices(len(sds), 1)
-    se = 2.0 * float(np.sqrt(((sds[i] * sds[j]) ** 2).sum())) / np.sqrt(whole.n)
-    tol = sigmas * se / var_sum if var_sum else float("inf")
-    ratio = var_whole / var_sum if var_sum else float("nan")
+    var_sum = float(np.trace(cov))
+    superposed = float(cov.sum())
+    pairs = {f"{names[i]} x {names[j]}": float(2 * cov[i, j])
+             for i in range(len(names)) for j in range(i + 1, len(names))}
+    inter = {}
+    for a, b in INTERACTIONS:
+        keep = SOURCES[a] + SOURCES[b]
+        bp = convert(whole.with_typical(typ, keep), n)
+        e_pair = errors(temps, reading(bp.fine, n, kind), cal)[key][:, at]
+        i, j = names.index(a), names.index(b)
+        inter[f"{a} with {b}"] = float(e_pair.var(ddof=1) - cov[i, i] - cov[j, j] - 2 * cov[i, j])
+    budget_sum = superposed + sum(inter.values())
+    ratio = var_whole / budget_sum if budget_sum > 0 else float("nan")
     return {"key": key, "temp": float(temps[at]), "whole": {"figure": whole_fig["figure"],
                                                              "sd": float(np.sqrt(var_whole))},
-            "sources": {k: {"figure": v["figure"], "sd": v["sd"],
-                            "share": float(v["sd"] ** 2 / var_sum) if var_sum else float("nan")}
-                        for k, v in src.items()},
-            "var_sum": var_sum, "var_whole": var_whole, "ratio": float(ratio), "tolerance": float(tol),
-            "pass": bool(abs(ratio - 1) <= tol)}
+            "sources": {k: {"figure": figure(src[k], limit)["figure"], "sd": float(np.sqrt(cov[i, i])),
+                            "share": float(cov[i, i] / var_whole) if var_whole else float("nan")}
+                        for i, k in enumerate(names)},
+            "covariances": pairs, "interactions": inter, "var_sum": var_sum, "superposed": superposed,
+            "budget_sum": budget_sum, "var_whole": var_whole,
+            "ratio": float(ratio), "tolerance": float(tol), "pass": bool(abs(ratio - 1) <= tol)}
 
 
 def split_front_end(pops: dict, typ: Dies, n: int, cal: dict, key: str, at: int, kind: str = "x") -> dict:

@@ -141,7 +141,7 @@ def test_check_passes_a_good_signoff(proj):
     assert p.returncode == 0, p.stderr
     n_open = len(yaml.safe_load((proj / "UNMET.yaml").read_text())["items"])
     assert f"UNMET LIST: {n_open} of " in p.stdout and "register items not yet built or met" in p.stdout
-    assert "fe.err_1pt_x [stretch row tsense_fe.err_1pt] not met: " in p.stdout
+    assert "fe.err_1pt_x [stretch row tsense_fe.err_1pt, project] not met: " in p.stdout
     assert "== otp16 sign-off ==" in p.stdout and "row bits_correct: True" in p.stdout
 
 
@@ -219,7 +219,7 @@ def test_release_refused_with_two_attempts_accepted_with_three(proj):
 
 def test_release_refused_while_the_register_has_an_unbuilt_item(proj):
     p = _check(proj, "release", "0.1")
-    assert p.returncode == 2 and "no release while the unmet list holds" in p.stderr and "dsm1.layout" in p.stderr
+    assert p.returncode == 2 and "no release while the unmet list holds" in p.stderr and "dsm1.cmim" in p.stderr
 
 
 def test_after_release_a_binding_miss_fails(proj):

@@ -364,7 +364,7 @@ BUDGET_TEMPS = [-20.0, -10.0, 10.0, 30.0, 65.0, 80.0]
 
 @pytest.fixture(scope="module")
 def budget_runs(spec, cal):
-    n, lim, sig = 4096, spec.row("err_2pt").limit, spec.checks["budget"]["sigmas"]
+    n, lim, sig = 4096, spec.row("err_2pt").limit, spec.checks["budget"]["tolerance"]
     typ = typical_die(BUDGET_TEMPS)
     both = make_dies(40, BUDGET_TEMPS, seed=2, vi_sd=3e-4, vos_cmp_sd=0.0)
     vos_only = make_dies(40, BUDGET_TEMPS, seed=2, vos_cmp_sd=0.0)
@@ -373,18 +373,36 @@ def budget_runs(spec, cal):
 
 
 @pytest.mark.parametrize("case", ["both", "vos only"])
-def test_budget_shares_sum_to_one_and_the_sum_holds_against_the_whole(budget_runs, case):
+def test_budget_terms_add_up_to_its_sum_and_the_sum_holds_against_the_whole(budget_runs, case):
     b = budget_runs[case]
-    shares = [s["share"] for s in b["sources"].values()]
-    assert sum(shares) == pytest.approx(1.0, abs=1e-12)
-    assert all(0 <= s <= 1 for s in shares)
     assert set(b["sources"]) == set(sensor.SOURCES) | {sensor.QUANTISATION}
-    assert b["pass"] is True and abs(b["ratio"] - 1) <= b["tolerance"]
     assert b["var_sum"] == pytest.approx(sum(s["sd"] ** 2 for s in b["sources"].values()))
-    for s in b["sources"].values():                     # a share of variance, not of sd
-        assert s["share"] == pytest.approx(s["sd"] ** 2 / b["var_sum"], rel=1e-12, abs=1e-15)
+    assert b["budget_sum"] == pytest.approx(b["var_sum"] + sum(b["covariances"].values())
+                                            + sum(b["interactions"].values()), rel=1e-12)
+    for s in b["sources"].values():                     # a share of the whole's variance, not of sd
+        assert s["share"] == pytest.approx(s["sd"] ** 2 / b["var_whole"], rel=1e-12, abs=1e-15)
+    assert b["ratio"] == pytest.approx(b["var_whole"] / b["budget_sum"], rel=1e-12)
+    assert b["pass"] is True and abs(b["ratio"] - 1) <= b["tolerance"]
     assert b["whole"]["sd"] ** 2 == pytest.approx(b["var_whole"])
     assert b["temp"] in BUDGET_TEMPS and b["key"] == "err_2pt"
+
+
+def test_budget_verdict_just_past_its_tolerance_each_side(spec, cal):
+    """The same dies judged with the tolerance just under and just over the ratio's distance from 1."""
+    n, lim = 4096, spec.row("err_2pt").limit
+    typ = typical_die(BUDGET_TEMPS)
+    dies = make_dies(40, BUDGET_TEMPS, seed=2, vi_sd=3e-4, vos_cmp_sd=0.0)
+    d = abs(sensor.budget(dies, typ, n, cal, "err_2pt", lim, 1.0)["ratio"] - 1)
+    assert sensor.budget(dies, typ, n, cal, "err_2pt", lim, d * 1.001 + 1e-12)["pass"] is True
+    assert sensor.budget(dies, typ, n, cal, "err_2pt", lim, d * 0.999)["pass"] is False
+
+
+def test_a_source_counted_twice_or_left_out_is_outside_the_tolerance(budget_runs):
+    """The tolerance is tight enough to tell: the OTA source's variance doubled or dropped from the sum."""
+    b = budget_runs["both"]
+    ota = b["sources"]["OTA offset, its drift and gain"]["sd"] ** 2
+    for bad in (b["budget_sum"] + ota, b["budget_sum"] - ota):
+        assert abs(b["var_whole"] / bad - 1) > b["tolerance"]
 
 
 def test_budget_with_only_the_ota_offset_varying_is_the_ota_offsets(budget_runs):
@@ -400,7 +418,8 @@ def test_budget_with_only_the_ota_offset_varying_is_the_ota_offsets(budget_runs)
 
 def test_budget_holds_what_the_report_and_the_datasheet_read(spec, flow, budget_runs):
     b = dict(budget_runs["both"])
-    for k in ("key", "temp", "whole", "sources", "var_sum", "var_whole", "ratio", "tolerance", "pass"):
+    for k in ("key", "temp", "whole", "sources", "var_sum", "covariances", "interactions", "budget_sum",
+              "var_whole", "ratio", "tolerance", "pass"):
         assert k in b, k
     assert {"figure", "sd"} <= set(b["whole"])
     for s in b["sources"].values():

@@ -97,8 +97,8 @@ def test_one_chain_entry_failing_alone_fails_the_check(campaign):
 
 def test_the_error_budget_sums_to_the_whole(campaign):
     bud = _sch(campaign)["budget"]
-    shares = [s["share"] for s in bud["sources"].values()]
-    assert sum(shares) == pytest.approx(1.0, abs=1e-9)
+    assert bud["budget_sum"] == pytest.approx(bud["var_sum"] + sum(bud["covariances"].values())
+                                              + sum(bud["interactions"].values()), rel=1e-12)
     assert bud["pass"] and abs(bud["ratio"] - 1) <= bud["tolerance"]
     assert set(bud["front_end_split"]) == {"global", "local"}
     assert _sch(campaign)["budget_check"]["err_2pt"]["pass"]
@@ -135,7 +135,7 @@ def test_ci_prints_the_reading_budget_chains_and_terms(campaign, flow):
     b = campaign[SENSOR]["block"]
     text = "\n".join(flow.report_lines(b.spec, campaign[SENSOR]["results"]))
     for what in ("err_2pt: 3-sigma", "95 % bound", "err_1pt: 3-sigma", "dark current misstated",
-                 "error budget of err_2pt", "quantisation", "sum of variances", "supply tt: shift",
+                 "error budget of err_2pt", "quantisation", "budget's sum", "interaction of", "supply tt: shift",
                  "no overflow", "chain die 0 at -20 C", "chain die 2 at 80 C"):
         assert what in text, what
     report = steps.report(b)

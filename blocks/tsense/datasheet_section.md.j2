@@ -37,23 +37,30 @@ Error after calibration over temperature (mean and sd over the dies, C):
 
 Each source switched on alone in the model (every other parameter at the typical part's, tt at
 {{ c.vdd }} V), on the same dies, without quantisation; quantisation is the counted reading's error
-less the quantisation-free one with every source on. Standard deviations over the dies at
-{{ r.budget.temp }} C, where the whole's 3-sigma figure is worst.
+less the quantisation-free one with every source on. Variances over the dies at {{ r.budget.temp }} C,
+where the whole's 3-sigma figure is worst. The sources are not independent: one global draw moves
+the front-end and the OTA together (their covariance), and the OTA's offset is read through each
+die's own VDACS_H and ones density (their interaction: the two on together, less each alone and
+their covariance).
 
-| Source | sd (C) | Share of the summed variances | Alone, 3 sigma (C) |
-|---|---|---|---|
+| Source | sd (C) | Variance (C2) | Share of the whole's variance | Alone, 3 sigma (C) |
+|---|---|---|---|---|
 {%- for name, s in r.budget.sources.items() %}
-| {{ name }} | {{ "%.4f"|format(s.sd) }} | {{ "%.1f"|format(s.share * 100) }} % | {{ "%.3f"|format(s.figure) }} |
+| {{ name }} | {{ "%.4f"|format(s.sd) }} | {{ "%.5f"|format(s.sd ** 2) }} | {{ "%.1f"|format(s.share * 100) }} % | {{ "%.3f"|format(s.figure) }} |
 {%- endfor %}
 {%- for pop, s in r.budget.front_end_split.items() %}
-| front-end, {{ pop }} alone ({{ s.n }} samples drawn apart) | {{ "%.4f"|format(s.sd) }} | - | {{ "%.3f"|format(s.figure) }} |
+| front-end, {{ pop }} alone ({{ s.n }} samples drawn apart) | {{ "%.4f"|format(s.sd) }} | {{ "%.5f"|format(s.sd ** 2) }} | - | {{ "%.3f"|format(s.figure) }} |
 {%- endfor %}
-| all sources together (the row) | {{ "%.4f"|format(r.budget.whole.sd) }} | - | {{ "%.3f"|format(r.budget.whole.figure) }} |
+{%- for pair, v in r.budget.covariances.items() if v|abs >= 0.001 * r.budget.var_whole %}
+| covariance, {{ pair }} (twice) | - | {{ "%+.5f"|format(v) }} | {{ "%+.1f"|format(v / r.budget.var_whole * 100) }} % | - |
+{%- endfor %}
+{%- for pair, v in r.budget.interactions.items() %}
+| interaction, {{ pair }} | - | {{ "%+.5f"|format(v) }} | {{ "%+.1f"|format(v / r.budget.var_whole * 100) }} % | - |
+{%- endfor %}
+| all sources together (the row) | {{ "%.4f"|format(r.budget.whole.sd) }} | {{ "%.5f"|format(r.budget.var_whole) }} | 100 % | {{ "%.3f"|format(r.budget.whole.figure) }} |
 
-Sum of the sources' variances {{ "%.5f"|format(r.budget.var_sum) }} C2 against the whole's
-{{ "%.5f"|format(r.budget.var_whole) }} C2: ratio {{ "%.3f"|format(r.budget.ratio) }}, within 1 +-
-{{ "%.3f"|format(r.budget.tolerance) }} ({{ chk.budget.sigmas }} standard errors of the independent sources'
-sample covariances): {{ "agrees" if r.budget.pass else "DISAGREES" }}.
+The budget's sum {{ "%.5f"|format(r.budget.budget_sum) }} C2 against the whole's {{ "%.5f"|format(r.budget.var_whole) }} C2:
+ratio {{ "%.4f"|format(r.budget.ratio) }}, within 1 +- {{ r.budget.tolerance }}: {{ "agrees" if r.budget.pass else "DISAGREES" }}.
 {% endif %}
 ## Supply
 

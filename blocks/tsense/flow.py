@@ -408,7 +408,7 @@ def measure(kit, spec, run_root: Path, mc_samples: int, corners, tables: Path | 
         fig["no_overflow"] = out["overflow"]["ok"]
         wc = min(out["overflow"]["cases"].items(), key=lambda kv: kv[1]["margin"])
         out["worst_at"]["no_overflow"] = {"population": wc[0], "temp": wc[1]["temp"], "vdd": wc[1].get("vdd", c["vdd"])}
-        bud = sensor.budget(dies, typ, n, _cal(c), "err_2pt", spec.row("err_2pt").limit, spec.checks["budget"]["sigmas"],
+        bud = sensor.budget(dies, typ, n, _cal(c), "err_2pt", spec.row("err_2pt").limit, spec.checks["budget"]["tolerance"],
                             kind=c["reading"])
         at = int(np.nonzero(np.isclose(dies.temps, bud["temp"]))[0][0])
         pops = {}
@@ -531,13 +531,20 @@ def report_lines(spec, res: dict) -> list[str]:
                    f"OTA offset at 27 C " + ", ".join(f"{v} V {o * 1e3:+.3f} mV" for v, o in s["vos_27"].items()))
     b = sch.get("budget")
     if b:
-        out.append(f"error budget of {b['key']} at {b['temp']:g} C (sd over dies, share of the summed variances):")
+        out.append(f"error budget of {b['key']} at {b['temp']:g} C (sd over dies; variance as a share of the whole's):")
         for name, s in b["sources"].items():
-            out.append(f"  {name}: sd {s['sd']:.4f} C, share {s['share'] * 100:.1f} %, alone 3-sigma {s['figure']:.3f} C")
+            out.append(f"  {name}: sd {s['sd']:.4f} C, {s['share'] * 100:.1f} % of the whole's variance, alone 3-sigma "
+                       f"{s['figure']:.3f} C")
         for pop, s in (b.get("front_end_split") or {}).items():
             out.append(f"    front-end {pop} alone ({s['n']} samples): sd {s['sd']:.4f} C, 3-sigma {s['figure']:.3f} C")
-        out.append(f"  sum of variances {b['var_sum']:.5f} C2 against the whole's {b['var_whole']:.5f} C2: ratio "
-                   f"{b['ratio']:.3f} within 1 +- {b['tolerance']:.3f} ({'pass' if b['pass'] else 'FAIL'})")
+        for pair, v in b["covariances"].items():
+            if abs(v) >= 0.001 * b["var_whole"]:
+                out.append(f"  covariance {pair}: {v:+.5f} C2")
+        for pair, v in b["interactions"].items():
+            out.append(f"  interaction of {pair}: {v:+.5f} C2")
+        out.append(f"  budget's sum {b['budget_sum']:.5f} C2 (variances {b['var_sum']:.5f}) against the whole's "
+                   f"{b['var_whole']:.5f} C2: ratio {b['ratio']:.4f} within 1 +- {b['tolerance']} "
+                   f"({'pass' if b['pass'] else 'FAIL'})")
     ov = sch.get("overflow")
     if ov:
         out.append(f"no overflow: states against the OTA's swing at each corner (the dies at tt's, {ov['swing'][0]}.."

@@ -12,14 +12,27 @@ from __future__ import annotations
 import numpy as np
 
 from avocet import witness
+from avocet.errors import AvocetError
 
 # the same arithmetic by another route: rounding only (about 1e-11 C seen); far under any planted error
 TOL = 1.0e-6
 
 
-def _x(counts, n: int, ratio: float):
+def _x(counts, n: int, ratio: float, kind: str = "x"):
+    """The reading the spec's trims act on (condition `reading`), written out here again."""
     bs = np.asarray(counts, dtype=float) / n
+    if kind == "bs":
+        return bs
+    if kind != "x":
+        raise AvocetError(f"the sensor's witness reads a count as x or bs, not {kind!r}")
     return (ratio + 1.0) * bs / (1.0 + ratio * bs)
+
+
+def _shaped(counts, temps, what: str) -> np.ndarray:
+    a = np.asarray(counts, dtype=float)
+    if a.ndim != 2 or a.shape[1] != len(temps):
+        raise AvocetError(f"{what}: counts of shape {a.shape} against {len(temps)} temperatures")
+    return a
 
 
 def _at(temps, curve, t):
@@ -55,7 +68,8 @@ def measure(spec, out: dict, n: int, ratio: float) -> dict:
     mc = out.get("mc")
     if mc and "counts" in mc:
         temps = np.asarray(mc["temps"], dtype=float)
-        e2, e1 = trimmed_errors(temps, _x(mc["counts"], n, ratio), c["master_order"], c["cal_two_point"],
+        counts = _shaped(mc["counts"], temps, "the dies' counts")
+        e2, e1 = trimmed_errors(temps, _x(counts, n, ratio, c["reading"]), c["master_order"], c["cal_two_point"],
                                 c["cal_one_point"])
         for key, e in (("err_2pt", e2), ("err_1pt", e1)):
             w = per_temp_3sigma(e)
@@ -69,9 +83,12 @@ def measure(spec, out: dict, n: int, ratio: float) -> dict:
         items = {}
         for cn, s in sup.items():
             vs = sorted(s["counts"], key=float)
-            x = {v: _x(s["counts"][v], n, ratio) for v in vs}
+            nominal = f"{c['vdd']:.2f}"
+            if nominal not in vs or len(vs) < 2:
+                raise AvocetError(f"corner {cn}: counts at supplies {', '.join(vs)}, the nominal {nominal} V among two or more wanted")
             temps = np.asarray(mc["temps"] if mc else spec_temps(c), dtype=float)
-            coef = np.polyfit(x[f"{c['vdd']:.2f}"], temps, c["master_order"])
+            x = {v: _x(_shaped([s["counts"][v]], temps, f"corner {cn} at {v} V")[0], n, ratio, c["reading"]) for v in vs}
+            coef = np.polyfit(x[nominal], temps, c["master_order"])
             read = np.array([np.polyval(coef, x[v]) for v in vs])
             items[cn] = (s["shift"], float((read.max(axis=0) - read.min(axis=0)).max()))
         worst = max(v for _, v in items.values())
