@@ -10,8 +10,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from avocet import dsm_model, project, sensor, yieldstats
+from avocet import dsm_model, sensor, yieldstats
 from avocet.errors import AvocetError
+
+from blockparts import block_fixtures
 
 SENSOR = "tsense"
 # the sweep of the die decks (spec temp_range and temp_step): the trim points -10, 30, 65 lie on it
@@ -21,19 +23,7 @@ VCM = 0.53
 VTH = VCM + 0.044
 
 
-@pytest.fixture(scope="module")
-def block():
-    return project.block(SENSOR)
-
-
-@pytest.fixture(scope="module")
-def spec(block):
-    return block.spec
-
-
-@pytest.fixture(scope="module")
-def flow(block):
-    return block.module("flow")
+block, spec, flow = block_fixtures(SENSOR)
 
 
 @pytest.fixture(scope="module")
