@@ -151,9 +151,10 @@ def _mount_tmpfs(where: Path, size: str) -> bool:
 
 @pytest.fixture
 def small_fs(tmp_path):
-    """A tmpfs of 1 MiB at tmp_path/fs (unmounted after); the tests run as root, as CI does."""
+    """A tmpfs of 2 MiB at tmp_path/fs (unmounted after); the tests run as root, as CI does. It holds
+    the sandbox's build folder (four blocks' previous results, about 1.1 MB) before a test fills it."""
     where = tmp_path / "fs"
-    assert _mount_tmpfs(where, "1m"), "cannot mount a tmpfs (the tests need root, as CI has)"
+    assert _mount_tmpfs(where, "2m"), "cannot mount a tmpfs (the tests need root, as CI has)"
     yield where
     subprocess.run(["umount", "-l", str(where)], capture_output=True)
 

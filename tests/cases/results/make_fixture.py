@@ -97,14 +97,16 @@ def otp16(build: Path) -> None:
 
 def tsense(build: Path) -> None:
     """The sensor's previous sign-off for the sandbox: every row but the area measured, every planted
-    term caught; the per-supply counts of its corner parts dropped (the figures are the whole run's)."""
+    term caught; the dies' counts and the corner parts' per-supply counts dropped (the figures and
+    the witness records made from them are the whole run's)."""
     data = json.loads((build / "results.json").read_text())
     sch = data["schematic"]
     assert all(r in sch["figures"] for r in ("err_2pt", "err_1pt", "supply_shift", "no_overflow")), "a whole sign-off"
     assert data.get("faults") and all(f["caught"] for f in data["faults"].values()), "every planted term caught"
     for s in sch["supply"].values():
         s.pop("counts", None)
-    out = {"_about": f"A sign-off of tsense ({data.get('mode')} mode), its corner parts' counts dropped: the "
+    sch["mc"].pop("counts", None)       # the witness records computed from them stay
+    out = {"_about": f"A sign-off of tsense ({data.get('mode')} mode), its dies' and corner parts' counts dropped: the "
                      f"previous results the sandbox seeds. Remade by make_fixture.py tsense.", **data}
     (HERE / "tsense.json").write_text(json.dumps(out, indent=1) + "\n")
 
