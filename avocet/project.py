@@ -208,6 +208,8 @@ def load_module(path: Path, name: str):
     spec = importlib.util.spec_from_file_location(name, path)
     mod = importlib.util.module_from_spec(spec)
     sys.modules[spec.name] = mod  # dataclasses look their module up while the class is built
+    # no bytecode beside a block's sources: a run leaves the block folder (or a copy of it) as it was
+    was, sys.dont_write_bytecode = sys.dont_write_bytecode, True
     try:
         spec.loader.exec_module(mod)
     except AvocetError:
@@ -215,6 +217,8 @@ def load_module(path: Path, name: str):
     except Exception as e:
         raise AvocetError(f"{path.name} failed to load: {type(e).__name__}: {e}", path,
                           exception_site(e, path)) from None
+    finally:
+        sys.dont_write_bytecode = was
     return mod
 
 
