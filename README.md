@@ -257,6 +257,17 @@ it occurs, the reading's shift over supply, each also as the dark-current predic
   `fe.err_2pt`, `fe.err_1pt`, `fe.supply_shift`); the front-end's own figures on X stay in its
   datasheet beside them (`fe.err_2pt_x`, `fe.err_1pt_x`, `fe.supply_shift_x`). The sensor's area
   waits on the modulator's layout and stands on the unmet list as not built.
+- Cost: the CI sign-off (40 dies, 3 corners) is 145 tool runs, about 900 CPU-seconds, 80 % of them
+  the nine chain runs; its two planted terms 235 more (three chain runs). The full sign-off (200
+  dies, 15 corners) took 5.2 minutes of `make signoff BLOCKS=tsense` on 8 cores at 8d72623.
+- What it found (full sign-off of 8d72623, `blocks/tsense/datasheet.md`): the reading's two-point
+  error is 1.72 C at 3 sigma (limit 1.0), its one-point error 15.5 C (stretch, 2.0) and its supply
+  shift 2.5 C (limit 0.5), while the front-end's own X meets the first and the last. The OTA's
+  input offset is charged on the 5C group and read 3.6 times over; its drift over temperature
+  differs from die to die and it moves with the supply (-0.62, -0.72, -0.81 mV at 1.08, 1.2,
+  1.32 V at tt): it carries more variance alone than the whole (139 %), and without its supply
+  dependence the reading would move 0.07 C instead of 1.81 C at tt (both without quantisation, the
+  offset held at its 1.2 V value in the model). The rows stand on the unmet list.
 
 ## otp16: the trim store's read path
 
@@ -314,25 +325,33 @@ latch is where the kit's PSP models stall ngspice.
 
 ## What the runs cost
 
-CI: `.ci/run` on a clean clone of 180c710 with an empty HOME, pinned to two cores (`taskset -c 0,1`,
-`AVOCET_JOBS=2`) on an 8-core machine whose other six cores ran a full `make` of dsm1 and otp16 at
-the same time, 2026-12-18: 1312 passed, 0 failed, 52.8 minutes wall and 6,243 CPU-seconds (1.73
-CPU-hours; `ci_timing.yaml` keeps the record, the register's `ci.time` item judges it against the
-specification's 60 minutes). The cost table it printed:
+CI: `.ci/run` on a clean clone of 783d730 with an empty HOME, pinned to two cores (`taskset -c 0,1`,
+`AVOCET_JOBS=2`) on an 8-core machine, 2026-12-18, with PYTHONDONTWRITEBYTECODE unset: 1424 passed,
+0 failed, 44.8 minutes wall and 5,313 CPU-seconds (1.48 CPU-hours; `ci_timing.yaml` keeps the
+record, the register's `ci.time` item judges it against the specification's 60 minutes). A second
+`.ci/run` of the same commit held the other six cores for its first 17 minutes (`AVOCET_JOBS=6`:
+1424 passed, 17.0 minutes, 5,268 CPU-seconds). The cost table the two-core run printed:
 
 | group | tool runs | CPU s | wall s |
 |---|---|---|---|
-| dsm1 sign-off | 210 | 2,991 | 3,054 |
-| dsm1 planted faults | 8 | 240 | 730 |
-| otp16 sign-off | 150 | 2,034 | 2,539 |
-| otp16 planted faults | 14 | 37 | 38 |
-| tsense_fe sign-off | 413 | 256 | 777 |
-| tsense_fe planted faults | 254 | 205 | 883 |
-| other tests' tool runs | 589 | 136 | 3,056 |
-| the tests' own Python | | 295 | |
+| dsm1 sign-off | 210 | 1,987 | 2,624 |
+| dsm1 planted faults | 8 | 170 | 596 |
+| otp16 sign-off | 150 | 1,320 | 2,248 |
+| otp16 planted faults | 14 | 28 | 30 |
+| tsense sign-off | 145 | 919 | 1,762 |
+| tsense planted faults | 10 | 232 | 452 |
+| tsense_fe sign-off | 413 | 183 | 642 |
+| tsense_fe planted faults | 54 | 126 | 671 |
+| other tests' tool runs | 193 | 60 | 2,540 |
+| the tests' own Python | | 250 | |
 
-Against the run before it (e3f6021, 35.0 minutes, 4,145 CPU-seconds, beside a second `.ci/run`)
-the witnesses add 15 decks to dsm1's CI sign-off (about 15 CPU-seconds measured alone) and 160 joint
+The sensor (tsense) adds about 1,150 CPU-seconds, most of them its twelve transistor-level chain
+runs (nine dies-and-temperatures, three for the planted terms). The run before it, 180c710 (52.8
+minutes, 6,243 CPU-seconds), shared the machine with a full `make` on the other six cores, which
+slowed every tool run (its otp16 sign-off took 2,034 CPU-seconds against 1,320 here).
+
+From e3f6021 (35.0 minutes, 4,145 CPU-seconds, beside a second `.ci/run`) to 180c710
+the witnesses added 15 decks to dsm1's CI sign-off (about 15 CPU-seconds measured alone) and 160 joint
 Monte Carlo sweeps to tsense_fe's (0.16 CPU-seconds each); otp16's CI sign-off, which runs the same
 decks as before, took 2,034 CPU-seconds against 1,313: the full `make` on the other six cores
 slowed every run, so most of the rise is the machine's load, not the tests'. In that run the planted
@@ -358,7 +377,9 @@ timed run, a second run of the same commit on the other six cores (`AVOCET_JOBS=
 one sweep by one step of the sweep's grid (judged on the figure since). `make BLOCKS="dsm1 otp16"`
 on a clean clone of 180c710 the same way: 56.1 minutes wall, 18,387 CPU-seconds (18,227 user + 160
 sys), both SIGNED OFF. The committed datasheets and `tests/cases/datasheets/` are those runs':
-tsense_fe of 1ecd9ef, dsm1 and otp16 of 180c710. Both ran beside a two-core `.ci/run`, which slowed
+tsense_fe of 1ecd9ef, dsm1 and otp16 of 180c710; the sensor's (tsense) is of 8d72623, from
+`make signoff BLOCKS=tsense MODE=full` and `make datasheet BLOCKS=tsense` on a clean clone with an
+empty HOME (5.2 minutes on 8 cores). The two `make` runs above ran beside a two-core `.ci/run`, which slowed
 them: `make` of 2c5e5e0 on all 8 cores of a quiet machine took 30.9 minutes and 13,306
 CPU-seconds (dsm1 19 minutes, otp16 about 9, tsense_fe the rest).
 
