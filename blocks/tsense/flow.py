@@ -14,7 +14,6 @@ is a sign-off over the two blocks, not a copy of them.
 from __future__ import annotations
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
